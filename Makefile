@@ -1,0 +1,29 @@
+# ucpad-rom: the two commands of the README, and the stages one by one.
+# `make run`: install, then extract, reduce and assemble both pads at tt.
+# `make test`: install, pytest, the chain, then signoff on each configuration.
+PYTHON ?= python3
+BUILD  ?= build
+CORNER ?= tt
+
+.PHONY: install run test pytest extract reduce assemble signoff
+
+install:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
+
+run: install
+	$(PYTHON) -m ucpad --build $(BUILD) all --corner $(CORNER)
+
+extract:
+	$(PYTHON) -m ucpad --build $(BUILD) extract
+reduce:
+	$(PYTHON) -m ucpad --build $(BUILD) reduce
+assemble:
+	$(PYTHON) -m ucpad --build $(BUILD) assemble --corner $(CORNER)
+
+pytest: install
+	$(PYTHON) -m pytest -q -p no:cacheprovider
+
+signoff:
+	signoff run signoff/ports.toml
+
+test: pytest run signoff

@@ -1,0 +1,131 @@
+"""Tests of the characterised netlist (architecture section 9, first paragraph; second
+review of the plan, case 1: coupling to an unreduced net keeps its load at the other end)."""
+
+from __future__ import annotations
+
+import pytest
+
+from ucpad.assemble import AssembleError, assemble_text
+from ucpad.figures import internal_c_rel_err
+from ucpad.netlist import read, read_all
+from ucpad.portnet import port_nets
+from ucpad.reduce import model_name
+
+CELL = "top"
+# Port net OUT: pin OUT, wire nodes OUT.n1 and OUT.t1 (a device terminal on OUT.t1).
+# n1 is an internal net coupled to OUT.n1 by 10 fF and nothing else; n2, n3 are internal
+# nets with a capacitor between them; VSSD is a supply.
+FLAT = """\
+.subckt top OUT VSSD
+X0 OUT.t1 n1 VSSD VSSD sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X1 n2 n3 VSSD VSSD sky130_fd_pr__nfet_01v8 w=1 l=0.15
+R0 OUT OUT.n1 40
+R1 OUT.n1 OUT.t1 60
+C0 OUT.n1 n1 10f
+C1 OUT.t1 VSSD 3f
+C2 n2 n3 7f
+C3 OUT OUT.t1 1f
+.ends
+"""
+SUPPLIES = {"VSSD"}
+PORTS = ["OUT", "VSSD"]
+HEADER = "* characterised netlist of a test"
+# A hand-written T model of OUT on its terminals OUT, OUT.t1 (values need not match).
+MODEL = f"""\
+.subckt {model_name(CELL, "OUT")} OUT OUT.t1
+R0 OUT m 50
+R1 m OUT.t1 50
+C0 m 0 9f
+C1 OUT 0 2f
+C2 OUT.t1 0 3f
+.ends {model_name(CELL, "OUT")}
+"""
+
+
+@pytest.fixture
+def full(tmp_path):
+    path = tmp_path / "top.rc.spice"
+    path.write_text(FLAT)
+    return read(path, cell=CELL)
+
+
+def assembled(tmp_path, full, text=None):
+    nets = port_nets(full, CELL, ["OUT"])
+    if text is None:
+        text, summary = assemble_text(full, CELL, nets, {"OUT": MODEL}, SUPPLIES, PORTS,
+                                      HEADER)
+    path = tmp_path / "top.sp"
+    path.write_text(text)
+    return nets, text, read_all(path)
+
+
+def caps_at(sub, node):
+    return [e for e in sub.caps if node in (e.a, e.b)]
+
+
+def test_coupling_to_an_internal_net_moves_to_its_other_end(tmp_path, full):
+    _, _, subs = assembled(tmp_path, full)
+    top = subs[CELL]
+    at_n1 = caps_at(top, "n1")
+    assert len(at_n1) == 1
+    e = at_n1[0]
+    assert {e.a, e.b} == {"n1", "0"}
+    assert e.value == full.caps[0].value        # exactly the 10 fF that was on OUT.n1
+
+
+def test_capacitor_to_a_supply_is_dropped(tmp_path, full):
+    _, _, subs = assembled(tmp_path, full)
+    assert caps_at(subs[CELL], "VSSD") == []
+
+
+def test_capacitor_between_internal_nets_is_kept_unchanged(tmp_path, full):
+    _, _, subs = assembled(tmp_path, full)
+    kept = [e for e in subs[CELL].caps if {e.a, e.b} == {"n2", "n3"}]
+    assert [(e.name, e.value) for e in kept] == [("C2", full.caps[2].value)]
+
+
+def test_port_net_is_replaced_by_its_model_on_its_terminals(tmp_path, full):
+    _, _, subs = assembled(tmp_path, full)
+    top = subs[CELL]
+    name = model_name(CELL, "OUT")
+    assert top.ports == PORTS
+    assert top.res == []
+    assert not any(n.startswith("OUT") for e in top.caps for n in (e.a, e.b))
+    inst = [d for d in top.devices if d.model == name]
+    assert len(inst) == 1 and inst[0].nodes == ["OUT", "OUT.t1"]
+    assert inst[0].nodes == subs[name].ports
+    assert [d.text for d in top.devices if d.model != name] == [d.text for d in full.devices]
+
+
+def test_internal_c_of_the_assembled_netlist_is_unchanged(tmp_path, full):
+    nets, _, subs = assembled(tmp_path, full)
+    err, _ = internal_c_rel_err(full, subs[CELL], nets, SUPPLIES)
+    assert err == 0.0
+
+
+def test_internal_c_without_the_moved_capacitor_is_off_by_100_percent_at_n1(tmp_path, full):
+    nets, text, _ = assembled(tmp_path, full)
+    cut = "\n".join(line for line in text.splitlines()
+                    if not (line.split() and line.split()[0].endswith("_kept")))
+    assert cut != text.rstrip("\n")
+    _, _, subs = assembled(tmp_path, full, cut + "\n")
+    err, who = internal_c_rel_err(full, subs[CELL], nets, SUPPLIES)
+    assert err == 1.0
+    assert who == "n1"
+
+
+def test_netlist_missing_a_kit_pin_fails_naming_it(full):
+    nets = port_nets(full, CELL, ["OUT"])
+    with pytest.raises(AssembleError, match="VDDIO"):
+        assemble_text(full, CELL, nets, {"OUT": MODEL}, SUPPLIES, PORTS + ["VDDIO"], HEADER)
+
+
+def test_port_net_without_a_model_text_fails_naming_it(full):
+    nets = port_nets(full, CELL, ["OUT"])
+    with pytest.raises(AssembleError, match="OUT"):
+        assemble_text(full, CELL, nets, {}, SUPPLIES, PORTS, HEADER)
+
+
+def test_model_name_replaces_brackets_and_marks():
+    assert model_name("sky130_fd_io__top_gpiov2", "DM[0]") == "sky130_fd_io__top_gpiov2__DM_0_"
+    assert model_name(CELL, "OUT") == "top__OUT"

@@ -1,0 +1,210 @@
+"""Tests of the nodal matrices and block moments (architecture section 4, findings O2, L2)."""
+
+from __future__ import annotations
+
+import numpy as np
+import pytest
+
+from ucpad import mna
+from ucpad.mna import (ROW_RESIDUAL_LIMIT, MNAError, RowResidualError, SingularNetError,
+                       clean_m0, moments, row_residual, stamp)
+
+R1, R2 = 100.0, 300.0
+CA, CN, CB = 2e-15, 10e-15, 3e-15
+
+
+def ladder(extra_cap=()):
+    """port0 - R1 - n1 - R2 - port2; C at n1 and at each port. Nodes 0=port0, 1=n1, 2=port2."""
+    res = [[0, 1, R1], [1, 2, R2]]
+    cap = [[0, -1, CA], [1, -1, CN], [2, -1, CB], *extra_cap]
+    return stamp(3, res, cap)
+
+
+def test_ladder_moments_against_hand_calculation():
+    """Ports p = (port0, port2), internal i = (n1); g1 = 1/R1, g2 = 1/R2.
+
+    G_ii = g1 + g2, G_ip = [-g1, -g2], so K = G_ii^-1 G_ip = -[a, b] with
+    a = g1/(g1+g2) = R2/(R1+R2), b = R1/(R1+R2).
+    M0 = G_pp - G_pi K = diag(g1, g2) - [[g1 a, g1 b], [g2 a, g2 b]]
+       = 1/(R1+R2) [[1, -1], [-1, 1]]   (R1 and R2 in series).
+    M1 = C_pp - C_pi K - K^T C_ip + K^T C_ii K with C_pi = 0 (every C grounded)
+       = [[CA + CN a^2, CN a b], [CN a b, CB + CN b^2]].
+    1^T M1 1 = CA + CB + CN (a + b)^2 = CA + CN + CB.
+    """
+    G, C = ladder()
+    m = moments(G, C, [0, 2], names=["port0", "n1", "port2"])
+    a, b = R2 / (R1 + R2), R1 / (R1 + R2)
+    m0 = np.array([[1.0, -1.0], [-1.0, 1.0]]) / (R1 + R2)
+    m1 = np.array([[CA + CN * a * a, CN * a * b], [CN * a * b, CB + CN * b * b]])
+    assert np.allclose(m.m0, m0, rtol=1e-12, atol=0)
+    assert np.allclose(m.m1, m1, rtol=1e-12, atol=0)
+    assert m.ctot == pytest.approx(CA + CN + CB, rel=1e-12)
+    assert np.all(m.m0.sum(axis=1) == 0.0)          # cleaned: m0i0 := 0
+    assert m.worst_residual <= ROW_RESIDUAL_LIMIT
+
+
+def test_ladder_port_order_follows_the_given_order():
+    G, C = ladder()
+    fwd = moments(G, C, [0, 2])
+    rev = moments(G, C, [2, 0])
+    assert np.allclose(rev.m1, fwd.m1[::-1, ::-1], rtol=1e-12, atol=0)
+    assert rev.m1[0, 0] != fwd.m1[0, 0]
+
+
+def test_ctot_is_the_sum_of_the_capacitors():
+    """Five nodes, two ports, unequal R and C; Ctot = 1^T M1 1 = sum of grounded C."""
+    res = [[0, 2, 10.0], [2, 3, 25.0], [3, 1, 40.0], [3, 4, 7.0]]
+    caps = [1e-15, 4e-15, 9e-15, 16e-15, 25e-15]
+    cap = [[k, -1, c] for k, c in enumerate(caps)]
+    G, C = stamp(5, res, cap)
+    m = moments(G, C, [0, 1])
+    assert m.ctot == pytest.approx(sum(caps), rel=1e-12)
+
+
+def test_floating_capacitor_between_internal_nodes_adds_nothing_to_ctot():
+    """port0 - n1 - n2 - port3; a floating C between n1 and n2 changes M1, not 1^T M1 1."""
+    res = [[0, 1, 50.0], [1, 2, 80.0], [2, 3, 20.0]]
+    cap = [[1, -1, 5e-15], [2, -1, 7e-15]]
+    G, C = stamp(4, res, cap)
+    G2, C2 = stamp(4, res, cap + [[1, 2, 30e-15]])
+    base = moments(G, C, [0, 3])
+    flt = moments(G2, C2, [0, 3])
+    assert flt.ctot == pytest.approx(12e-15, rel=1e-12)
+    assert flt.ctot == pytest.approx(base.ctot, rel=1e-12)
+    assert np.abs(flt.m1 - base.m1).max() > 1e-16      # the entries do change
+
+
+# --------------------------------------------------------------------------- residual rule
+
+NAMES = ["PAD", "IN"]
+
+
+def m0_with_row_residual(r, row=1):
+    """2x2 M0 whose row ``row`` has |sum| / absolute sum = |r| with the sign of r."""
+    e = 2.0 * abs(r) / (1.0 - abs(r)) if r > 0 else -2.0 * abs(r) / (1.0 + abs(r))
+    m0 = np.array([[1.0, -1.0], [-1.0, 1.0]])
+    m0[row, row] += e
+    return m0
+
+
+@pytest.mark.parametrize("r", [+1.01e-9, -1.01e-9])
+def test_row_residual_just_past_the_limit_fails_naming_the_port(r):
+    m0 = m0_with_row_residual(r)
+    res = row_residual(m0)
+    assert res[1] == pytest.approx(abs(r), rel=1e-6)
+    assert res[0] == 0.0
+    with pytest.raises(RowResidualError, match="row of IN:") as err:
+        clean_m0(m0, res, port_names=NAMES)
+    assert "PAD" not in str(err.value)
+
+
+@pytest.mark.parametrize("r", [+0.99e-9, -0.99e-9])
+def test_row_residual_just_within_the_limit_passes_and_is_zeroed(r):
+    m0 = m0_with_row_residual(r)
+    res = row_residual(m0)
+    assert res[1] == pytest.approx(abs(r), rel=1e-6)
+    out = clean_m0(m0, res, port_names=NAMES)
+    assert np.all(out.sum(axis=1) == 0.0)
+    assert np.array_equal(out, [[1.0, -1.0], [-1.0, 1.0]])
+
+
+def test_limit_is_locked_at_1e_minus_9():
+    assert ROW_RESIDUAL_LIMIT == 1e-9
+
+
+def laplacian(n, g):
+    """M0 of conductances g[(i, j)] between ports: zero row sums, m0ij = -g."""
+    m = np.zeros((n, n))
+    for (i, j), v in g.items():
+        m[i, j] -= v
+        m[j, i] -= v
+        m[i, i] += v
+        m[j, j] += v
+    return m
+
+
+def positive_off_diagonal(p):
+    """Ports 0-1-2 in a chain of 1 S; -p S between 0 and 2 gives m0_02 = +p.
+
+    Row absolute sums: row 0 is 2 + 2p, row 2 is 2: p = 2x is x of row 2's sum.
+    """
+    return laplacian(3, {(0, 1): 1.0 + p, (1, 2): 1.0, (0, 2): -p})
+
+
+def test_positive_off_diagonal_within_the_limit_is_zeroed():
+    m0 = positive_off_diagonal(2 * 0.99e-9)
+    out = clean_m0(m0, row_residual(m0), port_names=["A", "B", "C"])
+    assert out[0, 2] == 0.0 and out[2, 0] == 0.0
+    off = out - np.diag(np.diag(out))
+    assert np.array_equal(np.diag(out), -off.sum(axis=1))   # m0i0 := 0 by construction
+
+
+def test_positive_off_diagonal_past_the_limit_fails():
+    m0 = positive_off_diagonal(2 * 1.01e-9)
+    assert np.all(row_residual(m0) <= ROW_RESIDUAL_LIMIT)   # only the entry is wrong
+    with pytest.raises(RowResidualError, match="positive off-diagonal"):
+        clean_m0(m0, row_residual(m0), port_names=["A", "B", "C"])
+
+
+@pytest.mark.parametrize("small_first", [True, False])
+def test_positive_off_diagonal_past_the_limit_fails_in_either_position(small_first):
+    """Two positive off-diagonals, one within the limit and one far past it (1e-6 S on a
+    row of 2 to 4 S): the net fails whichever comes first in row order."""
+    small, big = 1e-9, 1e-6
+    a, b = (small, big) if small_first else (big, small)
+    m0 = laplacian(4, {(0, 1): 1.0, (1, 2): 1.0, (2, 3): 1.0, (0, 2): -a, (1, 3): -b})
+    assert np.all(row_residual(m0) <= ROW_RESIDUAL_LIMIT)
+    with pytest.raises(RowResidualError, match="positive off-diagonal"):
+        clean_m0(m0, row_residual(m0), port_names=["P0", "P1", "P2", "P3"])
+
+
+def test_nan_in_m0_fails():
+    """A NaN entry gives an infinite residual and fails, never a residual of 0."""
+    m0 = np.array([[1.0, np.nan], [-1.0, 1.0]])
+    assert row_residual(m0)[0] == np.inf
+    with pytest.raises(RowResidualError, match="PAD"):
+        clean_m0(m0, row_residual(m0), port_names=NAMES)
+
+
+def test_moments_unclean_keeps_the_residual():
+    G, C = ladder()
+    m = moments(G, C, [0, 2], clean=False)
+    assert m.residual.shape == (2,)
+    assert m.worst_residual <= ROW_RESIDUAL_LIMIT
+
+
+# --------------------------------------------------------------------------- singular nets
+
+
+def test_internal_node_without_resistor_names_the_node():
+    """n_lone carries only a capacitor: its G_ii row is empty."""
+    res = [[0, 1, R1], [1, 2, R2]]
+    cap = [[1, -1, CN], [3, -1, 1e-15], [3, 1, 1e-15]]
+    G, C = stamp(4, res, cap)
+    with pytest.raises(SingularNetError, match="n_lone"):
+        moments(G, C, [0, 2], names=["p0", "n1", "p2", "n_lone"])
+
+
+def test_island_of_internal_nodes_names_a_node_of_it():
+    """i1 - i2 joined by a resistor to each other only: positive diagonal, singular G_ii."""
+    res = [[0, 1, R1], [1, 2, R2], [3, 4, 10.0]]
+    G, C = stamp(5, res, [[1, -1, CN], [3, -1, 1e-15]])
+    with pytest.raises(SingularNetError, match=r"i1|i2"):
+        moments(G, C, [0, 2], names=["p0", "n1", "p2", "i1", "i2"])
+
+
+@pytest.mark.parametrize("value", [0.0, -50.0, float("nan")])
+def test_resistor_not_positive_raises(value):
+    with pytest.raises(MNAError, match="resistor 1"):
+        stamp(3, [[0, 1, R1], [1, 2, value]], [[1, -1, CN]])
+
+
+def test_port_listed_twice_raises():
+    G, C = ladder()
+    with pytest.raises(MNAError, match="twice"):
+        moments(G, C, [0, 2, 0])
+
+
+def test_factor_internal_of_no_internal_node_is_none():
+    G, _ = ladder()
+    assert mna.factor_internal(G[:0, :0]) is None

@@ -1,0 +1,154 @@
+"""The characterised netlist (`ucpad assemble`), architecture section 9, first paragraph.
+
+build/{corner}/CELL.sp is the extracted device netlist with each port net's RC network
+replaced by its Liao-Dai subcircuit: every device line is kept as extracted; every
+resistor (all lie on port nets) and every capacitor with an end on a port net is taken
+out, and one instance of ``CELL__PIN`` per port net joins its terminals. Capacitors
+between other nets are kept as extracted. Supplies stay nets of the cell (ideal sources
+are the bench's).
+
+Coupling kept on the other side (second review of the plan, case 1): a capacitor from a
+port-net node to a net that is not reduced (an internal net, a well) is grounded inside
+the port net's model; its other end keeps the load as a capacitor of the same value from
+that end to ground, so the internal net's total capacitance is unchanged. A capacitor
+from a port net to a supply or to another port net needs nothing more (a supply is an AC
+ground; the other port net's own model grounds it too).
+
+The subcircuit's ports follow the kit's SPICE view of the cell (sky130_fd_io.spice), so
+the netlist drops in where the kit's does.
+"""
+
+from __future__ import annotations
+
+import re
+import time
+from collections import defaultdict
+from pathlib import Path
+
+from . import kit as kitmod
+from .netlist import Netlist, read as read_netlist
+from .portnet import port_nets
+from .reduce import (ReduceError, load_port_nets, model_name, rc_netlist_path,
+                     reduce_dir, signal_pins)
+
+
+class AssembleError(Exception):
+    """The characterised netlist cannot be written; the message names the cause."""
+
+
+def kit_ports(k: kitmod.Kit, cell: str) -> list[str]:
+    """Port order of the cell's .SUBCKT line in the kit's SPICE view."""
+    return subckt_ports(k.io_spice.read_text(encoding="utf-8", errors="replace"), cell,
+                        str(k.io_spice))
+
+
+def subckt_ports(text: str, cell: str, where: str = "netlist") -> list[str]:
+    """Ports of `.SUBCKT cell` in SPICE text: its line and every `+` line after it;
+    comment and blank lines between them are passed over, as SPICE reads them."""
+    lines = text.splitlines()
+    for i, line in enumerate(lines):
+        tok = line.split()
+        if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1] == cell:
+            ports = tok[2:]
+            for nxt in lines[i + 1:]:
+                s = nxt.strip()
+                if not s or s.startswith("*"):
+                    continue
+                if not s.startswith("+"):
+                    break
+                ports += s[1:].split()
+            return ports
+    raise AssembleError(f"{where} has no .SUBCKT {cell}")
+
+
+def supply_pins(build: Path, cell: str) -> set[str]:
+    import json
+    pins = json.loads((Path(build) / "extract" / kitmod.short_name(cell) / "pins.json").read_text())
+    return {p["name"] for p in pins if p["class"] in ("power", "ground")}
+
+
+def assemble_text(nl: Netlist, cell: str, nets, models: dict[str, str],
+                  supplies: set[str], ports: list[str], header: str) -> tuple[str, dict]:
+    """Text of the characterised netlist and a summary of what was replaced.
+
+    nets: the cell's port nets; models: model subcircuit text by port-net name.
+    """
+    on_port = {}
+    for net in nets:
+        for node in net.nodes:
+            on_port[node] = net.name
+    missing = [p for p in ports if p not in nl.ports]
+    if missing:
+        raise AssembleError(f"{cell}: kit pins missing from the extracted netlist: {missing}")
+
+    lines = [header]
+    for net in nets:
+        if net.name not in models:
+            raise AssembleError(f"{cell}: no reduced model for port net {net.name}")
+        lines.append(models[net.name].rstrip("\n"))
+    lines.append(f".subckt {cell} " + " ".join(ports))
+    for d in nl.devices:
+        lines.append(d.text)
+    kept = moved = dropped = 0
+    for e in nl.res:
+        if e.a not in on_port or e.b not in on_port:
+            raise AssembleError(f"{cell}: resistor {e.name} ({e.a}, {e.b}) is not on a port net")
+    for e in nl.caps:
+        pa, pb = e.a in on_port, e.b in on_port
+        if not pa and not pb:
+            lines.append(f"{e.name} {e.a} {e.b} {e.value!r}")
+            kept += 1
+        elif pa and pb:
+            dropped += 1
+        else:
+            other = e.b if pa else e.a
+            if other in supplies:
+                dropped += 1
+            else:
+                lines.append(f"{e.name}_kept {other} 0 {e.value!r}")
+                moved += 1
+    for net in nets:
+        name = model_name(cell, net.name)
+        lines.append(f"X{name} " + " ".join(net.port_nodes) + f" {name}")
+    lines.append(f".ends {cell}")
+    summary = dict(devices=len(nl.devices), caps_kept=kept, caps_moved_to_other_end=moved,
+                   caps_in_models=dropped, port_nets=len(nets), resistors_replaced=len(nl.res))
+    return "\n".join(lines) + "\n", summary
+
+
+def model_texts(build: Path, cell: str, nets) -> dict[str, str]:
+    d = reduce_dir(build, cell)
+    out = {}
+    for net in nets:
+        path = d / f"{model_name(cell, net.name)}.sp"
+        if not path.is_file():
+            raise AssembleError(f"{cell}: {path} is missing: run `ucpad reduce` first")
+        out[net.name] = path.read_text()
+    return out
+
+
+def assemble_cell(build: Path, cell: str, corner: str = kitmod.DEFAULT_CORNER) -> Path:
+    """Write build/{corner}/CELL.sp and return its path."""
+    if corner not in kitmod.CORNERS:
+        raise AssembleError(f"corner {corner!r} is not one of {', '.join(kitmod.CORNERS)}")
+    t0 = time.perf_counter()
+    build = Path(build)
+    k = kitmod.kit()
+    src = rc_netlist_path(build, cell)
+    nl = read_netlist(src)
+    nets = port_nets(nl, cell, signal_pins(build, cell))
+    header = (f"* Generated by `ucpad assemble` (ucpad.assemble) from {src} and the Liao-Dai "
+              f"models in {reduce_dir(build, cell)}; corner {corner}; do not edit.")
+    text, summary = assemble_text(nl, cell, nets, model_texts(build, cell, nets),
+                                  supply_pins(build, cell), kit_ports(k, cell), header)
+    out = build / corner / f"{cell}.sp"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(f"assemble {cell} ({corner}): {summary['port_nets']} port nets, "
+          f"{summary['caps_moved_to_other_end']} coupling capacitors kept at their other end, "
+          f"{time.perf_counter() - t0:.1f} s -> {out}")
+    return out
+
+
+def main_assemble(cells: list[str], build: Path, corner: str) -> list[Path]:
+    return [assemble_cell(Path(build), kitmod.cell_name(c), corner) for c in cells]

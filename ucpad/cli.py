@@ -1,0 +1,71 @@
+"""Command line: `ucpad extract|reduce|assemble|figures|all` (architecture section 2).
+
+Each stage reads files and writes files under --build (default build/); `ucpad all` runs
+extract, reduce and assemble for the default cells at the default corner (tt). The stages
+of later issues (verify, spef, characterize, liberty) are named here and exit with an error
+that names their row on signoff/pending.
+"""
+
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import kit as kitmod
+
+UNBUILT = {
+    "verify": "unbuilt:release1:step_gate",
+    "spef": "unbuilt:release1:spef",
+    "characterize": "unbuilt:release2:characterize",
+    "liberty": "unbuilt:release2:liberty",
+}
+
+
+def _cells(args) -> list[str]:
+    return [kitmod.cell_name(c) for c in (args.cell or kitmod.DEFAULT_CELLS)]
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="ucpad", description=__doc__.splitlines()[0])
+    ap.add_argument("--build", type=Path, default=Path("build"), help="build folder")
+    sub = ap.add_subparsers(dest="stage", required=True)
+    for name in ("extract", "reduce", "assemble", "all"):
+        p = sub.add_parser(name)
+        p.add_argument("--cell", action="append", help="cell (short or kit name); repeatable")
+        p.add_argument("--corner", default=kitmod.DEFAULT_CORNER)
+        p.add_argument("--kit", default=None, help="kit name (default $PDK, else sky130A)")
+    p = sub.add_parser("figures", help="release-1 figures of one pad (the signoff bench)")
+    p.add_argument("--cell", required=True)
+    p.add_argument("--netlist", default=None, help="default: $SIGNOFF_NETLIST")
+    for name in UNBUILT:
+        sub.add_parser(name)
+    args = ap.parse_args(argv)
+
+    try:
+        if args.stage in UNBUILT:
+            print(f"ucpad {args.stage}: not built yet (signoff/pending row "
+                  f"{UNBUILT[args.stage]})", file=sys.stderr)
+            return 2
+        if args.stage in ("extract", "reduce", "assemble", "all"):
+            kitmod.kit(args.kit)
+        if args.stage in ("extract", "all"):
+            from .extract import main_extract
+            main_extract(_cells(args), args.build)
+        if args.stage in ("reduce", "all"):
+            from .reduce import main_reduce
+            main_reduce(_cells(args), args.build)
+        if args.stage in ("assemble", "all"):
+            from .assemble import main_assemble
+            main_assemble(_cells(args), args.build, args.corner)
+        if args.stage == "figures":
+            from .figures import main_figures
+            return main_figures(args.cell, args.netlist, args.build)
+    except Exception as exc:  # every stage error ends the command with its message
+        print(f"ucpad {args.stage}: {type(exc).__name__}: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

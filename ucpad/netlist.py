@@ -1,0 +1,199 @@
+"""Reader of the flat SPICE that Magic's ext2spice writes (architecture section 2).
+
+One subcircuit: its ports, its devices (X and M lines: nodes, model, parameters), its
+resistors and its capacitors. Continuation lines (+) are joined and comment lines (*)
+dropped. Any other element letter, a value that is not a SPICE number, or a line outside
+the subcircuit is an error that names the file and the line: nothing is skipped.
+"""
+
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6,
+           "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+_NUM = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|mil|[tgkmunpfa])?[a-z]*$",
+                  re.IGNORECASE)
+
+
+class NetlistError(Exception):
+    """A netlist that cannot be read; the message names the file and line."""
+
+
+def spice_number(text: str) -> float:
+    """Value of a SPICE number such as '0.129f', '24.27', '-0', '1meg'; ValueError if not one."""
+    m = _NUM.match(text.strip())
+    if not m:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    scale = _SUFFIX[m.group(2).lower()] if m.group(2) else 1.0
+    return float(m.group(1)) * scale
+
+
+@dataclass
+class Device:
+    """A device instance: X or M line. nodes in the line's order."""
+
+    name: str
+    nodes: list[str]
+    model: str
+    params: dict[str, str]
+    line: int
+    text: str
+
+
+@dataclass
+class Element:
+    """A two-terminal R or C element with its value in ohm or farad."""
+
+    name: str
+    a: str
+    b: str
+    value: float
+    line: int
+
+
+@dataclass
+class Netlist:
+    """One flat subcircuit."""
+
+    path: str
+    name: str
+    ports: list[str]
+    devices: list[Device] = field(default_factory=list)
+    res: list[Element] = field(default_factory=list)
+    caps: list[Element] = field(default_factory=list)
+
+    def nodes(self) -> set[str]:
+        """Every node named by a port, device, resistor or capacitor."""
+        out = set(self.ports)
+        for d in self.devices:
+            out.update(d.nodes)
+        for e in self.res:
+            out.update((e.a, e.b))
+        for e in self.caps:
+            out.update((e.a, e.b))
+        return out
+
+
+def _logical_lines(path: Path):
+    """(first physical line number, joined text) for each logical line."""
+    cur, start = None, 0
+    with open(path, encoding="utf-8") as fh:
+        for num, raw in enumerate(fh, 1):
+            line = raw.rstrip("\n")
+            if not line.strip() or line.lstrip().startswith("*"):
+                continue
+            if line.startswith("+"):
+                if cur is None:
+                    raise NetlistError(f"{path}:{num}: continuation line with nothing to continue")
+                cur += " " + line[1:].strip()
+                continue
+            if cur is not None:
+                yield start, cur
+            cur, start = line.strip(), num
+    if cur is not None:
+        yield start, cur
+
+
+def read(path, cell: str | None = None) -> Netlist:
+    """Read the flat subcircuit in ``path``.
+
+    cell: the subcircuit's expected name; a file without it raises NetlistError.
+    The file must hold exactly one subcircuit.
+    """
+    subs = read_all(path)
+    if len(subs) != 1:
+        raise NetlistError(f"{path}: {len(subs)} subcircuits; one flat subcircuit is expected")
+    net = next(iter(subs.values()))
+    if cell is not None and net.name != cell:
+        raise NetlistError(f"{path}: subcircuit is {net.name!r}, expected {cell!r}")
+    return net
+
+
+#: Depth of nested .include files read, by count.
+MAX_INCLUDE_DEPTH = 8
+
+
+def read_all(path, _subs: dict | None = None, _depth: int = 0) -> dict[str, Netlist]:
+    """Every subcircuit in ``path`` by name (a file of models and the cell that uses them).
+
+    `.include FILE` (quoted or not, relative to the including file) is read in place, as
+    SPICE reads it, up to MAX_INCLUDE_DEPTH deep. Every other line must lie inside a
+    subcircuit; a name defined twice is an error.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"{path}: no such netlist")
+    if _depth > MAX_INCLUDE_DEPTH:
+        raise NetlistError(f"{path}: .include nested deeper than {MAX_INCLUDE_DEPTH}")
+    subs: dict[str, Netlist] = {} if _subs is None else _subs
+    net: Netlist | None = None
+    for num, text in _logical_lines(path):
+        tok = text.split()
+        head = tok[0].lower()
+        where = f"{path}:{num}"
+        if head == ".include":
+            if net is not None:
+                raise NetlistError(f"{where}: .include inside .subckt {net.name}")
+            arg = text.split(None, 1)[1].strip() if len(tok) > 1 else ""
+            arg = arg.strip("'\"")
+            if not arg:
+                raise NetlistError(f"{where}: .include without a file")
+            inc = Path(arg)
+            if not inc.is_absolute():
+                inc = path.parent / inc
+            read_all(inc, subs, _depth + 1)
+            continue
+        if head == ".subckt":
+            if net is not None:
+                raise NetlistError(f"{where}: .subckt inside .subckt {net.name}")
+            if len(tok) < 2:
+                raise NetlistError(f"{where}: .subckt without a name")
+            if tok[1] in subs:
+                raise NetlistError(f"{where}: subcircuit {tok[1]} is defined twice")
+            net = Netlist(path=str(path), name=tok[1], ports=tok[2:])
+            continue
+        if head == ".ends":
+            if net is None:
+                raise NetlistError(f"{where}: .ends before .subckt")
+            subs[net.name] = net
+            net = None
+            continue
+        if head == ".end":
+            continue
+        if net is None:
+            raise NetlistError(f"{where}: line outside a subcircuit: {text[:60]!r}")
+        kind = head[0]
+        try:
+            if kind in "xm":
+                k = next((i for i, t in enumerate(tok) if "=" in t), len(tok))
+                if k < 3:
+                    raise ValueError("device with no nodes or no model")
+                params = {}
+                for t in tok[k:]:
+                    if "=" not in t:
+                        raise ValueError(f"parameter without '=': {t!r}")
+                    key, val = t.split("=", 1)
+                    params[key.lower()] = val
+                net.devices.append(Device(tok[0], tok[1:k - 1], tok[k - 1], params, num, text))
+            elif kind in "rc":
+                if len(tok) != 4:
+                    raise ValueError(f"expected 'NAME a b value', got {len(tok)} fields")
+                el = Element(tok[0], tok[1], tok[2], spice_number(tok[3]), num)
+                if kind == "r":
+                    if not el.value > 0:
+                        raise ValueError(f"resistor value {tok[3]} is not positive")
+                    net.res.append(el)
+                else:
+                    net.caps.append(el)
+            else:
+                raise ValueError(f"element kind {tok[0][0]!r} is not read by this stage")
+        except ValueError as exc:
+            raise NetlistError(f"{where}: {exc}: {text[:80]!r}") from None
+    if net is not None:
+        raise NetlistError(f"{path}: .subckt {net.name} has no .ends (truncated file?)")
+    if not subs:
+        raise NetlistError(f"{path}: no .subckt found")
+    return subs

@@ -1,0 +1,137 @@
+"""The reduction stage (`ucpad reduce`), architecture sections 4 to 6.
+
+For each port net of a pad's flat RC netlist: its moments M0, M1 (mna), a Liao-Dai
+model (liaodai.reduce_net) written as the subcircuit ``CELL__PIN``, and a PRIMA model
+(prima.reduce, K = ``PRIMA_K``) stamped as a simulation model ``CELL__PIN__prima``. The
+report gives, per net, the terminals, the element counts of the full network beside the
+model's, q and K of PRIMA, the PSD figure, the M0 row residual and the wall time.
+
+Inputs: build/extract/SHORT/CELL.rc.spice and pins.json (the extraction stage).
+Outputs: build/reduce/SHORT/CELL__PIN.sp, CELL__PIN.prima.sp, report.json.
+"""
+
+from __future__ import annotations
+
+import json
+import re
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import kit as kitmod
+from . import liaodai, mna, prima
+from .netlist import read as read_netlist
+from .portnet import PortNet, port_nets
+
+#: Block moments matched by PRIMA in release 1 until the step gate chooses the order
+#: (issue of the method's first slice: K = 2 for now).
+PRIMA_K = 2
+
+
+class ReduceError(Exception):
+    """A net that could not be reduced; the message names the cell and net."""
+
+
+def model_name(cell: str, pin: str) -> str:
+    """Subcircuit name of a port net's model: CELL__PIN, with [ ] and other marks as _."""
+    return f"{cell}__{re.sub(r'[^A-Za-z0-9_]', '_', pin)}"
+
+
+def extract_dir(build: Path, cell: str) -> Path:
+    return Path(build) / "extract" / kitmod.short_name(cell)
+
+
+def reduce_dir(build: Path, cell: str) -> Path:
+    return Path(build) / "reduce" / kitmod.short_name(cell)
+
+
+def rc_netlist_path(build: Path, cell: str) -> Path:
+    return extract_dir(build, cell) / f"{cell}.rc.spice"
+
+
+def signal_pins(build: Path, cell: str) -> list[str]:
+    """Signal pins in kit order, from the extraction's pins.json."""
+    path = extract_dir(build, cell) / "pins.json"
+    if not path.is_file():
+        raise ReduceError(f"{cell}: {path} is missing: run `ucpad extract` first")
+    pins = json.loads(path.read_text())
+    out = [p["name"] for p in pins if p["class"] == "signal"]
+    if not out:
+        raise ReduceError(f"{cell}: {path} lists no signal pin")
+    return out
+
+
+def load_port_nets(build: Path, cell: str) -> list[PortNet]:
+    """Port nets of the cell's extracted RC netlist."""
+    path = rc_netlist_path(build, cell)
+    nl = read_netlist(path)
+    return port_nets(nl, cell, signal_pins(build, cell))
+
+
+def prima_psd(pm, net: PortNet) -> float:
+    """The PSD figure of a PRIMA model (prima.psd_min_rel). A net with no resistor (a pin
+    node alone) has G~ = 0 by construction: only C~ is judged there."""
+    if len(net.res) == 0:
+        return float(prima.eig_ratio(pm.ct, "C~"))
+    return float(prima.psd_min_rel(pm))
+
+
+def reduce_net(net: PortNet) -> dict:
+    """Moments, Liao-Dai and PRIMA models of one port net; returns the report row and
+    the two subcircuit texts (keys 'ld_text', 'prima_text')."""
+    t0 = time.perf_counter()
+    G, C = net.matrices()
+    try:
+        mom = mna.moments(G, C, net.ports, names=net.nodes)
+    except mna.MNAError as exc:
+        raise ReduceError(f"{net.cell} {net.name}: {exc}") from exc
+    name = model_name(net.cell, net.name)
+    ld = liaodai.reduce_net(G, C, net.ports, net.nodes, name)
+    ld_text = liaodai.subckt(ld, name)
+    pm = prima.reduce(G, C, net.ports, K=PRIMA_K, names=net.nodes)
+    prima_text = prima.subckt(pm, name + "__prima", net.port_nodes)
+    counts = liaodai.counts(ld)
+    row = dict(
+        net=net.name, pins=net.pins, terminals=net.n_terminals,
+        full=dict(r=int(len(net.res)), c=int(len(net.cap)), nodes=len(net.nodes)),
+        model=counts,
+        model_larger=bool(counts["r"] + counts["c"] > len(net.res) + len(net.cap)),
+        ctot_ff=mom.ctot * 1e15,
+        m0_row_residual=mom.worst_residual,
+        prima=dict(q=int(pm.q), K=int(pm.K), psd_min_rel=prima_psd(pm, net)),
+        clamped=ld.clamped,
+        clamp_worst=(None if ld.worst_deficit is None else
+                     dict(port=ld.worst_deficit[0], deficit_ff=ld.worst_deficit[1] * 1e15)),
+        parts=int(ld.parts), promoted=len(ld.promoted), rounds=int(ld.rounds),
+        seconds=time.perf_counter() - t0,
+    )
+    return dict(row=row, ld_text=ld_text, prima_text=prima_text, name=name)
+
+
+def reduce_cell(build: Path, cell: str) -> dict:
+    """Reduce every port net of `cell`; write the subcircuits and report.json."""
+    t0 = time.perf_counter()
+    out = reduce_dir(build, cell)
+    out.mkdir(parents=True, exist_ok=True)
+    for old in out.glob("*.sp"):
+        old.unlink()
+    rows = []
+    for net in load_port_nets(build, cell):
+        res = reduce_net(net)
+        (out / f"{res['name']}.sp").write_text(res["ld_text"])
+        (out / f"{res['name']}.prima.sp").write_text(res["prima_text"])
+        rows.append(res["row"])
+    report = dict(cell=cell, nets=rows, prima_K=PRIMA_K,
+                  seconds=time.perf_counter() - t0)
+    (out / "report.json").write_text(json.dumps(report, indent=1))
+    return report
+
+
+def main_reduce(cells: list[str], build: Path) -> list[dict]:
+    reports = []
+    for c in cells:
+        rep = reduce_cell(Path(build), kitmod.cell_name(c))
+        print(f"reduce {rep['cell']}: {len(rep['nets'])} port nets in {rep['seconds']:.1f} s")
+        reports.append(rep)
+    return reports
