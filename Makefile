@@ -4,6 +4,9 @@
 PYTHON ?= python3
 BUILD  ?= build
 CORNER ?= tt
+# One BLAS thread a process: the runs share the cores (one thread a run).
+export OPENBLAS_NUM_THREADS = 1
+export OMP_NUM_THREADS = 1
 
 .PHONY: install run test pytest extract reduce assemble signoff
 

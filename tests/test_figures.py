@@ -17,7 +17,7 @@ R, C = 200.0, 30e-15
 def model(tmp_path, body, ports="a b", name="top__PAD"):
     path = tmp_path / "model.sp"
     path.write_text(f".subckt {name} {ports}\n{body}.ends\n")
-    return read_all(path)[name]
+    return read_all(path, positive_r=False)[name]
 
 
 # Liao-Dai T branch of a uniform line (R, C) between ports a and b, finding O1:
@@ -64,9 +64,21 @@ def test_model_whose_ports_differ_from_the_terminals_fails(tmp_path):
         model_moments(model(tmp_path, T, ports="a b c"), ["a", "b"])
 
 
-def test_model_with_a_resistor_to_ground_fails(tmp_path):
-    with pytest.raises(FigureError, match="resistor to ground"):
-        model_moments(model(tmp_path, T + "R2 b 0 1meg\n"), ["a", "b"])
+def test_model_resistor_to_ground_is_measured_in_m0(tmp_path):
+    """A resistor to ground is stamped, not refused: 1 Mohm at b adds 1e-6 S to m0_bb,
+    so M0's row b no longer sums to 0 and m0_rel_err sees it; a negative one is read as
+    it is (min_r_ohm judges it)."""
+    base = model_moments(model(tmp_path, T), ["a", "b"]).m0
+    grounded = model_moments(model(tmp_path, T + "R2 b 0 1meg\n"), ["a", "b"]).m0
+    assert grounded[1, 1] - base[1, 1] == pytest.approx(1e-6, rel=1e-9)
+    assert grounded[0, 0] == pytest.approx(base[0, 0], rel=1e-12)
+    neg = model_moments(model(tmp_path, T + "R2 b 0 -1meg\n"), ["a", "b"]).m0
+    assert neg[1, 1] - base[1, 1] == pytest.approx(-1e-6, rel=1e-9)
+
+
+def test_model_resistor_with_both_ends_on_ground_fails(tmp_path):
+    with pytest.raises(FigureError, match="R9"):
+        model_moments(model(tmp_path, T + "R9 0 0 1k\n"), ["a", "b"])
 
 
 def test_model_with_a_capacitor_on_ground_only_fails(tmp_path):

@@ -208,3 +208,16 @@ def test_port_listed_twice_raises():
 def test_factor_internal_of_no_internal_node_is_none():
     G, _ = ladder()
     assert mna.factor_internal(G[:0, :0]) is None
+
+
+def test_one_port_net_with_internal_rc_has_zero_m0_and_small_residual():
+    """A pin with a dangling RC arm (pin - 10 ohm - n1 - 20 ohm - n2, 1 fF at each node):
+    M0 = 0, M1 = 3 fF; the one-port residual is measured against g_pp and G_pi K, not
+    against M0 itself (which would give 1 for any round-off)."""
+    res = np.array([(0, 1, 10.0), (1, 2, 20.0)])
+    cap = np.array([(0, -1, 1e-15), (1, -1, 1e-15), (2, -1, 1e-15)])
+    G, C = mna.stamp(3, res, cap)
+    m = mna.moments(G, C, [0])
+    assert m.m0[0, 0] == 0.0
+    assert m.m1[0, 0] == pytest.approx(3e-15, rel=1e-12)
+    assert m.worst_residual <= mna.ROW_RESIDUAL_LIMIT

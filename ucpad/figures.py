@@ -41,7 +41,11 @@ class FigureError(Exception):
 
 
 def model_moments(sub: Netlist, port_order: list[str]) -> mna.Moments:
-    """M0, M1 of a model subcircuit with its ports in ``port_order`` (by name)."""
+    """M0, M1 of a model subcircuit with its ports in ``port_order`` (by name).
+
+    A resistor to ground (node 0) is stamped on its other end's diagonal: a Liao-Dai port
+    net has none (m0i0 is 0), so any such resistor shows in m0_rel_err.
+    """
     if sorted(sub.ports) != sorted(port_order):
         raise FigureError(f"model {sub.name}: ports {len(sub.ports)} differ from the net's "
                           f"terminals {len(port_order)}")
@@ -58,9 +62,14 @@ def model_moments(sub: Netlist, port_order: list[str]) -> mna.Moments:
             nodes.append(n)
         return index[n]
 
-    res = [(idx(e.a), idx(e.b), e.value) for e in sub.res]
-    if any(a < 0 or b < 0 for a, b, _ in res):
-        raise FigureError(f"model {sub.name}: a resistor to ground (m0i0 is 0 on port nets)")
+    res = []
+    for e in sub.res:
+        a, b = idx(e.a), idx(e.b)
+        if a < 0 and b < 0:
+            raise FigureError(f"model {sub.name}: resistor {e.name} has both ends on ground")
+        if a < 0:
+            a, b = b, -1
+        res.append((a, b, e.value))
     cap = []
     for e in sub.caps:
         a, b = idx(e.a), idx(e.b)
@@ -69,7 +78,10 @@ def model_moments(sub: Netlist, port_order: list[str]) -> mna.Moments:
         if a < 0:
             a, b = b, -1
         cap.append((a, b, e.value))
-    G, C = mna.stamp(len(nodes), np.array(res).reshape(-1, 3), np.array(cap).reshape(-1, 3))
+    # A model is judged, not trusted: a negative or grounded resistor is stamped as it is,
+    # so that min_r_ohm and m0_rel_err measure it.
+    G, C = mna.stamp(len(nodes), np.array(res).reshape(-1, 3), np.array(cap).reshape(-1, 3),
+                     allow_negative=True)
     return mna.moments(G, C, list(range(len(port_order))), names=nodes, clean=False)
 
 
@@ -139,7 +151,7 @@ def figures(cell: str, netlist_path: Path, build: Path) -> dict[str, float]:
     build = Path(build)
     nets = load_port_nets(build, cell)
     full = read_netlist(rc_netlist_path(build, cell))
-    subs = read_all(netlist_path)
+    subs = read_all(netlist_path, positive_r=False)
     if cell not in subs:
         raise FigureError(f"{netlist_path} has no .subckt {cell}")
     top = subs[cell]

@@ -68,37 +68,40 @@ class Moments:
         return float(self.residual.max()) if self.residual.size else 0.0
 
 
-def stamp(n: int, res: np.ndarray, cap: np.ndarray) -> tuple[sp.csr_matrix, sp.csr_matrix]:
+def stamp(n: int, res: np.ndarray, cap: np.ndarray,
+          allow_negative: bool = False) -> tuple[sp.csr_matrix, sp.csr_matrix]:
     """Conductance and capacitance matrices of an RC network.
 
-    n: number of nodes. res: (m, 3) rows (a, b, R ohm), a and b node indices, R > 0.
-    cap: (k, 3) rows (a, b, C farad); b = -1 grounds the capacitor (its other end is off
-    the net). Returns G, C as (n, n) symmetric CSR matrices.
+    n: number of nodes. res: (m, 3) rows (a, b, R ohm), a and b node indices; b = -1 puts
+    the resistor to ground (its other end is off the net). cap: (k, 3) rows (a, b, C
+    farad); b = -1 grounds the capacitor. R must be positive and finite; with
+    allow_negative (a model judged by its figures) any finite non-zero R is stamped.
+    Returns G, C as (n, n) symmetric CSR matrices.
     """
     res = np.asarray(res, dtype=float).reshape(-1, 3)
     cap = np.asarray(cap, dtype=float).reshape(-1, 3)
-    # 'not (R > 0)' so that a NaN value fails too; an infinite R is no wire either
-    badmask = ~(res[:, 2] > 0) | ~np.isfinite(res[:, 2]) if res.size else np.zeros(0, bool)
-    if np.any(badmask):
-        bad = int(np.argmax(badmask))
-        raise MNAError(f"resistor {bad} has non-positive or non-finite value {res[bad, 2]!r}")
-    g = 1.0 / res[:, 2] if res.size else np.zeros(0)
-    a = res[:, 0].astype(int)
-    b = res[:, 1].astype(int)
-    rows = np.concatenate([a, b, a, b])
-    cols = np.concatenate([a, b, b, a])
-    vals = np.concatenate([g, g, -g, -g])
-    G = sp.coo_matrix((vals, (rows, cols)), shape=(n, n)).tocsr()
-
-    ca = cap[:, 0].astype(int)
-    cb = cap[:, 1].astype(int)
-    cv = cap[:, 2]
-    fl = cb >= 0
-    rows = np.concatenate([ca, cb[fl], ca[fl], cb[fl]])
-    cols = np.concatenate([ca, cb[fl], cb[fl], ca[fl]])
-    vals = np.concatenate([cv, cv[fl], -cv[fl], -cv[fl]])
-    C = sp.coo_matrix((vals, (rows, cols)), shape=(n, n)).tocsr()
+    if res.size:
+        bad = ~np.isfinite(res[:, 2]) | (res[:, 2] == 0)
+        if not allow_negative:
+            bad |= ~(res[:, 2] > 0)
+        if np.any(bad):
+            k = int(np.argmax(bad))
+            raise MNAError(f"resistor {k} has value {res[k, 2]!r}: not a positive, finite "
+                           "resistance" if not allow_negative else
+                           f"resistor {k} has value {res[k, 2]!r}: zero or not finite")
+    G = _stamp_pairs(n, res[:, 0].astype(int), res[:, 1].astype(int),
+                     1.0 / res[:, 2] if res.size else np.zeros(0))
+    C = _stamp_pairs(n, cap[:, 0].astype(int), cap[:, 1].astype(int), cap[:, 2])
     return G, C
+
+
+def _stamp_pairs(n: int, a: np.ndarray, b: np.ndarray, v: np.ndarray) -> sp.csr_matrix:
+    """Symmetric stamp of two-terminal admittances v between a and b (b = -1: ground)."""
+    fl = b >= 0
+    rows = np.concatenate([a, b[fl], a[fl], b[fl]])
+    cols = np.concatenate([a, b[fl], b[fl], a[fl]])
+    vals = np.concatenate([v, v[fl], -v[fl], -v[fl]])
+    return sp.coo_matrix((vals, (rows, cols)), shape=(n, n)).tocsr()
 
 
 def split(M: sp.spmatrix, ports: np.ndarray) -> tuple:
@@ -168,7 +171,14 @@ def moments(G: sp.spmatrix, C: sp.spmatrix, ports, names: list[str] | None = Non
     m1 = np.asarray(m1)
     m0 = 0.5 * (m0 + m0.T)
     m1 = 0.5 * (m1 + m1.T)
-    residual = row_residual(m0)
+    if len(ports) == 1:
+        # A one-port net: M0 is the single entry g_pp - G_pi K, 0 in exact arithmetic, so
+        # |row sum| / |row| would be 1 for any round-off. Its residual is measured against
+        # the terms it is the difference of: |m0| / (|g_pp| + |G_pi K|).
+        terms = abs(float(Gpp.toarray()[0, 0])) + abs(float(np.asarray(Gpi @ K).sum()))
+        residual = np.array([abs(m0[0, 0]) / terms if terms else 0.0])
+    else:
+        residual = row_residual(m0)
     if clean:
         m0 = clean_m0(m0, residual, limit, [names[p] for p in ports] if names else None)
     return Moments(m0=m0, m1=m1, residual=residual)

@@ -8,6 +8,7 @@ the subcircuit is an error that names the file and the line: nothing is skipped.
 
 from __future__ import annotations
 
+import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -116,12 +117,15 @@ def read(path, cell: str | None = None) -> Netlist:
 MAX_INCLUDE_DEPTH = 8
 
 
-def read_all(path, _subs: dict | None = None, _depth: int = 0) -> dict[str, Netlist]:
+def read_all(path, positive_r: bool = True, _subs: dict | None = None,
+             _depth: int = 0) -> dict[str, Netlist]:
     """Every subcircuit in ``path`` by name (a file of models and the cell that uses them).
 
     `.include FILE` (quoted or not, relative to the including file) is read in place, as
     SPICE reads it, up to MAX_INCLUDE_DEPTH deep. Every other line must lie inside a
-    subcircuit; a name defined twice is an error.
+    subcircuit; a name defined twice is an error. positive_r: a resistor must be > 0 (an
+    extracted netlist); with False any finite non-zero value is read, so that a figure
+    such as the least resistance of a model can measure a negative one.
     """
     path = Path(path)
     if not path.is_file():
@@ -144,7 +148,7 @@ def read_all(path, _subs: dict | None = None, _depth: int = 0) -> dict[str, Netl
             inc = Path(arg)
             if not inc.is_absolute():
                 inc = path.parent / inc
-            read_all(inc, subs, _depth + 1)
+            read_all(inc, positive_r, subs, _depth + 1)
             continue
         if head == ".subckt":
             if net is not None:
@@ -183,8 +187,10 @@ def read_all(path, _subs: dict | None = None, _depth: int = 0) -> dict[str, Netl
                     raise ValueError(f"expected 'NAME a b value', got {len(tok)} fields")
                 el = Element(tok[0], tok[1], tok[2], spice_number(tok[3]), num)
                 if kind == "r":
-                    if not el.value > 0:
+                    if positive_r and not el.value > 0:
                         raise ValueError(f"resistor value {tok[3]} is not positive")
+                    if el.value == 0 or not math.isfinite(el.value):
+                        raise ValueError(f"resistor value {tok[3]} is zero or not finite")
                     net.res.append(el)
                 else:
                     net.caps.append(el)
