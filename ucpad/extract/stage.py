@@ -324,6 +324,17 @@ def markdown(report: dict, command: str) -> str:
     if "merges" in r:
         merges = "; ".join(" = ".join(g) for g in r["merges"]) or "none"
         lines.append(f"Signal-net merges (netlist and Magic's shorted-port warnings): {merges}.")
+        once = report.get("coupling_once")
+        if once:
+            lines.append(
+                f"Coupling counted once (Magic issue 550: resistance extraction grounds each "
+                f"coupling capacitance on the split net's nodes and ext2spice keeps the "
+                f"original coupling capacitor): {once['removed_capacitors']} original coupling "
+                f"capacitors on signal nets removed ({once['removed_ff']:.1f} fF), "
+                f"{once['kept_at_other_end']} of them kept at their other, unsplit end as "
+                f"capacitors to the substrate node ({once['kept_ff']:.1f} fF). The RC totals "
+                f"below are after this correction; Magic's own netlist is kept beside it as "
+                f"CELL.rc.magic.spice.")
     if r.get("nets"):
         ratios = sorted(n["excess_over_coupling"] for n in r["nets"]
                         if n["excess_over_coupling"] is not None)

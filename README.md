@@ -30,13 +30,58 @@ A stage runs alone as `python3 -m ucpad extract|reduce|assemble [--cell gpiov2]`
 
 | stage | what it does | where |
 |---|---|---|
-| extract | flat copy with the top labels only, metal straps as metal, `extresist include` per signal net before `extract all`; C-only run of the same copy; checks | `ucpad/extract/`, `tcl/` |
-| reduce | port nets, M0 and M1 (mna), PRIMA (K = 2), Liao–Dai synthesis | `ucpad/portnet.py`, `mna.py`, `prima.py`, `liaodai.py`, `reduce.py` |
-| assemble | device netlist with each port net replaced by its Liao–Dai subcircuit | `ucpad/assemble.py` |
+| extract | flat copy with the top labels only, metal straps as metal, `extresist include` per signal net before `extract all`; C-only run of the same copy; coupling counted once (below); checks | `ucpad/extract/`, `tcl/` |
+| reduce | port nets, M0 and M1 (`mna.py`), PRIMA with K = 2 (`prima.py`), Liao–Dai synthesis split at branch nodes where a port capacitance would be negative (`liaodai.py`) | `ucpad/portnet.py`, `reduce.py` |
+| assemble | device netlist with each port net replaced by its Liao–Dai subcircuit; a removed coupling capacitor stays at its other, unreduced end | `ucpad/assemble.py` |
 | figures | release-1 figures of one pad, printed for signoff | `ucpad/figures.py`, `benches/nets.sh` |
 
-Everything else in the plan stands on `signoff/pending`, one row each.
+Everything else in the plan stands on `signoff/pending`, one row each; `docs/review.md`
+names the test or run behind each finding of the design reviews.
+
+## Magic's coupling capacitance
+
+Magic 8.3.629's resistance extraction grounds each coupling capacitance of a net it splits
+on that net's new nodes, and ext2spice still writes the original coupling capacitor (Magic
+issue 550). Measured here, every signal net's RC total exceeded its C-only total by its
+coupling (47–95% on the GPIO). The extraction stage removes the original coupling
+capacitors of signal nets, each checked against the `.ext` file's `cap` records, and keeps
+each at its other end where that end is a net that is not split. Magic's own netlist is
+kept beside the corrected one (`build/extract/<pad>/CELL.rc.magic.spice`).
 
 ## Figures
 
-See `reports/` (each report names the command that made it).
+From `make run` on this machine (8 cores, one BLAS thread), 2026-12-19; the per-net tables
+are in `reports/extract_<pad>.md` and `reports/reduce_<pad>.md`, written by that run.
+
+| figure | gpiov2 | xres4v2 |
+|---|---|---|
+| extraction wall time (flatten, RC, C-only; budget 300 s) | 24.7 s | 16.2 s |
+| Magic peak memory (budget 4 GB) | 137 MB | 127 MB |
+| devices / R / C, RC netlist as Magic wrote it | 1,836 / 10,293 / 19,626 | 359 / 11,353 / 8,364 |
+| original coupling capacitors removed (fF) / kept at the other end (fF) | 2,338 (1,127.9) / 2,041 (411.2) | 421 (589.1) / 282 (160.0) |
+| worst signal net, RC total against C-only (limit 5%) | 4.95% (PAD_A_ESD_1_H, 2.3 fF) | 1.0% (PAD_A_ESD_H) |
+| port nets (signal pins) | 28 (29; PAD and PAD_A_NOESD_H are one wire) | 15 (15) |
+| PAD net: terminals, full R | 126, 8,936 | 115, 11,036 |
+| reduction of all port nets (budget 60 s) | 3.8 s | 6.2 s |
+| Liao–Dai R, all nets / full R | 9,765 / 10,293 | 14,813 / 11,353 |
+| nets whose model is larger than the full net | 11 of 28 | 6 of 15 |
+
+Release-1 figures from the same netlists (`python3 -m ucpad figures --cell <pad>`, as the
+signoff benches run it):
+
+| figure (locked bound) | gpiov2 | xres4v2 |
+|---|---|---|
+| nets_unreduced (= 0) | 0 | 0 |
+| m0_row_residual (≤ 1e-9) | 1.2e-12 | 9.3e-13 |
+| m0_rel_err (≤ 1e-6) | 4.6e-13 | 3.4e-13 |
+| ctotal_rel_err (≤ 1e-6) | 1.2e-12 | 1.2e-13 |
+| min_r_ohm (≥ 0) | 1.8e-4 | 5.9e-4 |
+| min_c_ff (≥ 0) | 2.3e-14 | 7.2e-15 |
+| prima_psd_min_rel (≥ −1e-12; round-off about an exact zero eigenvalue of G~) | −4.1e-16 | −2.1e-16 |
+| internal_c_rel_err (project's own, ≤ 1e-9) | 0 | 0 |
+| internal_c_conly_rel_err (project's own, ≤ 5%) | 4.5% | 4.7% |
+
+Parasitics are nominal (Magic's extraction style); res/cap corners are not modelled. The
+PRIMA models are simulation models (negative elements allowed) and are not written as an
+output; the Liao–Dai subcircuits are. Not yet measured: the step-response accuracy of
+either model (the step gate is the next issue), so no delay figure is claimed here.

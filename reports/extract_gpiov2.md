@@ -5,12 +5,12 @@ Magic 8.3.629, kit sky130A, run as `magic -dnull -noconsole -rcfile .magicrc SCR
 
 | run | Tcl script (filled template) | wall s | peak RSS MB |
 |---|---|---:|---:|
-| flatten | `flat/flatten.tcl` | 2.25 | 137 |
-| rc | `rc/extract_rc.tcl` | 11.54 | 103 |
-| c | `c/extract_c.tcl` | 10.13 | 100 |
+| flatten | `flat/flatten.tcl` | 2.41 | 137 |
+| rc | `rc/extract_rc.tcl` | 11.62 | 103 |
+| c | `c/extract_c.tcl` | 9.32 | 100 |
 
 Peak memory: ru_maxrss of each Magic process, from os.wait4 on that child.
-Budget (architecture section 11): stage wall 25.7 s (Magic 23.9 s) against 300 s; Magic peak 137 MB against 4096 MB: met.
+Budget (architecture section 11): stage wall 24.7 s (Magic 23.4 s) against 300 s; Magic peak 137 MB against 4096 MB: met.
 
 | netlist | subckt | devices | R | C |
 |---|---|---:|---:|---:|
@@ -20,6 +20,7 @@ Budget (architecture section 11): stage wall 25.7 s (Magic 23.9 s) against 300 s
 Strap sections turned to metal: rmetal1 387 rects, rmetal2 234 rects, rmetal3 2 rects, rmetal4 1 rects.
 Nets asked 28, extracted 28 (Magic's 'Nets extracted' line).
 Signal-net merges (netlist and Magic's shorted-port warnings): PAD = PAD_A_NOESD_H.
+Coupling counted once (Magic issue 550: resistance extraction grounds each coupling capacitance on the split net's nodes and ext2spice keeps the original coupling capacitor): 2338 original coupling capacitors on signal nets removed (1127.9 fF), 2041 of them kept at their other, unsplit end as capacitors to the substrate node (411.2 fF). The RC totals below are after this correction; Magic's own netlist is kept beside it as CELL.rc.magic.spice.
 
 Per signal net. Total C: sum of the capacitors with exactly one end on the net (RC: the resistor-connected nodes holding the pin; C-only: the pin's node); limit |diff| <= 5%, no floor for small nets. 'RC at pin': the part of the RC total on the pin node; 'C-only coupling': the part of the C-only total not to the substrate node VSSD. 'Excess / coupling': (RC total - C-only total) / C-only coupling. Terminals: distinct nodes of the net that a device touches.
 Excess / coupling over the 29 nets with coupling: median 0.0015, least 0.0000, greatest 0.1164.

@@ -5,12 +5,12 @@ Magic 8.3.629, kit sky130A, run as `magic -dnull -noconsole -rcfile .magicrc SCR
 
 | run | Tcl script (filled template) | wall s | peak RSS MB |
 |---|---|---:|---:|
-| flatten | `flat/flatten.tcl` | 2.04 | 127 |
-| rc | `rc/extract_rc.tcl` | 8.33 | 101 |
-| c | `c/extract_c.tcl` | 7.09 | 98 |
+| flatten | `flat/flatten.tcl` | 1.78 | 127 |
+| rc | `rc/extract_rc.tcl` | 7.45 | 101 |
+| c | `c/extract_c.tcl` | 6.24 | 97 |
 
 Peak memory: ru_maxrss of each Magic process, from os.wait4 on that child.
-Budget (architecture section 11): stage wall 18.3 s (Magic 17.5 s) against 300 s; Magic peak 127 MB against 4096 MB: met.
+Budget (architecture section 11): stage wall 16.2 s (Magic 15.5 s) against 300 s; Magic peak 127 MB against 4096 MB: met.
 
 | netlist | subckt | devices | R | C |
 |---|---|---:|---:|---:|
@@ -20,6 +20,7 @@ Budget (architecture section 11): stage wall 18.3 s (Magic 17.5 s) against 300 s
 Strap sections turned to metal: rmetal1 528 rects, rmetal2 234 rects.
 Nets asked 15, extracted 15 (Magic's 'Nets extracted' line).
 Signal-net merges (netlist and Magic's shorted-port warnings): none.
+Coupling counted once (Magic issue 550: resistance extraction grounds each coupling capacitance on the split net's nodes and ext2spice keeps the original coupling capacitor): 421 original coupling capacitors on signal nets removed (589.1 fF), 282 of them kept at their other, unsplit end as capacitors to the substrate node (160.0 fF). The RC totals below are after this correction; Magic's own netlist is kept beside it as CELL.rc.magic.spice.
 
 Per signal net. Total C: sum of the capacitors with exactly one end on the net (RC: the resistor-connected nodes holding the pin; C-only: the pin's node); limit |diff| <= 5%, no floor for small nets. 'RC at pin': the part of the RC total on the pin node; 'C-only coupling': the part of the C-only total not to the substrate node VSSD. 'Excess / coupling': (RC total - C-only total) / C-only coupling. Terminals: distinct nodes of the net that a device touches.
 Excess / coupling over the 15 nets with coupling: median 0.0019, least 0.0000, greatest 0.0272.
