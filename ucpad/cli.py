@@ -17,8 +17,8 @@ from . import kit as kitmod
 UNBUILT = {
     "verify": "unbuilt:release1:step_gate",
     "spef": "unbuilt:release1:spef",
-    "characterize": "unbuilt:release2:characterize",
-    "liberty": "unbuilt:release2:liberty",
+    "characterize": "unbuilt:release2:engine",
+    "liberty": "unbuilt:release2:header",
 }
 
 
@@ -51,7 +51,7 @@ def main(argv: list[str] | None = None) -> int:
             kitmod.kit(args.kit)
         if args.stage in ("extract", "all"):
             from .extract import main_extract
-            main_extract(_cells(args), args.build)
+            main_extract(_cells(args), args.build, kit=args.kit)
         if args.stage in ("reduce", "all"):
             from .reduce import main_reduce
             main_reduce(_cells(args), args.build)

@@ -82,7 +82,8 @@ def model_moments(sub: Netlist, port_order: list[str]) -> mna.Moments:
     # so that min_r_ohm and m0_rel_err measure it.
     G, C = mna.stamp(len(nodes), np.array(res).reshape(-1, 3), np.array(cap).reshape(-1, 3),
                      allow_negative=True)
-    return mna.moments(G, C, list(range(len(port_order))), names=nodes, clean=False)
+    return mna.moments(G, C, list(range(len(port_order))), names=nodes, clean=False,
+                       signed=True)
 
 
 def rel_m0_err(m_model: np.ndarray, m_full: np.ndarray) -> float:
@@ -184,8 +185,9 @@ def figures(cell: str, netlist_path: Path, build: Path) -> dict[str, float]:
             min_r = min(min_r, e.value)
         for e in sub.caps:
             min_c = min(min_c, e.value * 1e15)
-    if not math.isfinite(min_r) or not math.isfinite(min_c):
-        raise FigureError(f"{cell}: no reduced model holds a resistor and a capacitor")
+    # A least value over no element is undefined, not a pass: None, and the run fails.
+    min_r = min_r if math.isfinite(min_r) else None
+    min_c = min_c if math.isfinite(min_c) else None
     supplies = supply_pins(build, cell)
     inner, _ = internal_c_rel_err(full, top, nets, supplies)
     c_only = read_netlist(rc_netlist_path(build, cell).with_name(f"{cell}.c.spice"))
@@ -199,9 +201,19 @@ def figures(cell: str, netlist_path: Path, build: Path) -> dict[str, float]:
 def main_figures(cell: str, netlist: str | None, build: Path) -> int:
     import os
     cell = kitmod.cell_name(cell)
-    path = Path(netlist or os.environ.get("SIGNOFF_NETLIST") or "")
-    if not str(path) or not path.is_file():
+    given = netlist or os.environ.get("SIGNOFF_NETLIST") or ""
+    if not given:
         raise FigureError(f"{cell}: no netlist to judge (give --netlist or set SIGNOFF_NETLIST)")
+    path = Path(given)
+    if not path.is_file():
+        raise FigureError(f"{cell}: netlist {path} does not exist")
+    undefined = []
     for key, val in figures(cell, path, build).items():
-        print(f"{key} = {val:.6g}")
+        if val is None:
+            undefined.append(key)
+        else:
+            print(f"{key} = {val:.6g}")
+    if undefined:
+        raise FigureError(f"{cell}: {', '.join(undefined)} undefined: no reduced model in "
+                          f"{path} holds such an element")
     return 0

@@ -89,12 +89,12 @@ class Kit:
 def kit(name: str | None = None) -> Kit:
     """The installed kit `name` (default $PDK, else sky130A) under $PDK_ROOT."""
     name = name or os.environ.get("PDK") or "sky130A"
+    if name != "sky130A":
+        raise KitError(f"kit {name!r} is not served: this project models sky130A pads only")
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise KitError("PDK_ROOT is not set: no process kit to read")
     root = Path(pdk_root) / name
-    if name != "sky130A":
-        raise KitError(f"kit {name!r} is not served: this project models sky130A pads only")
     if not (root / "libs.tech").is_dir():
         raise KitError(f"kit {name!r} is not installed under {pdk_root}")
     return Kit(name=name, root=root)

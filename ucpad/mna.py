@@ -114,11 +114,21 @@ def split(M: sp.spmatrix, ports: np.ndarray) -> tuple:
             M[internal][:, internal], internal)
 
 
-def factor_internal(G_ii: sp.spmatrix, names: list[str] | None = None):
-    """splu of G_ii; a node with no resistive path to a port raises SingularNetError."""
+def factor_internal(G_ii: sp.spmatrix, names: list[str] | None = None, signed: bool = False):
+    """splu of G_ii; a node with no resistive path to a port raises SingularNetError.
+
+    signed: G comes from a model judged by its figures, whose resistors may be negative;
+    the node and island checks (which assume positive conductances) are left to splu,
+    which still fails on an exactly singular G_ii.
+    """
     if G_ii.shape[0] == 0:
         return None
     G_ii = sp.csc_matrix(G_ii)
+    if signed:
+        try:
+            return spla.splu(G_ii)
+        except RuntimeError as exc:
+            raise SingularNetError(f"G_ii is singular: {exc}") from exc
     diag = G_ii.diagonal()
     if np.any(diag <= 0):
         k = int(np.argmax(diag <= 0))
@@ -146,12 +156,13 @@ def factor_internal(G_ii: sp.spmatrix, names: list[str] | None = None):
 
 
 def moments(G: sp.spmatrix, C: sp.spmatrix, ports, names: list[str] | None = None,
-            clean: bool = True, limit: float = ROW_RESIDUAL_LIMIT) -> Moments:
+            clean: bool = True, limit: float = ROW_RESIDUAL_LIMIT,
+            signed: bool = False) -> Moments:
     """M0 and M1 of the port net (equations above), ports in the given order.
 
     names: node names, for messages. clean: apply the residual rule of finding L2
     (raise RowResidualError past ``limit``, else zero row sums and positive
-    off-diagonals).
+    off-diagonals). signed: G may hold negative conductances (a model being judged).
     """
     ports = np.asarray(ports, dtype=int)
     if len(set(ports.tolist())) != len(ports):
@@ -159,7 +170,7 @@ def moments(G: sp.spmatrix, C: sp.spmatrix, ports, names: list[str] | None = Non
     Gpp, Gpi, Gip, Gii, internal = split(G, ports)
     Cpp, Cpi, Cip, Cii, _ = split(C, ports)
     inames = [names[k] for k in internal] if names else None
-    lu = factor_internal(Gii, inames)
+    lu = factor_internal(Gii, inames, signed=signed)
     if lu is None:
         K = np.zeros((0, len(ports)))
     else:

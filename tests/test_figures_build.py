@@ -1,0 +1,293 @@
+"""Tests of figures() on a hand-made build folder (architecture section 8).
+
+A two-pin fake of sky130_fd_io__top_xres4v2 is extracted by hand (pins.json, the RC view
+and the C-only view), reduced by reduce_cell and assembled by assemble_text; the release-1
+figures of the assembled netlist are then checked against hand values, and against edits
+of the assembled text that a model or the cell subcircuit could suffer.
+"""
+
+from __future__ import annotations
+
+import json
+import re
+import shutil
+
+import pytest
+
+from ucpad import assemble, reduce
+from ucpad.figures import FigureError, figures
+from ucpad.netlist import NetlistError, read
+from ucpad.portnet import port_nets
+
+CELL = "sky130_fd_io__top_xres4v2"
+PORTS = ["A", "B", "VDDIO", "VSSD"]
+MA, MB = reduce.model_name(CELL, "A"), reduce.model_name(CELL, "B")
+
+# Port net A: A -100- A.n1 -200- A.t1, device X0 on A.t1; grounded totals by hand:
+# A 2 + 5 + 3 + 1 (C6 to the internal net a_1#) = 11 fF, B 4 + 7 + 6 = 17 fF.
+# a_1#: 1 fF to A.n1 and 4 fF to VSSD = 5 fF in the RC view.
+RC = """\
+* hand-made RC view of a two-pin pad
+.subckt xres_rc A B VDDIO VSSD
+X0 A.t1 a_1# VSSD VSSD sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X1 B.t1 a_1# VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=2 l=0.15
+R0 A A.n1 100
+R1 A.n1 A.t1 200
+R2 B B.n1 300
+R3 B.n1 B.t1 500
+C0 A VSSD 2f
+C1 A.n1 VSSD 5f
+C2 A.t1 VSSD 3f
+C3 B VSSD 4f
+C4 B.n1 VSSD 7f
+C5 B.t1 VSSD 6f
+C6 A.n1 a_1# 1f
+C7 a_1# VSSD 4f
+.ends
+"""
+R_FULL = {"A": 300.0, "B": 800.0}
+CTOT_FULL = {"A": 11e-15, "B": 17e-15}
+# C-only view: pins lumped; a_1# carries 1 + 4.5 = 5.5 fF here, so against the 5 fF that
+# the assembled netlist keeps: |5 - 5.5| / 5.5 = 1/11.
+C_ONLY = """\
+* hand-made C-only view of the same pad
+.subckt xres_c A B VDDIO VSSD
+X0 A a_1# VSSD VSSD sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X1 B a_1# VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=2 l=0.15
+C0 A VSSD 11f
+C1 B VSSD 17f
+C2 A a_1# 1f
+C3 a_1# VSSD 4.5f
+.ends
+"""
+PINS = [dict(name="A", index=0, direction="input", **{"class": "signal"}),
+        dict(name="B", index=1, direction="output", **{"class": "signal"}),
+        dict(name="VDDIO", index=2, direction="bidirectional", **{"class": "power"}),
+        dict(name="VSSD", index=3, direction="bidirectional", **{"class": "ground"})]
+
+
+@pytest.fixture(scope="module")
+def build(tmp_path_factory):
+    """Build folder with the extraction written by hand and the reduction run on it;
+    returns (build, assembled text)."""
+    b = tmp_path_factory.mktemp("build")
+    d = b / "extract" / "xres4v2"
+    d.mkdir(parents=True)
+    (d / "pins.json").write_text(json.dumps(PINS))
+    (d / f"{CELL}.rc.spice").write_text(RC)
+    (d / f"{CELL}.c.spice").write_text(C_ONLY)
+    reduce.reduce_cell(b, CELL)
+    nl = read(d / f"{CELL}.rc.spice")
+    nets = port_nets(nl, CELL, reduce.signal_pins(b, CELL))
+    models = {n.name: (reduce.reduce_dir(b, CELL) / f"{reduce.model_name(CELL, n.name)}.sp")
+              .read_text() for n in nets}
+    text, _ = assemble.assemble_text(nl, CELL, nets, models, assemble.supply_pins(b, CELL),
+                                     PORTS, "* assembled by a test")
+    return b, text
+
+
+def run(build, tmp_path, text):
+    b, _ = build
+    path = tmp_path / f"{CELL}.sp"
+    path.write_text(text)
+    return figures(CELL, path, b)
+
+
+def elements(text: str, sub: str) -> dict[str, float]:
+    """Values of the R and C lines of `.subckt sub` in ``text``, read by hand."""
+    out, inside = {}, False
+    for line in text.splitlines():
+        tok = line.split()
+        if tok[:2] == [".subckt", sub]:
+            inside = True
+        elif inside and tok and tok[0] == ".ends":
+            return out
+        elif inside and tok and tok[0][0] in "RC":
+            out[tok[0]] = float(tok[3])
+    raise AssertionError(f"no .subckt {sub}")
+
+
+def set_value(text: str, sub: str, name: str, value: float) -> str:
+    """``text`` with element `name` of `.subckt sub` set to ``value``."""
+    lines, inside, hit = text.splitlines(), False, False
+    for i, line in enumerate(lines):
+        tok = line.split()
+        if tok[:2] == [".subckt", sub]:
+            inside = True
+        elif inside and tok and tok[0] == ".ends":
+            inside = False
+        elif inside and tok and tok[0] == name:
+            lines[i] = " ".join(tok[:3] + [repr(value)])
+            hit = True
+    assert hit, (sub, name)
+    return "\n".join(lines) + "\n"
+
+
+def drop_line(text: str, start: str) -> str:
+    kept = [ln for ln in text.splitlines() if not ln.startswith(start)]
+    assert len(kept) == len(text.splitlines()) - 1, start
+    return "\n".join(kept) + "\n"
+
+
+def series_r(text: str, sub: str) -> float:
+    """Port-to-port resistance of a two-port model whose resistors are in series."""
+    return sum(v for k, v in elements(text, sub).items() if k.startswith("R"))
+
+
+# ------------------------------------------------------------------ the clean assembly
+
+
+def test_models_are_two_resistor_chains(build):
+    """The hand values below take each model's M0 as 1 / (sum of its R) between its two
+    ports, and its Ctot as the sum of its C (all to ground): check that shape."""
+    _, text = build
+    for sub in (MA, MB):
+        assert sorted(elements(text, sub)) == ["C1", "C2", "C3", "R1", "R2"]
+        assert re.search(rf"^\.subckt {re.escape(sub)} \S+ \S+$", text, re.M)
+
+
+def test_clean_assembly_figures(build, tmp_path):
+    _, text = build
+    f = run(build, tmp_path, text)
+    ea, eb = elements(text, MA), elements(text, MB)
+    assert f["nets_unreduced"] == 0
+    assert f["m0_rel_err"] < 1e-9
+    assert f["ctotal_rel_err"] < 1e-9
+    assert f["m0_row_residual"] < 1e-12
+    assert f["min_r_ohm"] == min(v for e in (ea, eb) for k, v in e.items() if k[0] == "R")
+    assert f["min_c_ff"] == pytest.approx(
+        min(v for e in (ea, eb) for k, v in e.items() if k[0] == "C") * 1e15, rel=1e-15)
+    assert f["internal_c_rel_err"] == 0.0
+    assert f["internal_c_conly_rel_err"] == pytest.approx(1 / 11, rel=1e-12)
+
+
+def test_clean_models_match_the_hand_totals(build):
+    """Hand values of the full nets: A 300 ohm and 11 fF, B 800 ohm and 17 fF."""
+    _, text = build
+    for pin, sub in (("A", MA), ("B", MB)):
+        assert series_r(text, sub) == pytest.approx(R_FULL[pin], rel=1e-12)
+        caps = sum(v for k, v in elements(text, sub).items() if k[0] == "C")
+        assert caps == pytest.approx(CTOT_FULL[pin], rel=1e-12)
+
+
+# ------------------------------------------------------------------ worst and least
+
+
+@pytest.mark.parametrize("worse", ["A", "B"])
+def test_m0_rel_err_reports_the_worse_net_in_either_order(build, tmp_path, worse):
+    """R1 of the worse net's model 10% high, of the other 1% high. M0 of a series chain
+    is 1/R [[1, -1], [-1, 1]], so the error is |R_full / R_model - 1|."""
+    _, text = build
+    subs = {"A": MA, "B": MB}
+    hand = {}
+    for pin, factor in ((worse, 1.10), ("B" if worse == "A" else "A", 1.01)):
+        r1 = elements(text, subs[pin])["R1"]
+        text = set_value(text, subs[pin], "R1", r1 * factor)
+        hand[pin] = abs(R_FULL[pin] / series_r(text, subs[pin]) - 1)
+    assert hand[worse] > hand["B" if worse == "A" else "A"]
+    assert run(build, tmp_path, text)["m0_rel_err"] == pytest.approx(hand[worse], rel=1e-6)
+
+
+@pytest.mark.parametrize("worse", ["A", "B"])
+def test_ctotal_rel_err_reports_the_worse_net_in_either_order(build, tmp_path, worse):
+    """C2 of the worse net's model raised by 5% of the net's Ctot, of the other by 1%."""
+    _, text = build
+    subs = {"A": MA, "B": MB}
+    for pin, share in ((worse, 0.05), ("B" if worse == "A" else "A", 0.01)):
+        c2 = elements(text, subs[pin])["C2"]
+        text = set_value(text, subs[pin], "C2", c2 + share * CTOT_FULL[pin])
+    f = run(build, tmp_path, text)
+    assert f["ctotal_rel_err"] == pytest.approx(0.05, rel=1e-6)
+    assert f["m0_rel_err"] < 1e-9
+
+
+@pytest.mark.parametrize("least", ["A", "B"])
+def test_min_r_ohm_is_the_least_in_either_model(build, tmp_path, least):
+    """R2 of one model set to 3 ohm, of the other to 7 ohm: 3 ohm."""
+    _, text = build
+    text = set_value(text, MA, "R2", 3.0 if least == "A" else 7.0)
+    text = set_value(text, MB, "R2", 3.0 if least == "B" else 7.0)
+    assert run(build, tmp_path, text)["min_r_ohm"] == 3.0
+
+
+@pytest.mark.parametrize("least", ["A", "B"])
+def test_min_c_ff_is_the_least_in_either_model(build, tmp_path, least):
+    """C3 of one model set to 0.2 fF, of the other to 0.3 fF: 0.2 fF."""
+    _, text = build
+    text = set_value(text, MA, "C3", 0.2e-15 if least == "A" else 0.3e-15)
+    text = set_value(text, MB, "C3", 0.2e-15 if least == "B" else 0.3e-15)
+    assert run(build, tmp_path, text)["min_c_ff"] == pytest.approx(0.2, rel=1e-12)
+
+
+def test_negative_resistor_in_a_model_is_the_least(build, tmp_path):
+    """A negative R is read as written (positive_r=False), so min_r_ohm goes below 0."""
+    _, text = build
+    text = set_value(text, MB, "R1", -5.0)
+    assert run(build, tmp_path, text)["min_r_ohm"] == -5.0
+
+
+# ------------------------------------------------------------------ nets_unreduced
+
+
+def test_model_instance_of_b_deleted_counts_one(build, tmp_path):
+    _, text = build
+    assert run(build, tmp_path, drop_line(text, f"X{MB} "))["nets_unreduced"] == 1
+
+
+def test_model_instances_of_both_deleted_count_two(build, tmp_path):
+    _, text = build
+    text = drop_line(drop_line(text, f"X{MA} "), f"X{MB} ")
+    assert run(build, tmp_path, text)["nets_unreduced"] == 2
+
+
+def test_model_instance_with_its_terminals_swapped_counts_one(build, tmp_path):
+    _, text = build
+    text = text.replace(f"X{MB} B B.t1 {MB}", f"X{MB} B.t1 B {MB}")
+    assert run(build, tmp_path, text)["nets_unreduced"] == 1
+
+
+@pytest.mark.parametrize("line", ["R0 A A.n1 100", "R3 B.n1 B.t1 500"])
+def test_full_network_resistor_left_in_the_cell_counts_its_net(build, tmp_path, line):
+    _, text = build
+    text = text.replace(f".ends {CELL}\n", f"{line}\n.ends {CELL}\n")
+    assert run(build, tmp_path, text)["nets_unreduced"] == 1
+
+
+# ------------------------------------------------------------------ inputs that fail
+
+
+def test_missing_netlist_fails_naming_it(build, tmp_path):
+    b, _ = build
+    path = tmp_path / "absent.sp"
+    with pytest.raises((FigureError, NetlistError), match="absent.sp"):
+        figures(CELL, path, b)
+
+
+def test_netlist_without_the_cells_subckt_fails(build, tmp_path):
+    _, text = build
+    text = text.replace(f".subckt {CELL} ", ".subckt other ").replace(f".ends {CELL}\n",
+                                                                     ".ends other\n")
+    with pytest.raises(FigureError, match=CELL):
+        run(build, tmp_path, text)
+
+
+def test_garbled_line_fails_naming_file_and_line(build, tmp_path):
+    """R1 of A's model with its value cut off."""
+    _, text = build
+    lines = text.splitlines()
+    k = next(i for i, ln in enumerate(lines) if ln.startswith(f".subckt {MA}")) + 1
+    assert lines[k].startswith("R1 ")
+    lines[k] = " ".join(lines[k].split()[:3])
+    with pytest.raises(NetlistError, match=rf"{CELL}\.sp:{k + 1}:"):
+        run(build, tmp_path, "\n".join(lines) + "\n")
+
+
+def test_missing_c_only_view_fails(build, tmp_path):
+    b, text = build
+    copy = tmp_path / "build"
+    shutil.copytree(b, copy)
+    (copy / "extract" / "xres4v2" / f"{CELL}.c.spice").unlink()
+    path = tmp_path / f"{CELL}.sp"
+    path.write_text(text)
+    with pytest.raises(NetlistError, match=r"\.c\.spice"):
+        figures(CELL, path, copy)

@@ -9,7 +9,7 @@ Terminals: pins and device-touched nodes (the model's ports). Model larger: the 
 
 | net | terminals | full R / C / nodes | model R / C / nodes | model larger | Ctot fF | residual | PRIMA q | PSD | parts | promoted | clamp fF | s |
 |---|---:|---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| PAD | 126 | 8936 / 4600 / 4796 | 8989 / 4825 / 4877 | yes | 632.461 | 3.9e-13 | 237 | -3.8e-18 | 3639 | 2007 | none | 3.29 |
+| PAD | 126 | 8936 / 4600 / 4796 | 8989 / 4825 / 4877 | yes | 632.461 | 3.9e-13 | 237 | -3.8e-18 | 3639 | 2007 | none | 3.27 |
 | AMUXBUS_B | 20 | 406 / 240 / 250 | 89 / 80 / 73 | no | 101.236 | 1.1e-13 | 24 | -4.1e-16 | 36 | 20 | none | 0.04 |
 | AMUXBUS_A | 20 | 542 / 318 / 328 | 320 / 218 / 205 | no | 109.251 | 3.2e-13 | 24 | -2.9e-16 | 90 | 60 | none | 0.09 |
 | ANALOG_POL | 3 | 3 / 4 / 4 | 6 / 6 / 6 | yes | 20.702 | 1.7e-16 | 1 | 1.1e-17 | 1 | 0 | none | 0.01 |
