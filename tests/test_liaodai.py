@@ -317,7 +317,7 @@ def chain_through_port():
     return G, Cm, [0, 1, 2], ["a", "k", "b", "n1", "n2"]
 
 
-def test_reduce_net_fallback_promotes_children_of_port():
+def test_reduce_net_promotes_children_of_port_when_paths_split_at_it():
     G, Cm, ports, names = chain_through_port()
     mo = mna.moments(G, Cm, ports, names)
     assert ld._plan(mo.m0, mo.m1, ["a", "k", "b"]).cii[1] < 0

@@ -62,22 +62,18 @@ def model_moments(sub: Netlist, port_order: list[str]) -> mna.Moments:
             nodes.append(n)
         return index[n]
 
-    res = []
-    for e in sub.res:
-        a, b = idx(e.a), idx(e.b)
-        if a < 0 and b < 0:
-            raise FigureError(f"model {sub.name}: resistor {e.name} has both ends on ground")
-        if a < 0:
-            a, b = b, -1
-        res.append((a, b, e.value))
-    cap = []
-    for e in sub.caps:
-        a, b = idx(e.a), idx(e.b)
-        if a < 0 and b < 0:
-            raise FigureError(f"model {sub.name}: capacitor {e.name} has both ends on ground")
-        if a < 0:
-            a, b = b, -1
-        cap.append((a, b, e.value))
+    def rows(elements, what):
+        """(a, b, value) rows; an element to ground '0' has b = -1."""
+        out = []
+        for e in elements:
+            a, b = idx(e.a), idx(e.b)
+            if a < 0 and b < 0:
+                raise FigureError(f"model {sub.name}: {what} {e.name} has both ends on ground")
+            out.append((b, -1, e.value) if a < 0 else (a, b, e.value))
+        return out
+
+    res = rows(sub.res, "resistor")
+    cap = rows(sub.caps, "capacitor")
     # A model is judged, not trusted: a negative or grounded resistor is stamped as it is,
     # so that min_r_ohm and m0_rel_err measure it.
     G, C = mna.stamp(len(nodes), np.array(res).reshape(-1, 3), np.array(cap).reshape(-1, 3),

@@ -52,8 +52,10 @@ from . import mna
 #: without a clamp. Ctot moves by that fraction of m1ii at most.
 CII_ROUNDOFF = 1e-12
 
-#: Rounds of node promotion in ``reduce_net`` before the clamp rule applies.
-MAX_ROUNDS = 8
+#: Rounds of node promotion in ``reduce_net`` before the clamp rule applies, by count.
+#: Measured on the pads: the reset pad's PAD net (115 terminals, 11,036 R) needs 9 rounds
+#: and the GPIO's PAD net 8; 16 leaves room for meshed trunks, which promote a rung a round.
+MAX_ROUNDS = 16
 
 #: Parts with at most this many nodes get their moments from dense numpy solves; larger
 #: parts from mna.moments (sparse LU). Same equations either way.

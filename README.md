@@ -62,9 +62,10 @@ are in `reports/extract_<pad>.md` and `reports/reduce_<pad>.md`, written by that
 | worst signal net, RC total against C-only (limit 5%) | 4.95% (PAD_A_ESD_1_H, 2.3 fF) | 1.0% (PAD_A_ESD_H) |
 | port nets (signal pins) | 28 (29; PAD and PAD_A_NOESD_H are one wire) | 15 (15) |
 | PAD net: terminals, full R | 126, 8,936 | 115, 11,036 |
-| reduction of all port nets (budget 60 s) | 3.8 s | 6.2 s |
-| Liao–Dai R, all nets / full R | 9,765 / 10,293 | 14,813 / 11,353 |
+| reduction of all port nets (budget 60 s) | 5.9 s | 6.9 s |
+| Liao–Dai R, all nets / full R | 9,765 / 10,293 | 14,773 / 11,353 |
 | nets whose model is larger than the full net | 11 of 28 | 6 of 15 |
+| PAD net split: rounds, parts, promoted nodes; clamps left | 8, 3,639, 2,007; none | 9, 6,405, 4,133; none |
 
 Release-1 figures from the same netlists (`python3 -m ucpad figures --cell <pad>`, as the
 signoff benches run it):

@@ -1,7 +1,7 @@
 # Review table
 
 One row per finding of the design review of the plan (ordinary operation O, limits and
-errors L, budgets B, the lead's probes K), then the cases of the second review and what
+errors L, budgets B, the probes on this machine K), then the cases of the second review and what
 this project found while building. Each row names the test or run that shows the fix, or
 the row of `signoff/pending` that stands for it while it is not built. Test names are
 pytest's (`tests/FILE::TEST`); "signoff" is `signoff run signoff/ports.toml` as `make test`
@@ -38,7 +38,7 @@ shows it.
 | case | in a line | shown by | state |
 |---|---|---|---|
 | 1 | internal nets lose their coupling capacitance to port nets when the port nets are replaced | held. `ucpad/assemble.py` keeps a removed coupling capacitor at its other, unreduced end, and the extraction stage does the same where it removes Magic's duplicated coupling (below): `tests/test_assemble.py::test_coupling_to_an_internal_net_moves_to_its_other_end`, `::test_internal_c_without_the_moved_capacitor_is_off_by_100_percent_at_n1`; the project's own spec rows gpiov2_internal_c and xres4v2_internal_c (≤ 1e-9 against the full RC netlist, measured 0) and *_internal_c_conly (≤ 5% against the C-only extraction, measured 4.5% and 4.7%) | fixed |
-| 2 | clamping a negative port capacitance keeps Ctot but breaks the delay of branched nets | held. The reviewer's star, run in ngspice at the 300 ps edge: clamped model 14.457 ps against 20.596 ps full (−6.1 ps, limit 2 ps); `liaodai.reduce_net` splits the net at promoted branch nodes and gives 20.596 ps: `tests/test_star_case.py::test_clamped_model_misses_the_gate`, `::test_reduce_net_fixes_the_star`. On the pads every net ends without a clamp except the reset pad's PAD net, clamped by 0.014 fF at one promoted node after the 8-round cap; meshed trunks can still end at the clamp | fixed on the star; open on meshed nets: `own:release1:clamped:xres4v2:PAD` |
+| 2 | clamping a negative port capacitance keeps Ctot but breaks the delay of branched nets | held. The reviewer's star, run in ngspice at the 300 ps edge: clamped model 14.457 ps against 20.596 ps full (−6.1 ps, limit 2 ps); `liaodai.reduce_net` splits the net at promoted branch nodes and gives 20.596 ps: `tests/test_star_case.py::test_clamped_model_misses_the_gate`, `::test_reduce_net_fixes_the_star`. On the pads every net ends without a clamp (the reset pad's PAD net after 9 rounds, the GPIO's after 8; reports/reduce_*.md). By reasoning and a probe on synthetic nets, a meshed trunk (a 2 x 1000 ladder with two far ports) promotes one rung a round and can still end at the clamp; edge-contraction partitioning is the planned cure | fixed on the star and on both pads; meshed trunks stand under `unbuilt:release1:partitioning` |
 
 ## Found while building
 
