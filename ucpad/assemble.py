@@ -29,7 +29,7 @@ from . import kit as kitmod
 from .netlist import Netlist, read as read_netlist
 from .portnet import port_nets
 from .reduce import (ReduceError, load_port_nets, model_name, rc_netlist_path,
-                     reduce_dir, signal_pins)
+                     reduce_dir, signal_pins, supply_pins)
 
 
 class AssembleError(Exception):
@@ -59,12 +59,6 @@ def subckt_ports(text: str, cell: str, where: str = "netlist") -> list[str]:
                 ports += s[1:].split()
             return ports
     raise AssembleError(f"{where} has no .SUBCKT {cell}")
-
-
-def supply_pins(build: Path, cell: str) -> set[str]:
-    import json
-    pins = json.loads((Path(build) / "extract" / kitmod.short_name(cell) / "pins.json").read_text())
-    return {p["name"] for p in pins if p["class"] in ("power", "ground")}
 
 
 def assemble_text(nl: Netlist, cell: str, nets, models: dict[str, str],

@@ -29,10 +29,10 @@ import numpy as np
 
 from . import kit as kitmod
 from . import mna, prima
-from .assemble import supply_pins
 from .netlist import Netlist, read_all
 from .portnet import PortNet
-from .reduce import PRIMA_K, load_port_nets, model_name, prima_psd, rc_netlist_path
+from .reduce import (PRIMA_K, load_port_nets, model_name, prima_psd, rc_netlist_path,
+                     supply_pins)
 from .netlist import read as read_netlist
 
 

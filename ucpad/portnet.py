@@ -75,8 +75,9 @@ class PortNet:
         return float(self.cap[grounded, 2].sum())
 
 
-def _components(nl: Netlist):
-    """Resistor-connected components: node -> component label, over all nodes."""
+def components(nl: Netlist):
+    """Resistor-connected components of every node of nl: (sorted node names, node ->
+    index, component label per index), by scipy.sparse.csgraph.connected_components."""
     names = sorted(nl.nodes())
     index = {n: i for i, n in enumerate(names)}
     if nl.res:
@@ -94,7 +95,7 @@ def port_nets(nl: Netlist, cell: str, signal_pins: list[str]) -> list[PortNet]:
 
     A signal pin that is not a node of the netlist raises PortNetError naming it.
     """
-    names, index, label = _components(nl)
+    names, index, label = components(nl)
     missing = [p for p in signal_pins if p not in index]
     if missing:
         raise PortNetError(f"{cell}: signal pins not in the netlist: {', '.join(missing)}")

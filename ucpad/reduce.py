@@ -50,16 +50,32 @@ def rc_netlist_path(build: Path, cell: str) -> Path:
     return extract_dir(build, cell) / f"{cell}.rc.spice"
 
 
-def signal_pins(build: Path, cell: str) -> list[str]:
-    """Signal pins in kit order, from the extraction's pins.json."""
+def pins_by_class(build: Path, cell: str) -> dict[str, list[str]]:
+    """Pin names by class (signal, power, ground) in kit order, from the extraction's
+    pins.json; a missing file, or a cell with no signal pin, raises ReduceError."""
     path = extract_dir(build, cell) / "pins.json"
     if not path.is_file():
         raise ReduceError(f"{cell}: {path} is missing: run `ucpad extract` first")
-    pins = json.loads(path.read_text())
-    out = [p["name"] for p in pins if p["class"] == "signal"]
-    if not out:
+    out: dict[str, list[str]] = {"signal": [], "power": [], "ground": []}
+    for p in json.loads(path.read_text()):
+        if p.get("class") not in out:
+            raise ReduceError(f"{cell}: {path}: pin {p.get('name')!r} has class "
+                              f"{p.get('class')!r}")
+        out[p["class"]].append(p["name"])
+    if not out["signal"]:
         raise ReduceError(f"{cell}: {path} lists no signal pin")
     return out
+
+
+def signal_pins(build: Path, cell: str) -> list[str]:
+    """Signal pins in kit order."""
+    return pins_by_class(build, cell)["signal"]
+
+
+def supply_pins(build: Path, cell: str) -> set[str]:
+    """Power and ground pins."""
+    pins = pins_by_class(build, cell)
+    return set(pins["power"]) | set(pins["ground"])
 
 
 def load_port_nets(build: Path, cell: str) -> list[PortNet]:

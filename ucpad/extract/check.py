@@ -12,6 +12,7 @@ from __future__ import annotations
 from dataclasses import dataclass, asdict
 
 from ..netlist import Netlist
+from ..portnet import components
 
 #: Relative difference allowed between a net's total capacitance in the RC netlist and in
 #: the C-only one (the extraction issue's figure: 5%).
@@ -23,36 +24,26 @@ class CheckError(Exception):
 
 
 class Components:
-    """Resistor-connected components of a netlist (union-find over its resistors)."""
+    """Resistor-connected components of a netlist (portnet.components), by node name."""
 
     def __init__(self, nl: Netlist):
-        parent: dict[str, str] = {}
-
-        def find(x: str) -> str:
-            parent.setdefault(x, x)
-            root = x
-            while parent[root] != root:
-                root = parent[root]
-            while parent[x] != root:
-                parent[x], x = root, parent[x]
-            return root
-
-        for r in nl.res:
-            ra, rb = find(r.a), find(r.b)
-            if ra != rb:
-                parent[ra] = rb
-        self._find = find
-        groups: dict[str, set[str]] = {}
-        for node in list(parent):
-            groups.setdefault(find(node), set()).add(node)
+        names, index, label = components(nl)
+        self._index = index
+        self._label = label
+        groups: dict[int, set[str]] = {}
+        for n, lab in zip(names, label):
+            groups.setdefault(int(lab), set()).add(n)
         self._groups = {k: frozenset(v) for k, v in groups.items()}
 
     def root(self, node: str) -> str:
-        return self._find(node)
+        """A name for the component holding `node` (a node not in the netlist is its own)."""
+        i = self._index.get(node)
+        return node if i is None else f"#component{int(self._label[i])}"
 
     def nodes(self, node: str) -> frozenset[str]:
         """The component holding `node` (a node on no resistor is a component alone)."""
-        return self._groups.get(self._find(node), frozenset((node,)))
+        i = self._index.get(node)
+        return frozenset((node,)) if i is None else self._groups[int(self._label[i])]
 
 
 def total_c(nl: Netlist, nodes) -> float:
