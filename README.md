@@ -50,8 +50,10 @@ kept beside the corrected one (`build/extract/<pad>/CELL.rc.magic.spice`).
 
 ## Figures
 
-From `make run` on this machine (8 cores, one BLAS thread), 2026-12-19; the per-net tables
-are in `reports/extract_<pad>.md` and `reports/reduce_<pad>.md`, written by that run.
+From the stages of `make run`, run one by one on this machine (8 cores, one BLAS thread),
+2026-12-19: `python3 -m ucpad extract` (extraction rows) and `python3 -m ucpad reduce`
+(reduction rows); the committed `reports/extract_<pad>.md` and `reports/reduce_<pad>.md`
+were written by those two runs and hold the per-net tables.
 
 | figure | gpiov2 | xres4v2 |
 |---|---|---|
@@ -67,8 +69,8 @@ are in `reports/extract_<pad>.md` and `reports/reduce_<pad>.md`, written by that
 | nets whose model is larger than the full net | 11 of 28 | 6 of 15 |
 | PAD net split: rounds, parts, promoted nodes; clamps left | 8, 3,639, 2,007; none | 9, 6,405, 4,133; none |
 
-Release-1 figures from the same netlists (`python3 -m ucpad figures --cell <pad>`, as the
-signoff benches run it):
+Release-1 figures from the netlists those runs built (`python3 -m ucpad assemble`, then
+`python3 -m ucpad figures --cell <pad>`, as the signoff benches run it):
 
 | figure (locked bound) | gpiov2 | xres4v2 |
 |---|---|---|
