@@ -394,3 +394,48 @@ def test_reduce_net_garbled(case, pattern):
         G = G.tocsr()
     with pytest.raises(ld.LiaoDaiError, match=pattern):
         ld.reduce_net(G, Cm, ports, names, "bad")
+
+
+# ----------------------------------------------------------------- parts and floating C
+
+def split_chain():
+    """a -x- p -y- b (10 ohm each), p promoted, 1 fF at x and y; C_xy 2 fF floats across p."""
+    res = np.array([[0, 1, 10.0], [1, 2, 10.0], [2, 3, 10.0], [3, 4, 10.0]])
+    cap = np.array([[1, -1, FF], [3, -1, FF], [1, 3, 2 * FF]])
+    G, Cm = mna.stamp(5, res, cap)
+    names = ["a", "x", "p", "y", "b"]
+    promoted = np.zeros(5, bool)
+    promoted[2] = True
+    return ld._read_net(G, Cm, names), np.array([0, 4]), promoted
+
+
+def test_partition_takes_out_a_capacitor_that_joins_two_parts():
+    """Split at p, the parts {a, x, p} and {p, y, b} are joined by C_xy alone. It must not
+    join them into one part (port p's M0 row there would be round-off only): its internal
+    ends x and y are returned to promote, and then it is a part of its own."""
+    net, ports, promoted = split_chain()
+    parts, needs = ld._partition(net, ports, promoted, np.zeros(1, bool))
+    assert np.flatnonzero(needs).tolist() == [1, 3]
+    promoted[[1, 3]] = True
+    parts, needs = ld._partition(net, ports, promoted, np.zeros(1, bool))
+    assert not needs.any()
+    (alone,) = [p for p in parts if p.flo.size]
+    assert alone.nodes.tolist() == [1, 3] and alone.res.size == 0
+    assert sum(p.flo.size for p in parts) == 1
+
+
+def test_partition_keeps_a_capacitor_within_its_part():
+    net, ports, promoted = split_chain()
+    promoted[:] = False
+    parts, needs = ld._partition(net, ports, promoted, np.zeros(1, bool))
+    assert len(parts) == 1 and parts[0].flo.tolist() == [0] and not needs.any()
+
+
+def test_partition_takes_out_a_marked_capacitor_between_two_ports():
+    """Marked to stand alone, C_xy leaves its part although both ends are in it; its
+    ends, not yet ports, are returned to promote."""
+    net, ports, promoted = split_chain()
+    promoted[:] = False
+    parts, needs = ld._partition(net, ports, promoted, np.ones(1, bool))
+    assert np.flatnonzero(needs).tolist() == [1, 3]
+

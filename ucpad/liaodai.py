@@ -519,38 +519,74 @@ class _Part:
     gnd: np.ndarray
 
 
-def _partition(net: _Net, ports: np.ndarray, promoted: np.ndarray) -> list[_Part]:
-    """Parts of the net split at the promoted nodes.
+def _partition(net: _Net, ports: np.ndarray, promoted: np.ndarray,
+               alone: np.ndarray) -> tuple[list[_Part], np.ndarray]:
+    """Parts of the net split at the promoted nodes, and the nodes still to promote.
 
-    A part is a connected component of the graph of resistors and floating capacitors
-    with the promoted nodes removed, plus the promoted nodes it touches; its ports are the
-    net's ports in it, then those promoted nodes. An element between two promoted nodes
-    forms a part of its own (one per pair). A grounded capacitor of a promoted node
-    belongs to the first part that touches the node (or to a one-port part of its own).
-    Cost: O(n + edges) plus sorting.
+    A part is a connected component of the resistor graph with the promoted nodes
+    removed, plus the promoted nodes it touches by a resistor; its ports are the net's
+    ports in it, then those promoted nodes. Resistors between two promoted nodes form a
+    part of their own (one per pair).
+
+    A floating capacitor stays in the part that holds both its ends. Otherwise, or when
+    ``alone`` (a flag per floating capacitor) marks it, it is taken out into a part of
+    its own with its two ends as ports, shared with the pair part of those ends where
+    there is one. Its synthesis is the Pi branch of the capacitor alone (M0 = 0), so the
+    joined model stays exact. Such an end that is neither a port of the net nor promoted
+    must become a boundary node: it is returned in ``needs`` (bool, per node) and the
+    caller promotes it and partitions again. Parts are never joined by a floating
+    capacitor alone, which would leave a port whose M0 row is round-off only.
+
+    A grounded capacitor of a promoted node belongs to the first part that touches the
+    node (or to a one-port part of its own). Cost: O(n + edges) plus sorting.
     """
     n = net.n
-    ea = np.concatenate([net.ra, net.fa])
-    eb = np.concatenate([net.rb, net.fb])
-    uu = ~promoted[ea] & ~promoted[eb]
-    A = sp.coo_matrix((np.ones(int(uu.sum())), (ea[uu], eb[uu])), shape=(n, n))
+    is_port = np.zeros(n, bool)
+    is_port[ports] = True
+    ra, rb, fa, fb = net.ra, net.rb, net.fa, net.fb
+    uu = ~promoted[ra] & ~promoted[rb]
+    A = sp.coo_matrix((np.ones(int(uu.sum())), (ra[uu], rb[uu])), shape=(n, n))
     _, lab = csg.connected_components(A, directed=False)
-    # Renumber: components of non-promoted nodes first, by lowest node.
+
+    # components of non-promoted nodes first, by lowest node
     comp_ids, comp_of = np.unique(lab[~promoted], return_inverse=True)
     part_of_node = np.full(n, -1)
     part_of_node[np.flatnonzero(~promoted)] = comp_of
     ncomp = len(comp_ids)
-    # Part of each edge.
-    pe = np.where(~promoted[ea], part_of_node[ea], part_of_node[eb])
-    both = promoted[ea] & promoted[eb]
-    if np.any(both):
-        key = ea[both] * n + eb[both]
-        _, pair = np.unique(key, return_inverse=True)
-        pe[both] = ncomp + pair
-        nparts = ncomp + int(pair.max()) + 1
-    else:
-        nparts = ncomp
-    # Grounded capacitors of promoted nodes: first part touching the node.
+
+    # resistors
+    pr = np.where(~promoted[ra], part_of_node[ra], part_of_node[rb])
+    both_r = promoted[ra] & promoted[rb]
+
+    # floating capacitors: kept where one part holds both ends
+    pa, pb = part_of_node[fa], part_of_node[fb]
+    pf = np.where(pa >= 0, pa, pb)
+    touch = np.unique(np.concatenate([ra[~uu & ~both_r] * (ncomp + 1) + pr[~uu & ~both_r],
+                                      rb[~uu & ~both_r] * (ncomp + 1) + pr[~uu & ~both_r]]))
+    one_a = promoted[fa] & ~promoted[fb]
+    one_b = ~promoted[fa] & promoted[fb]
+    held = (pa >= 0) & (pa == pb)
+    held |= one_a & np.isin(fa * (ncomp + 1) + pb, touch)
+    held |= one_b & np.isin(fb * (ncomp + 1) + pa, touch)
+    both_f = promoted[fa] & promoted[fb]
+    taken = (~held & ~both_f) | alone
+    ends = np.concatenate([fa[taken], fb[taken]])
+    needs = np.zeros(n, bool)
+    needs[ends[~is_port[ends] & ~promoted[ends]]] = True
+
+    # pair parts: resistors between promoted nodes, and the capacitors taken out
+    pf[both_f | taken] = -1
+    key = np.concatenate([ra[both_r] * n + rb[both_r], fa[both_f | taken] * n + fb[both_f | taken]])
+    pairs, pair = np.unique(key, return_inverse=True)
+    nr = int(both_r.sum())
+    pr[both_r] = ncomp + pair[:nr]
+    pf[both_f | taken] = ncomp + pair[nr:]
+    nparts = ncomp + len(pairs)
+    pe = np.concatenate([pr, pf])
+    ea = np.concatenate([ra, fa])
+    eb = np.concatenate([rb, fb])
+
+    # grounded capacitors of promoted nodes: first part touching the node
     first = np.full(n, np.iinfo(np.int64).max)
     np.minimum.at(first, ea, pe)
     np.minimum.at(first, eb, pe)
@@ -562,8 +598,9 @@ def _partition(net: _Net, ports: np.ndarray, promoted: np.ndarray) -> list[_Part
     if np.any(lone):
         pg[lone] = nparts + np.arange(int(lone.sum()))
         nparts += int(lone.sum())
-    nres = len(net.ra)
-    # Group element indices by part.
+    nres = len(ra)
+
+    # element indices by part
     e_order = np.argsort(pe, kind="stable")
     e_cut = np.searchsorted(pe[e_order], np.arange(nparts + 1))
     g_order = np.argsort(pg, kind="stable")
@@ -584,7 +621,7 @@ def _partition(net: _Net, ports: np.ndarray, promoted: np.ndarray) -> list[_Part
         bnd = nodes[promoted[nodes]]
         parts.append(_Part(nodes=nodes, ports=np.concatenate([net_ports, bnd]),
                            res=el[el < nres], flo=el[el >= nres] - nres, gnd=gl))
-    return parts
+    return parts, needs
 
 
 def _part_matrices(net: _Net, part: _Part):
@@ -717,11 +754,13 @@ def reduce_net(G, C, ports, names, prefix: str, max_rounds: int = MAX_ROUNDS) ->
     synthesize's model. While some part has a port with Cii < 0, the nodes chosen by
     the rule of ``_promotions`` become boundary nodes, the net is split at all of them
     (``_partition``) and each part is synthesised from its own M0, M1 (``_part_moments``;
-    a part unchanged since the last round keeps its moments). Promoted nodes are
-    internal nodes of the joined model. Any partition keeps M0 and M1 of the joined
-    model equal to the net's: the Schur complement of the part models onto the ports
-    depends only on each part's M0 and M1 (architecture section 6). After
-    ``max_rounds`` rounds, or a round that finds no new node to promote, the clamp rule
+    a part unchanged since the last round keeps its moments). Where that rule finds no
+    node, the part's floating capacitors are taken out into parts of their own in the
+    next round, and their ends are promoted. Promoted nodes are internal nodes of the
+    joined model. Any partition keeps M0 and M1 of the joined model equal to the net's:
+    the Schur complement of the part models onto the ports depends only on each part's
+    M0 and M1 (architecture section 6). After ``max_rounds`` rounds, or a round that
+    finds nothing new to split, the clamp rule
     applies in each part that still needs it: M0 and Ctot stay exact, M1 does not, and
     the model's ``deficits`` name those ports. Graph work per round: one
     connected_components over the net, one dijkstra per negative port of its part.
@@ -733,13 +772,18 @@ def reduce_net(G, C, ports, names, prefix: str, max_rounds: int = MAX_ROUNDS) ->
     net = _read_net(G, C, names)
     _check_reach(net, ports, names, prefix)
     promoted = np.zeros(net.n, bool)
+    alone = np.zeros(len(net.cf), bool)
     rnd = 0
     cache: dict = {}
     while True:
-        parts = _partition(net, ports, promoted)
+        parts, needs = _partition(net, ports, promoted, alone)
+        if needs.any():
+            promoted |= needs
+            continue
         work = []
         kept = {}
         new = np.zeros(net.n, bool)
+        new_alone = np.zeros(len(net.cf), bool)
         for part in parts:
             key = (part.nodes.tobytes(), part.ports.tobytes(), part.res.tobytes(),
                    part.flo.tobytes(), part.gnd.tobytes())
@@ -759,12 +803,20 @@ def reduce_net(G, C, ports, names, prefix: str, max_rounds: int = MAX_ROUNDS) ->
             work.append((plan, pnames))
             if rnd < max_rounds:
                 for k in neg:
-                    new[_promotions(part, loc[0], loc[1], k)] = True
+                    nodes = _promotions(part, loc[0], loc[1], k)
+                    if nodes.size:
+                        new[nodes] = True
+                    else:
+                        # No internal branch node lies between this port and the others,
+                        # so the part's floating capacitors are taken out next round.
+                        new_alone[part.flo] = True
         cache = kept
         new &= ~promoted
-        if not new.any():
+        new_alone &= ~alone
+        if not new.any() and not new_alone.any():
             break
         promoted |= new
+        alone |= new_alone
         rnd += 1
     elements: list[Element] = []
     internal = [names[x] for x in np.flatnonzero(promoted)]
