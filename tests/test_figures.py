@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from ucpad.figures import (FigureError, internal_c_rel_err, model_moments, node_totals,
-                           rel_m0_err)
+                           rel_m0_err, rel_row_err)
 from ucpad.netlist import Element, Netlist, read_all
 
 R, C = 200.0, 30e-15
@@ -105,6 +105,43 @@ def test_rel_m0_err_of_a_zero_full_m0():
     zero = np.zeros((2, 2))
     assert rel_m0_err(zero, zero) == 0.0
     assert rel_m0_err(zero + np.array([[0, 1e-30], [0, 0]]), zero) == math.inf
+
+
+def test_rel_m0_err_of_a_nan_is_inf():
+    assert rel_m0_err(FULL + np.array([[0, math.nan], [0, 0]]), FULL) == math.inf
+
+
+# --------------------------------------------------------------------------- rel_row_err
+
+
+@pytest.mark.parametrize("worse", [0, 1])
+def test_rel_row_err_takes_the_worse_row_in_either_position(worse):
+    """Row errors (0.2 + 0.1) / 2 and 0.1 / 2: 0.15."""
+    mod = FULL.copy()
+    mod[worse] += [0.2, -0.1]
+    mod[1 - worse, 1 - worse] += 0.1
+    assert rel_row_err(mod, FULL) == pytest.approx(0.15, rel=1e-12)
+
+
+def test_rel_row_err_sees_a_weak_row_that_rel_m0_err_passes():
+    """A 1e-4 S row beside 1000 S straps, taken out: 1e-7 against the largest entry, but
+    the whole row against its own diagonal, (1e-4 + 2 x 5e-5) / 1e-4 = 2."""
+    g = 1000.0 + 5e-5
+    full = np.array([[g, -1000.0, -5e-5], [-1000.0, g, -5e-5], [-5e-5, -5e-5, 1e-4]])
+    mod = full.copy()
+    mod[2, :] = mod[:, 2] = 0.0
+    assert rel_m0_err(mod, full) == pytest.approx(1e-4 / g, rel=1e-12)
+    assert rel_row_err(mod, full) == pytest.approx(2.0, rel=1e-12)
+
+
+def test_rel_row_err_of_a_one_terminal_net():
+    """M0 = [[0]]: a model row of exactly 0 counts 0 (-0.0 too), anything else infinity."""
+    zero = np.zeros((1, 1))
+    assert rel_row_err(np.zeros((1, 1)), zero) == 0.0
+    assert rel_row_err(np.array([[-0.0]]), zero) == 0.0
+    assert rel_row_err(np.array([[1e-30]]), zero) == math.inf
+    assert rel_row_err(np.array([[-1e-30]]), zero) == math.inf
+    assert rel_row_err(np.array([[math.nan]]), zero) == math.inf
 
 
 # --------------------------------------------------------------------------- internal C

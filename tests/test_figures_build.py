@@ -11,6 +11,8 @@ from __future__ import annotations
 import json
 import re
 import shutil
+import tomllib
+from pathlib import Path
 
 import pytest
 
@@ -47,6 +49,11 @@ C7 a_1# VSSD 4f
 """
 R_FULL = {"A": 300.0, "B": 800.0}
 CTOT_FULL = {"A": 11e-15, "B": 17e-15}
+# Largest M1 entry of each full net: K = -[2/3, 1/3] at A.n1 gives 2 + 6 (4/9) = 14/3 fF
+# at A, and K = -[5/8, 3/8] at B.n1 gives 6 + 7 (9/64) fF at B.t1.
+M1_MAX_FULL = {"A": 14 / 3 * 1e-15, "B": (6 + 63 / 64) * 1e-15}
+LIMITS = {row["name"]: row for row in tomllib.loads(
+    (Path(__file__).resolve().parents[1] / "signoff" / "ports.limits.toml").read_text())["spec"]}
 # C-only view: pins lumped; a_1# carries 1 + 4.5 = 5.5 fF here, so against the 5 fF that
 # the assembled netlist keeps: |5 - 5.5| / 5.5 = 1/11.
 C_ONLY = """\
@@ -129,6 +136,24 @@ def drop_line(text: str, start: str) -> str:
     return "\n".join(kept) + "\n"
 
 
+def add_line(text: str, line: str) -> str:
+    """``text`` with ``line`` placed at the end of the cell's subcircuit."""
+    return text.replace(f".ends {CELL}\n", f"{line}\n.ends {CELL}\n")
+
+
+def copy_build(build, tmp_path):
+    b, _ = build
+    copy = tmp_path / "build"
+    shutil.copytree(b, copy)
+    return copy
+
+
+def run_in(copy, tmp_path, text):
+    path = tmp_path / f"{CELL}.sp"
+    path.write_text(text)
+    return figures(CELL, path, copy)
+
+
 def series_r(text: str, sub: str) -> float:
     """Port-to-port resistance of a two-port model whose resistors are in series."""
     return sum(v for k, v in elements(text, sub).items() if k.startswith("R"))
@@ -151,7 +176,10 @@ def test_clean_assembly_figures(build, tmp_path):
     f = run(build, tmp_path, text)
     ea, eb = elements(text, MA), elements(text, MB)
     assert f["nets_unreduced"] == 0
+    assert f["nets_clamped"] == 0
     assert f["m0_rel_err"] < 1e-9
+    assert f["m0_row_rel_err"] < 1e-9
+    assert f["m1_rel_err"] < 1e-9
     assert f["ctotal_rel_err"] < 1e-9
     assert f["m0_row_residual"] < 1e-12
     assert f["min_r_ohm"] == min(v for e in (ea, eb) for k, v in e.items() if k[0] == "R")
@@ -201,6 +229,36 @@ def test_ctotal_rel_err_reports_the_worse_net_in_either_order(build, tmp_path, w
     assert f["m0_rel_err"] < 1e-9
 
 
+@pytest.mark.parametrize("worse", ["A", "B"])
+def test_m1_rel_err_reports_the_worse_net_in_either_order(build, tmp_path, worse):
+    """C2, the pin's capacitor, of the worse net's model raised by 5% of the net's largest
+    M1 entry, of the other by 1%: M1 moves at the pin only, so 5%."""
+    _, text = build
+    subs = {"A": MA, "B": MB}
+    for pin, share in ((worse, 0.05), ("B" if worse == "A" else "A", 0.01)):
+        c2 = elements(text, subs[pin])["C2"]
+        text = set_value(text, subs[pin], "C2", c2 + share * M1_MAX_FULL[pin])
+    f = run(build, tmp_path, text)
+    assert f["m1_rel_err"] == pytest.approx(0.05, rel=1e-6)
+    assert f["m0_row_rel_err"] < 1e-9
+
+
+@pytest.mark.parametrize("worse", ["A", "B"])
+def test_m0_row_rel_err_reports_the_worse_net_in_either_order(build, tmp_path, worse):
+    """R1 raised as in the m0_rel_err test. Both entries of a row move by |1/R_model - 1/R_full|
+    against a diagonal of 1/R_full, so the row error is twice the m0_rel_err of the net."""
+    _, text = build
+    subs = {"A": MA, "B": MB}
+    hand = {}
+    for pin, factor in ((worse, 1.10), ("B" if worse == "A" else "A", 1.01)):
+        r1 = elements(text, subs[pin])["R1"]
+        text = set_value(text, subs[pin], "R1", r1 * factor)
+        hand[pin] = 2 * abs(R_FULL[pin] / series_r(text, subs[pin]) - 1)
+    f = run(build, tmp_path, text)
+    assert f["m0_row_rel_err"] == pytest.approx(hand[worse], rel=1e-6)
+    assert f["m0_rel_err"] == pytest.approx(hand[worse] / 2, rel=1e-6)
+
+
 @pytest.mark.parametrize("least", ["A", "B"])
 def test_min_r_ohm_is_the_least_in_either_model(build, tmp_path, least):
     """R2 of one model set to 3 ohm, of the other to 7 ohm: 3 ohm."""
@@ -226,6 +284,82 @@ def test_negative_resistor_in_a_model_is_the_least(build, tmp_path):
     assert run(build, tmp_path, text)["min_r_ohm"] == -5.0
 
 
+# ------------------------------------------------------------------ locked limits
+
+
+@pytest.mark.parametrize("factor", [1.1, 0.9])
+def test_m1_rel_err_against_its_locked_limit(build, tmp_path, factor):
+    """A's pin capacitor raised by factor x limit x the net's largest M1 entry."""
+    _, text = build
+    limit = LIMITS["gpiov2_m1"]["max"]
+    c2 = elements(text, MA)["C2"]
+    text = set_value(text, MA, "C2", c2 + factor * limit * M1_MAX_FULL["A"])
+    f = run(build, tmp_path, text)["m1_rel_err"]
+    assert f == pytest.approx(factor * limit, rel=1e-4)
+    assert (f > limit) == (factor > 1)
+
+
+@pytest.mark.parametrize("factor", [1.1, 0.9])
+def test_m0_row_rel_err_against_its_locked_limit(build, tmp_path, factor):
+    """A's model resistance set to R_full / (1 + e / 2) for a row error e = factor x limit;
+    m0_rel_err is then e / 2 and passes its own limit either way."""
+    _, text = build
+    limit = LIMITS["gpiov2_m0_row"]["max"]
+    target = R_FULL["A"] / (1 + factor * limit / 2)
+    text = set_value(text, MA, "R1", target - elements(text, MA)["R2"])
+    f = run(build, tmp_path, text)
+    assert f["m0_row_rel_err"] == pytest.approx(factor * limit, rel=1e-4)
+    assert (f["m0_row_rel_err"] > limit) == (factor > 1)
+    assert f["m0_rel_err"] <= LIMITS["gpiov2_m0"]["max"]
+
+
+@pytest.mark.parametrize("clamped", [True, False])
+def test_nets_clamped_against_its_locked_limit(build, tmp_path, clamped):
+    """The clamp is read from the reduction's report: A's row set to clamped, or left."""
+    _, text = build
+    limit = LIMITS["gpiov2_clamped"]["max"]
+    copy = copy_build(build, tmp_path)
+    path = copy / "reduce" / "xres4v2" / "report.json"
+    report = json.loads(path.read_text())
+    for row in report["nets"]:
+        row["clamped"] = clamped and row["net"] == "A"
+    path.write_text(json.dumps(report))
+    f = run_in(copy, tmp_path, text)["nets_clamped"]
+    assert f == int(clamped)
+    assert (f > limit) == clamped
+
+
+# ------------------------------------------------------------------ the netlist as wired
+
+
+def test_doubled_model_instance_fails(build, tmp_path):
+    """A second instance of A's model doubles its M0 and M1: both errors are 1."""
+    _, text = build
+    f = run(build, tmp_path, add_line(text, f"X{MA}_again A A.t1 {MA}"))
+    assert f["nets_unreduced"] == 1
+    assert f["m0_rel_err"] == pytest.approx(1.0, rel=1e-9)
+    assert f["m1_rel_err"] == pytest.approx(1.0, rel=1e-9)
+    assert f["m0_rel_err"] > LIMITS["gpiov2_m0"]["max"]
+    assert f["m1_rel_err"] > LIMITS["gpiov2_m1"]["max"]
+
+
+def test_stray_capacitor_on_a_port_net_node_counts_in_its_ctot(build, tmp_path):
+    """100 fF at cell level on A.t1, against A's 11 fF: 100 / 11."""
+    _, text = build
+    f = run(build, tmp_path, add_line(text, "Cstray A.t1 VSSD 100f"))
+    assert f["nets_unreduced"] == 0
+    assert f["ctotal_rel_err"] == pytest.approx(100e-15 / CTOT_FULL["A"], rel=1e-9)
+    assert f["ctotal_rel_err"] > LIMITS["gpiov2_ctotal"]["max"]
+
+
+def test_model_instance_of_b_deleted_leaves_b_without_a_network(build, tmp_path):
+    """B's terminals are still in the cell, so its moments are taken: M0 = 0, error 1."""
+    _, text = build
+    f = run(build, tmp_path, drop_line(text, f"X{MB} "))
+    assert f["m0_rel_err"] == 1.0
+    assert f["ctotal_rel_err"] == 1.0
+
+
 # ------------------------------------------------------------------ nets_unreduced
 
 
@@ -249,8 +383,7 @@ def test_model_instance_with_its_terminals_swapped_counts_one(build, tmp_path):
 @pytest.mark.parametrize("line", ["R0 A A.n1 100", "R3 B.n1 B.t1 500"])
 def test_full_network_resistor_left_in_the_cell_counts_its_net(build, tmp_path, line):
     _, text = build
-    text = text.replace(f".ends {CELL}\n", f"{line}\n.ends {CELL}\n")
-    assert run(build, tmp_path, text)["nets_unreduced"] == 1
+    assert run(build, tmp_path, add_line(text, line))["nets_unreduced"] == 1
 
 
 # ------------------------------------------------------------------ inputs that fail
@@ -291,3 +424,31 @@ def test_missing_c_only_view_fails(build, tmp_path):
     path.write_text(text)
     with pytest.raises(NetlistError, match=r"\.c\.spice"):
         figures(CELL, path, copy)
+
+
+def test_missing_clamp_record_fails_naming_it(build, tmp_path):
+    _, text = build
+    copy = copy_build(build, tmp_path)
+    (copy / "reduce" / "xres4v2" / "report.json").unlink()
+    with pytest.raises(FigureError, match=r"report\.json"):
+        run_in(copy, tmp_path, text)
+
+
+def test_garbled_clamp_record_fails_naming_it(build, tmp_path):
+    _, text = build
+    copy = copy_build(build, tmp_path)
+    path = copy / "reduce" / "xres4v2" / "report.json"
+    path.write_text(path.read_text()[:200])
+    with pytest.raises(FigureError, match=r"report\.json"):
+        run_in(copy, tmp_path, text)
+
+
+def test_clamp_record_without_a_net_fails_naming_it(build, tmp_path):
+    _, text = build
+    copy = copy_build(build, tmp_path)
+    path = copy / "reduce" / "xres4v2" / "report.json"
+    report = json.loads(path.read_text())
+    report["nets"] = [row for row in report["nets"] if row["net"] != "B"]
+    path.write_text(json.dumps(report))
+    with pytest.raises(FigureError, match=r"report\.json has no clamp record of port net B"):
+        run_in(copy, tmp_path, text)

@@ -1,16 +1,23 @@
 """Release-1 figures of one pad (architecture section 8), printed by the signoff bench.
 
-The models are read from the netlist that signoff hands over ($SIGNOFF_NETLIST, the
-assembled build/{corner}/CELL.sp), so the figures are of that very netlist; the full
-networks come from the extraction (build/extract/SHORT/CELL.rc.spice).
+The figures judge the netlist that signoff hands over ($SIGNOFF_NETLIST, the assembled
+build/{corner}/CELL.sp) as it is wired: every instance of a subcircuit that holds only R
+and C is written out in place, and a port net's network is every node resistor-connected
+to its terminals, with every capacitor that has an end there (one end only: grounded). The
+full networks come from the extraction (build/extract/SHORT/CELL.rc.spice).
 
 Figures, each printed as ``name = value``:
 
-- nets_unreduced: signal pins whose port net has no instance of its reduced model in the
-  cell, or whose model cannot be read, or whose full-network resistors are still there.
+- nets_unreduced: signal pins whose port net has no model subcircuit holding only R and C,
+  or whose model is not instantiated exactly once with its ports on the net's terminals,
+  or whose full-network resistors are still there, or whose wired network reaches a pin or
+  device node that is not one of its terminals.
+- nets_clamped: port nets whose Liao-Dai model needed the negative-Cii clamp, from the
+  reduction's report.json.
 - m0_row_residual: largest |sum_j m0ij| / sum_j |m0ij| of the full networks' M0.
-- m0_rel_err: largest over port nets of max|M0(model) - M0(full)| / max|M0(full)|.
-- ctotal_rel_err: largest over port nets of |Ctot(model) - Ctot(full)| / Ctot(full),
+- m0_rel_err, m1_rel_err: largest over port nets of max|M(wired) - M(full)| / max|M(full)|.
+- m0_row_rel_err: largest over ports of sum_j |m0ij(wired) - m0ij(full)| / m0ii(full).
+- ctotal_rel_err: largest over port nets of |Ctot(wired) - Ctot(full)| / Ctot(full),
   Ctot = 1^T M1 1 (grounded total, finding O2).
 - min_r_ohm, min_c_ff: least R and C written in any reduced model.
 - prima_psd_min_rel: least eigenvalue over largest magnitude of PRIMA's reduced G and C.
@@ -22,17 +29,21 @@ Figures, each printed as ``name = value``:
 
 from __future__ import annotations
 
+import json
 import math
+from collections import defaultdict
 from pathlib import Path
 
 import numpy as np
+import scipy.sparse as sp
+import scipy.sparse.csgraph as csg
 
 from . import kit as kitmod
 from . import mna, prima
 from .netlist import Netlist, read_all
 from .portnet import PortNet
 from .reduce import (PRIMA_K, load_port_nets, model_name, prima_psd, rc_netlist_path,
-                     supply_pins)
+                     reduce_dir, supply_pins)
 from .netlist import read as read_netlist
 
 
@@ -40,8 +51,41 @@ class FigureError(Exception):
     """A figure that cannot be computed; the bench exits non-zero."""
 
 
+# MOMENTS OF A NETWORK
+
+def network_moments(nodes: list, n_ports: int, res, caps, what: str) -> mna.Moments:
+    """M0, M1 of an RC network whose first ``n_ports`` nodes are its ports.
+
+    res, caps: (a, b, value, name) rows. An end that is not in ``nodes`` (node 0, or a node
+    off a wired net) is ground, so the element stamps only its other end.
+    """
+    index = {n: k for k, n in enumerate(nodes)}
+
+    def rows(elements, kind):
+        out = []
+        for a, b, value, name in elements:
+            i, j = index.get(a, -1), index.get(b, -1)
+            if i < 0 and j < 0:
+                raise FigureError(f"{what}: {kind} {name} has no end on the network")
+            out.append((j, -1, value) if i < 0 else (i, j, value))
+        return np.array(out, dtype=float).reshape(-1, 3)
+
+    # A model is judged, not trusted: a negative or grounded resistor is stamped as it is,
+    # so that min_r_ohm and the M0 figures measure it.
+    G, C = mna.stamp(len(nodes), rows(res, "resistor"), rows(caps, "capacitor"),
+                     allow_negative=True)
+    try:
+        return mna.moments(G, C, list(range(n_ports)), clean=False, signed=True)
+    except mna.MNAError as exc:
+        raise FigureError(f"{what}: {exc}") from exc
+
+
+def element_rows(elements) -> list[tuple]:
+    return [(e.a, e.b, e.value, e.name) for e in elements]
+
+
 def model_moments(sub: Netlist, port_order: list[str]) -> mna.Moments:
-    """M0, M1 of a model subcircuit with its ports in ``port_order`` (by name).
+    """M0, M1 of one model subcircuit alone, its ports in ``port_order`` (by name).
 
     A resistor to ground (node 0) is stamped on its other end's diagonal: a Liao-Dai port
     net has none (m0i0 is 0), so any such resistor shows in m0_rel_err.
@@ -51,44 +95,135 @@ def model_moments(sub: Netlist, port_order: list[str]) -> mna.Moments:
                           f"terminals {len(port_order)}")
     if sub.devices:
         raise FigureError(f"model {sub.name}: holds device {sub.devices[0].name}")
-    nodes = list(port_order)
-    index = {n: i for i, n in enumerate(nodes)}
-
-    def idx(n):
-        if n == "0":
-            return -1
-        if n not in index:
-            index[n] = len(nodes)
-            nodes.append(n)
-        return index[n]
-
-    def rows(elements, what):
-        """(a, b, value) rows; an element to ground '0' has b = -1."""
-        out = []
-        for e in elements:
-            a, b = idx(e.a), idx(e.b)
-            if a < 0 and b < 0:
-                raise FigureError(f"model {sub.name}: {what} {e.name} has both ends on ground")
-            out.append((b, -1, e.value) if a < 0 else (a, b, e.value))
-        return out
-
-    res = rows(sub.res, "resistor")
-    cap = rows(sub.caps, "capacitor")
-    # A model is judged, not trusted: a negative or grounded resistor is stamped as it is,
-    # so that min_r_ohm and m0_rel_err measure it.
-    G, C = mna.stamp(len(nodes), np.array(res).reshape(-1, 3), np.array(cap).reshape(-1, 3),
-                     allow_negative=True)
-    return mna.moments(G, C, list(range(len(port_order))), names=nodes, clean=False,
-                       signed=True)
+    named = dict.fromkeys(n for e in sub.res + sub.caps for n in (e.a, e.b))
+    inner = [n for n in named if n != "0" and n not in port_order]
+    return network_moments(list(port_order) + inner, len(port_order), element_rows(sub.res),
+                           element_rows(sub.caps), f"model {sub.name}")
 
 
-def rel_m0_err(m_model: np.ndarray, m_full: np.ndarray) -> float:
-    scale = float(np.abs(m_full).max()) if m_full.size else 0.0
-    diff = float(np.abs(m_model - m_full).max()) if m_full.size else 0.0
+# RELATIVE ERRORS
+
+def ratio(diff: float, scale: float) -> float:
+    """diff / scale, where 0 / 0 is 0, anything else over 0 is infinite, and so is a NaN."""
+    if math.isnan(diff) or math.isnan(scale):
+        return math.inf
     if scale == 0.0:
         return 0.0 if diff == 0.0 else math.inf
     return diff / scale
 
+
+def rel_m0_err(m_model: np.ndarray, m_full: np.ndarray) -> float:
+    """max|M(model) - M(full)| / max|M(full)|, for M0 and M1 alike."""
+    if not m_full.size:
+        return 0.0
+    return ratio(float(np.abs(m_model - m_full).max()), float(np.abs(m_full).max()))
+
+
+def rel_row_err(m_model: np.ndarray, m_full: np.ndarray) -> float:
+    """Largest over rows i of sum_j |m_model_ij - m_full_ij| / m_full_ii.
+
+    A row with m_full_ii = 0 (a one-terminal net) counts 0 only if the model's row is
+    exactly 0, and infinity otherwise.
+    """
+    worst = 0.0
+    for i in range(m_full.shape[0]):
+        if m_full[i, i] == 0.0:
+            err = 0.0 if not np.any(m_model[i] != 0.0) else math.inf
+        else:
+            err = ratio(float(np.abs(m_model[i] - m_full[i]).sum()), abs(float(m_full[i, i])))
+        worst = max(worst, err)
+    return worst
+
+
+# WIRED NETWORKS
+
+def expand(top: Netlist, subs: dict[str, Netlist]) -> tuple[list, list, set[str]]:
+    """R and C rows (a, b, value, name) of the cell with every instance of a subcircuit
+    holding only R and C written out in place, and the cell's terminals: its pins and the
+    nodes of every other device."""
+    res, caps = element_rows(top.res), element_rows(top.caps)
+    terminals = set(top.ports)
+    for position, inst in enumerate(top.devices):
+        sub = subs.get(inst.model)
+        if sub is None or sub.devices:
+            terminals.update(inst.nodes)
+            continue
+        if len(inst.nodes) != len(sub.ports):
+            raise FigureError(f"{top.name}: instance {inst.name} has {len(inst.nodes)} nodes "
+                              f"for the {len(sub.ports)} ports of {sub.name}")
+        ports = dict(zip(sub.ports, inst.nodes))
+
+        # An internal node becomes the key (position, instance, node), which no node name of
+        # the cell or of another instance can equal, even under a repeated instance name.
+        def place(node, ports=ports, key=(position, inst.name)):
+            if node == "0":
+                return node
+            return ports.get(node, key + (node,))
+
+        for rows, elements in ((res, sub.res), (caps, sub.caps)):
+            rows += [(place(e.a), place(e.b), e.value, f"{inst.name}.{e.name}")
+                     for e in elements]
+    return res, caps, terminals
+
+
+class Wiring:
+    """Resistor-connected components of the expanded cell (node 0 left out), with the
+    node, resistor and capacitor rows of each."""
+
+    def __init__(self, res: list, caps: list, cell_nodes: set[str]):
+        self.res, self.caps = res, caps
+        named = dict.fromkeys(n for row in res + caps for n in row[:2])
+        named.update(dict.fromkeys(sorted(cell_nodes)))
+        named.pop("0", None)
+        nodes = list(named)
+        self.index = {n: k for k, n in enumerate(nodes)}
+        links = np.array([(self.index[a], self.index[b]) for a, b, _, _ in res
+                          if "0" not in (a, b)], dtype=int).reshape(-1, 2)
+        adjacency = sp.coo_matrix((np.ones(len(links)), (links[:, 0], links[:, 1])),
+                                  shape=(len(nodes), len(nodes)))
+        _, self.label = csg.connected_components(adjacency, directed=False)
+
+        self.members = defaultdict(list)
+        for n, k in self.index.items():
+            self.members[self.label[k]].append(n)
+        self.res_by = defaultdict(list)
+        for k, (a, b, _, _) in enumerate(res):
+            if (a, b) != ("0", "0"):
+                self.res_by[self.label[self.index[b if a == "0" else a]]].append(k)
+        self.caps_by = defaultdict(list)
+        for k, (a, b, _, _) in enumerate(caps):
+            for lab in {self.label[self.index[n]] for n in (a, b) if n != "0"}:
+                self.caps_by[lab].append(k)
+
+    def net(self, terminals: list[str]) -> tuple[list, list, list]:
+        """Nodes (terminals first), resistor rows and capacitor rows of the network wired to
+        ``terminals``."""
+        labels = sorted({self.label[self.index[t]] for t in terminals})
+        known = set(terminals)
+        nodes = list(terminals) + [n for lab in labels for n in self.members[lab]
+                                   if n not in known]
+        res = [self.res[k] for lab in labels for k in self.res_by[lab]]
+        caps = [self.caps[k] for k in sorted({k for lab in labels for k in self.caps_by[lab]})]
+        return nodes, res, caps
+
+
+def clamped_nets(build: Path, cell: str, nets: list[PortNet]) -> int:
+    """Port nets whose Liao-Dai model was clamped, from the reduction's report.json."""
+    path = reduce_dir(build, cell) / "report.json"
+    try:
+        clamped = {row["net"]: row["clamped"] for row in json.loads(path.read_text())["nets"]}
+    except (OSError, ValueError, KeyError, TypeError) as exc:
+        raise FigureError(f"{cell}: cannot read the clamp record {path}: "
+                          f"{type(exc).__name__}: {exc}") from exc
+    count = 0
+    for net in nets:
+        if not isinstance(clamped.get(net.name), bool):
+            raise FigureError(f"{cell}: {path} has no clamp record of port net {net.name}")
+        count += int(clamped[net.name])
+    return count
+
+
+# INTERNAL NETS
 
 def node_totals(caps, nodes: set[str]) -> dict[str, float]:
     """Total capacitance at each node of ``nodes`` (a capacitor on one node counts 0)."""
@@ -143,21 +278,28 @@ def internal_c_conly_rel_err(cell_sub: Netlist, c_only: Netlist, nets: list[Port
     return worst, who
 
 
+# FIGURES
+
 def figures(cell: str, netlist_path: Path, build: Path) -> dict[str, float]:
     """Every release-1 figure of `cell` from the netlist at ``netlist_path``."""
     build = Path(build)
     nets = load_port_nets(build, cell)
+    clamped = clamped_nets(build, cell, nets)
     full = read_netlist(rc_netlist_path(build, cell))
     subs = read_all(netlist_path, positive_r=False)
     if cell not in subs:
         raise FigureError(f"{netlist_path} has no .subckt {cell}")
     top = subs[cell]
-    instances = {d.model: d for d in top.devices}
+    placed = defaultdict(list)
+    for d in top.devices:
+        placed[d.model].append(d)
     kept_res = {n for e in top.res for n in (e.a, e.b)}
+    cell_nodes = top.nodes()
+    res, caps, cell_terminals = expand(top, subs)
+    wiring = Wiring(res, caps, cell_nodes)
 
     unreduced = 0
-    residual = m0_err = c_err = 0.0
-    min_r = min_c = math.inf
+    residual = m0_err = m0_row_err = m1_err = c_err = 0.0
     psd = math.inf
     for net in nets:
         G, C = net.matrices()
@@ -167,28 +309,42 @@ def figures(cell: str, netlist_path: Path, build: Path) -> dict[str, float]:
         pm = prima.reduce(G, C, net.ports, K=PRIMA_K, names=net.nodes)
         psd = min(psd, prima_psd(pm, net))
 
-        name = model_name(cell, net.name)
-        inst = instances.get(name)
-        sub = subs.get(name)
-        if (inst is None or sub is None or inst.nodes != sub.ports
-                or any(n in kept_res for n in net.nodes)):
+        terminals = net.port_nodes
+        if not all(t in cell_nodes for t in terminals):
             unreduced += len(net.pins)
             continue
-        mod = model_moments(sub, net.port_nodes)
-        m0_err = max(m0_err, rel_m0_err(mod.m0, full_m.m0))
-        c_err = max(c_err, abs(mod.ctot - full_m.ctot) / full_m.ctot)
-        for e in sub.res:
-            min_r = min(min_r, e.value)
-        for e in sub.caps:
-            min_c = min(min_c, e.value * 1e15)
+
+        name = model_name(cell, net.name)
+        sub = subs.get(name)
+        nodes, net_res, net_caps = wiring.net(terminals)
+        own = set(terminals)
+        if (sub is None or sub.devices or len(placed[name]) != 1
+                or placed[name][0].nodes != sub.ports
+                or any(n in kept_res for n in net.nodes)
+                or any(n in cell_terminals and n not in own for n in nodes)):
+            unreduced += len(net.pins)
+        wired = network_moments(nodes, len(terminals), net_res, net_caps,
+                                f"{cell} port net {net.name} as wired")
+        m0_err = max(m0_err, rel_m0_err(wired.m0, full_m.m0))
+        m0_row_err = max(m0_row_err, rel_row_err(wired.m0, full_m.m0))
+        m1_err = max(m1_err, rel_m0_err(wired.m1, full_m.m1))
+        c_err = max(c_err, ratio(abs(wired.ctot - full_m.ctot), abs(full_m.ctot)))
+
+    # least values, each model subcircuit once
+    models = [subs[n] for n in dict.fromkeys(model_name(cell, net.name) for net in nets)
+              if n in subs]
+    r_values = [e.value for sub in models for e in sub.res]
+    c_values = [e.value * 1e15 for sub in models for e in sub.caps]
     # A least value over no element is undefined, not a pass: None, and the run fails.
-    min_r = min_r if math.isfinite(min_r) else None
-    min_c = min_c if math.isfinite(min_c) else None
+    min_r = min(r_values) if r_values else None
+    min_c = min(c_values) if c_values else None
+
     supplies = supply_pins(build, cell)
     inner, _ = internal_c_rel_err(full, top, nets, supplies)
     c_only = read_netlist(rc_netlist_path(build, cell).with_name(f"{cell}.c.spice"))
     inner_c, _ = internal_c_conly_rel_err(top, c_only, nets, supplies)
-    return dict(nets_unreduced=unreduced, m0_row_residual=residual, m0_rel_err=m0_err,
+    return dict(nets_unreduced=unreduced, nets_clamped=clamped, m0_row_residual=residual,
+                m0_rel_err=m0_err, m0_row_rel_err=m0_row_err, m1_rel_err=m1_err,
                 ctotal_rel_err=c_err, min_r_ohm=min_r, min_c_ff=min_c,
                 prima_psd_min_rel=psd, internal_c_rel_err=inner,
                 internal_c_conly_rel_err=inner_c)
