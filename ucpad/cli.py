@@ -1,4 +1,4 @@
-"""Command line: `ucpad extract|reduce|assemble|figures|all` (architecture section 2).
+"""Command line: `ucpad extract|reduce|assemble|figures|cases|all` (architecture section 2).
 
 Each stage reads files and writes files under --build (default build/); `ucpad all` runs
 extract, reduce and assemble for the default cells at the default corner (tt). The stages
@@ -38,6 +38,7 @@ def main(argv: list[str] | None = None) -> int:
     p = sub.add_parser("figures", help="release-1 figures of one pad (the signoff bench)")
     p.add_argument("--cell", required=True)
     p.add_argument("--netlist", default=None, help="default: $SIGNOFF_NETLIST")
+    sub.add_parser("cases", help="the RC cases through the reduction (the signoff bench)")
     for name in UNBUILT:
         sub.add_parser(name)
     args = ap.parse_args(argv)
@@ -61,6 +62,9 @@ def main(argv: list[str] | None = None) -> int:
         if args.stage == "figures":
             from .figures import main_figures
             return main_figures(args.cell, args.netlist, args.build)
+        if args.stage == "cases":
+            from .cases import main_cases
+            return main_cases(args.build)
     except Exception as exc:  # every stage error ends the command with its message
         print(f"ucpad {args.stage}: {type(exc).__name__}: {exc}", file=sys.stderr)
         return 1
