@@ -31,12 +31,13 @@ A stage runs alone as `python3 -m ucpad extract|reduce|assemble [--cell gpiov2]`
 | stage | what it does | where |
 |---|---|---|
 | extract | flat copy with the top labels only, metal straps as metal, `extresist include` per signal net before `extract all`; C-only run of the same copy; coupling counted once (below); checks | `ucpad/extract/`, `tcl/` |
-| reduce | port nets, M0 and M1 (`mna.py`), PRIMA with K = 2 (`prima.py`), Liao–Dai synthesis split at branch nodes where a port capacitance would be negative (`liaodai.py`) | `ucpad/portnet.py`, `reduce.py` |
+| reduce | port nets, M0 and M1 (`mna.py`), PRIMA with K = 2 (`prima.py`), Liao–Dai synthesis split at branch nodes where a port capacitance would be negative, floating capacitors that join two parts kept as Π parts of their own (`liaodai.py`) | `ucpad/portnet.py`, `reduce.py` |
 | assemble | device netlist with each port net replaced by its Liao–Dai subcircuit; a removed coupling capacitor stays at its other, unreduced end | `ucpad/assemble.py` |
-| figures | release-1 figures of one pad, printed for signoff | `ucpad/figures.py`, `benches/nets.sh` |
+| figures | release-1 figures of one pad, judged on the assembled netlist as wired (every model instance written out in place), printed for signoff | `ucpad/figures.py`, `benches/nets.sh` |
+| cases | the project's RC cases (Π branches, the clamp ladder, the random-draw nets) through the reduction, printed for signoff | `ucpad/cases.py`, `benches/cases.sh`, `tests/cases/` |
 
-Everything else in the plan stands on `signoff/pending`, one row each; `docs/review.md`
-names the test or run behind each finding of the design reviews.
+Everything else in the plan stands on `signoff/pending`, one row each;
+`doc/design_review.rst` names the test or run behind each finding of the design reviews.
 
 ## Magic's coupling capacitance
 
@@ -69,18 +70,22 @@ were written by those two runs and hold the per-net tables.
 | nets whose model is larger than the full net | 11 of 28 | 6 of 15 |
 | PAD net split: rounds, parts, promoted nodes; clamps left | 8, 3,639, 2,007; none | 9, 6,405, 4,133; none |
 
-Release-1 figures from the netlists those runs built (`python3 -m ucpad assemble`, then
-`python3 -m ucpad figures --cell <pad>`, as the signoff benches run it):
+Release-1 figures of the assembled netlists, judged as wired, from one
+`signoff run signoff/ports.toml` on this machine (2026-12-19, after `make reduce assemble`;
+the figures are in build/signoff/ports/report.json):
 
 | figure (locked bound) | gpiov2 | xres4v2 |
 |---|---|---|
 | nets_unreduced (= 0) | 0 | 0 |
+| nets_clamped (= 0) | 0 | 0 |
 | m0_row_residual (≤ 1e-9) | 1.2e-12 | 9.3e-13 |
-| m0_rel_err (≤ 1e-6) | 4.6e-13 | 3.4e-13 |
+| m0_rel_err (≤ 1e-6) | 4.6e-13 | 5.2e-13 |
+| m0_row_rel_err (≤ 1e-6) | 1.4e-12 | 6.7e-13 |
+| m1_rel_err (≤ 1e-6) | 5.0e-13 | 1.1e-13 |
 | ctotal_rel_err (≤ 1e-6) | 1.2e-12 | 1.2e-13 |
 | min_r_ohm (≥ 0) | 1.8e-4 | 5.9e-4 |
 | min_c_ff (≥ 0) | 2.3e-14 | 7.2e-15 |
-| prima_psd_min_rel (≥ −1e-12; round-off about an exact zero eigenvalue of G~) | −4.1e-16 | −2.1e-16 |
+| prima_psd_min_rel (≥ −1e-12; round-off about an exact zero eigenvalue of G~) | −4.4e-16 | −2.1e-16 |
 | internal_c_rel_err (project's own, ≤ 1e-9) | 0 | 0 |
 | internal_c_conly_rel_err (project's own, ≤ 5%) | 4.5% | 4.7% |
 
@@ -88,3 +93,27 @@ Parasitics are nominal (Magic's extraction style); res/cap corners are not model
 PRIMA models are simulation models (negative elements allowed) and are not written as an
 output; the Liao–Dai subcircuits are. Not yet measured: the step-response accuracy of
 either model (the step gate is the next issue), so no delay figure is claimed here.
+
+## RC cases
+
+The pads ground their coupling, so their nets make no Π branch and never reach the clamp.
+The bench nets_cases runs the reduction on nets that do: three nets with floating
+capacitors (`tests/cases/pi_*.sp`), a 2 × 40 resistor ladder whose split rounds run out
+(`tests/cases/ladder_2x40.sp`, written by `tests/cases/ladder.py`), and the seven nets of a
+random draw that the reduction once failed (`tests/fixtures/liaodai-random-draw/`). Those
+seven failed because a part could be joined to another by a floating capacitor alone, and
+because a floating capacitor could drive a port's capacitance below 0 where no branch node
+was left to split at. Both are mended in `liaodai.py`, and all seven now reduce exactly.
+Figures from the same signoff run:
+
+| figure (locked bound) | cases |
+|---|---|
+| cases | 11 |
+| m0_rel_err (≤ 1e-6) | 4.2e-15 |
+| m1_rel_err (≤ 1e-6; the clamped ladder left out, its own error 1.7e-2) | 3.4e-15 |
+| ctotal_rel_err (≤ 1e-6) | 1.2e-14 |
+| min_c_ff (≥ 0) | 7.7e-19 |
+| pi_branches (≥ 1) | 19 |
+
+The planted faults `tests/faults/pi_cap_sign.patch` and `tests/faults/clamp_no_rescale.patch`
+act on these cases and fail cases_m1 and cases_ctotal.
