@@ -16,10 +16,9 @@ from pathlib import Path
 
 import pytest
 
-from ucpad import assemble, reduce
+from ucpad import reduce
 from ucpad.figures import FigureError, figures
-from ucpad.netlist import NetlistError, read
-from ucpad.portnet import port_nets
+from ucpad.netlist import NetlistError
 
 CELL = "sky130_fd_io__top_xres4v2"
 PORTS = ["A", "B", "VDDIO", "VSSD"]
@@ -74,23 +73,11 @@ PINS = [dict(name="A", index=0, direction="input", **{"class": "signal"}),
 
 
 @pytest.fixture(scope="module")
-def build(tmp_path_factory):
+def build(tmp_path_factory, hand_pad):
     """Build folder with the extraction written by hand and the reduction run on it;
     returns (build, assembled text)."""
     b = tmp_path_factory.mktemp("build")
-    d = b / "extract" / "xres4v2"
-    d.mkdir(parents=True)
-    (d / "pins.json").write_text(json.dumps(PINS))
-    (d / f"{CELL}.rc.spice").write_text(RC)
-    (d / f"{CELL}.c.spice").write_text(C_ONLY)
-    reduce.reduce_cell(b, CELL)
-    nl = read(d / f"{CELL}.rc.spice")
-    nets = port_nets(nl, CELL, reduce.signal_pins(b, CELL))
-    models = {n.name: (reduce.reduce_dir(b, CELL) / f"{reduce.model_name(CELL, n.name)}.sp")
-              .read_text() for n in nets}
-    text, _ = assemble.assemble_text(nl, CELL, nets, models, assemble.supply_pins(b, CELL),
-                                     PORTS, "* assembled by a test")
-    return b, text
+    return b, hand_pad(b, RC, C_ONLY, PINS, PORTS)
 
 
 def run(build, tmp_path, text):
