@@ -114,6 +114,55 @@ def test_m1_rel_err_either_side_of_its_limit(tmp_path, factor):
     assert (fig > lim) == (factor > 1)
 
 
+def set_element(path: Path, name: str, value: float) -> None:
+    lines = path.read_text().splitlines()
+    (k,) = [i for i, ln in enumerate(lines) if ln.split()[:1] == [name]]
+    lines[k] = " ".join(lines[k].split()[:3] + [repr(float(value))])
+    path.write_text("\n".join(lines) + "\n")
+
+
+def element(path: Path, name: str, a: str, b: str) -> float:
+    """Value of element `name`, which must join a and b."""
+    (line,) = [ln for ln in path.read_text().splitlines() if ln.split()[:1] == [name]]
+    assert line.split()[1:3] == [a, b], line
+    return float(line.split()[3])
+
+
+@pytest.mark.parametrize("factor", [1.1, 0.9])
+def test_ctotal_rel_err_either_side_of_its_limit(tmp_path, factor):
+    """C4 (a to ground) raised by factor * limit * Ctot moves Ctot by exactly that."""
+    case, path = written_pi_star(tmp_path)
+    full = full_moments(case)
+    lim = limit("cases_ctotal")
+    set_element(path, "C4", element(path, "C4", "a", "0") + factor * lim * full.ctot)
+    fig = cases.judge_model(path, "pi_star", ["a", "b", "c"], full)["ctotal_rel_err"]
+    assert fig == pytest.approx(factor * lim, rel=1e-6)
+    assert (fig > lim) == (factor > 1)
+
+
+@pytest.mark.parametrize("factor", [1.1, 0.9])
+def test_m0_rel_err_either_side_of_its_limit(tmp_path, factor):
+    """R3 is the Pi resistor a-c, the only resistor between a and c in the model, so 1/R3
+    moves m0ac, m0aa and m0cc by its own change: a conductance change of
+    factor * limit * max|M0|."""
+    case, path = written_pi_star(tmp_path)
+    full = full_moments(case)
+    lim = limit("cases_m0")
+    g = 1 / element(path, "R3", "a", "c") + factor * lim * abs(full.m0).max()
+    set_element(path, "R3", 1 / g)
+    fig = cases.judge_model(path, "pi_star", ["a", "b", "c"], full)["m0_rel_err"]
+    assert fig == pytest.approx(factor * lim, rel=1e-4)
+    assert (fig > lim) == (factor > 1)
+
+
+def test_min_c_ff_of_a_negative_capacitor_is_below_its_limit(tmp_path):
+    case, path = written_pi_star(tmp_path)
+    element(path, "C6", "c", "0")
+    set_element(path, "C6", -0.01 * FF)
+    fig = cases.judge_model(path, "pi_star", ["a", "b", "c"], full_moments(case))["min_c_ff"]
+    assert fig == pytest.approx(-0.01, rel=1e-12) and fig < limit("cases_min_c")
+
+
 def test_pi_branches_of_a_model_without_its_floating_cap_is_0(tmp_path):
     case, path = written_pi_star(tmp_path)
     text = "\n".join(ln for ln in path.read_text().splitlines()
