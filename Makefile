@@ -1,5 +1,5 @@
 # ucpad-rom: the two commands of the README, and the stages one by one.
-# `make run`: install, then extract, reduce and assemble both pads at tt.
+# `make run`: install, then extract, reduce, verify and assemble both pads at tt.
 # `make test`: install, pytest, the chain, then signoff on each configuration.
 PYTHON ?= python3
 BUILD  ?= build
@@ -8,18 +8,23 @@ CORNER ?= tt
 export OPENBLAS_NUM_THREADS = 1
 export OMP_NUM_THREADS = 1
 
-.PHONY: install run test pytest extract reduce assemble signoff
+# ngspice runs at once in `ucpad verify` (default: the cores this process may use)
+JOBS   ?=
+
+.PHONY: install run test pytest extract reduce verify assemble signoff
 
 install:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
 
 run: install
-	$(PYTHON) -m ucpad --build $(BUILD) all --corner $(CORNER)
+	$(PYTHON) -m ucpad --build $(BUILD) all --corner $(CORNER) $(if $(JOBS),--jobs $(JOBS))
 
 extract:
 	$(PYTHON) -m ucpad --build $(BUILD) extract
 reduce:
 	$(PYTHON) -m ucpad --build $(BUILD) reduce
+verify:
+	$(PYTHON) -m ucpad --build $(BUILD) verify $(if $(JOBS),--jobs $(JOBS))
 assemble:
 	$(PYTHON) -m ucpad --build $(BUILD) assemble --corner $(CORNER)
 
@@ -28,5 +33,6 @@ pytest: install
 
 signoff:
 	signoff run signoff/ports.toml
+	signoff run signoff/steps.toml
 
 test: pytest run signoff

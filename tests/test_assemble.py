@@ -129,3 +129,19 @@ def test_port_net_without_a_model_text_fails_naming_it(full):
 def test_model_name_replaces_brackets_and_marks():
     assert model_name("sky130_fd_io__top_gpiov2", "DM[0]") == "sky130_fd_io__top_gpiov2__DM_0_"
     assert model_name(CELL, "OUT") == "top__OUT"
+
+
+def test_net_that_missed_the_step_gate_keeps_its_extracted_rc(tmp_path, full):
+    nets = port_nets(full, CELL, ["OUT"])
+    text, summary = assemble_text(full, CELL, nets, {}, SUPPLIES, PORTS, HEADER,
+                                  kept_full={"OUT"})
+    path = tmp_path / "top.sp"
+    path.write_text(text)
+    top = read_all(path)[CELL]
+    assert summary["kept_full"] == ["OUT"] and summary["resistors_replaced"] == 0
+    assert model_name(CELL, "OUT") not in text
+    assert sorted((e.a, e.b, e.value) for e in top.res) == [
+        ("OUT", "OUT.n1", 40.0), ("OUT.n1", "OUT.t1", 60.0)]
+    # coupling to n1 stays where it was; the supply and in-net capacitors are kept too
+    assert sorted((e.a, e.b) for e in top.caps) == [
+        ("OUT", "OUT.t1"), ("OUT.n1", "n1"), ("OUT.t1", "VSSD"), ("n2", "n3")]

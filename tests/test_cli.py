@@ -15,7 +15,6 @@ from ucpad import cli
 ROOT = Path(__file__).resolve().parents[1]
 # Stages of later issues and their rows on the pending list, written out by hand.
 PENDING = {
-    "verify": "unbuilt:release1:step_gate",
     "spef": "unbuilt:release1:spef",
     "characterize": "unbuilt:release2:engine",
     "liberty": "unbuilt:release2:header",
@@ -44,15 +43,26 @@ def test_unbuilt_stage_row_is_on_the_pending_list(stage):
 
 def test_pending_list_is_read():
     """The reader above finds rows (a missing or emptied list fails here, not silently)."""
-    assert "unbuilt:release1:step_gate" in pending_keys()
+    assert "unbuilt:release1:spef" in pending_keys()
 
 
-def test_python_m_ucpad_verify_exits_2(tmp_path):
+def test_python_m_ucpad_spef_exits_2(tmp_path):
     env = dict(os.environ, OPENBLAS_NUM_THREADS="1", PYTHONPATH=str(ROOT))
-    run = subprocess.run([sys.executable, "-m", "ucpad", "--build", str(tmp_path), "verify"],
+    run = subprocess.run([sys.executable, "-m", "ucpad", "--build", str(tmp_path), "spef"],
                          cwd=tmp_path, env=env, capture_output=True, text=True, timeout=60)
     assert run.returncode == 2
-    assert "unbuilt:release1:step_gate" in run.stderr
+    assert "unbuilt:release1:spef" in run.stderr
+
+
+def test_verify_without_a_reduction_exits_1_naming_the_missing_file(capsys, tmp_path):
+    assert cli.main(["--build", str(tmp_path), "verify", "--cell", "xres4v2"]) == 1
+    assert "pins.json is missing" in capsys.readouterr().err
+
+
+def test_steps_bench_without_a_netlist_exits_1(capsys, tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert cli.main(["--build", str(tmp_path), "steps", "--cell", "xres4v2"]) == 1
+    assert "no netlist" in capsys.readouterr().err
 
 
 def test_extract_with_an_unknown_kit_exits_1_naming_it(capsys, tmp_path):

@@ -305,6 +305,63 @@ def test_subckt_rejects_bad_port_nodes():
         prima.subckt(m2, "rc", ["PAD", "pad"])
 
 
+# --------------------------------------------------------------------------- diagonal form
+
+
+def internal_offdiag(M, N):
+    B = M[N:, N:]
+    return B - np.diag(np.diag(B))
+
+
+def test_diagonalize_keeps_2K_moments_and_clears_internal_blocks():
+    G, C = ladder()
+    m = prima.reduce(G, C, [0, 1], K=2)
+    d = prima.diagonalize(m)
+    assert (d.N, d.q, d.K, d.port_names) == (m.N, m.q, m.K, m.port_names)
+    red, diag = (mna.moments(x.gt, x.ct, [0, 1], clean=False) for x in (m, d))
+    assert rel(diag.m0, red.m0) <= 1e-9 and rel(diag.m1, red.m1) <= 1e-9
+    for k in (2, 3):
+        assert rel(moment(d.gt, d.ct, 2, k), moment(m.gt, m.ct, 2, k)) <= 1e-9
+    assert not internal_offdiag(d.gt, 2).any() and not internal_offdiag(d.ct, 2).any()
+    assert prima.psd_min_rel(d) >= -1e-12
+
+
+def test_diagonalize_transient_equals_dense_model():
+    G, C = ladder()
+    m = prima.reduce(G, C, [0, 1], K=2)
+    d = prima.diagonalize(m)
+    tr = 100e-12
+    t = np.concatenate([[0.0], np.linspace(tr, 2e-9, 381)])
+    dense = prima.transient(m.gt, m.ct, 2, t, ramp(tr, 2))
+    assert rel(prima.transient(d.gt, d.ct, 2, t, ramp(tr, 2)), dense) <= 1e-9
+
+
+def test_diagonal_subckt_has_fewer_elements_and_no_internal_pair():
+    G, C = ladder()
+    m = prima.reduce(G, C, [0, 1], K=2)
+    assert m.q >= 3
+    ports = ["PAD.t12", "DM[0].n3"]
+    inner = set(prima.internal_node_names(m.q, ports))
+    count = {}
+    for key, x in (("dense", m), ("diagonal", prima.diagonalize(m))):
+        text = prima.subckt(x, "lad__prima", ports)
+        elems = [ln.split() for ln in text.splitlines() if re.match(r"[RC]\d+ ", ln)]
+        pairs = sum(1 for e in elems if e[1] in inner and e[2] in inner)
+        count[key] = (len(elems), pairs, "internal block diagonal" in text.splitlines()[0])
+    assert count["dense"][1] > 0 and not count["dense"][2]
+    assert count["diagonal"][0] < count["dense"][0]
+    assert count["diagonal"][1:] == (0, True)
+
+
+def test_diagonalize_without_internal_node_returns_the_model():
+    G, C = mna.stamp(2, [[0, 1, 50.0]], [[0, -1, 1e-15], [1, -1, 2e-15]])
+    m = prima.reduce(G, C, [1, 0], K=3)
+    d = prima.diagonalize(m)
+    assert (d.N, d.q) == (2, 0)
+    np.testing.assert_array_equal(d.gt, m.gt)
+    np.testing.assert_array_equal(d.ct, m.ct)
+
+
 # --------------------------------------------------------------------------- ngspice
 
 
@@ -366,6 +423,20 @@ def test_ngspice_ladder_model_with_negative_elements_matches_transient(tmp_path)
     assert np.all(np.abs(spice - ref) <= 1e-4 * np.abs(ref[0]))
 
 
+def test_ngspice_ladder_diagonal_model_matches_transient(tmp_path):
+    """Diagonal form of the K = 2 ladder model; tolerance 1e-4 of port 0's current at
+    150 ps, as for the dense model."""
+    G, C = ladder()
+    m = prima.diagonalize(prima.reduce(G, C, [0, 1], K=2))
+    text = prima.subckt(m, "lad__prima", ["PAD.t12", "DM[0].n3"])
+    tr, tm = 10e-12, 150e-12
+    spice = ngspice_port_currents(tmp_path, text, "lad__prima", ["PAD.t12", "DM[0].n3"],
+                                  tr, tm, 300e-12)
+    t = np.array([0.0, tr, tm])
+    ref = prima.transient(m.gt, m.ct, 2, t, ramp(tr, 2))[-1]
+    assert np.all(np.abs(spice - ref) <= 1e-4 * np.abs(ref[0]))
+
+
 # --------------------------------------------------------------------------- transient input
 
 
@@ -410,3 +481,14 @@ def test_transient_negative_tau_just_past_round_off_raises():
                 prima.transient(gt, ct, 1, [0.0, 1e-12], ramp(1e-12, 1))
         else:
             assert np.all(np.isfinite(prima.transient(gt, ct, 1, [0.0, 1e-12], ramp(1e-12, 1))))
+
+
+def test_internal_offdiag_just_past_round_off_raises():
+    for f, fails in ((2.0, True), (0.5, False)):
+        M = np.diag([1.0, 1.0, 4.0])
+        M[1, 2] = M[2, 1] = f * prima.DIAGONAL_RTOL * 2.0  # sqrt(1 * 4) = 2
+        if fails:
+            with pytest.raises(prima.PrimaError, match=r"entry \(1, 2\)"):
+                prima._offdiag_roundoff(M, 1)
+        else:
+            assert prima._offdiag_roundoff(M, 1) == pytest.approx(f * prima.DIAGONAL_RTOL)

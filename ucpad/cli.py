@@ -1,8 +1,8 @@
-"""Command line: `ucpad extract|reduce|assemble|figures|cases|all` (architecture section 2).
+"""Command line: `ucpad extract|reduce|verify|assemble|figures|steps|cases|all`.
 
 Each stage reads files and writes files under --build (default build/); `ucpad all` runs
-extract, reduce and assemble for the default cells at the default corner (tt). The stages
-of later issues (verify, spef, characterize, liberty) are named here and exit with an error
+extract, reduce, verify and assemble for the default cells at the default corner (tt). The
+stages of later issues (spef, characterize, liberty) are named here and exit with an error
 that names their row on signoff/pending.
 """
 
@@ -15,7 +15,6 @@ from pathlib import Path
 from . import kit as kitmod
 
 UNBUILT = {
-    "verify": "unbuilt:release1:step_gate",
     "spef": "unbuilt:release1:spef",
     "characterize": "unbuilt:release2:engine",
     "liberty": "unbuilt:release2:header",
@@ -30,12 +29,17 @@ def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="ucpad", description=__doc__.splitlines()[0])
     ap.add_argument("--build", type=Path, default=Path("build"), help="build folder")
     sub = ap.add_subparsers(dest="stage", required=True)
-    for name in ("extract", "reduce", "assemble", "all"):
+    for name in ("extract", "reduce", "verify", "assemble", "all"):
         p = sub.add_parser(name)
         p.add_argument("--cell", action="append", help="cell (short or kit name); repeatable")
         p.add_argument("--corner", default=kitmod.DEFAULT_CORNER)
         p.add_argument("--kit", default=None, help="kit name (default $PDK, else sky130A)")
+        p.add_argument("--jobs", type=int, default=None,
+                       help="ngspice runs at once (default: the cores this process may use)")
     p = sub.add_parser("figures", help="release-1 figures of one pad (the signoff bench)")
+    p.add_argument("--cell", required=True)
+    p.add_argument("--netlist", default=None, help="default: $SIGNOFF_NETLIST")
+    p = sub.add_parser("steps", help="step-proof figures of one pad (the signoff bench)")
     p.add_argument("--cell", required=True)
     p.add_argument("--netlist", default=None, help="default: $SIGNOFF_NETLIST")
     sub.add_parser("cases", help="the RC cases through the reduction (the signoff bench)")
@@ -48,7 +52,7 @@ def main(argv: list[str] | None = None) -> int:
             print(f"ucpad {args.stage}: not built yet (signoff/pending row "
                   f"{UNBUILT[args.stage]})", file=sys.stderr)
             return 2
-        if args.stage in ("extract", "reduce", "assemble", "all"):
+        if args.stage in ("extract", "reduce", "verify", "assemble", "all"):
             kitmod.kit(args.kit)
         if args.stage in ("extract", "all"):
             from .extract import main_extract
@@ -56,12 +60,18 @@ def main(argv: list[str] | None = None) -> int:
         if args.stage in ("reduce", "all"):
             from .reduce import main_reduce
             main_reduce(_cells(args), args.build)
+        if args.stage in ("verify", "all"):
+            from .verify.stage import main_verify
+            main_verify(_cells(args), args.build, args.jobs)
         if args.stage in ("assemble", "all"):
             from .assemble import main_assemble
             main_assemble(_cells(args), args.build, args.corner)
         if args.stage == "figures":
             from .figures import main_figures
             return main_figures(args.cell, args.netlist, args.build)
+        if args.stage == "steps":
+            from .verify.bench import main_steps
+            return main_steps(args.cell, args.netlist, args.build)
         if args.stage == "cases":
             from .cases import main_cases
             return main_cases(args.build)

@@ -11,7 +11,8 @@ Figures, each printed as ``name = value``:
 - nets_unreduced: signal pins whose port net has no model subcircuit holding only R and C,
   or whose model is not instantiated exactly once with its ports on the net's terminals,
   or whose full-network resistors are still there, or whose wired network reaches a pin or
-  device node that is not one of its terminals.
+  device node that is not one of its terminals. A net that the step proof left with its
+  extracted RC (a Liao-Dai miss, listed on signoff/pending) is not counted.
 - nets_clamped: port nets whose Liao-Dai model needed the negative-Cii clamp, from the
   reduction's report.json.
 - m0_row_residual: largest |sum_j m0ij| / sum_j |m0ij| of the full networks' M0.
@@ -20,7 +21,9 @@ Figures, each printed as ``name = value``:
 - ctotal_rel_err: largest over port nets of |Ctot(wired) - Ctot(full)| / Ctot(full),
   Ctot = 1^T M1 1 (grounded total, finding O2).
 - min_r_ohm, min_c_ff: least R and C written in any reduced model.
-- prima_psd_min_rel: least eigenvalue over largest magnitude of PRIMA's reduced G and C.
+- prima_psd_min_rel: least eigenvalue over largest magnitude of PRIMA's reduced G and C,
+  each net's model at the order the step proof chose (K = 1 for a net with no far port),
+  internal block diagonalised as it is simulated.
 - internal_c_rel_err: largest relative change, from the full RC netlist to the assembled
   one, of the total capacitance of a net that is not reduced (second review, case 1).
 - internal_c_conly_rel_err: the same nets' totals in the assembled netlist against the
@@ -42,7 +45,8 @@ from . import kit as kitmod
 from . import mna, prima
 from .netlist import Netlist, read_all
 from .portnet import PortNet
-from .reduce import (PRIMA_K, load_port_nets, model_name, prima_psd, rc_netlist_path,
+from .verify.stage import kept_full, prima_orders
+from .reduce import (load_port_nets, model_name, prima_psd, rc_netlist_path,
                      reduce_dir, supply_pins)
 from .netlist import read as read_netlist
 
@@ -285,6 +289,8 @@ def figures(cell: str, netlist_path: Path, build: Path) -> dict[str, float]:
     build = Path(build)
     nets = load_port_nets(build, cell)
     clamped = clamped_nets(build, cell, nets)
+    chosen, alone = prima_orders(build, cell)
+    kept = kept_full(build, cell)
     full = read_netlist(rc_netlist_path(build, cell))
     subs = read_all(netlist_path, positive_r=False)
     if cell not in subs:
@@ -306,8 +312,15 @@ def figures(cell: str, netlist_path: Path, build: Path) -> dict[str, float]:
         raw = mna.moments(G, C, net.ports, names=net.nodes, clean=False)
         residual = max(residual, raw.worst_residual)
         full_m = mna.moments(G, C, net.ports, names=net.nodes)
-        pm = prima.reduce(G, C, net.ports, K=PRIMA_K, names=net.nodes)
+        if net.name not in chosen and net.name not in alone:
+            raise FigureError(f"{cell}: the step proof's report has no PRIMA order for "
+                              f"{net.name}")
+        pm = prima.diagonalize(prima.reduce(G, C, net.ports, K=chosen.get(net.name, 1),
+                                            names=net.nodes))
         psd = min(psd, prima_psd(pm, net))
+
+        if net.name in kept:
+            continue
 
         terminals = net.port_nodes
         if not all(t in cell_nodes for t in terminals):

@@ -11,6 +11,7 @@ as unknowns G^-1 C has a Jordan block at 0 (finding L3); this form has none.
 Public functions:
 
     reduce(G, C, ports, K=2, names=None) -> PrimaModel
+    diagonalize(model) -> PrimaModel                 (internal block made diagonal)
     psd_min_rel(model) -> float                      (figure ``prima_psd_min_rel``)
     subckt(model, name, port_nodes) -> str           (SPICE text)
     transient(gt, ct, N, t, v_port) -> (len(t), N)   (port currents, second simulation)
@@ -42,6 +43,10 @@ REMAINDER_RTOL = 1e-12
 #: is round-off of a node without capacitance and is set to 0; a more negative one means C~ is
 #: not positive semidefinite and fails.
 TAU_ROUNDOFF_RTOL = 1e-9
+
+#: Diagonal form: an internal off-diagonal entry left by the second congruence of
+#: :func:`diagonalize` above this fraction of sqrt(|m_ii m_jj|) is not round-off and fails.
+DIAGONAL_RTOL = 1e-9
 
 #: Node names ngspice reads as ground.
 _GROUND_NAMES = {"0", "gnd"}
@@ -245,6 +250,68 @@ def _check_no_port_coupling(Cpi, ports, internal, names) -> None:
             f"has capacitors to ground or among internal nodes only (C_pi = 0)")
 
 
+# --------------------------------------------------------------------------- diagonal form
+
+
+def diagonalize(model: PrimaModel) -> PrimaModel:
+    """Second congruence X2 = blkdiag(I_N, W D) of the model, making G~_ii and C~_ii diagonal.
+
+    W holds the modes of the internal block (:func:`_modes`, W^T G~_ii W = I) and D = sqrt(g) I
+    with g the median diagonal conductance of the ports. Being a congruence, it keeps the port
+    moments and the semidefiniteness of G~ and C~, and the stamped subcircuit has no element
+    between two internal nodes. The internal off-diagonal entries it leaves are checked to be
+    round-off (``DIAGONAL_RTOL``) and set to 0. q = 0 returns a copy.
+    """
+    N, q = model.N, model.q
+    gt = np.array(model.gt, dtype=float)
+    ct = np.array(model.ct, dtype=float)
+    if q:
+        _, W = _modes(gt[N:, N:], ct[N:, N:])
+
+        # Scale the modes to the ports' median conductance rather than the 1 S that eigh
+        # normalises to, so the stamped R and C stay in the value range of the extracted net.
+        port_g = np.diag(gt[:N, :N])
+        port_g = port_g[port_g > 0]
+        X = W * np.sqrt(float(np.median(port_g)) if port_g.size else 1.0)
+
+        for M in (gt, ct):
+            M[:N, N:] = M[:N, N:] @ X
+            M[N:, :N] = M[:N, N:].T
+            M[N:, N:] = X.T @ M[N:, N:] @ X
+        gt = 0.5 * (gt + gt.T)
+        ct = 0.5 * (ct + ct.T)
+
+        who = model.port_names[0] if model.port_names else "?"
+        _offdiag_roundoff(gt, N, f"G~ of the net at port {who}")
+        _offdiag_roundoff(ct, N, f"C~ of the net at port {who}")
+        for M in (gt, ct):
+            M[N:, N:] = np.diag(np.diag(M[N:, N:]))
+    return PrimaModel(gt=gt, ct=ct, N=N, q=q, K=model.K, port_names=list(model.port_names),
+                      deflated=model.deflated)
+
+
+def _offdiag_roundoff(M: np.ndarray, N: int, what: str = "matrix") -> float:
+    """Largest |m_ij| / sqrt(|m_ii m_jj|) over the internal entries i != j (rows N..).
+
+    An entry beside a zero diagonal counts as infinite. Raises PrimaError naming the worst
+    entry when it is above ``DIAGONAL_RTOL``.
+    """
+    B = np.asarray(M, dtype=float)[N:, N:]
+    if B.shape[0] < 2:
+        return 0.0
+    off = np.abs(B)
+    np.fill_diagonal(off, 0.0)
+    scale = np.sqrt(np.abs(np.outer(np.diag(B), np.diag(B))))
+    with np.errstate(divide="ignore", invalid="ignore"):
+        ratio = np.where(off > 0, off / scale, 0.0)
+    i, j = np.unravel_index(int(np.argmax(ratio)), ratio.shape)
+    worst = float(ratio[i, j])
+    if worst > DIAGONAL_RTOL:
+        raise PrimaError(f"{what}: internal entry ({i + 1}, {j + 1}) is {worst:.3e} of its "
+                         f"diagonal (limit {DIAGONAL_RTOL:g}), more than round-off")
+    return worst
+
+
 # --------------------------------------------------------------------------- passivity
 
 
@@ -292,7 +359,8 @@ def subckt(model: PrimaModel, name: str, port_nodes: list[str]) -> str:
     |r_i| <= REMAINDER_RTOL * sum_j |m_ij| (round-off). The q internal nodes are named
     ``prima_q1..`` with a leading '_' added until no name equals a port node (ngspice
     compares node names without case). Values are printed with %.17g; negative R and C
-    appear (a simulation model only, never an output).
+    appear (a simulation model only, never an output). The first line ends in "internal
+    block diagonal" when every internal off-diagonal entry of G~ and C~ is exactly 0.
     """
     N, q = model.N, model.q
     if not name or _BAD_NODE.search(name):
@@ -311,9 +379,11 @@ def subckt(model: PrimaModel, name: str, port_nodes: list[str]) -> str:
                              f"node in ngspice")
         seen[p.lower()] = p
     nodes = port_nodes + internal_node_names(q, port_nodes)
+    inner = [np.asarray(M, dtype=float)[N:, N:] for M in (model.gt, model.ct)]
+    diagonal = q > 0 and all(np.count_nonzero(B - np.diag(np.diag(B))) == 0 for B in inner)
     lines = [
         f"* PRIMA simulation model (port-preserving congruence, Honkala 5.2.2 eq. 5.7): "
-        f"N={N} q={q} K={model.K}",
+        f"N={N} q={q} K={model.K}" + (", internal block diagonal" if diagonal else ""),
         "* negative R and C may appear: for simulation only",
         f".subckt {name} {' '.join(port_nodes)}",
     ]

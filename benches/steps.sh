@@ -1,0 +1,5 @@
+#!/bin/sh
+# Step-proof bench of one pad: prints the held-out figures of `ucpad verify` for the
+# Liao-Dai models inside $SIGNOFF_NETLIST. Usage: sh benches/steps.sh gpiov2|xres4v2
+set -eu
+exec python3 -m ucpad steps --cell "$1"

@@ -1,0 +1,97 @@
+from __future__ import annotations
+
+import json
+
+import pytest
+
+from ucpad.reduce import model_name, reduce_dir
+from ucpad.verify import bench
+from ucpad.verify.stage import report_path, sha256
+
+CELL = "sky130_fd_io__top_xres4v2"
+MODEL = "* Liao-Dai model\n.subckt {name} a b\nR1 a b 10\nC1 b 0 1e-15\n.ends {name}\n"
+
+
+def make(tmp_path, ld_misses=(), status="chosen", measured=12):
+    build = tmp_path / "build"
+    texts = {}
+    for net in ("A", "B"):
+        name = model_name(CELL, net)
+        texts[net] = MODEL.format(name=name)
+        path = reduce_dir(build, CELL) / f"{name}.sp"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(texts[net])
+    rep = dict(cell=CELL, nets_no_far_port=["C"],
+               orders={"A": dict(status="chosen", K=1), "B": dict(status=status, K=8)},
+               models={net: sha256(t) for net, t in texts.items()},
+               figures=dict(cases=12, measured=measured, unmeasured=12 - measured,
+                            ld_worst_excess=-1.9e-12, prima_worst_excess=-1.8e-12,
+                            ld_worst_rel=1e-4, prima_worst_rel=2e-4,
+                            elmore_worst_excess=-4e-14, elmore_cases=4,
+                            ld_misses=[dict(net=n, worst_excess_ps=0.5) for n in ld_misses],
+                            prima_left_out=[] if status == "chosen" else ["B"]))
+    report_path(build, CELL).parent.mkdir(parents=True, exist_ok=True)
+    report_path(build, CELL).write_text(json.dumps(rep))
+    netlist = "".join(t for n, t in texts.items() if n not in ld_misses) + ".subckt top\n.ends\n"
+    pending = tmp_path / "pending"
+    pending.write_text("# rows\nunbuilt:other   a row of another kind\n")
+    return build, bench.read_report(build, CELL), netlist, pending
+
+
+def test_clean_report_prints_its_figures(tmp_path):
+    build, rep, netlist, pending = make(tmp_path)
+    f = bench.figures(rep, netlist, build, pending)
+    assert f["ld_worst_excess_ps"] == pytest.approx(-1.9)
+    assert f["prima_worst_excess_ps"] == pytest.approx(-1.8)
+    assert f["nets_no_far_port"] == 1 and f["unmeasured"] == 0
+    assert f["models_unverified"] == 0 and f["misses_unlisted"] == 0
+
+
+def test_model_changed_after_the_proof_is_unverified(tmp_path):
+    build, rep, netlist, pending = make(tmp_path)
+    changed = netlist.replace("R1 a b 10", "R1 a b 11", 1)
+    assert bench.figures(rep, changed, build, pending)["models_unverified"] == 1
+    path = reduce_dir(build, CELL) / f"{model_name(CELL, 'B')}.sp"
+    path.write_text(path.read_text() + "* touched\n")
+    assert bench.figures(rep, netlist, build, pending)["models_unverified"] == 1
+
+
+def test_miss_must_stand_on_pending_and_leave_the_netlist(tmp_path):
+    build, rep, netlist, pending = make(tmp_path, ld_misses=("B",))
+    f = bench.figures(rep, netlist, build, pending)
+    assert f["misses_unlisted"] == 1 and f["models_unverified"] == 0
+    pending.write_text("miss:step:xres4v2:B   worst excess 0.5 ps\n")
+    assert bench.figures(rep, netlist, build, pending)["misses_unlisted"] == 0
+    with_model = netlist + MODEL.format(name=model_name(CELL, "B"))
+    assert bench.figures(rep, with_model, build, pending)["models_unverified"] == 1
+
+
+def test_listed_miss_that_no_longer_misses_counts(tmp_path):
+    build, rep, netlist, pending = make(tmp_path)
+    pending.write_text("miss:step:xres4v2:A   worst excess 0.5 ps\n")
+    assert bench.figures(rep, netlist, build, pending)["misses_unlisted"] == 1
+
+
+def test_prima_net_at_the_cap_must_be_listed(tmp_path):
+    build, rep, netlist, pending = make(tmp_path, status="cap")
+    assert bench.figures(rep, netlist, build, pending)["misses_unlisted"] == 1
+    pending.write_text("miss:prima_order:xres4v2:B   K = 8 misses on training\n")
+    assert bench.figures(rep, netlist, build, pending)["misses_unlisted"] == 0
+
+
+def test_bench_with_no_measured_case_fails(tmp_path, monkeypatch):
+    build, _, netlist, pending = make(tmp_path, measured=0)
+    path = tmp_path / "cell.sp"
+    path.write_text(netlist)
+    monkeypatch.setattr(bench, "PENDING", pending)
+    with pytest.raises(bench.BenchError, match="no case"):
+        bench.main_steps(CELL, str(path), build)
+
+
+def test_missing_or_garbled_report_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="missing"):
+        bench.read_report(tmp_path, CELL)
+    report_path(tmp_path, CELL).parent.mkdir(parents=True)
+    report_path(tmp_path, CELL).write_text('{"cell": "x"')
+    with pytest.raises(bench.BenchError, match="not a step-proof report"):
+        bench.read_report(tmp_path, CELL)

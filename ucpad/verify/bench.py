@@ -1,0 +1,113 @@
+from __future__ import annotations
+
+import json
+import os
+import re
+from pathlib import Path
+
+from .. import kit as kitmod
+from ..reduce import model_name, reduce_dir
+from .stage import report_path, sha256
+
+PENDING = Path("signoff/pending")
+
+
+class BenchError(Exception):
+    """The step figures cannot be printed; the message names the cause."""
+
+
+def read_report(build: Path, cell: str) -> dict:
+    path = report_path(build, cell)
+    if not path.is_file():
+        raise BenchError(f"{cell}: {path} is missing: run `ucpad verify` first")
+    try:
+        rep = json.loads(path.read_text())
+        rep["figures"], rep["models"], rep["orders"]
+    except (ValueError, KeyError) as exc:
+        raise BenchError(f"{path}: not a step-proof report ({exc})") from None
+    return rep
+
+
+def expected_misses(rep: dict) -> set[str]:
+    """Pending keys this pad's proof needs: a Liao-Dai model that missed, a net that failed
+    in training, a PRIMA model left out at the cap."""
+    short = kitmod.short_name(rep["cell"])
+    keys = {f"miss:step:{short}:{m['net']}" for m in rep["figures"]["ld_misses"]}
+    for net, order in rep["orders"].items():
+        if order["status"] == "failed":
+            keys.add(f"miss:step:{short}:{net}")
+        elif order["status"] == "cap":
+            keys.add(f"miss:prima_order:{short}:{net}")
+    return keys
+
+
+def listed_misses(cell: str, pending: Path = PENDING) -> set[str]:
+    if not pending.is_file():
+        raise BenchError(f"{pending} is missing")
+    short = kitmod.short_name(cell)
+    keys = set()
+    for line in pending.read_text().splitlines():
+        key = line.split()[0] if line.split() else ""
+        if re.match(rf"^miss:(step|prima_order):{re.escape(short)}:", key):
+            keys.add(key)
+    return keys
+
+
+def unverified_models(rep: dict, netlist_text: str, build: Path) -> list[str]:
+    """Nets whose Liao-Dai model in the netlist is not the one the proof ran, or whose
+    missed model is in the netlist at all."""
+    cell = rep["cell"]
+    missed = {m["net"] for m in rep["figures"]["ld_misses"]}
+    out = []
+    for net, digest in rep["models"].items():
+        name = model_name(cell, net)
+        if net in missed:
+            if re.search(rf"^\.subckt\s+{re.escape(name)}\s", netlist_text, re.M | re.I):
+                out.append(net)
+            continue
+        path = reduce_dir(build, cell) / f"{name}.sp"
+        text = path.read_text() if path.is_file() else ""
+        if sha256(text) != digest or text.rstrip("\n") not in netlist_text:
+            out.append(net)
+    return out
+
+
+def figures(rep: dict, netlist_text: str, build: Path, pending: Path = PENDING) -> dict:
+    f = rep["figures"]
+    expected = expected_misses(rep)
+    listed = listed_misses(rep["cell"], pending)
+    ps = 1e12
+
+    def scaled(value, unit):
+        return None if value is None else value * unit
+
+    return dict(
+        cases=f["cases"], measured=f["measured"], unmeasured=f["unmeasured"],
+        nets_no_far_port=len(rep["nets_no_far_port"]),
+        ld_worst_excess_ps=scaled(f["ld_worst_excess"], ps),
+        prima_worst_excess_ps=scaled(f["prima_worst_excess"], ps),
+        ld_worst_rel_err=f["ld_worst_rel"], prima_worst_rel_err=f["prima_worst_rel"],
+        elmore_worst_excess_ps=scaled(f["elmore_worst_excess"], ps),
+        elmore_cases=f["elmore_cases"],
+        ld_nets_missed=len(f["ld_misses"]), prima_nets_left_out=len(f["prima_left_out"]),
+        misses_unlisted=len(expected ^ listed),
+        models_unverified=len(unverified_models(rep, netlist_text, build)),
+    )
+
+
+def main_steps(cell: str, netlist: str | None, build: Path) -> int:
+    cell = kitmod.cell_name(cell)
+    given = netlist or os.environ.get("SIGNOFF_NETLIST") or ""
+    if not given or not Path(given).is_file():
+        raise BenchError(f"{cell}: no netlist to judge ({given or 'give --netlist or set SIGNOFF_NETLIST'})")
+    rep = read_report(Path(build), cell)
+    values = figures(rep, Path(given).read_text(), Path(build), PENDING)
+    undefined = [k for k, v in values.items() if v is None]
+    for key, val in values.items():
+        if val is not None:
+            print(f"{key} = {val:.6g}")
+    if values["measured"] == 0:
+        raise BenchError(f"{cell}: the step proof measured no case")
+    if undefined:
+        raise BenchError(f"{cell}: {', '.join(undefined)} undefined")
+    return 0

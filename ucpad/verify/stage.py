@@ -1,0 +1,419 @@
+from __future__ import annotations
+
+import hashlib
+import json
+import os
+import re
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from .. import kit as kitmod
+from .. import mna, prima
+from ..elmore import elmore
+from ..netlist import read as read_netlist
+from ..portnet import PortNet
+from ..reduce import (load_port_nets, model_name, pins_by_class, rc_netlist_path,
+                      reduce_dir)
+from . import gate
+from .deck import Case, deck_text
+from .drive import Drive, device_roles, drives
+from .points import points, far_loads
+from .run import Result, run
+
+K_MAX = prima.K_MAX
+REPORTS_DIR = Path(__file__).resolve().parents[2] / "reports"
+
+
+class VerifyError(Exception):
+    """The step proof cannot be set up; the message names the cell and net."""
+
+
+def verify_dir(build: Path, cell: str) -> Path:
+    return Path(build) / "verify" / kitmod.short_name(cell)
+
+
+def report_path(build: Path, cell: str) -> Path:
+    return verify_dir(build, cell) / "report.json"
+
+
+def sha256(text: str) -> str:
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+def full_subckt(net: PortNet, name: str) -> str:
+    """The net's full RC network as a subcircuit, terminals as ports."""
+    lines = [f".subckt {name} " + " ".join(net.port_nodes)]
+    for k, (a, b, r) in enumerate(net.res):
+        lines.append(f"r{k} {net.nodes[int(a)]} {net.nodes[int(b)]} {float(r)!r}")
+    for k, (a, b, c) in enumerate(net.cap):
+        other = "0" if b < 0 else net.nodes[int(b)]
+        lines.append(f"c{k} {net.nodes[int(a)]} {other} {float(c)!r}")
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
+def kept_full(build: Path, cell: str) -> set[str]:
+    """Port nets that keep their extracted RC: the Liao-Dai misses and the nets that failed
+    in training, from the step proof's report (which must exist)."""
+    path = report_path(build, cell)
+    if not path.is_file():
+        raise VerifyError(f"{cell}: {path} is missing: run `ucpad verify` first")
+    try:
+        rep = json.loads(path.read_text())
+        out = {m["net"] for m in rep["figures"]["ld_misses"]}
+        out |= {n for n, o in rep["orders"].items() if o["status"] == "failed"}
+    except (ValueError, KeyError, TypeError) as exc:
+        raise VerifyError(f"{path}: not a step-proof report ({exc!r})") from None
+    return out
+
+
+def prima_orders(build: Path, cell: str) -> tuple[dict, list[str]]:
+    """PRIMA's order of each net with far ports, and the nets without, from the report."""
+    path = report_path(build, cell)
+    if not path.is_file():
+        raise VerifyError(f"{cell}: {path} is missing: run `ucpad verify` first")
+    try:
+        rep = json.loads(path.read_text())
+        return {n: int(o["K"]) for n, o in rep["orders"].items()}, list(rep["nets_no_far_port"])
+    except (ValueError, KeyError, TypeError) as exc:
+        raise VerifyError(f"{path}: not a step-proof report ({exc!r})") from None
+
+
+# NETS AND JOBS
+
+@dataclass
+class Net:
+    net: PortNet
+    drives: list[Drive]
+    moments: mna.Moments
+    ld_text: str
+    G: object = None
+    C: object = None
+
+    @property
+    def name(self) -> str:
+        return self.net.name
+
+    def cases(self, drive: Drive, which: str) -> list[Case]:
+        out = []
+        for point in points(drive, which):
+            loads = far_loads(drive, point)
+            tau = elmore(self.moments.m0, self.moments.m1, list(drive.driver),
+                         list(drive.far), loads)
+            out.append(Case(point.edge, tuple(float(x) for x in loads), float(np.max(tau))))
+        return out
+
+    def elmores(self, drive: Drive, which: str) -> list[np.ndarray]:
+        return [elmore(self.moments.m0, self.moments.m1, list(drive.driver), list(drive.far),
+                       far_loads(drive, p)) for p in points(drive, which)]
+
+
+@dataclass
+class Job:
+    net: Net
+    drive: Drive
+    model: str          # full, prima, liaodai
+    which: str          # training, held_out
+    text: str           # the subcircuit
+    subckt: str
+    K: int = 0
+    folder: Path = None
+    result: Result = None
+    cases: list = field(default_factory=list)
+
+
+def folder_name(job: Job) -> str:
+    net = re.sub(r"[^A-Za-z0-9_]", "_", job.net.name)
+    model = f"prima{job.K}" if job.model == "prima" else job.model
+    return f"{net}__{job.drive.name}__{model}__{job.which}"
+
+
+def run_jobs(jobs: list[Job], root: Path, workers: int) -> None:
+    """One run folder a job, one ngspice thread a run, `workers` runs at once."""
+    def one(job: Job) -> None:
+        job.folder = root / folder_name(job)
+        job.folder.mkdir(parents=True, exist_ok=True)
+        job.cases = job.net.cases(job.drive, job.which)
+        title = f"{job.net.net.cell} {job.net.name}, {job.model}, {job.drive.name}, {job.which}"
+        deck = job.folder / "deck.sp"
+        deck.write_text(deck_text(title, job.text, job.subckt, job.net.net.n_terminals,
+                                  job.drive, job.cases))
+        job.result = run(deck, len(job.cases), len(job.drive.far))
+
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        for _ in pool.map(one, jobs):
+            pass
+
+
+def prima_text(net: Net, K: int) -> tuple[str, int]:
+    pm = prima.reduce(net.G, net.C, net.net.ports, K=K, names=net.net.nodes)
+    pm = prima.diagonalize(pm)
+    return prima.subckt(pm, "dut_prima", net.net.port_nodes), int(pm.q)
+
+
+def job(net: Net, drive: Drive, model: str, which: str, K: int = 0) -> Job:
+    if model == "full":
+        return Job(net, drive, model, which, full_subckt(net.net, "dut_full"), "dut_full")
+    if model == "liaodai":
+        name = model_name(net.net.cell, net.name)
+        return Job(net, drive, model, which, net.ld_text, name)
+    text, _ = prima_text(net, K)
+    return Job(net, drive, model, which, text, "dut_prima", K=K)
+
+
+# PRIMA ORDER ON THE TRAINING SET
+
+def training_verdict(full: list[Job], model: list[Job]) -> tuple[str, str]:
+    """('holds' | 'misses' | 'failed', detail) of one net's PRIMA model on training."""
+    for j in full + model:
+        if j.result.error is not None:
+            return "failed", f"ngspice error in {j.result.log}: {j.result.error}"
+    for f, m in zip(full, model):
+        for key, t in f.result.t50.items():
+            if t is None or m.result.t50[key] is None:
+                what = f if t is None else m
+                return "failed", f"unmeasured {key} in {what.result.log}: {what.result.why[key]}"
+            if not gate.holds(m.result.t50[key], t):
+                return "misses", f"{f.drive.name} case {key[0]} far {key[1]}"
+    return "holds", ""
+
+
+def choose_orders(nets: list[Net], root: Path, workers: int, log) -> tuple[dict, list[Job]]:
+    """K for each net: raised from 1 until every far port of the training set holds the
+    gate, capped at K_MAX. A training error fails the net and never raises K."""
+    full = [job(n, d, "full", "training") for n in nets for d in n.drives]
+    state = {n.name: dict(status="open", K=0, q=None, detail="") for n in nets}
+    spent = list(full)
+    run_jobs(full, root, workers)
+    by_net = {n.name: [j for j in full if j.net is n] for n in nets}
+
+    for K in range(1, K_MAX + 1):
+        open_nets = [n for n in nets if state[n.name]["status"] == "open"]
+        if not open_nets:
+            break
+        jobs = [job(n, d, "prima", "training", K) for n in open_nets for d in n.drives]
+        run_jobs(jobs, root, workers)
+        spent += jobs
+        for n in open_nets:
+            verdict, detail = training_verdict(by_net[n.name], [j for j in jobs if j.net is n])
+            st = state[n.name]
+            st.update(K=K, detail=detail)
+            if verdict == "holds":
+                st["status"] = "chosen"
+            elif verdict == "failed":
+                st["status"] = "failed"
+            elif K == K_MAX:
+                st["status"] = "cap"
+        log(f"  training K = {K}: {len(open_nets)} nets, "
+            f"{sum(state[n.name]['status'] == 'chosen' for n in open_nets)} hold")
+    for n in nets:
+        if state[n.name]["status"] != "failed":
+            state[n.name]["q"] = prima_text(n, state[n.name]["K"])[1]
+    return state, spent
+
+
+# HELD-OUT GATE
+
+def held_out_rows(nets: list[Net], jobs: list[Job], orders: dict) -> list[dict]:
+    """One row a net, drive, held-out point and far port, with t50 of each model."""
+    rows = []
+    for n in nets:
+        for d in n.drives:
+            mine = {j.model: j for j in jobs if j.net is n and j.drive is d}
+            taus = n.elmores(d, "held_out")
+            for c, point in enumerate(points(d, "held_out")):
+                for i, k in enumerate(d.far):
+                    row = dict(net=n.name, drive=d.name, far=n.net.port_nodes[k],
+                               load=far_loads(d, point)[i], pin_load=point.load
+                               if d.pin is not None else None, edge=point.edge,
+                               elmore=float(taus[c][i]), case_elmore=float(np.max(taus[c])))
+                    for model, j in mine.items():
+                        row[model] = j.result.t50[(c, i)]
+                        if row[model] is None:
+                            row[f"{model}_why"] = j.result.why.get((c, i), "unmeasured")
+                    row["prima_K"] = orders[n.name]["K"] if "prima" in mine else None
+                    rows.append(row)
+    return rows
+
+
+def judge(rows: list[dict], orders: dict) -> dict:
+    """Errors of each row and the figures of the pad."""
+    unmeasured = 0
+    for row in rows:
+        models = [m for m in ("liaodai", "prima") if m in row]
+        if row["full"] is None or any(row[m] is None for m in models):
+            row["unmeasured"] = True
+            unmeasured += 1
+            continue
+        row["unmeasured"] = False
+        for m in models:
+            row[f"{m}_excess"] = gate.excess(row[m], row["full"])
+            row[f"{m}_abs"] = abs(row[m] - row["full"])
+            row[f"{m}_rel"] = row[f"{m}_abs"] / abs(row["full"]) if row["full"] else float("inf")
+
+    measured = [r for r in rows if not r["unmeasured"]]
+    ld_missed = sorted({r["net"] for r in measured if r["liaodai_excess"] > 0})
+    ld_rows = [r for r in measured if r["net"] not in ld_missed]
+    pr_rows = [r for r in measured if "prima" in r]
+    misses = {n: gate.worst([r for r in measured if r["net"] == n], "liaodai_excess")
+              for n in ld_missed}
+
+    # Elmore is the ramp delay only once the response has settled inside the ramp
+    slow = max(r["edge"] for r in rows) if rows else None
+    settled = [r for r in measured
+               if r["edge"] == slow and slow >= gate.ELMORE_EDGE_ELMORES * r["case_elmore"]]
+    el_rows = [dict(r, elmore_excess=gate.elmore_excess(r["full"], r["elmore"]))
+               for r in settled]
+
+    def top(sub, key):
+        w = gate.worst(sub, key)
+        return None if w is None else w[key]
+
+    return dict(
+        cases=len(rows), measured=len(measured), unmeasured=unmeasured,
+        ld_worst_excess=top(ld_rows, "liaodai_excess"),
+        prima_worst_excess=top(pr_rows, "prima_excess"),
+        ld_worst_rel=top(ld_rows, "liaodai_rel"), prima_worst_rel=top(pr_rows, "prima_rel"),
+        ld_worst_abs=top(ld_rows, "liaodai_abs"), prima_worst_abs=top(pr_rows, "prima_abs"),
+        elmore_worst_excess=top(el_rows, "elmore_excess"),
+        elmore_worst=gate.worst(el_rows, "elmore_excess"),
+        elmore_cases=len(el_rows),
+        elmore_unsettled=sum(r["edge"] == slow for r in measured) - len(el_rows),
+        ld_misses=[dict(net=n, worst_excess_ps=misses[n]["liaodai_excess"] * 1e12,
+                        far=misses[n]["far"], drive=misses[n]["drive"]) for n in ld_missed],
+        prima_left_out=sorted(n for n, st in orders.items() if st["status"] != "chosen"),
+    )
+
+
+# THE STAGE
+
+def load_nets(build: Path, cell: str) -> tuple[list[Net], list[str]]:
+    """Nets with far ports, and the names of those without."""
+    pins = pins_by_class(build, cell)
+    direction = {p["name"]: p.get("direction", "")
+                 for p in json.loads((Path(build) / "extract" / kitmod.short_name(cell)
+                                      / "pins.json").read_text())}
+    roles = device_roles(read_netlist(rc_netlist_path(build, cell)))
+    out, alone = [], []
+    for net in load_port_nets(build, cell):
+        ways = drives(net, roles, direction.get(net.pins[0], ""), cell)
+        if not ways:
+            alone.append(net.name)
+            continue
+        path = reduce_dir(build, cell) / f"{model_name(cell, net.name)}.sp"
+        if not path.is_file():
+            raise VerifyError(f"{cell}: {path} is missing: run `ucpad reduce` first")
+        G, C = net.matrices()
+        mom = mna.moments(G, C, net.ports, names=net.nodes)
+        out.append(Net(net, ways, mom, path.read_text(), G, C))
+    assert pins["signal"]
+    return out, alone
+
+
+def plan(nets: list[Net], previous: dict | None) -> dict:
+    """Sessions and cases of the proof before it runs (PRIMA at K = 1; every raise of K
+    adds one PRIMA training session a drive of the nets still open), and the CPU seconds
+    they would take at the previous run's measured seconds a session."""
+    sessions = sum(len(n.drives) for n in nets)
+    out = {}
+    for which in ("training", "held_out"):
+        cases = sum(len(points(d, which)) for n in nets for d in n.drives)
+        for model in (("full", "prima") if which == "training" else ("full", "prima", "liaodai")):
+            key = f"{model} {which}"
+            row = dict(decks=sessions, cases=cases, seconds=None)
+            seen = (previous or {}).get("cost", {}).get(key)
+            if seen and seen.get("decks"):
+                row["seconds"] = sessions * seen["seconds"] / seen["decks"]
+            out[key] = row
+    return out
+
+
+def verify_cell(build: Path, cell: str, workers: int, log=print) -> dict:
+    t0 = time.perf_counter()
+    build = Path(build)
+    out = verify_dir(build, cell)
+    runs = out / "runs"
+    nets, alone = load_nets(build, cell)
+    log(f"verify {cell}: {len(nets)} nets with far ports, {len(alone)} without "
+        f"({', '.join(alone) or 'none'}), {workers} workers")
+
+    previous = None
+    if report_path(build, cell).is_file():
+        try:
+            previous = json.loads(report_path(build, cell).read_text())
+        except ValueError:
+            previous = None
+    counted = plan(nets, previous)
+    total = [r["seconds"] for r in counted.values()]
+    log(f"  to run: {sum(r['decks'] for r in counted.values())} sessions, "
+        f"{sum(r['cases'] for r in counted.values())} cases"
+        + (f", about {sum(total):.0f} CPU s at the last run's seconds a session"
+           if all(t is not None for t in total) else ""))
+
+    orders, training = choose_orders(nets, runs, workers, log)
+
+    # the held-out set, read once after every choice
+    held = []
+    for n in nets:
+        if orders[n.name]["status"] == "failed":
+            continue
+        for d in n.drives:
+            held.append(job(n, d, "full", "held_out"))
+            held.append(job(n, d, "liaodai", "held_out"))
+            if orders[n.name]["status"] == "chosen":
+                held.append(job(n, d, "prima", "held_out", orders[n.name]["K"]))
+    run_jobs(held, runs, workers)
+    rows = held_out_rows(nets, held, orders)
+    figures = judge(rows, orders)
+
+    for n in nets:
+        if orders[n.name]["status"] == "chosen":
+            text, _ = prima_text(n, orders[n.name]["K"])
+            name = model_name(cell, n.name) + "__prima"
+            (out / f"{name}.sp").write_text(text.replace("dut_prima", name))
+
+    cost = {}
+    for j in training + held:
+        key = f"{j.model} {j.which}"
+        c = cost.setdefault(key, dict(decks=0, cases=0, seconds=0.0, slowest=0.0))
+        c["decks"] += 1
+        c["cases"] += len(j.cases)
+        c["seconds"] += j.result.seconds
+        c["slowest"] = max(c["slowest"], j.result.seconds)
+    report = dict(
+        cell=cell, nets_no_far_port=alone, orders=orders, figures=figures,
+        models={n.name: sha256(n.ld_text) for n in nets},
+        terminals={n.name: n.net.n_terminals for n in nets},
+        drives={n.name: [dict(name=d.name, driver=len(d.driver), far=len(d.far))
+                         for d in n.drives] for n in nets},
+        plan=counted, cost=cost, workers=workers, seconds=time.perf_counter() - t0, rows=rows)
+    report_path(build, cell).write_text(json.dumps(report, indent=1))
+    return report
+
+
+def workers_default() -> int:
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
+def main_verify(cells: list[str], build: Path, workers: int | None = None,
+                reports: Path | None = REPORTS_DIR) -> list[dict]:
+    from .report import write_reports
+    workers = workers or workers_default()
+    out = []
+    for c in cells:
+        cell = kitmod.cell_name(c)
+        rep = verify_cell(Path(build), cell, workers)
+        f = rep["figures"]
+        print(f"verify {cell}: {f['cases']} held-out cases, {f['unmeasured']} unmeasured, "
+              f"{len(f['ld_misses'])} Liao-Dai misses, {rep['seconds']:.1f} s")
+        if reports is not None:
+            write_reports(rep, Path(reports))
+        out.append(rep)
+    return out

@@ -9,19 +9,24 @@ the extracted device netlist, which is the netlist that is characterised and sig
 
 ## Two commands, on a fresh machine
 
-    make run     # install, then extract, reduce and assemble both pads at tt (build/)
-    make test    # install, pytest, the same chain, then signoff run signoff/ports.toml
+    make run     # install, then extract, reduce, prove in ngspice and assemble both pads at tt (build/)
+    make test    # install, pytest, the same chain, then signoff run on signoff/ports.toml and signoff/steps.toml
 
 `make run` writes `build/extract/<pad>/` (flat copy, RC and C-only netlists, report.json),
-`build/reduce/<pad>/` (one Liao–Dai subcircuit `CELL__PIN` and one PRIMA simulation model
-per port net, report.json) and `build/tt/<cell>.sp` (the assembled netlist).
-A stage runs alone as `python3 -m ucpad extract|reduce|assemble [--cell gpiov2]`.
+`build/reduce/<pad>/` (one Liao–Dai subcircuit `CELL__PIN` per port net, report.json),
+`build/verify/<pad>/` (the step proof: report.json, PRIMA's simulation model of each net at
+the order chosen, one run folder a ngspice session with its deck and log) and
+`build/tt/<cell>.sp` (the assembled netlist). A stage runs alone as
+`python3 -m ucpad extract|reduce|verify|assemble [--cell gpiov2] [--jobs N]`; `--jobs` (or
+`make run JOBS=N`) sets how many ngspice runs go at once, by default the cores the process
+may use.
 
 ## Tools the project needs
 
 - The sky130A kit under `$PDK_ROOT` (sky130_fd_io layouts, `libs.tech/magic`,
   `libs.tech/combined` models). Another kit name is refused.
-- Magic 8.3 (revision 629 here), ngspice (45 here), Python 3.11 with numpy and scipy.
+- Magic 8.3 (revision 629 here), ngspice (45 here, built with KLU), Python 3.11 with numpy,
+  scipy and matplotlib (the error histograms).
 - `signoff`, the project's sign-off command. Its last line is the verdict, and only
   **SIGNOFF PASS** is signed off; SIGNOFF OPEN means what failed is on `signoff/pending`,
   which is not signed off either.
@@ -31,8 +36,9 @@ A stage runs alone as `python3 -m ucpad extract|reduce|assemble [--cell gpiov2]`
 | stage | what it does | where |
 |---|---|---|
 | extract | flat copy with the top labels only, metal straps as metal, `extresist include` per signal net before `extract all`; C-only run of the same copy; coupling counted once (below); checks | `ucpad/extract/`, `tcl/` |
-| reduce | port nets, M0 and M1 (`mna.py`), PRIMA with K = 2 (`prima.py`), Liao–Dai synthesis split at branch nodes where a port capacitance would be negative, floating capacitors that join two parts kept as Π parts of their own (`liaodai.py`) | `ucpad/portnet.py`, `reduce.py` |
-| assemble | device netlist with each port net replaced by its Liao–Dai subcircuit; a removed coupling capacitor stays at its other, unreduced end | `ucpad/assemble.py` |
+| reduce | port nets, M0 and M1 (`mna.py`), Liao–Dai synthesis split at branch nodes where a port capacitance would be negative, floating capacitors that join two parts kept as Π parts of their own (`liaodai.py`) | `ucpad/portnet.py`, `reduce.py` |
+| verify | step-response proof in ngspice: full network, PRIMA (`prima.py`, order chosen on the training points, internal block diagonalised) and Liao–Dai on the held-out points; Elmore delay beside each t50 (`elmore.py`); error histograms | `ucpad/verify/`, `decks/step.sp`, `benches/steps.sh` |
+| assemble | device netlist with each port net replaced by its Liao–Dai subcircuit, except a net whose model missed the step gate, which keeps its extracted RC; a removed coupling capacitor stays at its other, unreduced end | `ucpad/assemble.py` |
 | figures | release-1 figures of one pad, judged on the assembled netlist as wired (every model instance written out in place), printed for signoff | `ucpad/figures.py`, `benches/nets.sh` |
 | cases | the project's RC cases (Π branches, the clamp ladder, the random-draw nets) through the reduction, printed for signoff | `ucpad/cases.py`, `benches/cases.sh`, `tests/cases/` |
 
