@@ -49,8 +49,8 @@ Design review
      - built
    * - L3
      - PRIMA in MNA form cannot be realised
-     - port-preserving congruence (``ucpad/prima.py``): ``tests/test_prima.py::test_one_port_rc_step_current_is_exact_exponential`` (scipy transient, the second simulation), ``::test_ngspice_one_port_model_matches_transient``, ``::test_K_past_cap_raises_and_cap_is_allowed``; figure prima_psd_min_rel
-     - built (order choice by the step gate: ``unbuilt:release1:prima_order_choice``)
+     - port-preserving congruence (``ucpad/prima.py``): ``tests/test_prima.py::test_one_port_rc_step_current_is_exact_exponential`` (scipy transient, the second simulation), ``::test_ngspice_one_port_model_matches_transient``, ``::test_K_past_cap_raises_and_cap_is_allowed``; figure prima_psd_min_rel, now of each net's model at the order the step proof chose; order raised on the training points: ``tests/test_verify.py::test_order_is_raised_until_training_holds``, ``::test_order_stops_at_the_cap``
+     - built
    * - L4
      - the kit's load axis includes PAD's own capacitance
      - —
@@ -69,8 +69,8 @@ Design review
      - ``unbuilt:release2:budget``
    * - B3
      - release-1 benches rerun per corner
-     - both benches carry ``no_corners`` with the reason; signoff notes "commands that simulate no corner" and runs each once (signoff run in ``make test``, about 20 s with the three faults)
-     - built (step bench: ``unbuilt:release1:step_gate``)
+     - every bench of ``signoff/ports.toml`` and ``signoff/steps.toml`` carries ``no_corners`` with the reason; signoff notes "commands that simulate no corner" and runs each once
+     - built
    * - B4
      - extraction scope inflates every run
      - R on signal nets only (``extresist include`` per signal pin), supply nets ideal with their capacitance, internal nets C-only: reports/extract_*.md. The once-only supply-RC comparison is not built
@@ -130,24 +130,24 @@ Findings R1 to R5, read from the plan after the first build.
      - state
    * - R1
      - the step proof overruns CI: dense PRIMA decks of the PAD nets, pin loads crossed with far loads, K raised on an ngspice error
-     - not built
-     - ```unbuilt:release1:step_gate````, ````unbuilt:release1:prima_order_choice```
+     - pin loads swept with the far ports at 5 fF (``ucpad/verify/points.py``: ``tests/test_verify.py::test_input_is_driven_from_its_pin_and_a_both_ways_pad_from_its_drivers_too``); all cases of a model, drive and set in one ngspice session; PRIMA's internal block diagonalised by a second congruence (``prima.diagonalize``: ``tests/test_prima.py::test_diagonalize_keeps_2K_moments_and_clears_internal_blocks``, ``::test_ngspice_ladder_diagonal_model_matches_transient``), which took the GPIO PAD net's 12-case session at K = 2 from 171.6 s to 50.1 s (``benches/prima_cost.py``, README); an ngspice error in training fails the net: ``tests/test_verify.py::test_training_error_fails_the_net_and_never_raises_the_order``. CI times in the README
+     - fixed
    * - R2
      - release 2 cannot be swept or signed off in CI at the measured cost
      - not built
-     - ```unbuilt:release2:budget````, ````unbuilt:release2:pads_toml```
+     - ``unbuilt:release2:budget``, ``unbuilt:release2:pads_toml``
    * - R3
      - the planted rescale fault cannot act on either pad, which never reaches the clamp
-     - the RC case ```tests/cases/ladder_2x40.sp```` (written by ````tests/cases/ladder.py````) ends at the clamp after 16 rounds: ``tests/test_cases.py::test_each_case_reduces_exactly[ladder_2x40]``; bench nets_cases fails when a clamp case ends without the clamp: ``tests/test_cases.py::test_clamp_case_that_ends_without_the_clamp_fails``; signoff fault ``tests/faults/clamp_no_rescale.patch`` fails row cases_ctotal (0.021 in the fault's copy against 1.2e-14 clean, ``python3 -m ucpad cases` on a patched copy)
-     - fixed on the case; the pin-capacitance figure of release 2 stands under ```unbuilt:fault:pin_cap_rescale```
+     - the RC case ``tests/cases/ladder_2x40.sp`` (written by ``tests/cases/ladder.py``) ends at the clamp after 16 rounds: ``tests/test_cases.py::test_each_case_reduces_exactly[ladder_2x40]``; bench nets_cases fails when a clamp case ends without the clamp: ``tests/test_cases.py::test_clamp_case_that_ends_without_the_clamp_fails``; signoff fault ``tests/faults/clamp_no_rescale.patch`` fails row cases_ctotal (0.021 in the fault's copy against 1.2e-14 clean, ``python3 -m ucpad cases`` on a patched copy)
+     - fixed on the case; the pin-capacitance figure of release 2 stands under ``unbuilt:fault:pin_cap_rescale``
    * - R4
      - the held-out set chose the fallback partition
-     - not built: the training and held-out sets come with the step proof
-     - ```unbuilt:release1:step_gate````, ````unbuilt:release1:partitioning```
+     - training points span the held-out ones (``ucpad/verify/points.py``); PRIMA's order is chosen on training only and the held-out sessions run once, after every choice (``ucpad/verify/stage.py``). The Liao–Dai partition has no choice to make yet
+     - fixed for PRIMA; the partition under ``unbuilt:release1:partitioning``
    * - R5
      - zero denominators on one-terminal nets (the reset pad's AMUXBUS_A and AMUXBUS_B)
-     - m0_row_rel_err counts a zero row 0 only when the model's row is exactly 0: ``tests/test_figures.py::test_rel_row_err_of_a_one_terminal_net``; on the reset pad the figure is 6.7e-13 with both one-terminal nets in it (signoff run of ``signoff/ports.toml``); a branch with m1ij = 0 is one resistor: ``tests/test_liaodai.py::test_zero_m1ij_gives_one_resistor``. Nets with no far port are counted apart by the step proof, not built
-     - part; ```unbuilt:release1:step_gate```
+     - m0_row_rel_err counts a zero row 0 only when the model's row is exactly 0: ``tests/test_figures.py::test_rel_row_err_of_a_one_terminal_net``; on the reset pad the figure is 6.7e-13 with both one-terminal nets in it (signoff run of ``signoff/ports.toml``); a branch with m1ij = 0 is one resistor: ``tests/test_liaodai.py::test_zero_m1ij_gives_one_resistor``; a net with one terminal has no drive and is counted apart (``tests/test_verify.py::test_one_terminal_net_has_no_drive_and_an_undrivable_output_raises``; figure nets_no_far_port, 2 on the reset pad)
+     - fixed
 
 Probes after the first build
 ----------------------------
@@ -165,11 +165,11 @@ Run on main at 554da4e from outside the project.
    * - K4
      - the extracted GPIO's cost is the solver and the netlist read, not the port nets
      - not built
-     - ```unbuilt:release1:path_playback```` (cost profile), ````unbuilt:release2:engine```
+     - ``unbuilt:release1:path_playback`` (cost profile), ``unbuilt:release2:engine``
    * - K5
      - capacitor-only pins (AMUXBUS_A, AMUXBUS_B of the reset pad) break KLU
      - not built
-     - ```unbuilt:release1:path_playback``` (a level or DC path on every pin)
+     - ``unbuilt:release1:path_playback`` (a level or DC path on every pin)
    * - K6
      - floating capacitors break the Liao–Dai split: four random-draw nets raised on a round-off M0 row, three ended clamped
      - parts are resistor components; a floating capacitor that joins two parts stands alone as a Pi part with its ends promoted (six of the seven nets), and where a negative port has no branch node to promote, its part's floating capacitors stand alone next round (fuzz_20261219_42): ``tests/test_liaodai.py::test_partition_takes_out_a_capacitor_that_joins_two_parts``, ``::test_partition_keeps_a_capacitor_within_its_part``, ``::test_partition_takes_out_a_marked_capacitor_between_two_ports``, ``tests/test_cases.py::test_each_case_reduces_exactly`` (the seven nets, copied into ``tests/fixtures/liaodai-random-draw/``), ``::test_random_draw_net_needs_its_floating_capacitors_taken_out``; bench nets_cases over 11 cases, 19 Pi branches. The pads' models are unchanged (every model file compared with the previous build)
@@ -177,7 +177,7 @@ Run on main at 554da4e from outside the project.
    * - K7
      - the extracted PAD capacitance is 1.83 times the kit's
      - not built
-     - ```unbuilt:release2:pin_capacitance````, ````unbuilt:release2:load_convention```
+     - ``unbuilt:release2:pin_capacitance``, ``unbuilt:release2:load_convention``
 
 Found while building
 --------------------
@@ -202,3 +202,15 @@ Found while building
      - the release-1 figures judged each model file, not the netlist as wired: a second instance of one net's model or a 100 fF capacitor at cell level on a port-net node left every figure unchanged, and a weak branch dropped at 1e-7 of the largest M0 entry passed m0_rel_err
      - ``ucpad/figures.py`` writes every RC subcircuit instance out in place and judges each port net as wired; new figures m1_rel_err, m0_row_rel_err and nets_clamped: ``tests/test_figures_build.py::test_doubled_model_instance_fails``, ``::test_stray_capacitor_on_a_port_net_node_counts_in_its_ctot``, ``tests/test_figures_wired.py::test_weak_branch_taken_out_of_the_model_fails_the_row_figure_only`` (m0_rel_err 2.0e-7, m0_row_rel_err 2)
      - fixed
+   * - Elmore before the response settles
+     - the gate-only input nets of the GPIO have Elmore delays up to 370 ps with 200 fF loads, so at the 300 ps edge the ramp ends before the response settles and t50 falls up to 100 ps below Elmore (TIE_LO_ESD: 199 ps against 302 ps)
+     - the Elmore check reads the 300 ps cases whose edge is at least 20 Elmore delays: ``tests/test_verify.py::test_elmore_check_reads_settled_cases_at_the_slowest_edge_only``, ``::test_ngspice_t50_at_a_slow_edge_equals_elmore``; rows gpiov2_step_elmore and xres4v2_step_elmore of ``signoff/steps.toml``
+     - fixed (the check's scope is stated in the report)
+   * - diagonal form at K = 1
+     - the diagonalised PRIMA model has about half the elements of the dense one, but at K = 1 (q close to N) its ngspice session was 14% to 32% slower on the PAD nets, against 3.1 to 3.4 times faster at K = 2 (``benches/prima_cost.py``, README)
+     - the diagonal form is kept at every K, so one stamping is simulated and judged
+     - open, measured
+   * - measure precision
+     - ngspice keeps a ``.meas`` result to seven significant digits, so t50 errors below about 1e-6 of t50 read as 0
+     - the histograms' first bin holds them; stated in the README
+     - noted

@@ -32,10 +32,21 @@ def make(tmp_path, ld_misses=(), status="chosen", measured=12):
                             prima_left_out=[] if status == "chosen" else ["B"]))
     report_path(build, CELL).parent.mkdir(parents=True, exist_ok=True)
     report_path(build, CELL).write_text(json.dumps(rep))
-    netlist = "".join(t for n, t in texts.items() if n not in ld_misses) + ".subckt top\n.ends\n"
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(t for n, t in texts.items() if n not in ld_misses))
     pending = tmp_path / "pending"
     pending.write_text("# rows\nunbuilt:other   a row of another kind\n")
     return build, bench.read_report(build, CELL), netlist, pending
+
+
+def test_models_are_read_through_an_include(tmp_path):
+    build, rep, netlist, pending = make(tmp_path)
+    top = tmp_path / "top.spice"
+    top.write_text(f'* cells\n.include "{netlist}"\n')
+    assert bench.figures(rep, top, build, pending)["models_unverified"] == 0
+    top.write_text('.include "nowhere.sp"\n')
+    with pytest.raises(bench.BenchError):
+        bench.figures(rep, top, build, pending)
 
 
 def test_clean_report_prints_its_figures(tmp_path):
@@ -49,8 +60,10 @@ def test_clean_report_prints_its_figures(tmp_path):
 
 def test_model_changed_after_the_proof_is_unverified(tmp_path):
     build, rep, netlist, pending = make(tmp_path)
-    changed = netlist.replace("R1 a b 10", "R1 a b 11", 1)
-    assert bench.figures(rep, changed, build, pending)["models_unverified"] == 1
+    text = netlist.read_text()
+    netlist.write_text(text.replace("R1 a b 10", "R1 a b 11", 1))
+    assert bench.figures(rep, netlist, build, pending)["models_unverified"] == 1
+    netlist.write_text(text)
     path = reduce_dir(build, CELL) / f"{model_name(CELL, 'B')}.sp"
     path.write_text(path.read_text() + "* touched\n")
     assert bench.figures(rep, netlist, build, pending)["models_unverified"] == 1
@@ -62,8 +75,8 @@ def test_miss_must_stand_on_pending_and_leave_the_netlist(tmp_path):
     assert f["misses_unlisted"] == 1 and f["models_unverified"] == 0
     pending.write_text("miss:step:xres4v2:B   worst excess 0.5 ps\n")
     assert bench.figures(rep, netlist, build, pending)["misses_unlisted"] == 0
-    with_model = netlist + MODEL.format(name=model_name(CELL, "B"))
-    assert bench.figures(rep, with_model, build, pending)["models_unverified"] == 1
+    netlist.write_text(netlist.read_text() + MODEL.format(name=model_name(CELL, "B")))
+    assert bench.figures(rep, netlist, build, pending)["models_unverified"] == 1
 
 
 def test_listed_miss_that_no_longer_misses_counts(tmp_path):
@@ -81,11 +94,9 @@ def test_prima_net_at_the_cap_must_be_listed(tmp_path):
 
 def test_bench_with_no_measured_case_fails(tmp_path, monkeypatch):
     build, _, netlist, pending = make(tmp_path, measured=0)
-    path = tmp_path / "cell.sp"
-    path.write_text(netlist)
     monkeypatch.setattr(bench, "PENDING", pending)
     with pytest.raises(bench.BenchError, match="no case"):
-        bench.main_steps(CELL, str(path), build)
+        bench.main_steps(CELL, str(netlist), build)
 
 
 def test_missing_or_garbled_report_fails(tmp_path):

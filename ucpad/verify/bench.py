@@ -6,6 +6,7 @@ import re
 from pathlib import Path
 
 from .. import kit as kitmod
+from ..netlist import NetlistError, read_all
 from ..reduce import model_name, reduce_dir
 from .stage import report_path, sha256
 
@@ -53,26 +54,39 @@ def listed_misses(cell: str, pending: Path = PENDING) -> set[str]:
     return keys
 
 
-def unverified_models(rep: dict, netlist_text: str, build: Path) -> list[str]:
-    """Nets whose Liao-Dai model in the netlist is not the one the proof ran, or whose
-    missed model is in the netlist at all."""
+def _shape(sub) -> tuple:
+    return (list(sub.ports), len(sub.devices),
+            sorted((e.name, e.a, e.b, e.value) for e in sub.res),
+            sorted((e.name, e.a, e.b, e.value) for e in sub.caps))
+
+
+def unverified_models(rep: dict, netlist: Path, build: Path) -> list[str]:
+    """Nets whose Liao-Dai model in the netlist (includes read) is not the one the proof
+    ran, element for element, or whose missed model is in the netlist at all."""
     cell = rep["cell"]
     missed = {m["net"] for m in rep["figures"]["ld_misses"]}
+    try:
+        subs = read_all(netlist, positive_r=False)
+    except NetlistError as exc:
+        raise BenchError(str(exc)) from None
     out = []
     for net, digest in rep["models"].items():
         name = model_name(cell, net)
         if net in missed:
-            if re.search(rf"^\.subckt\s+{re.escape(name)}\s", netlist_text, re.M | re.I):
+            if name in subs:
                 out.append(net)
             continue
         path = reduce_dir(build, cell) / f"{name}.sp"
-        text = path.read_text() if path.is_file() else ""
-        if sha256(text) != digest or text.rstrip("\n") not in netlist_text:
+        if not path.is_file() or sha256(path.read_text()) != digest or name not in subs:
+            out.append(net)
+            continue
+        proved = read_all(path, positive_r=False).get(name)
+        if proved is None or _shape(proved) != _shape(subs[name]):
             out.append(net)
     return out
 
 
-def figures(rep: dict, netlist_text: str, build: Path, pending: Path = PENDING) -> dict:
+def figures(rep: dict, netlist: Path, build: Path, pending: Path = PENDING) -> dict:
     f = rep["figures"]
     expected = expected_misses(rep)
     listed = listed_misses(rep["cell"], pending)
@@ -91,7 +105,7 @@ def figures(rep: dict, netlist_text: str, build: Path, pending: Path = PENDING) 
         elmore_cases=f["elmore_cases"],
         ld_nets_missed=len(f["ld_misses"]), prima_nets_left_out=len(f["prima_left_out"]),
         misses_unlisted=len(expected ^ listed),
-        models_unverified=len(unverified_models(rep, netlist_text, build)),
+        models_unverified=len(unverified_models(rep, netlist, build)),
     )
 
 
@@ -101,7 +115,7 @@ def main_steps(cell: str, netlist: str | None, build: Path) -> int:
     if not given or not Path(given).is_file():
         raise BenchError(f"{cell}: no netlist to judge ({given or 'give --netlist or set SIGNOFF_NETLIST'})")
     rep = read_report(Path(build), cell)
-    values = figures(rep, Path(given).read_text(), Path(build), PENDING)
+    values = figures(rep, Path(given), Path(build), PENDING)
     undefined = [k for k, v in values.items() if v is None]
     for key, val in values.items():
         if val is not None:

@@ -144,8 +144,10 @@ def run_jobs(jobs: list[Job], root: Path, workers: int) -> None:
                                   job.drive, job.cases))
         job.result = run(deck, len(job.cases), len(job.drive.far))
 
+    # largest decks first, so the PAD nets do not start last
+    order = sorted(jobs, key=lambda j: -len(j.text) * len(j.net.drives))
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        for _ in pool.map(one, jobs):
+        for _ in pool.map(one, order):
             pass
 
 

@@ -97,8 +97,51 @@ the figures are in build/signoff/ports/report.json):
 
 Parasitics are nominal (Magic's extraction style); res/cap corners are not modelled. The
 PRIMA models are simulation models (negative elements allowed) and are not written as an
-output; the Liao–Dai subcircuits are. Not yet measured: the step-response accuracy of
-either model (the step gate is the next issue), so no delay figure is claimed here.
+output; the Liao–Dai subcircuits are.
+
+## Step-response proof
+
+Each port net is driven by a ramp through 0 Ω and the 50% delay t50 is measured at every
+far port, in ngspice, on the full extracted network, on PRIMA's model and on the Liao–Dai
+model. Inputs are driven from their pin. Outputs (IN, IN_H, XRES_H_N, TIE_HI_ESD,
+TIE_LO_ESD) are driven from every device terminal that can drive them (a transistor's source
+or drain, a resistor's end), tied to one source. The GPIO's PAD is driven both ways, from
+the pin and from the output drivers' sources and drains with the pin loaded, and the reset
+pad's PAD from the pin only. Every other terminal is a far port with a load capacitor.
+
+| set | far-port loads | PAD pin load, driven from the drivers (far ports 5 fF) | edges (0–100%) | use |
+|---|---|---|---|---|
+| training | 0.3 fF, 300 fF | 0.5 pF, 30 pF | 2 ps, 500 ps | choose PRIMA's order K |
+| held out | 0.5, 5, 50, 200 fF | 1 pF, 20 pF | 3, 30, 300 ps | the gate, read once after every choice |
+
+The gate is |t50(model) − t50(full)| ≤ max(5% of t50(full), 2 ps) at every far port and
+held-out point. K is raised from 1 until every training point holds the gate, capped at 8.
+A failed measure, a far port that never crosses 50% and an ngspice error are unmeasured,
+never a pass, and an ngspice error in training fails the net without raising K. A net whose
+Liao–Dai model misses keeps its extracted RC in the assembled netlist and stands on
+`signoff/pending` as `miss:step:<pad>:<net>`; the bench fails while a miss is not listed
+there or while the netlist holds a model other than the one proved.
+
+All cases of one model, drive and set run in one ngspice session (KLU, one thread), the
+loads and the edge changed by `alter` between transients. The stop time is 20 times the
+largest Elmore delay of the case and at least three edges; the step bound is a tenth of the
+edge and at most a hundredth of the window. The Elmore delay of each far port is
+M0_ff⁻¹((M1_ff + loads)·1 + M1_fd·1) from the full network's moments and is written beside
+each t50.
+
+STEP_FIGURES
+
+What the proof shows is that both models give the full network's 50% delay at every
+terminal of every port net, over loads from 0.5 fF to 20 pF and edges from 3 ps to 300 ps,
+far inside the gate. What it cannot show on nets this fast is any difference the gate
+would reject. Most t50 values are below 40 ps, where the 2 ps floor is the bound, and the
+worst error is two to three orders of magnitude below it, so K = 1 holds on every net and the
+gate would not tell a good model from a merely adequate one. ngspice keeps a measure to
+seven significant digits, so relative errors below about 1e-6 read as 0 (the first bin of
+the histograms). The proof uses ideal ramps and capacitor loads. It does not judge slew or
+waveform shape, the nonlinear drivers and receivers of the pad, or coupling between nets
+(grounded in every model); whole paths through the transistor netlist are the path
+playback's (`unbuilt:release1:path_playback`).
 
 ## RC cases
 
