@@ -130,7 +130,7 @@ Findings R1 to R5, read from the plan after the first build.
      - state
    * - R1
      - the step proof overruns CI: dense PRIMA decks of the PAD nets, pin loads crossed with far loads, K raised on an ngspice error
-     - pin loads swept with the far ports at 5 fF (``ucpad/verify/points.py``: ``tests/test_verify.py::test_input_is_driven_from_its_pin_and_a_both_ways_pad_from_its_drivers_too``); all cases of a model, drive and set in one ngspice session; PRIMA's internal block diagonalised by a second congruence (``prima.diagonalize``: ``tests/test_prima.py::test_diagonalize_keeps_2K_moments_and_clears_internal_blocks``, ``::test_ngspice_ladder_diagonal_model_matches_transient``), which took the GPIO PAD net's 12-case session at K = 2 from 171.6 s to 50.1 s (``benches/prima_cost.py``, README); an ngspice error in training fails the net: ``tests/test_verify.py::test_training_error_fails_the_net_and_never_raises_the_order``. CI times in the README
+     - pin loads swept with the far ports at 5 fF (``ucpad/verify/points.py``: ``tests/test_verify.py::test_input_is_driven_from_its_pin_and_a_both_ways_pad_from_its_drivers_too``); all cases of a model, drive and set in one ngspice session; PRIMA's internal block diagonalised by a second congruence (``prima.diagonalize``: ``tests/test_prima.py::test_diagonalize_keeps_2K_moments_and_clears_internal_blocks``, ``::test_ngspice_ladder_model_matches_transient[True]``), which took the GPIO PAD net's 12-case session at K = 2 from 171.6 s to 50.1 s (``benches/prima_cost.py``, README); an ngspice error in training fails the net: ``tests/test_verify.py::test_training_error_fails_the_net_and_never_raises_the_order``. CI times in the README
      - fixed
    * - R2
      - release 2 cannot be swept or signed off in CI at the measured cost
@@ -214,3 +214,7 @@ Found while building
      - ngspice keeps a ``.meas`` result to seven significant digits, so t50 errors below about 1e-6 of t50 read as 0
      - the histograms' first bin holds them; stated in the README
      - noted
+   * - terminal numbering moves between runs
+     - Magic numbers the terminal nodes of a split net differently from one extraction to the next (the GPIO's ``PAD_A_NOESD_H.t117`` in one clean clone was ``PAD_A_NOESD_H.t67`` in another); the networks are equal, but the terminals sort in another order, so the models differ at round-off and t50 moves in the seventh digit (6 of 3,096 Liao–Dai cases on the GPIO changed histogram bin between the two CI runs of 2026-12-19, with every signoff figure equal)
+     - no check yet; the committed models must be compared by network, not by text
+     - open, under ``unbuilt:release1:models_committed``

@@ -408,27 +408,17 @@ def test_ngspice_one_port_model_matches_transient(tmp_path):
     assert np.abs(spice - ref) <= 1e-4 * np.abs(ref)
 
 
-def test_ngspice_ladder_model_with_negative_elements_matches_transient(tmp_path):
-    """K = 2 ladder model (q = 4, negative R or C present); tolerance 1e-4 of port 0's
-    current at 150 ps."""
+@pytest.mark.parametrize("diagonal", [False, True])
+def test_ngspice_ladder_model_matches_transient(tmp_path, diagonal):
+    """K = 2 ladder model (q = 4), dense with negative R or C present, and its diagonal
+    form; tolerance 1e-4 of port 0's current at 150 ps."""
     G, C = ladder()
     m = prima.reduce(G, C, [0, 1], K=2)
+    if diagonal:
+        m = prima.diagonalize(m)
     text = prima.subckt(m, "lad__prima", ["PAD.t12", "DM[0].n3"])
-    assert re.search(r"^[RC]\d+ \S+ \S+ -", text, re.M), "no negative element to exercise"
-    tr, tm = 10e-12, 150e-12
-    spice = ngspice_port_currents(tmp_path, text, "lad__prima", ["PAD.t12", "DM[0].n3"],
-                                  tr, tm, 300e-12)
-    t = np.array([0.0, tr, tm])
-    ref = prima.transient(m.gt, m.ct, 2, t, ramp(tr, 2))[-1]
-    assert np.all(np.abs(spice - ref) <= 1e-4 * np.abs(ref[0]))
-
-
-def test_ngspice_ladder_diagonal_model_matches_transient(tmp_path):
-    """Diagonal form of the K = 2 ladder model; tolerance 1e-4 of port 0's current at
-    150 ps, as for the dense model."""
-    G, C = ladder()
-    m = prima.diagonalize(prima.reduce(G, C, [0, 1], K=2))
-    text = prima.subckt(m, "lad__prima", ["PAD.t12", "DM[0].n3"])
+    if not diagonal:
+        assert re.search(r"^[RC]\d+ \S+ \S+ -", text, re.M), "no negative element to exercise"
     tr, tm = 10e-12, 150e-12
     spice = ngspice_port_currents(tmp_path, text, "lad__prima", ["PAD.t12", "DM[0].n3"],
                                   tr, tm, 300e-12)

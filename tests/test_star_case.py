@@ -3,16 +3,10 @@
 Three-terminal star: driver to centre 100 ohm, centre to each of two far ports 1 kohm,
 200 fF at the centre. Plain synthesis gives the driver port Cii = -1250/9 fF; the clamp
 keeps M0 and Ctot but moves the far-port delay past the step gate. reduce_net splits the
-star at its centre and needs no clamp. The deck is decks/star_step.sp, run by
-``ngspice -b`` on one thread, 300 ps input edge (0-100%), far ports loaded by 0.5 fF and
-5 fF; the gate is |t50(model) - t50(full)| <= max(5% t50(full), 2 ps) (architecture
-section 7).
+star at its centre and needs no clamp. The step deck is the proof's (decks/step.sp, run
+by ucpad.verify on one ngspice thread), 300 ps input edge (0-100%), far ports loaded by
+0.5 fF and 5 fF; the gate is the proof's.
 """
-
-import os
-import re
-import subprocess
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -20,9 +14,13 @@ import scipy.sparse.linalg as spla
 
 from ucpad import mna
 from ucpad import liaodai as ld
+from ucpad.elmore import elmore as port_elmore
+from ucpad.verify import gate as step_gate
+from ucpad.verify.deck import Case, deck_text
+from ucpad.verify.drive import Drive
+from ucpad.verify.run import run
 
 FF, PS = 1e-15, 1e-12
-DECK = Path(__file__).resolve().parents[1] / "decks" / "star_step.sp"
 NAMES = ["PAD", "DM[0].n3", "a_277_27495#", "PAD.t12"]     # driver, far1, far2, centre
 RD, RF, CX = 100.0, 1000.0, 200 * FF
 T0, T1 = 10 * PS, 310 * PS                                  # 300 ps edge, 0-100%
@@ -42,27 +40,23 @@ FULL = (f"* full star\n.subckt star_full {' '.join(NAMES[:3])}\n"
 
 
 def gate(t_full):
-    return max(0.05 * t_full, 2 * PS)
+    return max(step_gate.REL * t_full, step_gate.FLOOR)
 
 
 def run_step(text, name, cload, tmp_path):
-    """(t50 far1, t50 far2) in s from decks/star_step.sp; a failed run or measure raises."""
-    tstop = T1 + 10 * (RD + RF) * (CX + 2 * cload)          # ten Elmore bounds past the edge
-    deck = DECK.read_text().format(dut=text, name=name, t0=repr(T0), t1=repr(T1),
-                                   cload=repr(cload), tstep="0.1p", tstop=repr(tstop))
-    path = tmp_path / f"{name}_{cload:.1e}.sp"
-    path.write_text(deck)
-    out = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
-                         env=dict(os.environ, OMP_NUM_THREADS="1"))
-    if out.returncode != 0:
-        raise RuntimeError(f"{path}: ngspice exit {out.returncode}: {out.stderr[-400:]}")
-    got = {}
-    for key in ("t50_far1", "t50_far2"):
-        m = re.search(rf"^{key}\s*=\s*(\S+)", out.stdout, re.M)
-        if not m:
-            raise RuntimeError(f"{path}: measure {key} missing or failed")
-        got[key] = float(m.group(1))
-    return got["t50_far1"], got["t50_far2"]
+    """(t50 far1, t50 far2) in s; a failed run or measure raises."""
+    G, C = star()
+    mo = mna.moments(G, C, [0, 1, 2], NAMES)
+    tau = port_elmore(mo.m0, mo.m1, [0], [1, 2], [cload, cload])
+    drive = Drive("pin", (0,), (1, 2))
+    deck = tmp_path / f"{name}_{cload:.1e}" / "deck.sp"
+    deck.parent.mkdir()
+    deck.write_text(deck_text(name, text, name, 3, drive,
+                              [Case(T1 - T0, (cload, cload), float(tau.max()))]))
+    result = run(deck, 1, 2)
+    if result.error or None in result.t50.values():
+        raise RuntimeError(f"{deck}: {result.error or result.why}")
+    return result.t50[(0, 0)], result.t50[(0, 1)]
 
 
 def elmore(G, C, drv):
@@ -145,6 +139,7 @@ def test_reduce_net_fixes_the_star(tmp_path):
 
 
 def test_run_step_fails_loudly(tmp_path):
-    with pytest.raises(RuntimeError, match="measure t50_far1 missing or failed"):
-        # far ports left open by a model that ties nothing to them: no 50% crossing
-        run_step(".subckt open a b c\nR1 a 0 1k\n.ends open\n", "open", 0.5 * FF, tmp_path)
+    with pytest.raises(RuntimeError, match="measure failed"):
+        # far ports held at ground by a model that joins nothing to them: no 50% crossing
+        run_step(".subckt open a b c\nR1 a 0 1k\nR2 b 0 1k\nR3 c 0 1k\n.ends open\n", "open",
+                 0.5 * FF, tmp_path)

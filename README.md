@@ -57,10 +57,12 @@ kept beside the corrected one (`build/extract/<pad>/CELL.rc.magic.spice`).
 
 ## Figures
 
-From the stages of `make run`, run one by one on this machine (8 cores, one BLAS thread),
-2026-12-19: `python3 -m ucpad extract` (extraction rows) and `python3 -m ucpad reduce`
-(reduction rows); the committed `reports/extract_<pad>.md` and `reports/reduce_<pad>.md`
-were written by those two runs and hold the per-net tables.
+The extraction rows are from `python3 -m ucpad extract` run on this machine (8 cores, one
+BLAS thread, 2026-12-19), which wrote the committed `reports/extract_<pad>.md`. The
+reduction rows are from the `make run` of `.ci/run` under `taskset -c 0,1` on a clean clone
+(2026-12-19), which wrote `reports/reduce_<pad>.md`. Magic numbers the terminal nodes of a
+split net differently from run to run (the review table), so node names in the two reports
+need not match.
 
 | figure | gpiov2 | xres4v2 |
 |---|---|---|
@@ -71,27 +73,27 @@ were written by those two runs and hold the per-net tables.
 | worst signal net, RC total against C-only (limit 5%) | 4.95% (PAD_A_ESD_1_H, 2.3 fF) | 1.0% (PAD_A_ESD_H) |
 | port nets (signal pins) | 28 (29; PAD and PAD_A_NOESD_H are one wire) | 15 (15) |
 | PAD net: terminals, full R | 126, 8,936 | 115, 11,036 |
-| reduction of all port nets (budget 60 s) | 5.9 s | 6.9 s |
+| reduction of all port nets (budget 60 s) | 5.8 s | 7.7 s |
 | Liao–Dai R, all nets / full R | 9,765 / 10,293 | 14,773 / 11,353 |
 | nets whose model is larger than the full net | 11 of 28 | 6 of 15 |
 | PAD net split: rounds, parts, promoted nodes; clamps left | 8, 3,639, 2,007; none | 9, 6,405, 4,133; none |
 
-Release-1 figures of the assembled netlists, judged as wired, from one
-`signoff run signoff/ports.toml` on this machine (2026-12-19, after `make reduce assemble`;
-the figures are in build/signoff/ports/report.json):
+Release-1 figures of the assembled netlists, judged as wired, from the
+`signoff run signoff/ports.toml` of `.ci/run` on a clean clone of main on this machine
+(2026-12-19, 8 cores; the figures are in build/signoff/ports/report.json):
 
 | figure (locked bound) | gpiov2 | xres4v2 |
 |---|---|---|
 | nets_unreduced (= 0) | 0 | 0 |
 | nets_clamped (= 0) | 0 | 0 |
 | m0_row_residual (≤ 1e-9) | 1.2e-12 | 9.3e-13 |
-| m0_rel_err (≤ 1e-6) | 4.6e-13 | 5.2e-13 |
+| m0_rel_err (≤ 1e-6) | 4.6e-13 | 3.4e-13 |
 | m0_row_rel_err (≤ 1e-6) | 1.4e-12 | 6.7e-13 |
 | m1_rel_err (≤ 1e-6) | 5.0e-13 | 1.1e-13 |
 | ctotal_rel_err (≤ 1e-6) | 1.2e-12 | 1.2e-13 |
 | min_r_ohm (≥ 0) | 1.8e-4 | 5.9e-4 |
 | min_c_ff (≥ 0) | 2.3e-14 | 7.2e-15 |
-| prima_psd_min_rel (≥ −1e-12; round-off about an exact zero eigenvalue of G~) | −4.4e-16 | −2.1e-16 |
+| prima_psd_min_rel (≥ −1e-12; round-off about an exact zero eigenvalue of G~; each net's model at the order the step proof chose, internal block diagonalised) | −8.9e-15 | −1.1e-17 |
 | internal_c_rel_err (project's own, ≤ 1e-9) | 0 | 0 |
 | internal_c_conly_rel_err (project's own, ≤ 5%) | 4.5% | 4.7% |
 
@@ -129,15 +131,80 @@ edge and at most a hundredth of the window. The Elmore delay of each far port is
 M0_ff⁻¹((M1_ff + loads)·1 + M1_fd·1) from the full network's moments and is written beside
 each t50.
 
-STEP_FIGURES
+Figures of the step proof, from `.ci/run` on clean clones of main on this machine
+(2026-12-19), run once on 8 cores and once under `taskset -c 0,1`. `signoff run
+signoff/steps.toml` printed equal figures in the two runs; the rows that signoff does not
+print were read from build/verify/<pad>/report.json of the 2-core run, which also wrote
+`reports/verify_<pad>.md` (per-net tables) and `reports/step_errors_<pad>.csv` and `.png`
+(the histograms).
 
-What the proof shows is that both models give the full network's 50% delay at every
-terminal of every port net, over loads from 0.5 fF to 20 pF and edges from 3 ps to 300 ps,
+| figure (bound) | gpiov2 | xres4v2 |
+|---|---|---|
+| held-out cases (net, drive, point, far port) | 3,096 | 1,920 |
+| nets with no far port (counted apart) | 0 | 2 (AMUXBUS_A, AMUXBUS_B) |
+| unmeasured (= 0) | 0 | 0 |
+| ld_worst_excess_ps (≤ 0) | −1.994 | −1.999 |
+| prima_worst_excess_ps (≤ 0) | −1.952 | −1.999 |
+| worst \|Δt50\|, Liao–Dai / PRIMA | 0.006 ps / 0.048 ps (ANALOG_EN) | 0.0009 ps (XRES_H_N) / 0.0009 ps (ENABLE_VDDIO) |
+| worst relative error, Liao–Dai / PRIMA | 5.7e-3 / 3.3e-2 (ANALOG_EN, t50 1.04 ps) | 1.1e-3 / 4.7e-4 |
+| worst relative error where t50 > 40 ps (the 5% term above the 2 ps floor), Liao–Dai / PRIMA | 1.3e-6 / 2.2e-5 (306 cases) | 2.3e-7 / 4.7e-7 (115 cases) |
+| PRIMA order chosen on training | K = 1 on all 28 nets | K = 1 on all 13 nets |
+| Liao–Dai misses kept as extracted | none | none |
+| Elmore against t50 at the 300 ps edge, settled cases: worst excess over max(1%, 0.05 ps) (project's own, ≤ 0) | −0.0498 ps (683 cases) | −0.0498 ps (444 cases) |
+| Elmore against t50 at the 300 ps edge, settled cases with Elmore > 1 ps: worst relative difference | 2.7e-6 (287 cases) | 1.5e-6 (163 cases) |
+
+The Elmore check reads only the cases whose 300 ps edge is at least 20 Elmore delays,
+because before the response settles within the ramp t50 falls below Elmore (on the slow
+gate-only nets by up to 100 ps). A hand ladder run in ngspice (`tests/test_verify.py`) and
+these cases agree with Elmore far inside 1%.
+
+### Cost
+
+The stage counts the proof before it runs it: 145 ngspice sessions with 1,258 cases for
+the GPIO and 65 sessions with 572 cases for the reset pad at K = 1. Where build/ holds an
+earlier report, it also prints the CPU time at that report's measured seconds a session.
+Every session holds all cases of one model, drive and set.
+
+| run | pad | step proof wall (budget 10 min a pad on 2 cores) | ngspice CPU, all sessions | slowest session (PRIMA training of PAD) | whole `.ci/run` (budget 60 min on 2 cores) |
+|---|---|---:|---:|---:|---:|
+| 8 cores | gpiov2 | 104.9 s | 172.9 s | 46.2 s | 5 min 27 s |
+| 8 cores | xres4v2 | 92.7 s | 139.2 s | 39.2 s | |
+| `taskset -c 0,1` | gpiov2 | 108.5 s | 165.5 s | 47.7 s | 6 min 12 s |
+| `taskset -c 0,1` | xres4v2 | 108.1 s | 144.3 s | 35.5 s | |
+
+The CPU time, 140 to 175 s a pad, would take under a minute and a half on two cores. The
+wall time is longer because the PAD net's PRIMA sessions run one after the other
+(training, then held out: 48 s and 39 s on the GPIO), so more cores do not shorten it. The
+per-session costs of the 2-core run are in `reports/verify_<pad>.md`.
+
+PRIMA's simulation model was made cheaper by the second congruence, which diagonalises the
+reduced internal block. One held-out session of each PAD net (12 cases, the pin drive),
+run one after another on one thread by `python3 benches/prima_cost.py` on this machine
+(2026-12-19):
+
+| pad | K | q | stamping | R + C | s | largest t50 difference, diagonal to dense |
+|---|---:|---:|---|---:|---:|---:|
+| gpiov2 | 1 | 119 | dense | 29,526 | 37.9 | |
+| gpiov2 | 1 | 119 | diagonal | 15,484 | 49.9 | 1e-4 fs |
+| gpiov2 | 2 | 237 | dense | 86,520 | 171.6 | |
+| gpiov2 | 2 | 237 | diagonal | 30,588 | 50.1 | 1e-3 fs |
+| xres4v2 | 1 | 111 | dense | 25,427 | 25.9 | |
+| xres4v2 | 1 | 111 | diagonal | 13,217 | 29.5 | 1e-5 fs |
+| xres4v2 | 2 | 222 | dense | 75,266 | 116.7 | |
+| xres4v2 | 2 | 222 | diagonal | 26,204 | 38.0 | 1e-5 fs |
+
+At K = 2 the diagonal form is 3.1 to 3.4 times faster. At K = 1, where q is close to the
+number of ports, it has half the elements but ran 14% to 32% slower; the port block is
+dense in both forms, and the cause was not measured further. The diagonal form is used at
+every K, so one stamping is simulated and judged.
+
+What the proof shows is that both models give the full network's 50% delay at every far
+port of every port net, over loads from 0.5 fF to 20 pF and edges from 3 ps to 300 ps,
 far inside the gate. What it cannot show on nets this fast is any difference the gate
 would reject. Most t50 values are below 40 ps, where the 2 ps floor is the bound, and the
-worst error is two to three orders of magnitude below it, so K = 1 holds on every net and the
-gate would not tell a good model from a merely adequate one. ngspice keeps a measure to
-seven significant digits, so relative errors below about 1e-6 read as 0 (the first bin of
+worst error is 40 times (PRIMA) and 330 times (Liao–Dai) below it. K = 1 holds on every
+net, so the gate would not tell a good model from a merely adequate one; the relative
+errors above are the finer measure. ngspice keeps a measure to seven significant digits, so relative errors below about 1e-6 read as 0 (the first bin of
 the histograms). The proof uses ideal ramps and capacitor loads. It does not judge slew or
 waveform shape, the nonlinear drivers and receivers of the pad, or coupling between nets
 (grounded in every model); whole paths through the transistor netlist are the path

@@ -12,13 +12,13 @@ Held-out cases (net, drive, point, far port): 3096, unmeasured 0. Worst excess o
 
 Nets with no far port (one terminal): none. Liao-Dai misses: none. PRIMA nets left out (at the cap or failed in training): none.
 
-Elmore delay against t50 of the full network at the 300 ps edge, on the 683 far-port cases whose edge is at least 20 times the case's largest Elmore delay (the other 349 have not settled within the ramp): worst excess over max(1 %, 0.05 ps) is -0.0498 ps (PAD PAD_A_NOESD_H.t63, t50 0.0682 ps, Elmore 0.0681 ps).
+Elmore delay against t50 of the full network at the 300 ps edge, on the 683 far-port cases whose edge is at least 20 times the case's largest Elmore delay (the other 349 have not settled within the ramp): worst excess over max(1 %, 0.05 ps) is -0.0498 ps (PAD PAD_A_NOESD_H.t109, t50 0.0682 ps, Elmore 0.0681 ps).
 
 | net | terminals | drive: driver / far terminals | PRIMA K | q | slowest t50 full ps | its Elmore ps | worst PRIMA abs ps | worst Liao-Dai abs ps | worst PRIMA rel | worst Liao-Dai rel | unmeasured |
 |---|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| PAD | 126 | pin: 1 / 125, devices: 112 / 14 | 1 | 119 | 22.8 | 22.8 | 0.000132 | 0.000219 | 0.000194 | 0.00015 | 0 |
+| PAD | 126 | pin: 1 / 125, devices: 112 / 14 | 1 | 119 | 22.8 | 22.8 | 0.000132 | 0.000219 | 0.000195 | 0.00015 | 0 |
 | AMUXBUS_B | 20 | pin: 1 / 19 | 1 | 12 | 17 | 17 | 8.7e-05 | 2e-06 | 0.000366 | 9.59e-06 | 0 |
-| AMUXBUS_A | 20 | pin: 1 / 19 | 1 | 12 | 18.3 | 18.3 | 0.000274 | 6e-06 | 0.0004 | 6.93e-06 | 0 |
+| AMUXBUS_A | 20 | pin: 1 / 19 | 1 | 12 | 18.3 | 18.3 | 0.000274 | 6e-06 | 0.0004 | 7.2e-06 | 0 |
 | ANALOG_POL | 3 | pin: 1 / 2 | 1 | 1 | 98.6 | 109 | 0 | 5.6e-05 | 0 | 0.000115 | 0 |
 | ENABLE_VDDIO | 7 | pin: 1 / 6 | 1 | 3 | 138 | 158 | 0 | 0 | 0 | 0 | 0 |
 | IN_H | 9 | devices: 8 / 1 | 1 | 6 | 9.54 | 9.54 | 1.8e-05 | 0 | 6.47e-06 | 0 | 0 |
@@ -45,12 +45,12 @@ Elmore delay against t50 of the full network at the 300 ps edge, on the 683 far-
 | ENABLE_VSWITCH_H | 5 | pin: 1 / 4 | 1 | 4 | 69.5 | 72.2 | 3e-05 | 1e-06 | 3.55e-05 | 6.24e-07 | 0 |
 | ANALOG_EN | 5 | pin: 1 / 4 | 1 | 3 | 114 | 130 | 0.0482 | 0.00595 | 0.0334 | 0.0057 | 0 |
 
-Cost of this run (ngspice sessions, all cases of a model and set in one session, 8 workers, 114 s wall):
+Cost of this run (ngspice sessions, all cases of a model and set in one session, 2 workers, 109 s wall):
 
 | model and set | sessions | cases | CPU s | slowest session s |
 |---|---:|---:|---:|---:|
-| full held_out | 29 | 342 | 20.4 | 12.0 |
-| full training | 29 | 116 | 24.3 | 12.6 |
-| liaodai held_out | 29 | 342 | 24.3 | 14.2 |
-| prima held_out | 29 | 342 | 51.0 | 45.7 |
-| prima training | 29 | 116 | 58.4 | 51.5 |
+| full held_out | 29 | 342 | 22.1 | 16.0 |
+| full training | 29 | 116 | 19.7 | 10.9 |
+| liaodai held_out | 29 | 342 | 27.3 | 17.8 |
+| prima held_out | 29 | 342 | 42.8 | 39.2 |
+| prima training | 29 | 116 | 53.6 | 47.7 |

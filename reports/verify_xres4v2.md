@@ -22,7 +22,7 @@ Elmore delay against t50 of the full network at the 300 ps edge, on the 444 far-
 | ENABLE_VDDIO | 3 | pin: 1 / 2 | 1 | 2 | 98.1 | 108 | 0.000872 | 0.000167 | 0.000471 | 9.01e-05 | 0 |
 | TIE_WEAK_HI_H | 2 | pin: 1 / 1 | 1 | 1 | 8.31 | 8.31 | 0 | 0 | 0 | 0 | 0 |
 | ENABLE_H | 6 | pin: 1 / 5 | 1 | 3 | 99 | 106 | 2.6e-05 | 0.000316 | 1.54e-05 | 0.000478 | 0 |
-| PULLUP_H | 12 | pin: 1 / 11 | 1 | 11 | 78 | 82.3 | 5e-05 | 1e-05 | 3.14e-05 | 2.37e-06 | 0 |
+| PULLUP_H | 12 | pin: 1 / 11 | 1 | 11 | 78 | 82.3 | 5e-05 | 1e-05 | 3.14e-05 | 2.55e-06 | 0 |
 | EN_VDDIO_SIG_H | 8 | pin: 1 / 7 | 1 | 4 | 100 | 107 | 4e-06 | 5.9e-05 | 5.04e-06 | 8.45e-05 | 0 |
 | TIE_LO_ESD | 2 | devices: 1 / 1 | 1 | 1 | 19.6 | 19.6 | 0 | 1e-07 | 0 | 1.55e-07 | 0 |
 | TIE_HI_ESD | 2 | devices: 1 / 1 | 1 | 1 | 19.8 | 19.8 | 0 | 5e-07 | 0 | 6.88e-07 | 0 |
@@ -30,12 +30,12 @@ Elmore delay against t50 of the full network at the 300 ps edge, on the 444 far-
 | INP_SEL_H | 9 | pin: 1 / 8 | 1 | 4 | 103 | 111 | 1e-06 | 6e-05 | 6.38e-07 | 6.1e-05 | 0 |
 | PAD | 115 | pin: 1 / 114 | 1 | 111 | 21.8 | 21.8 | 2.9e-05 | 1e-05 | 0.000232 | 1.07e-05 | 0 |
 
-Cost of this run (ngspice sessions, all cases of a model and set in one session, 8 workers, 100 s wall):
+Cost of this run (ngspice sessions, all cases of a model and set in one session, 2 workers, 108 s wall):
 
 | model and set | sessions | cases | CPU s | slowest session s |
 |---|---:|---:|---:|---:|
-| full held_out | 13 | 156 | 18.4 | 17.2 |
-| full training | 13 | 52 | 20.7 | 19.2 |
-| liaodai held_out | 13 | 156 | 33.4 | 32.0 |
-| prima held_out | 13 | 156 | 36.2 | 34.9 |
-| prima training | 13 | 52 | 43.8 | 42.3 |
+| full held_out | 13 | 156 | 18.9 | 17.7 |
+| full training | 13 | 52 | 17.2 | 16.0 |
+| liaodai held_out | 13 | 156 | 33.8 | 32.6 |
+| prima held_out | 13 | 156 | 37.5 | 36.5 |
+| prima training | 13 | 52 | 36.9 | 35.5 |
