@@ -218,3 +218,7 @@ Found while building
      - Magic numbers the terminal nodes of a split net differently from one extraction to the next (the GPIO's ``PAD_A_NOESD_H.t117`` in one clean clone was ``PAD_A_NOESD_H.t67`` in another); the networks are equal, but the terminals sort in another order, so the models differ at round-off and t50 moves in the seventh digit (6 of 3,096 Liao–Dai cases on the GPIO changed histogram bin between the two CI runs of 2026-12-19, with every signoff figure equal)
      - no check yet; the committed models must be compared by network, not by text
      - open, under ``unbuilt:release1:models_committed``
+   * - the step gate passes swapped T arms
+     - a probe on a copy of main swapped the two arms of every T branch (M0 and Ctot exact, M1 not): the step gate passed both pads, worst Liao–Dai excess −0.36 ps on the GPIO and relative error 2.3% where t50 > 40 ps, because the 2 ps floor bounds nearly every case on these nets
+     - m1_rel_err caught it (0.76 GPIO, 0.92 reset pad, bound 1e-6); signoff fault ``tests/faults/t_arms_swapped.patch`` must fail row gpiov2_m1
+     - the M1 rows guard it; the step gate cannot on nets this fast

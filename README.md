@@ -204,7 +204,12 @@ far inside the gate. What it cannot show on nets this fast is any difference the
 would reject. Most t50 values are below 40 ps, where the 2 ps floor is the bound, and the
 worst error is 40 times (PRIMA) and 330 times (Liao–Dai) below it. K = 1 holds on every
 net, so the gate would not tell a good model from a merely adequate one; the relative
-errors above are the finer measure. ngspice keeps a measure to seven significant digits, so relative errors below about 1e-6 read as 0 (the first bin of
+errors above are the finer measure. A probe run on a copy of main on this machine
+(2026-12-19) swapped the two arms of every T branch, which keeps M0 and Ctot and breaks
+M1: the step gate still passed both pads (worst Liao–Dai excess −0.36 ps on the GPIO,
+relative error 2.3% where t50 > 40 ps), while m1_rel_err came out 0.76 and 0.92 against its
+1e-6 bound. That swap is now the planted fault `tests/faults/t_arms_swapped.patch` of
+`signoff/ports.toml`, which must fail gpiov2_m1. ngspice keeps a measure to seven significant digits, so relative errors below about 1e-6 read as 0 (the first bin of
 the histograms). The proof uses ideal ramps and capacitor loads. It does not judge slew or
 waveform shape, the nonlinear drivers and receivers of the pad, or coupling between nets
 (grounded in every model); whole paths through the transistor netlist are the path
