@@ -60,9 +60,9 @@ kept beside the corrected one (`build/extract/<pad>/CELL.rc.magic.spice`).
 The extraction rows are from `python3 -m ucpad extract` run on this machine (8 cores, one
 BLAS thread, 2026-12-19), which wrote the committed `reports/extract_<pad>.md`. The
 reduction rows are from the `make run` of `.ci/run` under `taskset -c 0,1` on a clean clone
-(2026-12-19), which wrote `reports/reduce_<pad>.md`. Magic numbers the terminal nodes of a
-split net differently from run to run (the review table), so node names in the two reports
-need not match.
+of main at b3c252d (2026-12-19), which wrote `reports/reduce_<pad>.md`. Magic numbers the
+terminal nodes of a split net differently from run to run (the review table), so node
+names in the two reports need not match.
 
 | figure | gpiov2 | xres4v2 |
 |---|---|---|
@@ -79,8 +79,8 @@ need not match.
 | PAD net split: rounds, parts, promoted nodes; clamps left | 8, 3,639, 2,007; none | 9, 6,405, 4,133; none |
 
 Release-1 figures of the assembled netlists, judged as wired, from the
-`signoff run signoff/ports.toml` of `.ci/run` on a clean clone of main on this machine
-(2026-12-19, 8 cores; the figures are in build/signoff/ports/report.json):
+`signoff run signoff/ports.toml` of `.ci/run` on a clean clone of main at b3c252d on this
+machine (2026-12-19, 8 cores; the figures are in build/signoff/ports/report.json):
 
 | figure (locked bound) | gpiov2 | xres4v2 |
 |---|---|---|
@@ -131,7 +131,7 @@ edge and at most a hundredth of the window. The Elmore delay of each far port is
 M0_ff⁻¹((M1_ff + loads)·1 + M1_fd·1) from the full network's moments and is written beside
 each t50.
 
-Figures of the step proof, from `.ci/run` on clean clones of main on this machine
+Figures of the step proof, from `.ci/run` on clean clones of main at b3c252d on this machine
 (2026-12-19), run once on 8 cores and once under `taskset -c 0,1`. `signoff run
 signoff/steps.toml` printed equal figures in the two runs; the rows that signoff does not
 print were read from build/verify/<pad>/report.json of the 2-core run, which also wrote
