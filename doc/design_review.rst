@@ -219,6 +219,6 @@ Found while building
      - no check yet; the committed models must be compared by network, not by text
      - open, under ``unbuilt:release1:models_committed``
    * - the step gate passes swapped T arms
-     - a probe on a copy of main swapped the two arms of every T branch (M0 and Ctot exact, M1 not): the step gate passed both pads, worst Liao–Dai excess −0.36 ps on the GPIO and relative error 2.3% where t50 > 40 ps, because the 2 ps floor bounds nearly every case on these nets
+     - a probe on a copy of main at c71efde swapped the two arms of every T branch (M0 and Ctot exact, M1 not): the step gate passed both pads, worst Liao–Dai excess −0.36 ps on the GPIO and relative error 2.3% where t50 > 40 ps, because the 2 ps floor bounds nearly every case on these nets
      - m1_rel_err caught it (0.76 GPIO, 0.92 reset pad, bound 1e-6); signoff fault ``tests/faults/t_arms_swapped.patch`` must fail row gpiov2_m1
      - the M1 rows guard it; the step gate cannot on nets this fast

@@ -3,19 +3,21 @@ import json
 import pytest
 
 from ucpad import assemble, reduce
-from ucpad.verify import stage
+from ucpad.figures import figures
 from ucpad.netlist import read
 from ucpad.portnet import port_nets
+from ucpad.verify import stage
 
 CELL = "sky130_fd_io__top_xres4v2"
 
 
 @pytest.fixture(scope="session")
-def hand_pad():
-    """Writes a hand-made extraction of a small pad under a build folder (pins.json, the RC
-    and the C-only view, named as the reset pad's), runs the reduction on it and returns
-    the assembled netlist's text. The step proof runs on it too, in ngspice."""
-    def make(build, rc: str, c_only: str, pins: list[dict], ports: list[str]) -> str:
+def hand_pad(tmp_path_factory):
+    """Writes a hand-made extraction of a small pad under a new build folder (pins.json, the
+    RC and the C-only view, named as the reset pad's), runs the reduction and the step proof
+    (in ngspice) on it and returns (build folder, assembled netlist's text)."""
+    def make(rc: str, c_only: str, pins: list[dict], ports: list[str]) -> tuple:
+        build = tmp_path_factory.mktemp("build")
         d = build / "extract" / "xres4v2"
         d.mkdir(parents=True)
         (d / "pins.json").write_text(json.dumps(pins))
@@ -30,5 +32,12 @@ def hand_pad():
         text, _ = assemble.assemble_text(nl, CELL, nets, models,
                                          assemble.supply_pins(build, CELL), ports,
                                          "* assembled by a test")
-        return text
+        return build, text
     return make
+
+
+def figures_of(build, tmp_path, text):
+    """Release-1 figures of the assembled ``text`` against the hand pad's build folder."""
+    path = tmp_path / f"{CELL}.sp"
+    path.write_text(text)
+    return figures(CELL, path, build[0])

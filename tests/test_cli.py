@@ -59,12 +59,6 @@ def test_verify_without_a_reduction_exits_1_naming_the_missing_file(capsys, tmp_
     assert "pins.json is missing" in capsys.readouterr().err
 
 
-def test_steps_bench_without_a_netlist_exits_1(capsys, tmp_path, monkeypatch):
-    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
-    assert cli.main(["--build", str(tmp_path), "steps", "--cell", "xres4v2"]) == 1
-    assert "no netlist" in capsys.readouterr().err
-
-
 def test_extract_with_an_unknown_kit_exits_1_naming_it(capsys, tmp_path):
     assert cli.main(["--build", str(tmp_path), "extract", "--kit", "nokit"]) == 1
     assert "nokit" in capsys.readouterr().err
@@ -85,9 +79,10 @@ def test_figures_with_a_missing_netlist_exits_1_naming_the_path(capsys, tmp_path
     assert "/nonexistent" in capsys.readouterr().err
 
 
-def test_figures_with_no_netlist_at_all_exits_1(capsys, tmp_path, monkeypatch):
+@pytest.mark.parametrize("bench", ["figures", "steps"])
+def test_bench_with_no_netlist_at_all_exits_1(capsys, tmp_path, monkeypatch, bench):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
-    assert cli.main(["--build", str(tmp_path), "figures", "--cell", "gpiov2"]) == 1
+    assert cli.main(["--build", str(tmp_path), bench, "--cell", "gpiov2"]) == 1
     assert "SIGNOFF_NETLIST" in capsys.readouterr().err
 
 

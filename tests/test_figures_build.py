@@ -16,9 +16,11 @@ from pathlib import Path
 
 import pytest
 
+from conftest import figures_of as run
 from ucpad import reduce
 from ucpad.figures import FigureError, figures
 from ucpad.netlist import NetlistError
+from ucpad.verify.stage import VerifyError
 
 CELL = "sky130_fd_io__top_xres4v2"
 PORTS = ["A", "B", "VDDIO", "VSSD"]
@@ -73,18 +75,8 @@ PINS = [dict(name="A", index=0, direction="input", **{"class": "signal"}),
 
 
 @pytest.fixture(scope="module")
-def build(tmp_path_factory, hand_pad):
-    """Build folder with the extraction written by hand and the reduction run on it;
-    returns (build, assembled text)."""
-    b = tmp_path_factory.mktemp("build")
-    return b, hand_pad(b, RC, C_ONLY, PINS, PORTS)
-
-
-def run(build, tmp_path, text):
-    b, _ = build
-    path = tmp_path / f"{CELL}.sp"
-    path.write_text(text)
-    return figures(CELL, path, b)
+def build(hand_pad):
+    return hand_pad(RC, C_ONLY, PINS, PORTS)
 
 
 def elements(text: str, sub: str) -> dict[str, float]:
@@ -204,30 +196,22 @@ def test_m0_rel_err_reports_the_worse_net_in_either_order(build, tmp_path, worse
 
 
 @pytest.mark.parametrize("worse", ["A", "B"])
-def test_ctotal_rel_err_reports_the_worse_net_in_either_order(build, tmp_path, worse):
-    """C2 of the worse net's model raised by 5% of the net's Ctot, of the other by 1%."""
+@pytest.mark.parametrize("figure, scale, quiet", [
+    ("ctotal_rel_err", CTOT_FULL, "m0_rel_err"),
+    # C2 is the pin's capacitor: M1 moves at the pin only, so 5% of its largest entry
+    ("m1_rel_err", M1_MAX_FULL, "m0_row_rel_err"),
+])
+def test_c_figure_reports_the_worse_net_in_either_order(build, tmp_path, worse, figure, scale,
+                                                        quiet):
+    """C2 of the worse net's model raised by 5% of the net's scale, of the other by 1%."""
     _, text = build
     subs = {"A": MA, "B": MB}
     for pin, share in ((worse, 0.05), ("B" if worse == "A" else "A", 0.01)):
         c2 = elements(text, subs[pin])["C2"]
-        text = set_value(text, subs[pin], "C2", c2 + share * CTOT_FULL[pin])
+        text = set_value(text, subs[pin], "C2", c2 + share * scale[pin])
     f = run(build, tmp_path, text)
-    assert f["ctotal_rel_err"] == pytest.approx(0.05, rel=1e-6)
-    assert f["m0_rel_err"] < 1e-9
-
-
-@pytest.mark.parametrize("worse", ["A", "B"])
-def test_m1_rel_err_reports_the_worse_net_in_either_order(build, tmp_path, worse):
-    """C2, the pin's capacitor, of the worse net's model raised by 5% of the net's largest
-    M1 entry, of the other by 1%: M1 moves at the pin only, so 5%."""
-    _, text = build
-    subs = {"A": MA, "B": MB}
-    for pin, share in ((worse, 0.05), ("B" if worse == "A" else "A", 0.01)):
-        c2 = elements(text, subs[pin])["C2"]
-        text = set_value(text, subs[pin], "C2", c2 + share * M1_MAX_FULL[pin])
-    f = run(build, tmp_path, text)
-    assert f["m1_rel_err"] == pytest.approx(0.05, rel=1e-6)
-    assert f["m0_row_rel_err"] < 1e-9
+    assert f[figure] == pytest.approx(0.05, rel=1e-6)
+    assert f[quiet] < 1e-9
 
 
 @pytest.mark.parametrize("worse", ["A", "B"])
@@ -413,20 +397,18 @@ def test_missing_c_only_view_fails(build, tmp_path):
         figures(CELL, path, copy)
 
 
-def test_missing_clamp_record_fails_naming_it(build, tmp_path):
+@pytest.mark.parametrize("stage, error", [("reduce", FigureError), ("verify", VerifyError)])
+@pytest.mark.parametrize("damage", ["missing", "garbled"])
+def test_missing_or_garbled_stage_report_fails_naming_it(build, tmp_path, stage, error, damage):
+    """The reduction's clamp records and the step proof's PRIMA orders are read by figures."""
     _, text = build
     copy = copy_build(build, tmp_path)
-    (copy / "reduce" / "xres4v2" / "report.json").unlink()
-    with pytest.raises(FigureError, match=r"report\.json"):
-        run_in(copy, tmp_path, text)
-
-
-def test_garbled_clamp_record_fails_naming_it(build, tmp_path):
-    _, text = build
-    copy = copy_build(build, tmp_path)
-    path = copy / "reduce" / "xres4v2" / "report.json"
-    path.write_text(path.read_text()[:200])
-    with pytest.raises(FigureError, match=r"report\.json"):
+    path = copy / stage / "xres4v2" / "report.json"
+    if damage == "missing":
+        path.unlink()
+    else:
+        path.write_text(path.read_text()[:200])
+    with pytest.raises(error, match=r"report\.json"):
         run_in(copy, tmp_path, text)
 
 

@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import pytest
 
+from conftest import figures_of as run
 from ucpad import reduce
 from ucpad.figures import FigureError, figures
 
@@ -49,18 +50,8 @@ LIMIT = 1e-6
 
 
 @pytest.fixture(scope="module")
-def build(tmp_path_factory, hand_pad):
-    """Build folder with the extraction written by hand and the reduction run on it;
-    returns (build, assembled text)."""
-    b = tmp_path_factory.mktemp("build")
-    return b, hand_pad(b, RC, C_ONLY, PINS, PORTS)
-
-
-def run(build, tmp_path, text):
-    b, _ = build
-    path = tmp_path / f"{CELL}.sp"
-    path.write_text(text)
-    return figures(CELL, path, b)
+def build(hand_pad):
+    return hand_pad(RC, C_ONLY, PINS, PORTS)
 
 
 def add_lines(text: str, *lines: str) -> str:

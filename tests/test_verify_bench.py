@@ -103,6 +103,9 @@ def test_missing_or_garbled_report_fails(tmp_path):
     with pytest.raises(bench.BenchError, match="missing"):
         bench.read_report(tmp_path, CELL)
     report_path(tmp_path, CELL).parent.mkdir(parents=True)
-    report_path(tmp_path, CELL).write_text('{"cell": "x"')
-    with pytest.raises(bench.BenchError, match="not a step-proof report"):
-        bench.read_report(tmp_path, CELL)
+    for text in ('{"cell": "x"', '{"cell": "x", "figures": {}, "models": {}}',
+                 '{"cell": "x", "figures": {"ld_misses": []}, "models": {}, '
+                 '"nets_no_far_port": [], "orders": {"A": {"status": "chosen", "K": "1"}}}'):
+        report_path(tmp_path, CELL).write_text(text)
+        with pytest.raises(bench.BenchError, match="not a step-proof report"):
+            bench.read_report(tmp_path, CELL)

@@ -8,7 +8,8 @@ from pathlib import Path
 from .. import kit as kitmod
 from ..netlist import NetlistError, read_all
 from ..reduce import model_name, reduce_dir
-from .stage import report_path, sha256
+from . import stage
+from .stage import sha256
 
 PENDING = Path("signoff/pending")
 
@@ -18,15 +19,10 @@ class BenchError(Exception):
 
 
 def read_report(build: Path, cell: str) -> dict:
-    path = report_path(build, cell)
-    if not path.is_file():
-        raise BenchError(f"{cell}: {path} is missing: run `ucpad verify` first")
     try:
-        rep = json.loads(path.read_text())
-        rep["figures"], rep["models"], rep["orders"]
-    except (ValueError, KeyError) as exc:
-        raise BenchError(f"{path}: not a step-proof report ({exc})") from None
-    return rep
+        return stage.read_report(build, cell)
+    except stage.VerifyError as exc:
+        raise BenchError(str(exc)) from None
 
 
 def expected_misses(rep: dict) -> set[str]:

@@ -32,6 +32,12 @@ class Result:
     log: str = ""
 
 
+def failed_session(n_cases: int, n_far: int, error: str) -> Result:
+    keys = [(c, p) for c in range(n_cases) for p in range(n_far)]
+    return Result({key: None for key in keys}, {key: f"ngspice: {error}" for key in keys},
+                  error=error)
+
+
 def parse(stdout: str, stderr: str, n_cases: int, n_far: int, where: str = "ngspice") -> Result:
     """Measures of a step session. A failed measure, a missing one and every measure of a
     session that did not end are unmeasured; a measure line whose value is not a number
@@ -73,8 +79,7 @@ def parse(stdout: str, stderr: str, n_cases: int, n_far: int, where: str = "ngsp
     if error is None and "ucpad session end" not in stdout:
         error = "the session did not reach its end"
     if error is not None:
-        return Result({key: None for key in t50}, {key: f"ngspice: {error}" for key in t50},
-                      error=error)
+        return failed_session(n_cases, n_far, error)
 
     for name, key in wanted.items():
         if name in failed:
@@ -98,9 +103,10 @@ def run(deck: Path, n_cases: int, n_far: int) -> Result:
     seconds = time.perf_counter() - t0
     log = deck.with_name("ngspice.log")
     log.write_text(done.stdout + "\n* stderr\n" + done.stderr)
-    result = parse(done.stdout, done.stderr, n_cases, n_far, str(log))
-    if done.returncode != 0 and result.error is None:
-        result = parse("", f"error: ngspice exit {done.returncode}", n_cases, n_far, str(log))
+    if done.returncode != 0:
+        result = failed_session(n_cases, n_far, f"ngspice exit {done.returncode}")
+    else:
+        result = parse(done.stdout, done.stderr, n_cases, n_far, str(log))
     result.seconds = seconds
     result.log = str(log)
     return result

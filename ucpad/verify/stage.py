@@ -56,31 +56,37 @@ def full_subckt(net: PortNet, name: str) -> str:
     return "\n".join(lines) + "\n"
 
 
-def kept_full(build: Path, cell: str) -> set[str]:
-    """Port nets that keep their extracted RC: the Liao-Dai misses and the nets that failed
-    in training, from the step proof's report (which must exist)."""
+def read_report(build: Path, cell: str) -> dict:
+    """The step proof's report.json of a pad; a missing or garbled one raises VerifyError."""
     path = report_path(build, cell)
     if not path.is_file():
         raise VerifyError(f"{cell}: {path} is missing: run `ucpad verify` first")
     try:
         rep = json.loads(path.read_text())
-        out = {m["net"] for m in rep["figures"]["ld_misses"]}
-        out |= {n for n, o in rep["orders"].items() if o["status"] == "failed"}
-    except (ValueError, KeyError, TypeError) as exc:
+        missing = [k for k in ("cell", "figures", "orders", "models", "nets_no_far_port")
+                   if k not in rep]
+        bad = [n for n, o in rep.get("orders", {}).items()
+               if not isinstance(o.get("K"), int) or "status" not in o]
+        bad += [m for m in rep.get("figures", {}).get("ld_misses", []) if "net" not in m]
+    except (ValueError, AttributeError, TypeError) as exc:
         raise VerifyError(f"{path}: not a step-proof report ({exc!r})") from None
-    return out
+    if missing or bad:
+        raise VerifyError(f"{path}: not a step-proof report (missing {missing}, bad {bad})")
+    return rep
+
+
+def kept_full(build: Path, cell: str) -> set[str]:
+    """Port nets that keep their extracted RC: the Liao-Dai misses and the nets that failed
+    in training."""
+    rep = read_report(build, cell)
+    out = {m["net"] for m in rep["figures"]["ld_misses"]}
+    return out | {n for n, o in rep["orders"].items() if o["status"] == "failed"}
 
 
 def prima_orders(build: Path, cell: str) -> tuple[dict, list[str]]:
-    """PRIMA's order of each net with far ports, and the nets without, from the report."""
-    path = report_path(build, cell)
-    if not path.is_file():
-        raise VerifyError(f"{cell}: {path} is missing: run `ucpad verify` first")
-    try:
-        rep = json.loads(path.read_text())
-        return {n: int(o["K"]) for n, o in rep["orders"].items()}, list(rep["nets_no_far_port"])
-    except (ValueError, KeyError, TypeError) as exc:
-        raise VerifyError(f"{path}: not a step-proof report ({exc!r})") from None
+    """PRIMA's order of each net with far ports, and the nets without."""
+    rep = read_report(build, cell)
+    return {n: int(o["K"]) for n, o in rep["orders"].items()}, list(rep["nets_no_far_port"])
 
 
 # NETS AND JOBS
@@ -93,19 +99,15 @@ class Net:
     ld_text: str
     G: object = None
     C: object = None
+    prima: dict = field(default_factory=dict)   # K -> (subcircuit text, q)
 
     @property
     def name(self) -> str:
         return self.net.name
 
     def cases(self, drive: Drive, which: str) -> list[Case]:
-        out = []
-        for point in points(drive, which):
-            loads = far_loads(drive, point)
-            tau = elmore(self.moments.m0, self.moments.m1, list(drive.driver),
-                         list(drive.far), loads)
-            out.append(Case(point.edge, tuple(float(x) for x in loads), float(np.max(tau))))
-        return out
+        return [Case(p.edge, tuple(float(x) for x in far_loads(drive, p)), float(np.max(tau)))
+                for p, tau in zip(points(drive, which), self.elmores(drive, which))]
 
     def elmores(self, drive: Drive, which: str) -> list[np.ndarray]:
         return [elmore(self.moments.m0, self.moments.m1, list(drive.driver), list(drive.far),
@@ -152,9 +154,12 @@ def run_jobs(jobs: list[Job], root: Path, workers: int) -> None:
 
 
 def prima_text(net: Net, K: int) -> tuple[str, int]:
-    pm = prima.reduce(net.G, net.C, net.net.ports, K=K, names=net.net.nodes)
-    pm = prima.diagonalize(pm)
-    return prima.subckt(pm, "dut_prima", net.net.port_nodes), int(pm.q)
+    """PRIMA's simulation model of order K, internal block diagonal, made once a net."""
+    if K not in net.prima:
+        pm = prima.diagonalize(prima.reduce(net.G, net.C, net.net.ports, K=K,
+                                            names=net.net.nodes))
+        net.prima[K] = (prima.subckt(pm, "dut_prima", net.net.port_nodes), int(pm.q))
+    return net.prima[K]
 
 
 def job(net: Net, drive: Drive, model: str, which: str, K: int = 0) -> Job:
@@ -295,7 +300,7 @@ def judge(rows: list[dict], orders: dict) -> dict:
 
 def load_nets(build: Path, cell: str) -> tuple[list[Net], list[str]]:
     """Nets with far ports, and the names of those without."""
-    pins = pins_by_class(build, cell)
+    pins_by_class(build, cell)      # a missing or garbled pins.json fails here, naming it
     direction = {p["name"]: p.get("direction", "")
                  for p in json.loads((Path(build) / "extract" / kitmod.short_name(cell)
                                       / "pins.json").read_text())}
@@ -312,7 +317,6 @@ def load_nets(build: Path, cell: str) -> tuple[list[Net], list[str]]:
         G, C = net.matrices()
         mom = mna.moments(G, C, net.ports, names=net.nodes)
         out.append(Net(net, ways, mom, path.read_text(), G, C))
-    assert pins["signal"]
     return out, alone
 
 

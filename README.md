@@ -180,7 +180,7 @@ per-session costs of the 2-core run are in `reports/verify_<pad>.md`.
 PRIMA's simulation model was made cheaper by the second congruence, which diagonalises the
 reduced internal block. One held-out session of each PAD net (12 cases, the pin drive),
 run one after another on one thread by `python3 benches/prima_cost.py` on this machine
-(2026-12-19):
+(2026-12-19, on the build of the work tree that was committed as fc31646):
 
 | pad | K | q | stamping | R + C | s | largest t50 difference, diagonal to dense |
 |---|---:|---:|---|---:|---:|---:|
@@ -204,8 +204,8 @@ far inside the gate. What it cannot show on nets this fast is any difference the
 would reject. Most t50 values are below 40 ps, where the 2 ps floor is the bound, and the
 worst error is 40 times (PRIMA) and 330 times (Liao–Dai) below it. K = 1 holds on every
 net, so the gate would not tell a good model from a merely adequate one; the relative
-errors above are the finer measure. A probe run on a copy of main on this machine
-(2026-12-19) swapped the two arms of every T branch, which keeps M0 and Ctot and breaks
+errors above are the finer measure. A probe run on a copy of main at c71efde on this
+machine (2026-12-19) swapped the two arms of every T branch, which keeps M0 and Ctot and breaks
 M1: the step gate still passed both pads (worst Liao–Dai excess −0.36 ps on the GPIO,
 relative error 2.3% where t50 > 40 ps), while m1_rel_err came out 0.76 and 0.92 against its
 1e-6 bound. That swap is now the planted fault `tests/faults/t_arms_swapped.patch` of
