@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from ucpad import assemble, reduce
+from ucpad import assemble, builddir, reduce
 from ucpad.figures import figures
 from ucpad.netlist import read
 from ucpad.portnet import port_nets
@@ -26,8 +26,8 @@ def hand_pad(tmp_path_factory):
         reduce.reduce_cell(build, CELL)
         stage.verify_cell(build, CELL, workers=2, log=lambda line: None)
         nl = read(d / f"{CELL}.rc.spice")
-        nets = port_nets(nl, CELL, reduce.signal_pins(build, CELL))
-        models = {n.name: (reduce.reduce_dir(build, CELL) / f"{reduce.model_name(CELL, n.name)}.sp")
+        nets = port_nets(nl, CELL, builddir.signal_pins(build, CELL))
+        models = {n.name: (builddir.reduce_dir(build, CELL) / f"{builddir.model_name(CELL, n.name)}.sp")
                   .read_text() for n in nets}
         text, _ = assemble.assemble_text(nl, CELL, nets, models,
                                          assemble.supply_pins(build, CELL), ports,

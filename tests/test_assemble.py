@@ -9,7 +9,7 @@ from ucpad.assemble import AssembleError, assemble_text
 from ucpad.figures import internal_c_rel_err
 from ucpad.netlist import read, read_all
 from ucpad.portnet import port_nets
-from ucpad.reduce import model_name
+from ucpad.builddir import model_name
 
 CELL = "top"
 # Port net OUT: pin OUT, wire nodes OUT.n1 and OUT.t1 (a device terminal on OUT.t1).

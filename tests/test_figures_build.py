@@ -17,14 +17,14 @@ from pathlib import Path
 import pytest
 
 from conftest import figures_of as run
-from ucpad import reduce
+from ucpad import builddir
 from ucpad.figures import FigureError, figures
 from ucpad.netlist import NetlistError
 from ucpad.verify.stage import VerifyError
 
 CELL = "sky130_fd_io__top_xres4v2"
 PORTS = ["A", "B", "VDDIO", "VSSD"]
-MA, MB = reduce.model_name(CELL, "A"), reduce.model_name(CELL, "B")
+MA, MB = builddir.model_name(CELL, "A"), builddir.model_name(CELL, "B")
 
 # Port net A: A -100- A.n1 -200- A.t1, device X0 on A.t1; grounded totals by hand:
 # A 2 + 5 + 3 + 1 (C6 to the internal net a_1#) = 11 fF, B 4 + 7 + 6 = 17 fF.

@@ -5,12 +5,12 @@ from __future__ import annotations
 import pytest
 
 from conftest import figures_of as run
-from ucpad import reduce
+from ucpad import builddir
 from ucpad.figures import FigureError, figures
 
 CELL = "sky130_fd_io__top_xres4v2"
 PORTS = ["G", "H", "VDDIO", "VSSD"]
-MG, MH = reduce.model_name(CELL, "G"), reduce.model_name(CELL, "H")
+MG, MH = builddir.model_name(CELL, "G"), builddir.model_name(CELL, "H")
 
 # Port net G: two 1 mohm straps from G.n1 to the pin and to a drain (G.t1), and a 10 kohm
 # feed from G.n1 to a gate (G.t2). Port net H: 400 ohm. Grounded totals G 17 fF, H 7 fF.

@@ -4,7 +4,7 @@ import json
 
 import pytest
 
-from ucpad.reduce import model_name, reduce_dir
+from ucpad.builddir import model_name, reduce_dir
 from ucpad.verify import bench
 from ucpad.verify.stage import report_path, sha256
 

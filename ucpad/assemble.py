@@ -29,11 +29,12 @@ from . import kit as kitmod
 from .netlist import Netlist, read as read_netlist
 from .portnet import port_nets
 from .verify.stage import kept_full
-from .reduce import (ReduceError, load_port_nets, model_name, rc_netlist_path,
-                     reduce_dir, signal_pins, supply_pins)
+from .builddir import (load_port_nets, model_name, rc_netlist_path, reduce_dir,
+                       signal_pins, supply_pins)
+from .errors import UcpadError
 
 
-class AssembleError(Exception):
+class AssembleError(UcpadError):
     """The characterised netlist cannot be written; the message names the cause."""
 
 

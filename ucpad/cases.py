@@ -28,6 +28,7 @@ import numpy as np
 from . import liaodai, mna
 from .figures import model_moments, rel_m0_err
 from .netlist import read_all
+from .errors import UcpadError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE_DIRS = ("tests/cases", "tests/fixtures/liaodai-random-draw")
@@ -36,7 +37,7 @@ CASE_DIRS = ("tests/cases", "tests/fixtures/liaodai-random-draw")
 CLAMP_CASES = ("ladder_2x40",)
 
 
-class CaseError(Exception):
+class CaseError(UcpadError):
     """A case that cannot be read or reduced; the message names the file."""
 
 

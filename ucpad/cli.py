@@ -13,6 +13,7 @@ import sys
 from pathlib import Path
 
 from . import kit as kitmod
+from .errors import UcpadError
 
 UNBUILT = {
     "spef": "unbuilt:release1:spef",
@@ -75,7 +76,7 @@ def main(argv: list[str] | None = None) -> int:
         if args.stage == "cases":
             from .cases import main_cases
             return main_cases(args.build)
-    except Exception as exc:  # every stage error ends the command with its message
+    except UcpadError as exc:  # the project's own errors: one line; any other keeps its traceback
         print(f"ucpad {args.stage}: {type(exc).__name__}: {exc}", file=sys.stderr)
         return 1
     return 0

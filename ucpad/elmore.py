@@ -3,9 +3,10 @@ from __future__ import annotations
 import numpy as np
 import scipy.linalg as sla
 import scipy.sparse.csgraph as csg
+from .errors import UcpadError
 
 
-class ElmoreError(ValueError):
+class ElmoreError(UcpadError, ValueError):
     """Port lists, loads or moments from which no Elmore delay can be formed."""
 
 

@@ -46,12 +46,14 @@ from . import mna, prima
 from .netlist import Netlist, read_all
 from .portnet import PortNet
 from .verify.stage import kept_full, prima_orders
-from .reduce import (load_port_nets, model_name, prima_psd, rc_netlist_path,
-                     reduce_dir, supply_pins)
+from .builddir import (load_port_nets, model_name, rc_netlist_path, reduce_dir,
+                       supply_pins)
+from .reduce import prima_psd
 from .netlist import read as read_netlist
+from .errors import UcpadError
 
 
-class FigureError(Exception):
+class FigureError(UcpadError):
     """A figure that cannot be computed; the bench exits non-zero."""
 
 

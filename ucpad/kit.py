@@ -9,6 +9,7 @@ from __future__ import annotations
 import os
 from dataclasses import dataclass
 from pathlib import Path
+from .errors import UcpadError
 
 #: Short names (used by the benches and the command line) and the kit's cell names.
 CELLS = {
@@ -34,7 +35,7 @@ INCLUDE_BY_OTHER_LABEL = {
 }
 
 
-class KitError(Exception):
+class KitError(UcpadError):
     """An unknown kit, a missing kit file or a cell the kit does not hold."""
 
 

@@ -46,6 +46,7 @@ import scipy.sparse as sp
 import scipy.sparse.csgraph as csg
 
 from . import mna
+from .errors import UcpadError
 
 #: Round-off rule for Cii: a negative Cii whose magnitude is at most this fraction of the
 #: terms it is made of (m1ii + sum of what the branches add to port i) is set to 0
@@ -62,7 +63,7 @@ MAX_ROUNDS = 16
 DENSE_NODES = 64
 
 
-class LiaoDaiError(Exception):
+class LiaoDaiError(UcpadError):
     """A port net whose moments cannot be synthesised; the message names the net/port."""
 
 

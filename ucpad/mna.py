@@ -27,12 +27,13 @@ from dataclasses import dataclass
 import numpy as np
 import scipy.sparse as sp
 import scipy.sparse.linalg as spla
+from .errors import UcpadError
 
 #: Locked limit of ``m0_row_residual`` (specification of release 1).
 ROW_RESIDUAL_LIMIT = 1e-9
 
 
-class MNAError(Exception):
+class MNAError(UcpadError):
     """A port net whose matrices cannot be formed or solved."""
 
 

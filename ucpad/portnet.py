@@ -23,9 +23,10 @@ import scipy.sparse.csgraph as csg
 
 from . import mna
 from .netlist import Netlist
+from .errors import UcpadError
 
 
-class PortNetError(Exception):
+class PortNetError(UcpadError):
     """A signal pin whose port net cannot be formed."""
 
 

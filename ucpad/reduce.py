@@ -13,7 +13,6 @@ Outputs: build/reduce/SHORT/CELL__PIN.sp, report.json.
 from __future__ import annotations
 
 import json
-import re
 import time
 from pathlib import Path
 
@@ -21,63 +20,12 @@ import numpy as np
 
 from . import kit as kitmod
 from . import liaodai, mna, prima
-from .netlist import read as read_netlist
-from .portnet import PortNet, port_nets
+from .builddir import REPORTS_DIR, load_port_nets, model_name, reduce_dir
+from .portnet import PortNet
+from .errors import UcpadError
 
-class ReduceError(Exception):
+class ReduceError(UcpadError):
     """A net that could not be reduced; the message names the cell and net."""
-
-
-def model_name(cell: str, pin: str) -> str:
-    """Subcircuit name of a port net's model: CELL__PIN, with [ ] and other marks as _."""
-    return f"{cell}__{re.sub(r'[^A-Za-z0-9_]', '_', pin)}"
-
-
-def extract_dir(build: Path, cell: str) -> Path:
-    return Path(build) / "extract" / kitmod.short_name(cell)
-
-
-def reduce_dir(build: Path, cell: str) -> Path:
-    return Path(build) / "reduce" / kitmod.short_name(cell)
-
-
-def rc_netlist_path(build: Path, cell: str) -> Path:
-    return extract_dir(build, cell) / f"{cell}.rc.spice"
-
-
-def pins_by_class(build: Path, cell: str) -> dict[str, list[str]]:
-    """Pin names by class (signal, power, ground) in kit order, from the extraction's
-    pins.json; a missing file, or a cell with no signal pin, raises ReduceError."""
-    path = extract_dir(build, cell) / "pins.json"
-    if not path.is_file():
-        raise ReduceError(f"{cell}: {path} is missing: run `ucpad extract` first")
-    out: dict[str, list[str]] = {"signal": [], "power": [], "ground": []}
-    for p in json.loads(path.read_text()):
-        if p.get("class") not in out:
-            raise ReduceError(f"{cell}: {path}: pin {p.get('name')!r} has class "
-                              f"{p.get('class')!r}")
-        out[p["class"]].append(p["name"])
-    if not out["signal"]:
-        raise ReduceError(f"{cell}: {path} lists no signal pin")
-    return out
-
-
-def signal_pins(build: Path, cell: str) -> list[str]:
-    """Signal pins in kit order."""
-    return pins_by_class(build, cell)["signal"]
-
-
-def supply_pins(build: Path, cell: str) -> set[str]:
-    """Power and ground pins."""
-    pins = pins_by_class(build, cell)
-    return set(pins["power"]) | set(pins["ground"])
-
-
-def load_port_nets(build: Path, cell: str) -> list[PortNet]:
-    """Port nets of the cell's extracted RC netlist."""
-    path = rc_netlist_path(build, cell)
-    nl = read_netlist(path)
-    return port_nets(nl, cell, signal_pins(build, cell))
 
 
 def prima_psd(pm, net: PortNet) -> float:
@@ -133,10 +81,6 @@ def reduce_cell(build: Path, cell: str) -> dict:
                   seconds=time.perf_counter() - t0)
     (out / "report.json").write_text(json.dumps(report, indent=1))
     return report
-
-
-#: The repository's folder of short committed reports.
-REPORTS_DIR = Path(__file__).resolve().parents[1] / "reports"
 
 
 def markdown(rep: dict, command: str) -> str:

@@ -13,13 +13,14 @@ from dataclasses import dataclass, asdict
 
 from ..netlist import Netlist
 from ..portnet import components
+from ..errors import UcpadError
 
 #: Relative difference allowed between a net's total capacitance in the RC netlist and in
 #: the C-only one (the extraction issue's figure: 5%).
 C_REL_LIMIT = 0.05
 
 
-class CheckError(Exception):
+class CheckError(UcpadError):
     """A check of the extracted netlists failed; the message names the net and the cause."""
 
 

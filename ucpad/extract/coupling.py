@@ -28,6 +28,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..netlist import Element, Netlist
+from ..errors import UcpadError
 
 #: Magic writes `cap` values in attofarad (cscale 1 of the .ext scale line).
 AF = 1e-18
@@ -37,7 +38,7 @@ PRINT_ABS = 5.0e-18
 PRINT_REL = 1e-4
 
 
-class CouplingError(Exception):
+class CouplingError(UcpadError):
     """The RC netlist and the .ext coupling records disagree."""
 
 

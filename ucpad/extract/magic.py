@@ -22,6 +22,7 @@ from dataclasses import dataclass, asdict
 from pathlib import Path
 
 from .. import kit as K
+from ..errors import UcpadError
 
 #: The Tcl templates of this stage (repository folder tcl/).
 TCL_DIR = Path(__file__).resolve().parents[2] / "tcl"
@@ -61,7 +62,7 @@ _SHORTED = re.compile(r'Ports "([^"]+)" and "([^"]+)" are electrically shorted')
 _PLACEHOLDER = re.compile(r"@([A-Z_]+)@")
 
 
-class ExtractError(Exception):
+class ExtractError(UcpadError):
     """The extraction stage failed; the message names the cell and the cause."""
 
 

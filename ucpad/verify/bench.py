@@ -7,14 +7,15 @@ from pathlib import Path
 
 from .. import kit as kitmod
 from ..netlist import NetlistError, read_all
-from ..reduce import model_name, reduce_dir
+from ..builddir import model_name, reduce_dir
 from . import stage
 from .stage import sha256
+from ..errors import UcpadError
 
 PENDING = Path("signoff/pending")
 
 
-class BenchError(Exception):
+class BenchError(UcpadError):
     """The step figures cannot be printed; the message names the cause."""
 
 

@@ -5,13 +5,14 @@ from dataclasses import dataclass
 
 from ..netlist import Netlist
 from ..portnet import PortNet
+from ..errors import UcpadError
 
 # Pads whose named pin is driven both ways: from the pin and from the output drivers'
 # drains. The reset pad's PAD also touches driver cells, but they are tied off.
 BOTH_WAYS = {"sky130_fd_io__top_gpiov2": ("PAD",)}
 
 
-class DriveError(Exception):
+class DriveError(UcpadError):
     """A port net whose driver cannot be placed; the message names the net."""
 
 

@@ -4,6 +4,7 @@ import math
 from pathlib import Path
 
 import numpy as np
+from ..errors import UcpadError
 
 ORIGIN = "python3 -m ucpad verify (ucpad.verify.histogram)"
 KINDS = ("rel", "abs_ps")
@@ -14,7 +15,7 @@ EDGES = {"rel": REL_EDGES, "abs_ps": ABS_EDGES_PS}
 TITLES = {"rel": "relative error", "abs_ps": "absolute error (ps)"}
 
 
-class HistogramError(ValueError):
+class HistogramError(UcpadError, ValueError):
     """Step errors that cannot be binned or rows that cannot be written."""
 
 

@@ -9,6 +9,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .deck import measure_name
+from ..errors import UcpadError
 
 _VALUE = re.compile(r"^\s*(t50_c\d+_p\d+)\s*=\s*(\S+)")
 _FAILED = re.compile(r"^\s*meas\s+tran\s+(t50_c\d+_p\d+)\b.*\bfailed!", re.IGNORECASE)
@@ -17,7 +18,7 @@ _ERROR = re.compile(r"\berror\b", re.IGNORECASE)
 _STDOUT_ERROR = re.compile(r"^\s*error\b|simulation\(s\) aborted", re.IGNORECASE)
 
 
-class StepError(Exception):
+class StepError(UcpadError):
     """Output that cannot be read as a step run: the message names the file and line."""
 
 

@@ -16,24 +16,20 @@ from .. import mna, prima
 from ..elmore import elmore
 from ..netlist import read as read_netlist
 from ..portnet import PortNet
-from ..reduce import (load_port_nets, model_name, pins_by_class, rc_netlist_path,
-                      reduce_dir)
+from ..builddir import (load_port_nets, model_name, pins_by_class, rc_netlist_path,
+                        reduce_dir, verify_dir, REPORTS_DIR)
 from . import gate
 from .deck import Case, deck_text
 from .drive import Drive, device_roles, drives
 from .points import points, far_loads
 from .run import Result, run
+from ..errors import UcpadError
 
 K_MAX = prima.K_MAX
-REPORTS_DIR = Path(__file__).resolve().parents[2] / "reports"
 
 
-class VerifyError(Exception):
+class VerifyError(UcpadError):
     """The step proof cannot be set up; the message names the cell and net."""
-
-
-def verify_dir(build: Path, cell: str) -> Path:
-    return Path(build) / "verify" / kitmod.short_name(cell)
 
 
 def report_path(build: Path, cell: str) -> Path:

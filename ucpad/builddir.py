@@ -1,0 +1,89 @@
+"""Where the stages read and write under the build folder, and the pad's pins.
+
+build/extract/SHORT/   CELL.rc.spice, CELL.conly.spice, pins.json, report.json (extract)
+build/reduce/SHORT/    CELL__PIN.sp a port net, report.json (reduce)
+build/verify/SHORT/    report.json, CELL__PIN__prima.sp, runs/ (verify)
+build/CORNER/CELL.sp   the assembled netlist (assemble)
+
+SHORT is the cell's short name (gpiov2, xres4v2). pins.json is written by the extraction
+from the kit's layout: one record a pin, with its name and class (signal, power, ground).
+"""
+
+from __future__ import annotations
+
+import json
+import re
+from pathlib import Path
+
+from . import kit as kitmod
+from .errors import InputError
+from .netlist import read as read_netlist
+from .portnet import PortNet, port_nets
+
+#: The repository's folder of short committed reports.
+REPORTS_DIR = Path(__file__).resolve().parents[1] / "reports"
+
+
+def model_name(cell: str, pin: str) -> str:
+    """Subcircuit name of a port net's model: CELL__PIN, with [ ] and other marks as _."""
+    return f"{cell}__{re.sub(r'[^A-Za-z0-9_]', '_', pin)}"
+
+
+def extract_dir(build: Path, cell: str) -> Path:
+    return Path(build) / "extract" / kitmod.short_name(cell)
+
+
+def reduce_dir(build: Path, cell: str) -> Path:
+    return Path(build) / "reduce" / kitmod.short_name(cell)
+
+
+def verify_dir(build: Path, cell: str) -> Path:
+    return Path(build) / "verify" / kitmod.short_name(cell)
+
+
+def assembled_path(build: Path, cell: str, corner: str) -> Path:
+    return Path(build) / corner / f"{cell}.sp"
+
+
+def rc_netlist_path(build: Path, cell: str) -> Path:
+    return extract_dir(build, cell) / f"{cell}.rc.spice"
+
+
+def pins_by_class(build: Path, cell: str) -> dict[str, list[str]]:
+    """Pin names by class (signal, power, ground) in kit order, from the extraction's
+    pins.json; a missing or garbled file, or a cell with no signal pin, raises InputError
+    naming the file."""
+    path = extract_dir(build, cell) / "pins.json"
+    if not path.is_file():
+        raise InputError(f"{cell}: {path} is missing: run `ucpad extract` first")
+    try:
+        records = json.loads(path.read_text())
+    except (UnicodeDecodeError, json.JSONDecodeError) as exc:
+        raise InputError(f"{cell}: {path}: not valid JSON: {exc}") from exc
+    out: dict[str, list[str]] = {"signal": [], "power": [], "ground": []}
+    for p in records:
+        if not isinstance(p, dict) or p.get("class") not in out:
+            raise InputError(f"{cell}: {path}: pin record {p!r} has no class of "
+                             f"{sorted(out)}")
+        out[p["class"]].append(p["name"])
+    if not out["signal"]:
+        raise InputError(f"{cell}: {path} lists no signal pin")
+    return out
+
+
+def signal_pins(build: Path, cell: str) -> list[str]:
+    """Signal pins in kit order."""
+    return pins_by_class(build, cell)["signal"]
+
+
+def supply_pins(build: Path, cell: str) -> set[str]:
+    """Power and ground pins."""
+    pins = pins_by_class(build, cell)
+    return set(pins["power"]) | set(pins["ground"])
+
+
+def load_port_nets(build: Path, cell: str) -> list[PortNet]:
+    """Port nets of the cell's extracted RC netlist."""
+    path = rc_netlist_path(build, cell)
+    nl = read_netlist(path)
+    return port_nets(nl, cell, signal_pins(build, cell))
