@@ -49,10 +49,11 @@ def rc_netlist_path(build: Path, cell: str) -> Path:
     return extract_dir(build, cell) / f"{cell}.rc.spice"
 
 
-def pins_by_class(build: Path, cell: str) -> dict[str, list[str]]:
+def pins_by_class(build: Path, cell: str, kit=None) -> dict[str, list[str]]:
     """Pin names by class (signal, power, ground) in kit order, from the extraction's
     pins.json; a missing or garbled file, or a cell with no signal pin, raises InputError
     naming the file."""
+    kitmod.kit(kit)
     path = extract_dir(build, cell) / "pins.json"
     if not path.is_file():
         raise InputError(f"{cell}: {path} is missing: run `ucpad extract` first")
@@ -71,19 +72,19 @@ def pins_by_class(build: Path, cell: str) -> dict[str, list[str]]:
     return out
 
 
-def signal_pins(build: Path, cell: str) -> list[str]:
+def signal_pins(build: Path, cell: str, kit=None) -> list[str]:
     """Signal pins in kit order."""
-    return pins_by_class(build, cell)["signal"]
+    return pins_by_class(build, cell, kit)["signal"]
 
 
-def supply_pins(build: Path, cell: str) -> set[str]:
+def supply_pins(build: Path, cell: str, kit=None) -> set[str]:
     """Power and ground pins."""
-    pins = pins_by_class(build, cell)
+    pins = pins_by_class(build, cell, kit)
     return set(pins["power"]) | set(pins["ground"])
 
 
-def load_port_nets(build: Path, cell: str) -> list[PortNet]:
+def load_port_nets(build: Path, cell: str, kit=None) -> list[PortNet]:
     """Port nets of the cell's extracted RC netlist."""
     path = rc_netlist_path(build, cell)
     nl = read_netlist(path)
-    return port_nets(nl, cell, signal_pins(build, cell))
+    return port_nets(nl, cell, signal_pins(build, cell, kit))

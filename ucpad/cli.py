@@ -30,13 +30,18 @@ def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="ucpad", description=__doc__.splitlines()[0])
     ap.add_argument("--build", type=Path, default=Path("build"), help="build folder")
     sub = ap.add_subparsers(dest="stage", required=True)
-    for name in ("extract", "reduce", "verify", "assemble", "all"):
+    stages = {"extract": "kit", "reduce": "kit", "verify": "kit jobs",
+              "assemble": "kit corner", "all": "kit corner jobs"}
+    for name, options in stages.items():
         p = sub.add_parser(name)
         p.add_argument("--cell", action="append", help="cell (short or kit name); repeatable")
-        p.add_argument("--corner", default=kitmod.DEFAULT_CORNER)
         p.add_argument("--kit", default=None, help="kit name (default $PDK, else sky130A)")
-        p.add_argument("--jobs", type=int, default=None,
-                       help="ngspice runs at once (default: the cores this process may use)")
+        if "corner" in options:
+            p.add_argument("--corner", default=kitmod.DEFAULT_CORNER,
+                           help="names the folder of the assembled netlist")
+        if "jobs" in options:
+            p.add_argument("--jobs", type=int, default=None,
+                           help="ngspice runs at once (default: the cores this process may use)")
     p = sub.add_parser("figures", help="release-1 figures of one pad (the signoff bench)")
     p.add_argument("--cell", required=True)
     p.add_argument("--netlist", default=None, help="default: $SIGNOFF_NETLIST")
@@ -60,13 +65,13 @@ def main(argv: list[str] | None = None) -> int:
             main_extract(_cells(args), args.build, kit=args.kit)
         if args.stage in ("reduce", "all"):
             from .reduce import main_reduce
-            main_reduce(_cells(args), args.build)
+            main_reduce(_cells(args), args.build, kit=args.kit)
         if args.stage in ("verify", "all"):
             from .verify.stage import main_verify
-            main_verify(_cells(args), args.build, args.jobs)
+            main_verify(_cells(args), args.build, args.jobs, kit=args.kit)
         if args.stage in ("assemble", "all"):
             from .assemble import main_assemble
-            main_assemble(_cells(args), args.build, args.corner)
+            main_assemble(_cells(args), args.build, args.corner, kit=args.kit)
         if args.stage == "figures":
             from .figures import main_figures
             return main_figures(args.cell, args.netlist, args.build)

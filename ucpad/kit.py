@@ -87,8 +87,11 @@ class Kit:
         return path
 
 
-def kit(name: str | None = None) -> Kit:
-    """The installed kit `name` (default $PDK, else sky130A) under $PDK_ROOT."""
+def kit(name: "str | Kit | None" = None) -> Kit:
+    """The installed kit `name` (default $PDK, else sky130A) under $PDK_ROOT; a Kit is
+    returned as it is."""
+    if isinstance(name, Kit):
+        return name
     name = name or os.environ.get("PDK") or "sky130A"
     if name != "sky130A":
         raise KitError(f"kit {name!r} is not served: this project models sky130A pads only")

@@ -65,7 +65,7 @@ def reduce_net(net: PortNet) -> dict:
     return dict(row=row, ld_text=ld_text, name=name)
 
 
-def reduce_cell(build: Path, cell: str) -> dict:
+def reduce_cell(build: Path, cell: str, kit=None) -> dict:
     """Reduce every port net of `cell`; write the subcircuits and report.json."""
     t0 = time.perf_counter()
     out = reduce_dir(build, cell)
@@ -73,7 +73,7 @@ def reduce_cell(build: Path, cell: str) -> dict:
     for old in out.glob("*.sp"):
         old.unlink()
     rows = []
-    for net in load_port_nets(build, cell):
+    for net in load_port_nets(build, cell, kit):
         res = reduce_net(net)
         (out / f"{res['name']}.sp").write_text(res["ld_text"])
         rows.append(res["row"])
@@ -116,10 +116,11 @@ def markdown(rep: dict, command: str) -> str:
     return "\n".join(out) + "\n"
 
 
-def main_reduce(cells: list[str], build: Path, reports: Path | None = REPORTS_DIR) -> list[dict]:
+def main_reduce(cells: list[str], build: Path, reports: Path | None = REPORTS_DIR,
+                kit=None) -> list[dict]:
     out = []
     for c in cells:
-        rep = reduce_cell(Path(build), kitmod.cell_name(c))
+        rep = reduce_cell(Path(build), kitmod.cell_name(c), kit)
         print(f"reduce {rep['cell']}: {len(rep['nets'])} port nets in {rep['seconds']:.1f} s")
         if reports is not None:
             short = kitmod.short_name(rep["cell"])

@@ -294,15 +294,15 @@ def judge(rows: list[dict], orders: dict) -> dict:
 
 # THE STAGE
 
-def load_nets(build: Path, cell: str) -> tuple[list[Net], list[str]]:
+def load_nets(build: Path, cell: str, kit=None) -> tuple[list[Net], list[str]]:
     """Nets with far ports, and the names of those without."""
-    pins_by_class(build, cell)      # a missing or garbled pins.json fails here, naming it
+    pins_by_class(build, cell, kit)      # a missing or garbled pins.json fails here, naming it
     direction = {p["name"]: p.get("direction", "")
                  for p in json.loads((Path(build) / "extract" / kitmod.short_name(cell)
                                       / "pins.json").read_text())}
     roles = device_roles(read_netlist(rc_netlist_path(build, cell)))
     out, alone = [], []
-    for net in load_port_nets(build, cell):
+    for net in load_port_nets(build, cell, kit):
         ways = drives(net, roles, direction.get(net.pins[0], ""), cell)
         if not ways:
             alone.append(net.name)
@@ -334,12 +334,12 @@ def plan(nets: list[Net], previous: dict | None) -> dict:
     return out
 
 
-def verify_cell(build: Path, cell: str, workers: int, log=print) -> dict:
+def verify_cell(build: Path, cell: str, workers: int, log=print, kit=None) -> dict:
     t0 = time.perf_counter()
     build = Path(build)
     out = verify_dir(build, cell)
     runs = out / "runs"
-    nets, alone = load_nets(build, cell)
+    nets, alone = load_nets(build, cell, kit)
     log(f"verify {cell}: {len(nets)} nets with far ports, {len(alone)} without "
         f"({', '.join(alone) or 'none'}), {workers} workers")
 
@@ -405,13 +405,13 @@ def workers_default() -> int:
 
 
 def main_verify(cells: list[str], build: Path, workers: int | None = None,
-                reports: Path | None = REPORTS_DIR) -> list[dict]:
+                reports: Path | None = REPORTS_DIR, kit=None) -> list[dict]:
     from .report import write_reports
     workers = workers or workers_default()
     out = []
     for c in cells:
         cell = kitmod.cell_name(c)
-        rep = verify_cell(Path(build), cell, workers)
+        rep = verify_cell(Path(build), cell, workers, kit=kit)
         f = rep["figures"]
         print(f"verify {cell}: {f['cases']} held-out cases, {f['unmeasured']} unmeasured, "
               f"{len(f['ld_misses'])} Liao-Dai misses, {rep['seconds']:.1f} s")
