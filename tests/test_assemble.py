@@ -1,5 +1,5 @@
-"""Tests of the characterised netlist (architecture section 9, first paragraph; second
-review of the plan, case 1: coupling to an unreduced net keeps its load at the other end)."""
+"""Tests of the characterised netlist. Coupling to an unreduced net keeps its load at the
+other end, so that net's total capacitance is unchanged."""
 
 from __future__ import annotations
 

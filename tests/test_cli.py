@@ -1,5 +1,4 @@
-"""Tests of the command line (architecture section 2): exit codes and the names that its
-error messages carry."""
+"""Tests of the command line: exit codes and the names that its error messages carry."""
 
 from __future__ import annotations
 

@@ -1,4 +1,4 @@
-"""Tests of the extraction stage (architecture section 3; design review, finding K1).
+"""Tests of the extraction stage.
 
 Magic is replaced by a stub `magic` script on PATH that copies prepared outputs into its
 run folder, prints a prepared log, and can die by SIGSEGV or exit with a status; the kit

@@ -1,4 +1,4 @@
-"""Tests of figures() on a hand-made build folder (architecture section 8).
+"""Tests of figures() on a hand-made build folder.
 
 A two-pin fake of sky130_fd_io__top_xres4v2 is extracted by hand (pins.json, the RC view
 and the C-only view), reduced by reduce_cell and assembled by assemble_text; the release-1

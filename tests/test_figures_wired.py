@@ -1,4 +1,4 @@
-"""Tests of figures() on the assembled netlist as it is wired (architecture section 8)."""
+"""Tests of figures() on the assembled netlist as it is wired."""
 
 from __future__ import annotations
 

@@ -1,4 +1,4 @@
-"""Tests of the nodal matrices and block moments (architecture section 4, findings O2, L2)."""
+"""Tests of the nodal matrices, the block moments, Ctot and the row-residual rule."""
 
 from __future__ import annotations
 

@@ -1,4 +1,4 @@
-"""Tests of the flat SPICE reader (architecture section 2, netlist.py)."""
+"""Tests of the flat SPICE reader."""
 
 from __future__ import annotations
 

@@ -1,4 +1,4 @@
-"""Tests of the port nets of a flat RC netlist (architecture section 4, portnet.py)."""
+"""Tests of the port nets of a flat RC netlist."""
 
 from __future__ import annotations
 

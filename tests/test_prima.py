@@ -1,4 +1,4 @@
-"""Tests of PRIMA by port-preserving congruence (architecture section 5, finding L3)."""
+"""Tests of PRIMA by port-preserving congruence, which keeps the model realisable."""
 
 from __future__ import annotations
 

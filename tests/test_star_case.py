@@ -1,4 +1,4 @@
-"""The star case of the second review (issue 4, case 2), in ngspice.
+"""A star net whose plain synthesis needs the clamp, in ngspice.
 
 Three-terminal star: driver to centre 100 ohm, centre to each of two far ports 1 kohm,
 200 fF at the centre. Plain synthesis gives the driver port Cii = -1250/9 fF; the clamp

@@ -1,4 +1,4 @@
-"""Extraction stage (architecture section 3): Magic flat copy, RC and C-only netlists.
+"""Extraction stage: Magic flat copy, RC and C-only netlists.
 
 extract(cell, out_dir, kit=None) runs it for one cell; main_extract(cells, build) for the
 command line.
