@@ -14,12 +14,19 @@ the extracted device netlist, which is the netlist that is characterised and sig
 
 `make run` writes `build/extract/<pad>/` (flat copy, RC and C-only netlists, report.json),
 `build/reduce/<pad>/` (one Liao–Dai subcircuit `CELL__PIN` per port net, report.json),
-`build/verify/<pad>/` (the step proof: report.json, PRIMA's simulation model of each net at
-the order chosen, one run folder a ngspice session with its deck and log) and
-`build/tt/<cell>.sp` (the assembled netlist). A stage runs alone as
-`python3 -m ucpad extract|reduce|verify|assemble [--cell gpiov2] [--jobs N]`; `--jobs` (or
-`make run JOBS=N`) sets how many ngspice runs go at once, by default the cores the process
-may use.
+`build/verify/<pad>/` (the step proof: report.json, PRIMA's model of each net at the order
+chosen, one run folder a ngspice session with its deck and log) and `build/tt/<cell>.sp`
+(the assembled netlist). The Liao–Dai subcircuits and the assembled netlist are the
+outputs. The PRIMA models are simulation models for the step proof, written under build/
+only. They may hold negative elements and are not an output.
+
+A stage runs alone as
+`python3 -m ucpad [--build DIR] extract|reduce|verify|assemble [--cell gpiov2] [--jobs N]`.
+`--build` names the folder that every stage reads its inputs from and writes into
+(default `build`). It belongs to the command, not to the stage, so it goes before the stage
+name (`python3 -m ucpad --build DIR reduce`). Placed after the stage name, it is refused.
+`--jobs` (or `make run JOBS=N`) sets how many ngspice runs go at once, by default the cores
+the process may use.
 
 ## Tools the project needs
 
@@ -44,6 +51,60 @@ may use.
 
 Everything else in the plan stands on `signoff/pending`, one row each;
 `doc/design_review.rst` names the test or run behind each finding of the design reviews.
+
+## The assembled netlist in a deck
+
+`build/tt/<cell>.sp` holds the pad's extracted transistor netlist as the subcircuit `<cell>`,
+with each port net replaced by its Liao–Dai subcircuit `<cell>__<pin>`, defined in the same
+file. The ports are the kit's pins in the order of the kit's SPICE view of the cell
+(`libs.ref/sky130_fd_io/spice/sky130_fd_io.spice`), so an instance line written for the
+kit's schematic netlist fits the assembled one.
+
+| subcircuit | ports, in order |
+|---|---|
+| sky130_fd_io__top_gpiov2 | AMUXBUS_A AMUXBUS_B ANALOG_EN ANALOG_POL ANALOG_SEL DM[2] DM[1] DM[0] ENABLE_H ENABLE_INP_H ENABLE_VDDA_H ENABLE_VDDIO ENABLE_VSWITCH_H HLD_H_N HLD_OVR IB_MODE_SEL IN IN_H INP_DIS OE_N OUT PAD PAD_A_ESD_0_H PAD_A_ESD_1_H PAD_A_NOESD_H SLOW TIE_HI_ESD TIE_LO_ESD VCCD VCCHIB VDDA VDDIO VDDIO_Q VSSA VSSD VSSIO VSSIO_Q VSWITCH VTRIP_SEL |
+| sky130_fd_io__top_xres4v2 | AMUXBUS_A AMUXBUS_B DISABLE_PULLUP_H EN_VDDIO_SIG_H ENABLE_H ENABLE_VDDIO FILT_IN_H INP_SEL_H PAD PAD_A_ESD_H PULLUP_H TIE_HI_ESD TIE_LO_ESD TIE_WEAK_HI_H VCCD VCCHIB VDDA VDDIO VDDIO_Q VSSA VSSD VSSIO VSSIO_Q VSWITCH XRES_H_N |
+
+The transistors are instances of the kit's device subcircuits with their sizes in µm, so
+the deck loads the kit's models at the wanted corner ahead of the netlist. The kit's
+library sets `.option scale=1.0u` for those sizes.
+
+    .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+    .include ../build/tt/sky130_fd_io__top_gpiov2.sp
+    xpad amuxbus_a amuxbus_b ... vswitch 0 sky130_fd_io__top_gpiov2
+
+ngspice 45 expands `$PDK_ROOT` in the path and reads a relative include from the deck's
+own folder.
+
+Note that ngspice stops on the netlist as it stands ("could not find a valid modelname").
+The ESD clamps `sky130_fd_pr__esd_nfet_g5v0d10v5` (w=5.57, l=0.6), two in the GPIO and four
+in the reset pad, are narrower than the model's least width of 17.495 µm. The substitution
+table that will deal with them is not built (`unbuilt:release2:model_gaps`), so a deck runs
+on a copy in which each clamp is the plain 5 V nfet of the same size. In the GPIO both
+clamps have their gate on VSSD and stay off.
+
+`decks/gpiov2_out_pad.sp` is an example. It holds the supplies at tt (VCCD and VCCHIB
+1.8 V, VDDA, VDDIO, VDDIO_Q and VSWITCH 3.3 V), sets the strong drive mode (DM = 110,
+OE_N low, HLD_H_N and ENABLE_H high), puts 10 pF on PAD and steps OUT from 0 to 1.8 V at
+1 ns. It runs an operating point and an 8 ns transient with KLU on one thread:
+
+    mkdir -p build/example
+    sed 's/ sky130_fd_pr__esd_nfet_g5v0d10v5 / sky130_fd_pr__nfet_g5v0d10v5 /' \
+        build/tt/sky130_fd_io__top_gpiov2.sp > build/example/sky130_fd_io__top_gpiov2.sp
+    ngspice -b decks/gpiov2_out_pad.sp
+
+We ran it once on this machine, on the assembled netlist of the build of main at 5cd120c.
+It ran to the end without an error:
+
+| result | value |
+|---|---|
+| operating point, OUT low: PAD, IN, IN_H | 2.9 nV, 1.6 nV, 2.5 nV |
+| OUT 50% to PAD 50% (10 pF) | 4.79 ns |
+| PAD 50% to IN 50% | 1.68 ns |
+| wall time, peak memory | 116 s, 1.4 GB |
+
+These two delays show that the netlist simulates. They are not characterised figures, and
+no gate applies to them.
 
 ## Magic's coupling capacitance
 
@@ -97,9 +158,7 @@ machine (2026-12-19, 8 cores; the figures are in build/signoff/ports/report.json
 | internal_c_rel_err (project's own, ≤ 1e-9) | 0 | 0 |
 | internal_c_conly_rel_err (project's own, ≤ 5%) | 4.5% | 4.7% |
 
-Parasitics are nominal (Magic's extraction style); res/cap corners are not modelled. The
-PRIMA models are simulation models (negative elements allowed) and are not written as an
-output; the Liao–Dai subcircuits are.
+Parasitics are nominal (Magic's extraction style); res/cap corners are not modelled.
 
 ## Step-response proof
 
@@ -177,7 +236,7 @@ wall time is longer because the PAD net's PRIMA sessions run one after the other
 (training, then held out: 48 s and 39 s on the GPIO), so more cores do not shorten it. The
 per-session costs of the 2-core run are in `reports/verify_<pad>.md`.
 
-PRIMA's simulation model was made cheaper by the second congruence, which diagonalises the
+PRIMA's model was made cheaper by the second congruence, which diagonalises the
 reduced internal block. One held-out session of each PAD net (12 cases, the pin drive),
 run one after another on one thread by `python3 benches/prima_cost.py` on this machine
 (2026-12-19, on the build of the work tree that was committed as fc31646):
