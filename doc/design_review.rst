@@ -1,224 +1,369 @@
 Design review table
 ===================
 
-One row per finding of the design review of the plan (ordinary operation O, limits and
-errors L, budgets B, the probes on this machine K), of the later reviews of the plan, and of
-what the project found while building. Each row names the test or run that shows the fix,
-or the row of ``signoff/pending`` that stands for it while it is not built. Test names are
-pytest's (``tests/FILE::TEST``). "signoff" is ``signoff run signoff/ports.toml`` as
-``make test`` runs it.
+Every finding against the design of ucpad-rom stands in one table below, with the test or
+run that shows its fix. The findings come from these sources:
 
-Design review
--------------
+- the design review of the plan, in its sections Ordinary operation (O1 to O5), Limits,
+  errors, mode changes (L1 to L5), Budgets (B1 to B5) and Probes on this machine (K1 to K3)
+- the second review of the plan, whose two cases are S1 and S2 here
+- the design review's later sections Review of the changed plan, second round (R1 to R5)
+  and Probes after the first build (K4 to K7)
+- our own runs while building, keyed by a short name
+
+A finding that is not built names its row of ``signoff/pending`` instead of a test. Test
+names are pytest's (``tests/FILE::TEST``), and a name that starts with ``::`` is in the
+file named before it. A fault is a planted bug of ``signoff/ports.toml`` that must fail the
+row named. "signoff" is ``signoff run`` on ``signoff/ports.toml`` or ``signoff/steps.toml``
+as ``make test`` runs it.
+
+Severity is graded by what the case does when it is left as it is:
+
+- high: a wrong model, netlist, table or figure
+- medium: a run that fails, stops or exceeds its budget, or a check that fails a correct
+  result
+- low: cost within budget, or a report, message or document only
 
 .. list-table::
    :header-rows: 1
-   :widths: 8 30 50 12
+   :widths: 9 30 7 27 27
 
-   * - finding
-     - in a line
-     - shown by
-     - state
+   * - key
+     - failing case
+     - severity
+     - fix, or why there is none
+     - test or run
    * - O1
-     - Liao–Dai port capacitance from the M1 row sum double-counts T branches
-     - ``tests/test_liaodai.py::test_uniform_line_by_hand`` (Cii = C/6, T centre 2C/3, total C); signoff fault ``tests/faults/cii_row_sum.patch`` fails row xres4v2_ctotal
-     - built
+     - A two-terminal uniform line (R, C) gets a T branch (R/2, R/2, 2C/3). With Cii taken
+       from the M1 row sum, each port gains C/2 and the model totals 5C/3.
+     - high
+     - Cii is m1ii less what each synthesised branch adds at port i (the thesis' equation
+       5.20).
+     - ``tests/test_liaodai.py::test_uniform_line_by_hand`` (Cii = C/6, total C). Fault
+       ``tests/faults/cii_row_sum.patch`` fails row xres4v2_ctotal.
    * - O2
-     - two meanings of total capacitance; OpenSTA reads floating C its own way
-     - one meaning, Ctot = 1ᵀM1·1 (``ucpad/mna.py``): ``tests/test_mna.py::test_ctot_is_the_sum_of_the_capacitors``, ``::test_floating_capacitor_between_internal_nodes_adds_nothing_to_ctot``, ``tests/test_portnet.py::test_ctot_elements_equals_one_m1_one``; figure ctotal_rel_err. The SPEF reader check and OpenSTA's total are not built
-     - part; ``unbuilt:release1:spef``
+     - A Π capacitor counts 0 in 1ᵀM1·1 but once in OpenSTA's net total, which OpenSTA also
+       sums in float32.
+     - high
+     - One quantity, Ctot = 1ᵀM1·1 (``ucpad/mna.py``). The SPEF reader check and OpenSTA's
+       own total wait for the SPEF writer.
+     - ``tests/test_mna.py::test_ctot_is_the_sum_of_the_capacitors``,
+       ``::test_floating_capacitor_between_internal_nodes_adds_nothing_to_ctot``,
+       ``tests/test_portnet.py::test_ctot_elements_equals_one_m1_one``, figure
+       ctotal_rel_err. The rest under ``unbuilt:release1:spef``.
    * - O3
-     - no per-pin supply in the Liberty
-     - —
+     - PAD→IN at tt is ramped to 3.3 V by us, while a reader who assumes 1.8 V ramps to
+       1.8 V and measures at the receiver's trip point.
+     - high
+     - Not built. The Liberty will carry the kit cell's pg_pin groups and each pin's rails.
      - ``unbuilt:release2:header``
    * - O4
-     - three-state arcs undefined
-     - —
+     - OE_N rises with only a capacitor on PAD, PAD stays where it was, and there is no 50%
+       crossing to measure.
+     - medium
+     - Not built. The kit's three-state pull resistors (1 kΩ) will be placed to the
+       opposite rail.
      - ``unbuilt:release2:oe_n_pad``
    * - O5
-     - cache key misses included files
-     - —
+     - After a fix is reduced again, ``characterize`` returns the old tables because the
+       cache key misses included files.
+     - high
+     - Not built. The key will hash the fully expanded deck, the parameter vector and the
+       versions of ngspice and of the measuring code.
      - ``unbuilt:release2:cache``
    * - L1
-     - drive modes make PAD three-state and IN mode-dependent
-     - —
+     - DM=001 with OE_N=0 leaves PAD floating while the function "(OUT)" says 1, and
+       DM=000 turns the input buffer off.
+     - high
+     - Not built. Function, three_state and each timing type will come from a DC truth
+       table of the extracted netlist.
      - ``unbuilt:release2:truth_table``
    * - L2
-     - round-off gives random-sign port resistors
-     - ``ucpad/mna.py`` clean_m0: ``tests/test_mna.py::test_row_residual_just_past_the_limit_fails_naming_the_port`` (both signs), ``::test_row_residual_just_within_the_limit_passes_and_is_zeroed``, ``::test_positive_off_diagonal_past_the_limit_fails_in_either_position``; signoff fault ``tests/faults/m0i0_not_zeroed.patch`` fails row xres4v2_min_r; figure m0_row_residual (measured 1.2e-12 and 9.3e-13, reports/reduce_*.md)
-     - built
+     - No port net has a resistor to a supply, so its M0 row sums are 0 only in exact
+       arithmetic. Rii = 1/m0i0 comes out near ±1e13 Ω and min_r fails.
+     - high
+     - m0i0 is 0 by construction. The row sum is a residual gated at 1e-9 of the row's
+       absolute sum, and a positive m0ij within it is taken as 0.
+     - ``tests/test_mna.py::test_row_residual_just_past_the_limit_fails_naming_the_port``
+       (both signs), ``::test_row_residual_just_within_the_limit_passes_and_is_zeroed``,
+       ``::test_positive_off_diagonal_past_the_limit_fails_in_either_position``. Fault
+       ``tests/faults/m0i0_not_zeroed.patch`` fails row xres4v2_min_r. Figure
+       m0_row_residual, 1.2e-12 and 9.3e-13 in the README's Figures section.
    * - L3
-     - PRIMA in MNA form cannot be realised
-     - port-preserving congruence (``ucpad/prima.py``): ``tests/test_prima.py::test_one_port_rc_step_current_is_exact_exponential`` (scipy transient, the second simulation), ``::test_ngspice_one_port_model_matches_transient``, ``::test_K_past_cap_raises_and_cap_is_allowed``; figure prima_psd_min_rel, now of each net's model at the order the step proof chose; order raised on the training points: ``tests/test_verify.py::test_order_is_raised_until_training_holds``, ``::test_order_stops_at_the_cap``
-     - built
+     - With the port currents as unknowns, G⁻¹C is defective (a Jordan block at 0) and
+       eigenvector synthesis gives gains near 1e15.
+     - medium
+     - Port-preserving congruence (``ucpad/prima.py``). G~ and C~ stay symmetric and are
+       stamped as R and C for ngspice. K is capped at 8 and raised on the training points.
+     - ``tests/test_prima.py::test_one_port_rc_step_current_is_exact_exponential``,
+       ``::test_ngspice_one_port_model_matches_transient``,
+       ``::test_K_past_cap_raises_and_cap_is_allowed``,
+       ``tests/test_verify.py::test_order_is_raised_until_training_holds``,
+       ``::test_order_stops_at_the_cap``. Figure prima_psd_min_rel.
    * - L4
-     - the kit's load axis includes PAD's own capacitance
-     - —
+     - The kit's OUT→PAD load axis starts at 1.12721 pF, which holds PAD's own 1.117215 pF.
+       Compared at equal index, the first point is 45% off.
+     - high
+     - Not built. One load convention, read from OpenSTA's ``report_dcalc``, for the
+       simulation and the comparison.
      - ``unbuilt:release2:load_convention``
    * - L5
-     - failed runs and session state
-     - —
+     - Job A alters DM and job B omits it, so B runs in A's mode under B's key. A fatal
+       ngspice error ends the worker.
+     - high
+     - Not built. Every job will set the whole parameter vector, and ngspice's
+       ControlledExit will restart the session.
      - ``unbuilt:release2:engine``
    * - B1
-     - release-2 signoff can overrun CI
-     - —
+     - Partial ``when`` strings leave side pins free and signoff tries up to 4 side states a
+       point. The logic deck of a 2,000-FET pad may take over 30 min.
+     - medium
+     - Not built. Every side pin will be fixed, and the CI cost counted before a corner is
+       shipped.
      - ``unbuilt:release2:pads_toml``, ``unbuilt:release2:budget``
    * - B2
-     - characterisation overruns
-     - —
+     - 90 (arc, edge) pairs × 49 points at 30 to 120 s a run take hours a corner.
+     - medium
+     - Not built. The budget will be runs × measured seconds a run.
      - ``unbuilt:release2:budget``
    * - B3
-     - release-1 benches rerun per corner
-     - every bench of ``signoff/ports.toml`` and ``signoff/steps.toml`` carries ``no_corners`` with the reason; signoff notes "commands that simulate no corner" and runs each once
-     - built
+     - signoff runs a command bench once per corner and once per fault.
+     - medium
+     - Every bench carries ``no_corners`` with its reason, because the RC networks have no
+       device model.
+     - ``signoff/ports.toml`` and ``signoff/steps.toml``. signoff lists the benches under
+       "commands that simulate no corner" and runs each once.
    * - B4
-     - extraction scope inflates every run
-     - R on signal nets only (``extresist include`` per signal pin), supply nets ideal with their capacitance, internal nets C-only: reports/extract_*.md. The once-only supply-RC comparison is not built
-     - part; ``unbuilt:release1:supply_rc``
+     - R at threshold 0 on all of about 566 nets, supply rails included, puts about 1e5
+       elements in every transient.
+     - medium
+     - R on signal nets only (``extresist include`` per signal pin), supply nets ideal with
+       their capacitance, internal nets C-only. The once-only supply RC comparison is not
+       built.
+     - The extraction report of each pad. The rest under ``unbuilt:release1:supply_rc``.
    * - B5
-     - Liao–Dai grows as N²
-     - nets are split at promoted branch nodes where a port capacitance would be negative (``liaodai.reduce_net``): the GPIO PAD net (126 terminals) gives 8,989 R against 8,936 in the full net instead of about 7,875 T branches (reports/reduce_gpiov2.md). Edge-contraction partitioning by equation 5.13 and committed models under a size cap are not built
-     - part; ``unbuilt:release1:partitioning``, ``unbuilt:release1:models_committed``
+     - The PAD net's 126 terminals would give 7,875 T branches, likely more than the full
+       net, and 1.6 MB committed.
+     - medium
+     - Nets are split at promoted branch nodes where a port capacitance would be negative.
+       The GPIO's PAD net gives 8,989 R against 8,936 in the full net. Partitioning by edge
+       contraction and committed models under a size cap are not built.
+     - The reduction report of the GPIO. The rest under ``unbuilt:release1:partitioning``
+       and ``unbuilt:release1:models_committed``.
    * - K1
-     - Magic's resistance extraction crashes
-     - flat copy with top labels only, straps as metal, ``extresist include`` before ``extract all``, the GPIO PAD net by PAD_A_NOESD_H: ``tests/test_extract.py::test_gpio_include_list_names_pad_by_its_metal4_label``, ``::test_straps_become_metal_and_rects_are_counted``, ``::test_stub_segfault_fails``; run ``make run`` extracts every signal net of both pads in one RC run each (reports/extract_*.md)
-     - built
+     - Magic's ``extresist`` segfaults on both pads, and ext2spice of a flat copy with the
+       sub-cells' labels fails on a subscript in a bracketed name.
+     - medium
+     - Flat copy with the top labels only, straps as metal, ``extresist include`` before
+       ``extract all``, the GPIO's PAD net by its metal4 label PAD_A_NOESD_H. A crash fails
+       the stage.
+     - ``tests/test_extract.py::test_gpio_include_list_names_pad_by_its_metal4_label``,
+       ``::test_straps_become_metal_and_rects_are_counted``, ``::test_stub_segfault_fails``.
+       ``make run`` extracts every signal net of both pads in one RC run each.
    * - K2
-     - a kit device has no model bin
-     - —
-     - ``unbuilt:release2:model_gaps``
+     - The ESD clamp esd_nfet_g5v0d10v5 (w=5.57, l=0.6) is narrower than the model's least
+       width of 17.5 µm, and ngspice stops with "could not find a valid modelname".
+     - medium
+     - Not built. One substitution table, each entry with its reason, applied by the
+       assembler.
+     - ``unbuilt:release2:model_gaps``. Seen again on the assembled GPIO netlist by the
+       example deck of the README, which runs on a copy with both clamps substituted.
    * - K3
-     - the kit's tables and our schematic runs disagree before parasitics
-     - —
+     - The kit's schematic, OUT→PAD at DM=110, 10 pF and a 0.1 ns edge at tt, gives 3.24 ns
+       rise and 3.46 ns fall against about 4.4 ns and 4.7 ns in the kit's table. The
+       extracted reset pad's PAD→XRES_H_N at 20 fF and a 1 ns edge falls in 120.8 ns
+       against about 177.3 ns.
+     - medium
+     - Not built. Parasitics, the bias of every pin and the load convention come first, and
+       no tolerance moves.
      - ``unbuilt:release2:kit_compare``
-
-Second review of the plan
--------------------------
-
-Cases read from the plan and the specification; each was run on the shortest case that
-shows it.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 8 30 50 12
-
-   * - case
-     - in a line
-     - shown by
-     - state
-   * - 1
-     - internal nets lose their coupling capacitance to port nets when the port nets are replaced
-     - held. ``ucpad/assemble.py`` keeps a removed coupling capacitor at its other, unreduced end, and the extraction stage does the same where it removes Magic's duplicated coupling (below): ``tests/test_assemble.py::test_coupling_to_an_internal_net_moves_to_its_other_end``, ``::test_internal_c_without_the_moved_capacitor_is_off_by_100_percent_at_n1``; the project's own spec rows gpiov2_internal_c and xres4v2_internal_c (≤ 1e-9 against the full RC netlist, measured 0) and gpiov2_internal_c_conly and xres4v2_internal_c_conly (≤ 5% against the C-only extraction, measured 4.5% and 4.7%)
-     - fixed
-   * - 2
-     - clamping a negative port capacitance keeps Ctot but breaks the delay of branched nets
-     - held. The reviewer's star, run in ngspice at the 300 ps edge: clamped model 14.457 ps against 20.596 ps full (−6.1 ps, limit 2 ps); ``liaodai.reduce_net`` splits the net at promoted branch nodes and gives 20.596 ps: ``tests/test_star_case.py::test_clamped_model_misses_the_gate``, ``::test_reduce_net_fixes_the_star``. On the pads every net ends without a clamp (the reset pad's PAD net after 9 rounds, the GPIO's after 8; reports/reduce_*.md). By reasoning and a probe on synthetic nets, a meshed trunk (a 2 x 1000 ladder with two far ports) promotes one rung a round and can still end at the clamp; edge-contraction partitioning is the planned cure
-     - fixed on the star and on both pads; meshed trunks stand under ``unbuilt:release1:partitioning``
-
-Review of the changed plan
---------------------------
-
-Findings R1 to R5, read from the plan after the first build.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 8 30 50 12
-
-   * - finding
-     - in a line
-     - shown by
-     - state
+   * - S1
+     - Internal nets lose their coupling capacitance to the port nets when the port nets are
+       replaced.
+     - high
+     - A removed coupling capacitor is kept at its other, unreduced end, by the assembler
+       and by the extraction stage.
+     - ``tests/test_assemble.py::test_coupling_to_an_internal_net_moves_to_its_other_end``,
+       ``::test_internal_c_without_the_moved_capacitor_is_off_by_100_percent_at_n1``.
+       signoff rows gpiov2_internal_c and xres4v2_internal_c (≤ 1e-9, measured 0),
+       gpiov2_internal_c_conly and xres4v2_internal_c_conly (≤ 5%, measured 4.5% and 4.7%).
+   * - S2
+     - The reviewer's star at the 300 ps edge: the clamped model gives 14.457 ps against
+       20.596 ps for the full net, 6.1 ps off where 2 ps is allowed.
+     - high
+     - ``liaodai.reduce_net`` splits the net at promoted branch nodes and gives 20.596 ps.
+       Both pads end without a clamp. A meshed trunk can still end at the clamp, and
+       partitioning by edge contraction is the planned cure.
+     - ``tests/test_star_case.py::test_clamped_model_misses_the_gate``,
+       ``::test_reduce_net_fixes_the_star``. Meshed trunks under
+       ``unbuilt:release1:partitioning``.
    * - R1
-     - the step proof overruns CI: dense PRIMA decks of the PAD nets, pin loads crossed with far loads, K raised on an ngspice error
-     - pin loads swept with the far ports at 5 fF (``ucpad/verify/points.py``: ``tests/test_verify.py::test_input_is_driven_from_its_pin_and_a_both_ways_pad_from_its_drivers_too``); all cases of a model, drive and set in one ngspice session; PRIMA's internal block diagonalised by a second congruence (``prima.diagonalize``: ``tests/test_prima.py::test_diagonalize_keeps_2K_moments_and_clears_internal_blocks``, ``::test_ngspice_ladder_model_matches_transient[True]``), which took the GPIO PAD net's 12-case session at K = 2 from 171.6 s to 50.1 s (``benches/prima_cost.py``, README); an ngspice error in training fails the net: ``tests/test_verify.py::test_training_error_fails_the_net_and_never_raises_the_order``. CI times in the README
-     - fixed
+     - 24 cases for each PAD net and 24 more for the GPIO's PAD driven from its drivers, at
+       60 to 78 s a dense PRIMA deck, take 36 to 49 min on 2 cores for the two PAD nets
+       alone, against 10 min a pad. An
+       ngspice error in training raised K toward a 1,134-node dense model.
+     - medium
+     - Pin loads swept with the far ports at 5 fF. All cases of one model, drive and set in
+       one session. The internal block diagonalised by a second congruence, which took the
+       GPIO's 12-case PAD session at K = 2 from 171.6 s to 50.1 s. An ngspice error in
+       training fails the net.
+     - ``tests/test_verify.py::test_input_is_driven_from_its_pin_and_a_both_ways_pad_from_its_drivers_too``,
+       ``::test_training_error_fails_the_net_and_never_raises_the_order``,
+       ``tests/test_prima.py::test_diagonalize_keeps_2K_moments_and_clears_internal_blocks``,
+       ``::test_ngspice_ladder_model_matches_transient[True]``. ``benches/prima_cost.py``
+       and the CI times in the README's Cost section.
    * - R2
-     - release 2 cannot be swept or signed off in CI at the measured cost
-     - not built
+     - About 40 transients a grid point over the kit's 48 delay groups are 1,960 a corner
+       at 7×7, 128 CPU-hours a corner at 229 s a transient. signoff's own re-simulation of every table at
+       two points is 5.8 CPU-hours at tt.
+     - medium
+     - Not built. CI will sign off a fixed sample library at tt, ss and ff, and the full
+       libraries will come from a release run with a stated time.
      - ``unbuilt:release2:budget``, ``unbuilt:release2:pads_toml``
    * - R3
-     - the planted rescale fault cannot act on either pad, which never reaches the clamp
-     - the RC case ``tests/cases/ladder_2x40.sp`` (written by ``tests/cases/ladder.py``) ends at the clamp after 16 rounds: ``tests/test_cases.py::test_each_case_reduces_exactly[ladder_2x40]``; bench nets_cases fails when a clamp case ends without the clamp: ``tests/test_cases.py::test_clamp_case_that_ends_without_the_clamp_fails``; signoff fault ``tests/faults/clamp_no_rescale.patch`` fails row cases_ctotal (0.021 in the fault's copy against 1.2e-14 clean, ``python3 -m ucpad cases`` on a patched copy)
-     - fixed on the case; the pin-capacitance figure of release 2 stands under ``unbuilt:fault:pin_cap_rescale``
+     - nets_clamped is 0 on both pads, so the rescale never runs and a fault that drops it
+       changes nothing. signoff's own pin-capacitance check (factor 1.35) would also miss
+       the star's 139 fF.
+     - high
+     - The RC case ``tests/cases/ladder_2x40.sp`` (written by ``tests/cases/ladder.py``)
+       ends at the clamp after 16 rounds and carries the fault. The pin-capacitance figure
+       waits for release 2.
+     - ``tests/test_cases.py::test_each_case_reduces_exactly[ladder_2x40]``,
+       ``::test_clamp_case_that_ends_without_the_clamp_fails``. Fault
+       ``tests/faults/clamp_no_rescale.patch`` fails row cases_ctotal (0.021 in the
+       fault's copy against 1.2e-14 clean). The rest under
+       ``unbuilt:fault:pin_cap_rescale``.
    * - R4
-     - the held-out set chose the fallback partition
-     - training points span the held-out ones (``ucpad/verify/points.py``); PRIMA's order is chosen on training only and the held-out sessions run once, after every choice (``ucpad/verify/stage.py``). The Liao–Dai partition has no choice to make yet
-     - fixed for PRIMA; the partition under ``unbuilt:release1:partitioning``
+     - Training ran at 2 to 20 fF and 10 to 100 ps, the held-out set at 0.5 to 200 fF and 3
+       to 300 ps. A model that missed at 200 fF and 300 ps fell back to the largest
+       partition that holds, judged on the held-out cases.
+     - high
+     - Training points span the held-out ones (``ucpad/verify/points.py``). PRIMA's order
+       is chosen on training only, and the held-out sessions run once after every choice.
+       The Liao–Dai partition has no choice to make yet.
+     - No test of its own. The partition under ``unbuilt:release1:partitioning``.
    * - R5
-     - zero denominators on one-terminal nets (the reset pad's AMUXBUS_A and AMUXBUS_B)
-     - m0_row_rel_err counts a zero row 0 only when the model's row is exactly 0: ``tests/test_figures.py::test_rel_row_err_of_a_one_terminal_net``; on the reset pad the figure is 6.7e-13 with both one-terminal nets in it (signoff run of ``signoff/ports.toml``); a branch with m1ij = 0 is one resistor: ``tests/test_liaodai.py::test_zero_m1ij_gives_one_resistor``; a net with one terminal has no drive and is counted apart (``tests/test_verify.py::test_one_terminal_net_has_no_drive_and_an_undrivable_output_raises``; figure nets_no_far_port, 2 on the reset pad)
-     - fixed
-
-Probes after the first build
-----------------------------
-
-Run on main at 554da4e from outside the project.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 8 30 50 12
-
-   * - finding
-     - in a line
-     - shown by
-     - state
+     - The reset pad's AMUXBUS_A and AMUXBUS_B have one terminal, so M0 = [0],
+       m0_row_rel_err is 0/0, and neither net has a far port.
+     - medium
+     - A zero row counts 0 only when the model's row is exactly 0. A net with no far port
+       is counted apart. A branch with m1ij = 0 is a single resistor.
+     - ``tests/test_figures.py::test_rel_row_err_of_a_one_terminal_net``,
+       ``tests/test_liaodai.py::test_zero_m1ij_gives_one_resistor``,
+       ``tests/test_verify.py::test_one_terminal_net_has_no_drive_and_an_undrivable_output_raises``.
+       On the reset pad m0_row_rel_err is 6.7e-13 with both nets in it, and
+       nets_no_far_port is 2.
    * - K4
-     - the extracted GPIO's cost is the solver and the netlist read, not the port nets
-     - not built
-     - ``unbuilt:release1:path_playback`` (cost profile), ``unbuilt:release2:engine``
+     - One OUT→PAD edge of the extracted GPIO (12 ns, 10 pF) takes 74.8 s with ngspice's
+       default solver and 25.8 s with KLU. Merging every port net to one node gains 1.26
+       times under KLU, and reading the netlist costs 21 to 27 s a run.
+     - medium
+     - Not built for whole-pad runs (KLU, one read a session, a counted step bound). The
+       step decks already use KLU.
+     - ``unbuilt:release1:path_playback`` (the cost profile), ``unbuilt:release2:engine``
    * - K5
-     - capacitor-only pins (AMUXBUS_A, AMUXBUS_B of the reset pad) break KLU
-     - not built
-     - ``unbuilt:release1:path_playback`` (a level or DC path on every pin)
+     - The reset pad's AMUXBUS_A and AMUXBUS_B touch only capacitors. KLU's operating point
+       fails ("timestep too small", the bus at NaN).
+     - medium
+     - Not built. Every pin of a simulated pad will get a level or a stated DC path (1 GΩ
+       to ground moved the reset pad's t50 by 0.35 ns, 0.2%).
+     - ``unbuilt:release1:path_playback``. The example deck of the README gives the GPIO's
+       two analog buses 1 GΩ each.
    * - K6
-     - floating capacitors break the Liao–Dai split: four random-draw nets raised on a round-off M0 row, three ended clamped
-     - parts are resistor components; a floating capacitor that joins two parts stands alone as a Pi part with its ends promoted (six of the seven nets), and where a negative port has no branch node to promote, its part's floating capacitors stand alone next round (fuzz_20261219_42): ``tests/test_liaodai.py::test_partition_takes_out_a_capacitor_that_joins_two_parts``, ``::test_partition_keeps_a_capacitor_within_its_part``, ``::test_partition_takes_out_a_marked_capacitor_between_two_ports``, ``tests/test_cases.py::test_each_case_reduces_exactly`` (the seven nets, copied into ``tests/fixtures/liaodai-random-draw/``), ``::test_random_draw_net_needs_its_floating_capacitors_taken_out``; bench nets_cases over 11 cases, 19 Pi branches. The pads' models are unchanged (every model file compared with the previous build)
-     - fixed
+     - A random draw of 300 RC meshes (seed 20261219) left seven nets, all with floating
+       capacitors. Four raised on a part whose port row is round-off alone, and three ended
+       clamped.
+     - medium
+     - Parts are resistor components. A floating capacitor that joins two parts stands
+       alone as a Π part with its ends promoted. Where a negative port has no branch node
+       left, its part's floating capacitors stand alone in the next round.
+     - ``tests/test_liaodai.py::test_partition_takes_out_a_capacitor_that_joins_two_parts``,
+       ``::test_partition_keeps_a_capacitor_within_its_part``,
+       ``::test_partition_takes_out_a_marked_capacitor_between_two_ports``,
+       ``tests/test_cases.py::test_each_case_reduces_exactly`` (the seven nets, copied into
+       ``tests/fixtures/liaodai-random-draw/``),
+       ``::test_random_draw_net_needs_its_floating_capacitors_taken_out``. Bench nets_cases
+       over 11 cases with 19 Π branches.
    * - K7
-     - the extracted PAD capacitance is 1.83 times the kit's
-     - not built
+     - PAD with the driver off (DM=001, OE_N=1), ramped from 0 to 3.3 V in 20 ns at tt,
+       takes 2.045 pF on the extracted and on the assembled netlist, 0.624 pF on the kit's
+       schematic and 1.117 pF in the kit's Liberty.
+     - medium
+     - Not built. The pin capacitance will be split into wire, junctions and coupling and
+       reported beside the kit's before it is written. No value is taken from the kit.
      - ``unbuilt:release2:pin_capacitance``, ``unbuilt:release2:load_convention``
-
-Found while building
---------------------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 8 30 50 12
-
-   * - find
-     - in a line
-     - shown by
-     - state
    * - coupling counted twice
-     - Magic 8.3.629's resistance extraction grounds each coupling capacitance of a split net on its new nodes and ext2spice keeps the original coupling capacitor (Magic issue 550): each signal net's RC total exceeded its C-only total by its coupling, 47–95% on the GPIO
-     - ``ucpad/extract/coupling.py`` removes the originals, checked against the ``.ext`` records, and keeps each at its unsplit other end: ``tests/test_coupling.py``; after it every signal net is within 5% of the C-only total (worst 4.95%, GPIO PAD_A_ESD_1_H, a 2.3 fF net; reports/extract_gpiov2.md)
-     - fixed in the stage; the Magic bug stays upstream
+     - Magic 8.3.629's resistance extraction grounds each coupling capacitance of a split
+       net on its new nodes, and ext2spice still writes the original coupling capacitor
+       (Magic issue 550). Every signal net's RC total exceeded its C-only total by its
+       coupling, 47% to 95% on the GPIO.
+     - high
+     - ``ucpad/extract/coupling.py`` removes the originals, each checked against the
+       ``.ext`` records, and keeps each at its unsplit other end. The Magic bug stays
+       upstream.
+     - ``tests/test_coupling.py``. After the fix every signal net is within 5% of its
+       C-only total (worst 4.95%, the GPIO's PAD_A_ESD_1_H, a 2.3 fF net), as the GPIO's
+       extraction report shows.
    * - one-port residual
-     - a one-port net's M0 is a single round-off entry, so the absolute row sum over the row's absolute sum is 1
+     - A one-port net's M0 is a single round-off entry, so its absolute row sum over the
+       row's absolute sum is 1.
+     - medium
+     - A one-port net's residual is the magnitude of m0 over the summed magnitudes of the
+       two terms it is the difference of (g_pp and G_pi·K). Within the limit, M0 is set
+       to 0.
      - ``tests/test_mna.py::test_one_port_net_with_internal_rc_has_zero_m0_and_small_residual``
-     - fixed
    * - figures of each model alone
-     - the release-1 figures judged each model file, not the netlist as wired: a second instance of one net's model or a 100 fF capacitor at cell level on a port-net node left every figure unchanged, and a weak branch dropped at 1e-7 of the largest M0 entry passed m0_rel_err
-     - ``ucpad/figures.py`` writes every RC subcircuit instance out in place and judges each port net as wired; new figures m1_rel_err, m0_row_rel_err and nets_clamped: ``tests/test_figures_build.py::test_doubled_model_instance_fails``, ``::test_stray_capacitor_on_a_port_net_node_counts_in_its_ctot``, ``tests/test_figures_wired.py::test_weak_branch_taken_out_of_the_model_fails_the_row_figure_only`` (m0_rel_err 2.0e-7, m0_row_rel_err 2)
-     - fixed
+     - The release-1 figures judged each model file, not the netlist as wired. A second
+       instance of one net's model, or 100 fF at cell level on a port-net node, left every
+       figure unchanged, and a weak branch dropped at 1e-7 of the largest M0 entry passed
+       m0_rel_err.
+     - high
+     - ``ucpad/figures.py`` writes every RC subcircuit instance out in place and judges
+       each port net as wired. New figures m1_rel_err, m0_row_rel_err and nets_clamped.
+     - ``tests/test_figures_build.py::test_doubled_model_instance_fails``,
+       ``::test_stray_capacitor_on_a_port_net_node_counts_in_its_ctot``,
+       ``tests/test_figures_wired.py::test_weak_branch_taken_out_of_the_model_fails_the_row_figure_only``
+       (m0_rel_err 2.0e-7, m0_row_rel_err 2)
    * - Elmore before the response settles
-     - the gate-only input nets of the GPIO have Elmore delays up to 370 ps with 200 fF loads, so at the 300 ps edge the ramp ends before the response settles and t50 falls up to 100 ps below Elmore (TIE_LO_ESD: 199 ps against 302 ps)
-     - the Elmore check reads the 300 ps cases whose edge is at least 20 Elmore delays: ``tests/test_verify.py::test_elmore_check_reads_settled_cases_at_the_slowest_edge_only``, ``::test_ngspice_t50_at_a_slow_edge_equals_elmore``; rows gpiov2_step_elmore and xres4v2_step_elmore of ``signoff/steps.toml``
-     - fixed (the check's scope is stated in the report)
+     - The GPIO's gate-only input nets have Elmore delays up to 370 ps with 200 fF loads.
+       At the 300 ps edge the ramp ends before the response settles, and t50 falls up to
+       100 ps below Elmore (TIE_LO_ESD 199 ps against 302 ps).
+     - medium
+     - The Elmore check reads only the 300 ps cases whose edge is at least 20 Elmore
+       delays, and the report states that scope.
+     - ``tests/test_verify.py::test_elmore_check_reads_settled_cases_at_the_slowest_edge_only``,
+       ``::test_ngspice_t50_at_a_slow_edge_equals_elmore``. signoff rows gpiov2_step_elmore
+       and xres4v2_step_elmore.
    * - diagonal form at K = 1
-     - the diagonalised PRIMA model has about half the elements of the dense one, but at K = 1 (q close to N) its ngspice session was 14% to 32% slower on the PAD nets, against 3.1 to 3.4 times faster at K = 2 (``benches/prima_cost.py``, README)
-     - the diagonal form is kept at every K, so one stamping is simulated and judged
-     - open, measured
+     - The diagonalised PRIMA model has about half the elements of the dense one, but at
+       K = 1 its session on the PAD nets ran 14% to 32% slower (3.1 to 3.4 times faster at
+       K = 2).
+     - low
+     - None. The diagonal form is kept at every K, so that one stamping is simulated and
+       judged. The cause was not measured further.
+     - ``benches/prima_cost.py``, figures in the README's Cost section
    * - measure precision
-     - ngspice keeps a ``.meas`` result to seven significant digits, so t50 errors below about 1e-6 of t50 read as 0
-     - the histograms' first bin holds them; stated in the README
-     - noted
+     - ngspice keeps a ``.meas`` result to seven significant digits, so t50 errors below
+       about 1e-6 of t50 read as 0.
+     - low
+     - None needed. The first bin of the error histograms holds them, and the README says
+       so.
+     - The README's Step-response proof section
    * - terminal numbering moves between runs
-     - Magic numbers the terminal nodes of a split net differently from one extraction to the next (the GPIO's ``PAD_A_NOESD_H.t117`` in one clean clone was ``PAD_A_NOESD_H.t67`` in another); the networks are equal, but the terminals sort in another order, so the models differ at round-off and t50 moves in the seventh digit (6 of 3,096 Liao–Dai cases on the GPIO changed histogram bin between the two CI runs of 2026-12-19, with every signoff figure equal)
-     - no check yet; the committed models must be compared by network, not by text
-     - open, under ``unbuilt:release1:models_committed``
+     - Magic numbers the terminal nodes of a split net differently from one extraction to
+       the next (the GPIO's ``PAD_A_NOESD_H.t117`` in one clean clone was
+       ``PAD_A_NOESD_H.t67`` in another). The terminals then sort in another order and the
+       models differ at round-off. In the two CI runs, 6 of 3,096 Liao–Dai cases on the
+       GPIO changed histogram bin while every signoff figure stayed equal.
+     - low
+     - None yet. Committed models must be compared by network, not by text.
+     - ``unbuilt:release1:models_committed``
    * - the step gate passes swapped T arms
-     - a probe on a copy of main at c71efde swapped the two arms of every T branch (M0 and Ctot exact, M1 not): the step gate passed both pads, worst Liao–Dai excess −0.36 ps on the GPIO and relative error 2.3% where t50 > 40 ps, because the 2 ps floor bounds nearly every case on these nets
-     - m1_rel_err caught it (0.76 GPIO, 0.92 reset pad, bound 1e-6); signoff fault ``tests/faults/t_arms_swapped.patch`` must fail row gpiov2_m1
-     - the M1 rows guard it; the step gate cannot on nets this fast
+     - A probe on a copy of main at c71efde swapped the two arms of every T branch, which
+       keeps M0 and Ctot and breaks M1. The step gate passed both pads (worst Liao–Dai
+       excess −0.36 ps on the GPIO, 2.3% where t50 > 40 ps), because the 2 ps floor bounds
+       nearly every case on these nets.
+     - high
+     - The M1 rows guard it. m1_rel_err was 0.76 on the GPIO and 0.92 on the reset pad
+       against its bound of 1e-6. The step gate cannot catch it on nets this fast.
+     - Fault ``tests/faults/t_arms_swapped.patch`` fails row gpiov2_m1.
