@@ -1,6 +1,6 @@
 #!/bin/sh
-# Release-1 bench of one pad (architecture section 8): prints the figures of the reduced
-# port nets inside $SIGNOFF_NETLIST, the assembled netlist signoff hands over, against the
-# full extracted networks in build/extract/. Usage: sh benches/nets.sh gpiov2|xres4v2
+# Release-1 figures of one pad: the reduced port nets inside $SIGNOFF_NETLIST, the
+# assembled netlist signoff hands over, against the full extracted networks in
+# build/extract/. Usage: sh benches/nets.sh gpiov2|xres4v2
 set -eu
 exec python3 -m ucpad figures --cell "$1"

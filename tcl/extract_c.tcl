@@ -1,6 +1,5 @@
-# Magic template: C-only extraction of the flat copy (architecture section 3, step 4),
-# the reference capacitance per net. Filled per cell by ucpad.extract.magic: @CELL@ is
-# the kit cell.
+# Magic template: C-only extraction of the flat copy, the reference capacitance of each
+# net. Filled per cell by ucpad.extract.magic: @CELL@ is the kit cell.
 load @CELL@_flat
 select top cell
 extract do capacitance

@@ -1,4 +1,4 @@
-# Magic template: RC extraction of the flat copy (architecture section 3, step 3).
+# Magic template: RC extraction of the flat copy.
 # Filled per cell by ucpad.extract.magic: @CELL@ is the kit cell; @INCLUDE@ is one
 # `extresist include {NET}` line per signal net. In Magic 8.3.629 `extract do resistance`
 # runs the resistance extraction inside `extract all` with the extresist options set at

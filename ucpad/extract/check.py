@@ -1,12 +1,3 @@
-"""Checks of the extracted netlists (architecture section 3; design review, finding K1).
-
-A signal net of the RC netlist is the resistor-connected component that holds its pin's
-node; of the C-only netlist, the pin's node itself. Its total capacitance is defined the
-same way in both: the sum of every capacitor with exactly one end on the net's nodes (a
-capacitor with both ends on the net counts 0). The two totals must agree within
-C_REL_LIMIT.
-"""
-
 from __future__ import annotations
 
 from dataclasses import dataclass, asdict
@@ -15,8 +6,9 @@ from ..netlist import Netlist
 from ..portnet import components
 from ..errors import UcpadError
 
-#: Relative difference allowed between a net's total capacitance in the RC netlist and in
-#: the C-only one (the extraction issue's figure: 5%).
+#: Largest relative difference between a net's total capacitance in the RC netlist and in
+#: the C-only one. Both extractions see the same geometry, so a larger difference means
+#: capacitance was lost or counted twice when the net was split.
 C_REL_LIMIT = 0.05
 
 
@@ -48,7 +40,8 @@ class Components:
 
 
 def total_c(nl: Netlist, nodes) -> float:
-    """Sum of every capacitor of nl with exactly one end in `nodes`, in farad."""
+    """Sum of every capacitor of nl with exactly one end in `nodes`, in farad. A capacitor
+    with both ends on the net stores no charge when the net moves as one, so it counts 0."""
     nodes = set(nodes)
     return sum(c.value for c in nl.caps if (c.a in nodes) != (c.b in nodes))
 
@@ -147,6 +140,9 @@ def net_figures(rc: Netlist, c_only: Netlist, pins: list[str], merges: list[list
                 substrate: str) -> list[NetFigures]:
     """Per signal pin: the RC net's nodes, resistors, terminal nodes and total C, the C-only
     total C of the same net, and their relative difference.
+
+    In the RC netlist a signal net is the resistor-connected component that holds its
+    pin's node, and in the C-only netlist it is the pin's node itself.
 
     merges: groups of pins that are one net (checked against the netlist by the caller);
     in the C-only netlist such a net is the set of its pins' port nodes. substrate: the

@@ -1,25 +1,3 @@
-"""Coupling counted once in Magic's RC netlist (architecture section 3 and 4).
-
-Magic 8.3.629's resistance extraction moves each coupling capacitance of a net it
-splits into grounded capacitors on that net's new nodes (to the substrate node), and
-ext2spice still writes the original coupling capacitor on the net's original node when a
-new node keeps that name. Each coupling capacitance of a signal net is then counted
-twice: measured here on both pads, a signal net's RC total exceeded its C-only total by
-its coupling total to within 0.5% on most nets. The mechanism is described in Magic's
-issue tracker, issue 550, "extresist converts coupling capacitance to substrate
-capacitance and can double-count preserved coupling caps".
-
-The correction keeps Magic's grounded, distributed copy on the signal nets (coupling is
-grounded on port nets, architecture section 4) and removes the original coupling
-capacitors that touch a signal net: each is found by its node pair among the `.ext`
-file's `cap` records and must carry their summed value. Where the other end is a net that
-is not split (an internal net or a well), that end keeps the load as a capacitor of the
-same value to the substrate node (second review of the plan, case 1). A coupling between
-two signal nets is in both nets' grounded copies already. A record whose signal-net node
-exists but has no such capacitor, or a capacitor whose value differs from its records,
-fails the stage.
-"""
-
 from __future__ import annotations
 
 import shlex
@@ -88,7 +66,26 @@ class Correction:
 
 def count_coupling_once(rc: Netlist, couplings: dict[frozenset, float], signal_nodes: set[str],
                         supplies: set[str], substrate: str) -> tuple[Netlist, Correction]:
-    """RC netlist with each signal net's original coupling capacitors removed (see above).
+    """RC netlist with each signal net's coupling capacitance counted once.
+
+    Magic 8.3.629's resistance extraction moves each coupling capacitance of a net it
+    splits into grounded capacitors on that net's new nodes (to the substrate node), and
+    ext2spice still writes the original coupling capacitor on the net's original node when
+    a new node keeps that name. Each coupling capacitance of a signal net is then counted
+    twice. Measured on both pads, a signal net's RC total exceeded its C-only total by its
+    coupling total, to within 0.5% on most nets. Magic's issue tracker describes the
+    mechanism in issue 550, "extresist converts coupling capacitance to substrate
+    capacitance and can double-count preserved coupling caps".
+
+    We keep Magic's grounded, distributed copy on the signal nets, because port nets are
+    modelled with their coupling grounded, and remove the original coupling capacitors that
+    touch a signal net. Each is found by its node pair among the `.ext` file's `cap`
+    records and must carry their summed value. Where the other end is a net that is not
+    split (an internal net or a well), that end keeps the load as a capacitor of the same
+    value to the substrate node. Otherwise the internal net would lose that capacitance when
+    the port net is replaced by its model. A coupling between two signal nets is in both
+    nets' grounded copies already. A record whose signal-net node exists but has no such
+    capacitor, or a capacitor whose value differs from its records, fails the stage.
 
     signal_nodes: every node of every signal net (resistor-connected components of the
     signal pins). supplies: supply pin names (a load there needs no keeping).
