@@ -74,7 +74,7 @@ library sets `.option scale=1.0u` for those sizes.
     xpad amuxbus_a amuxbus_b ... vswitch 0 sky130_fd_io__top_gpiov2
 
 ngspice 45 expands `$PDK_ROOT` in the path and reads a relative include from the deck's
-own folder.
+own folder (here decks/).
 
 Note that ngspice stops on the netlist as it stands ("could not find a valid modelname").
 The ESD clamps `sky130_fd_pr__esd_nfet_g5v0d10v5` (w=5.57, l=0.6), two in the GPIO and four
@@ -86,15 +86,16 @@ clamps have their gate on VSSD and stay off.
 `decks/gpiov2_out_pad.sp` is an example. It holds the supplies at tt (VCCD and VCCHIB
 1.8 V, VDDA, VDDIO, VDDIO_Q and VSWITCH 3.3 V), sets the strong drive mode (DM = 110,
 OE_N low, HLD_H_N and ENABLE_H high), puts 10 pF on PAD and steps OUT from 0 to 1.8 V at
-1 ns. It runs an operating point and an 8 ns transient with KLU on one thread:
+1 ns. It runs an operating point and an 8 ns transient with KLU on one thread. With
+`PDK_ROOT` set and build/ made by `make run`, from the repository root:
 
     mkdir -p build/example
     sed 's/ sky130_fd_pr__esd_nfet_g5v0d10v5 / sky130_fd_pr__nfet_g5v0d10v5 /' \
         build/tt/sky130_fd_io__top_gpiov2.sp > build/example/sky130_fd_io__top_gpiov2.sp
     ngspice -b decks/gpiov2_out_pad.sp
 
-We ran it once on this machine, on the assembled netlist of the build of main at 5cd120c.
-It ran to the end without an error:
+We ran it once on this machine, with the deck as committed in 09ef9cc and the assembled
+netlist that main at 5cd120c built. It ran to the end without an error:
 
 | result | value |
 |---|---|
