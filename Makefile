@@ -1,6 +1,7 @@
 # ucpad-rom: the two commands of the README, and the stages one by one.
 # `make run`: install, then extract, reduce, verify and assemble both pads at tt.
 # `make test`: install, pytest, the chain, then signoff on each configuration.
+# `make reports`: the committed reports/ files from the report.json files in $(BUILD).
 PYTHON ?= python3
 BUILD  ?= build
 CORNER ?= tt
@@ -11,7 +12,7 @@ export OMP_NUM_THREADS = 1
 # ngspice runs at once in `ucpad verify` (default: the cores this process may use)
 JOBS   ?=
 
-.PHONY: install run test pytest extract reduce verify assemble signoff
+.PHONY: install run test pytest extract reduce verify assemble assemble-unproved reports signoff
 
 install:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
@@ -27,6 +28,14 @@ verify:
 	$(PYTHON) -m ucpad --build $(BUILD) verify $(if $(JOBS),--jobs $(JOBS))
 assemble:
 	$(PYTHON) -m ucpad --build $(BUILD) assemble --corner $(CORNER)
+
+# The planted faults of signoff/ports.toml rebuild with this after `make reduce`: the step
+# proof in build/ was run on the unpatched models, so it is left unread.
+assemble-unproved:
+	$(PYTHON) -m ucpad --build $(BUILD) assemble --unproved --corner $(CORNER)
+
+reports:
+	$(PYTHON) -m ucpad --build $(BUILD) report
 
 pytest: install
 	$(PYTHON) -m pytest -q -p no:cacheprovider

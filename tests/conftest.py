@@ -2,13 +2,20 @@ import json
 
 import pytest
 
-from ucpad import assemble, builddir, reduce
+from ucpad import assemble, builddir, record, reduce
 from ucpad.figures import figures
 from ucpad.netlist import read
 from ucpad.portnet import port_nets
 from ucpad.verify import stage
 
 CELL = "sky130_fd_io__top_xres4v2"
+
+
+def seal_extraction(build, folder):
+    """The record that `ucpad extract` would write beside a hand-made extraction."""
+    files = [p for p in folder.iterdir() if p.name != "report.json"]
+    (folder / "report.json").write_text(json.dumps(dict(
+        cell=CELL, record=record.stamp(build, "hand-made extraction", [], folder, files))))
 
 
 @pytest.fixture(scope="session")
@@ -23,6 +30,7 @@ def hand_pad(tmp_path_factory):
         (d / "pins.json").write_text(json.dumps(pins))
         (d / f"{CELL}.rc.spice").write_text(rc)
         (d / f"{CELL}.c.spice").write_text(c_only)
+        seal_extraction(build, d)
         reduce.reduce_cell(build, CELL)
         stage.verify_cell(build, CELL, workers=2, log=lambda line: None)
         nl = read(d / f"{CELL}.rc.spice")

@@ -56,7 +56,7 @@ def test_python_m_ucpad_spef_exits_2(tmp_path):
 
 def test_verify_without_a_reduction_exits_1_naming_the_missing_file(capsys, tmp_path):
     assert cli.main(["--build", str(tmp_path), "verify", "--cell", "xres4v2"]) == 1
-    assert "pins.json is missing" in capsys.readouterr().err
+    assert "report.json is missing: run `ucpad extract` first" in capsys.readouterr().err
 
 
 def test_extract_with_an_unknown_kit_exits_1_naming_it(capsys, tmp_path):

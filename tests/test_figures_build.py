@@ -20,6 +20,7 @@ from conftest import figures_of as run
 from ucpad import builddir
 from ucpad.figures import FigureError, figures
 from ucpad.netlist import NetlistError
+from ucpad.record import StaleError
 from ucpad.verify.stage import VerifyError
 
 CELL = "sky130_fd_io__top_xres4v2"
@@ -393,7 +394,7 @@ def test_missing_c_only_view_fails(build, tmp_path):
     (copy / "extract" / "xres4v2" / f"{CELL}.c.spice").unlink()
     path = tmp_path / f"{CELL}.sp"
     path.write_text(text)
-    with pytest.raises(NetlistError, match=r"\.c\.spice"):
+    with pytest.raises((NetlistError, StaleError), match=r"\.c\.spice"):
         figures(CELL, path, copy)
 
 

@@ -95,6 +95,7 @@ def test_prima_net_at_the_cap_must_be_listed(tmp_path):
 def test_bench_with_no_measured_case_fails(tmp_path, monkeypatch):
     build, _, netlist, pending = make(tmp_path, measured=0)
     monkeypatch.setattr(bench, "PENDING", pending)
+    monkeypatch.setattr(bench, "proved_inputs", lambda *args: None)
     with pytest.raises(bench.BenchError, match="no case"):
         bench.main_steps(CELL, str(netlist), build)
 

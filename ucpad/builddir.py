@@ -12,7 +12,11 @@ from the kit's layout: one record a pin, with its name and class (signal, power,
 from __future__ import annotations
 
 import json
+import os
 import re
+import shutil
+import tempfile
+from contextlib import contextmanager
 from pathlib import Path
 
 from . import kit as kitmod
@@ -20,7 +24,7 @@ from .errors import InputError
 from .netlist import read as read_netlist
 from .portnet import PortNet, port_nets
 
-#: The repository's folder of short committed reports.
+#: The repository's folder of short committed reports (written by `ucpad report` only).
 REPORTS_DIR = Path(__file__).resolve().parents[1] / "reports"
 
 
@@ -48,6 +52,64 @@ def assembled_path(build: Path, cell: str, corner: str) -> Path:
 def rc_netlist_path(build: Path, cell: str) -> Path:
     return extract_dir(build, cell) / f"{cell}.rc.spice"
 
+
+# WHOLE OR NOTHING
+
+def _remove(path: Path) -> None:
+    if path.is_dir() and not path.is_symlink():
+        shutil.rmtree(path)
+    elif path.exists() or path.is_symlink():
+        path.unlink()
+
+
+def _temp_beside(final: Path) -> Path:
+    final.parent.mkdir(parents=True, exist_ok=True)
+    temp = Path(tempfile.mkdtemp(prefix=f".{final.name}.", suffix=".tmp", dir=final.parent))
+    temp.chmod(0o755)
+    return temp
+
+
+@contextmanager
+def fresh_folder(final: Path):
+    """Yield a new folder beside ``final`` (same file system) for a stage to write into.
+    On success it replaces ``final``; on any failure it is removed and so is the old
+    ``final``, so that no later stage reads the output of an earlier run."""
+    final = Path(final)
+    temp = _temp_beside(final)
+    try:
+        yield temp
+    except BaseException:
+        shutil.rmtree(temp, ignore_errors=True)
+        _remove(final)
+        raise
+    _remove(final)
+    os.rename(temp, final)
+
+
+@contextmanager
+def fresh_files(folder: Path, names: list[str]):
+    """As fresh_folder for files that share a folder with other cells' files: yields a
+    new folder to write ``names`` into and moves them into ``folder`` on success. The
+    last name is moved last and removed first, so a record named last never stands
+    beside a half-written set."""
+    folder = Path(folder)
+    temp = _temp_beside(folder / f"{names[0]}.d")
+    try:
+        yield temp
+    except BaseException:
+        shutil.rmtree(temp, ignore_errors=True)
+        for name in reversed(names):
+            _remove(folder / name)
+        raise
+    try:
+        _remove(folder / names[-1])
+        for name in names:
+            os.replace(temp / name, folder / name)
+    finally:
+        shutil.rmtree(temp, ignore_errors=True)
+
+
+# PINS
 
 def pins_by_class(build: Path, cell: str, kit=None) -> dict[str, list[str]]:
     """Pin names by class (signal, power, ground) in kit order, from the extraction's

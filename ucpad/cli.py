@@ -1,9 +1,8 @@
-"""Command line: `ucpad extract|reduce|verify|assemble|figures|steps|cases|all`.
+"""Command line: `ucpad extract|reduce|verify|assemble|all|report|figures|steps|cases`.
 
-Each stage reads files and writes files under --build (default build/); `ucpad all` runs
-extract, reduce, verify and assemble for the default cells at the default corner (tt). The
-stages of later issues (spef, characterize, liberty) are named here and exit with an error
-that names their row on signoff/pending.
+Each stage reads and writes under --build (default build/); `ucpad all` runs extract,
+reduce, verify and assemble for the default cells. The stages of later issues (spef,
+characterize, liberty) exit with an error that names their row on signoff/pending.
 """
 
 from __future__ import annotations
@@ -42,6 +41,14 @@ def main(argv: list[str] | None = None) -> int:
         if "jobs" in options:
             p.add_argument("--jobs", type=int, default=None,
                            help="ngspice runs at once (default: the cores this process may use)")
+        if name == "assemble":
+            p.add_argument("--unproved", action="store_true",
+                           help="do not read the step proof: every port net gets its Liao-Dai "
+                                "model, and the steps bench refuses the netlist")
+    p = sub.add_parser("report", help="write the committed reports/ files from a build")
+    p.add_argument("--cell", action="append", help="cell (short or kit name); repeatable")
+    p.add_argument("--reports", type=Path, default=None,
+                   help="folder to write (default: the repository's reports/)")
     p = sub.add_parser("figures", help="release-1 figures of one pad (the signoff bench)")
     p.add_argument("--cell", required=True)
     p.add_argument("--netlist", default=None, help="default: $SIGNOFF_NETLIST")
@@ -52,6 +59,7 @@ def main(argv: list[str] | None = None) -> int:
     for name in UNBUILT:
         sub.add_parser(name)
     args = ap.parse_args(argv)
+    command = "python3 -m ucpad " + " ".join(sys.argv[1:] if argv is None else argv)
 
     try:
         if args.stage in UNBUILT:
@@ -62,16 +70,20 @@ def main(argv: list[str] | None = None) -> int:
             kitmod.kit(args.kit)
         if args.stage in ("extract", "all"):
             from .extract import main_extract
-            main_extract(_cells(args), args.build, kit=args.kit)
+            main_extract(_cells(args), args.build, kit=args.kit, command=command)
         if args.stage in ("reduce", "all"):
             from .reduce import main_reduce
-            main_reduce(_cells(args), args.build, kit=args.kit)
+            main_reduce(_cells(args), args.build, kit=args.kit, command=command)
         if args.stage in ("verify", "all"):
             from .verify.stage import main_verify
-            main_verify(_cells(args), args.build, args.jobs, kit=args.kit)
+            main_verify(_cells(args), args.build, args.jobs, kit=args.kit, command=command)
         if args.stage in ("assemble", "all"):
             from .assemble import main_assemble
-            main_assemble(_cells(args), args.build, args.corner, kit=args.kit)
+            main_assemble(_cells(args), args.build, args.corner, kit=args.kit,
+                          proof=not getattr(args, "unproved", False), command=command)
+        if args.stage == "report":
+            from .reports import main_report
+            main_report(_cells(args), args.build, args.reports, command=command)
         if args.stage == "figures":
             from .figures import main_figures
             return main_figures(args.cell, args.netlist, args.build)

@@ -45,7 +45,8 @@ from . import kit as kitmod
 from . import mna, prima
 from .netlist import Netlist, read_all
 from .portnet import PortNet
-from .verify.stage import kept_full, prima_orders
+from .record import figures_inputs, read_netlist_record
+from .verify.stage import prima_orders
 from .builddir import (load_port_nets, model_name, rc_netlist_path, reduce_dir,
                        supply_pins)
 from .reduce import prima_psd
@@ -292,7 +293,7 @@ def figures(cell: str, netlist_path: Path, build: Path) -> dict[str, float]:
     nets = load_port_nets(build, cell)
     clamped = clamped_nets(build, cell, nets)
     chosen, alone = prima_orders(build, cell)
-    kept = kept_full(build, cell)
+    kept = figures_inputs(build, cell, netlist_path)
     full = read_netlist(rc_netlist_path(build, cell))
     subs = read_all(netlist_path, positive_r=False)
     if cell not in subs:
@@ -374,6 +375,7 @@ def main_figures(cell: str, netlist: str | None, build: Path) -> int:
     path = Path(given)
     if not path.is_file():
         raise FigureError(f"{cell}: netlist {path} does not exist")
+    read_netlist_record(build, cell, path)
     undefined = []
     for key, val in figures(cell, path, build).items():
         if val is None:

@@ -1,4 +1,4 @@
-"""Magic runs of the extraction stage (architecture section 3; design review, finding K1).
+"""Magic runs of the extraction stage.
 
 The flat copy of a kit pad cell is made by Magic (`tcl/flatten.tcl`) and then edited as
 text: the kit's metal-strap resistor markers become plain metal and the top cell's own
@@ -8,7 +8,8 @@ filled per cell and written into its run folder, where Magic runs it under
 `magic -dnull -noconsole -rcfile .magicrc` with a copy of the kit's magicrc.
 
 A Magic run fails loudly: an exit status other than 0, a death by a signal, or a crash or
-Tcl error line in its log raises ExtractError naming the cell, the run and the cause.
+Tcl error line in its log raises ExtractError naming the cell, the run and the cause, with
+the last lines of the log (the run folder is removed with the failed stage).
 """
 
 from __future__ import annotations
@@ -34,7 +35,7 @@ MAGIC = "magic"
 #: it is drawn on. The sky130A tech file declares `device resistor
 #: sky130_fd_pr__res_generic_m1 rmetal1 *metal1` ... `sky130_fd_pr__res_generic_m5 rm5 *m5`,
 #: with the aliases rmetal1,rm1,rmet1 ... rm5,rmetal5,rmet5. Left as devices, they make
-#: Magic's resistance extraction segfault (design review, finding K1).
+#: Magic's resistance extraction segfault.
 STRAP_TO_METAL = {
     "rmetal1": "metal1", "rm1": "metal1", "rmet1": "metal1",
     "rmetal2": "metal2", "rm2": "metal2", "rmet2": "metal2",
@@ -208,6 +209,12 @@ def log_crash_lines(text: str) -> list[str]:
             if any(mark in line for mark in CRASH_MARKERS)]
 
 
+def log_tail(text: str, lines: int = 3) -> str:
+    """The last non-blank lines of a log, joined by " | "."""
+    kept = [line.strip() for line in text.splitlines() if line.strip()]
+    return " | ".join(kept[-lines:]) or "(empty log)"
+
+
 def run_magic(run_dir: Path, script_text: str, script_name: str, kit: K.Kit, cell: str,
               what: str) -> MagicRun:
     """Write the filled script into run_dir and run Magic on it there.
@@ -240,34 +247,35 @@ def run_magic(run_dir: Path, script_text: str, script_name: str, kit: K.Kit, cel
                    int(usage.ru_maxrss))
     text = log.read_text(encoding="utf-8", errors="replace")
     if proc.returncode < 0:
-        raise ExtractError(f"{cell}: Magic {what} run was killed by signal {-proc.returncode} "
-                           f"(log {log})")
+        raise ExtractError(f"{cell}: Magic {what} run was killed by signal {-proc.returncode}; "
+                           f"log ends: {log_tail(text)}")
     if proc.returncode != 0:
-        raise ExtractError(f"{cell}: Magic {what} run exited with status {proc.returncode} "
-                           f"(log {log})")
+        raise ExtractError(f"{cell}: Magic {what} run exited with status {proc.returncode}; "
+                           f"log ends: {log_tail(text)}")
     crash = log_crash_lines(text)
     if crash:
-        raise ExtractError(f"{cell}: Magic {what} run crashed or stopped: {crash[0]!r} (log {log})")
+        raise ExtractError(f"{cell}: Magic {what} run crashed or stopped: {crash[0]!r}")
     return run
 
 
 def expect_output(path: Path, cell: str, what: str, end: str) -> str:
     """Text of an expected Magic output; ExtractError if it is missing or lacks `end`."""
     if not path.is_file():
-        raise ExtractError(f"{cell}: Magic {what} run wrote no {path.name} ({path})")
+        raise ExtractError(f"{cell}: Magic {what} run wrote no {path.name}")
     text = path.read_text(encoding="utf-8", errors="replace")
     if not re.search(rf"^{re.escape(end)}\s*$", text, re.MULTILINE):
-        raise ExtractError(f"{cell}: Magic {what} output {path} has no '{end}' line (truncated)")
+        raise ExtractError(f"{cell}: Magic {what} output {path.name} has no '{end}' line "
+                           "(truncated)")
     return text
 
 
 def ext_substrate(path: Path, cell: str) -> str:
     """Name of the substrate node in a Magic .ext file (its `substrate "NAME"` line)."""
     if not path.is_file():
-        raise ExtractError(f"{cell}: Magic wrote no {path.name} ({path})")
+        raise ExtractError(f"{cell}: Magic wrote no {path.name}")
     with open(path, encoding="utf-8", errors="replace") as fh:
         for line in fh:
             m = re.match(r'^substrate "([^"]+)"', line)
             if m:
                 return m.group(1)
-    raise ExtractError(f"{cell}: {path} has no substrate line")
+    raise ExtractError(f"{cell}: {path.name} has no substrate line")

@@ -1,25 +1,20 @@
-"""The extraction stage, `ucpad extract` (architecture section 3; design review, finding K1).
+"""The extraction stage, `ucpad extract`.
 
-Per cell, in out_dir (build/extract/<short name>/):
+Per cell, in build/extract/SHORT/:
 
   flat/  Magic flattens the kit cell into CELL_flat.mag (tcl/flatten.tcl).
          The copy is edited as text: strap markers to plain metal, the top cell's own
-         labels put back; the edited copy is out_dir/CELL_flat.mag.
+         labels put back; the edited copy is CELL_flat.mag.
   rc/    RC extraction of the copy, every signal net named in `extresist include`
          (tcl/extract_rc.tcl): CELL.rc.spice.
   c/     C-only extraction of the copy (tcl/extract_c.tcl): CELL.c.spice.
 
-The checks of architecture section 3 (Magic's exit and log, outputs, net count, device
-counts, ports, merges, per-net total capacitance) then run; any failure raises
-ExtractError naming the cell and the cause, writes what was measured to failed.json, and
-leaves no report.json, pins.json or netlist at the top of out_dir, so no later stage reads
-a failed extraction. On success the two netlists are moved to out_dir, and report.json and
-pins.json are written there.
+The stage works in a new folder beside build/extract/SHORT/ and puts it in place only
+when every Magic run and check passed. A failure raises ExtractError naming the cell and
+the cause, and leaves no folder of the cell at all.
 
 The GPIO's signal nets are extracted in one RC run, its PAD net named by the label
-PAD_A_NOESD_H (kit.INCLUDE_BY_OTHER_LABEL): the architecture's plan of two runs (every
-net but PAD, then PAD alone) was replaced by one run when that was found to extract all
-28 names.
+PAD_A_NOESD_H (kit.INCLUDE_BY_OTHER_LABEL), because that one run extracts all 28 names.
 """
 
 from __future__ import annotations
@@ -33,36 +28,26 @@ from pathlib import Path
 
 from .. import kit as K
 from .. import netlist as N
+from .. import record
+from ..builddir import fresh_folder
 from . import check as CK
 from . import coupling as CP
 from . import magic as MG
 from .magic import ExtractError
 
-#: Budgets of architecture section 11 for the extraction of one pad; reported, not enforced.
+#: Budgets for the extraction of one pad; reported, not enforced.
 BUDGET_WALL_S = 300.0
 BUDGET_RSS_MB = 4096.0
 
-#: The repository's folder of short committed reports.
-REPORTS_DIR = Path(__file__).resolve().parents[2] / "reports"
-
-_OWNED = ("flat", "rc", "c", "report.json", "pins.json", "failed.json")
-
-
-def _clear(out_dir: Path, cell: str) -> None:
-    """Remove this stage's earlier outputs in out_dir (only the names it writes)."""
-    names = list(_OWNED) + [f"{cell}.rc.spice", f"{cell}.rc.magic.spice", f"{cell}.c.spice",
-                             f"{cell}_flat.mag"]
-    for name in names:
-        p = out_dir / name
-        if p.is_dir() and not p.is_symlink():
-            shutil.rmtree(p)
-        elif p.exists() or p.is_symlink():
-            p.unlink()
+STEP_NAMES = {"flatten": "flatten", "rc": "RC run", "c": "C-only run"}
 
 
 def peak_rss_mb(runs) -> float:
-    """The greatest peak RSS of the given Magic runs, in MB (0 for none)."""
-    return max((r.peak_rss_kb for r in runs), default=0) / 1024.0
+    """The greatest peak RSS of the given Magic runs, in MB."""
+    peaks = [r.peak_rss_kb for r in runs]
+    if not peaks:
+        raise ExtractError("no Magic run to take a peak memory figure from")
+    return max(peaks) / 1024.0
 
 
 def _read(path: Path, cell: str, subckt: str, what: str) -> N.Netlist:
@@ -78,17 +63,34 @@ def _resolve_kit(kit) -> K.Kit:
     return K.kit(kit)
 
 
-def extract(cell: str, out_dir, kit=None) -> dict:
+def extract(cell: str, out_dir, kit=None, command: str | None = None, log=print) -> dict:
     """Extract one kit pad cell into out_dir; return the report (also out_dir/report.json).
 
     cell: the kit cell name (or its short name); kit: a Kit, a kit name or None for the
     default kit. Raises KitError for an unknown kit or cell, ExtractError for a failed
-    Magic run or check. A failure after the flat copy was made writes what was measured,
-    with the error, to out_dir/failed.json (never report.json) before raising.
+    Magic run or check; either way out_dir is gone afterwards.
     """
-    t_stage = time.monotonic()
     k = _resolve_kit(kit)
     cell = K.cell_name(cell)
+    out_dir = Path(out_dir)
+    command = command or f"ucpad extract --cell {K.short_name(cell)}"
+    with fresh_folder(out_dir) as work:
+        report = _extract(cell, work, k, log)
+
+        # paths as they will be once the folder is in place
+        text = json.dumps(report, indent=1).replace(str(work), str(out_dir))
+        report = json.loads(text)
+        report["record"] = record.stamp(out_dir.parent.parent, command,
+                                        [k.cell_mag(cell), k.magicrc], work,
+                                        record.files_under(work))
+        (work / "report.json").write_text(json.dumps(report, indent=1) + "\n",
+                                          encoding="utf-8")
+    log(f"extract {K.short_name(cell)}: wrote {out_dir}")
+    return report
+
+
+def _extract(cell: str, out_dir: Path, k: K.Kit, log) -> dict:
+    t_stage = time.monotonic()
     short = K.short_name(cell)
     kit_mag = k.cell_mag(cell)
     kit_text = kit_mag.read_text(encoding="utf-8", errors="replace")
@@ -100,9 +102,6 @@ def extract(cell: str, out_dir, kit=None) -> dict:
     include = MG.include_names(cell, pins)
     flat = f"{cell}_flat"
 
-    out_dir = Path(out_dir)
-    out_dir.mkdir(parents=True, exist_ok=True)
-    _clear(out_dir, cell)
     runs: dict[str, MG.MagicRun] = {}
     report: dict = {
         "status": "failed",
@@ -133,19 +132,15 @@ def extract(cell: str, out_dir, kit=None) -> dict:
             "met": wall <= BUDGET_WALL_S and peak <= BUDGET_RSS_MB,
         }
 
-    def fail(message: str):
-        report["error"] = message
-        report["runs"] = {name: r.as_dict() for name, r in runs.items()}
-        report["budget"] = budget()
-        (out_dir / "failed.json").write_text(json.dumps(report, indent=1) + "\n",
-                                             encoding="utf-8")
-        raise ExtractError(message)
+    def magic(name: str, run_dir: Path, script: str, script_name: str, what: str) -> None:
+        runs[name] = MG.run_magic(run_dir, script, script_name, k, cell, what)
+        log(f"extract {short}: {STEP_NAMES[name]} {runs[name].wall_s:.1f} s")
 
     # 1. flat copy
     d_flat = out_dir / "flat"
     script = MG.fill(MG.TCL_DIR / "flatten.tcl",
                      {"CELL": cell, "MAG": str(kit_mag.with_suffix(""))})
-    runs["flatten"] = MG.run_magic(d_flat, script, "flatten.tcl", k, cell, "flatten")
+    magic("flatten", d_flat, script, "flatten.tcl", "flatten")
     flat_text = MG.expect_output(d_flat / f"{flat}.mag", cell, "flatten", "<< end >>")
     flat_text, straps = MG.straps_to_metal(flat_text)
     flat_text = MG.put_top_labels(flat_text, kit_text, cell)
@@ -161,39 +156,30 @@ def extract(cell: str, out_dir, kit=None) -> dict:
         shutil.copyfile(edited, d / f"{flat}.mag")
     lines = "\n".join(f"extresist include {MG.tcl_word(n)}" for n in include)
     script = MG.fill(MG.TCL_DIR / "extract_rc.tcl", {"CELL": cell, "INCLUDE": lines})
-    try:
-        runs["rc"] = MG.run_magic(d_rc, script, "extract_rc.tcl", k, cell, "RC extraction")
-        script = MG.fill(MG.TCL_DIR / "extract_c.tcl", {"CELL": cell})
-        runs["c"] = MG.run_magic(d_c, script, "extract_c.tcl", k, cell, "C-only extraction")
-    except ExtractError as exc:
-        fail(str(exc))
+    magic("rc", d_rc, script, "extract_rc.tcl", "RC extraction")
+    script = MG.fill(MG.TCL_DIR / "extract_c.tcl", {"CELL": cell})
+    magic("c", d_c, script, "extract_c.tcl", "C-only extraction")
 
     # 4. checks
     rc_path, c_path = d_rc / f"{cell}.rc.spice", d_c / f"{cell}.c.spice"
-    try:
-        MG.expect_output(rc_path, cell, "RC extraction", ".ends")
-        MG.expect_output(c_path, cell, "C-only extraction", ".ends")
-        substrate = MG.ext_substrate(d_c / f"{flat}.ext", cell)
-    except ExtractError as exc:
-        fail(str(exc))
+    MG.expect_output(rc_path, cell, "RC extraction", ".ends")
+    MG.expect_output(c_path, cell, "C-only extraction", ".ends")
+    substrate = MG.ext_substrate(d_c / f"{flat}.ext", cell)
     rc_log = Path(runs["rc"].log).read_text(encoding="utf-8", errors="replace")
     c_log = Path(runs["c"].log).read_text(encoding="utf-8", errors="replace")
     version = MG.log_version(rc_log)
     if version is None:
-        fail(f"{cell}: RC extraction log {runs['rc'].log} has no 'Magic X revision Y' line")
+        raise ExtractError(f"{cell}: the RC extraction log has no 'Magic X revision Y' line")
     report["magic_version"] = version
     extracted = MG.log_nets_extracted(rc_log)
     if extracted is None:
-        fail(f"{cell}: RC extraction log {runs['rc'].log} has no 'Nets extracted:' line")
+        raise ExtractError(f"{cell}: the RC extraction log has no 'Nets extracted:' line")
     report["nets_extracted"] = extracted
     if extracted < len(include):
-        fail(f"{cell}: Magic extracted {extracted} nets of the {len(include)} asked for "
-             f"(log {runs['rc'].log})")
-    try:
-        rc = _read(rc_path, cell, flat, "RC")
-        c_only = _read(c_path, cell, flat, "C-only")
-    except ExtractError as exc:
-        fail(str(exc))
+        raise ExtractError(f"{cell}: Magic extracted {extracted} nets of the {len(include)} "
+                           "asked for")
+    rc = _read(rc_path, cell, flat, "RC")
+    c_only = _read(c_path, cell, flat, "C-only")
     report["netlists"] = {
         "rc": {"path": str(rc_path), "subckt": rc.name, "devices": len(rc.devices),
                "res": len(rc.res), "caps": len(rc.caps)},
@@ -201,12 +187,12 @@ def extract(cell: str, out_dir, kit=None) -> dict:
               "res": len(c_only.res), "caps": len(c_only.caps)},
     }
     if len(rc.devices) != len(c_only.devices):
-        fail(f"{cell}: device count differs: RC netlist {len(rc.devices)}, "
-             f"C-only netlist {len(c_only.devices)}")
+        raise ExtractError(f"{cell}: device count differs: RC netlist {len(rc.devices)}, "
+                           f"C-only netlist {len(c_only.devices)}")
     missing = CK.missing_ports(rc, signal)
     if missing:
-        fail(f"{cell}: signal pins missing from the RC netlist's subckt ports: "
-             f"{', '.join(missing)}")
+        raise ExtractError(f"{cell}: signal pins missing from the RC netlist's subckt "
+                           f"ports: {', '.join(missing)}")
     comp = CK.Components(rc)
     shorted = MG.log_shorted_ports(rc_log)
     report["shorted_ports_log"] = [list(p) for p in shorted]
@@ -215,10 +201,11 @@ def extract(cell: str, out_dir, kit=None) -> dict:
     merges_c = CK.merges_from_log(MG.log_shorted_ports(c_log), signal)
     report["merges"] = merges
     if merges != merges_log:
-        fail(f"{cell}: net merges disagree: RC netlist {merges}, RC log's shorted-port "
-             f"warnings {merges_log}")
+        raise ExtractError(f"{cell}: net merges disagree: RC netlist {merges}, RC log's "
+                           f"shorted-port warnings {merges_log}")
     if merges_c != merges_log:
-        fail(f"{cell}: net merges disagree: RC log {merges_log}, C-only log {merges_c}")
+        raise ExtractError(f"{cell}: net merges disagree: RC log {merges_log}, C-only log "
+                           f"{merges_c}")
 
     # 5. coupling counted once (Magic issue 550, see coupling.py), then per-net total
     #    capacitance, RC against C-only
@@ -230,7 +217,7 @@ def extract(cell: str, out_dir, kit=None) -> dict:
         couplings = CP.ext_couplings(d_rc / f"{flat}.ext")
         rc, fix = CP.count_coupling_once(rc, couplings, signal_nodes, supplies, substrate)
     except CP.CouplingError as exc:
-        fail(f"{cell}: {exc}")
+        raise ExtractError(f"{cell}: {exc}") from None
     report["coupling_once"] = {
         "why": "Magic issue 550: resistance extraction grounds each coupling capacitance on "
                "the split net's nodes and ext2spice keeps the original coupling capacitor",
@@ -240,14 +227,15 @@ def extract(cell: str, out_dir, kit=None) -> dict:
     try:
         figs = CK.net_figures(rc, c_only, signal, merges, substrate)
     except CK.CheckError as exc:
-        fail(f"{cell}: {exc}")
+        raise ExtractError(f"{cell}: {exc}") from None
     report["substrate_node"] = substrate
     report["nets"] = [f.as_dict() for f in figs]
     bad = CK.over_limit(figs)
     if bad:
         what = ", ".join(f"{f.pin} {100 * f.rel_diff:+.2f}%" for f in bad)
-        fail(f"{cell}: total capacitance of {len(bad)} of {len(figs)} signal nets differs "
-             f"from the C-only netlist by more than {100 * CK.C_REL_LIMIT:g}%: {what}")
+        raise ExtractError(f"{cell}: total capacitance of {len(bad)} of {len(figs)} signal "
+                           f"nets differs from the C-only netlist by more than "
+                           f"{100 * CK.C_REL_LIMIT:g}%: {what}")
 
     # 6. outputs and report
     final_rc, final_c = out_dir / rc_path.name, out_dir / c_path.name
@@ -267,7 +255,6 @@ def extract(cell: str, out_dir, kit=None) -> dict:
     (out_dir / "pins.json").write_text(json.dumps(
         [{"name": p.name, "index": p.index, "class": p.klass, "direction": p.direction}
          for p in pins], indent=1) + "\n", encoding="utf-8")
-    (out_dir / "report.json").write_text(json.dumps(report, indent=1) + "\n", encoding="utf-8")
     return report
 
 
@@ -275,16 +262,10 @@ def _fmt_c(f: float) -> str:
     return f"{f * 1e15:.3f}"
 
 
-def markdown(report: dict, command: str) -> str:
-    """The short committed report of one pad's extraction, passed or failed."""
+def markdown(report: dict, origin: str) -> str:
+    """The short committed report of one pad's extraction; origin is its first line."""
     r = report
-    lines = [
-        f"<!-- Generated by `{command}` (ucpad.extract.stage.markdown); do not edit. -->",
-        f"# Extraction of {r['cell']}",
-        "",
-    ]
-    if r.get("status") != "passed":
-        lines += [f"**Stage failed**: {r.get('error', 'no error recorded')}", ""]
+    lines = [origin, f"# Extraction of {r['cell']}", ""]
     other = r.get("include_by_other_label") or {}
     lines += [
         f"Magic {r.get('magic_version', '(version not read)')}, kit {r['kit']}, run as "
@@ -305,7 +286,7 @@ def markdown(report: dict, command: str) -> str:
     b = r.get("budget")
     if b:
         lines.append(
-            f"Budget (architecture section 11): stage wall {b['stage_wall_s']:.1f} s "
+            f"Budget: stage wall {b['stage_wall_s']:.1f} s "
             f"(Magic {b['magic_wall_s']:.1f} s) against {b['limit_wall_s']:.0f} s; Magic peak "
             f"{b['magic_peak_rss_mb']:.0f} MB against {b['limit_rss_mb']:.0f} MB: "
             + ("met." if b["met"] else "**missed**."))
@@ -369,30 +350,20 @@ def markdown(report: dict, command: str) -> str:
     return "\n".join(lines) + "\n"
 
 
-def main_extract(cells: list[str], build: Path, reports: Path | None = None,
-                 kit=None, command: str | None = None) -> list[dict]:
-    """Run the stage for each cell into build/extract/<short name>/ and write the short
-    report reports/extract_<short name>.md, for a failed cell too (from failed.json).
-    Every cell is run; if any failed, ExtractError names each failure after the last."""
+def main_extract(cells: list[str], build: Path, kit=None, command: str | None = None,
+                 log=print) -> list[dict]:
+    """Run the stage for each cell into build/extract/SHORT/. Every cell is run; if any
+    failed, ExtractError names each failure after the last."""
     build = Path(build)
-    reports = REPORTS_DIR if reports is None else Path(reports)
     out, errors = [], []
     for name in cells:
         cell = K.cell_name(name)
         short = K.short_name(cell)
-        out_dir = build / "extract" / short
         cmd = command or f"ucpad --build {build} extract --cell {short}"
         try:
-            rep = extract(cell, out_dir, kit)
+            out.append(extract(cell, build / "extract" / short, kit, cmd, log))
         except ExtractError as exc:
             errors.append(str(exc))
-            failed = out_dir / "failed.json"
-            if not failed.is_file():
-                continue
-            rep = json.loads(failed.read_text(encoding="utf-8"))
-        reports.mkdir(parents=True, exist_ok=True)
-        (reports / f"extract_{short}.md").write_text(markdown(rep, cmd), encoding="utf-8")
-        out.append(rep)
     if errors:
         raise ExtractError("; ".join(errors))
     return out
@@ -404,11 +375,8 @@ def main(argv: list[str] | None = None) -> int:
     argv = list(sys.argv[1:] if argv is None else argv)
     cells = argv or list(K.DEFAULT_CELLS)
     try:
-        for rep in main_extract(cells, Path("build"),
-                                command="python3 -m ucpad.extract " + " ".join(cells)):
-            print(f"{rep['cell']}: {rep['netlists']['rc']['devices']} devices, "
-                  f"{rep['netlists']['rc']['res']} R, {rep['netlists']['rc']['caps']} C, "
-                  f"{rep['budget']['stage_wall_s']:.1f} s")
+        main_extract(cells, Path("build"),
+                     command="python3 -m ucpad.extract " + " ".join(argv))
     except (ExtractError, K.KitError) as exc:
         print(f"ucpad extract: {exc}", file=sys.stderr)
         return 1

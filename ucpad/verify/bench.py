@@ -11,6 +11,7 @@ from ..builddir import model_name, reduce_dir
 from . import stage
 from .stage import sha256
 from ..errors import UcpadError
+from ..record import proved_inputs
 
 PENDING = Path("signoff/pending")
 
@@ -111,6 +112,7 @@ def main_steps(cell: str, netlist: str | None, build: Path) -> int:
     given = netlist or os.environ.get("SIGNOFF_NETLIST") or ""
     if not given or not Path(given).is_file():
         raise BenchError(f"{cell}: no netlist to judge ({given or 'give --netlist or set SIGNOFF_NETLIST'})")
+    proved_inputs(Path(build), cell, Path(given))
     rep = read_report(Path(build), cell)
     values = figures(rep, Path(given), Path(build), PENDING)
     undefined = [k for k, v in values.items() if v is None]

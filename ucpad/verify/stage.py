@@ -12,12 +12,12 @@ from pathlib import Path
 import numpy as np
 
 from .. import kit as kitmod
-from .. import mna, prima
+from .. import mna, prima, record
 from ..elmore import elmore
 from ..netlist import read as read_netlist
 from ..portnet import PortNet
-from ..builddir import (load_port_nets, model_name, pins_by_class, rc_netlist_path,
-                        reduce_dir, verify_dir, REPORTS_DIR)
+from ..builddir import (fresh_folder, load_port_nets, model_name, pins_by_class,
+                        rc_netlist_path, reduce_dir, verify_dir)
 from . import gate
 from .deck import Case, deck_text
 from .drive import Drive, device_roles, drives
@@ -69,6 +69,13 @@ def read_report(build: Path, cell: str) -> dict:
     if missing or bad:
         raise VerifyError(f"{path}: not a step-proof report (missing {missing}, bad {bad})")
     return rep
+
+
+def read_checked(build: Path, cell: str) -> dict:
+    """The step proof's report, after checking that the extraction and the Liao-Dai
+    models it was run on are still the ones on disk."""
+    record.read_stage(build, verify_dir(build, cell))
+    return read_report(build, cell)
 
 
 def kept_full(build: Path, cell: str) -> set[str]:
@@ -334,21 +341,51 @@ def plan(nets: list[Net], previous: dict | None) -> dict:
     return out
 
 
-def verify_cell(build: Path, cell: str, workers: int, log=print, kit=None) -> dict:
+def reduction_inputs(build: Path, cell: str) -> list[Path]:
+    """The extraction's and the reduction's files that the proof reads, each checked
+    against the record of the stage that wrote it."""
+    from ..reduce import extraction_inputs
+    extracted = extraction_inputs(build, cell)
+    folder = reduce_dir(build, cell)
+    report = record.read_stage(build, folder)
+    models = [folder / name for name in report["record"]["outputs"]]
+    record.check_outputs(folder / "report.json", report, models)
+    return extracted + models
+
+
+def verify_cell(build: Path, cell: str, workers: int, log=print, kit=None,
+                command: str | None = None) -> dict:
     t0 = time.perf_counter()
     build = Path(build)
-    out = verify_dir(build, cell)
-    runs = out / "runs"
-    nets, alone = load_nets(build, cell, kit)
-    log(f"verify {cell}: {len(nets)} nets with far ports, {len(alone)} without "
-        f"({', '.join(alone) or 'none'}), {workers} workers")
+    final = verify_dir(build, cell)
+    command = command or f"ucpad verify --cell {kitmod.short_name(cell)}"
 
+    # the last run's seconds a session, read before its folder goes
     previous = None
     if report_path(build, cell).is_file():
         try:
             previous = json.loads(report_path(build, cell).read_text())
         except ValueError:
             previous = None
+
+    with fresh_folder(final) as out:
+        report = _verify(build, cell, out, workers, log, kit, previous, t0)
+        text = json.dumps(report, indent=1).replace(str(out), str(final))
+        report = json.loads(text)
+        report["record"] = record.stamp(build, command, report.pop("inputs"), out,
+                                        record.files_under(out))
+        (out / "report.json").write_text(json.dumps(report, indent=1))
+    return report
+
+
+def _verify(build: Path, cell: str, out: Path, workers: int, log, kit, previous,
+            t0: float) -> dict:
+    runs = out / "runs"
+    inputs = reduction_inputs(build, cell)
+    nets, alone = load_nets(build, cell, kit)
+    log(f"verify {cell}: {len(nets)} nets with far ports, {len(alone)} without "
+        f"({', '.join(alone) or 'none'}), {workers} workers")
+
     counted = plan(nets, previous)
     total = [r["seconds"] for r in counted.values()]
     log(f"  to run: {sum(r['decks'] for r in counted.values())} sessions, "
@@ -392,8 +429,8 @@ def verify_cell(build: Path, cell: str, workers: int, log=print, kit=None) -> di
         terminals={n.name: n.net.n_terminals for n in nets},
         drives={n.name: [dict(name=d.name, driver=len(d.driver), far=len(d.far))
                          for d in n.drives] for n in nets},
-        plan=counted, cost=cost, workers=workers, seconds=time.perf_counter() - t0, rows=rows)
-    report_path(build, cell).write_text(json.dumps(report, indent=1))
+        plan=counted, cost=cost, workers=workers, seconds=time.perf_counter() - t0, rows=rows,
+        inputs=[str(p) for p in inputs])
     return report
 
 
@@ -404,18 +441,17 @@ def workers_default() -> int:
         return os.cpu_count() or 1
 
 
-def main_verify(cells: list[str], build: Path, workers: int | None = None,
-                reports: Path | None = REPORTS_DIR, kit=None) -> list[dict]:
-    from .report import write_reports
+def main_verify(cells: list[str], build: Path, workers: int | None = None, kit=None,
+                command: str | None = None, log=print) -> list[dict]:
     workers = workers or workers_default()
     out = []
     for c in cells:
         cell = kitmod.cell_name(c)
-        rep = verify_cell(Path(build), cell, workers, kit=kit)
+        cmd = command or f"ucpad --build {build} verify --cell {kitmod.short_name(cell)}"
+        rep = verify_cell(Path(build), cell, workers, log=log, kit=kit, command=cmd)
         f = rep["figures"]
-        print(f"verify {cell}: {f['cases']} held-out cases, {f['unmeasured']} unmeasured, "
-              f"{len(f['ld_misses'])} Liao-Dai misses, {rep['seconds']:.1f} s")
-        if reports is not None:
-            write_reports(rep, Path(reports))
+        log(f"verify {kitmod.short_name(cell)}: {f['cases']} held-out cases, "
+            f"{f['unmeasured']} unmeasured, {len(f['ld_misses'])} Liao-Dai misses, "
+            f"{rep['seconds']:.1f} s, wrote {verify_dir(build, cell)}")
         out.append(rep)
     return out

@@ -1,0 +1,206 @@
+"""What each stage read and wrote, by SHA-256, and the checks of a later reader.
+
+Every stage's report.json holds a "record": the command, the commit of the code, the hash
+of each input file (keyed by its path under the build folder, or by its absolute path for a
+kit file) and of each file the stage wrote (keyed by its path inside the stage's folder).
+The assembled netlist CELL.sp has its record in CELL.json beside it.
+"""
+
+from __future__ import annotations
+
+import hashlib
+import json
+import subprocess
+from pathlib import Path
+
+from .errors import InputError
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+class StaleError(InputError):
+    """A file that does not match the record of the stage that wrote or read it."""
+
+
+def sha256_file(path: Path) -> str:
+    digest = hashlib.sha256()
+    with open(path, "rb") as fh:
+        for block in iter(lambda: fh.read(1 << 20), b""):
+            digest.update(block)
+    return digest.hexdigest()
+
+
+def code_commit() -> str:
+    """HEAD of the checkout that holds this code, marked "+dirty" when tracked files
+    differ from it; "unknown" outside a git checkout or without git."""
+    try:
+        head = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "HEAD"],
+                              capture_output=True, text=True, timeout=30)
+        if head.returncode != 0:
+            return "unknown"
+        status = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain",
+                                 "--untracked-files=no"],
+                                capture_output=True, text=True, timeout=30)
+    except (OSError, subprocess.SubprocessError):
+        return "unknown"
+    commit = head.stdout.strip() or "unknown"
+    if status.returncode != 0:
+        return commit + "+status-unknown"
+    return commit + ("+dirty" if status.stdout.strip() else "")
+
+
+def input_key(build: Path, path: Path) -> str:
+    """A build file by its path under the build folder, so that a copied build folder
+    still checks; any other file by its absolute path."""
+    path = Path(path).resolve()
+    try:
+        return path.relative_to(Path(build).resolve()).as_posix()
+    except ValueError:
+        return str(path)
+
+
+def input_path(build: Path, key: str) -> Path:
+    return Path(key) if Path(key).is_absolute() else Path(build) / key
+
+
+def stamp(build: Path, command: str, inputs, folder: Path, outputs) -> dict:
+    """The record of one stage run; outputs are files inside ``folder``."""
+    folder = Path(folder)
+    return dict(
+        command=command,
+        commit=code_commit(),
+        inputs={input_key(build, p): sha256_file(p) for p in inputs},
+        outputs={Path(p).relative_to(folder).as_posix(): sha256_file(p)
+                 for p in sorted(outputs)},
+    )
+
+
+def files_under(folder: Path, leave_out=()) -> list[Path]:
+    return [p for p in sorted(Path(folder).rglob("*"))
+            if p.is_file() and p.name not in leave_out]
+
+
+# CHECKS OF A READER
+
+def load(path: Path) -> dict:
+    """A report.json (or a netlist's record) with its record; missing, garbled or
+    unrecorded fails naming the file."""
+    path = Path(path)
+    if not path.is_file():
+        stage = path.parent.parent.name
+        hint = f"`ucpad {stage}`" if stage in ("extract", "reduce", "verify") else "its stage"
+        raise StaleError(f"{path} is missing: run {hint} first")
+    try:
+        report = json.loads(path.read_text())
+    except (UnicodeDecodeError, ValueError) as exc:
+        raise StaleError(f"{path}: not valid JSON: {exc}") from None
+    rec = report.get("record") if isinstance(report, dict) else None
+    if (not isinstance(rec, dict) or not isinstance(rec.get("inputs"), dict)
+            or not isinstance(rec.get("outputs"), dict)):
+        raise StaleError(f"{path} holds no record of the stage's inputs and outputs: "
+                         "run the stage again")
+    return report
+
+
+def check_inputs(build: Path, path: Path, report: dict, only: str | None = None) -> None:
+    """Each input the record names is on disk with its recorded hash (only: the keys that
+    begin with this folder)."""
+    for key, digest in report["record"]["inputs"].items():
+        if only is not None and not key.startswith(only):
+            continue
+        file = input_path(build, key)
+        if not file.is_file():
+            raise StaleError(f"{file} is missing, and {path} was made from it")
+        if sha256_file(file) != digest:
+            raise StaleError(f"stale output: {path} was made from another {file}")
+
+
+def check_outputs(path: Path, report: dict, files) -> None:
+    """Each of ``files`` is one the record's stage wrote, unchanged."""
+    folder = Path(path).parent
+    outputs = report["record"]["outputs"]
+    for file in files:
+        file = Path(file)
+        try:
+            name = file.resolve().relative_to(folder.resolve()).as_posix()
+        except ValueError:
+            name = file.name
+        if name not in outputs:
+            raise StaleError(f"{file} is not among the files that {path} records")
+        if not file.is_file():
+            raise StaleError(f"{file} is missing, though {path} records it")
+        if sha256_file(file) != outputs[name]:
+            raise StaleError(f"stale output: {file} is not the file that {path} records")
+
+
+def read_stage(build: Path, folder: Path, files=()) -> dict:
+    """The report.json of a stage's folder, after checking that ``files`` are as it
+    wrote them and that its own inputs are unchanged."""
+    path = Path(folder) / "report.json"
+    report = load(path)
+    check_outputs(path, report, files)
+    check_inputs(build, path, report)
+    return report
+
+
+def netlist_record_path(netlist: Path) -> Path:
+    return Path(netlist).with_suffix(".json")
+
+
+def read_netlist_record(build: Path, cell: str, netlist: Path) -> dict:
+    """The record of the assembled netlist that defines ``cell`` in ``netlist`` (itself or
+    a file it includes, as a bench's wrapper does), after checking that netlist and every
+    file it was assembled from."""
+    from .netlist import read_all
+    subs = read_all(netlist, positive_r=False)
+    if cell not in subs:
+        raise StaleError(f"{netlist} has no .subckt {cell}")
+    assembled = Path(subs[cell].path)
+    path = netlist_record_path(assembled)
+    if not path.is_file():
+        raise StaleError(f"{assembled} has no record {path.name} beside it: judge a netlist "
+                         "written by `ucpad assemble`")
+    record = load(path)
+    check_outputs(path, record, [assembled])
+    check_inputs(build, path, record)
+    return record
+
+
+# CHECKS OF THE BENCHES
+
+def figures_inputs(build: Path, cell: str, netlist: Path) -> set[str]:
+    """Check every build file the release-1 figures read against the record of the stage
+    that wrote it, and the assembled netlist against its own record where it has one.
+    Returns the port nets that keep their extracted RC in that netlist."""
+    from .builddir import extract_dir, rc_netlist_path, reduce_dir, verify_dir
+    from .netlist import read_all
+    from .verify.stage import kept_full, read_checked
+
+    build = Path(build)
+    folder = extract_dir(build, cell)
+    rc = rc_netlist_path(build, cell)
+    read_stage(build, folder, [rc, folder / "pins.json", rc.with_name(f"{cell}.c.spice")])
+    read_stage(build, reduce_dir(build, cell))
+
+    # PRIMA's orders are chosen on the full networks alone, so a new reduction leaves them
+    # good: only the extraction the proof ran on must be the one on disk.
+    proof = verify_dir(build, cell) / "report.json"
+    check_inputs(build, proof, load(proof), only=folder.relative_to(build).as_posix() + "/")
+
+    subs = read_all(netlist, positive_r=False)
+    if cell in subs and netlist_record_path(subs[cell].path).is_file():
+        return set(read_netlist_record(build, cell, netlist)["kept_full"])
+    read_checked(build, cell)
+    return kept_full(build, cell)
+
+
+def proved_inputs(build: Path, cell: str, netlist: Path) -> dict:
+    """The step proof's report behind an assembled netlist that read it, with both
+    checked; a netlist assembled without the proof is refused."""
+    from .verify.stage import read_checked
+
+    sealed = read_netlist_record(build, cell, netlist)
+    if sealed.get("proof") != "read":
+        raise StaleError(f"{netlist}: {cell} was assembled without the step proof "
+                         "(`ucpad assemble --unproved`), so its models are unproved")
+    return read_checked(build, cell)
