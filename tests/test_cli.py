@@ -1,5 +1,4 @@
-"""Tests of the command line (architecture section 2): exit codes and the names that its
-error messages carry."""
+"""Tests of the command line: exit codes, options and the names its error messages carry."""
 
 from __future__ import annotations
 
@@ -89,3 +88,55 @@ def test_bench_with_no_netlist_at_all_exits_1(capsys, tmp_path, monkeypatch, ben
 def test_figures_with_an_unknown_cell_fails_naming_it(capsys, tmp_path):
     assert cli.main(["--build", str(tmp_path), "figures", "--cell", "nocell"]) != 0
     assert "nocell" in capsys.readouterr().err
+
+
+def test_project_error_is_one_line_and_exit_1(capsys, tmp_path):
+    assert cli.main(["--build", str(tmp_path), "reduce", "--cell", "xres4v2"]) == 1
+    err = capsys.readouterr().err
+    assert len(err.splitlines()) == 1
+    assert err.startswith("ucpad reduce: StaleError: ") and "Traceback" not in err
+
+
+def test_any_other_exception_keeps_its_traceback(tmp_path, monkeypatch):
+    from ucpad import reduce
+
+    def broken(*args, **kwargs):
+        raise RuntimeError("a defect of the code")
+    monkeypatch.setattr(reduce, "main_reduce", broken)
+    with pytest.raises(RuntimeError, match="a defect of the code"):
+        cli.main(["--build", str(tmp_path), "reduce", "--cell", "xres4v2"])
+
+
+def test_python_m_ucpad_prints_the_traceback_of_a_defect(tmp_path):
+    """Run as the user runs it: the interpreter prints the traceback and exits 1."""
+    env = dict(os.environ, OPENBLAS_NUM_THREADS="1", PYTHONPATH=str(ROOT))
+    code = ("import sys; from ucpad import cli, reduce\n"
+            "def broken(*a, **k): raise RuntimeError('a defect of the code')\n"
+            "reduce.main_reduce = broken\n"
+            "sys.exit(cli.main(['--build', sys.argv[1], 'reduce']))\n")
+    run = subprocess.run([sys.executable, "-c", code, str(tmp_path)], cwd=tmp_path, env=env,
+                         capture_output=True, text=True, timeout=60)
+    assert run.returncode == 1
+    assert "Traceback (most recent call last)" in run.stderr
+    assert "RuntimeError: a defect of the code" in run.stderr
+
+
+@pytest.mark.parametrize("stage", ["extract", "reduce", "verify", "assemble", "all"])
+def test_unknown_kit_fails_every_stage_that_takes_it(stage, capsys, tmp_path):
+    assert cli.main(["--build", str(tmp_path), stage, "--kit", "nokit"]) == 1
+    err = capsys.readouterr().err
+    assert "nokit" in err and len(err.splitlines()) == 1
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("stage", ["figures", "steps", "cases", "report"])
+def test_stages_that_take_no_kit_refuse_the_option(stage, tmp_path):
+    with pytest.raises(SystemExit) as exc:
+        cli.main(["--build", str(tmp_path), stage, "--kit", "nokit"])
+    assert exc.value.code == 2
+
+
+def test_corner_only_where_a_stage_uses_it(tmp_path):
+    for stage in ("extract", "reduce", "verify", "report"):
+        with pytest.raises(SystemExit):
+            cli.main(["--build", str(tmp_path), stage, "--corner", "tt"])

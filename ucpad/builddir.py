@@ -1,12 +1,14 @@
 """Where the stages read and write under the build folder, and the pad's pins.
 
-build/extract/SHORT/   CELL.rc.spice, CELL.conly.spice, pins.json, report.json (extract)
+build/extract/SHORT/   CELL.rc.spice, CELL.c.spice, pins.json, report.json (extract)
 build/reduce/SHORT/    CELL__PIN.sp a port net, report.json (reduce)
 build/verify/SHORT/    report.json, CELL__PIN__prima.sp, runs/ (verify)
-build/CORNER/CELL.sp   the assembled netlist (assemble)
+build/CORNER/CELL.sp   the assembled netlist, with its record CELL.json (assemble)
 
-SHORT is the cell's short name (gpiov2, xres4v2). pins.json is written by the extraction
-from the kit's layout: one record a pin, with its name and class (signal, power, ground).
+SHORT is the cell's short name (gpiov2, xres4v2). Each stage writes its folder whole or
+not at all (fresh_folder), and its report.json records the SHA-256 of what it read and
+wrote (ucpad.record). pins.json is written by the extraction from the kit's layout: one
+record a pin, with its name and class (signal, power, ground).
 """
 
 from __future__ import annotations

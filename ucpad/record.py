@@ -102,17 +102,19 @@ def load(path: Path) -> dict:
     return report
 
 
-def check_inputs(build: Path, path: Path, report: dict, only: str | None = None) -> None:
+def check_inputs(build: Path, path: Path, report: dict, only: str | None = None,
+                 subject: str | None = None) -> None:
     """Each input the record names is on disk with its recorded hash (only: the keys that
-    begin with this folder)."""
+    begin with this folder). subject names what was made, by default the record."""
+    subject = subject or str(path)
     for key, digest in report["record"]["inputs"].items():
         if only is not None and not key.startswith(only):
             continue
         file = input_path(build, key)
         if not file.is_file():
-            raise StaleError(f"{file} is missing, and {path} was made from it")
+            raise StaleError(f"{file} is missing, and {subject} was made from it")
         if sha256_file(file) != digest:
-            raise StaleError(f"stale output: {path} was made from another {file}")
+            raise StaleError(f"stale output: {subject} was made from another {file}")
 
 
 def check_outputs(path: Path, report: dict, files) -> None:
@@ -162,7 +164,7 @@ def read_netlist_record(build: Path, cell: str, netlist: Path) -> dict:
                          "written by `ucpad assemble`")
     record = load(path)
     check_outputs(path, record, [assembled])
-    check_inputs(build, path, record)
+    check_inputs(build, path, record, subject=f"{assembled} (record {path.name})")
     return record
 
 

@@ -1,0 +1,294 @@
+"""Stage outputs whole or not at all, the records of what each stage read and wrote, and
+the reports command, on a hand-made two-pin pad named as the reset pad."""
+
+from __future__ import annotations
+
+import json
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from conftest import seal_extraction
+from ucpad import assemble, builddir, cli, record, reduce
+from ucpad.verify import stage
+
+CELL = "sky130_fd_io__top_xres4v2"
+PORTS = ["A", "B", "VDDIO", "VSSD"]
+REPORTS = Path(__file__).resolve().parents[1] / "reports"
+
+RC = """\
+* hand-made RC view of a two-pin pad
+.subckt xres_rc A B VDDIO VSSD
+X0 A.t1 a_1# VSSD VSSD sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X1 B.t1 a_1# VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=2 l=0.15
+R0 A A.n1 100
+R1 A.n1 A.t1 200
+R2 B B.n1 300
+R3 B.n1 B.t1 500
+C0 A VSSD 2f
+C1 A.n1 VSSD 5f
+C2 A.t1 VSSD 3f
+C3 B VSSD 4f
+C4 B.n1 VSSD 7f
+C5 B.t1 VSSD 6f
+C6 A.n1 a_1# 1f
+C7 a_1# VSSD 4f
+.ends
+"""
+C_ONLY = """\
+* hand-made C-only view of the same pad
+.subckt xres_c A B VDDIO VSSD
+X0 A a_1# VSSD VSSD sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X1 B a_1# VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=2 l=0.15
+C0 A VSSD 11f
+C1 B VSSD 17f
+C2 A a_1# 1f
+C3 a_1# VSSD 4.5f
+.ends
+"""
+PINS = [dict(name="A", index=0, direction="input", **{"class": "signal"}),
+        dict(name="B", index=1, direction="output", **{"class": "signal"}),
+        dict(name="VDDIO", index=2, direction="bidirectional", **{"class": "power"}),
+        dict(name="VSSD", index=3, direction="bidirectional", **{"class": "ground"})]
+
+
+@pytest.fixture(scope="module")
+def proved(hand_pad):
+    """Build folder with the hand pad extracted, reduced and proved."""
+    return hand_pad(RC, C_ONLY, PINS, PORTS)[0]
+
+
+@pytest.fixture
+def build(proved, tmp_path, monkeypatch):
+    """A copy of the proved build folder; the kit's reset pad ports are the hand pad's."""
+    copy = tmp_path / "build"
+    shutil.copytree(proved, copy)
+    monkeypatch.setattr(assemble, "kit_ports", lambda k, cell: PORTS)
+    return copy
+
+
+def ucpad(capsys, build, *args) -> tuple[int, str]:
+    code = cli.main(["--build", str(build), *args])
+    return code, capsys.readouterr().err
+
+
+def tree(folder: Path) -> dict[str, bytes]:
+    return {p.relative_to(folder).as_posix(): p.read_bytes()
+            for p in sorted(folder.rglob("*")) if p.is_file()}
+
+
+def new_extraction(build: Path, rc: str) -> Path:
+    """Write another RC view and seal it as a new extraction run would."""
+    folder = build / "extract" / "xres4v2"
+    (folder / f"{CELL}.rc.spice").write_text(rc)
+    seal_extraction(build, folder)
+    return folder / f"{CELL}.rc.spice"
+
+
+def leftovers(folder: Path) -> list[str]:
+    return [p.name for p in folder.iterdir() if p.name.startswith(".")]
+
+
+NETLIST = Path("tt") / f"{CELL}.sp"
+
+
+# ------------------------------------------------------------------ whole or nothing
+
+
+def test_failed_reduce_leaves_nothing_and_the_bench_refuses_the_old_netlist(build, capsys):
+    """A negative capacitor on B.n1 fails the reduction at its second net. Neither A's
+    model nor the last run's report may be left, and the figures bench must refuse the
+    netlist assembled from the earlier extraction, naming it and the new RC view."""
+    assert ucpad(capsys, build, "assemble", "--cell", "xres4v2")[0] == 0
+    netlist = build / NETLIST
+    assert ucpad(capsys, build, "figures", "--cell", "xres4v2", "--netlist", str(netlist))[0] == 0
+
+    rc = new_extraction(build, RC.replace("C4 B.n1 VSSD 7f", "C4 B.n1 VSSD -7f"))
+    code, err = ucpad(capsys, build, "reduce", "--cell", "xres4v2")
+    assert code == 1 and "negative" in err
+    assert not (build / "reduce" / "xres4v2").exists() and not leftovers(build / "reduce")
+
+    code, err = ucpad(capsys, build, "figures", "--cell", "xres4v2", "--netlist", str(netlist))
+    assert code == 1
+    assert str(netlist) in err and str(rc) in err
+
+
+def test_failed_proof_removes_the_last_one_after_reading_its_cost(build, capsys, monkeypatch):
+    seen = []
+    plan = stage.plan
+    monkeypatch.setattr(stage, "plan", lambda nets, previous: seen.append(previous)
+                        or plan(nets, previous))
+
+    def broken(*args):
+        raise stage.VerifyError(f"{CELL}: ngspice is not there")
+    monkeypatch.setattr(stage, "choose_orders", broken)
+    code, err = ucpad(capsys, build, "verify", "--cell", "xres4v2")
+    assert code == 1 and "ngspice is not there" in err
+    assert seen and seen[0]["cost"]
+    assert not (build / "verify" / "xres4v2").exists() and not leftovers(build / "verify")
+
+
+def test_failed_assembly_removes_the_last_netlist_and_its_record(build, capsys, monkeypatch):
+    assert ucpad(capsys, build, "assemble", "--cell", "xres4v2")[0] == 0
+    assert (build / NETLIST).is_file() and (build / NETLIST).with_suffix(".json").is_file()
+
+    def broken(*args):
+        raise assemble.AssembleError(f"{CELL}: no reduced model for port net B")
+    monkeypatch.setattr(assemble, "assemble_text", broken)
+    code, err = ucpad(capsys, build, "assemble", "--cell", "xres4v2")
+    assert code == 1 and "port net B" in err
+    assert list((build / "tt").iterdir()) == []
+
+
+def test_stage_runs_write_nothing_under_the_repository_reports(build, capsys):
+    before = tree(REPORTS)
+    for args in (["reduce"], ["verify", "--jobs", "2"], ["assemble"]):
+        assert ucpad(capsys, build, *args, "--cell", "xres4v2")[0] == 0
+    assert tree(REPORTS) == before
+
+
+# ------------------------------------------------------------------ records
+
+
+def test_each_stage_records_what_it_read_and_wrote(build, capsys):
+    assert ucpad(capsys, build, "assemble", "--cell", "xres4v2")[0] == 0
+    reduced = json.loads((build / "reduce" / "xres4v2" / "report.json").read_text())["record"]
+    assert set(reduced["inputs"]) == {f"extract/xres4v2/{CELL}.rc.spice",
+                                      "extract/xres4v2/pins.json"}
+    assert set(reduced["outputs"]) == {f"{CELL}__A.sp", f"{CELL}__B.sp"}
+    assert reduced["outputs"][f"{CELL}__A.sp"] == record.sha256_file(
+        build / "reduce" / "xres4v2" / f"{CELL}__A.sp")
+    proof = json.loads((build / "verify" / "xres4v2" / "report.json").read_text())["record"]
+    assert f"reduce/xres4v2/{CELL}__B.sp" in proof["inputs"]
+    assert any(name.startswith("runs/") for name in proof["outputs"])
+    sealed = json.loads((build / NETLIST).with_suffix(".json").read_text())
+    assert sealed["proof"] == "read" and sealed["kept_full"] == []
+    assert "verify/xres4v2/report.json" in sealed["record"]["inputs"]
+    assert sealed["record"]["outputs"] == {f"{CELL}.sp": record.sha256_file(build / NETLIST)}
+    assert sealed["record"]["command"].endswith("assemble --cell xres4v2")
+
+
+def test_reduce_refuses_an_edited_extraction_naming_both(build, capsys):
+    rc = build / "extract" / "xres4v2" / f"{CELL}.rc.spice"
+    rc.write_text(rc.read_text().replace("R0 A A.n1 100", "R0 A A.n1 101"))
+    code, err = ucpad(capsys, build, "reduce", "--cell", "xres4v2")
+    assert code == 1 and len(err.splitlines()) == 1
+    assert str(rc) in err and str(build / "extract" / "xres4v2" / "report.json") in err
+    assert not (build / "reduce" / "xres4v2").exists()
+
+
+def test_proof_refuses_an_edited_model_naming_both(build, capsys):
+    model = build / "reduce" / "xres4v2" / f"{CELL}__B.sp"
+    model.write_text(model.read_text() + "* edited\n")
+    code, err = ucpad(capsys, build, "verify", "--cell", "xres4v2")
+    assert code == 1 and str(model) in err and "reduce/xres4v2/report.json" in err
+
+
+def changed_models(monkeypatch):
+    """Models that differ from the proved ones, as a planted fault in the reduction makes."""
+    subckt = reduce.liaodai.subckt
+    monkeypatch.setattr(reduce.liaodai, "subckt",
+                        lambda *args: subckt(*args) + "* another synthesis\n")
+
+
+def test_new_models_need_a_new_proof_or_an_unproved_assembly(build, capsys, monkeypatch):
+    changed_models(monkeypatch)
+    assert ucpad(capsys, build, "reduce", "--cell", "xres4v2")[0] == 0
+    code, err = ucpad(capsys, build, "assemble", "--cell", "xres4v2")
+    assert code == 1 and "verify/xres4v2/report.json" in err and f"{CELL}__A.sp" in err
+    assert not (build / NETLIST).exists()
+
+    assert ucpad(capsys, build, "assemble", "--cell", "xres4v2", "--unproved")[0] == 0
+    netlist = build / NETLIST
+    assert "Step proof not read" in netlist.read_text().splitlines()[1]
+    sealed = json.loads(netlist.with_suffix(".json").read_text())
+    assert sealed["proof"] == "not read"
+    assert not any(key.startswith("verify/") for key in sealed["record"]["inputs"])
+
+    assert ucpad(capsys, build, "figures", "--cell", "xres4v2", "--netlist", str(netlist))[0] == 0
+    code, err = ucpad(capsys, build, "steps", "--cell", "xres4v2", "--netlist", str(netlist))
+    assert code == 1 and "without the step proof" in err
+
+
+def test_benches_find_the_record_through_an_include(build, capsys, tmp_path):
+    assert ucpad(capsys, build, "assemble", "--cell", "xres4v2")[0] == 0
+    wrapper = tmp_path / "cells.spice"
+    wrapper.write_text(f'* the cells of a bench\n.include "{build / NETLIST}"\n')
+    assert ucpad(capsys, build, "steps", "--cell", "xres4v2", "--netlist", str(wrapper))[0] == 0
+    (build / NETLIST).with_suffix(".json").unlink()
+    code, err = ucpad(capsys, build, "figures", "--cell", "xres4v2", "--netlist", str(wrapper))
+    assert code == 1 and "has no record" in err
+
+
+def test_bench_refuses_an_edited_netlist(build, capsys):
+    assert ucpad(capsys, build, "assemble", "--cell", "xres4v2")[0] == 0
+    netlist = build / NETLIST
+    netlist.write_text(netlist.read_text().replace("C7 a_1# VSSD", "C7 a_1# VDDIO"))
+    code, err = ucpad(capsys, build, "figures", "--cell", "xres4v2", "--netlist", str(netlist))
+    assert code == 1 and str(netlist) in err and f"{CELL}.json" in err
+
+
+def test_garbled_or_unrecorded_report_fails_naming_it(build):
+    path = build / "extract" / "xres4v2" / "report.json"
+    for text in ('{"cell": "x"', '{"cell": "x"}', '{"record": {"inputs": {}}}'):
+        path.write_text(text)
+        with pytest.raises(record.StaleError, match="report.json"):
+            record.read_stage(build, path.parent)
+
+
+def test_commit_is_marked_dirty_or_unknown(tmp_path, monkeypatch):
+    monkeypatch.setattr(record, "ROOT", tmp_path)
+    assert record.code_commit() == "unknown"
+    git = ["git", "-C", str(tmp_path), "-c", "user.name=t", "-c", "user.email=t@t"]
+    subprocess.run(git + ["init", "-q"], check=True)
+    (tmp_path / "f").write_text("a\n")
+    subprocess.run(git + ["add", "f"], check=True)
+    subprocess.run(git + ["commit", "-qm", "f"], check=True)
+    head = subprocess.run(git + ["rev-parse", "HEAD"], capture_output=True, text=True,
+                          check=True).stdout.strip()
+    assert record.code_commit() == head
+    (tmp_path / "f").write_text("b\n")
+    assert record.code_commit() == head + "+dirty"
+
+
+def test_fresh_folder_replaces_only_on_success(tmp_path):
+    final = tmp_path / "out"
+    with builddir.fresh_folder(final) as work:
+        (work / "a").write_text("1")
+    assert (final / "a").read_text() == "1"
+    with pytest.raises(KeyboardInterrupt):
+        with builddir.fresh_folder(final) as work:
+            (work / "a").write_text("2")
+            raise KeyboardInterrupt
+    assert not final.exists() and list(tmp_path.iterdir()) == []
+
+
+# ------------------------------------------------------------------ reports
+
+
+def test_report_command_writes_the_committed_files_from_a_build(build, capsys, tmp_path):
+    path = build / "extract" / "xres4v2" / "report.json"
+    rep = json.loads(path.read_text())
+    rep.update(kit="sky130A", magic_command="magic -dnull -noconsole -rcfile .magicrc SCRIPT")
+    path.write_text(json.dumps(rep))
+    out = tmp_path / "reports"
+    code, _ = ucpad(capsys, build, "report", "--cell", "xres4v2", "--reports", str(out))
+    assert code == 0
+    names = ["extract_xres4v2.md", "reduce_xres4v2.md", "verify_xres4v2.md",
+             "step_errors_xres4v2.csv", "step_errors_xres4v2.png"]
+    assert sorted(p.name for p in out.iterdir()) == sorted(names)
+    reduced = json.loads((build / "reduce" / "xres4v2" / "report.json").read_text())["record"]
+    first = (out / "reduce_xres4v2.md").read_text().splitlines()[0]
+    assert first.startswith("<!-- Generated by `python3 -m ucpad --build ")
+    assert f"from the run of `{reduced['command']}` at commit {reduced['commit']}" in first
+    assert (out / "step_errors_xres4v2.csv").read_text().startswith("# Generated by `")
+    assert "hand-made extraction" in (out / "extract_xres4v2.md").read_text().splitlines()[0]
+
+
+def test_report_command_refuses_a_missing_or_stale_stage(build, capsys, tmp_path):
+    shutil.rmtree(build / "verify" / "xres4v2")
+    code, err = ucpad(capsys, build, "report", "--cell", "xres4v2", "--reports",
+                      str(tmp_path / "r"))
+    assert code == 1 and "verify/xres4v2/report.json is missing" in err
