@@ -1,18 +1,24 @@
 """Where the stages read and write under the build folder, and the pad's pins.
 
-build/extract/SHORT/   CELL.rc.spice, CELL.conly.spice, pins.json, report.json (extract)
+build/extract/SHORT/   CELL.rc.spice, CELL.c.spice, pins.json, report.json (extract)
 build/reduce/SHORT/    CELL__PIN.sp a port net, report.json (reduce)
 build/verify/SHORT/    report.json, CELL__PIN__prima.sp, runs/ (verify)
-build/CORNER/CELL.sp   the assembled netlist (assemble)
+build/CORNER/CELL.sp   the assembled netlist, with its record CELL.json (assemble)
 
-SHORT is the cell's short name (gpiov2, xres4v2). pins.json is written by the extraction
-from the kit's layout: one record a pin, with its name and class (signal, power, ground).
+SHORT is the cell's short name (gpiov2, xres4v2). Each stage writes its folder whole or
+not at all (fresh_folder), and its report.json records the SHA-256 of what it read and
+wrote (ucpad.record). pins.json is written by the extraction from the kit's layout: one
+record a pin, with its name and class (signal, power, ground).
 """
 
 from __future__ import annotations
 
 import json
+import os
 import re
+import shutil
+import tempfile
+from contextlib import contextmanager
 from pathlib import Path
 
 from . import kit as kitmod
@@ -20,7 +26,7 @@ from .errors import InputError
 from .netlist import read as read_netlist
 from .portnet import PortNet, port_nets
 
-#: The repository's folder of short committed reports.
+#: The repository's folder of short committed reports (written by `ucpad report` only).
 REPORTS_DIR = Path(__file__).resolve().parents[1] / "reports"
 
 
@@ -48,6 +54,64 @@ def assembled_path(build: Path, cell: str, corner: str) -> Path:
 def rc_netlist_path(build: Path, cell: str) -> Path:
     return extract_dir(build, cell) / f"{cell}.rc.spice"
 
+
+# WHOLE OR NOTHING
+
+def _remove(path: Path) -> None:
+    if path.is_dir() and not path.is_symlink():
+        shutil.rmtree(path)
+    elif path.exists() or path.is_symlink():
+        path.unlink()
+
+
+def _temp_beside(final: Path) -> Path:
+    final.parent.mkdir(parents=True, exist_ok=True)
+    temp = Path(tempfile.mkdtemp(prefix=f".{final.name}.", suffix=".tmp", dir=final.parent))
+    temp.chmod(0o755)
+    return temp
+
+
+@contextmanager
+def fresh_folder(final: Path):
+    """Yield a new folder beside ``final`` (same file system) for a stage to write into.
+    On success it replaces ``final``; on any failure it is removed and so is the old
+    ``final``, so that no later stage reads the output of an earlier run."""
+    final = Path(final)
+    temp = _temp_beside(final)
+    try:
+        yield temp
+    except BaseException:
+        shutil.rmtree(temp, ignore_errors=True)
+        _remove(final)
+        raise
+    _remove(final)
+    os.rename(temp, final)
+
+
+@contextmanager
+def fresh_files(folder: Path, names: list[str]):
+    """As fresh_folder for files that share a folder with other cells' files: yields a
+    new folder to write ``names`` into and moves them into ``folder`` on success. The
+    last name is moved last and removed first, so a record named last never stands
+    beside a half-written set."""
+    folder = Path(folder)
+    temp = _temp_beside(folder / f"{names[0]}.d")
+    try:
+        yield temp
+    except BaseException:
+        shutil.rmtree(temp, ignore_errors=True)
+        for name in reversed(names):
+            _remove(folder / name)
+        raise
+    try:
+        _remove(folder / names[-1])
+        for name in names:
+            os.replace(temp / name, folder / name)
+    finally:
+        shutil.rmtree(temp, ignore_errors=True)
+
+
+# PINS
 
 def pins_by_class(build: Path, cell: str, kit=None) -> dict[str, list[str]]:
     """Pin names by class (signal, power, ground) in kit order, from the extraction's
