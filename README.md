@@ -12,21 +12,71 @@ the extracted device netlist, which is the netlist that is characterised and sig
     make run     # install, then extract, reduce, prove in ngspice and assemble both pads at tt (build/)
     make test    # install, pytest, the same chain, then signoff run on signoff/ports.toml and signoff/steps.toml
 
-`make run` writes `build/extract/<pad>/` (flat copy, RC and C-only netlists, report.json),
-`build/reduce/<pad>/` (one Liao–Dai subcircuit `CELL__PIN` per port net, report.json),
-`build/verify/<pad>/` (the step proof: report.json, PRIMA's model of each net at the order
-chosen, one run folder a ngspice session with its deck and log) and `build/tt/<cell>.sp`
-(the assembled netlist). The Liao–Dai subcircuits and the assembled netlist are the
-outputs. The PRIMA models are simulation models for the step proof, written under build/
-only. They may hold negative elements and are not an output.
+`make run` writes under build/ and nothing else, so it leaves the work tree clean:
+
+| stage | output |
+|---|---|
+| extract | `build/extract/<pad>/`: flat copy, RC and C-only netlists, pins.json, report.json, the Magic run folders flat/, rc/ and c/ |
+| reduce | `build/reduce/<pad>/`: one Liao–Dai subcircuit `CELL__PIN` a port net, report.json |
+| verify | `build/verify/<pad>/`: the step proof's report.json, PRIMA's model of each net at the order chosen, runs/ with one folder a ngspice session (deck and log) |
+| assemble | `build/<corner>/<cell>.sp`, the assembled netlist, and its record `build/<corner>/<cell>.json` |
+
+The Liao–Dai subcircuits and the assembled netlist are the outputs. The PRIMA models are
+simulation models for the step proof, written under build/ only. They may hold negative
+elements and are not an output.
 
 A stage runs alone as
-`python3 -m ucpad [--build DIR] extract|reduce|verify|assemble [--cell gpiov2] [--jobs N]`.
+
+    python3 -m ucpad [--build DIR] extract|reduce|verify [--cell gpiov2] [--kit sky130A] [--jobs N]
+    python3 -m ucpad [--build DIR] assemble [--cell gpiov2] [--kit sky130A] [--corner tt] [--unproved]
+    python3 -m ucpad [--build DIR] report [--cell gpiov2]
+
 `--build` names the folder that every stage reads its inputs from and writes into
 (default `build`). It belongs to the command, not to the stage, so it goes before the stage
 name (`python3 -m ucpad --build DIR reduce`). Placed after the stage name, it is refused.
 `--jobs` (or `make run JOBS=N`) sets how many ngspice runs go at once, by default the cores
-the process may use.
+the process may use; only verify and all take it. `--corner` names the folder of the
+assembled netlist and is taken only by assemble and all. Extraction prints each step
+(flatten, RC run, C-only run) with its wall time, and every stage ends with one line
+naming what it wrote.
+
+### Whole runs and records
+
+Each stage writes into a new folder beside its output and moves it into place only when
+the whole stage has succeeded. When a stage fails, its new folder is removed, and so is
+that pad's output of the previous run, so a later stage finds nothing to read rather than
+a partial or stale result. The step proof reads the previous run's seconds a session for
+its cost estimate before that folder goes.
+
+Every report.json, and the netlist's `<cell>.json`, records the command, the commit of the
+code (`git rev-parse HEAD`, marked `+dirty` when tracked files differ, `unknown` outside a
+git checkout) and the SHA-256 of every file the stage read and wrote, named by its path
+under the build folder. A stage that reads another stage's output checks each file against
+the record of the stage that wrote it, and that stage's recorded inputs against the files
+now on disk. A mismatch fails as stale output, naming both the record and the file. The
+benches apply the same rule to the netlist that signoff hands over (found through its
+includes), so a netlist with no record, edited after assembly, or assembled from another
+extraction or reduction is refused.
+
+`assemble --unproved` (`make assemble-unproved`) does not read the step proof. Every port
+net gets its Liao–Dai model, the netlist's second line says that the proof was not read,
+and its record holds `"proof": "not read"`. The figures bench judges such a netlist and the
+steps bench refuses it. The planted faults of `signoff/ports.toml` rebuild with
+`make reduce assemble-unproved`, because the step proof in their copied build/ was run on
+the unpatched models and a normal assembly refuses it as stale. `make run` always reads the
+proof.
+
+### Committed reports
+
+No stage writes under reports/. The committed reports are written from the report.json
+files of a build by one command:
+
+    python3 -m ucpad --build build report [--cell gpiov2]    # or: make reports
+
+It writes `reports/extract_<pad>.md`, `reduce_<pad>.md`, `verify_<pad>.md` and
+`step_errors_<pad>.csv` and `.png`. The first line of each names the command that wrote it
+and the stage command and commit of the run it was made from. It refuses a build whose
+records do not match its files.
 
 ## Tools the project needs
 
