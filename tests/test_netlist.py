@@ -1,10 +1,12 @@
-"""Tests of the flat SPICE reader (architecture section 2, netlist.py)."""
+"""Tests of the flat SPICE reader."""
 
 from __future__ import annotations
 
+import re
+
 import pytest
 
-from ucpad.netlist import NetlistError, read, read_all, spice_number
+from ucpad.netlist import NetlistError, read, read_all, read_text, spice_number
 
 GOOD = """\
 * NGSPICE file created from top.ext - technology: sky130A
@@ -174,3 +176,51 @@ def test_subckt_inside_subckt_fails(tmp_path):
     path = write(tmp_path, ".subckt top a b\n.subckt inner a b\n.ends\n.ends\n")
     with pytest.raises(NetlistError, match=rf"{path}:2:"):
         read_all(path)
+
+
+# --------------------------------------------------------------------------- element names
+
+DUPLICATE = """\
+.subckt top A B VSSD
+X1 A a_1# VSSD VSSD sky130_fd_pr__nfet_01v8 w=1 l=0.15
+R0 A A.n1 10
+C0 A VSSD 1f
+{second}
+.ends
+"""
+
+
+@pytest.mark.parametrize("second", [
+    "X1 B a_1# VSSD VSSD sky130_fd_pr__nfet_01v8 w=1 l=0.15",
+    "x1 B a_1# VSSD VSSD sky130_fd_pr__nfet_01v8 w=1 l=0.15",
+    "r0 B B.n1 20",
+    "C0 B VSSD 2f",
+])
+def test_element_named_twice_fails_naming_both_lines(tmp_path, second):
+    path = write(tmp_path, DUPLICATE.format(second=second))
+    name = second.split()[0]
+    first = {"x1": 2, "r0": 3, "c0": 4}[name.lower()]
+    with pytest.raises(NetlistError, match=rf"{path}:5: element {name} of \.subckt top is "
+                                           rf"already named on line {first}"):
+        read_all(path)
+
+
+def test_same_element_name_in_two_subcircuits_is_read(tmp_path):
+    subs = read_all(write(tmp_path, TWO + ".subckt other a b\nR0 a b 5\n.ends\n"))
+    assert subs["other"].res[0].name == subs["model_a"].res[0].name == "R0"
+
+
+def test_read_text_reads_as_a_file_is_read():
+    subs = read_text(TWO, "models")
+    assert list(subs) == ["model_a", "top"]
+    assert subs["model_a"].path == "models"
+
+
+@pytest.mark.parametrize("text, words", [
+    ("", "models: no .subckt found"),
+    (".include other.sp\n", "models:1: .include other.sp in a text that is not a file"),
+    (".subckt a x\nR0 x 0 1\nR0 x 0 2\n.ends\n", "models:3: element R0"),
+])
+def test_read_text_of_a_bad_text_fails_naming_it(text, words):
+    with pytest.raises(NetlistError, match=re.escape(words)):
+        read_text(text, "models")

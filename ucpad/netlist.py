@@ -1,9 +1,10 @@
-"""Reader of the flat SPICE that Magic's ext2spice writes (architecture section 2).
+"""Reader of the flat SPICE that Magic's ext2spice writes.
 
 One subcircuit: its ports, its devices (X and M lines: nodes, model, parameters), its
 resistors and its capacitors. Continuation lines (+) are joined and comment lines (*)
-dropped. Any other element letter, a value that is not a SPICE number, or a line outside
-the subcircuit is an error that names the file and the line: nothing is skipped.
+dropped. Any other element letter, a value that is not a SPICE number, an element name
+used twice in one subcircuit, or a line outside the subcircuit is an error that names the
+file and the line: nothing is skipped.
 """
 
 from __future__ import annotations
@@ -79,22 +80,21 @@ class Netlist:
         return out
 
 
-def _logical_lines(path: Path):
+def _logical_lines(raw_lines, where):
     """(first physical line number, joined text) for each logical line."""
     cur, start = None, 0
-    with open(path, encoding="utf-8") as fh:
-        for num, raw in enumerate(fh, 1):
-            line = raw.rstrip("\n")
-            if not line.strip() or line.lstrip().startswith("*"):
-                continue
-            if line.startswith("+"):
-                if cur is None:
-                    raise NetlistError(f"{path}:{num}: continuation line with nothing to continue")
-                cur += " " + line[1:].strip()
-                continue
-            if cur is not None:
-                yield start, cur
-            cur, start = line.strip(), num
+    for num, raw in enumerate(raw_lines, 1):
+        line = raw.rstrip("\n")
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if cur is None:
+                raise NetlistError(f"{where}:{num}: continuation line with nothing to continue")
+            cur += " " + line[1:].strip()
+            continue
+        if cur is not None:
+            yield start, cur
+        cur, start = line.strip(), num
     if cur is not None:
         yield start, cur
 
@@ -134,11 +134,31 @@ def read_all(path, positive_r: bool = True, _subs: dict | None = None,
     if _depth > MAX_INCLUDE_DEPTH:
         raise NetlistError(f"{path}: .include nested deeper than {MAX_INCLUDE_DEPTH}")
     subs: dict[str, Netlist] = {} if _subs is None else _subs
+    with open(path, encoding="utf-8") as fh:
+        _parse(fh, str(path), path.parent, positive_r, subs, _depth)
+    if not subs:
+        raise NetlistError(f"{path}: no .subckt found")
+    return subs
+
+
+def read_text(text: str, where: str, positive_r: bool = True) -> dict[str, Netlist]:
+    """Every subcircuit in the SPICE ``text`` by name, as read_all reads a file; ``where``
+    names the text in errors. An .include has no folder to be read from here and fails."""
+    subs: dict[str, Netlist] = {}
+    _parse(text.splitlines(), where, None, positive_r, subs, 0)
+    if not subs:
+        raise NetlistError(f"{where}: no .subckt found")
+    return subs
+
+
+def _parse(raw_lines, where_file: str, folder: Path | None, positive_r: bool,
+           subs: dict[str, Netlist], depth: int) -> None:
     net: Netlist | None = None
-    for num, text in _logical_lines(path):
+    seen: dict[str, int] = {}
+    for num, text in _logical_lines(raw_lines, where_file):
         tok = text.split()
         head = tok[0].lower()
-        where = f"{path}:{num}"
+        where = f"{where_file}:{num}"
         if head == ".include":
             if net is not None:
                 raise NetlistError(f"{where}: .include inside .subckt {net.name}")
@@ -146,10 +166,12 @@ def read_all(path, positive_r: bool = True, _subs: dict | None = None,
             arg = arg.strip("'\"")
             if not arg:
                 raise NetlistError(f"{where}: .include without a file")
+            if folder is None:
+                raise NetlistError(f"{where}: .include {arg} in a text that is not a file")
             inc = Path(arg)
             if not inc.is_absolute():
-                inc = path.parent / inc
-            read_all(inc, positive_r, subs, _depth + 1)
+                inc = folder / inc
+            read_all(inc, positive_r, subs, depth + 1)
             continue
         if head == ".subckt":
             if net is not None:
@@ -158,7 +180,8 @@ def read_all(path, positive_r: bool = True, _subs: dict | None = None,
                 raise NetlistError(f"{where}: .subckt without a name")
             if tok[1] in subs:
                 raise NetlistError(f"{where}: subcircuit {tok[1]} is defined twice")
-            net = Netlist(path=str(path), name=tok[1], ports=tok[2:])
+            net = Netlist(path=where_file, name=tok[1], ports=tok[2:])
+            seen = {}
             continue
         if head == ".ends":
             if net is None:
@@ -170,6 +193,15 @@ def read_all(path, positive_r: bool = True, _subs: dict | None = None,
             continue
         if net is None:
             raise NetlistError(f"{where}: line outside a subcircuit: {text[:60]!r}")
+
+        # SPICE folds names to one case, so X1 and x1 are one element to the simulator
+        # and the second line would replace or clash with the first.
+        folded = tok[0].lower()
+        if folded in seen:
+            raise NetlistError(f"{where}: element {tok[0]} of .subckt {net.name} is already "
+                               f"named on line {seen[folded]}")
+        seen[folded] = num
+
         kind = head[0]
         try:
             if kind in "xm":
@@ -200,7 +232,4 @@ def read_all(path, positive_r: bool = True, _subs: dict | None = None,
         except ValueError as exc:
             raise NetlistError(f"{where}: {exc}: {text[:80]!r}") from None
     if net is not None:
-        raise NetlistError(f"{path}: .subckt {net.name} has no .ends (truncated file?)")
-    if not subs:
-        raise NetlistError(f"{path}: no .subckt found")
-    return subs
+        raise NetlistError(f"{where_file}: .subckt {net.name} has no .ends (truncated file?)")
