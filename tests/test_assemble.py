@@ -1,15 +1,15 @@
-"""Tests of the characterised netlist (architecture section 9, first paragraph; second
-review of the plan, case 1: coupling to an unreduced net keeps its load at the other end)."""
+"""Tests of the characterised netlist: port nets replaced by their models, coupling to an
+unreduced net kept as a load at its other end, and the checks of the model files."""
 
 from __future__ import annotations
 
 import pytest
 
-from ucpad.assemble import AssembleError, assemble_text
+from ucpad.assemble import AssembleError, assemble_text, check_model, model_texts
 from ucpad.figures import internal_c_rel_err
 from ucpad.netlist import read, read_all
 from ucpad.portnet import port_nets
-from ucpad.builddir import model_name
+from ucpad.builddir import model_name, reduce_dir
 
 CELL = "top"
 # Port net OUT: pin OUT, wire nodes OUT.n1 and OUT.t1 (a device terminal on OUT.t1).
@@ -145,3 +145,105 @@ def test_net_that_missed_the_step_gate_keeps_its_extracted_rc(tmp_path, full):
     # coupling to n1 stays where it was; the supply and in-net capacitors are kept too
     assert sorted((e.a, e.b) for e in top.caps) == [
         ("OUT", "OUT.t1"), ("OUT.n1", "n1"), ("OUT.t1", "VSSD"), ("n2", "n3")]
+
+
+# ------------------------------------------------------------------ model checks
+
+PAD = "sky130_fd_io__top_xres4v2"
+# Two port nets: A with a device terminal on A.t1, B with one on B.t1.
+PAD_FLAT = f"""\
+.subckt {PAD} A B VSSD
+X0 A.t1 n1 VSSD VSSD sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X1 B.t1 n1 VSSD VSSD sky130_fd_pr__nfet_01v8 w=1 l=0.15
+R0 A A.t1 40
+R1 B B.t1 70
+C0 A.t1 VSSD 3f
+C1 B.t1 VSSD 4f
+.ends
+"""
+
+
+def pad_model(net: str, ports: str | None = None, extra: str = "") -> str:
+    """A one-resistor model of ``net`` from its pin to its device terminal."""
+    name = model_name(PAD, net)
+    return (f".subckt {name} {ports or f'{net} {net}.t1'}\nR0 {net} {net}.t1 50\n"
+            f"{extra}.ends {name}\n")
+
+
+@pytest.fixture
+def pad_nets(tmp_path):
+    path = tmp_path / "pad.rc.spice"
+    path.write_text(PAD_FLAT)
+    nl = read(path, cell=PAD)
+    return nl, port_nets(nl, PAD, ["A", "B"])
+
+
+def test_hand_models_of_the_pad_pass(pad_nets):
+    _, nets = pad_nets
+    for net in nets:
+        sub = check_model(pad_model(net.name), PAD, net, "hand text")
+        assert sub.ports == net.port_nodes
+
+
+@pytest.mark.parametrize("text, words", [
+    ("", "no .subckt found"),
+    ("* nothing but a comment\n", "no .subckt found"),
+    (pad_model("B"), f"defines {model_name(PAD, 'B')}, not {model_name(PAD, 'A')}"),
+    (pad_model("A") + pad_model("B"), "holds 2 subcircuits"),
+    (pad_model("A", "A.t1 A"), "has ports A.t1 A; the net's terminals are A A.t1"),
+    (pad_model("A", "A A.t1 A.n9"), "has ports A A.t1 A.n9"),
+    (pad_model("A", "A"), "has ports A;"),
+    (pad_model("A", extra="X9 A A.t1 VSSD VSSD sky130_fd_pr__nfet_01v8\n"), "holds device X9"),
+    (pad_model("A").replace("R0 A A.t1 50", "R0 A A.t1 fifty"), "not a SPICE number"),
+    (pad_model("A", extra="r0 A 0 1\n"), "is already named on line 2"),
+])
+def test_bad_model_text_fails_naming_cell_net_and_file(pad_nets, text, words):
+    _, nets = pad_nets
+    with pytest.raises(AssembleError) as info:
+        check_model(text, PAD, nets[0], "hand text")
+    message = str(info.value)
+    assert words in message
+    assert PAD in message and "port net A" in message and "hand text" in message
+
+
+def write_models(build, texts: dict[str, str]):
+    d = reduce_dir(build, PAD)
+    d.mkdir(parents=True)
+    for net, text in texts.items():
+        (d / f"{model_name(PAD, net)}.sp").write_text(text)
+    return d
+
+
+def test_model_files_of_the_pad_are_read(tmp_path, pad_nets):
+    _, nets = pad_nets
+    write_models(tmp_path / "build", {"A": pad_model("A"), "B": pad_model("B")})
+    assert model_texts(tmp_path / "build", PAD, nets) == {"A": pad_model("A"),
+                                                          "B": pad_model("B")}
+
+
+@pytest.mark.parametrize("damage, words", [
+    ("emptied", "no .subckt found"),
+    ("replaced by A's model", f"defines {model_name(PAD, 'A')}, not {model_name(PAD, 'B')}"),
+    ("missing", "is missing"),
+])
+def test_damaged_model_file_fails_naming_cell_net_and_file(tmp_path, pad_nets, damage, words):
+    _, nets = pad_nets
+    build = tmp_path / "build"
+    text = {"emptied": "", "replaced by A's model": pad_model("A")}.get(damage, pad_model("B"))
+    d = write_models(build, {"A": pad_model("A"), "B": text})
+    path = d / f"{model_name(PAD, 'B')}.sp"
+    if damage == "missing":
+        path.unlink()
+    with pytest.raises(AssembleError) as info:
+        model_texts(build, PAD, nets)
+    message = str(info.value)
+    assert words in message
+    assert PAD in message and "port net B" in message and str(path) in message
+
+
+def test_assembly_with_another_nets_model_text_fails(pad_nets):
+    nl, nets = pad_nets
+    with pytest.raises(AssembleError, match=rf"port net B: model text of B defines "
+                                            rf"{model_name(PAD, 'A')}"):
+        assemble_text(nl, PAD, nets, {"A": pad_model("A"), "B": pad_model("A")}, {"VSSD"},
+                      ["A", "B", "VSSD"], HEADER)

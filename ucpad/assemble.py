@@ -1,4 +1,4 @@
-"""The characterised netlist (`ucpad assemble`), architecture section 9, first paragraph.
+"""The characterised netlist (`ucpad assemble`).
 
 build/{corner}/CELL.sp is the extracted device netlist with each port net's RC network
 replaced by its Liao-Dai subcircuit: every device line is kept as extracted; every
@@ -7,15 +7,15 @@ out, and one instance of ``CELL__PIN`` per port net joins its terminals. Capacit
 between other nets are kept as extracted. Supplies stay nets of the cell (ideal sources
 are the bench's).
 
-Coupling kept on the other side (second review of the plan, case 1): a capacitor from a
-port-net node to a net that is not reduced (an internal net, a well) is grounded inside
-the port net's model; its other end keeps the load as a capacitor of the same value from
-that end to ground, so the internal net's total capacitance is unchanged. A capacitor
-from a port net to a supply or to another port net needs nothing more (a supply is an AC
-ground; the other port net's own model grounds it too).
+A capacitor from a port-net node to a net that is not reduced (an internal net, a well)
+is grounded inside the port net's model. Its other end keeps the load as a capacitor of
+the same value to ground, so the internal net's total capacitance is unchanged. A
+capacitor from a port net to a supply or to another port net needs nothing more, because
+a supply is an AC ground and the other port net's own model grounds it too.
 
 The subcircuit's ports follow the kit's SPICE view of the cell (sky130_fd_io.spice), so
-the netlist drops in where the kit's does.
+the netlist drops in where the kit's does. Each model file is read before use and must
+hold exactly one subcircuit, named for its net, with the net's terminals as its ports.
 """
 
 from __future__ import annotations
@@ -26,7 +26,7 @@ from collections import defaultdict
 from pathlib import Path
 
 from . import kit as kitmod
-from .netlist import Netlist, read as read_netlist
+from .netlist import Netlist, NetlistError, read as read_netlist, read_text
 from .portnet import port_nets
 from .verify.stage import kept_full
 from .builddir import (load_port_nets, model_name, rc_netlist_path, reduce_dir,
@@ -63,6 +63,34 @@ def subckt_ports(text: str, cell: str, where: str = "netlist") -> list[str]:
     raise AssembleError(f"{where} has no .SUBCKT {cell}")
 
 
+def check_model(text: str, cell: str, net, where: str) -> Netlist:
+    """The model subcircuit in ``text`` (the file ``where``) of port net ``net``.
+
+    The text must hold exactly one subcircuit, named model_name(cell, net), whose ports are
+    the net's terminals in order and which holds only R and C; anything else raises
+    AssembleError naming the cell, the net and the file.
+    """
+    name = model_name(cell, net.name)
+    prefix = f"{cell}: port net {net.name}: model {where}"
+    try:
+        subs = read_text(text, where, positive_r=False)
+    except NetlistError as exc:
+        raise AssembleError(f"{cell}: port net {net.name}: {exc}") from None
+    if len(subs) != 1:
+        raise AssembleError(f"{prefix} holds {len(subs)} subcircuits ({', '.join(subs)}); "
+                            f"exactly one, {name}, is expected")
+    sub = next(iter(subs.values()))
+    if sub.name != name:
+        raise AssembleError(f"{prefix} defines {sub.name}, not {name}")
+    if sub.ports != net.port_nodes:
+        raise AssembleError(f"{prefix} has ports {' '.join(sub.ports)}; the net's terminals "
+                            f"are {' '.join(net.port_nodes)}")
+    if sub.devices:
+        raise AssembleError(f"{prefix} holds device {sub.devices[0].name}; a model holds "
+                            f"only R and C")
+    return sub
+
+
 def assemble_text(nl: Netlist, cell: str, nets, models: dict[str, str],
                   supplies: set[str], ports: list[str], header: str,
                   kept_full: set[str] = frozenset()) -> tuple[str, dict]:
@@ -87,6 +115,7 @@ def assemble_text(nl: Netlist, cell: str, nets, models: dict[str, str],
     for net in nets:
         if net.name not in models:
             raise AssembleError(f"{cell}: no reduced model for port net {net.name}")
+        check_model(models[net.name], cell, net, f"text of {net.name}")
         lines.append(models[net.name].rstrip("\n"))
     lines.append(f".subckt {cell} " + " ".join(ports))
     for d in nl.devices:
@@ -127,8 +156,15 @@ def model_texts(build: Path, cell: str, nets) -> dict[str, str]:
     for net in nets:
         path = d / f"{model_name(cell, net.name)}.sp"
         if not path.is_file():
-            raise AssembleError(f"{cell}: {path} is missing: run `ucpad reduce` first")
-        out[net.name] = path.read_text()
+            raise AssembleError(f"{cell}: port net {net.name}: {path} is missing: run "
+                                f"`ucpad reduce` first")
+        try:
+            text = path.read_text(encoding="utf-8")
+        except UnicodeDecodeError as exc:
+            raise AssembleError(f"{cell}: port net {net.name}: model {path} is not "
+                                f"UTF-8 text: {exc}") from None
+        check_model(text, cell, net, str(path))
+        out[net.name] = text
     return out
 
 
