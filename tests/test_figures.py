@@ -1,4 +1,4 @@
-"""Tests of the release-1 figures (architecture section 8, figures.py)."""
+"""Tests of the release-1 figures (figures.py)."""
 
 from __future__ import annotations
 
@@ -20,7 +20,7 @@ def model(tmp_path, body, ports="a b", name="top__PAD"):
     return read_all(path, positive_r=False)[name]
 
 
-# Liao-Dai T branch of a uniform line (R, C) between ports a and b, finding O1:
+# Liao-Dai T branch of a uniform line (R, C) between ports a and b:
 # arms R/2, centre 2C/3, port capacitors Cii = C/6 each.
 T = f"""\
 R0 a m {R / 2!r}

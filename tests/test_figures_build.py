@@ -1,4 +1,4 @@
-"""Tests of figures() on a hand-made build folder (architecture section 8).
+"""Tests of figures() on a hand-made build folder.
 
 A two-pin fake of sky130_fd_io__top_xres4v2 is extracted by hand (pins.json, the RC view
 and the C-only view), reduced by reduce_cell and assembled by assemble_text; the release-1
@@ -16,7 +16,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import figures_of as run
+from conftest import figures_of, hand_kit
 from ucpad import builddir
 from ucpad.figures import FigureError, figures
 from ucpad.netlist import NetlistError
@@ -74,9 +74,16 @@ PINS = [dict(name="A", index=0, direction="input", **{"class": "signal"}),
         dict(name="VSSD", index=3, direction="bidirectional", **{"class": "ground"})]
 
 
+KIT = hand_kit("two_pin")
+
+
 @pytest.fixture(scope="module")
 def build(hand_pad):
-    return hand_pad(RC, C_ONLY, PINS, PORTS)
+    return hand_pad(RC, C_ONLY, PINS, PORTS, KIT)
+
+
+def run(build, tmp_path, text):
+    return figures_of(build, tmp_path, text, KIT)
 
 
 def elements(text: str, sub: str) -> dict[str, float]:
@@ -130,7 +137,7 @@ def copy_build(build, tmp_path):
 def run_in(copy, tmp_path, text):
     path = tmp_path / f"{CELL}.sp"
     path.write_text(text)
-    return figures(CELL, path, copy)
+    return figures(CELL, path, copy, KIT)
 
 
 def series_r(text: str, sub: str) -> float:
@@ -364,7 +371,7 @@ def test_missing_netlist_fails_naming_it(build, tmp_path):
     b, _ = build
     path = tmp_path / "absent.sp"
     with pytest.raises((FigureError, NetlistError), match="absent.sp"):
-        figures(CELL, path, b)
+        figures(CELL, path, b, KIT)
 
 
 def test_netlist_without_the_cells_subckt_fails(build, tmp_path):
@@ -394,7 +401,7 @@ def test_missing_c_only_view_fails(build, tmp_path):
     path = tmp_path / f"{CELL}.sp"
     path.write_text(text)
     with pytest.raises(NetlistError, match=r"\.c\.spice"):
-        figures(CELL, path, copy)
+        figures(CELL, path, copy, KIT)
 
 
 @pytest.mark.parametrize("stage, error", [("reduce", FigureError), ("verify", VerifyError)])

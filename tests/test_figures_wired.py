@@ -1,12 +1,12 @@
-"""Tests of figures() on the assembled netlist as it is wired (architecture section 8)."""
+"""Tests of figures() on the assembled netlist as it is wired."""
 
 from __future__ import annotations
 
 import pytest
 
-from conftest import figures_of as run
+from conftest import figures_of, hand_kit
 from ucpad import builddir
-from ucpad.figures import FigureError, figures
+from ucpad.figures import FigureError
 
 CELL = "sky130_fd_io__top_xres4v2"
 PORTS = ["G", "H", "VDDIO", "VSSD"]
@@ -49,9 +49,16 @@ CTOT_FULL = {"G": 17e-15, "H": 7e-15}
 LIMIT = 1e-6
 
 
+KIT = hand_kit("strap")
+
+
 @pytest.fixture(scope="module")
 def build(hand_pad):
-    return hand_pad(RC, C_ONLY, PINS, PORTS)
+    return hand_pad(RC, C_ONLY, PINS, PORTS, KIT)
+
+
+def run(build, tmp_path, text):
+    return figures_of(build, tmp_path, text, KIT)
 
 
 def add_lines(text: str, *lines: str) -> str:

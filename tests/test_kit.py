@@ -1,4 +1,4 @@
-"""Tests of the process kit and the cells' pins (architecture section 1, kit.py).
+"""Tests of the process kit and the cells' pins (kit.py).
 
 The real-kit cases read sky130A under $PDK_ROOT (/opt/pdk on this machine and in CI);
 without it they fail, as a check that cannot run must.

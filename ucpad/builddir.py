@@ -51,9 +51,10 @@ def rc_netlist_path(build: Path, cell: str) -> Path:
 
 def pins_by_class(build: Path, cell: str, kit=None) -> dict[str, list[str]]:
     """Pin names by class (signal, power, ground) in kit order, from the extraction's
-    pins.json; a missing or garbled file, or a cell with no signal pin, raises InputError
+    pins.json, which must list exactly the kit cell's own pins with their classes; a
+    missing, garbled or differing file, or a cell with no signal pin, raises InputError
     naming the file."""
-    kitmod.kit(kit)
+    k = kitmod.kit(kit)
     path = extract_dir(build, cell) / "pins.json"
     if not path.is_file():
         raise InputError(f"{cell}: {path} is missing: run `ucpad extract` first")
@@ -62,11 +63,36 @@ def pins_by_class(build: Path, cell: str, kit=None) -> dict[str, list[str]]:
     except (UnicodeDecodeError, json.JSONDecodeError) as exc:
         raise InputError(f"{cell}: {path}: not valid JSON: {exc}") from exc
     out: dict[str, list[str]] = {"signal": [], "power": [], "ground": []}
+    if not isinstance(records, list):
+        raise InputError(f"{cell}: {path}: not a list of pin records")
+    listed: dict[str, str] = {}
     for p in records:
-        if not isinstance(p, dict) or p.get("class") not in out:
-            raise InputError(f"{cell}: {path}: pin record {p!r} has no class of "
+        if (not isinstance(p, dict) or not isinstance(p.get("name"), str)
+                or p.get("class") not in out):
+            raise InputError(f"{cell}: {path}: pin record {p!r} has no name or no class of "
                              f"{sorted(out)}")
-        out[p["class"]].append(p["name"])
+        if p["name"] in listed:
+            raise InputError(f"{cell}: {path}: pin {p['name']} is listed twice")
+        listed[p["name"]] = p["class"]
+
+    # A pin left out or reclassified here changes which nets are reduced and which are
+    # held as AC ground, with no other stage to notice, so the file must match the layout.
+    kit_pins = {pin.name: pin.klass for pin in kitmod.cell_pins(k, cell)}
+    problems = [f"pin {name} ({klass}) is missing" for name, klass in kit_pins.items()
+                if name not in listed]
+    problems += [f"pin {name} is not a pin of the kit cell" for name in listed
+                 if name not in kit_pins]
+    problems += [f"pin {name} is {listed[name]}, the kit has it as {klass}"
+                 for name, klass in kit_pins.items() if name in listed and listed[name] != klass]
+    if problems:
+        raise InputError(f"{cell}: {path} differs from the kit's layout "
+                         f"{k.cell_mag(cell)}: {', '.join(problems)}")
+
+    for name, klass in kit_pins.items():
+        if klass not in out:
+            raise InputError(f"{cell}: kit pin {name} has class {klass!r}, not one of "
+                             f"{sorted(out)} ({k.cell_mag(cell)})")
+        out[klass].append(name)
     if not out["signal"]:
         raise InputError(f"{cell}: {path} lists no signal pin")
     return out

@@ -286,10 +286,10 @@ def internal_c_conly_rel_err(cell_sub: Netlist, c_only: Netlist, nets: list[Port
 
 # FIGURES
 
-def figures(cell: str, netlist_path: Path, build: Path) -> dict[str, float]:
+def figures(cell: str, netlist_path: Path, build: Path, kit=None) -> dict[str, float]:
     """Every release-1 figure of `cell` from the netlist at ``netlist_path``."""
     build = Path(build)
-    nets = load_port_nets(build, cell)
+    nets = load_port_nets(build, cell, kit)
     clamped = clamped_nets(build, cell, nets)
     chosen, alone = prima_orders(build, cell)
     kept = kept_full(build, cell)
@@ -354,7 +354,7 @@ def figures(cell: str, netlist_path: Path, build: Path) -> dict[str, float]:
     min_r = min(r_values) if r_values else None
     min_c = min(c_values) if c_values else None
 
-    supplies = supply_pins(build, cell)
+    supplies = supply_pins(build, cell, kit)
     inner, _ = internal_c_rel_err(full, top, nets, supplies)
     c_only = read_netlist(rc_netlist_path(build, cell).with_name(f"{cell}.c.spice"))
     inner_c, _ = internal_c_conly_rel_err(top, c_only, nets, supplies)

@@ -1,4 +1,4 @@
-"""The process kit and the cells of this project (architecture section 1).
+"""The process kit and the cells of this project.
 
 Only the kit on this machine is served: sky130A under $PDK_ROOT. A kit name that is not
 installed, or a cell that the kit does not hold, is an error naming it.
@@ -18,7 +18,7 @@ CELLS = {
 }
 DEFAULT_CELLS = ("gpiov2", "xres4v2")
 
-#: Corners of architecture section 1: process, vdd (VCCD), vddio, temperature.
+#: Corners: process, vdd (VCCD), vddio, temperature.
 CORNERS = {
     "tt": dict(process="tt", vdd=1.80, vddio=3.30, temp=25),
     "ss": dict(process="ss", vdd=1.60, vddio=3.00, temp=100),
@@ -27,9 +27,9 @@ CORNERS = {
 DEFAULT_CORNER = "tt"
 
 #: Signal pins that are not named in Magic's `extresist include`, with the label that is
-#: named in their place (architecture section 3, finding K1): the GPIO's PAD net crashes
-#: Magic's resistance extraction when named by its metal5 label PAD and extracts when
-#: named by its metal4 label PAD_A_NOESD_H, one wire with it.
+#: named in their place. The GPIO's PAD net crashes Magic's resistance extraction when
+#: named by its metal5 label PAD, and extracts when named by its metal4 label
+#: PAD_A_NOESD_H, which is one wire with it.
 INCLUDE_BY_OTHER_LABEL = {
     "sky130_fd_io__top_gpiov2": {"PAD": "PAD_A_NOESD_H"},
 }
@@ -168,5 +168,9 @@ def pins(mag_text: str) -> list[Pin]:
 
 
 def cell_pins(k: Kit, cell: str) -> list[Pin]:
-    """Pins of a kit cell, read from its top .mag."""
-    return pins(k.cell_mag(cell).read_text(encoding="utf-8", errors="replace"))
+    """Pins of a kit cell, read from its top .mag; an error names the cell and the file."""
+    path = k.cell_mag(cell)
+    try:
+        return pins(path.read_text(encoding="utf-8", errors="replace"))
+    except KitError as exc:
+        raise KitError(f"{cell}: {path}: {exc}") from None
