@@ -7,8 +7,8 @@ import math
 import numpy as np
 import pytest
 
-from ucpad.figures import (FigureError, internal_c_rel_err, model_moments, node_totals,
-                           rel_m0_err, rel_row_err)
+from ucpad.figures import (FigureError, Pick, internal_c_conly_rel_err, internal_c_rel_err,
+                           model_moments, node_totals, rel_m0_err, rel_row_err, worst_row)
 from ucpad.netlist import Element, Netlist, read_all
 
 R, C = 200.0, 30e-15
@@ -175,3 +175,65 @@ def test_internal_c_rel_err_of_a_net_with_no_capacitance_before_is_inf():
     full.caps.append(Element("Cz", "n9", "n9", 1e-15, 9))   # n9 named, 0 F before
     err, who = internal_c_rel_err(full, after, [], {"VSSD"})
     assert (err, who) == (math.inf, "n9")
+
+
+@pytest.mark.parametrize("worse", ["n1", "n2"])
+def test_internal_c_conly_rel_err_picks_the_worse_net_in_either_order(worse):
+    """The C-only view gives both nets 10 fF; the assembled netlist gives the worse 6 fF
+    (40%) and the other 9 fF (10%)."""
+    better = "n2" if worse == "n1" else "n1"
+    c_only = nl([("n1", "0", 10e-15), ("n2", "0", 10e-15)])
+    assembled = nl([(worse, "0", 6e-15), (better, "0", 9e-15)])
+    err, who = internal_c_conly_rel_err(assembled, c_only, [], set())
+    assert who == worse
+    assert err == pytest.approx(0.4, rel=1e-12)
+
+
+def test_internal_c_conly_rel_err_of_a_net_the_c_only_view_lacks_is_inf():
+    c_only = nl([("n1", "0", 10e-15)])
+    assembled = nl([("n1", "0", 10e-15), ("n2", "0", 1e-15)])
+    assert internal_c_conly_rel_err(assembled, c_only, [], set()) == (math.inf, "n2")
+
+
+# --------------------------------------------------------------------------- Pick
+
+
+@pytest.mark.parametrize("least", [False, True])
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_pick_finds_the_extreme_whichever_comes_first(least, order):
+    values = {"a": 0.3, "b": 0.7}
+    pick = Pick(least=least)
+    for who in order:
+        pick.offer(values[who], who)
+    assert (pick.value, pick.who) == ((0.3, "a") if least else (0.7, "b"))
+
+
+@pytest.mark.parametrize("least, extreme", [(False, math.inf), (True, -math.inf)])
+def test_pick_takes_a_nan_as_the_worst_value(least, extreme):
+    pick = Pick(least=least)
+    pick.offer(0.5, "a")
+    pick.offer(math.nan, "b")
+    pick.offer(0.4 if least else 0.6, "c")
+    assert (pick.value, pick.who) == (extreme, "b")
+
+
+def test_pick_of_nothing_is_none():
+    assert (Pick().value, Pick(least=True).value) == (None, None)
+
+
+def test_pick_keeps_the_first_of_equal_values():
+    pick = Pick()
+    for who in ("a", "b"):
+        pick.offer(0.0, who)
+    assert pick.who == "a"
+
+
+@pytest.mark.parametrize("worse", [0, 1])
+def test_worst_row_names_the_worse_row_in_either_position(worse):
+    full = np.array([[2.0, -2.0], [-2.0, 2.0]])
+    model = full.copy()
+    model[worse] *= 1.2
+    model[1 - worse] *= 1.1
+    err, row = worst_row(model, full)
+    assert row == worse
+    assert err == pytest.approx(0.4, rel=1e-12)

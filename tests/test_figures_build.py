@@ -8,17 +8,20 @@ of the assembled text that a model or the cell subcircuit could suffer.
 
 from __future__ import annotations
 
+import dataclasses
 import json
 import re
 import shutil
 import tomllib
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from conftest import figures_of, hand_kit
-from ucpad import builddir
-from ucpad.figures import FigureError, figures
+from ucpad import builddir, mna
+from ucpad import figures as figures_module
+from ucpad.figures import FigureError, figures, main_figures
 from ucpad.netlist import NetlistError
 from ucpad.verify.stage import VerifyError
 
@@ -428,3 +431,97 @@ def test_clamp_record_without_a_net_fails_naming_it(build, tmp_path):
     path.write_text(json.dumps(report))
     with pytest.raises(FigureError, match=r"report\.json has no clamp record of port net B"):
         run_in(copy, tmp_path, text)
+
+
+# ------------------------------------------------------------------ picks over the full nets
+
+
+@pytest.mark.parametrize("worse", ["A", "B"])
+def test_m0_row_residual_reports_the_worse_net_in_either_order(build, tmp_path, monkeypatch,
+                                                               worse):
+    """The residual of the full nets' M0 is round-off on a hand pad, so the raw moments
+    are given residuals by hand: 3e-9 on the worse net, 1e-9 on the other."""
+    _, text = build
+    residuals = {worse: 3e-9, ("B" if worse == "A" else "A"): 1e-9}
+    real = mna.moments
+
+    def moments(G, C, ports, *args, names=None, clean=True, **kwargs):
+        got = real(G, C, ports, *args, names=names, clean=clean, **kwargs)
+        if not clean and names is not None and names[ports[0]] in residuals:
+            got = dataclasses.replace(got, residual=np.full(len(ports),
+                                                            residuals[names[ports[0]]]))
+        return got
+
+    monkeypatch.setattr(mna, "moments", moments)
+    sources = {}
+    path = tmp_path / f"{CELL}.sp"
+    path.write_text(text)
+    f = figures(CELL, path, build[0], KIT, sources)
+    assert f["m0_row_residual"] == 3e-9
+    assert sources["m0_row_residual"] == f"port net {worse}"
+
+
+@pytest.mark.parametrize("least", ["A", "B"])
+def test_prima_psd_min_rel_reports_the_least_net_in_either_order(build, tmp_path, monkeypatch,
+                                                                 least):
+    """PRIMA's PSD ratio of the least net set to -2e-6, of the other to 5e-7."""
+    _, text = build
+    ratios = {least: -2e-6, ("B" if least == "A" else "A"): 5e-7}
+    monkeypatch.setattr(figures_module, "prima_psd", lambda pm, net: ratios[net.name])
+    sources = {}
+    path = tmp_path / f"{CELL}.sp"
+    path.write_text(text)
+    f = figures(CELL, path, build[0], KIT, sources)
+    assert f["prima_psd_min_rel"] == -2e-6
+    assert sources["prima_psd_min_rel"] == f"port net {least}"
+
+
+@pytest.mark.parametrize("worse", ["A", "B"])
+def test_sources_name_the_worse_net_of_each_model_figure(build, tmp_path, worse):
+    """R1 of the worse net's model 10% high, of the other 1% high: the M0 figures are set
+    by the worse net, the row figure at its pin."""
+    _, text = build
+    subs = {"A": MA, "B": MB}
+    for pin, factor in ((worse, 1.10), ("B" if worse == "A" else "A", 1.01)):
+        text = set_value(text, subs[pin], "R1", elements(text, subs[pin])["R1"] * factor)
+    sources = {}
+    path = tmp_path / f"{CELL}.sp"
+    path.write_text(text)
+    figures(CELL, path, build[0], KIT, sources)
+    assert sources["m0_rel_err"] == f"port net {worse}"
+    assert sources["m0_row_rel_err"] == f"port net {worse} at terminal {worse}"
+    assert sources["internal_c_conly_rel_err"] == "node a_1#"
+
+
+@pytest.mark.parametrize("least", ["A", "B"])
+def test_sources_name_the_least_element_in_either_model(build, tmp_path, least):
+    """R2 and C3 of one model set to 3 ohm and 0.2 fF, of the other to 7 ohm and 0.3 fF."""
+    _, text = build
+    for pin, sub in (("A", MA), ("B", MB)):
+        text = set_value(text, sub, "R2", 3.0 if pin == least else 7.0)
+        text = set_value(text, sub, "C3", 0.2e-15 if pin == least else 0.3e-15)
+    sources = {}
+    path = tmp_path / f"{CELL}.sp"
+    path.write_text(text)
+    figures(CELL, path, build[0], KIT, sources)
+    model = MA if least == "A" else MB
+    assert (sources["min_r_ohm"], sources["min_c_ff"]) == (f"R2 of {model}", f"C3 of {model}")
+
+
+def test_bench_prints_each_source_below_its_figure_without_an_equals_sign(build, tmp_path,
+                                                                         capsys):
+    _, text = build
+    text = set_value(text, MA, "R1", elements(text, MA)["R1"] * 1.1)
+    path = tmp_path / f"{CELL}.sp"
+    path.write_text(text)
+    assert main_figures("xres4v2", str(path), build[0], KIT) == 0
+    lines = capsys.readouterr().out.splitlines()
+    values = [ln for ln in lines if re.match(r"^\w+ = \S+$", ln)]
+    notes = [ln for ln in lines if ln not in values]
+    assert len(values) == 12
+    assert all("=" not in ln for ln in notes)
+    for note in notes:
+        figure = note.split()[0]
+        assert lines[lines.index(note) - 1].startswith(f"{figure} = ")
+    assert "  m0_rel_err is set by port net A" in notes
+    assert "  internal_c_conly_rel_err is set by node a_1#" in notes

@@ -109,7 +109,8 @@ def assemble_text(nl: Netlist, cell: str, nets, models: dict[str, str],
     nets = [net for net in nets if net.name not in kept_full]
     missing = [p for p in ports if p not in nl.ports]
     if missing:
-        raise AssembleError(f"{cell}: kit pins missing from the extracted netlist: {missing}")
+        raise AssembleError(f"{cell}: kit pins missing from the extracted netlist {nl.path}: "
+                            f"{', '.join(missing)}")
 
     lines = [header]
     for net in nets:
@@ -125,7 +126,8 @@ def assemble_text(nl: Netlist, cell: str, nets, models: dict[str, str],
         if e.a in on_kept and e.b in on_kept:
             lines.append(f"{e.name} {e.a} {e.b} {e.value!r}")
         elif e.a not in on_port or e.b not in on_port:
-            raise AssembleError(f"{cell}: resistor {e.name} ({e.a}, {e.b}) is not on a port net")
+            raise AssembleError(f"{cell}: {nl.path}:{e.line}: resistor {e.name} ({e.a}, {e.b}) "
+                                f"is not on a port net")
     for e in nl.caps:
         pa, pb = e.a in on_port, e.b in on_port
         if not pa and not pb:

@@ -1,4 +1,4 @@
-"""Release-1 figures of one pad (architecture section 8), printed by the signoff bench.
+"""Release-1 figures of one pad, printed by the signoff bench.
 
 The figures judge the netlist that signoff hands over ($SIGNOFF_NETLIST, the assembled
 build/{corner}/CELL.sp) as it is wired: every instance of a subcircuit that holds only R
@@ -6,7 +6,8 @@ and C is written out in place, and a port net's network is every node resistor-c
 to its terminals, with every capacitor that has an end there (one end only: grounded). The
 full networks come from the extraction (build/extract/SHORT/CELL.rc.spice).
 
-Figures, each printed as ``name = value``:
+Figures, each printed as ``name = value``. A figure that is a worst or a least is
+followed by a line naming the net, terminal, node or element that sets it:
 
 - nets_unreduced: signal pins whose port net has no model subcircuit holding only R and C,
   or whose model is not instantiated exactly once with its ports on the net's terminals,
@@ -19,15 +20,15 @@ Figures, each printed as ``name = value``:
 - m0_rel_err, m1_rel_err: largest over port nets of max|M(wired) - M(full)| / max|M(full)|.
 - m0_row_rel_err: largest over ports of sum_j |m0ij(wired) - m0ij(full)| / m0ii(full).
 - ctotal_rel_err: largest over port nets of |Ctot(wired) - Ctot(full)| / Ctot(full),
-  Ctot = 1^T M1 1 (grounded total, finding O2).
+  Ctot = 1^T M1 1 (the grounded total).
 - min_r_ohm, min_c_ff: least R and C written in any reduced model.
 - prima_psd_min_rel: least eigenvalue over largest magnitude of PRIMA's reduced G and C,
   each net's model at the order the step proof chose (K = 1 for a net with no far port),
   internal block diagonalised as it is simulated.
 - internal_c_rel_err: largest relative change, from the full RC netlist to the assembled
-  one, of the total capacitance of a net that is not reduced (second review, case 1).
+  one, of the total capacitance of a net that is not reduced.
 - internal_c_conly_rel_err: the same nets' totals in the assembled netlist against the
-  C-only extraction (the check that review case suggests; 5% as for signal nets).
+  C-only extraction (5%, as for signal nets).
 """
 
 from __future__ import annotations
@@ -47,7 +48,7 @@ from .netlist import Netlist, read_all
 from .portnet import PortNet
 from .verify.stage import kept_full, prima_orders
 from .builddir import (load_port_nets, model_name, rc_netlist_path, reduce_dir,
-                       supply_pins)
+                       supply_pins, verify_dir)
 from .reduce import prima_psd
 from .netlist import read as read_netlist
 from .errors import UcpadError
@@ -131,14 +132,38 @@ def rel_row_err(m_model: np.ndarray, m_full: np.ndarray) -> float:
     A row with m_full_ii = 0 (a one-terminal net) counts 0 only if the model's row is
     exactly 0, and infinity otherwise.
     """
-    worst = 0.0
+    return worst_row(m_model, m_full)[0]
+
+
+def worst_row(m_model: np.ndarray, m_full: np.ndarray) -> tuple[float, int]:
+    """rel_row_err and the first row that sets it (0 and -1 for an empty matrix)."""
+    worst = Pick()
     for i in range(m_full.shape[0]):
         if m_full[i, i] == 0.0:
             err = 0.0 if not np.any(m_model[i] != 0.0) else math.inf
         else:
             err = ratio(float(np.abs(m_model[i] - m_full[i]).sum()), abs(float(m_full[i, i])))
-        worst = max(worst, err)
-    return worst
+        worst.offer(err, i)
+    return (0.0, -1) if worst.value is None else (worst.value, worst.who)
+
+
+class Pick:
+    """The greatest (least=True: the least) of the values offered, and the first to offer
+    it; value stays None until something is offered. A NaN counts as inf (-inf for a
+    least), because max() and min() pass over a NaN and a broken figure would pass."""
+
+    def __init__(self, least: bool = False):
+        self.least = least
+        self.value: float | None = None
+        self.who = None
+
+    def offer(self, value: float, who) -> None:
+        value = float(value)
+        if math.isnan(value):
+            value = -math.inf if self.least else math.inf
+        if (self.value is None
+                or (value < self.value if self.least else value > self.value)):
+            self.value, self.who = value, who
 
 
 # WIRED NETWORKS
@@ -155,8 +180,9 @@ def expand(top: Netlist, subs: dict[str, Netlist]) -> tuple[list, list, set[str]
             terminals.update(inst.nodes)
             continue
         if len(inst.nodes) != len(sub.ports):
-            raise FigureError(f"{top.name}: instance {inst.name} has {len(inst.nodes)} nodes "
-                              f"for the {len(sub.ports)} ports of {sub.name}")
+            raise FigureError(f"{top.name}: {top.path}: instance {inst.name} has "
+                              f"{len(inst.nodes)} nodes for the {len(sub.ports)} ports of "
+                              f"{sub.name}")
         ports = dict(zip(sub.ports, inst.nodes))
 
         # An internal node becomes the key (position, instance, node), which no node name of
@@ -266,8 +292,8 @@ def internal_c_rel_err(full: Netlist, cell_sub: Netlist, nets: list[PortNet],
 def internal_c_conly_rel_err(cell_sub: Netlist, c_only: Netlist, nets: list[PortNet],
                              supplies: set[str]) -> tuple[float, str]:
     """Largest relative difference between an unreduced net's total capacitance in the
-    assembled netlist and in the C-only extraction (second review, case 1). A net that the
-    C-only netlist lacks counts as infinite."""
+    assembled netlist and in the C-only extraction, and its name. A net that the C-only
+    netlist lacks counts as infinite."""
     on_port = {n for net in nets for n in net.nodes}
     inner = {n for e in cell_sub.caps for n in (e.a, e.b)} - on_port - supplies - {"0"}
     known = c_only.nodes()
@@ -286,8 +312,13 @@ def internal_c_conly_rel_err(cell_sub: Netlist, c_only: Netlist, nets: list[Port
 
 # FIGURES
 
-def figures(cell: str, netlist_path: Path, build: Path, kit=None) -> dict[str, float]:
-    """Every release-1 figure of `cell` from the netlist at ``netlist_path``."""
+def figures(cell: str, netlist_path: Path, build: Path, kit=None,
+            sources: dict | None = None) -> dict[str, float]:
+    """Every release-1 figure of `cell` from the netlist at ``netlist_path``.
+
+    sources: if given, filled with the net, port, node or element that sets each figure
+    that is a worst or a least (None where every net is exact).
+    """
     build = Path(build)
     nets = load_port_nets(build, cell, kit)
     clamped = clamped_nets(build, cell, nets)
@@ -296,7 +327,7 @@ def figures(cell: str, netlist_path: Path, build: Path, kit=None) -> dict[str, f
     full = read_netlist(rc_netlist_path(build, cell))
     subs = read_all(netlist_path, positive_r=False)
     if cell not in subs:
-        raise FigureError(f"{netlist_path} has no .subckt {cell}")
+        raise FigureError(f"{cell}: {netlist_path} has no .subckt {cell}")
     top = subs[cell]
     placed = defaultdict(list)
     for d in top.devices:
@@ -306,27 +337,28 @@ def figures(cell: str, netlist_path: Path, build: Path, kit=None) -> dict[str, f
     res, caps, cell_terminals = expand(top, subs)
     wiring = Wiring(res, caps, cell_nodes)
 
-    unreduced = 0
-    residual = m0_err = m0_row_err = m1_err = c_err = 0.0
-    psd = math.inf
+    unreduced = []
+    residual, m0_err, m0_row_err, m1_err, c_err = Pick(), Pick(), Pick(), Pick(), Pick()
+    psd = Pick(least=True)
     for net in nets:
         G, C = net.matrices()
         raw = mna.moments(G, C, net.ports, names=net.nodes, clean=False)
-        residual = max(residual, raw.worst_residual)
+        residual.offer(raw.worst_residual, f"port net {net.name}")
         full_m = mna.moments(G, C, net.ports, names=net.nodes)
         if net.name not in chosen and net.name not in alone:
-            raise FigureError(f"{cell}: the step proof's report has no PRIMA order for "
-                              f"{net.name}")
+            raise FigureError(f"{cell}: port net {net.name}: the step proof's report "
+                              f"{verify_dir(build, cell) / 'report.json'} has no PRIMA order "
+                              f"for it")
         pm = prima.diagonalize(prima.reduce(G, C, net.ports, K=chosen.get(net.name, 1),
                                             names=net.nodes))
-        psd = min(psd, prima_psd(pm, net))
+        psd.offer(prima_psd(pm, net), f"port net {net.name}")
 
         if net.name in kept:
             continue
 
         terminals = net.port_nodes
         if not all(t in cell_nodes for t in terminals):
-            unreduced += len(net.pins)
+            unreduced += net.pins
             continue
 
         name = model_name(cell, net.name)
@@ -337,35 +369,48 @@ def figures(cell: str, netlist_path: Path, build: Path, kit=None) -> dict[str, f
                 or placed[name][0].nodes != sub.ports
                 or any(n in kept_res for n in net.nodes)
                 or any(n in cell_terminals and n not in own for n in nodes)):
-            unreduced += len(net.pins)
+            unreduced += net.pins
         wired = network_moments(nodes, len(terminals), net_res, net_caps,
                                 f"{cell} port net {net.name} as wired")
-        m0_err = max(m0_err, rel_m0_err(wired.m0, full_m.m0))
-        m0_row_err = max(m0_row_err, rel_row_err(wired.m0, full_m.m0))
-        m1_err = max(m1_err, rel_m0_err(wired.m1, full_m.m1))
-        c_err = max(c_err, ratio(abs(wired.ctot - full_m.ctot), abs(full_m.ctot)))
+        where = f"port net {net.name}"
+        m0_err.offer(rel_m0_err(wired.m0, full_m.m0), where)
+        row_err, row = worst_row(wired.m0, full_m.m0)
+        m0_row_err.offer(row_err, f"{where} at terminal {terminals[row]}" if row >= 0 else where)
+        m1_err.offer(rel_m0_err(wired.m1, full_m.m1), where)
+        c_err.offer(ratio(abs(wired.ctot - full_m.ctot), abs(full_m.ctot)), where)
 
     # least values, each model subcircuit once
     models = [subs[n] for n in dict.fromkeys(model_name(cell, net.name) for net in nets)
               if n in subs]
-    r_values = [e.value for sub in models for e in sub.res]
-    c_values = [e.value * 1e15 for sub in models for e in sub.caps]
-    # A least value over no element is undefined, not a pass: None, and the run fails.
-    min_r = min(r_values) if r_values else None
-    min_c = min(c_values) if c_values else None
+    min_r, min_c = Pick(least=True), Pick(least=True)
+    for sub in models:
+        for e in sub.res:
+            min_r.offer(e.value, f"{e.name} of {sub.name}")
+        for e in sub.caps:
+            min_c.offer(e.value * 1e15, f"{e.name} of {sub.name}")
 
     supplies = supply_pins(build, cell, kit)
-    inner, _ = internal_c_rel_err(full, top, nets, supplies)
+    inner, inner_node = internal_c_rel_err(full, top, nets, supplies)
     c_only = read_netlist(rc_netlist_path(build, cell).with_name(f"{cell}.c.spice"))
-    inner_c, _ = internal_c_conly_rel_err(top, c_only, nets, supplies)
-    return dict(nets_unreduced=unreduced, nets_clamped=clamped, m0_row_residual=residual,
-                m0_rel_err=m0_err, m0_row_rel_err=m0_row_err, m1_rel_err=m1_err,
-                ctotal_rel_err=c_err, min_r_ohm=min_r, min_c_ff=min_c,
-                prima_psd_min_rel=psd, internal_c_rel_err=inner,
-                internal_c_conly_rel_err=inner_c)
+    inner_c, inner_c_node = internal_c_conly_rel_err(top, c_only, nets, supplies)
+
+    picks = dict(m0_row_residual=residual, m0_rel_err=m0_err, m0_row_rel_err=m0_row_err,
+                 m1_rel_err=m1_err, ctotal_rel_err=c_err, min_r_ohm=min_r, min_c_ff=min_c,
+                 prima_psd_min_rel=psd)
+    if sources is not None:
+        sources.update({key: pick.who for key, pick in picks.items()})
+        sources.update(nets_unreduced=", ".join(unreduced) or None,
+                       internal_c_rel_err=f"node {inner_node}" if inner_node else None,
+                       internal_c_conly_rel_err=f"node {inner_c_node}" if inner_c_node else None)
+
+    # A worst or least over no net or element is undefined, not a pass: None, and the run
+    # fails.
+    return dict(nets_unreduced=len(unreduced), nets_clamped=clamped,
+                **{key: pick.value for key, pick in picks.items()},
+                internal_c_rel_err=inner, internal_c_conly_rel_err=inner_c)
 
 
-def main_figures(cell: str, netlist: str | None, build: Path) -> int:
+def main_figures(cell: str, netlist: str | None, build: Path, kit=None) -> int:
     import os
     cell = kitmod.cell_name(cell)
     given = netlist or os.environ.get("SIGNOFF_NETLIST") or ""
@@ -375,12 +420,18 @@ def main_figures(cell: str, netlist: str | None, build: Path) -> int:
     if not path.is_file():
         raise FigureError(f"{cell}: netlist {path} does not exist")
     undefined = []
-    for key, val in figures(cell, path, build).items():
+    sources: dict = {}
+    for key, val in figures(cell, path, build, kit, sources).items():
         if val is None:
             undefined.append(key)
-        else:
-            print(f"{key} = {val:.6g}")
+            continue
+        print(f"{key} = {val:.6g}")
+
+        # The source goes on a line with no '=', so that the bench reader takes only the
+        # figure above it as a value.
+        if sources.get(key):
+            print(f"  {key} is set by {sources[key]}")
     if undefined:
-        raise FigureError(f"{cell}: {', '.join(undefined)} undefined: no reduced model in "
-                          f"{path} holds such an element")
+        raise FigureError(f"{cell}: {', '.join(undefined)} undefined: no port net or model "
+                          f"element of {path} to take it over")
     return 0

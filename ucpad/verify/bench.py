@@ -41,7 +41,7 @@ def expected_misses(rep: dict) -> set[str]:
 
 def listed_misses(cell: str, pending: Path = PENDING) -> set[str]:
     if not pending.is_file():
-        raise BenchError(f"{pending} is missing")
+        raise BenchError(f"{cell}: {pending} is missing")
     short = kitmod.short_name(cell)
     keys = set()
     for line in pending.read_text().splitlines():
