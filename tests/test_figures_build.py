@@ -525,3 +525,12 @@ def test_bench_prints_each_source_below_its_figure_without_an_equals_sign(build,
         assert lines[lines.index(note) - 1].startswith(f"{figure} = ")
     assert "  m0_rel_err is set by port net A" in notes
     assert "  internal_c_conly_rel_err is set by node a_1#" in notes
+
+
+def test_sources_name_the_pins_of_an_unreduced_net(build, tmp_path):
+    _, text = build
+    sources = {}
+    path = tmp_path / f"{CELL}.sp"
+    path.write_text(drop_line(text, f"X{MB} "))
+    figures(CELL, path, build[0], KIT, sources)
+    assert sources["nets_unreduced"] == "signal pins B"

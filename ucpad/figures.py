@@ -316,8 +316,9 @@ def figures(cell: str, netlist_path: Path, build: Path, kit=None,
             sources: dict | None = None) -> dict[str, float]:
     """Every release-1 figure of `cell` from the netlist at ``netlist_path``.
 
-    sources: if given, filled with the net, port, node or element that sets each figure
-    that is a worst or a least (None where every net is exact).
+    sources: if given, filled with the net, terminal, node or element that sets each figure
+    that is a worst or a least, and with the pins that nets_unreduced counts (None where
+    there is nothing to name).
     """
     build = Path(build)
     nets = load_port_nets(build, cell, kit)
@@ -399,7 +400,7 @@ def figures(cell: str, netlist_path: Path, build: Path, kit=None,
                  prima_psd_min_rel=psd)
     if sources is not None:
         sources.update({key: pick.who for key, pick in picks.items()})
-        sources.update(nets_unreduced=", ".join(unreduced) or None,
+        sources.update(nets_unreduced=f"signal pins {', '.join(unreduced)}" if unreduced else None,
                        internal_c_rel_err=f"node {inner_node}" if inner_node else None,
                        internal_c_conly_rel_err=f"node {inner_c_node}" if inner_c_node else None)
 
