@@ -3,13 +3,14 @@
 from __future__ import annotations
 
 import json
+import re
 
 import pytest
 
 from conftest import hand_kit
 from ucpad import builddir, cli
 from ucpad.errors import InputError
-from ucpad.kit import cell_pins, kit
+from ucpad.kit import Kit, KitError, cell_pins, kit
 
 XRES = "sky130_fd_io__top_xres4v2"
 GPIO = "sky130_fd_io__top_gpiov2"
@@ -47,8 +48,8 @@ def test_pins_come_back_in_kit_order_whatever_the_file_order(tmp_path):
     (HAND_PINS[:3], "pin VSSD (ground) is missing"),
     (HAND_PINS[1:], "pin A (signal) is missing"),
     (HAND_PINS + [("C", "signal")], "pin C is not a pin of the kit cell"),
-    (HAND_PINS[:3] + [("VSSD", "signal")], "pin VSSD is signal, the kit has it as ground"),
-    ([("A", "power")] + HAND_PINS[1:], "pin A is power, the kit has it as signal"),
+    (HAND_PINS[:3] + [("VSSD", "signal")], "pin VSSD is signal where the kit has ground"),
+    ([("A", "power")] + HAND_PINS[1:], "pin A is power where the kit has signal"),
     (HAND_PINS + [("B", "signal")], "pin B is listed twice"),
 ])
 def test_pins_differing_from_the_hand_kit_fail_naming_pin_cell_and_file(tmp_path, pins, words):
@@ -58,6 +59,26 @@ def test_pins_differing_from_the_hand_kit_fail_naming_pin_cell_and_file(tmp_path
     message = str(info.value)
     assert words in message
     assert XRES in message and path in message
+
+
+def test_every_difference_is_named(tmp_path):
+    write_pins(tmp_path, XRES, [("A", "power"), ("C", "signal"), ("VDDIO", "power")])
+    with pytest.raises(InputError) as info:
+        builddir.pins_by_class(tmp_path, XRES, HAND)
+    message = str(info.value)
+    for words in ("pin B (signal) is missing", "pin VSSD (ground) is missing",
+                  "pin C is not a pin of the kit cell", "pin A is power where the kit has signal"):
+        assert words in message
+
+
+def test_kit_layout_with_a_garbled_port_fails_naming_cell_and_file(tmp_path):
+    mag = HAND.cell_mag(XRES).read_text().replace("port 1 nsew", "port x1 nsew")
+    k = Kit(name="sky130A", root=tmp_path / "kit")
+    k.io_mag.mkdir(parents=True)
+    (k.io_mag / f"{XRES}.mag").write_text(mag)
+    write_pins(tmp_path, XRES, HAND_PINS)
+    with pytest.raises(KitError, match=rf"{XRES}: {re.escape(str(k.io_mag))}.*x1"):
+        builddir.pins_by_class(tmp_path, XRES, k)
 
 
 @pytest.mark.parametrize("text, words", [

@@ -82,16 +82,13 @@ def pins_by_class(build: Path, cell: str, kit=None) -> dict[str, list[str]]:
                 if name not in listed]
     problems += [f"pin {name} is not a pin of the kit cell" for name in listed
                  if name not in kit_pins]
-    problems += [f"pin {name} is {listed[name]}, the kit has it as {klass}"
+    problems += [f"pin {name} is {listed[name]} where the kit has {klass}"
                  for name, klass in kit_pins.items() if name in listed and listed[name] != klass]
     if problems:
         raise InputError(f"{cell}: {path} differs from the kit's layout "
-                         f"{k.cell_mag(cell)}: {', '.join(problems)}")
+                         f"{k.cell_mag(cell)}: {'; '.join(problems)}")
 
     for name, klass in kit_pins.items():
-        if klass not in out:
-            raise InputError(f"{cell}: kit pin {name} has class {klass!r}, not one of "
-                             f"{sorted(out)} ({k.cell_mag(cell)})")
         out[klass].append(name)
     if not out["signal"]:
         raise InputError(f"{cell}: {path} lists no signal pin")
