@@ -10,11 +10,13 @@ from pathlib import Path
 
 import pytest
 
-from conftest import seal_extraction
+from conftest import hand_kit, seal_extraction
 from ucpad import assemble, builddir, cli, record, reduce
+from ucpad import kit as kitmod
 from ucpad.verify import stage
 
 CELL = "sky130_fd_io__top_xres4v2"
+KIT = hand_kit("two_pin")
 PORTS = ["A", "B", "VDDIO", "VSSD"]
 REPORTS = Path(__file__).resolve().parents[1] / "reports"
 
@@ -57,15 +59,16 @@ PINS = [dict(name="A", index=0, direction="input", **{"class": "signal"}),
 @pytest.fixture(scope="module")
 def proved(hand_pad):
     """Build folder with the hand pad extracted, reduced and proved."""
-    return hand_pad(RC, C_ONLY, PINS, PORTS)[0]
+    return hand_pad(RC, C_ONLY, PINS, PORTS, KIT)[0]
 
 
 @pytest.fixture
 def build(proved, tmp_path, monkeypatch):
-    """A copy of the proved build folder; the kit's reset pad ports are the hand pad's."""
+    """A copy of the proved build folder; every stage reads the hand kit, whose reset pad
+    is the two-pin pad."""
     copy = tmp_path / "build"
     shutil.copytree(proved, copy)
-    monkeypatch.setattr(assemble, "kit_ports", lambda k, cell: PORTS)
+    monkeypatch.setattr(kitmod, "kit", lambda name=None: KIT)
     return copy
 
 

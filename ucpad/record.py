@@ -206,3 +206,12 @@ def proved_inputs(build: Path, cell: str, netlist: Path) -> dict:
         raise StaleError(f"{netlist}: {cell} was assembled without the step proof "
                          "(`ucpad assemble --unproved`), so its models are unproved")
     return read_checked(build, cell)
+
+
+def seal_extraction(build: Path, folder: Path, cell: str, command: str) -> None:
+    """The report.json that `ucpad extract` writes, for an extraction made by other means
+    (a hand-made case): every file of ``folder`` recorded as written by ``command``."""
+    folder = Path(folder)
+    files = files_under(folder, leave_out=("report.json",))
+    (folder / "report.json").write_text(json.dumps(dict(
+        cell=cell, record=stamp(build, command, [], folder, files))))
