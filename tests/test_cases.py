@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from ucpad import cases, liaodai, mna
+from ucpad import cases, mna, partition
 from ucpad.netlist import NetlistError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -49,7 +49,7 @@ def test_pi_star_by_hand(tmp_path):
     Cij = 4.8016529 fF and Rij = -1/m0ac = (1/100 + 1/200 + 1/300) / (1/100 * 1/300)
     = 550 ohm. m1ab and m1bc are positive: T branches, no other floating capacitor."""
     case = cases.read_case(ROOT / "tests/cases/pi_star.sp")
-    model = liaodai.reduce_net(case.G, case.C, case.ports, case.nodes, "pi_star")
+    model = partition.reduce_net(case.G, case.C, case.ports, case.nodes, "pi_star")
     floating = [e for e in model.elements if e.kind == "C" and "0" not in (e.a, e.b)]
     assert [(e.a, e.b) for e in floating] == [("a", "c")]
     assert floating[0].value == pytest.approx((5 - 24 / 121) * FF, rel=1e-12)
@@ -76,7 +76,7 @@ def test_random_draw_net_needs_its_floating_capacitors_taken_out(tmp_path):
     capacitors of that part taken out on their own (a probe with that rule removed ended
     clamped after 2 rounds, M1 off by 7.4e-4) it reduces exactly."""
     case = cases.read_case(ROOT / "tests/fixtures/liaodai-random-draw/fuzz_20261219_42.sp")
-    model = liaodai.reduce_net(case.G, case.C, case.ports, case.nodes, case.name)
+    model = partition.reduce_net(case.G, case.C, case.ports, case.nodes, case.name)
     assert not model.clamped
     assert cases.judge_case(case, tmp_path)["m1_rel_err"] <= limit("cases_m1")
 

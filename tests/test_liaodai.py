@@ -5,6 +5,8 @@ import pytest
 
 from ucpad import mna
 from ucpad import liaodai as ld
+from ucpad import ldspice as lds
+from ucpad import partition as part
 
 R, C = 1000.0, 1e-12
 FF = 1e-15
@@ -65,7 +67,7 @@ def test_pi_branch_5_18_5_19():
     assert len(flo) == 1 and flo[0].value == pytest.approx(-m1_01, rel=1e-12)
     gnd = {e.a: e.value for e in cap if e.b == "0"}
     assert gnd["p"] == pytest.approx(mo.m1[0, 0] + mo.m1[0, 1], rel=1e-12)
-    back = ld.model_moments(m)
+    back = lds.model_moments(m)
     assert np.abs(back.m0 - mo.m0).max() <= 1e-12 * np.abs(mo.m0).max()
     assert np.abs(back.m1 - mo.m1).max() <= 1e-12 * np.abs(mo.m1).max()
     assert rel(back.ctot, mo.ctot) <= 1e-12
@@ -102,7 +104,7 @@ def test_clamp_rescale_keeps_ctot():
     caps = [e.value for e in m.elements if e.kind == "C"]
     assert min(caps) >= 0 and min(e.value for e in m.elements) >= 0
     assert rel(sum(caps), m1.sum()) <= 1e-14
-    assert rel(ld.model_moments(m).ctot, m1.sum()) <= 1e-12
+    assert rel(lds.model_moments(m).ctot, m1.sum()) <= 1e-12
 
 
 def test_clamp_worst_in_both_orders():
@@ -193,7 +195,7 @@ def test_port_resistor_to_ground_and_residual_rule():
         assert bool(to_gnd) == has_r
         if has_r:
             assert to_gnd[0].value == pytest.approx(1 / (d - g), rel=1e-9)
-            back = ld.model_moments(m, clean=False)
+            back = lds.model_moments(m)
             assert np.abs(back.m0 - m0).max() <= 1e-12 * g
     m0 = np.array([[0.5 * g, -g], [-g, g]])
     with pytest.raises(ld.LiaoDaiError, match="port a: m0i0"):
@@ -244,7 +246,7 @@ def random_mesh(seed=7, n=30, nports=5):
 
 
 def check_exact(model, mo, m1_too):
-    back = ld.model_moments(model)
+    back = lds.model_moments(model)
     assert np.abs(back.m0 - mo.m0).max() <= 1e-12 * np.abs(mo.m0).max()
     assert rel(back.ctot, mo.ctot) <= 1e-12
     if m1_too:
@@ -258,7 +260,7 @@ def test_random_mesh_restamp_exact():
     mo = mna.moments(G, Cm, ports, names)
     m = ld.synthesize(mo.m0, mo.m1, [names[p] for p in ports], "M")
     check_exact(m, mo, m1_too=not m.clamped)
-    r = ld.reduce_net(G, Cm, ports, names, "M")
+    r = part.reduce_net(G, Cm, ports, names, "M")
     assert not r.clamped
     check_exact(r, mo, m1_too=True)
 
@@ -272,21 +274,21 @@ def test_subckt_round_trip():
     mo = mna.moments(G, Cm, ports, names)
     m = ld.synthesize(mo.m0, mo.m1, [names[p] for p in ports], "PAD")
     assert not set(m.internal) & set(names)
-    text = ld.subckt(m, "cell__PAD")
+    text = lds.subckt(m, "cell__PAD")
     assert text.startswith("* Liao-Dai model")
-    name, back = ld.read_subckt(text)
+    name, back = lds.read_subckt(text)
     assert name == "cell__PAD" and back.ports == m.ports
     assert [(e.kind, e.a, e.b, e.value) for e in back.elements] == \
         [(e.kind, e.a, e.b, e.value) for e in m.elements]
-    assert np.array_equal(ld.model_moments(back).m0, ld.model_moments(m).m0)
+    assert np.array_equal(lds.model_moments(back).m0, lds.model_moments(m).m0)
 
 
 def test_subckt_wraps_long_port_list():
     ports = [f"PAD_A_NOESD_H.t{k}" for k in range(40)]
     m = ld.synthesize(np.zeros((40, 40)), np.diag(np.arange(1, 41) * FF), ports, "P")
-    text = ld.subckt(m, "x")
+    text = lds.subckt(m, "x")
     assert max(len(s) for s in text.splitlines()[1:]) <= 100
-    assert ld.read_subckt(text)[1].ports == ports
+    assert lds.read_subckt(text)[1].ports == ports
 
 
 def test_centre_name_clash_fails():
@@ -304,7 +306,7 @@ def test_centre_name_clash_fails():
 ])
 def test_read_subckt_garbled(text, pattern):
     with pytest.raises(ld.LiaoDaiError, match=pattern):
-        ld.read_subckt(text)
+        lds.read_subckt(text)
 
 
 # ----------------------------------------------------------------- reduce_net
@@ -320,11 +322,11 @@ def chain_through_port():
 def test_reduce_net_promotes_children_of_port_when_paths_split_at_it():
     G, Cm, ports, names = chain_through_port()
     mo = mna.moments(G, Cm, ports, names)
-    assert ld._plan(mo.m0, mo.m1, ["a", "k", "b"]).cii[1] < 0
-    r = ld.reduce_net(G, Cm, ports, names, "ch")
+    assert ld.branch_plan(mo.m0, mo.m1, ["a", "k", "b"]).cii[1] < 0
+    r = part.reduce_net(G, Cm, ports, names, "ch")
     assert sorted(r.promoted) == ["n1", "n2"] and r.rounds == 1 and not r.clamped
     check_exact(r, mo, m1_too=True)
-    c0 = ld.reduce_net(G, Cm, ports, names, "ch", max_rounds=0)
+    c0 = part.reduce_net(G, Cm, ports, names, "ch", max_rounds=0)
     assert c0.clamped and c0.worst_deficit[0] == "k"
     check_exact(c0, mo, m1_too=False)
 
@@ -336,14 +338,14 @@ def test_reduce_net_floating_cap_across_parts():
     G, Cm = mna.stamp(4, res, cap)
     names = ["d", "f1", "f2", "x"]
     mo = mna.moments(G, Cm, [0, 1, 2], names)
-    r = ld.reduce_net(G, Cm, [0, 1, 2], names, "s")
+    r = part.reduce_net(G, Cm, [0, 1, 2], names, "s")
     assert not r.clamped and r.promoted == ["x"]
     check_exact(r, mo, m1_too=True)
 
 
 def test_merge_deficits_keeps_greatest_both_orders():
     for first, second in (({"x": 1.0}, {"x": 3.0, "y": 2.0}), ({"x": 3.0, "y": 2.0}, {"x": 1.0})):
-        assert ld.merge_deficits(dict(first), second) == {"x": 3.0, "y": 2.0}
+        assert part.merge_deficits(dict(first), second) == {"x": 3.0, "y": 2.0}
 
 
 def test_reduce_net_one_port_net_and_dangling_arm():
@@ -351,7 +353,7 @@ def test_reduce_net_one_port_net_and_dangling_arm():
     res = np.array([[0, 1, 13.7], [1, 2, 71.3], [1, 3, 29.1], [3, 4, 3.3]])
     cap = np.c_[np.arange(5), -np.ones(5), np.arange(1, 6) * FF]
     G, Cm = mna.stamp(5, res, cap)
-    r = ld.reduce_net(G, Cm, [0], list("abcde"), "one")
+    r = part.reduce_net(G, Cm, [0], list("abcde"), "one")
     assert [(e.kind, e.a, e.b) for e in r.elements] == [("C", "a", "0")]
     assert rel(r.elements[0].value, 15 * FF) <= 1e-15
     # the star with a third, port-less arm of two nodes off the centre: after the split
@@ -361,7 +363,7 @@ def test_reduce_net_one_port_net_and_dangling_arm():
     G, Cm = mna.stamp(6, res, cap)
     names = ["d", "f1", "f2", "x", "s1", "s2"]
     mo = mna.moments(G, Cm, [0, 1, 2], names)
-    r = ld.reduce_net(G, Cm, [0, 1, 2], names, "s")
+    r = part.reduce_net(G, Cm, [0, 1, 2], names, "s")
     assert not r.clamped and r.promoted == ["x"]
     check_exact(r, mo, m1_too=True)
 
@@ -393,7 +395,7 @@ def test_reduce_net_garbled(case, pattern):
         G[0, 0] += 1e-3
         G = G.tocsr()
     with pytest.raises(ld.LiaoDaiError, match=pattern):
-        ld.reduce_net(G, Cm, ports, names, "bad")
+        part.reduce_net(G, Cm, ports, names, "bad")
 
 
 # ----------------------------------------------------------------- parts and floating C
@@ -406,7 +408,7 @@ def split_chain():
     names = ["a", "x", "p", "y", "b"]
     promoted = np.zeros(5, bool)
     promoted[2] = True
-    return ld._read_net(G, Cm, names), np.array([0, 4]), promoted
+    return part._read_net(G, Cm, names), np.array([0, 4]), promoted
 
 
 def test_partition_takes_out_a_capacitor_that_joins_two_parts():
@@ -414,10 +416,10 @@ def test_partition_takes_out_a_capacitor_that_joins_two_parts():
     join them into one part (port p's M0 row there would be round-off only): its internal
     ends x and y are returned to promote, and then it is a part of its own."""
     net, ports, promoted = split_chain()
-    parts, needs = ld._partition(net, ports, promoted, np.zeros(1, bool))
+    parts, needs = part._partition(net, ports, promoted, np.zeros(1, bool))
     assert np.flatnonzero(needs).tolist() == [1, 3]
     promoted[[1, 3]] = True
-    parts, needs = ld._partition(net, ports, promoted, np.zeros(1, bool))
+    parts, needs = part._partition(net, ports, promoted, np.zeros(1, bool))
     assert not needs.any()
     (alone,) = [p for p in parts if p.flo.size]
     assert alone.nodes.tolist() == [1, 3] and alone.res.size == 0
@@ -427,7 +429,7 @@ def test_partition_takes_out_a_capacitor_that_joins_two_parts():
 def test_partition_keeps_a_capacitor_within_its_part():
     net, ports, promoted = split_chain()
     promoted[:] = False
-    parts, needs = ld._partition(net, ports, promoted, np.zeros(1, bool))
+    parts, needs = part._partition(net, ports, promoted, np.zeros(1, bool))
     assert len(parts) == 1 and parts[0].flo.tolist() == [0] and not needs.any()
 
 
@@ -436,6 +438,6 @@ def test_partition_takes_out_a_marked_capacitor_between_two_ports():
     ends, not yet ports, are returned to promote."""
     net, ports, promoted = split_chain()
     promoted[:] = False
-    parts, needs = ld._partition(net, ports, promoted, np.ones(1, bool))
+    parts, needs = part._partition(net, ports, promoted, np.ones(1, bool))
     assert np.flatnonzero(needs).tolist() == [1, 3]
 

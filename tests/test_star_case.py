@@ -14,6 +14,8 @@ import scipy.sparse.linalg as spla
 
 from ucpad import mna
 from ucpad import liaodai as ld
+from ucpad import ldspice as lds
+from ucpad import partition as part
 from ucpad.elmore import elmore as port_elmore
 from ucpad.verify import gate as step_gate
 from ucpad.verify.deck import Case, deck_text
@@ -76,7 +78,7 @@ def test_reviewer_hand_numbers():
     assert mo.m1[0, 0] == pytest.approx(CX * 25 / 36, rel=1e-12)
     assert mo.m1[0, 1] == pytest.approx(CX * 5 / 72, rel=1e-12)
     assert mo.m1[1, 2] == pytest.approx(CX / 144, rel=1e-12)
-    plan = ld._plan(mo.m0, mo.m1, NAMES[:3])
+    plan = ld.branch_plan(mo.m0, mo.m1, NAMES[:3])
     assert plan.cii[0] == pytest.approx(-1250 / 9 * FF, rel=1e-12)       # about -139 fF
     assert plan.cii[1] == pytest.approx(-CX / 144, rel=1e-12)
     clamped = ld.synthesize(mo.m0, mo.m1, NAMES[:3], "star")
@@ -95,7 +97,7 @@ def test_reviewer_hand_numbers():
     assert rel_err(sum(cen), CX) <= 1e-12
     tf = elmore(G, C, 0)
     assert tf[1] == pytest.approx(RD * CX, rel=1e-12)                    # 20 ps
-    Gm, Cm, _, _ = ld.stamp_model(clamped)
+    Gm, Cm, _, _ = lds.stamp_model(clamped)
     tm = elmore(Gm, Cm, 0)
     print(f"\nElmore to far1: full {tf[1] / PS:.3f} ps, clamped model {tm[1] / PS:.3f} ps")
     assert tm[1] == pytest.approx(13.9 * PS, abs=0.1 * PS)              # "about 13.9 ps"
@@ -113,7 +115,7 @@ def test_clamped_model_misses_the_gate(tmp_path):
     assert model.clamped
     for cl in LOADS:
         full = run_step(FULL, "star_full", cl, tmp_path)
-        got = run_step(ld.subckt(model, "star_ld"), "star_ld", cl, tmp_path)
+        got = run_step(lds.subckt(model, "star_ld"), "star_ld", cl, tmp_path)
         for k, (f, m) in enumerate(zip(full, got), 1):
             print(f"\nclamp, far{k}, load {cl / FF:g} fF: full {f / PS:.3f} ps, "
                   f"model {m / PS:.3f} ps, error {(m - f) / PS:+.3f} ps, limit {gate(f) / PS:.3f} ps")
@@ -123,15 +125,15 @@ def test_clamped_model_misses_the_gate(tmp_path):
 def test_reduce_net_fixes_the_star(tmp_path):
     G, C = star()
     mo = mna.moments(G, C, [0, 1, 2], NAMES)
-    model = ld.reduce_net(G, C, [0, 1, 2], NAMES, "star")
+    model = part.reduce_net(G, C, [0, 1, 2], NAMES, "star")
     assert not model.clamped and model.promoted == ["PAD.t12"]
-    back = ld.model_moments(model)
+    back = lds.model_moments(model)
     assert np.abs(back.m0 - mo.m0).max() <= 1e-12 * np.abs(mo.m0).max()
     assert rel_err(back.ctot, mo.ctot) <= 1e-12
     assert min(e.value for e in model.elements) >= 0
     for cl in LOADS:
         full = run_step(FULL, "star_full", cl, tmp_path)
-        got = run_step(ld.subckt(model, "star_ld"), "star_ld", cl, tmp_path)
+        got = run_step(lds.subckt(model, "star_ld"), "star_ld", cl, tmp_path)
         for k, (f, m) in enumerate(zip(full, got), 1):
             print(f"\nreduce_net, far{k}, load {cl / FF:g} fF: full {f / PS:.3f} ps, model "
                   f"{m / PS:.3f} ps, error {(m - f) / PS:+.3f} ps, limit {gate(f) / PS:.3f} ps")

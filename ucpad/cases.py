@@ -7,7 +7,7 @@ and the nets of a random draw that the reduction once failed
 (tests/fixtures/liaodai-random-draw/). Each case is a SPICE subcircuit of R and C only whose
 ports are the net's terminals in order; node 0 is ground.
 
-Each case is reduced by liaodai.reduce_net, written as a subcircuit under build/cases/,
+Each case is reduced by partition.reduce_net, written as a subcircuit under build/cases/,
 read back and judged against its full network:
 
 - m0_rel_err, m1_rel_err: max|M(model) - M(full)| / max|M(full)|, largest over cases. The
@@ -25,8 +25,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import liaodai, mna
-from .figures import model_moments, rel_m0_err
+from . import ldspice, liaodai, mna, partition
+from .figures import rel_m0_err
 from .netlist import read_all
 from .errors import UcpadError
 
@@ -99,7 +99,13 @@ def judge_model(path: Path, name: str, port_nodes: list[str], full: mna.Moments)
     sub = read_all(path, positive_r=False).get(name)
     if sub is None:
         raise CaseError(f"{path}: no .subckt {name}")
-    mod = model_moments(sub, port_nodes)
+    if not full.ctot > 0:
+        raise CaseError(f"{path}: the full network of {name} has Ctot = {full.ctot!r}, so "
+                        "no relative capacitance error can be formed")
+    try:
+        mod = ldspice.model_moments(sub, port_nodes, what=f"{path}: model {name}")
+    except ldspice.ModelError as exc:
+        raise CaseError(str(exc)) from exc
     return dict(
         m0_rel_err=rel_m0_err(mod.m0, full.m0),
         m1_rel_err=rel_m0_err(mod.m1, full.m1),
@@ -112,11 +118,11 @@ def judge_case(case: Case, out_dir: Path) -> dict:
     """Reduce one case, write its model to out_dir/NAME.sp, read it back and judge it."""
     try:
         full = mna.moments(case.G, case.C, case.ports, names=case.nodes)
-        model = liaodai.reduce_net(case.G, case.C, case.ports, case.nodes, case.name)
+        model = partition.reduce_net(case.G, case.C, case.ports, case.nodes, case.name)
     except (mna.MNAError, liaodai.LiaoDaiError) as exc:
         raise CaseError(f"{case.path}: {exc}") from exc
     path = Path(out_dir) / f"{case.name}.sp"
-    path.write_text(liaodai.subckt(model, case.name))
+    path.write_text(ldspice.subckt(model, case.name))
     row = dict(name=case.name, clamped=model.clamped, rounds=model.rounds)
     row.update(judge_model(path, case.name, [case.nodes[p] for p in case.ports], full))
     return row

@@ -43,6 +43,7 @@ import scipy.sparse.csgraph as csg
 
 from . import kit as kitmod
 from . import mna, prima
+from .ldspice import element_rows
 from .netlist import Netlist, read_all
 from .portnet import PortNet
 from .verify.stage import kept_full, prima_orders
@@ -60,51 +61,13 @@ class FigureError(UcpadError):
 # MOMENTS OF A NETWORK
 
 def network_moments(nodes: list, n_ports: int, res, caps, what: str) -> mna.Moments:
-    """M0, M1 of an RC network whose first ``n_ports`` nodes are its ports.
-
-    res, caps: (a, b, value, name) rows. An end that is not in ``nodes`` (node 0, or a node
-    off a wired net) is ground, so the element stamps only its other end.
-    """
-    index = {n: k for k, n in enumerate(nodes)}
-
-    def rows(elements, kind):
-        out = []
-        for a, b, value, name in elements:
-            i, j = index.get(a, -1), index.get(b, -1)
-            if i < 0 and j < 0:
-                raise FigureError(f"{what}: {kind} {name} has no end on the network")
-            out.append((j, -1, value) if i < 0 else (i, j, value))
-        return np.array(out, dtype=float).reshape(-1, 3)
-
-    # A model is judged, not trusted: a negative or grounded resistor is stamped as it is,
-    # so that min_r_ohm and the M0 figures measure it.
-    G, C = mna.stamp(len(nodes), rows(res, "resistor"), rows(caps, "capacitor"),
-                     allow_negative=True)
+    """M0, M1 of an RC network whose first ``n_ports`` nodes are its ports (mna's
+    network_moments). A model is judged, not trusted: a negative or grounded resistor is
+    stamped as it is, so that min_r_ohm and the M0 figures measure it."""
     try:
-        return mna.moments(G, C, list(range(n_ports)), clean=False, signed=True)
+        return mna.network_moments(nodes, n_ports, res, caps)
     except mna.MNAError as exc:
         raise FigureError(f"{what}: {exc}") from exc
-
-
-def element_rows(elements) -> list[tuple]:
-    return [(e.a, e.b, e.value, e.name) for e in elements]
-
-
-def model_moments(sub: Netlist, port_order: list[str]) -> mna.Moments:
-    """M0, M1 of one model subcircuit alone, its ports in ``port_order`` (by name).
-
-    A resistor to ground (node 0) is stamped on its other end's diagonal: a Liao-Dai port
-    net has none (m0i0 is 0), so any such resistor shows in m0_rel_err.
-    """
-    if sorted(sub.ports) != sorted(port_order):
-        raise FigureError(f"model {sub.name}: ports {len(sub.ports)} differ from the net's "
-                          f"terminals {len(port_order)}")
-    if sub.devices:
-        raise FigureError(f"model {sub.name}: holds device {sub.devices[0].name}")
-    named = dict.fromkeys(n for e in sub.res + sub.caps for n in (e.a, e.b))
-    inner = [n for n in named if n != "0" and n not in port_order]
-    return network_moments(list(port_order) + inner, len(port_order), element_rows(sub.res),
-                           element_rows(sub.caps), f"model {sub.name}")
 
 
 # RELATIVE ERRORS

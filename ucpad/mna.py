@@ -1,23 +1,24 @@
-"""Nodal matrices and block moments of an RC port net (architecture section 4).
+"""Nodal matrices and block moments of an RC port net.
 
 The network has n nodes; N of them are ports (terminals), the rest internal. Ports are
 driven by voltage sources, so the unknowns are the internal node voltages (the admittance
-form of the thesis' section 5.2.1). With p the port nodes and i the internal nodes:
+form of Honkala's section 5.2.1). With p the port nodes and i the internal nodes:
 
     Y(s) = M0 + M1 s + ...
     M0 = G_pp - G_pi G_ii^-1 G_ip
     M1 = C_pp - C_pi K - K^T C_ip + K^T C_ii K,    K = G_ii^-1 G_ip
 
-G_ii is factored once (scipy.sparse.linalg.splu). A capacitor with one end off the net
-(ground, a supply or another net) is grounded: it stamps only its on-net end.
+A capacitor with one end off the net (ground, a supply or another net) is grounded: it
+stamps only its on-net end. A resistor always has both ends on the net; where a model has
+a resistor to ground, ground is stamped as a node and held as a port.
 
-Port nets here have no resistor to a supply (devices are terminals), so the row sums of M0
+Port nets have no resistor to a supply (devices are terminals), so the row sums of M0
 vanish in exact arithmetic only. The computed residual |sum_j m0ij| / sum_j |m0ij| is a
-gated figure (locked limit 1e-9, ``ROW_RESIDUAL_LIMIT``); within it the row sum is set to 0
-by construction (m0ii := -sum_{j!=i} m0ij) and an off-diagonal m0ij > 0 is set to 0.
+gated figure (locked limit 1e-9, ``ROW_RESIDUAL_LIMIT``). Within it the row sum is set to
+0 by construction (m0ii := -sum_{j!=i} m0ij) and an off-diagonal m0ij > 0 is set to 0.
 Past it, :class:`RowResidualError` names the row.
 
-Total capacitance everywhere is the grounded total Ctot = 1^T M1 1 (finding O2).
+Total capacitance everywhere is the grounded total Ctot = 1^T M1 1 (:func:`ctot`).
 """
 
 from __future__ import annotations
@@ -26,6 +27,7 @@ from dataclasses import dataclass
 
 import numpy as np
 import scipy.sparse as sp
+import scipy.sparse.csgraph as csg
 import scipy.sparse.linalg as spla
 from .errors import UcpadError
 
@@ -45,6 +47,14 @@ class RowResidualError(MNAError):
     """A row of M0 whose sum is past the locked residual limit."""
 
 
+def ctot(m1: np.ndarray) -> float:
+    """Grounded total capacitance 1^T M1 1 of a net's first moment (N, N), N >= 1."""
+    m1 = np.asarray(m1, dtype=float)
+    if m1.ndim != 2 or m1.shape[0] != m1.shape[1] or m1.shape[0] == 0:
+        raise MNAError(f"Ctot of an M1 of shape {m1.shape}: no port")
+    return float(m1.sum())
+
+
 @dataclass
 class Moments:
     """Block moments of one port net, in port order.
@@ -60,25 +70,28 @@ class Moments:
 
     @property
     def ctot(self) -> float:
-        """Grounded total capacitance 1^T M1 1."""
-        return float(self.m1.sum())
+        return ctot(self.m1)
 
     @property
     def worst_residual(self) -> float:
-        """Largest row residual (0 for a one-port net with no resistor)."""
-        return float(self.residual.max()) if self.residual.size else 0.0
+        if not self.residual.size:
+            raise MNAError("worst M0 row residual of a net with no port")
+        return float(self.residual.max())
 
+
+# STAMPS
 
 def stamp(n: int, res: np.ndarray, cap: np.ndarray,
           allow_negative: bool = False) -> tuple[sp.csr_matrix, sp.csr_matrix]:
     """Conductance and capacitance matrices of an RC network.
 
-    n: number of nodes. res: (m, 3) rows (a, b, R ohm), a and b node indices; b = -1 puts
-    the resistor to ground (its other end is off the net). cap: (k, 3) rows (a, b, C
-    farad); b = -1 grounds the capacitor. R must be positive and finite; with
-    allow_negative (a model judged by its figures) any finite non-zero R is stamped.
-    Returns G, C as (n, n) symmetric CSR matrices.
+    n: number of nodes, at least 1. res: (m, 3) rows (a, b, R ohm), a and b node indices
+    of the net. cap: (k, 3) rows (a, b, C farad); b = -1 grounds the capacitor. R must be
+    positive and finite; with allow_negative (a model judged by its figures) any finite
+    non-zero R is stamped. Returns G, C as (n, n) symmetric CSR matrices.
     """
+    if n < 1:
+        raise MNAError(f"a network of {n} nodes: the matrices would be empty")
     res = np.asarray(res, dtype=float).reshape(-1, 3)
     cap = np.asarray(cap, dtype=float).reshape(-1, 3)
     if res.size:
@@ -90,6 +103,14 @@ def stamp(n: int, res: np.ndarray, cap: np.ndarray,
             raise MNAError(f"resistor {k} has value {res[k, 2]!r}: not a positive, finite "
                            "resistance" if not allow_negative else
                            f"resistor {k} has value {res[k, 2]!r}: zero or not finite")
+
+        # The island test reads connectivity from G's pattern, so a resistor to ground
+        # would be invisible to it: ground must be a node of its own.
+        off = (res[:, 0] < 0) | (res[:, 1] < 0) | (res[:, 0] >= n) | (res[:, 1] >= n)
+        if np.any(off):
+            k = int(np.argmax(off))
+            raise MNAError(f"resistor {k} has an end off the {n} nodes of the net "
+                           "(stamp ground as a node)")
     G = _stamp_pairs(n, res[:, 0].astype(int), res[:, 1].astype(int),
                      1.0 / res[:, 2] if res.size else np.zeros(0))
     C = _stamp_pairs(n, cap[:, 0].astype(int), cap[:, 1].astype(int), cap[:, 2])
@@ -115,63 +136,91 @@ def split(M: sp.spmatrix, ports: np.ndarray) -> tuple:
             M[internal][:, internal], internal)
 
 
-def factor_internal(G_ii: sp.spmatrix, names: list[str] | None = None, signed: bool = False):
-    """splu of G_ii; a node with no resistive path to a port raises SingularNetError.
+# ISLANDS AND FACTORS
 
-    signed: G comes from a model judged by its figures, whose resistors may be negative;
-    the node and island checks (which assume positive conductances) are left to splu,
-    which still fails on an exactly singular G_ii.
+def island_nodes(G, ports) -> np.ndarray:
+    """Internal nodes that no resistor path joins to a port, in node order.
+
+    Decided on the pattern of G (every stored non-zero off-diagonal entry is a resistor),
+    by connected components, with no tolerance: a weak link such as 10 Mohm to a trunk of
+    1 mohm resistors is still a link.
+    """
+    A = sp.coo_matrix(G)
+    n = A.shape[0]
+    link = (A.row != A.col) & (A.data != 0)
+    graph = sp.coo_matrix((np.ones(int(link.sum())), (A.row[link], A.col[link])),
+                          shape=(n, n))
+    _, label = csg.connected_components(graph, directed=False)
+    anchored = np.zeros(label.max() + 1 if n else 0, bool)
+    anchored[label[np.asarray(ports, dtype=int)]] = True
+    return np.flatnonzero(~anchored[label])
+
+
+def check_islands(G, ports, names: list[str] | None = None) -> None:
+    """Raise SingularNetError naming the first internal node cut off from every port."""
+    cut = island_nodes(G, ports)
+    if cut.size:
+        k = int(cut[0])
+        name = names[k] if names else f"node {k}"
+        more = f" ({cut.size} nodes are cut off)" if cut.size > 1 else ""
+        raise SingularNetError(f"{name} has no resistive path to a port{more}")
+
+
+def factor_internal(G_ii: sp.spmatrix):
+    """splu of G_ii (None when there is no internal node).
+
+    Islands must be ruled out first (:func:`check_islands`); an exactly singular G_ii that
+    is left (a model with negative resistors) raises SingularNetError.
     """
     if G_ii.shape[0] == 0:
         return None
-    G_ii = sp.csc_matrix(G_ii)
-    if signed:
-        try:
-            return spla.splu(G_ii)
-        except RuntimeError as exc:
-            raise SingularNetError(f"G_ii is singular: {exc}") from exc
-    diag = G_ii.diagonal()
-    if np.any(diag <= 0):
-        k = int(np.argmax(diag <= 0))
-        name = names[k] if names else f"internal node {k}"
-        raise SingularNetError(f"{name} has no resistor: no resistive path to a port")
-    # A floating island of internal nodes (connected among themselves but not to any
-    # port) gives a singular G_ii with a positive diagonal: find it by connectivity.
-    nc, lab = sp.csgraph.connected_components(G_ii, directed=False)
-    if nc:
-        # Island test: a component of G_ii whose rows sum to 0 has no conductance to ports.
-        rowsum = np.asarray(G_ii.sum(axis=1)).ravel()
-        leak = np.zeros(nc)
-        np.add.at(leak, lab, rowsum)
-        scale = np.zeros(nc)
-        np.add.at(scale, lab, diag)
-        dead = np.abs(leak) <= 1e-12 * scale
-        if np.any(dead):
-            k = int(np.flatnonzero(dead[lab])[0])
-            name = names[k] if names else f"internal node {k}"
-            raise SingularNetError(f"{name} has no resistive path to a port")
     try:
-        return spla.splu(G_ii)
-    except RuntimeError as exc:  # exactly singular
+        return spla.splu(sp.csc_matrix(G_ii))
+    except RuntimeError as exc:
         raise SingularNetError(f"G_ii is singular: {exc}") from exc
 
 
-def moments(G: sp.spmatrix, C: sp.spmatrix, ports, names: list[str] | None = None,
-            clean: bool = True, limit: float = ROW_RESIDUAL_LIMIT,
-            signed: bool = False) -> Moments:
-    """M0 and M1 of the port net (equations above), ports in the given order.
+# MOMENTS
 
-    names: node names, for messages. clean: apply the residual rule of finding L2
-    (raise RowResidualError past ``limit``, else zero row sums and positive
-    off-diagonals). signed: G may hold negative conductances (a model being judged).
-    """
-    ports = np.asarray(ports, dtype=int)
+def _check_ports(ports, n: int) -> np.ndarray:
+    ports = np.asarray(ports)
+    if ports.ndim != 1 or ports.size == 0:
+        raise MNAError("moments of a net with no port")
+    if not np.issubdtype(ports.dtype, np.integer):
+        raise MNAError(f"port indices must be integers, got {ports.dtype}")
+    if np.any(ports < 0) or np.any(ports >= n):
+        bad = int(ports[(ports < 0) | (ports >= n)][0])
+        raise MNAError(f"port index {bad} is outside the net's {n} nodes")
     if len(set(ports.tolist())) != len(ports):
         raise MNAError("a port is listed twice")
+    return ports.astype(int)
+
+
+def moments(G, C, ports, names: list[str] | None = None,
+            clean: bool = True, limit: float = ROW_RESIDUAL_LIMIT) -> Moments:
+    """M0 and M1 of the port net (equations above), ports in the given order.
+
+    G, C: (n, n) scipy.sparse matrices (factored by splu) or dense arrays (numpy solve,
+    for the small parts of the Liao-Dai split). names: node names, for messages. clean:
+    apply the residual rule (raise RowResidualError past ``limit``, else zero row sums and
+    positive off-diagonals). Every internal node must reach a port through resistors, in
+    both paths.
+    """
+    dense = not sp.issparse(G)
+    n = G.shape[0]
+    if n == 0:
+        raise MNAError("moments of an empty matrix")
+    if G.shape != (n, n) or C.shape != (n, n):
+        raise MNAError(f"G {G.shape} and C {C.shape} must both be (n, n)")
+    ports = _check_ports(ports, n)
+    check_islands(G, ports, names)
+    if dense:
+        return _dense_moments(np.asarray(G, dtype=float), np.asarray(C, dtype=float),
+                              ports, names, clean, limit)
+
     Gpp, Gpi, Gip, Gii, internal = split(G, ports)
     Cpp, Cpi, Cip, Cii, _ = split(C, ports)
-    inames = [names[k] for k in internal] if names else None
-    lu = factor_internal(Gii, inames, signed=signed)
+    lu = factor_internal(Gii)
     if lu is None:
         K = np.zeros((0, len(ports)))
     else:
@@ -183,11 +232,45 @@ def moments(G: sp.spmatrix, C: sp.spmatrix, ports, names: list[str] | None = Non
     m1 = np.asarray(m1)
     m0 = 0.5 * (m0 + m0.T)
     m1 = 0.5 * (m1 + m1.T)
+    g_pp = float(Gpp.toarray()[0, 0])
+    return _finish(m0, m1, ports, names, clean, limit,
+                   lambda: abs(float(np.asarray(Gpi @ K).sum())), g_pp)
+
+
+def _dense_moments(G, C, ports, names, clean, limit) -> Moments:
+    """The same equations with numpy.linalg.solve on dense (n, n) arrays."""
+    n = G.shape[0]
+    internal = np.setdiff1d(np.arange(n), ports)
+    if internal.size:
+        try:
+            K = np.linalg.solve(G[np.ix_(internal, internal)], G[np.ix_(internal, ports)])
+        except np.linalg.LinAlgError as exc:
+            raise SingularNetError(f"G_ii is singular: {exc}") from exc
+        m0 = G[np.ix_(ports, ports)] - G[np.ix_(ports, internal)] @ K
+        cpi = C[np.ix_(ports, internal)]
+        m1 = (C[np.ix_(ports, ports)] - cpi @ K - K.T @ cpi.T
+              + K.T @ C[np.ix_(internal, internal)] @ K)
+        coupled = lambda: abs(float((G[np.ix_(ports, internal)] @ K).sum()))
+    else:
+        m0 = G[np.ix_(ports, ports)]
+        m1 = C[np.ix_(ports, ports)]
+        coupled = lambda: 0.0
+    m0 = 0.5 * (m0 + m0.T)
+    m1 = 0.5 * (m1 + m1.T)
+    return _finish(m0, m1, ports, names, clean, limit, coupled, float(G[ports[0], ports[0]]))
+
+
+def _finish(m0, m1, ports, names, clean, limit, coupled, g_pp) -> Moments:
+    """Residual and, when asked, the residual rule on M0."""
+    if not (np.all(np.isfinite(m0)) and np.all(np.isfinite(m1))):
+        who = names[ports[0]] if names else f"node {ports[0]}"
+        raise SingularNetError(f"moments of the net at port {who} are not finite: G_ii is "
+                               "singular in floating point")
     if len(ports) == 1:
         # A one-port net: M0 is the single entry g_pp - G_pi K, 0 in exact arithmetic, so
         # |row sum| / |row| would be 1 for any round-off. Its residual is measured against
         # the terms it is the difference of: |m0| / (|g_pp| + |G_pi K|).
-        terms = abs(float(Gpp.toarray()[0, 0])) + abs(float(np.asarray(Gpi @ K).sum()))
+        terms = abs(g_pp) + coupled()
         residual = np.array([abs(m0[0, 0]) / terms if terms else 0.0])
     else:
         residual = row_residual(m0)
@@ -196,10 +279,61 @@ def moments(G: sp.spmatrix, C: sp.spmatrix, ports, names: list[str] | None = Non
     return Moments(m0=m0, m1=m1, residual=residual)
 
 
+def stamp_named(nodes: list, res, caps, allow_negative: bool = False):
+    """G, C of an RC network given by named elements, and ground's index (None if unused).
+
+    res, caps: (a, b, value, name) rows. A capacitor end that is not in ``nodes`` (node 0,
+    or a node off a wired net) is ground, so the capacitor stamps only its other end. A
+    resistor end off ``nodes`` is ground as well, and ground is then stamped as one more
+    node after ``nodes``, to be held as a port.
+    """
+    index = {n: k for k, n in enumerate(nodes)}
+    grounded_r = any(a not in index or b not in index for a, b, _, _ in res)
+    ground = len(nodes) if grounded_r else None
+
+    def rows(elements, kind, to_ground):
+        out = []
+        for a, b, value, name in elements:
+            i, j = index.get(a, -1), index.get(b, -1)
+            if i < 0 and j < 0:
+                raise MNAError(f"{kind} {name} has no end on the network")
+            i, j = (j, i) if i < 0 else (i, j)
+            out.append((i, to_ground if j < 0 else j, value))
+        return np.array(out, dtype=float).reshape(-1, 3)
+
+    G, C = stamp(len(nodes) + int(grounded_r), rows(res, "resistor", ground),
+                 rows(caps, "capacitor", -1), allow_negative=allow_negative)
+    return G, C, ground
+
+
+def network_moments(nodes: list, n_ports: int, res, caps, signed: bool = True,
+                    clean: bool = False) -> Moments:
+    """M0, M1 of an RC network given by named elements, its first ``n_ports`` nodes as ports.
+
+    Ground, where a resistor touches it, is held as one more port and its row and column
+    are dropped from the result (:func:`stamp_named`). signed: stamp negative resistors as
+    they are (a model is judged, not trusted).
+    """
+    if n_ports < 1:
+        raise MNAError("moments of a network with no port")
+    G, C, ground = stamp_named(nodes, res, caps, allow_negative=signed)
+    ports = list(range(n_ports)) + ([ground] if ground is not None else [])
+    names = [str(x) for x in nodes] + (["0"] if ground is not None else [])
+    mo = moments(G, C, ports, names=names, clean=clean)
+    if ground is None:
+        return mo
+    return Moments(m0=mo.m0[:n_ports, :n_ports], m1=mo.m1[:n_ports, :n_ports],
+                   residual=mo.residual[:n_ports])
+
+
+# RESIDUAL RULE
+
 def row_residual(m0: np.ndarray) -> np.ndarray:
     """|sum_j m0ij| / sum_j |m0ij| per row (0 for an all-zero row, inf for a row
     holding a NaN or an infinity, so that it fails the limit)."""
     m0 = np.asarray(m0, dtype=float)
+    if m0.ndim != 2 or m0.shape[0] == 0:
+        raise MNAError(f"row residual of an M0 of shape {m0.shape}: no port")
     absum = np.abs(m0).sum(axis=1)
     rs = np.abs(m0.sum(axis=1))
     out = np.zeros_like(rs)
@@ -218,6 +352,9 @@ def clean_m0(m0: np.ndarray, residual: np.ndarray, limit: float = ROW_RESIDUAL_L
     """
     m0 = np.array(m0, dtype=float)
     n = m0.shape[0]
+    if n == 0 or len(residual) != n:
+        raise MNAError(f"M0 of shape {m0.shape} with {len(residual)} residuals: no port "
+                       "or a mismatch")
     absum = np.abs(m0).sum(axis=1)
     for i in range(n):
         if not residual[i] <= limit:  # a NaN residual fails as well

@@ -132,8 +132,8 @@ def reduce(G, C, ports, K: int = 2, names: list[str] | None = None) -> PrimaMode
     Gpp, Gpi, Gip, Gii, internal = mna.split(G, ports)
     Cpp, Cpi, Cip, Cii, _ = mna.split(C, ports)
     _check_no_port_coupling(Cpi, ports, internal, names)
-    inames = [names[k] for k in internal] if names else None
-    lu = mna.factor_internal(Gii, inames)
+    mna.check_islands(G, ports, names)
+    lu = mna.factor_internal(Gii)
     if lu is None:
         V = np.zeros((0, 0))
         deflated = 0

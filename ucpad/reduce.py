@@ -19,7 +19,7 @@ from pathlib import Path
 import numpy as np
 
 from . import kit as kitmod
-from . import liaodai, mna, prima
+from . import ldspice, liaodai, mna, partition, prima
 from .builddir import REPORTS_DIR, load_port_nets, model_name, reduce_dir
 from .portnet import PortNet
 from .errors import UcpadError
@@ -46,8 +46,8 @@ def reduce_net(net: PortNet) -> dict:
     except mna.MNAError as exc:
         raise ReduceError(f"{net.cell} {net.name}: {exc}") from exc
     name = model_name(net.cell, net.name)
-    ld = liaodai.reduce_net(G, C, net.ports, net.nodes, name)
-    ld_text = liaodai.subckt(ld, name)
+    ld = partition.reduce_net(G, C, net.ports, net.nodes, name)
+    ld_text = ldspice.subckt(ld, name)
     counts = liaodai.counts(ld)
     row = dict(
         net=net.name, pins=net.pins, terminals=net.n_terminals,
@@ -95,7 +95,7 @@ def markdown(rep: dict, command: str) -> str:
            f"{len(nets)} port nets in {rep['seconds']:.1f} s (budget: 60 s a pad, architecture "
            f"section 11), one BLAS thread. Liao-Dai: thesis equations 5.16-5.22, "
            "nets split at promoted branch nodes while a port capacitance comes out negative "
-           f"(at most {liaodai.MAX_ROUNDS} rounds, then the clamp rule).", "",
+           f"(at most {partition.MAX_ROUNDS} rounds, then the clamp rule).", "",
            f"Elements, all port nets: full network {full_r} R, {full_c} C; Liao-Dai models "
            f"{mod_r} R, {mod_c} C.", "",
            "Terminals: pins and device-touched nodes (the model's ports). Model larger: the "
