@@ -268,3 +268,10 @@ def test_bench_prints_every_figure(tmp_path, capsys):
                             "ctotal_rel_err", "min_c_ff", "pi_branches"}
     assert printed["cases"] == "3" and printed["clamped"] == "1"
     assert "# ladder_2x40: clamped" in out
+
+
+def test_case_with_no_capacitance_fails_naming_the_file(tmp_path):
+    path = tmp_path / "no_c.sp"
+    path.write_text(".subckt no_c a b\nR1 a m 10\nR2 m b 20\nC1 m 0 0\n.ends\n")
+    with pytest.raises(cases.CaseError, match=f"{path}.*Ctot = 0"):
+        cases.judge_case(cases.read_case(path), tmp_path)

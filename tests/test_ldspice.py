@@ -77,3 +77,22 @@ def test_model_resistor_with_both_ends_on_ground_fails(tmp_path):
 def test_model_with_a_capacitor_on_ground_only_fails(tmp_path):
     with pytest.raises(ModelError, match="C9"):
         model_moments(model(tmp_path, T + "C9 0 0 1f\n"), ["a", "b"])
+
+
+def test_model_with_no_port_fails(tmp_path):
+    with pytest.raises(ModelError, match="no port"):
+        model_moments(model(tmp_path, T), [])
+
+
+def test_liaodai_model_and_its_text_give_the_same_moments(tmp_path):
+    """The same function serves a synthesised model and the subcircuit read back."""
+    from ucpad import liaodai, ldspice
+    m0 = np.array([[1 / R, -1 / R], [-1 / R, 1 / R]])
+    m1 = C * np.array([[1 / 3, 1 / 6], [1 / 6, 1 / 3]])
+    synthesised = liaodai.synthesize(m0, m1, ["a", "b"], "L")
+    path = tmp_path / "line.sp"
+    path.write_text(ldspice.subckt(synthesised, "line"))
+    written = read_all(path, positive_r=False)["line"]
+    for got in (model_moments(synthesised), model_moments(written, ["a", "b"])):
+        assert np.allclose(got.m0, m0, rtol=1e-12, atol=0)
+        assert np.allclose(got.m1, m1, rtol=1e-12, atol=0)

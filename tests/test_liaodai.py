@@ -441,3 +441,8 @@ def test_partition_takes_out_a_marked_capacitor_between_two_ports():
     parts, needs = part._partition(net, ports, promoted, np.ones(1, bool))
     assert np.flatnonzero(needs).tolist() == [1, 3]
 
+
+
+def test_no_port_fails():
+    with pytest.raises(ld.LiaoDaiError, match="no port"):
+        ld.synthesize(np.zeros((0, 0)), np.zeros((0, 0)), [], "X")

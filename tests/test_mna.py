@@ -221,3 +221,134 @@ def test_one_port_net_with_internal_rc_has_zero_m0_and_small_residual():
     assert m.m0[0, 0] == 0.0
     assert m.m1[0, 0] == pytest.approx(3e-15, rel=1e-12)
     assert m.worst_residual <= mna.ROW_RESIDUAL_LIMIT
+
+
+# --------------------------------------------------------------------------- weak links and paths
+
+def weak_trunk(dense=False):
+    """p1 - 10 Mohm - t0 - 200 x 1 mohm - t200 - 10 Mohm - p2, 1 fF at every trunk node.
+    Nodes 0 = p1, 1 = p2, 2.. = t0..t200."""
+    n = 203
+    res = [[0, 2, 10e6], [202, 1, 10e6]] + [[k, k + 1, 1e-3] for k in range(2, 202)]
+    cap = [[k, -1, 1e-15] for k in range(2, 203)]
+    G, C = stamp(n, res, cap)
+    return (G.toarray(), C.toarray()) if dense else (G, C)
+
+
+@pytest.mark.parametrize("dense", [False, True])
+def test_weak_link_to_a_low_ohm_trunk_is_not_an_island(dense):
+    """The trunk nodes follow the divider p1 -> p2: with p1 at 1 V and p2 at 0, t_k sits
+    at a_k = (10 Mohm + (200 - k) mohm) / (20 Mohm + 0.2 ohm), so
+    M0 = [[1, -1], [-1, 1]] / (20 Mohm + 0.2 ohm) and
+    M1 = 1 fF sum_k [[a_k^2, a_k (1 - a_k)], [a_k (1 - a_k), (1 - a_k)^2]]."""
+    G, C = weak_trunk(dense)
+    m = moments(G, C, [0, 1])
+    total = 2 * 10e6 + 200 * 1e-3
+    a = (10e6 + (200 - np.arange(201)) * 1e-3) / total
+    m1 = 1e-15 * np.array([[np.sum(a * a), np.sum(a * (1 - a))],
+                           [np.sum(a * (1 - a)), np.sum((1 - a) ** 2)]])
+    assert np.allclose(m.m0, np.array([[1, -1], [-1, 1]]) / total, rtol=1e-9, atol=0)
+    assert np.allclose(m.m1, m1, rtol=1e-9, atol=0)
+    assert m.ctot == pytest.approx(201e-15, rel=1e-12)
+
+
+@pytest.mark.parametrize("dense", [False, True])
+def test_true_island_fails_in_both_paths(dense):
+    res = [[0, 1, R1], [1, 2, R2], [3, 4, 10.0]]
+    G, C = stamp(5, res, [[1, -1, CN], [3, -1, 1e-15]])
+    if dense:
+        G, C = G.toarray(), C.toarray()
+    with pytest.raises(SingularNetError, match=r"i1 has no resistive path to a port \(2 nodes"):
+        moments(G, C, [0, 2], names=["p0", "n1", "p2", "i1", "i2"])
+
+
+def test_dense_and_sparse_paths_agree():
+    rng = np.random.default_rng(11)
+    n = 24
+    res = [[k, int(rng.integers(0, k)), rng.uniform(1, 100)] for k in range(1, n)]
+    res += [[3, 17, 42.0], [5, 20, 7.5]]
+    cap = [[k, -1, rng.uniform(0.1, 5) * 1e-15] for k in range(n)] + [[4, 9, 2e-15]]
+    G, C = stamp(n, res, cap)
+    ports = [0, 7, 19]
+    sparse = moments(G, C, ports)
+    dense = moments(G.toarray(), C.toarray(), ports)
+    assert np.allclose(dense.m0, sparse.m0, rtol=1e-12, atol=1e-12 * np.abs(sparse.m0).max())
+    assert np.allclose(dense.m1, sparse.m1, rtol=1e-12, atol=1e-12 * np.abs(sparse.m1).max())
+
+
+@pytest.mark.parametrize("dense", [False, True])
+def test_exactly_singular_g_ii_of_a_signed_model_fails_in_both_paths(dense):
+    """Every node reaches the port, but -20 ohm across 10 + 10 ohm makes G_ii singular."""
+    G, C = stamp(3, [[0, 1, 10.0], [1, 2, 10.0], [0, 2, -20.0]], [[1, -1, 1e-15]],
+                 allow_negative=True)
+    if dense:
+        G, C = G.toarray(), C.toarray()
+    with pytest.raises(SingularNetError, match="singular"):
+        moments(G, C, [0])
+
+
+@pytest.mark.parametrize("dense", [False, True])
+def test_cancelled_link_is_no_link(dense):
+    """R and -R in parallel leave no conductance between n1 and n2: n2 is an island."""
+    G, C = stamp(3, [[0, 1, 10.0], [1, 2, 10.0], [1, 2, -10.0]], [[1, -1, 1e-15]],
+                 allow_negative=True)
+    if dense:
+        G, C = G.toarray(), C.toarray()
+    with pytest.raises(SingularNetError, match="n2 has no resistive path"):
+        moments(G, C, [0], names=["p", "n1", "n2"])
+
+
+# --------------------------------------------------------------------------- degenerate input
+
+def test_no_port_fails():
+    G, C = ladder()
+    for ports in ([], np.zeros(0, int)):
+        with pytest.raises(MNAError, match="no port"):
+            moments(G, C, ports)
+        with pytest.raises(MNAError, match="no port"):
+            moments(G.toarray(), C.toarray(), ports)
+
+
+def test_empty_matrix_fails():
+    with pytest.raises(MNAError, match="empty"):
+        stamp(0, np.zeros((0, 3)), np.zeros((0, 3)))
+    G, C = ladder()
+    with pytest.raises(MNAError, match="empty"):
+        moments(G[:0, :0], C[:0, :0], [])
+    with pytest.raises(MNAError, match="empty"):
+        moments(np.zeros((0, 0)), np.zeros((0, 0)), [0])
+
+
+def test_empty_moments_do_not_give_zero():
+    empty = mna.Moments(m0=np.zeros((0, 0)), m1=np.zeros((0, 0)), residual=np.zeros(0))
+    with pytest.raises(MNAError, match="no port"):
+        empty.ctot
+    with pytest.raises(MNAError, match="no port"):
+        empty.worst_residual
+    with pytest.raises(MNAError, match="no port"):
+        mna.ctot(np.zeros((0, 0)))
+    with pytest.raises(MNAError, match="no port"):
+        row_residual(np.zeros((0, 0)))
+    with pytest.raises(MNAError, match="no port"):
+        clean_m0(np.zeros((0, 0)), np.zeros(0))
+    with pytest.raises(MNAError, match="no port"):
+        mna.network_moments(["a", "b"], 0, [("a", "b", 1.0, "R1")], [])
+
+
+def test_port_index_outside_the_net_fails():
+    G, C = ladder()
+    with pytest.raises(MNAError, match="outside"):
+        moments(G, C, [0, 3])
+
+
+def test_resistor_end_off_the_net_must_be_stamped_as_a_node():
+    with pytest.raises(MNAError, match="resistor 1 has an end off"):
+        stamp(3, [[0, 1, R1], [1, -1, R2]], [[1, -1, CN]])
+
+
+def test_network_with_a_resistor_to_ground_holds_ground_as_a_port():
+    """p - 100 ohm - n - 300 ohm - 0, 2 fF at n: M0 = 1/400 S, M1 = 2 fF (3/4)^2."""
+    m = mna.network_moments(["p", "n"], 1, [("p", "n", 100.0, "R1"), ("n", "0", 300.0, "R2")],
+                            [("n", "0", 2e-15, "C1")])
+    assert m.m0 == pytest.approx(np.array([[1 / 400]]), rel=1e-12)
+    assert m.m1 == pytest.approx(np.array([[2e-15 * 0.75 ** 2]]), rel=1e-12)

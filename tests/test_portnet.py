@@ -1,5 +1,3 @@
-"""Tests of the port nets of a flat RC netlist (architecture section 4, portnet.py)."""
-
 from __future__ import annotations
 
 import numpy as np
@@ -98,13 +96,19 @@ def test_grounded_and_floating_rows_of_cap_and_off_net_names(flat):
     }
 
 
-def test_ctot_elements_equals_one_m1_one(flat):
+def grounded_total(net):
+    """Hand check of Ctot: the net's capacitors with one end off the net, each once. A
+    capacitor with both ends on the net adds nothing to the grounded total."""
+    return float(net.cap[net.cap[:, 1] < 0, 2].sum())
+
+
+def test_ctot_equals_the_sum_of_the_grounded_capacitors(flat):
     nets = by_name(port_nets(flat, "top", ["PAD", "IN", "PAD_A_NOESD_H"]))
-    assert nets["PAD"].ctot_elements() == pytest.approx(10e-15, rel=1e-12)   # C0 + C2 + C5
-    assert nets["IN"].ctot_elements() == pytest.approx(10e-15, rel=1e-12)    # C1 + C2 + C4
+    assert grounded_total(nets["PAD"]) == pytest.approx(10e-15, rel=1e-12)   # C0 + C2 + C5
+    assert grounded_total(nets["IN"]) == pytest.approx(10e-15, rel=1e-12)    # C1 + C2 + C4
     for net in nets.values():
         m = net.moments()
-        assert m.ctot == pytest.approx(net.ctot_elements(), rel=1e-12)
+        assert m.ctot == pytest.approx(grounded_total(net), rel=1e-12)
         off = m.m0 - np.diag(np.diag(m.m0))
         assert np.array_equal(np.diag(m.m0), -off.sum(axis=1))     # cleaned M0
 
@@ -122,5 +126,57 @@ def test_each_port_net_of_the_tiny_netlist_reduces(flat):
         out = reduce_net(net)
         assert out["name"] == model_name("top", net.name)
         assert out["row"]["terminals"] == net.n_terminals
-        assert out["row"]["ctot_ff"] == pytest.approx(net.ctot_elements() * 1e15, rel=1e-12)
+        assert out["row"]["ctot_ff"] == pytest.approx(grounded_total(net) * 1e15, rel=1e-12)
         assert out["row"]["clamped"] is False
+
+
+# CUT-OFF NODES
+
+# DM[1] as Magic extracts it: two gate terminals (t0, t1) joined to the pin through n0.
+# Without R0, DM[1].t1 and the gate of X319 form a component of their own.
+DM1 = """\
+.subckt top DM[1] VCCD VSSD
+X319 VCCD DM[1].t1 a_12684_2260# VCCD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.25
+X1383 VSSD DM[1].t0 a_12684_2260# VSSD sky130_fd_pr__nfet_01v8 w=1 l=0.25
+R0 DM[1].n0 DM[1].t1 335.962
+R1 DM[1].n0 DM[1].t0 228.25
+R2 DM[1] DM[1].n0 10.4408
+C0 DM[1] VSSD 1.63f
+C1 DM[1].t1 VSSD 0.117f
+C2 DM[1].t0 VSSD 0.104f
+C3 DM[1].n0 VSSD 0.968f
+.ends
+"""
+
+
+def dm1(tmp_path, drop=()):
+    path = tmp_path / "dm1.rc.spice"
+    path.write_text("".join(line + "\n" for line in DM1.splitlines()
+                            if line.split()[0] not in drop))
+    return read(path, cell="top"), path
+
+
+def test_whole_net_keeps_both_gate_terminals(tmp_path):
+    nl, _ = dm1(tmp_path)
+    (net,) = port_nets(nl, "top", ["DM[1]"])
+    assert net.port_nodes == ["DM[1]", "DM[1].t0", "DM[1].t1"]
+
+
+def test_gate_terminal_cut_off_from_its_pin_fails_naming_node_device_and_file(tmp_path):
+    nl, path = dm1(tmp_path, drop=("R0",))
+    with pytest.raises(PortNetError) as err:
+        port_nets(nl, "top", ["DM[1]"])
+    message = str(err.value)
+    for part in ("top", str(path), "DM[1].t1", "X319", "pin DM[1]"):
+        assert part in message
+
+
+def test_cut_off_node_without_a_device_fails_too(tmp_path):
+    nl, _ = dm1(tmp_path, drop=("R0", "R1", "X319", "X1383"))
+    with pytest.raises(PortNetError, match=r"(?s)DM\[1\]\.t\d.*touching no device.*2 nodes"):
+        port_nets(nl, "top", ["DM[1]"])
+
+
+def test_no_signal_pin_fails(flat):
+    with pytest.raises(PortNetError, match="no signal pin"):
+        port_nets(flat, "top", [])

@@ -274,9 +274,12 @@ def figures(cell: str, netlist_path: Path, build: Path) -> dict[str, float]:
     psd = math.inf
     for net in nets:
         G, C = net.matrices()
-        raw = mna.moments(G, C, net.ports, names=net.nodes, clean=False)
+        try:
+            raw = mna.moments(G, C, net.ports, names=net.nodes, clean=False)
+            full_m = mna.moments(G, C, net.ports, names=net.nodes)
+        except mna.MNAError as exc:
+            raise FigureError(f"{net.where}: {exc}") from exc
         residual = max(residual, raw.worst_residual)
-        full_m = mna.moments(G, C, net.ports, names=net.nodes)
         if net.name not in chosen and net.name not in alone:
             raise FigureError(f"{cell}: the step proof's report has no PRIMA order for "
                               f"{net.name}")

@@ -145,6 +145,8 @@ def island_nodes(G, ports) -> np.ndarray:
     by connected components, with no tolerance: a weak link such as 10 Mohm to a trunk of
     1 mohm resistors is still a link.
     """
+    if not sp.issparse(G):
+        return _dense_island_nodes(np.asarray(G), np.asarray(ports, dtype=int))
     A = sp.coo_matrix(G)
     n = A.shape[0]
     link = (A.row != A.col) & (A.data != 0)
@@ -154,6 +156,20 @@ def island_nodes(G, ports) -> np.ndarray:
     anchored = np.zeros(label.max() + 1 if n else 0, bool)
     anchored[label[np.asarray(ports, dtype=int)]] = True
     return np.flatnonzero(~anchored[label])
+
+
+def _dense_island_nodes(G: np.ndarray, ports: np.ndarray) -> np.ndarray:
+    """island_nodes of a small dense G by breadth-first search on its pattern, which
+    is cheaper than a sparse graph for the thousands of small parts of a split."""
+    link = G != 0
+    np.fill_diagonal(link, False)
+    reached = np.zeros(G.shape[0], bool)
+    reached[ports] = True
+    front = reached.copy()
+    while front.any():
+        front = link[:, front].any(axis=1) & ~reached
+        reached |= front
+    return np.flatnonzero(~reached)
 
 
 def check_islands(G, ports, names: list[str] | None = None) -> None:
@@ -204,7 +220,8 @@ def moments(G, C, ports, names: list[str] | None = None,
     for the small parts of the Liao-Dai split). names: node names, for messages. clean:
     apply the residual rule (raise RowResidualError past ``limit``, else zero row sums and
     positive off-diagonals). Every internal node must reach a port through resistors, in
-    both paths.
+    both paths. G must hold no resistor to ground (:func:`stamp` refuses one): its row
+    sums are 0, which the refinement below relies on.
     """
     dense = not sp.issparse(G)
     n = G.shape[0]
@@ -234,7 +251,8 @@ def moments(G, C, ports, names: list[str] | None = None,
     m1 = 0.5 * (m1 + m1.T)
     g_pp = float(Gpp.toarray()[0, 0])
     return _finish(m0, m1, ports, names, clean, limit,
-                   lambda: abs(float(np.asarray(Gpi @ K).sum())), g_pp)
+                   lambda: abs(float(np.asarray(Gpi @ K).sum())), g_pp,
+                   lambda: _refined(G, C, ports, internal, K, lu.solve if lu else None))
 
 
 def _dense_moments(G, C, ports, names, clean, limit) -> Moments:
@@ -242,8 +260,9 @@ def _dense_moments(G, C, ports, names, clean, limit) -> Moments:
     n = G.shape[0]
     internal = np.setdiff1d(np.arange(n), ports)
     if internal.size:
+        G_ii = G[np.ix_(internal, internal)]
         try:
-            K = np.linalg.solve(G[np.ix_(internal, internal)], G[np.ix_(internal, ports)])
+            K = np.linalg.solve(G_ii, G[np.ix_(internal, ports)])
         except np.linalg.LinAlgError as exc:
             raise SingularNetError(f"G_ii is singular: {exc}") from exc
         m0 = G[np.ix_(ports, ports)] - G[np.ix_(ports, internal)] @ K
@@ -251,29 +270,72 @@ def _dense_moments(G, C, ports, names, clean, limit) -> Moments:
         m1 = (C[np.ix_(ports, ports)] - cpi @ K - K.T @ cpi.T
               + K.T @ C[np.ix_(internal, internal)] @ K)
         coupled = lambda: abs(float((G[np.ix_(ports, internal)] @ K).sum()))
+        solve = lambda r: np.linalg.solve(G_ii, r)
     else:
+        K = np.zeros((0, len(ports)))
         m0 = G[np.ix_(ports, ports)]
         m1 = C[np.ix_(ports, ports)]
         coupled = lambda: 0.0
+        solve = None
     m0 = 0.5 * (m0 + m0.T)
     m1 = 0.5 * (m1 + m1.T)
-    return _finish(m0, m1, ports, names, clean, limit, coupled, float(G[ports[0], ports[0]]))
+    return _finish(m0, m1, ports, names, clean, limit, coupled, float(G[ports[0], ports[0]]),
+                   lambda: _refined(G, C, ports, internal, K, solve))
 
 
-def _finish(m0, m1, ports, names, clean, limit, coupled, g_pp) -> Moments:
+#: Refinement steps of the node voltages where the plain solve fails the residual rule.
+REFINE_STEPS = 3
+
+
+def _currents(a, b, g, V: np.ndarray) -> np.ndarray:
+    """KCL current out of every node (n, N), summed edge by edge from the resistor list
+    (a, b, g), so the stored diagonal of G is never read."""
+    flow = g[:, None] * (V[a] - V[b])
+    out = np.zeros_like(V)
+    np.add.at(out, a, flow)
+    np.add.at(out, b, -flow)
+    return out
+
+
+def _refined(G, C, ports, internal, K, solve) -> tuple[np.ndarray, np.ndarray]:
+    """M0, M1 from node voltages refined against edge-wise KCL currents."""
+    edges = sp.triu(sp.coo_matrix(G), 1, format="coo")
+    a, b, g = edges.row, edges.col, -edges.data
+    V = np.zeros((G.shape[0], len(ports)))
+    V[ports] = np.eye(len(ports))
+    V[internal] = -K
+    if solve is not None:
+        for _ in range(REFINE_STEPS):
+            V[internal] -= solve(_currents(a, b, g, V)[internal])
+    m0 = _currents(a, b, g, V)[ports]
+    m1 = V.T @ np.asarray(C @ V)
+    return 0.5 * (m0 + m0.T), 0.5 * (m1 + m1.T)
+
+
+def _finish(m0, m1, ports, names, clean, limit, coupled, g_pp, refine) -> Moments:
     """Residual and, when asked, the residual rule on M0."""
     if not (np.all(np.isfinite(m0)) and np.all(np.isfinite(m1))):
         who = names[ports[0]] if names else f"node {ports[0]}"
         raise SingularNetError(f"moments of the net at port {who} are not finite: G_ii is "
                                "singular in floating point")
-    if len(ports) == 1:
-        # A one-port net: M0 is the single entry g_pp - G_pi K, 0 in exact arithmetic, so
-        # |row sum| / |row| would be 1 for any round-off. Its residual is measured against
-        # the terms it is the difference of: |m0| / (|g_pp| + |G_pi K|).
-        terms = abs(g_pp) + coupled()
-        residual = np.array([abs(m0[0, 0]) / terms if terms else 0.0])
-    else:
-        residual = row_residual(m0)
+
+    def measure(m0):
+        if len(ports) == 1:
+            # A one-port net: M0 is the single entry g_pp - G_pi K, 0 in exact arithmetic,
+            # so |row sum| / |row| would be 1 for any round-off. Its residual is measured
+            # against the terms it is the difference of: |m0| / (|g_pp| + |G_pi K|).
+            terms = abs(g_pp) + coupled()
+            return np.array([abs(m0[0, 0]) / terms if terms else 0.0])
+        return row_residual(m0)
+
+    # The plain solve holds a node's conductance to the ports only in G_ii's stored
+    # diagonal, to within eps times the largest conductance there, so a 10 Mohm link
+    # beside 1 mohm trunk resistors leaves a row residual near 1e-7. Where the rule would
+    # fail, the voltages are refined against currents summed edge by edge instead.
+    residual = measure(m0)
+    if not np.all(residual <= limit):
+        m0, m1 = refine()
+        residual = measure(m0)
     if clean:
         m0 = clean_m0(m0, residual, limit, [names[p] for p in ports] if names else None)
     return Moments(m0=m0, m1=m1, residual=residual)

@@ -280,11 +280,12 @@ def merge_deficits(into: dict, new: dict) -> dict:
 
 # SPLIT
 
-def reduce_net(G, C, ports, names, prefix: str, max_rounds: int = MAX_ROUNDS) -> LDModel:
+def reduce_net(G, C, ports, names, prefix: str, max_rounds: int | None = None) -> LDModel:
     """Liao-Dai model of a port net, split at internal branch nodes until every Cii >= 0.
 
     G, C: (n, n) nodal matrices (mna.stamp). ports: terminal node indices, in port order.
-    names: the n node names. prefix: for the names the model adds.
+    names: the n node names. prefix: for the names the model adds. max_rounds: the cap on
+    split rounds, ``MAX_ROUNDS`` when not given.
 
     Round 0 is the whole net as one part, so a net whose every Cii >= 0 gets exactly
     synthesize's model. While some part has a port with Cii < 0, the nodes chosen by
@@ -300,6 +301,8 @@ def reduce_net(G, C, ports, names, prefix: str, max_rounds: int = MAX_ROUNDS) ->
     does not, and the model's ``deficits`` name those ports. Graph work per round: one
     connected_components over the net, one dijkstra per negative port of its part.
     """
+    if max_rounds is None:
+        max_rounds = MAX_ROUNDS
     names = list(names)
     ports = np.asarray(ports, dtype=int)
     if ports.size == 0:

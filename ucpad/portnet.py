@@ -1,4 +1,4 @@
-"""Port nets of a flat RC netlist (architecture section 4).
+"""Port nets of a flat RC netlist.
 
 A **port net** is the net of a cell's signal pin in the flat RC netlist: the
 resistor-connected component of nodes that holds the pin's node. Two signal pins on one
@@ -6,14 +6,21 @@ component share one port net (the GPIO's PAD and PAD_A_NOESD_H), named by the fi
 them in the kit's pin order. Its **RC network** is every resistor with both ends on the
 net's nodes and every capacitor with an end on them. A capacitor with one end off the net
 (a supply, another signal net, an internal net) is grounded in the network and recorded
-by its other end, so the assembler can keep that other end's load (second review, case 1).
+by its other end, so the assembler can keep that other end's load on a net that is not
+reduced.
 
 **Terminals** are the ports of the reduced model: the pin nodes, then each node where a
 device terminal touches the net (sorted by node name). Nothing inside a device is reduced.
+
+Magic names the nodes of a net's RC network after the net (``DM[1].t0`` a device terminal,
+``DM[1].n3`` an internal node). A node so named that no resistor path joins to the pin
+is cut off from its net: it would form a component of its own, outside every port net, and
+the assembler would keep it unreduced with its capacitance but no drive, so it fails here.
 """
 
 from __future__ import annotations
 
+import re
 from collections import defaultdict
 from dataclasses import dataclass, field
 
@@ -49,6 +56,12 @@ class PortNet:
     off_net: list[str] = field(default_factory=list)
     res_names: list[str] = field(default_factory=list)
     cap_names: list[str] = field(default_factory=list)
+    source: str = ""      # the RC netlist the net was read from
+
+    @property
+    def where(self) -> str:
+        """Cell, net and file, for messages."""
+        return f"{self.cell} port net {self.name}" + (f" ({self.source})" if self.source else "")
 
     @property
     def port_nodes(self) -> list[str]:
@@ -66,14 +79,6 @@ class PortNet:
         G, C = self.matrices()
         return mna.moments(G, C, self.ports, names=self.nodes, clean=clean)
 
-    def ctot_elements(self) -> float:
-        """Sum of the net's capacitors with coupling grounded (each counted once).
-
-        A capacitor with both ends on the net adds nothing to the grounded total, so
-        only grounded rows count; this equals 1^T M1 1 (architecture section 4).
-        """
-        grounded = self.cap[:, 1] < 0
-        return float(self.cap[grounded, 2].sum())
 
 
 def components(nl: Netlist):
@@ -96,6 +101,8 @@ def port_nets(nl: Netlist, cell: str, signal_pins: list[str]) -> list[PortNet]:
 
     A signal pin that is not a node of the netlist raises PortNetError naming it.
     """
+    if not signal_pins:
+        raise PortNetError(f"{cell}: {nl.path}: no signal pin, so there is no port net")
     names, index, label = components(nl)
     missing = [p for p in signal_pins if p not in index]
     if missing:
@@ -129,6 +136,8 @@ def port_nets(nl: Netlist, cell: str, signal_pins: list[str]) -> list[PortNet]:
         if lb in wanted and lb != la:
             cap_by[lb].append(e)
 
+    check_cut_off(nl, cell, signal_pins, names, index, label)
+
     out = []
     seen = set()
     for p in signal_pins:
@@ -158,5 +167,37 @@ def port_nets(nl: Netlist, cell: str, signal_pins: list[str]) -> list[PortNet]:
         cap = np.array(rows, dtype=float).reshape(-1, 3)
         out.append(PortNet(cell=cell, name=pins[0], pins=pins, nodes=node_names,
                            ports=ports, res=res, cap=cap, off_net=off,
-                           res_names=[e.name for e in res_by[lab]], cap_names=cnames))
+                           res_names=[e.name for e in res_by[lab]], cap_names=cnames,
+                           source=str(nl.path)))
     return out
+
+
+#: A node Magic names for its net: the net's name, a dot, a letter and a number.
+_NAMED_FOR_NET = re.compile(r"^(.*)\.[a-z]+\d+$")
+
+
+def check_cut_off(nl: Netlist, cell: str, signal_pins: list[str], names, index,
+                  label) -> None:
+    """Fail on a node named for a signal pin's net that no resistor path joins to the
+    pin, naming the node (a device terminal first), its device, the cell, the net and the
+    file."""
+    pins = set(signal_pins)
+    cut = []
+    for k, node in enumerate(names):
+        match = _NAMED_FOR_NET.match(node)
+        if match and match.group(1) in pins and label[k] != label[index[match.group(1)]]:
+            cut.append(node)
+    if not cut:
+        return
+    devices: dict[str, object] = {}
+    for d in nl.devices:
+        for node in d.nodes:
+            devices.setdefault(node, d)
+    node = next((n for n in cut if n in devices), cut[0])
+    pin = _NAMED_FOR_NET.match(node).group(1)
+    device = devices.get(node)
+    on = (f"terminal of device {device.name} (line {device.line})" if device else
+          "touching no device")
+    more = f" ({len(cut)} nodes named for signal nets are cut off)" if len(cut) > 1 else ""
+    raise PortNetError(f"{cell}: {nl.path}: node {node} of net {pin}, {on}, has no "
+                       f"resistive path to pin {pin}{more}")

@@ -31,9 +31,12 @@ class ReduceError(UcpadError):
 def prima_psd(pm, net: PortNet) -> float:
     """The PSD figure of a PRIMA model (prima.psd_min_rel). A net with no resistor (a pin
     node alone) has G~ = 0 by construction: only C~ is judged there."""
-    if len(net.res) == 0:
-        return float(prima.eig_ratio(pm.ct, "C~"))
-    return float(prima.psd_min_rel(pm))
+    try:
+        if len(net.res) == 0:
+            return float(prima.eig_ratio(pm.ct, "C~"))
+        return float(prima.psd_min_rel(pm))
+    except prima.PrimaError as exc:
+        raise ReduceError(f"{net.where}: {exc}") from exc
 
 
 def reduce_net(net: PortNet) -> dict:
@@ -44,9 +47,18 @@ def reduce_net(net: PortNet) -> dict:
     try:
         mom = mna.moments(G, C, net.ports, names=net.nodes)
     except mna.MNAError as exc:
-        raise ReduceError(f"{net.cell} {net.name}: {exc}") from exc
+        raise ReduceError(f"{net.where}: {exc}") from exc
+
+    # A net with no capacitance has no delay to model and its relative Ctot and M1
+    # figures are 0 / 0, so it is refused rather than reduced to resistors.
+    if not mom.ctot > 0:
+        raise ReduceError(f"{net.where}: every capacitor of the net is 0 (Ctot = "
+                          f"{mom.ctot!r} F)")
     name = model_name(net.cell, net.name)
-    ld = partition.reduce_net(G, C, net.ports, net.nodes, name)
+    try:
+        ld = partition.reduce_net(G, C, net.ports, net.nodes, name)
+    except (mna.MNAError, liaodai.LiaoDaiError) as exc:
+        raise ReduceError(f"{net.where}: {exc}") from exc
     ld_text = ldspice.subckt(ld, name)
     counts = liaodai.counts(ld)
     row = dict(

@@ -152,9 +152,16 @@ def run_jobs(jobs: list[Job], root: Path, workers: int) -> None:
 def prima_text(net: Net, K: int) -> tuple[str, int]:
     """PRIMA's simulation model of order K, internal block diagonal, made once a net."""
     if K not in net.prima:
-        pm = prima.diagonalize(prima.reduce(net.G, net.C, net.net.ports, K=K,
-                                            names=net.net.nodes))
-        net.prima[K] = (prima.subckt(pm, "dut_prima", net.net.port_nodes), int(pm.q))
+        try:
+            pm = prima.diagonalize(prima.reduce(net.G, net.C, net.net.ports, K=K,
+                                                names=net.net.nodes))
+            if not np.any(pm.ct):
+                raise prima.PrimaError("C~ is the zero matrix: every capacitor of the net "
+                                       "is 0")
+            text = prima.subckt(pm, "dut_prima", net.net.port_nodes)
+        except mna.MNAError as exc:
+            raise VerifyError(f"{net.net.where}: PRIMA model of order {K}: {exc}") from exc
+        net.prima[K] = (text, int(pm.q))
     return net.prima[K]
 
 

@@ -1,0 +1,71 @@
+import re
+
+import numpy as np
+import pytest
+
+from ucpad import prima
+from ucpad.netlist import read
+from ucpad.portnet import port_nets
+from ucpad.reduce import ReduceError, prima_psd, reduce_net
+from ucpad.verify.stage import Net, VerifyError, prima_text
+
+# DM[1] of the GPIO with every capacitor set to 0
+DM1_NO_C = """\
+.subckt top DM[1] VCCD VSSD
+X319 VCCD DM[1].t1 a_12684_2260# VCCD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.25
+X1383 VSSD DM[1].t0 a_12684_2260# VSSD sky130_fd_pr__nfet_01v8 w=1 l=0.25
+R0 DM[1].n0 DM[1].t1 335.962
+R1 DM[1].n0 DM[1].t0 228.25
+R2 DM[1] DM[1].n0 10.4408
+C0 DM[1] VSSD 0
+C1 DM[1].t1 VSSD 0
+C2 DM[1].t0 VSSD 0
+C3 DM[1].n0 VSSD 0
+.ends
+"""
+
+
+@pytest.fixture
+def no_c(tmp_path):
+    path = tmp_path / "dm1.rc.spice"
+    path.write_text(DM1_NO_C)
+    (net,) = port_nets(read(path, cell="top"), "top", ["DM[1]"])
+    return net, str(path)
+
+
+def names_all(message, path):
+    return "top" in message and "DM[1]" in message and path in message
+
+
+def test_reduce_refuses_a_net_with_no_capacitance(no_c):
+    net, path = no_c
+    with pytest.raises(ReduceError, match=re.escape("every capacitor of the net is 0")) as err:
+        reduce_net(net)
+    assert names_all(str(err.value), path)
+
+
+def test_prima_figure_of_a_zero_c_model_names_cell_net_and_file(no_c):
+    net, path = no_c
+    G, C = net.matrices()
+    pm = prima.diagonalize(prima.reduce(G, C, net.ports, K=1, names=net.nodes))
+    with pytest.raises(ReduceError, match="zero matrix") as err:
+        prima_psd(pm, net)
+    assert names_all(str(err.value), path)
+
+
+def test_step_proof_prima_model_of_a_zero_c_net_names_cell_net_and_file(no_c):
+    net, path = no_c
+    G, C = net.matrices()
+    with pytest.raises(VerifyError, match="zero matrix") as err:
+        prima_text(Net(net=net, drives=[], moments=None, ld_text="", G=G, C=C), 1)
+    assert names_all(str(err.value), path)
+
+
+def test_step_proof_prima_model_of_a_normal_net_is_made_once(no_c):
+    net, _ = no_c
+    net.cap[:, 2] = 1e-15
+    G, C = net.matrices()
+    holder = Net(net=net, drives=[], moments=None, ld_text="", G=G, C=C)
+    text, q = prima_text(holder, 1)
+    assert text.startswith("* PRIMA") and q == 1
+    assert prima_text(holder, 1) is holder.prima[1]

@@ -1,0 +1,68 @@
+import json
+
+import numpy as np
+import pytest
+
+from ucpad import mna, partition
+from ucpad.builddir import reduce_dir
+from ucpad.figures import clamped_nets
+from ucpad.liaodai import LiaoDaiError
+from ucpad.portnet import PortNet
+from ucpad.reduce import reduce_net
+
+CELL = "sky130_fd_io__top_gpiov2"
+
+# A 2 x 20 ladder (1 ohm rails, 10 ohm rungs, 1 fF a node), pin at one end of the top
+# rail, gates at both far ends. Its split promotes about a rung a round and ends without
+# the clamp after exactly ROUNDS rounds.
+SECTIONS, ROUNDS = 20, 7
+
+
+def ladder_net(name="t0") -> PortNet:
+    top = [f"t{k}" for k in range(SECTIONS + 1)]
+    bottom = [f"b{k}" for k in range(SECTIONS + 1)]
+    nodes = top + bottom
+    index = {n: k for k, n in enumerate(nodes)}
+    res = [(index[a], index[b], 1.0) for rail in (top, bottom) for a, b in zip(rail, rail[1:])]
+    res += [(index[a], index[b], 10.0) for a, b in zip(top, bottom)]
+    cap = [(k, -1, 1e-15) for k in range(len(nodes))]
+    return PortNet(cell=CELL, name=name, pins=[name], nodes=nodes,
+                   ports=[index["t0"], index[f"t{SECTIONS}"], index[f"b{SECTIONS}"]],
+                   res=np.array(res, float), cap=np.array(cap, float))
+
+
+def test_ladder_needs_exactly_its_rounds():
+    net = ladder_net()
+    G, C = net.matrices()
+    enough = partition.reduce_net(G, C, net.ports, net.nodes, "lad", max_rounds=ROUNDS)
+    short = partition.reduce_net(G, C, net.ports, net.nodes, "lad", max_rounds=ROUNDS - 1)
+    assert (enough.rounds, enough.clamped) == (ROUNDS, False)
+    assert (short.rounds, short.clamped) == (ROUNDS - 1, True)
+    assert short.worst_deficit[1] > 0
+
+
+@pytest.mark.parametrize("cap, clamped", [(ROUNDS - 1, 1), (ROUNDS, 0)])
+def test_round_cap_reaches_nets_clamped(tmp_path, monkeypatch, cap, clamped):
+    """The reduction's own cap, one round short and just enough, through the report that
+    figures.clamped_nets reads."""
+    monkeypatch.setattr(partition, "MAX_ROUNDS", cap)
+    nets = [ladder_net("t0"), ladder_net("b0")]
+    rows = [reduce_net(net)["row"] for net in nets]
+    assert [r["clamped"] for r in rows] == [bool(clamped)] * 2
+    folder = reduce_dir(tmp_path, CELL)
+    folder.mkdir(parents=True)
+    (folder / "report.json").write_text(json.dumps(dict(cell=CELL, nets=rows)))
+    assert clamped_nets(tmp_path, CELL, nets) == 2 * clamped
+
+
+def test_no_port_fails():
+    net = ladder_net()
+    G, C = net.matrices()
+    with pytest.raises(LiaoDaiError, match="no port"):
+        partition.reduce_net(G, C, [], net.nodes, "lad")
+
+
+def test_island_fails_naming_a_node_of_it():
+    G, C = mna.stamp(5, [[0, 1, 10.0], [1, 2, 10.0], [3, 4, 10.0]], [[4, -1, 1e-15]])
+    with pytest.raises(LiaoDaiError, match="net isl: n3 has no resistive path"):
+        partition.reduce_net(G, C, [0, 2], [f"n{k}" for k in range(5)], "isl")
