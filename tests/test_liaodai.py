@@ -1,5 +1,3 @@
-"""Liao-Dai synthesis (ucpad.liaodai): hand cases of thesis 5.3, edge cases, round trips."""
-
 import numpy as np
 import pytest
 
@@ -22,7 +20,7 @@ def by_kind(model):
 
 
 def line_moments():
-    """Exact M0, M1 of a uniform 2-terminal RC line, total R and C (finding O1)."""
+    """Exact M0, M1 of a uniform 2-terminal RC line, total R and C."""
     m0 = np.array([[1 / R, -1 / R], [-1 / R, 1 / R]])
     m1 = C * np.array([[1 / 3, 1 / 6], [1 / 6, 1 / 3]])
     return m0, m1

@@ -1,5 +1,3 @@
-"""Tests of the nodal matrices and block moments (architecture section 4, findings O2, L2)."""
-
 from __future__ import annotations
 
 import numpy as np

@@ -1,5 +1,3 @@
-"""Tests of PRIMA by port-preserving congruence (architecture section 5, finding L3)."""
-
 from __future__ import annotations
 
 import os
@@ -65,7 +63,8 @@ def test_one_port_rc_keeps_its_node_and_moments():
 
 
 def test_one_port_rc_step_current_is_exact_exponential():
-    """Finding L3's case: i(t) = (V/R) exp(-t/RC) for a step (a 0.01 fs ramp here)."""
+    """The MNA form's Jordan block at 0 would break this: i(t) = (V/R) exp(-t/RC) for a
+    step (a 0.01 fs ramp here)."""
     G, C = one_port_rc()
     m = prima.reduce(G, C, [0], K=2)
     tau, tr, V = R1 * C1, 1e-20, 1.0

@@ -1,13 +1,3 @@
-"""The star case of the second review (issue 4, case 2), in ngspice.
-
-Three-terminal star: driver to centre 100 ohm, centre to each of two far ports 1 kohm,
-200 fF at the centre. Plain synthesis gives the driver port Cii = -1250/9 fF; the clamp
-keeps M0 and Ctot but moves the far-port delay past the step gate. reduce_net splits the
-star at its centre and needs no clamp. The step deck is the proof's (decks/step.sp, run
-by ucpad.verify on one ngspice thread), 300 ps input edge (0-100%), far ports loaded by
-0.5 fF and 5 fF; the gate is the proof's.
-"""
-
 import numpy as np
 import pytest
 import scipy.sparse.linalg as spla
@@ -29,6 +19,11 @@ T0, T1 = 10 * PS, 310 * PS                                  # 300 ps edge, 0-100
 LOADS = (0.5 * FF, 5 * FF)
 
 
+# Three-terminal star: driver to centre 100 ohm, centre to each of two far ports 1 kohm,
+# 200 fF at the centre. Plain synthesis gives the driver port Cii = -1250/9 fF, and the
+# clamp keeps M0 and Ctot but moves the far-port delay past the step gate. reduce_net
+# splits the star at its centre and needs no clamp. The step deck and gate are the
+# proof's (decks/step.sp on one ngspice thread), 300 ps edge, far loads 0.5 fF and 5 fF.
 def star():
     res = np.array([[0, 3, RD], [3, 1, RF], [3, 2, RF]])
     cap = np.array([[3, -1, CX]])
@@ -71,7 +66,7 @@ def elmore(G, C, drv):
     return t
 
 
-def test_reviewer_hand_numbers():
+def test_star_hand_numbers():
     G, C = star()
     mo = mna.moments(G, C, [0, 1, 2], NAMES)
     # DC transfer from the centre: 5/6 from the driver, 1/12 from each far port.

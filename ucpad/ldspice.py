@@ -1,5 +1,3 @@
-"""Liao-Dai models as SPICE subcircuits: writing, reading back, stamping and their moments."""
-
 from __future__ import annotations
 
 import math

@@ -1,6 +1,3 @@
-"""The Liao-Dai split: a port net cut into parts at promoted branch nodes until every
-part synthesises with Cii >= 0, each part's moments, and the joined model."""
-
 from __future__ import annotations
 
 from dataclasses import dataclass

@@ -1,12 +1,12 @@
-"""PRIMA by port-preserving congruence (architecture section 5, design review finding L3).
+"""PRIMA by port-preserving congruence.
 
 Method: the PRIMA algorithm of Honkala, *Building blocks for fast circuit simulation*,
 section 5.2.2 (Algorithm 4, equation 5.7), applied to the nodal matrices of one RC port
-net in the admittance form with voltage-driven ports (section 5.2.1; the nodal form of the
-architecture, section 4). The port nodes are kept; the internal nodes are projected on a
+net in the admittance form with voltage-driven ports (section 5.2.1, the nodal form of
+ucpad.mna). The port nodes are kept; the internal nodes are projected on a
 block Krylov basis V, so the reduced matrices stay symmetric and can be stamped directly as
 resistors and capacitors for ngspice (:func:`subckt`). In the MNA form with port currents
-as unknowns G^-1 C has a Jordan block at 0 (finding L3); this form has none.
+as unknowns G^-1 C has a Jordan block at 0; this form has none.
 
 Public functions:
 
@@ -28,7 +28,7 @@ import scipy.sparse as sp
 
 from ucpad import mna
 
-#: Largest number of block moments K (architecture section 5: K capped at 8 by count).
+#: Largest number of block moments K, a cap by count.
 K_MAX = 8
 
 #: Deflation: a new Krylov column whose norm after both Gram-Schmidt passes is at most this
@@ -108,7 +108,7 @@ def reduce(G, C, ports, K: int = 2, names: list[str] | None = None) -> PrimaMode
     = M_k. Symmetry gives more: G_pi = -R^T G_ii and A^T G_ii = G_ii A = -C_ii, so
     G_pi A^(j+l) R = -(A^j R)^T G_ii (A^l R), and M_(2K-1) needs x_(K-1) only; the
     reduced matrices have the same structure, so M~_k = M_k for k = 0..2K-1 (K = 1
-    already keeps M0 and M1 of the architecture, section 4). G~ and C~ are congruent to
+    already keeps M0 and M1 of ucpad.mna). G~ and C~ are congruent to
     G and C, hence positive semidefinite (passive); :func:`psd_min_rel` measures it.
 
     q = 0 (no internal node, or a zero start block) gives the port block itself.
@@ -119,7 +119,7 @@ def reduce(G, C, ports, K: int = 2, names: list[str] | None = None) -> PrimaMode
         raise PrimaError(f"K must be an integer, got {K!r}")
     K = int(K)
     if K < 1 or K > K_MAX:
-        raise PrimaError(f"K = {K} is outside 1..{K_MAX} (K_MAX, architecture section 5)")
+        raise PrimaError(f"K = {K} is outside 1..{K_MAX} (K_MAX)")
     G = sp.csr_matrix(G, dtype=float)
     C = sp.csr_matrix(C, dtype=float)
     n = G.shape[0]
@@ -333,7 +333,7 @@ def eig_ratio(M: np.ndarray, what: str = "matrix") -> float:
 
 
 def psd_min_rel(model: PrimaModel) -> float:
-    """The figure ``prima_psd_min_rel`` (architecture sections 5 and 8, bound >= -1e-12).
+    """The figure ``prima_psd_min_rel`` (bound >= -1e-12).
 
     min( lambda_min(G~)/max|lambda(G~)|, lambda_min(C~)/max|lambda(C~)| ) over the
     (N+q, N+q) reduced matrices. A zero G~ or C~ raises PrimaError naming the net's first
@@ -351,7 +351,7 @@ _BAD_NODE = re.compile(r"[\s=(),]")
 
 
 def subckt(model: PrimaModel, name: str, port_nodes: list[str]) -> str:
-    """The reduced model stamped directly as an ngspice subcircuit (architecture section 5).
+    """The reduced model stamped directly as an ngspice subcircuit.
 
     port_nodes: N node names in model port order. Each off-diagonal g~_ij != 0 (i < j)
     is a resistor R = -1/g~_ij between nodes i and j; each c~_ij != 0 a capacitor -c~_ij;
