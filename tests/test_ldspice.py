@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from ucpad import ldspice, liaodai
 from ucpad.ldspice import ModelError, model_moments
 from ucpad.netlist import read_all
 
@@ -86,7 +87,6 @@ def test_model_with_no_port_fails(tmp_path):
 
 def test_liaodai_model_and_its_text_give_the_same_moments(tmp_path):
     """The same function serves a synthesised model and the subcircuit read back."""
-    from ucpad import liaodai, ldspice
     m0 = np.array([[1 / R, -1 / R], [-1 / R, 1 / R]])
     m1 = C * np.array([[1 / 3, 1 / 6], [1 / 6, 1 / 3]])
     synthesised = liaodai.synthesize(m0, m1, ["a", "b"], "L")
@@ -96,3 +96,9 @@ def test_liaodai_model_and_its_text_give_the_same_moments(tmp_path):
     for got in (model_moments(synthesised), model_moments(written, ["a", "b"])):
         assert np.allclose(got.m0, m0, rtol=1e-12, atol=0)
         assert np.allclose(got.m1, m1, rtol=1e-12, atol=0)
+
+
+def test_subckt_of_a_model_with_no_port_fails():
+    from ucpad import ldspice, liaodai
+    with pytest.raises(ModelError, match="no port"):
+        ldspice.subckt(liaodai.LDModel(ports=[], internal=[], elements=[]), "x")

@@ -6,6 +6,7 @@ import pytest
 from ucpad import mna, partition
 from ucpad.builddir import reduce_dir
 from ucpad.figures import clamped_nets
+from ucpad.ldspice import model_moments
 from ucpad.liaodai import LiaoDaiError
 from ucpad.portnet import PortNet
 from ucpad.reduce import reduce_net
@@ -66,3 +67,20 @@ def test_island_fails_naming_a_node_of_it():
     G, C = mna.stamp(5, [[0, 1, 10.0], [1, 2, 10.0], [3, 4, 10.0]], [[4, -1, 1e-15]])
     with pytest.raises(LiaoDaiError, match="net isl: n3 has no resistive path"):
         partition.reduce_net(G, C, [0, 2], [f"n{k}" for k in range(5)], "isl")
+
+
+def test_weak_link_net_reduces_exactly():
+    """Two pins joined by 10 Mohm each to a trunk of 200 x 1 mohm, 1 fF a trunk node."""
+    nodes = ["p1", "p2"] + [f"t{k}" for k in range(201)]
+    res = [[0, 2, 10e6], [202, 1, 10e6]] + [[k, k + 1, 1e-3] for k in range(2, 202)]
+    cap = [[k, -1, 1e-15] for k in range(2, 203)]
+    net = PortNet(cell=CELL, name="p1", pins=["p1", "p2"], nodes=nodes, ports=[0, 1],
+                  res=np.array(res), cap=np.array(cap))
+    row = reduce_net(net)["row"]
+    assert row["m0_row_residual"] <= mna.ROW_RESIDUAL_LIMIT and not row["clamped"]
+    G, C = net.matrices()
+    model = partition.reduce_net(G, C, net.ports, net.nodes, "weak")
+    full, back = mna.moments(G, C, net.ports), model_moments(model)
+    total = 2 * 10e6 + 200 * 1e-3
+    assert np.allclose(back.m0, np.array([[1, -1], [-1, 1]]) / total, rtol=1e-12, atol=0)
+    assert np.allclose(back.m1, full.m1, rtol=1e-12, atol=0)

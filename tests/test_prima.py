@@ -481,3 +481,17 @@ def test_internal_offdiag_just_past_round_off_raises():
                 prima._offdiag_roundoff(M, 1)
         else:
             assert prima._offdiag_roundoff(M, 1) == pytest.approx(f * prima.DIAGONAL_RTOL)
+
+
+def test_model_with_no_port_fails():
+    empty = prima.PrimaModel(gt=np.zeros((0, 0)), ct=np.zeros((0, 0)), N=0, q=0, K=1,
+                             port_names=[])
+    with pytest.raises(prima.PrimaError, match="no port"):
+        prima.diagonalize(empty)
+    with pytest.raises(prima.PrimaError, match="no port"):
+        prima.subckt(empty, "x", [])
+    with pytest.raises(prima.PrimaError, match="non-empty"):
+        prima.psd_min_rel(empty)
+    G, C = ladder()
+    with pytest.raises(prima.PrimaError, match="non-empty"):
+        prima.reduce(G, C, [], K=1)

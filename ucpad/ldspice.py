@@ -27,6 +27,8 @@ def subckt(model: LDModel, name: str) -> str:
     Values are written with %.17g, so every double survives the round trip. The first
     line is a comment naming the method and the counts.
     """
+    if not model.ports:
+        raise ModelError(f"{name}: a model with no port")
     n = counts(model)
     head = (f"* Liao-Dai model (Honkala, Building blocks for fast circuit simulation, 5.3): "
             f"{len(model.ports)} ports, {n['r']} R, {n['c']} C, {len(model.internal)} "

@@ -263,6 +263,8 @@ def diagonalize(model: PrimaModel) -> PrimaModel:
     round-off (``DIAGONAL_RTOL``) and set to 0. q = 0 returns a copy.
     """
     N, q = model.N, model.q
+    if N < 1:
+        raise PrimaError("a PRIMA model with no port")
     gt = np.array(model.gt, dtype=float)
     ct = np.array(model.ct, dtype=float)
     if q:
@@ -363,6 +365,8 @@ def subckt(model: PrimaModel, name: str, port_nodes: list[str]) -> str:
     block diagonal" when every internal off-diagonal entry of G~ and C~ is exactly 0.
     """
     N, q = model.N, model.q
+    if N < 1:
+        raise PrimaError(f"{name}: a PRIMA model with no port")
     if not name or _BAD_NODE.search(name):
         raise PrimaError(f"subcircuit name {name!r} is empty or has a space or = ( ) ,")
     port_nodes = [str(p) for p in port_nodes]
