@@ -73,7 +73,8 @@ def test_step_proof_prima_model_of_a_normal_net_is_made_once(no_c):
 
 def test_island_in_a_port_net_names_the_node_cell_net_and_file():
     net = PortNet(cell="top", name="DM[1]", pins=["DM[1]"],
-                  nodes=["DM[1]", "DM[1].n0", "x1", "x2"], ports=[0], res=np.array([[0, 1, 10.0], [2, 3, 10.0]]),
+                  nodes=["DM[1]", "DM[1].n0", "x1", "x2"], ports=[0],
+                  res=np.array([[0, 1, 10.0], [2, 3, 10.0]]),
                   cap=np.array([[1, -1, 1e-15], [2, -1, 1e-15]]), source="cut.rc.spice")
     with pytest.raises(ReduceError, match=r"top port net DM\[1\] \(cut.rc.spice\): x1 has no "
                                           r"resistive path to a port"):

@@ -34,6 +34,9 @@ from .errors import UcpadError
 #: Locked limit of ``m0_row_residual`` (specification of release 1).
 ROW_RESIDUAL_LIMIT = 1e-9
 
+#: Refinement steps of the node voltages where the plain solve fails the residual rule.
+REFINE_STEPS = 3
+
 
 class MNAError(UcpadError):
     """A port net whose matrices cannot be formed or solved."""
@@ -281,10 +284,6 @@ def _dense_moments(G, C, ports, names, clean, limit) -> Moments:
     m1 = 0.5 * (m1 + m1.T)
     return _finish(m0, m1, ports, names, clean, limit, coupled, float(G[ports[0], ports[0]]),
                    lambda: _refined(G, C, ports, internal, K, solve))
-
-
-#: Refinement steps of the node voltages where the plain solve fails the residual rule.
-REFINE_STEPS = 3
 
 
 def _currents(a, b, g, V: np.ndarray) -> np.ndarray:

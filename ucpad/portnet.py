@@ -80,7 +80,6 @@ class PortNet:
         return mna.moments(G, C, self.ports, names=self.nodes, clean=clean)
 
 
-
 def components(nl: Netlist):
     """Resistor-connected components of every node of nl: (sorted node names, node ->
     index, component label per index), by scipy.sparse.csgraph.connected_components."""
