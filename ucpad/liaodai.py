@@ -52,7 +52,6 @@ from .errors import UcpadError
 CII_ROUNDOFF = 1e-12
 
 
-
 class LiaoDaiError(UcpadError):
     """A port net whose moments cannot be synthesised; the message names the net/port."""
 
