@@ -1,7 +1,7 @@
 """The reduction stage (`ucpad reduce`), architecture sections 4 to 6.
 
 For each port net of a pad's flat RC netlist: its moments M0, M1 (mna) and a Liao-Dai
-model (liaodai.reduce_net) written as the subcircuit ``CELL__PIN``. The report gives, per
+model (partition.reduce_net) written as the subcircuit ``CELL__PIN``. The report gives, per
 net, the terminals, the element counts of the full network beside the model's, the M0 row
 residual and the wall time. PRIMA's models are made by the step proof (ucpad.verify),
 which chooses their order.
