@@ -191,8 +191,8 @@ def test_proof_refuses_an_edited_model_naming_both(build, capsys):
 
 def changed_models(monkeypatch):
     """Models that differ from the proved ones, as a planted fault in the reduction makes."""
-    subckt = reduce.liaodai.subckt
-    monkeypatch.setattr(reduce.liaodai, "subckt",
+    subckt = reduce.ldspice.subckt
+    monkeypatch.setattr(reduce.ldspice, "subckt",
                         lambda *args: subckt(*args) + "* another synthesis\n")
 
 

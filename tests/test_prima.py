@@ -1,5 +1,3 @@
-"""Tests of PRIMA by port-preserving congruence, which keeps the model realisable."""
-
 from __future__ import annotations
 
 import os
@@ -65,7 +63,8 @@ def test_one_port_rc_keeps_its_node_and_moments():
 
 
 def test_one_port_rc_step_current_is_exact_exponential():
-    """Finding L3's case: i(t) = (V/R) exp(-t/RC) for a step (a 0.01 fs ramp here)."""
+    """The MNA form's Jordan block at 0 would break this: i(t) = (V/R) exp(-t/RC) for a
+    step (a 0.01 fs ramp here)."""
     G, C = one_port_rc()
     m = prima.reduce(G, C, [0], K=2)
     tau, tr, V = R1 * C1, 1e-20, 1.0
@@ -482,3 +481,17 @@ def test_internal_offdiag_just_past_round_off_raises():
                 prima._offdiag_roundoff(M, 1)
         else:
             assert prima._offdiag_roundoff(M, 1) == pytest.approx(f * prima.DIAGONAL_RTOL)
+
+
+def test_model_with_no_port_fails():
+    empty = prima.PrimaModel(gt=np.zeros((0, 0)), ct=np.zeros((0, 0)), N=0, q=0, K=1,
+                             port_names=[])
+    with pytest.raises(prima.PrimaError, match="no port"):
+        prima.diagonalize(empty)
+    with pytest.raises(prima.PrimaError, match="no port"):
+        prima.subckt(empty, "x", [])
+    with pytest.raises(prima.PrimaError, match="non-empty"):
+        prima.psd_min_rel(empty)
+    G, C = ladder()
+    with pytest.raises(prima.PrimaError, match="non-empty"):
+        prima.reduce(G, C, [], K=1)

@@ -1,19 +1,11 @@
-"""A star net whose plain synthesis needs the clamp, in ngspice.
-
-Three-terminal star: driver to centre 100 ohm, centre to each of two far ports 1 kohm,
-200 fF at the centre. Plain synthesis gives the driver port Cii = -1250/9 fF; the clamp
-keeps M0 and Ctot but moves the far-port delay past the step gate. reduce_net splits the
-star at its centre and needs no clamp. The step deck is the proof's (decks/step.sp, run
-by ucpad.verify on one ngspice thread), 300 ps input edge (0-100%), far ports loaded by
-0.5 fF and 5 fF; the gate is the proof's.
-"""
-
 import numpy as np
 import pytest
 import scipy.sparse.linalg as spla
 
 from ucpad import mna
 from ucpad import liaodai as ld
+from ucpad import ldspice as lds
+from ucpad import partition as part
 from ucpad.elmore import elmore as port_elmore
 from ucpad.verify import gate as step_gate
 from ucpad.verify.deck import Case, deck_text
@@ -27,6 +19,11 @@ T0, T1 = 10 * PS, 310 * PS                                  # 300 ps edge, 0-100
 LOADS = (0.5 * FF, 5 * FF)
 
 
+# Three-terminal star: driver to centre 100 ohm, centre to each of two far ports 1 kohm,
+# 200 fF at the centre. Plain synthesis gives the driver port Cii = -1250/9 fF, and the
+# clamp keeps M0 and Ctot but moves the far-port delay past the step gate. reduce_net
+# splits the star at its centre and needs no clamp. The step deck and gate are the
+# proof's (decks/step.sp on one ngspice thread), 300 ps edge, far loads 0.5 fF and 5 fF.
 def star():
     res = np.array([[0, 3, RD], [3, 1, RF], [3, 2, RF]])
     cap = np.array([[3, -1, CX]])
@@ -69,14 +66,14 @@ def elmore(G, C, drv):
     return t
 
 
-def test_reviewer_hand_numbers():
+def test_star_hand_numbers():
     G, C = star()
     mo = mna.moments(G, C, [0, 1, 2], NAMES)
     # DC transfer from the centre: 5/6 from the driver, 1/12 from each far port.
     assert mo.m1[0, 0] == pytest.approx(CX * 25 / 36, rel=1e-12)
     assert mo.m1[0, 1] == pytest.approx(CX * 5 / 72, rel=1e-12)
     assert mo.m1[1, 2] == pytest.approx(CX / 144, rel=1e-12)
-    plan = ld._plan(mo.m0, mo.m1, NAMES[:3])
+    plan = ld.branch_plan(mo.m0, mo.m1, NAMES[:3])
     assert plan.cii[0] == pytest.approx(-1250 / 9 * FF, rel=1e-12)       # about -139 fF
     assert plan.cii[1] == pytest.approx(-CX / 144, rel=1e-12)
     clamped = ld.synthesize(mo.m0, mo.m1, NAMES[:3], "star")
@@ -95,7 +92,7 @@ def test_reviewer_hand_numbers():
     assert rel_err(sum(cen), CX) <= 1e-12
     tf = elmore(G, C, 0)
     assert tf[1] == pytest.approx(RD * CX, rel=1e-12)                    # 20 ps
-    Gm, Cm, _, _ = ld.stamp_model(clamped)
+    Gm, Cm, _, _ = lds.stamp_model(clamped)
     tm = elmore(Gm, Cm, 0)
     print(f"\nElmore to far1: full {tf[1] / PS:.3f} ps, clamped model {tm[1] / PS:.3f} ps")
     assert tm[1] == pytest.approx(13.9 * PS, abs=0.1 * PS)              # "about 13.9 ps"
@@ -113,7 +110,7 @@ def test_clamped_model_misses_the_gate(tmp_path):
     assert model.clamped
     for cl in LOADS:
         full = run_step(FULL, "star_full", cl, tmp_path)
-        got = run_step(ld.subckt(model, "star_ld"), "star_ld", cl, tmp_path)
+        got = run_step(lds.subckt(model, "star_ld"), "star_ld", cl, tmp_path)
         for k, (f, m) in enumerate(zip(full, got), 1):
             print(f"\nclamp, far{k}, load {cl / FF:g} fF: full {f / PS:.3f} ps, "
                   f"model {m / PS:.3f} ps, error {(m - f) / PS:+.3f} ps, limit {gate(f) / PS:.3f} ps")
@@ -123,15 +120,15 @@ def test_clamped_model_misses_the_gate(tmp_path):
 def test_reduce_net_fixes_the_star(tmp_path):
     G, C = star()
     mo = mna.moments(G, C, [0, 1, 2], NAMES)
-    model = ld.reduce_net(G, C, [0, 1, 2], NAMES, "star")
+    model = part.reduce_net(G, C, [0, 1, 2], NAMES, "star")
     assert not model.clamped and model.promoted == ["PAD.t12"]
-    back = ld.model_moments(model)
+    back = lds.model_moments(model)
     assert np.abs(back.m0 - mo.m0).max() <= 1e-12 * np.abs(mo.m0).max()
     assert rel_err(back.ctot, mo.ctot) <= 1e-12
     assert min(e.value for e in model.elements) >= 0
     for cl in LOADS:
         full = run_step(FULL, "star_full", cl, tmp_path)
-        got = run_step(ld.subckt(model, "star_ld"), "star_ld", cl, tmp_path)
+        got = run_step(lds.subckt(model, "star_ld"), "star_ld", cl, tmp_path)
         for k, (f, m) in enumerate(zip(full, got), 1):
             print(f"\nreduce_net, far{k}, load {cl / FF:g} fF: full {f / PS:.3f} ps, model "
                   f"{m / PS:.3f} ps, error {(m - f) / PS:+.3f} ps, limit {gate(f) / PS:.3f} ps")

@@ -1,7 +1,7 @@
 """The reduction stage (`ucpad reduce`).
 
 For each port net of a pad's flat RC netlist: its moments M0, M1 (mna) and a Liao-Dai
-model (liaodai.reduce_net) written as the subcircuit ``CELL__PIN``. The report gives, per
+model (partition.reduce_net) written as the subcircuit ``CELL__PIN``. The report gives, per
 net, the terminals, the element counts of the full network beside the model's, the M0 row
 residual and the wall time. PRIMA's models are made by the step proof (ucpad.verify),
 which chooses their order.
@@ -19,7 +19,7 @@ from pathlib import Path
 import numpy as np
 
 from . import kit as kitmod
-from . import liaodai, mna, prima, record
+from . import ldspice, liaodai, mna, partition, prima, record
 from .builddir import (extract_dir, fresh_folder, load_port_nets, model_name,
                        rc_netlist_path, reduce_dir)
 from .portnet import PortNet
@@ -32,9 +32,12 @@ class ReduceError(UcpadError):
 def prima_psd(pm, net: PortNet) -> float:
     """The PSD figure of a PRIMA model (prima.psd_min_rel). A net with no resistor (a pin
     node alone) has G~ = 0 by construction: only C~ is judged there."""
-    if len(net.res) == 0:
-        return float(prima.eig_ratio(pm.ct, "C~"))
-    return float(prima.psd_min_rel(pm))
+    try:
+        if len(net.res) == 0:
+            return float(prima.eig_ratio(pm.ct, "C~"))
+        return float(prima.psd_min_rel(pm))
+    except prima.PrimaError as exc:
+        raise ReduceError(f"{net.where}: {exc}") from exc
 
 
 def reduce_net(net: PortNet) -> dict:
@@ -45,10 +48,19 @@ def reduce_net(net: PortNet) -> dict:
     try:
         mom = mna.moments(G, C, net.ports, names=net.nodes)
     except mna.MNAError as exc:
-        raise ReduceError(f"{net.cell} {net.name}: {exc}") from exc
+        raise ReduceError(f"{net.where}: {exc}") from exc
+
+    # A net with no capacitance has no delay to model and its relative Ctot and M1
+    # figures are 0 / 0, so it is refused rather than reduced to resistors.
+    if not mom.ctot > 0:
+        raise ReduceError(f"{net.where}: every capacitor of the net is 0 (Ctot = "
+                          f"{mom.ctot!r} F)")
     name = model_name(net.cell, net.name)
-    ld = liaodai.reduce_net(G, C, net.ports, net.nodes, name)
-    ld_text = liaodai.subckt(ld, name)
+    try:
+        ld = partition.reduce_net(G, C, net.ports, net.nodes, name)
+    except (mna.MNAError, liaodai.LiaoDaiError) as exc:
+        raise ReduceError(f"{net.where}: {exc}") from exc
+    ld_text = ldspice.subckt(ld, name)
     counts = liaodai.counts(ld)
     row = dict(
         net=net.name, pins=net.pins, terminals=net.n_terminals,
@@ -107,7 +119,7 @@ def markdown(rep: dict, origin: str) -> str:
            f"{len(nets)} port nets in {rep['seconds']:.1f} s (budget: 60 s a pad), "
            "one BLAS thread. Liao-Dai: thesis equations 5.16-5.22, "
            "nets split at promoted branch nodes while a port capacitance comes out negative "
-           f"(at most {liaodai.MAX_ROUNDS} rounds, then the clamp rule).", "",
+           f"(at most {partition.MAX_ROUNDS} rounds, then the clamp rule).", "",
            f"Elements, all port nets: full network {full_r} R, {full_c} C; Liao-Dai models "
            f"{mod_r} R, {mod_c} C.", "",
            "Terminals: pins and device-touched nodes (the model's ports). Model larger: the "
