@@ -49,7 +49,7 @@ Severity is graded by what the case does when it is left as it is:
        own total wait for the SPEF writer.
      - ``tests/test_mna.py::test_ctot_is_the_sum_of_the_capacitors``,
        ``::test_floating_capacitor_between_internal_nodes_adds_nothing_to_ctot``,
-       ``tests/test_portnet.py::test_ctot_elements_equals_one_m1_one``, figure
+       ``tests/test_portnet.py::test_ctot_equals_the_sum_of_the_grounded_capacitors``, figure
        ctotal_rel_err. The rest under ``unbuilt:release1:spef``.
    * - O3
      - PAD→IN at tt is ramped to 3.3 V by us, while a reader who assumes 1.8 V ramps to
@@ -191,7 +191,7 @@ Severity is graded by what the case does when it is left as it is:
      - The reviewer's star at the 300 ps edge: the clamped model gives 14.457 ps against
        20.596 ps for the full net, 6.1 ps off where 2 ps is allowed.
      - high
-     - ``liaodai.reduce_net`` splits the net at promoted branch nodes and gives 20.596 ps.
+     - ``partition.reduce_net`` splits the net at promoted branch nodes and gives 20.596 ps.
        Both pads end without a clamp. A meshed trunk can still end at the clamp, and
        partitioning by edge contraction is the planned cure.
      - ``tests/test_star_case.py::test_clamped_model_misses_the_gate``,
@@ -367,3 +367,100 @@ Severity is graded by what the case does when it is left as it is:
      - The M1 rows guard it. m1_rel_err was 0.76 on the GPIO and 0.92 on the reset pad
        against its bound of 1e-6. The step gate cannot catch it on nets this fast.
      - Fault ``tests/faults/t_arms_swapped.patch`` fails row gpiov2_m1.
+   * - stale stage output
+     - One capacitor of DM[1] made negative, then ``ucpad reduce --cell gpiov2``: exit 1,
+       but 8 of 28 model files stayed beside the previous run's report and netlist, and the
+       figures bench judged that old netlist against the new extraction (ctotal_rel_err
+       2.19).
+     - high
+     - Each stage writes a fresh folder and moves it into place only on success, and a
+       failed stage also removes its previous output. Every report.json records the
+       SHA-256 of what the stage read and wrote, and each reader and bench refuses a file
+       that does not match, naming the record and the file.
+     - ``tests/test_outputs.py::test_failed_reduce_leaves_nothing_and_the_bench_refuses_the_old_netlist``,
+       ``::test_reduce_refuses_an_edited_extraction_naming_both``,
+       ``::test_proof_refuses_an_edited_model_naming_both``
+   * - a damaged model file
+     - One model file emptied, or replaced by another net's model, then
+       ``ucpad assemble``: exit 0, with a netlist that names an undefined subcircuit or
+       defines one twice.
+     - high
+     - Assemble reads each model before use: exactly one subcircuit, named for its net,
+       with the net's terminals as its ports in order and only R and C.
+     - ``tests/test_assemble.py::test_damaged_model_file_fails_naming_cell_net_and_file``,
+       ``::test_bad_model_text_fails_naming_cell_net_and_file``,
+       ``::test_assembly_with_another_nets_model_text_fails``
+   * - an element name used twice
+     - A duplicated device name in the RC netlist gave two ``X1`` lines in the assembled
+       netlist, exit 0.
+     - medium
+     - The netlist reader fails on a name used twice in one subcircuit (SPICE folds case),
+       naming both lines.
+     - ``tests/test_netlist.py::test_element_named_twice_fails_naming_both_lines``
+   * - pins.json unlike the kit
+     - VSSD removed from pins.json gave 5,497 extra capacitors to node 0 in the assembled
+       netlist, and DM[1] removed gave 27 port nets, both with exit 0. A pins.json that was
+       not valid JSON gave a JSONDecodeError that named no file.
+     - high
+     - pins.json is compared with the kit cell's own pins and classes, read from its
+       layout. A missing, extra or reclassified pin fails naming it, the cell and the file,
+       and garbled JSON names the file.
+     - ``tests/test_pins.py::test_pin_left_out_against_the_real_kit_fails_naming_it``,
+       ``::test_stage_with_a_pin_left_out_exits_1_naming_it``,
+       ``::test_reduce_with_pins_json_not_valid_json_exits_1_naming_the_file``,
+       ``::test_garbled_pins_json_fails_naming_cell_and_file``
+   * - a device terminal cut off
+     - With the only resistor from a gate terminal to DM[1] removed, reduce, assemble and
+       figures all exited 0. The terminal formed a net of its own with no pin, which was
+       kept as an unreduced net, and only internal_c_conly_rel_err = inf showed it.
+     - high
+     - Every node named for a pin must lie in that pin's resistor-connected net. A
+       cut-off node fails naming the node, the device, the cell, the net and the file.
+     - ``tests/test_portnet.py::test_gate_terminal_cut_off_from_its_pin_fails_naming_node_device_and_file``,
+       ``::test_cut_off_node_without_a_device_fails_too``
+   * - a net with no capacitance
+     - With every capacitor of DM[1] set to 0, PRIMA failed on a zero C~ with a message
+       that named no cell.
+     - medium
+     - Reduce refuses a port net with no capacitance, and the PRIMA errors of the step
+       proof and the figures name the cell, the net and the file.
+     - ``tests/test_net_errors.py::test_reduce_refuses_a_net_with_no_capacitance``,
+       ``::test_prima_figure_of_a_zero_c_model_names_cell_net_and_file``,
+       ``::test_step_proof_prima_model_of_a_zero_c_net_names_cell_net_and_file``,
+       ``tests/test_cases.py::test_case_with_no_capacitance_fails_naming_the_file``
+   * - a crashing Magic overwrote a report
+     - A Magic crash in the RC run overwrote the committed extraction report with "Stage
+       failed".
+     - low
+     - No stage writes under reports/. The committed reports are written by
+       ``ucpad report`` from a build's records, and a failed extraction leaves no folder.
+     - ``tests/test_extract.py::test_failed_extraction_leaves_no_folder_and_no_report``
+   * - make run dirtied the tree
+     - ``make run`` rewrote four committed reports (their timings), and extraction printed
+       nothing for 50 to 90 s.
+     - low
+     - Stages write only under build/. Extraction prints each step with its wall time,
+       and each stage ends with a line naming what it wrote.
+     - ``tests/test_outputs.py::test_stage_runs_write_nothing_under_the_repository_reports``,
+       ``tests/test_extract.py::test_progress_lines_name_each_step_and_the_folder``
+   * - a weak link taken for an island
+     - A net whose two ports are joined by 10 MΩ to a trunk of 200 resistors of 1 mΩ
+       failed as "no resistive path to a port". The island test scaled a 1e-12 tolerance
+       with the component's conductance.
+     - medium
+     - The island test decides by connected components of the resistor graph, with no
+       tolerance. Where the plain solve then misses the row-residual limit, the node
+       voltages are refined against the currents summed resistor by resistor.
+     - ``tests/test_mna.py::test_weak_link_to_a_low_ohm_trunk_is_not_an_island``,
+       ``tests/test_partition.py::test_weak_link_net_reduces_exactly``
+   * - the kept load has no pad to act on
+     - Every capacitor with an end on a port net of either pad ends on a supply, so
+       dropping the load that the assembler keeps at an unreduced net's end changed no
+       figure of either pad.
+     - medium
+     - A hand-made pad with one coupling from a port net to an internal net is taken
+       through reduce, the step proof and assemble by the bench nets_coupled, whose row
+       coupled_internal_c catches the planted fault.
+     - Fault ``tests/faults/internal_c_other_end_dropped.patch`` fails row
+       coupled_internal_c;
+       ``tests/test_assembly_case.py::test_planted_fault_moves_the_figure_by_the_dropped_fifth``

@@ -165,3 +165,8 @@ def test_worst_row_names_the_worse_row_in_either_position(worse):
     err, row = worst_row(model, full)
     assert row == worse
     assert err == pytest.approx(0.4, rel=1e-12)
+
+
+def test_rel_m0_err_with_no_port_fails():
+    with pytest.raises(FigureError, match="no port"):
+        rel_m0_err(np.zeros((0, 0)), np.zeros((0, 0)))

@@ -8,7 +8,8 @@ from ucpad.elmore import elmore
 from ucpad.netlist import Device, Netlist
 from ucpad.portnet import PortNet
 from ucpad.verify import gate, stage
-from ucpad.verify.deck import Case, deck_text, step_bound, window
+from ucpad.verify import deck as deck_module
+from ucpad.verify.deck import Case, DeckError, deck_text, step_bound, window
 from ucpad.verify.drive import Drive, DriveError, device_roles, drives
 from ucpad.verify.points import FAR_LOAD_WITH_PIN, far_loads, points
 from ucpad.verify.run import Result, StepError, parse, run
@@ -100,6 +101,14 @@ def test_deck_sets_each_case_from_its_elmore_delay():
     assert trans[1] == pytest.approx([9 * PS, 900 * PS, 0, 9 * PS], rel=1e-12)
     assert "xdut drv f1 f2 m" in text
     assert "alter cf2 = 2e-15" in text and "t50_c1_p1" in text
+
+
+def test_deck_without_its_template_fails_naming_it(tmp_path, monkeypatch):
+    missing = tmp_path / "decks" / "step.sp"
+    monkeypatch.setattr(deck_module, "TEMPLATE", missing)
+    cases = [Case(3 * PS, (1 * FF, 2 * FF), 1 * PS)]
+    with pytest.raises(DeckError, match=str(missing)):
+        deck_text("t", ".subckt m a b c\n.ends m", "m", 3, Drive("pin", (0,), (1, 2)), cases)
 
 
 def test_deck_with_wrong_load_count_raises():

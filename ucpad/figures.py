@@ -86,7 +86,7 @@ def ratio(diff: float, scale: float) -> float:
 def rel_m0_err(m_model: np.ndarray, m_full: np.ndarray) -> float:
     """max|M(model) - M(full)| / max|M(full)|, for M0 and M1 alike."""
     if not m_full.size:
-        return 0.0
+        raise FigureError("a moment matrix with no port has no relative error")
     return ratio(float(np.abs(m_model - m_full).max()), float(np.abs(m_full).max()))
 
 

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
+from ..errors import UcpadError
 from .drive import Drive
 
 TEMPLATE = Path(__file__).resolve().parents[2] / "decks" / "step.sp"
@@ -13,6 +14,10 @@ WINDOW_ELMORES = 20    # stop time: 20 times the largest Elmore delay,
 WINDOW_EDGES = 3       # and at least three edges
 STEPS_AN_EDGE = 10     # step bound: a tenth of the edge,
 STEPS_A_WINDOW = 100   # and a hundredth of the window
+
+
+class DeckError(UcpadError):
+    """The step deck cannot be written."""
 
 
 @dataclass(frozen=True)
@@ -65,6 +70,11 @@ def deck_text(title: str, model: str, subckt: str, n_terminals: int, drive: Driv
         lines.append(f'echo "ucpad case {c} end"')
         lines.append("destroy all")
 
-    return TEMPLATE.read_text().format(title=title, model=model.rstrip("\n"),
+    try:
+        template = TEMPLATE.read_text()
+    except OSError as exc:
+        raise DeckError(f"{title}: the step deck template {TEMPLATE} cannot be read: "
+                        f"{exc.strerror}") from exc
+    return template.format(title=title, model=model.rstrip("\n"),
                                        instance=instance, edge0=repr(cases[0].edge),
                                        loads=loads, cases="\n".join(lines))

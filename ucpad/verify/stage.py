@@ -325,7 +325,10 @@ def load_nets(build: Path, cell: str, kit=None) -> tuple[list[Net], list[str]]:
         if not path.is_file():
             raise VerifyError(f"{cell}: {path} is missing: run `ucpad reduce` first")
         G, C = net.matrices()
-        mom = mna.moments(G, C, net.ports, names=net.nodes)
+        try:
+            mom = mna.moments(G, C, net.ports, names=net.nodes)
+        except mna.MNAError as exc:
+            raise VerifyError(f"{net.where}: {exc}") from exc
         out.append(Net(net, ways, mom, path.read_text(), G, C))
     return out, alone
 
