@@ -464,3 +464,22 @@ Severity is graded by what the case does when it is left as it is:
      - Fault ``tests/faults/internal_c_other_end_dropped.patch`` fails row
        coupled_internal_c;
        ``tests/test_assembly_case.py::test_planted_fault_moves_the_figure_by_the_dropped_fifth``
+   * - tests that passed a factor of 2
+     - 46 assertions on values below 1e-9 (seconds, farads) used ``pytest.approx`` without
+       ``abs``. Its default absolute tolerance of 1e-12 then holds even with ``rel`` given,
+       so 2 fF compared equal to 4 fF, and one test of the proof's worst PRIMA excess
+       passed on the wrong case.
+     - medium
+     - Each such assertion now gives ``abs=0``, and the worst-case test was remade so that
+       its worst case differs from the others by more than the tolerance. Every assertion
+       still holds. The lines were found by a run of the suite with ``pytest.approx``
+       wrapped to list each call with an expected value below 1e-9 and no ``abs``.
+     - ``tests/test_verify.py::test_judge_picks_worst_over_far_ports_and_nets``
+   * - the steps bench named no case
+     - The steps bench printed its worst figures without the net, drive, far port, load and
+       edge that set them.
+     - low
+     - The proof's report keeps the case behind each worst figure, and the bench prints it
+       on a line of its own below the figure, with the nets behind each count.
+     - ``tests/test_verify_bench.py::test_bench_prints_the_case_behind_each_worst_figure_on_its_own_line``,
+       ``::test_report_without_its_worst_cases_fails``

@@ -52,7 +52,7 @@ def test_pi_star_by_hand(tmp_path):
     model = partition.reduce_net(case.G, case.C, case.ports, case.nodes, "pi_star")
     floating = [e for e in model.elements if e.kind == "C" and "0" not in (e.a, e.b)]
     assert [(e.a, e.b) for e in floating] == [("a", "c")]
-    assert floating[0].value == pytest.approx((5 - 24 / 121) * FF, rel=1e-12)
+    assert floating[0].value == pytest.approx((5 - 24 / 121) * FF, rel=1e-12, abs=0)
     between = [e for e in model.elements if e.kind == "R" and {e.a, e.b} == {"a", "c"}]
     assert len(between) == 1 and between[0].value == pytest.approx(550.0, rel=1e-12)
     assert cases.judge_case(case, tmp_path)["pi_branches"] == 1

@@ -46,8 +46,8 @@ SIGNAL = {"P", "P.n1", "Q", "Q.n1"}
 
 def test_records_are_summed_per_pair_in_farad(case):
     cpl, _ = case
-    assert cpl[frozenset(("P", "a_1#"))] == pytest.approx(2e-15)
-    assert cpl[frozenset(("P", "Q"))] == pytest.approx(4e-15)
+    assert cpl[frozenset(("P", "a_1#"))] == pytest.approx(2e-15, rel=1e-9, abs=0)
+    assert cpl[frozenset(("P", "Q"))] == pytest.approx(4e-15, rel=1e-9, abs=0)
 
 
 def test_originals_removed_and_internal_end_keeps_its_load(case):
@@ -58,11 +58,11 @@ def test_originals_removed_and_internal_end_keeps_its_load(case):
     assert {"C0", "C4", "C5"} <= names
     kept = [e for e in out.caps if e.name.startswith("Ckeep")]
     assert [(e.a, e.b) for e in kept] == [("a_1#", "VSSD")]
-    assert kept[0].value == pytest.approx(2e-15)
-    assert fix.removed == 3 and fix.removed_f == pytest.approx(9e-15)
+    assert kept[0].value == pytest.approx(2e-15, rel=1e-9, abs=0)
+    assert fix.removed == 3 and fix.removed_f == pytest.approx(9e-15, rel=1e-9, abs=0)
     # a_1#'s total: 2 fF kept at its end plus 0.7 fF to a_2#, as before the correction
     tot = sum(e.value for e in out.caps if "a_1#" in (e.a, e.b))
-    assert tot == pytest.approx(2.7e-15)
+    assert tot == pytest.approx(2.7e-15, rel=1e-9, abs=0)
 
 
 def test_value_that_differs_from_its_records_fails(tmp_path, case):

@@ -26,20 +26,20 @@ def ladder():
 def test_ladder_against_hand_values():
     m = ladder()
     tau = elmore(m.m0, m.m1, [0], [1, 2], [LB, LC])
-    assert tau == pytest.approx([TAU_B, TAU_C], rel=1e-12)
+    assert tau == pytest.approx([TAU_B, TAU_C], rel=1e-12, abs=0)
 
 
 def test_ladder_result_follows_far_order():
     m = ladder()
     tau = elmore(m.m0, m.m1, [0], [2, 1], [LC, LB])
-    assert tau == pytest.approx([TAU_C, TAU_B], rel=1e-12)
+    assert tau == pytest.approx([TAU_C, TAU_B], rel=1e-12, abs=0)
 
 
 def test_scalar_load_applies_to_every_far_port():
     m = ladder()
     # tau_b = 10 * 14 fF + 20 * 13 fF = 400 fs, tau_c = 400 fs + 30 * 7 fF = 610 fs
     tau = elmore(m.m0, m.m1, [0], [1, 2], 4e-15)
-    assert tau == pytest.approx([400e-15, 610e-15], rel=1e-12)
+    assert tau == pytest.approx([400e-15, 610e-15], rel=1e-12, abs=0)
 
 
 def test_two_driver_terminals_in_parallel():
@@ -48,7 +48,7 @@ def test_two_driver_terminals_in_parallel():
     G, C = stamp(3, [[0, 2, r], [1, 2, r]], [[2, -1, c]])
     m = moments(G, C, [0, 1, 2])
     tau = elmore(m.m0, m.m1, [0, 1], [2], [load])
-    assert tau == pytest.approx([300e-15], rel=1e-12)   # 50 ohm * 6 fF
+    assert tau == pytest.approx([300e-15], rel=1e-12, abs=0)   # 50 ohm * 6 fF
 
 
 @pytest.mark.parametrize("driver, far, loads", [

@@ -170,7 +170,7 @@ def test_per_net_total_on_three_nodes_by_hand(tmp_path):
     assert comp.nodes("A") == {"A", "A.n1", "A.t1"}
     assert comp.nodes("B") == {"B"}
     # 1f + 2f + 3f; C4 has both ends on the net and counts 0
-    assert CK.total_c(rc, comp.nodes("A")) == pytest.approx(6e-15, rel=1e-12)
+    assert CK.total_c(rc, comp.nodes("A")) == pytest.approx(6e-15, rel=1e-12, abs=0)
     c_only = N.read(_write(tmp_path / "c.spice", """.subckt top A B VSS
 X1 A g VSS VSS nfet w=1 l=1
 C1 A VSS 3f
@@ -181,9 +181,9 @@ C5 B VSS 7f
     figs = CK.net_figures(rc, c_only, ["A", "B"], [], "VSS")
     a, b = figs
     assert (a.nodes, a.res, a.terminals) == (3, 2, 1)
-    assert a.c_rc == pytest.approx(6e-15) and a.c_c == pytest.approx(6e-15)
-    assert a.c_rc_pin == pytest.approx(1e-15) and a.c_c_coupling == pytest.approx(3e-15)
-    assert b.c_rc == pytest.approx(10e-15) and b.rel_diff == pytest.approx(0.0)
+    assert a.c_rc == pytest.approx(6e-15, rel=1e-9, abs=0) and a.c_c == pytest.approx(6e-15, rel=1e-9, abs=0)
+    assert a.c_rc_pin == pytest.approx(1e-15, rel=1e-9, abs=0) and a.c_c_coupling == pytest.approx(3e-15, rel=1e-9, abs=0)
+    assert b.c_rc == pytest.approx(10e-15, rel=1e-9, abs=0) and b.rel_diff == pytest.approx(0.0, rel=1e-9, abs=0)
     assert CK.over_limit(figs) == []
 
 
@@ -299,7 +299,7 @@ def test_stub_good_run_writes_report_pins_and_netlists(stub):
     assert "<< rmetal1 >>" not in flat and "port 26 nsew signal bidirectional" in flat
     pad = next(n for n in rep["nets"] if n["pin"] == "PAD")
     assert (pad["nodes"], pad["res"], pad["terminals"]) == (2, 1, 1)
-    assert pad["c_rc"] == pytest.approx(1e-15)
+    assert pad["c_rc"] == pytest.approx(1e-15, rel=1e-9, abs=0)
 
 
 def _fails(out, *patterns):

@@ -185,7 +185,7 @@ def test_clean_models_match_the_hand_totals(build):
     for pin, sub in (("A", MA), ("B", MB)):
         assert series_r(text, sub) == pytest.approx(R_FULL[pin], rel=1e-12)
         caps = sum(v for k, v in elements(text, sub).items() if k[0] == "C")
-        assert caps == pytest.approx(CTOT_FULL[pin], rel=1e-12)
+        assert caps == pytest.approx(CTOT_FULL[pin], rel=1e-12, abs=0)
 
 
 # ------------------------------------------------------------------ worst and least

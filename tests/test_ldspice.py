@@ -33,7 +33,7 @@ def test_t_model_gives_m0_and_ctot(tmp_path):
     m = model_moments(model(tmp_path, T), ["a", "b"])
     assert np.allclose(m.m0, np.array([[1, -1], [-1, 1]]) / R, rtol=1e-12, atol=0)
     assert np.allclose(m.m1, np.array([[C / 3, C / 6], [C / 6, C / 3]]), rtol=1e-12, atol=0)
-    assert m.ctot == pytest.approx(C, rel=1e-12)
+    assert m.ctot == pytest.approx(C, rel=1e-12, abs=0)
 
 
 def test_model_moments_follow_the_nets_port_order(tmp_path):

@@ -34,11 +34,11 @@ def test_uniform_line_by_hand():
     assert res[0].value == pytest.approx(R / 2, rel=1e-15)
     assert res[1].value == pytest.approx(R / 2, rel=1e-15)
     centre = [e for e in cap if e.a == "L#t1"]
-    assert centre[0].value == pytest.approx(2 * C / 3, rel=1e-15)
+    assert centre[0].value == pytest.approx(2 * C / 3, rel=1e-15, abs=0)
     port = {e.a: e.value for e in cap if e.b == "0" and e.a in "ab"}
-    assert port["a"] == pytest.approx(C / 6, rel=1e-15)
-    assert port["b"] == pytest.approx(C / 6, rel=1e-15)
-    assert sum(e.value for e in cap) == pytest.approx(C, rel=1e-15)
+    assert port["a"] == pytest.approx(C / 6, rel=1e-15, abs=0)
+    assert port["b"] == pytest.approx(C / 6, rel=1e-15, abs=0)
+    assert sum(e.value for e in cap) == pytest.approx(C, rel=1e-15, abs=0)
     assert not m.clamped
     assert ld.counts(m) == dict(r=2, c=3, nodes=3)
 
@@ -56,15 +56,15 @@ def test_pi_branch_5_18_5_19():
     mo = pi_net()
     # grounded part of m1_01 by hand: 10f*(5/6)(1/6) + 20f*(1/2)(1/2); minus the 50 fF
     m1_01 = 10 * FF * 5 / 36 + 20 * FF / 4 - 50 * FF
-    assert mo.m1[0, 1] == pytest.approx(m1_01, rel=1e-12)
+    assert mo.m1[0, 1] == pytest.approx(m1_01, rel=1e-12, abs=0)
     m = ld.synthesize(mo.m0, mo.m1, ["p", "q"], "N")
     res, cap = by_kind(m)
     assert len(res) == 1 and (res[0].a, res[0].b) == ("p", "q")
     assert res[0].value == pytest.approx(600.0, rel=1e-12)          # -1/m0ij
     flo = [e for e in cap if e.b != "0"]
-    assert len(flo) == 1 and flo[0].value == pytest.approx(-m1_01, rel=1e-12)
+    assert len(flo) == 1 and flo[0].value == pytest.approx(-m1_01, rel=1e-12, abs=0)
     gnd = {e.a: e.value for e in cap if e.b == "0"}
-    assert gnd["p"] == pytest.approx(mo.m1[0, 0] + mo.m1[0, 1], rel=1e-12)
+    assert gnd["p"] == pytest.approx(mo.m1[0, 0] + mo.m1[0, 1], rel=1e-12, abs=0)
     back = lds.model_moments(m)
     assert np.abs(back.m0 - mo.m0).max() <= 1e-12 * np.abs(mo.m0).max()
     assert np.abs(back.m1 - mo.m1).max() <= 1e-12 * np.abs(mo.m1).max()
@@ -92,11 +92,11 @@ def test_clamp_rescale_keeps_ctot():
     m0, m1 = star_like()
     m = ld.synthesize(m0, m1, ["d", "a", "b"], "S")
     # before: centres 9, 9, 4 fF; Cii -4, -1, -1. Port order: d (S 18 -> 14), a, b.
-    assert centre(m, "d", "a") == pytest.approx(9 * FF * 14 / 18 * 10 / 11, rel=1e-12)
+    assert centre(m, "d", "a") == pytest.approx(9 * FF * 14 / 18 * 10 / 11, rel=1e-12, abs=0)
     fab = 4 * FF * 10 / 11
     sb = 9 * FF * 14 / 18 + fab
-    assert centre(m, "d", "b") == pytest.approx(9 * FF * 14 / 18 * (sb - FF) / sb, rel=1e-12)
-    assert centre(m, "a", "b") == pytest.approx(fab * (sb - FF) / sb, rel=1e-12)
+    assert centre(m, "d", "b") == pytest.approx(9 * FF * 14 / 18 * (sb - FF) / sb, rel=1e-12, abs=0)
+    assert centre(m, "a", "b") == pytest.approx(fab * (sb - FF) / sb, rel=1e-12, abs=0)
     assert m.deficits == pytest.approx({"d": 4 * FF, "a": FF, "b": FF}, rel=1e-12)
     assert m.worst_deficit[0] == "d"
     caps = [e.value for e in m.elements if e.kind == "C"]
@@ -111,7 +111,7 @@ def test_clamp_worst_in_both_orders():
     m = ld.synthesize(m0[np.ix_(order, order)], m1[np.ix_(order, order)],
                       ["b", "a", "d"], "S")
     assert m.worst_deficit[0] == "d"
-    assert m.worst_deficit[1] == pytest.approx(4 * FF, rel=1e-12)
+    assert m.worst_deficit[1] == pytest.approx(4 * FF, rel=1e-12, abs=0)
     for d in ({"x": 1.0, "y": 2.0}, {"y": 2.0, "x": 1.0}):
         assert ld.LDModel([], [], [], deficits=d).worst_deficit == ("y", 2.0)
 
@@ -142,7 +142,7 @@ def test_cii_roundoff_rule_both_sides():
         m = ld.synthesize(mm * 0 + m0, mm, ["p", "q"], "X")
         assert m.clamped == clamped
         if clamped:
-            assert m.deficits["p"] == pytest.approx(k * lim * (a + b / 2), rel=1e-3)
+            assert m.deficits["p"] == pytest.approx(k * lim * (a + b / 2), rel=1e-3, abs=0)
         else:
             gnd = [e for e in m.elements if e.kind == "C" and e.b == "0" and e.a == "p"]
             assert gnd == []                       # set to 0, not written

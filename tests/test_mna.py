@@ -36,7 +36,7 @@ def test_ladder_moments_against_hand_calculation():
     m1 = np.array([[CA + CN * a * a, CN * a * b], [CN * a * b, CB + CN * b * b]])
     assert np.allclose(m.m0, m0, rtol=1e-12, atol=0)
     assert np.allclose(m.m1, m1, rtol=1e-12, atol=0)
-    assert m.ctot == pytest.approx(CA + CN + CB, rel=1e-12)
+    assert m.ctot == pytest.approx(CA + CN + CB, rel=1e-12, abs=0)
     assert np.all(m.m0.sum(axis=1) == 0.0)          # cleaned: m0i0 := 0
     assert m.worst_residual <= ROW_RESIDUAL_LIMIT
 
@@ -56,7 +56,7 @@ def test_ctot_is_the_sum_of_the_capacitors():
     cap = [[k, -1, c] for k, c in enumerate(caps)]
     G, C = stamp(5, res, cap)
     m = moments(G, C, [0, 1])
-    assert m.ctot == pytest.approx(sum(caps), rel=1e-12)
+    assert m.ctot == pytest.approx(sum(caps), rel=1e-12, abs=0)
 
 
 def test_floating_capacitor_between_internal_nodes_adds_nothing_to_ctot():
@@ -67,8 +67,8 @@ def test_floating_capacitor_between_internal_nodes_adds_nothing_to_ctot():
     G2, C2 = stamp(4, res, cap + [[1, 2, 30e-15]])
     base = moments(G, C, [0, 3])
     flt = moments(G2, C2, [0, 3])
-    assert flt.ctot == pytest.approx(12e-15, rel=1e-12)
-    assert flt.ctot == pytest.approx(base.ctot, rel=1e-12)
+    assert flt.ctot == pytest.approx(12e-15, rel=1e-12, abs=0)
+    assert flt.ctot == pytest.approx(base.ctot, rel=1e-12, abs=0)
     assert np.abs(flt.m1 - base.m1).max() > 1e-16      # the entries do change
 
 
@@ -100,7 +100,7 @@ def test_row_residual_just_past_the_limit_fails_naming_the_port(r):
 def test_row_residual_just_within_the_limit_passes_and_is_zeroed(r):
     m0 = m0_with_row_residual(r)
     res = row_residual(m0)
-    assert res[1] == pytest.approx(abs(r), rel=1e-6)
+    assert res[1] == pytest.approx(abs(r), rel=1e-6, abs=0)
     out = clean_m0(m0, res, port_names=NAMES)
     assert np.all(out.sum(axis=1) == 0.0)
     assert np.array_equal(out, [[1.0, -1.0], [-1.0, 1.0]])
@@ -217,7 +217,7 @@ def test_one_port_net_with_internal_rc_has_zero_m0_and_small_residual():
     G, C = mna.stamp(3, res, cap)
     m = mna.moments(G, C, [0])
     assert m.m0[0, 0] == 0.0
-    assert m.m1[0, 0] == pytest.approx(3e-15, rel=1e-12)
+    assert m.m1[0, 0] == pytest.approx(3e-15, rel=1e-12, abs=0)
     assert m.worst_residual <= mna.ROW_RESIDUAL_LIMIT
 
 
@@ -247,7 +247,7 @@ def test_weak_link_to_a_low_ohm_trunk_is_not_an_island(dense):
                            [np.sum(a * (1 - a)), np.sum((1 - a) ** 2)]])
     assert np.allclose(m.m0, np.array([[1, -1], [-1, 1]]) / total, rtol=1e-9, atol=0)
     assert np.allclose(m.m1, m1, rtol=1e-9, atol=0)
-    assert m.ctot == pytest.approx(201e-15, rel=1e-12)
+    assert m.ctot == pytest.approx(201e-15, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("dense", [False, True])
@@ -349,4 +349,4 @@ def test_network_with_a_resistor_to_ground_holds_ground_as_a_port():
     m = mna.network_moments(["p", "n"], 1, [("p", "n", 100.0, "R1"), ("n", "0", 300.0, "R2")],
                             [("n", "0", 2e-15, "C1")])
     assert m.m0 == pytest.approx(np.array([[1 / 400]]), rel=1e-12)
-    assert m.m1 == pytest.approx(np.array([[2e-15 * 0.75 ** 2]]), rel=1e-12)
+    assert m.m1 == pytest.approx(np.array([[2e-15 * 0.75 ** 2]]), rel=1e-12, abs=0)

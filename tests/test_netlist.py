@@ -50,7 +50,7 @@ def write(tmp_path, text, name="top.spice"):
     ("-2.5e1n", -25e-9),
 ])
 def test_spice_number_with_suffixes(text, value):
-    assert spice_number(text) == pytest.approx(value, rel=1e-15)
+    assert spice_number(text) == pytest.approx(value, rel=1e-15, abs=0)
 
 
 def test_spice_number_minus_zero_is_zero():
@@ -80,7 +80,7 @@ def test_continuation_lines_and_comments_are_joined_and_dropped(tmp_path):
                                                     ("R1", "PAD.n1", "IN")]
     assert [e.value for e in net.res] == [24.27, 1e3]
     assert net.res[1].line == 10
-    assert [e.value for e in net.caps] == pytest.approx([0.129e-15, 0.0], rel=1e-15)
+    assert [e.value for e in net.caps] == pytest.approx([0.129e-15, 0.0], rel=1e-15, abs=0)
     assert net.nodes() == {"PAD", "IN", "VSSD", "a_1#", "PAD.n1"}
 
 

@@ -84,15 +84,15 @@ def test_grounded_and_floating_rows_of_cap_and_off_net_names(flat):
     nets = by_name(port_nets(flat, "top", ["PAD", "IN", "PAD_A_NOESD_H"]))
     pad, inn = rows(nets["PAD"]), rows(nets["IN"])
     assert pad == {
-        "C0": ("PAD.n1", None, pytest.approx(1e-15), "a_1#"),      # to an internal net
-        "C2": ("PAD.n1", None, pytest.approx(3e-15), "IN.n1"),     # to the other port net
-        "C3": ("PAD", "PAD.t2", pytest.approx(4e-15), None),       # both ends on the net
-        "C5": ("PAD.b0", None, pytest.approx(6e-15), "VSSD"),      # to a supply
+        "C0": ("PAD.n1", None, pytest.approx(1e-15, rel=1e-9, abs=0), "a_1#"),      # to an internal net
+        "C2": ("PAD.n1", None, pytest.approx(3e-15, rel=1e-9, abs=0), "IN.n1"),     # to the other port net
+        "C3": ("PAD", "PAD.t2", pytest.approx(4e-15, rel=1e-9, abs=0), None),       # both ends on the net
+        "C5": ("PAD.b0", None, pytest.approx(6e-15, rel=1e-9, abs=0), "VSSD"),      # to a supply
     }
     assert inn == {
-        "C1": ("IN.n1", None, pytest.approx(2e-15), "VSSD"),
-        "C2": ("IN.n1", None, pytest.approx(3e-15), "PAD.n1"),     # grounded on both sides
-        "C4": ("IN.t1", None, pytest.approx(5e-15), "a_1#"),       # other end first in line
+        "C1": ("IN.n1", None, pytest.approx(2e-15, rel=1e-9, abs=0), "VSSD"),
+        "C2": ("IN.n1", None, pytest.approx(3e-15, rel=1e-9, abs=0), "PAD.n1"),     # grounded on both sides
+        "C4": ("IN.t1", None, pytest.approx(5e-15, rel=1e-9, abs=0), "a_1#"),       # other end first in line
     }
 
 
@@ -104,11 +104,11 @@ def grounded_total(net):
 
 def test_ctot_equals_the_sum_of_the_grounded_capacitors(flat):
     nets = by_name(port_nets(flat, "top", ["PAD", "IN", "PAD_A_NOESD_H"]))
-    assert grounded_total(nets["PAD"]) == pytest.approx(10e-15, rel=1e-12)   # C0 + C2 + C5
-    assert grounded_total(nets["IN"]) == pytest.approx(10e-15, rel=1e-12)    # C1 + C2 + C4
+    assert grounded_total(nets["PAD"]) == pytest.approx(10e-15, rel=1e-12, abs=0)   # C0 + C2 + C5
+    assert grounded_total(nets["IN"]) == pytest.approx(10e-15, rel=1e-12, abs=0)    # C1 + C2 + C4
     for net in nets.values():
         m = net.moments()
-        assert m.ctot == pytest.approx(grounded_total(net), rel=1e-12)
+        assert m.ctot == pytest.approx(grounded_total(net), rel=1e-12, abs=0)
         off = m.m0 - np.diag(np.diag(m.m0))
         assert np.array_equal(np.diag(m.m0), -off.sum(axis=1))     # cleaned M0
 

@@ -59,7 +59,7 @@ def test_one_port_rc_keeps_its_node_and_moments():
     assert (m.N, m.q, m.K) == (1, 1, 2)
     mo = mna.moments(m.gt, m.ct, [0], clean=False)
     assert abs(mo.m0[0, 0]) <= 1e-15 * (1 / R1)
-    assert mo.m1[0, 0] == pytest.approx(C1, rel=1e-12)
+    assert mo.m1[0, 0] == pytest.approx(C1, rel=1e-12, abs=0)
 
 
 def test_one_port_rc_step_current_is_exact_exponential():
@@ -480,7 +480,7 @@ def test_internal_offdiag_just_past_round_off_raises():
             with pytest.raises(prima.PrimaError, match=r"entry \(1, 2\)"):
                 prima._offdiag_roundoff(M, 1)
         else:
-            assert prima._offdiag_roundoff(M, 1) == pytest.approx(f * prima.DIAGONAL_RTOL)
+            assert prima._offdiag_roundoff(M, 1) == pytest.approx(f * prima.DIAGONAL_RTOL, abs=0)
 
 
 def test_model_with_no_port_fails():

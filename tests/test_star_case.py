@@ -70,12 +70,12 @@ def test_star_hand_numbers():
     G, C = star()
     mo = mna.moments(G, C, [0, 1, 2], NAMES)
     # DC transfer from the centre: 5/6 from the driver, 1/12 from each far port.
-    assert mo.m1[0, 0] == pytest.approx(CX * 25 / 36, rel=1e-12)
-    assert mo.m1[0, 1] == pytest.approx(CX * 5 / 72, rel=1e-12)
-    assert mo.m1[1, 2] == pytest.approx(CX / 144, rel=1e-12)
+    assert mo.m1[0, 0] == pytest.approx(CX * 25 / 36, rel=1e-12, abs=0)
+    assert mo.m1[0, 1] == pytest.approx(CX * 5 / 72, rel=1e-12, abs=0)
+    assert mo.m1[1, 2] == pytest.approx(CX / 144, rel=1e-12, abs=0)
     plan = ld.branch_plan(mo.m0, mo.m1, NAMES[:3])
-    assert plan.cii[0] == pytest.approx(-1250 / 9 * FF, rel=1e-12)       # about -139 fF
-    assert plan.cii[1] == pytest.approx(-CX / 144, rel=1e-12)
+    assert plan.cii[0] == pytest.approx(-1250 / 9 * FF, rel=1e-12, abs=0)       # about -139 fF
+    assert plan.cii[1] == pytest.approx(-CX / 144, rel=1e-12, abs=0)
     clamped = ld.synthesize(mo.m0, mo.m1, NAMES[:3], "star")
     # by hand: T centres 168.06 fF (driver-far) and 5.56 fF (far-far); clamp in port order
     c_df = CX * 5 / 72 * 121 / 10
@@ -87,11 +87,11 @@ def test_star_hand_numbers():
     cen = sorted(e.value for e in clamped.elements if e.kind == "C")
     want = sorted([c_df1 * (sa - CX / 144) / sa, c_df1 * (sb - CX / 144) / sb,
                    c_ff1 * (sb - CX / 144) / sb])
-    assert cen == pytest.approx(want, rel=1e-12)
+    assert cen == pytest.approx(want, rel=1e-12, abs=0)
     assert cen[1] == pytest.approx(97.3 * FF, abs=0.05 * FF)             # "about 97 fF"
     assert rel_err(sum(cen), CX) <= 1e-12
     tf = elmore(G, C, 0)
-    assert tf[1] == pytest.approx(RD * CX, rel=1e-12)                    # 20 ps
+    assert tf[1] == pytest.approx(RD * CX, rel=1e-12, abs=0)                    # 20 ps
     Gm, Cm, _, _ = lds.stamp_model(clamped)
     tm = elmore(Gm, Cm, 0)
     print(f"\nElmore to far1: full {tf[1] / PS:.3f} ps, clamped model {tm[1] / PS:.3f} ps")

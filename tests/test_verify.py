@@ -44,8 +44,8 @@ def test_worst_pick_in_both_orders():
 
 
 def row(net, far, full, ld, prima=None, edge=30 * PS):
-    r = dict(net=net, drive="pin", far=far, full=full, liaodai=ld, edge=edge,
-             elmore=full, case_elmore=full)
+    r = dict(net=net, drive="pin", far=far, load=5 * FF, pin_load=None, full=full,
+             liaodai=ld, edge=edge, elmore=full, case_elmore=full)
     if prima is not None:
         r["prima"] = prima
     return r
@@ -58,11 +58,15 @@ ORDERS = {"A": dict(status="chosen", K=1), "B": dict(status="chosen", K=1)}
 def test_judge_picks_worst_over_far_ports_and_nets(flip):
     rows = [row("A", "a1", 10 * PS, 10.5 * PS, 10.1 * PS),
             row("A", "a2", 10 * PS, 11.0 * PS, 10.2 * PS),   # worst Liao-Dai of A
-            row("B", "b1", 100 * PS, 101.0 * PS, 103 * PS)]  # worst PRIMA excess
+            row("B", "b1", 100 * PS, 101.0 * PS, 103.5 * PS)]  # worst PRIMA excess
     f = stage.judge(rows[::-1] if flip else rows, ORDERS)
-    assert f["ld_worst_excess"] == pytest.approx(1.0 * PS - 2 * PS)
-    assert f["prima_worst_excess"] == pytest.approx(3 * PS - 5 * PS)
-    assert f["ld_worst_rel"] == pytest.approx(0.1)
+    assert f["ld_worst_excess"] == pytest.approx(1.0 * PS - 2 * PS, rel=1e-9, abs=0)
+    assert f["prima_worst_excess"] == pytest.approx(3.5 * PS - 5 * PS, rel=1e-9, abs=0)
+    assert f["ld_worst_rel"] == pytest.approx(0.1, rel=1e-9, abs=0)
+    assert f["worst_cases"]["liaodai_excess"]["far"] == "a2"
+    assert f["worst_cases"]["prima_excess"]["far"] == "b1"
+    assert f["worst_cases"]["liaodai_rel"]["far"] == "a2"
+    assert f["worst_cases"]["elmore_excess"] is None    # no case has settled at 30 ps
 
 
 def test_judge_leaves_a_missed_net_out_and_names_it():
@@ -70,7 +74,7 @@ def test_judge_leaves_a_missed_net_out_and_names_it():
     f = stage.judge(rows, ORDERS)
     assert [m["net"] for m in f["ld_misses"]] == ["A"]
     assert f["ld_misses"][0]["worst_excess_ps"] == pytest.approx(0.5)
-    assert f["ld_worst_excess"] == pytest.approx(-1.5 * PS)
+    assert f["ld_worst_excess"] == pytest.approx(-1.5 * PS, rel=1e-9, abs=0)
 
 
 def test_judge_counts_an_unmeasured_row_and_never_passes_it():
@@ -83,11 +87,11 @@ def test_judge_counts_an_unmeasured_row_and_never_passes_it():
 # DECK WINDOW AND STEP
 
 def test_window_and_step_from_a_known_elmore_delay():
-    assert window(3 * PS, 1 * PS) == pytest.approx(20 * PS)      # 20 Elmore delays
-    assert window(30 * PS, 1 * PS) == pytest.approx(90 * PS)     # three edges
-    assert window(3 * PS, 0.0) == pytest.approx(9 * PS)
-    assert step_bound(3 * PS, 20 * PS) == pytest.approx(0.2 * PS)    # a hundredth of the window
-    assert step_bound(3 * PS, 90 * PS) == pytest.approx(0.3 * PS)    # a tenth of the edge
+    assert window(3 * PS, 1 * PS) == pytest.approx(20 * PS, rel=1e-9, abs=0)      # 20 Elmore delays
+    assert window(30 * PS, 1 * PS) == pytest.approx(90 * PS, rel=1e-9, abs=0)     # three edges
+    assert window(3 * PS, 0.0) == pytest.approx(9 * PS, rel=1e-9, abs=0)
+    assert step_bound(3 * PS, 20 * PS) == pytest.approx(0.2 * PS, rel=1e-9, abs=0)    # a hundredth of the window
+    assert step_bound(3 * PS, 90 * PS) == pytest.approx(0.3 * PS, rel=1e-9, abs=0)    # a tenth of the edge
 
 
 def test_deck_sets_each_case_from_its_elmore_delay():
@@ -97,8 +101,8 @@ def test_deck_sets_each_case_from_its_elmore_delay():
     assert text.startswith("* step response of one port net model: t")
     trans = [[float(x) for x in line.split()[1:]] for line in text.splitlines()
              if line.startswith("tran ")]
-    assert trans[0] == pytest.approx([0.2 * PS, 20 * PS, 0, 0.2 * PS], rel=1e-12)
-    assert trans[1] == pytest.approx([9 * PS, 900 * PS, 0, 9 * PS], rel=1e-12)
+    assert trans[0] == pytest.approx([0.2 * PS, 20 * PS, 0, 0.2 * PS], rel=1e-12, abs=0)
+    assert trans[1] == pytest.approx([9 * PS, 900 * PS, 0, 9 * PS], rel=1e-12, abs=0)
     assert "xdut drv f1 f2 m" in text
     assert "alter cf2 = 2e-15" in text and "t50_c1_p1" in text
 
@@ -126,7 +130,7 @@ OK_OUT = ("t50_c0_p0           =  4.975927e-14 targ=  1.6e-11 trig=  1.6e-11\n"
 def test_parse_reads_values_and_a_failed_measure_is_unmeasured():
     r = parse(OK_OUT, "Error: measure  t50_c0_p1  trig(TARG) : out of interval\n", 1, 2)
     assert r.error is None
-    assert r.t50[(0, 0)] == pytest.approx(4.975927e-14)
+    assert r.t50[(0, 0)] == pytest.approx(4.975927e-14, rel=1e-9, abs=0)
     assert r.t50[(0, 1)] is None and r.why[(0, 1)] == "measure failed"
 
 
@@ -176,7 +180,7 @@ def test_ngspice_t50_at_a_slow_edge_equals_elmore(tmp_path):
     # tau_b = 1k (1+2+3+5+7) fF + 2k (2+3+5+7) fF = 52 ps; tau_c = 52 ps + 3k (3+7) fF = 82 ps
     m = ladder_moments()
     tau = elmore(m.m0, m.m1, [0], [1, 2], [5 * FF, 7 * FF])
-    assert tau == pytest.approx([52 * PS, 82 * PS], rel=1e-12)
+    assert tau == pytest.approx([52 * PS, 82 * PS], rel=1e-12, abs=0)
     edge = 20 * 82 * PS
     drive = Drive("pin", (0,), (1, 2))
     deck = tmp_path / "deck.sp"
@@ -185,7 +189,7 @@ def test_ngspice_t50_at_a_slow_edge_equals_elmore(tmp_path):
     r = run(deck, 1, 2)
     assert r.error is None
     got = [r.t50[(0, 0)], r.t50[(0, 1)]]
-    assert got == pytest.approx(tau, rel=gate.ELMORE_REL)
+    assert got == pytest.approx(tau, rel=gate.ELMORE_REL, abs=0)
     assert gate.elmore_excess(got[1], tau[1]) <= 0
 
 
@@ -305,6 +309,6 @@ def test_elmore_check_reads_settled_cases_at_the_slowest_edge_only():
     fast.update(elmore=50 * PS, case_elmore=0.1 * PS)
     f = stage.judge([fast, unsettled, settled], ORDERS)
     assert f["elmore_cases"] == 1 and f["elmore_unsettled"] == 1
-    assert f["elmore_worst_excess"] == pytest.approx(0.2 * PS - 0.1 * PS)   # 2 % off, 1 % allowed
+    assert f["elmore_worst_excess"] == pytest.approx(0.2 * PS - 0.1 * PS, rel=1e-9, abs=0)   # 2 % off, 1 % allowed
     assert gate.elmore_excess(10 * PS, 10.09 * PS) < 0 < gate.elmore_excess(10 * PS, 10.11 * PS)
     assert gate.elmore_excess(1 * PS, 1.049 * PS) < 0 < gate.elmore_excess(1 * PS, 1.051 * PS)

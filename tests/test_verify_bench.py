@@ -9,6 +9,7 @@ from ucpad.verify import bench
 from ucpad.verify.stage import report_path, sha256
 
 CELL = "sky130_fd_io__top_xres4v2"
+CASE = dict(net="A", drive="pin", far="A.t1", load=5e-15, pin_load=None, edge=3e-11)
 MODEL = "* Liao-Dai model\n.subckt {name} a b\nR1 a b 10\nC1 b 0 1e-15\n.ends {name}\n"
 
 
@@ -29,6 +30,9 @@ def make(tmp_path, ld_misses=(), status="chosen", measured=12):
                             ld_worst_rel=1e-4, prima_worst_rel=2e-4,
                             elmore_worst_excess=-4e-14, elmore_cases=4,
                             ld_misses=[dict(net=n, worst_excess_ps=0.5) for n in ld_misses],
+                            worst_cases=dict(
+                                liaodai_excess=CASE, prima_excess=dict(CASE, net="B"),
+                                liaodai_rel=CASE, prima_rel=CASE, elmore_excess=None),
                             prima_left_out=[] if status == "chosen" else ["B"]))
     report_path(build, CELL).parent.mkdir(parents=True, exist_ok=True)
     report_path(build, CELL).write_text(json.dumps(rep))
@@ -110,3 +114,27 @@ def test_missing_or_garbled_report_fails(tmp_path):
         report_path(tmp_path, CELL).write_text(text)
         with pytest.raises(bench.BenchError, match="not a step-proof report"):
             bench.read_report(tmp_path, CELL)
+
+
+def test_bench_prints_the_case_behind_each_worst_figure_on_its_own_line(tmp_path, monkeypatch,
+                                                                        capsys):
+    build, _, netlist, pending = make(tmp_path, ld_misses=("B",))
+    monkeypatch.setattr(bench, "PENDING", pending)
+    monkeypatch.setattr(bench, "proved_inputs", lambda *args: None)
+    assert bench.main_steps(CELL, str(netlist), build) == 0
+    lines = capsys.readouterr().out.splitlines()
+    notes = [ln for ln in lines if "=" not in ln]
+    assert all(lines[lines.index(n) - 1].startswith(f"{n.split()[0]} = ") for n in notes)
+    assert ("  ld_worst_excess_ps is set by net A, pin drive, far port A.t1, far load 5 fF, "
+            "edge 30 ps") in notes
+    assert "  prima_worst_excess_ps is set by net B, pin drive, far port A.t1, far load 5 fF, edge 30 ps" in notes
+    assert "  misses_unlisted is set by miss:step:xres4v2:B" in notes
+    assert "  nets_no_far_port is set by C" in notes
+    assert not any(n.startswith("  elmore_worst_excess_ps") for n in notes)
+
+
+def test_report_without_its_worst_cases_fails(tmp_path):
+    build, rep, netlist, pending = make(tmp_path)
+    del rep["figures"]["worst_cases"]
+    with pytest.raises(bench.BenchError, match="no worst cases"):
+        bench.sources(rep, netlist, build, pending)

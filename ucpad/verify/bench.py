@@ -84,6 +84,40 @@ def unverified_models(rep: dict, netlist: Path, build: Path) -> list[str]:
     return out
 
 
+#: The case of the proof that sets each worst figure
+WORST_CASE = {"ld_worst_excess_ps": "liaodai_excess", "prima_worst_excess_ps": "prima_excess",
+              "ld_worst_rel_err": "liaodai_rel", "prima_worst_rel_err": "prima_rel",
+              "elmore_worst_excess_ps": "elmore_excess"}
+
+
+def describe(case: dict) -> str:
+    """One case of the proof in words: net, drive, far port, loads and edge."""
+    loads = f"far load {case['load'] * 1e15:.4g} fF"
+    if case.get("pin_load") is not None:
+        loads += f", pin load {case['pin_load'] * 1e12:.4g} pF"
+    return (f"net {case['net']}, {case['drive']} drive, far port {case['far']}, {loads}, "
+            f"edge {case['edge'] * 1e12:.4g} ps")
+
+
+def sources(rep: dict, netlist: Path, build: Path, pending: Path = PENDING) -> dict:
+    """What sets each figure that picks a worst case or counts nets, in words; a report
+    without its worst cases fails."""
+    f = rep["figures"]
+    if "worst_cases" not in f:
+        raise BenchError(f"{rep['cell']}: the step proof's report has no worst cases: "
+                         "run `ucpad verify` again")
+    out = {key: describe(f["worst_cases"][name]) for key, name in WORST_CASE.items()
+           if f["worst_cases"].get(name)}
+    named = dict(
+        ld_nets_missed=[m["net"] for m in f["ld_misses"]],
+        prima_nets_left_out=list(f["prima_left_out"]),
+        misses_unlisted=sorted(expected_misses(rep) ^ listed_misses(rep["cell"], pending)),
+        models_unverified=unverified_models(rep, netlist, build),
+        nets_no_far_port=list(rep["nets_no_far_port"]))
+    out.update({key: ", ".join(names) for key, names in named.items() if names})
+    return out
+
+
 def figures(rep: dict, netlist: Path, build: Path, pending: Path = PENDING) -> dict:
     f = rep["figures"]
     expected = expected_misses(rep)
@@ -116,11 +150,17 @@ def main_steps(cell: str, netlist: str | None, build: Path) -> int:
     rep = read_report(Path(build), cell)
     values = figures(rep, Path(given), Path(build), PENDING)
     undefined = [k for k, v in values.items() if v is None]
+    if values["measured"] == 0:
+        raise BenchError(f"{cell}: the step proof measured no case")
+    why = sources(rep, Path(given), Path(build), PENDING)
     for key, val in values.items():
         if val is not None:
             print(f"{key} = {val:.6g}")
-    if values["measured"] == 0:
-        raise BenchError(f"{cell}: the step proof measured no case")
+
+            # The source goes on a line with no '=', so that the bench reader takes only
+            # the figure above it as a value.
+            if why.get(key):
+                print(f"  {key} is set by {why[key]}")
     if undefined:
         raise BenchError(f"{cell}: {', '.join(undefined)} undefined")
     return 0

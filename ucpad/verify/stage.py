@@ -257,6 +257,10 @@ def held_out_rows(nets: list[Net], jobs: list[Job], orders: dict) -> list[dict]:
     return rows
 
 
+#: What names one case of the proof
+CASE_KEYS = ("net", "drive", "far", "load", "pin_load", "edge")
+
+
 def judge(rows: list[dict], orders: dict) -> dict:
     """Errors of each row and the figures of the pad."""
     unmeasured = 0
@@ -286,6 +290,9 @@ def judge(rows: list[dict], orders: dict) -> dict:
     el_rows = [dict(r, elmore_excess=gate.elmore_excess(r["full"], r["elmore"]))
                for r in settled]
 
+    def case(row):
+        return None if row is None else {k: row[k] for k in CASE_KEYS}
+
     def top(sub, key):
         w = gate.worst(sub, key)
         return None if w is None else w[key]
@@ -298,6 +305,9 @@ def judge(rows: list[dict], orders: dict) -> dict:
         ld_worst_abs=top(ld_rows, "liaodai_abs"), prima_worst_abs=top(pr_rows, "prima_abs"),
         elmore_worst_excess=top(el_rows, "elmore_excess"),
         elmore_worst=gate.worst(el_rows, "elmore_excess"),
+        worst_cases={key: case(gate.worst(sub, key)) for key, sub in (
+            ("liaodai_excess", ld_rows), ("prima_excess", pr_rows),
+            ("liaodai_rel", ld_rows), ("prima_rel", pr_rows), ("elmore_excess", el_rows))},
         elmore_cases=len(el_rows),
         elmore_unsettled=sum(r["edge"] == slow for r in measured) - len(el_rows),
         ld_misses=[dict(net=n, worst_excess_ps=misses[n]["liaodai_excess"] * 1e12,
