@@ -99,6 +99,24 @@ records do not match its files.
 | figures | release-1 figures of one pad, judged on the assembled netlist as wired (every model instance written out in place), printed for signoff | `ucpad/figures.py`, `benches/nets.sh` |
 | cases | the project's RC cases (Π branches, the clamp ladder, the random-draw nets) through the reduction, printed for signoff | `ucpad/cases.py`, `benches/cases.sh`, `tests/cases/` |
 
+Every stage checks its inputs before it uses them, and an error names the cell, the net and
+the file where it has them:
+
+- pins.json must list exactly the kit cell's own pins with their classes (signal, power,
+  ground), as read from the cell's layout. A missing, extra or reclassified pin fails.
+- The netlist reader refuses an element name used twice in one subcircuit (SPICE folds
+  case), naming both lines.
+- Every node named for a pin must lie in that pin's resistor-connected net. A device
+  terminal cut off from its pin fails, naming the node and the device.
+- An internal node is an island only when no resistor path joins it to a port (connected
+  components, no tolerance). A port net with no capacitance is refused.
+- Assemble reads each model file first: exactly one subcircuit, named `CELL__PIN` for its
+  net, with the net's terminals as its ports in order and only R and C.
+
+The benches print each figure as `name = value`. Below a figure that picks a worst or a
+least, or counts nets, a line with no `=` names the net, node, element or step-proof case
+that sets it (for example `  m0_rel_err is set by port net PAD`).
+
 Everything else in the plan stands on `signoff/pending`, one row each;
 `doc/design_review.rst` names the test or run behind each finding of the design reviews.
 
@@ -348,3 +366,13 @@ Figures from the same signoff run:
 
 The planted faults `tests/faults/pi_cap_sign.patch` and `tests/faults/clamp_no_rescale.patch`
 act on these cases and fail cases_m1 and cases_ctotal.
+
+Every capacitor with an end on a port net of either pad ends on a supply, so the load that
+the assembler keeps at an unreduced net's end (the coupling of an internal net to a port
+net) never occurs on the pads. The bench nets_coupled takes a hand-made two-pin pad with one
+1 fF coupling from a port net to an internal net (`tests/cases/coupled_pad/`, checked
+against the hand kit `tests/cases/kits/two_pin/`) through reduce, the step proof and
+assemble, and prints internal_c_rel_err (row coupled_internal_c, ≤ 1e-9; 0 in the run
+above). It fails when the case holds no such capacitor. The planted fault
+`tests/faults/internal_c_other_end_dropped.patch` drops the kept load and fails that row
+(0.2, the dropped fifth of the internal net's 5 fF).
