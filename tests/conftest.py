@@ -14,6 +14,13 @@ CELL = "sky130_fd_io__top_xres4v2"
 KITS = Path(__file__).resolve().parent / "cases" / "kits"
 
 
+def two_pin_pad() -> tuple[str, str, list[dict]]:
+    """RC view, C-only view and pins.json of the hand-made two-pin pad (tests/cases/two_pin_pad)."""
+    folder = Path(__file__).resolve().parent / "cases" / "two_pin_pad"
+    return ((folder / "rc.spice").read_text(), (folder / "c.spice").read_text(),
+            json.loads((folder / "pins.json").read_text()))
+
+
 def hand_kit(name: str) -> Kit:
     """A stand-in of sky130A that holds only a hand-drawn label section of CELL
     (tests/cases/kits/NAME), so that pins.json of a hand pad is checked against it."""

@@ -18,7 +18,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import figures_of, hand_kit
+from conftest import figures_of, hand_kit, two_pin_pad
 from ucpad import builddir, mna
 from ucpad import figures as figures_module
 from ucpad.figures import FigureError, figures, main_figures
@@ -32,26 +32,10 @@ MA, MB = builddir.model_name(CELL, "A"), builddir.model_name(CELL, "B")
 
 # Port net A: A -100- A.n1 -200- A.t1, device X0 on A.t1; grounded totals by hand:
 # A 2 + 5 + 3 + 1 (C6 to the internal net a_1#) = 11 fF, B 4 + 7 + 6 = 17 fF.
-# a_1#: 1 fF to A.n1 and 4 fF to VSSD = 5 fF in the RC view.
-RC = """\
-* hand-made RC view of a two-pin pad
-.subckt xres_rc A B VDDIO VSSD
-X0 A.t1 a_1# VSSD VSSD sky130_fd_pr__nfet_01v8 w=1 l=0.15
-X1 B.t1 a_1# VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=2 l=0.15
-R0 A A.n1 100
-R1 A.n1 A.t1 200
-R2 B B.n1 300
-R3 B.n1 B.t1 500
-C0 A VSSD 2f
-C1 A.n1 VSSD 5f
-C2 A.t1 VSSD 3f
-C3 B VSSD 4f
-C4 B.n1 VSSD 7f
-C5 B.t1 VSSD 6f
-C6 A.n1 a_1# 1f
-C7 a_1# VSSD 4f
-.ends
-"""
+# a_1#: 1 fF to A.n1 and 4 fF to VSSD = 5 fF in the RC view. C-only view: pins lumped;
+# a_1# carries 1 + 4.5 = 5.5 fF there, so against the 5 fF that the assembled netlist
+# keeps: |5 - 5.5| / 5.5 = 1/11.
+RC, C_ONLY, PINS = two_pin_pad()
 R_FULL = {"A": 300.0, "B": 800.0}
 CTOT_FULL = {"A": 11e-15, "B": 17e-15}
 # Largest M1 entry of each full net: K = -[2/3, 1/3] at A.n1 gives 2 + 6 (4/9) = 14/3 fF
@@ -59,23 +43,6 @@ CTOT_FULL = {"A": 11e-15, "B": 17e-15}
 M1_MAX_FULL = {"A": 14 / 3 * 1e-15, "B": (6 + 63 / 64) * 1e-15}
 LIMITS = {row["name"]: row for row in tomllib.loads(
     (Path(__file__).resolve().parents[1] / "signoff" / "ports.limits.toml").read_text())["spec"]}
-# C-only view: pins lumped; a_1# carries 1 + 4.5 = 5.5 fF here, so against the 5 fF that
-# the assembled netlist keeps: |5 - 5.5| / 5.5 = 1/11.
-C_ONLY = """\
-* hand-made C-only view of the same pad
-.subckt xres_c A B VDDIO VSSD
-X0 A a_1# VSSD VSSD sky130_fd_pr__nfet_01v8 w=1 l=0.15
-X1 B a_1# VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=2 l=0.15
-C0 A VSSD 11f
-C1 B VSSD 17f
-C2 A a_1# 1f
-C3 a_1# VSSD 4.5f
-.ends
-"""
-PINS = [dict(name="A", index=0, direction="input", **{"class": "signal"}),
-        dict(name="B", index=1, direction="output", **{"class": "signal"}),
-        dict(name="VDDIO", index=2, direction="bidirectional", **{"class": "power"}),
-        dict(name="VSSD", index=3, direction="bidirectional", **{"class": "ground"})]
 
 
 KIT = hand_kit("two_pin")

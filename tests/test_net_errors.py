@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -10,19 +11,8 @@ from ucpad.reduce import ReduceError, prima_psd, reduce_net
 from ucpad.verify.stage import Net, VerifyError, prima_text
 
 # DM[1] of the GPIO with every capacitor set to 0
-DM1_NO_C = """\
-.subckt top DM[1] VCCD VSSD
-X319 VCCD DM[1].t1 a_12684_2260# VCCD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.25
-X1383 VSSD DM[1].t0 a_12684_2260# VSSD sky130_fd_pr__nfet_01v8 w=1 l=0.25
-R0 DM[1].n0 DM[1].t1 335.962
-R1 DM[1].n0 DM[1].t0 228.25
-R2 DM[1] DM[1].n0 10.4408
-C0 DM[1] VSSD 0
-C1 DM[1].t1 VSSD 0
-C2 DM[1].t0 VSSD 0
-C3 DM[1].n0 VSSD 0
-.ends
-"""
+DM1_NO_C = re.sub(r"^(C\d+ \S+ \S+) \S+$", r"\1 0",
+                  (Path(__file__).resolve().parent / "cases" / "dm1.sp").read_text(), flags=re.M)
 
 
 @pytest.fixture

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import hand_kit, seal_extraction
+from conftest import hand_kit, seal_extraction, two_pin_pad
 from ucpad import assemble, builddir, cli, record, reduce
 from ucpad import kit as kitmod
 from ucpad.verify import stage
@@ -20,40 +20,7 @@ KIT = hand_kit("two_pin")
 PORTS = ["A", "B", "VDDIO", "VSSD"]
 REPORTS = Path(__file__).resolve().parents[1] / "reports"
 
-RC = """\
-* hand-made RC view of a two-pin pad
-.subckt xres_rc A B VDDIO VSSD
-X0 A.t1 a_1# VSSD VSSD sky130_fd_pr__nfet_01v8 w=1 l=0.15
-X1 B.t1 a_1# VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=2 l=0.15
-R0 A A.n1 100
-R1 A.n1 A.t1 200
-R2 B B.n1 300
-R3 B.n1 B.t1 500
-C0 A VSSD 2f
-C1 A.n1 VSSD 5f
-C2 A.t1 VSSD 3f
-C3 B VSSD 4f
-C4 B.n1 VSSD 7f
-C5 B.t1 VSSD 6f
-C6 A.n1 a_1# 1f
-C7 a_1# VSSD 4f
-.ends
-"""
-C_ONLY = """\
-* hand-made C-only view of the same pad
-.subckt xres_c A B VDDIO VSSD
-X0 A a_1# VSSD VSSD sky130_fd_pr__nfet_01v8 w=1 l=0.15
-X1 B a_1# VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=2 l=0.15
-C0 A VSSD 11f
-C1 B VSSD 17f
-C2 A a_1# 1f
-C3 a_1# VSSD 4.5f
-.ends
-"""
-PINS = [dict(name="A", index=0, direction="input", **{"class": "signal"}),
-        dict(name="B", index=1, direction="output", **{"class": "signal"}),
-        dict(name="VDDIO", index=2, direction="bidirectional", **{"class": "power"}),
-        dict(name="VSSD", index=3, direction="bidirectional", **{"class": "ground"})]
+RC, C_ONLY, PINS = two_pin_pad()
 
 
 @pytest.fixture(scope="module")

@@ -1,5 +1,7 @@
 from __future__ import annotations
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -134,19 +136,7 @@ def test_each_port_net_of_the_tiny_netlist_reduces(flat):
 
 # DM[1] as Magic extracts it: two gate terminals (t0, t1) joined to the pin through n0.
 # Without R0, DM[1].t1 and the gate of X319 form a component of their own.
-DM1 = """\
-.subckt top DM[1] VCCD VSSD
-X319 VCCD DM[1].t1 a_12684_2260# VCCD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.25
-X1383 VSSD DM[1].t0 a_12684_2260# VSSD sky130_fd_pr__nfet_01v8 w=1 l=0.25
-R0 DM[1].n0 DM[1].t1 335.962
-R1 DM[1].n0 DM[1].t0 228.25
-R2 DM[1] DM[1].n0 10.4408
-C0 DM[1] VSSD 1.63f
-C1 DM[1].t1 VSSD 0.117f
-C2 DM[1].t0 VSSD 0.104f
-C3 DM[1].n0 VSSD 0.968f
-.ends
-"""
+DM1 = (Path(__file__).resolve().parent / "cases" / "dm1.sp").read_text()
 
 
 def dm1(tmp_path, drop=()):
