@@ -12,7 +12,7 @@ from ucpad.verify.stage import Net, VerifyError, prima_text
 
 # DM[1] of the GPIO with every capacitor set to 0
 DM1_NO_C = re.sub(r"^(C\d+ \S+ \S+) \S+$", r"\1 0",
-                  (Path(__file__).resolve().parent / "cases" / "dm1.sp").read_text(), flags=re.M)
+                  (Path(__file__).resolve().parent / "cases" / "dm1" / "rc.spice").read_text(), flags=re.M)
 
 
 @pytest.fixture

@@ -136,7 +136,7 @@ def test_each_port_net_of_the_tiny_netlist_reduces(flat):
 
 # DM[1] as Magic extracts it: two gate terminals (t0, t1) joined to the pin through n0.
 # Without R0, DM[1].t1 and the gate of X319 form a component of their own.
-DM1 = (Path(__file__).resolve().parent / "cases" / "dm1.sp").read_text()
+DM1 = (Path(__file__).resolve().parent / "cases" / "dm1" / "rc.spice").read_text()
 
 
 def dm1(tmp_path, drop=()):
