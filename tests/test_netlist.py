@@ -224,3 +224,24 @@ def test_read_text_reads_as_a_file_is_read():
 def test_read_text_of_a_bad_text_fails_naming_it(text, words):
     with pytest.raises(NetlistError, match=re.escape(words)):
         read_text(text, "models")
+
+
+def test_bytes_that_are_not_utf8_fail_naming_file_and_line(tmp_path):
+    path = tmp_path / "top.spice"
+    path.write_bytes(b"* title\n.subckt top PAD IN\nR0 PAD I\xffN 1\n.ends\n")
+    with pytest.raises(NetlistError, match=rf"{path}:3: not UTF-8 text \(byte 0xff\)"):
+        read(path)
+
+
+def test_included_file_that_is_not_utf8_fails_naming_it(tmp_path):
+    (tmp_path / "models.sp").write_bytes(b".subckt m a\nC0 a 0 1\xe9f\n.ends\n")
+    path = write(tmp_path, ".include models.sp\n.subckt top a\nXm a m\n.ends\n")
+    with pytest.raises(NetlistError, match=r"models\.sp:2: not UTF-8"):
+        read_all(path)
+
+
+@pytest.mark.parametrize("value", ["1e999", "-1e999"])
+def test_capacitor_that_is_not_finite_fails_naming_the_line(tmp_path, value):
+    path = write(tmp_path, f".subckt top PAD IN\nR0 PAD IN 1\nC0 PAD IN {value}\n.ends\n")
+    with pytest.raises(NetlistError, match=rf"{path}:3: capacitor value {value} is not finite"):
+        read(path)

@@ -134,8 +134,16 @@ def read_all(path, positive_r: bool = True, _subs: dict | None = None,
     if _depth > MAX_INCLUDE_DEPTH:
         raise NetlistError(f"{path}: .include nested deeper than {MAX_INCLUDE_DEPTH}")
     subs: dict[str, Netlist] = {} if _subs is None else _subs
-    with open(path, encoding="utf-8") as fh:
-        _parse(fh, str(path), path.parent, positive_r, subs, _depth)
+    try:
+        raw = path.read_bytes()
+    except OSError as exc:
+        raise NetlistError(f"{path}: cannot be read: {exc.strerror}") from None
+    try:
+        text = raw.decode("utf-8")
+    except UnicodeDecodeError as exc:
+        line = raw.count(b"\n", 0, exc.start) + 1
+        raise NetlistError(f"{path}:{line}: not UTF-8 text (byte {raw[exc.start]:#04x})") from None
+    _parse(text.splitlines(), str(path), path.parent, positive_r, subs, _depth)
     if not subs:
         raise NetlistError(f"{path}: no .subckt found")
     return subs
@@ -226,6 +234,8 @@ def _parse(raw_lines, where_file: str, folder: Path | None, positive_r: bool,
                         raise ValueError(f"resistor value {tok[3]} is zero or not finite")
                     net.res.append(el)
                 else:
+                    if not math.isfinite(el.value):
+                        raise ValueError(f"capacitor value {tok[3]} is not finite")
                     net.caps.append(el)
             else:
                 raise ValueError(f"element kind {tok[0][0]!r} is not read by this stage")
