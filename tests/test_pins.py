@@ -88,6 +88,8 @@ def test_kit_layout_with_a_garbled_port_fails_naming_cell_and_file(tmp_path):
     ('[{"class": "signal"}]', "has no name"),
     ('[{"name": "A", "class": "analog"}]', "no class of"),
     ('["A"]', "has no name or no class"),
+    ('[{"name": "A", "class": ["signal"]}]', "no class of"),
+    ('[{"name": "A", "class": {"signal": 1}}]', "no class of"),
 ])
 def test_garbled_pins_json_fails_naming_cell_and_file(tmp_path, text, words):
     path = write_pins(tmp_path, XRES, HAND_PINS)

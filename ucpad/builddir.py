@@ -132,7 +132,7 @@ def pins_by_class(build: Path, cell: str, kit=None) -> dict[str, list[str]]:
     listed: dict[str, str] = {}
     for p in records:
         if (not isinstance(p, dict) or not isinstance(p.get("name"), str)
-                or p.get("class") not in out):
+                or not isinstance(p.get("class"), str) or p["class"] not in out):
             raise InputError(f"{cell}: {path}: pin record {p!r} has no name or no class of "
                              f"{sorted(out)}")
         if p["name"] in listed:
