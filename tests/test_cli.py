@@ -140,3 +140,23 @@ def test_corner_only_where_a_stage_uses_it(tmp_path):
     for stage in ("extract", "reduce", "verify", "report"):
         with pytest.raises(SystemExit):
             cli.main(["--build", str(tmp_path), stage, "--corner", "tt"])
+
+
+@pytest.mark.parametrize("stage", ["verify", "all"])
+@pytest.mark.parametrize("jobs", ["0", "-1"])
+def test_jobs_below_one_is_refused(stage, jobs, tmp_path, capsys):
+    with pytest.raises(SystemExit) as exc:
+        cli.main(["--build", str(tmp_path), stage, "--jobs", jobs])
+    assert exc.value.code == 2
+    assert "--jobs" in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("stage", [["reduce", "--cell", "xres4v2"], ["cases"],
+                                   ["assemble", "--cell", "xres4v2", "--unproved"]])
+def test_build_folder_that_is_a_file_fails_naming_it(stage, tmp_path, capsys):
+    build = tmp_path / "build"
+    build.write_text("not a folder")
+    assert cli.main(["--build", str(build), *stage]) == 1
+    err = capsys.readouterr().err
+    assert str(build) in err and len(err.splitlines()) == 1

@@ -12,7 +12,7 @@ import sys
 from pathlib import Path
 
 from . import kit as kitmod
-from .errors import UcpadError
+from .errors import InputError, UcpadError
 
 UNBUILT = {
     "spef": "unbuilt:release1:spef",
@@ -23,6 +23,16 @@ UNBUILT = {
 
 def _cells(args) -> list[str]:
     return [kitmod.cell_name(c) for c in (args.cell or kitmod.DEFAULT_CELLS)]
+
+
+def _runs_at_once(text: str) -> int:
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{value}: at least one run must go at once")
+    return value
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -39,7 +49,7 @@ def main(argv: list[str] | None = None) -> int:
             p.add_argument("--corner", default=kitmod.DEFAULT_CORNER,
                            help="names the folder of the assembled netlist")
         if "jobs" in options:
-            p.add_argument("--jobs", type=int, default=None,
+            p.add_argument("--jobs", type=_runs_at_once, default=None,
                            help="ngspice runs at once (default: the cores this process may use)")
         if name == "assemble":
             p.add_argument("--unproved", action="store_true",
@@ -62,6 +72,8 @@ def main(argv: list[str] | None = None) -> int:
     command = "python3 -m ucpad " + " ".join(sys.argv[1:] if argv is None else argv)
 
     try:
+        if args.build.exists() and not args.build.is_dir():
+            raise InputError(f"build folder {args.build} is a file")
         if args.stage in UNBUILT:
             print(f"ucpad {args.stage}: not built yet (signoff/pending row "
                   f"{UNBUILT[args.stage]})", file=sys.stderr)
