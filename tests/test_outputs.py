@@ -295,3 +295,73 @@ def test_report_command_refuses_a_missing_or_stale_stage(build, capsys, tmp_path
     code, err = ucpad(capsys, build, "report", "--cell", "xres4v2", "--reports",
                       str(tmp_path / "r"))
     assert code == 1 and "verify/xres4v2/report.json is missing" in err
+
+
+def test_proof_that_keeps_a_net_the_pad_does_not_have_fails_assemble(build, capsys):
+    path = stage.report_path(build, CELL)
+    rep = json.loads(path.read_text())
+    rep["figures"]["ld_misses"].append(dict(net="NOSUCH", worst_excess_ps=0.5))
+    path.write_text(json.dumps(rep))
+    code, err = ucpad(capsys, build, "assemble", "--cell", "xres4v2")
+    assert code == 1
+    assert "NOSUCH" in err and str(path) in err and CELL in err
+    assert not (build / NETLIST).exists()
+
+
+def complete_extract_report(build: Path) -> None:
+    """The entries `ucpad extract` writes that the hand-made extraction's record lacks."""
+    path = build / "extract" / "xres4v2" / "report.json"
+    rep = json.loads(path.read_text())
+    rep.update(kit="sky130A", magic_command="magic -dnull -noconsole -rcfile .magicrc SCRIPT")
+    path.write_text(json.dumps(rep))
+
+
+@pytest.mark.parametrize("folder, damage", [
+    ("extract", lambda rep: rep.pop("kit")),
+    ("reduce", lambda rep: rep.pop("nets")),
+    ("reduce", lambda rep: rep["nets"][0].pop("full")),
+    ("reduce", lambda rep: rep.update(seconds="fast")),
+    ("reduce", lambda rep: rep["record"].pop("command")),
+    ("verify", lambda rep: rep["figures"].pop("ld_worst_rel")),
+    ("verify", lambda rep: rep.update(rows=[])),
+])
+def test_report_of_a_garbled_stage_report_fails_naming_it_and_writes_nothing(
+        build, capsys, tmp_path, folder, damage):
+    complete_extract_report(build)
+    path = build / folder / "xres4v2" / "report.json"
+    rep = json.loads(path.read_text())
+    damage(rep)
+    path.write_text(json.dumps(rep))
+    out = tmp_path / "reports"
+    code, err = ucpad(capsys, build, "report", "--cell", "xres4v2", "--reports", str(out))
+    assert code == 1 and str(path) in err and len(err.splitlines()) == 1
+    assert not out.exists()
+
+
+def test_report_into_a_file_fails_naming_it(build, capsys, tmp_path):
+    complete_extract_report(build)
+    out = tmp_path / "reports"
+    out.write_text("not a folder")
+    code, err = ucpad(capsys, build, "report", "--cell", "xres4v2", "--reports", str(out))
+    assert code == 1 and str(out) in err
+
+
+@pytest.mark.parametrize("kept, words", [
+    ("A", "not the record of an assembled netlist"),
+    (None, "not the record of an assembled netlist"),
+    ([1], "not the record of an assembled netlist"),
+    (["NOSUCH"], "keeps NOSUCH as extracted"),
+])
+def test_figures_of_a_netlist_record_with_bad_kept_nets_fail_naming_it(build, capsys, kept,
+                                                                       words):
+    assert ucpad(capsys, build, "assemble", "--cell", "xres4v2")[0] == 0
+    path = build / "tt" / f"{CELL}.json"
+    sealed = json.loads(path.read_text())
+    if kept is None:
+        del sealed["kept_full"]
+    else:
+        sealed["kept_full"] = kept
+    path.write_text(json.dumps(sealed))
+    netlist = build / NETLIST
+    code, err = ucpad(capsys, build, "figures", "--cell", "xres4v2", "--netlist", str(netlist))
+    assert code == 1 and words in err and CELL in err

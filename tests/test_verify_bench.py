@@ -138,3 +138,13 @@ def test_report_without_its_worst_cases_fails(tmp_path):
     del rep["figures"]["worst_cases"]
     with pytest.raises(bench.BenchError, match="no worst cases"):
         bench.sources(rep, netlist, build, pending)
+
+
+@pytest.mark.parametrize("status", ["bogus", "open", None])
+def test_order_with_a_status_the_proof_never_writes_fails(tmp_path, status):
+    build, _, _, _ = make(tmp_path)
+    rep = json.loads(report_path(build, CELL).read_text())
+    rep["orders"]["B"]["status"] = status
+    report_path(build, CELL).write_text(json.dumps(rep))
+    with pytest.raises(bench.BenchError, match=r"not a step-proof report.*bad \['B'\]"):
+        bench.read_report(build, CELL)

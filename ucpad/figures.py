@@ -289,6 +289,10 @@ def figures(cell: str, netlist_path: Path, build: Path, kit=None,
     clamped = clamped_nets(build, cell, nets)
     chosen, alone = prima_orders(build, cell)
     kept = figures_inputs(build, cell, netlist_path)
+    unknown = sorted(kept - {net.name for net in nets})
+    if unknown:
+        raise FigureError(f"{cell}: {netlist_path} keeps {', '.join(unknown)} as extracted, "
+                          f"which is no port net of {rc_netlist_path(build, cell)}")
     full = read_netlist(rc_netlist_path(build, cell))
     subs = read_all(netlist_path, positive_r=False)
     if cell not in subs:

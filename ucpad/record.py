@@ -96,7 +96,8 @@ def load(path: Path) -> dict:
         raise StaleError(f"{path}: not valid JSON: {exc}") from None
     rec = report.get("record") if isinstance(report, dict) else None
     if (not isinstance(rec, dict) or not isinstance(rec.get("inputs"), dict)
-            or not isinstance(rec.get("outputs"), dict)):
+            or not isinstance(rec.get("outputs"), dict)
+            or not isinstance(rec.get("command"), str) or not isinstance(rec.get("commit"), str)):
         raise StaleError(f"{path} holds no record of the stage's inputs and outputs: "
                          "run the stage again")
     return report
@@ -163,6 +164,11 @@ def read_netlist_record(build: Path, cell: str, netlist: Path) -> dict:
         raise StaleError(f"{assembled} has no record {path.name} beside it: judge a netlist "
                          "written by `ucpad assemble`")
     record = load(path)
+    kept = record.get("kept_full")
+    if (not isinstance(kept, list) or not all(isinstance(n, str) for n in kept)
+            or record.get("proof") not in ("read", "not read")):
+        raise StaleError(f"{path} is not the record of an assembled netlist (no list of "
+                         "kept_full nets or no proof entry): run `ucpad assemble` again")
     check_outputs(path, record, [assembled])
     check_inputs(build, path, record, subject=f"{assembled} (record {path.name})")
     return record

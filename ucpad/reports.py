@@ -10,6 +10,8 @@ from . import record
 from .builddir import REPORTS_DIR, extract_dir, reduce_dir, verify_dir
 from .extract.stage import markdown as extract_markdown
 from .reduce import markdown as reduce_markdown
+from .errors import InputError
+from .verify.report import histogram_rows, markdown as verify_markdown
 from .verify.report import write_reports as write_verify_reports
 
 COMMAND = "python3 -m ucpad report"
@@ -27,26 +29,46 @@ def stage_report(build: Path, folder: Path) -> dict:
     return record.read_stage(build, folder)
 
 
+def rendered(render, folder: Path, *args):
+    """``render(*args)`` on a stage's report.json, whose missing or mistyped entry fails
+    naming the file rather than as a bare KeyError or TypeError."""
+    try:
+        return render(*args)
+    except (KeyError, TypeError, ValueError, IndexError, AttributeError) as exc:
+        raise InputError(f"{folder / 'report.json'} cannot be written up: "
+                         f"{type(exc).__name__}: {exc}; run the stage again") from exc
+
+
 def write_cell(build: Path, cell: str, reports: Path, command: str = COMMAND) -> list[Path]:
     build, reports = Path(build), Path(reports)
     short = kitmod.short_name(cell)
-    extracted = stage_report(build, extract_dir(build, cell))
-    reduced = stage_report(build, reduce_dir(build, cell))
-    proved = stage_report(build, verify_dir(build, cell))
+    folders = [extract_dir(build, cell), reduce_dir(build, cell), verify_dir(build, cell)]
+    extracted, reduced, proved = (stage_report(build, folder) for folder in folders)
+
+    # Every text is made before any file is written, so that a bad report.json leaves
+    # the committed reports of the last good run in place.
+    texts = {
+        f"extract_{short}.md": rendered(
+            extract_markdown, folders[0], extracted,
+            f"<!-- {rendered(origin, folders[0], extracted, command)} -->"),
+        f"reduce_{short}.md": rendered(
+            reduce_markdown, folders[1], reduced,
+            f"<!-- {rendered(origin, folders[1], reduced, command)} -->"),
+    }
+    proved_origin = rendered(origin, folders[2], proved, command)
+    rendered(verify_markdown, folders[2], proved, proved_origin)
+    if not rendered(histogram_rows, folders[2], proved):
+        raise InputError(f"{cell}: {folders[2] / 'report.json'}: the step proof measured no "
+                         "error to bin")
+    if reports.exists() and not reports.is_dir():
+        raise InputError(f"{reports} is a file, not a folder for the reports")
+
     reports.mkdir(parents=True, exist_ok=True)
     written = []
-
-    path = reports / f"extract_{short}.md"
-    path.write_text(extract_markdown(extracted, f"<!-- {origin(extracted, command)} -->"),
-                    encoding="utf-8")
-    written.append(path)
-
-    path = reports / f"reduce_{short}.md"
-    path.write_text(reduce_markdown(reduced, f"<!-- {origin(reduced, command)} -->"),
-                    encoding="utf-8")
-    written.append(path)
-
-    written += write_verify_reports(proved, reports, origin(proved, command))
+    for name, text in texts.items():
+        (reports / name).write_text(text, encoding="utf-8")
+        written.append(reports / name)
+    written += write_verify_reports(proved, reports, proved_origin)
     return written
 
 

@@ -52,6 +52,10 @@ def full_subckt(net: PortNet, name: str) -> str:
     return "\n".join(lines) + "\n"
 
 
+#: Final status of a net's PRIMA order.
+STATUSES = ("chosen", "failed", "cap")
+
+
 def read_report(build: Path, cell: str) -> dict:
     """The step proof's report.json of a pad; a missing or garbled one raises VerifyError."""
     path = report_path(build, cell)
@@ -62,7 +66,7 @@ def read_report(build: Path, cell: str) -> dict:
         missing = [k for k in ("cell", "figures", "orders", "models", "nets_no_far_port")
                    if k not in rep]
         bad = [n for n, o in rep.get("orders", {}).items()
-               if not isinstance(o.get("K"), int) or "status" not in o]
+               if not isinstance(o.get("K"), int) or o.get("status") not in STATUSES]
         bad += [m for m in rep.get("figures", {}).get("ld_misses", []) if "net" not in m]
     except (ValueError, AttributeError, TypeError) as exc:
         raise VerifyError(f"{path}: not a step-proof report ({exc!r})") from None
