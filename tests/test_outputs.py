@@ -365,3 +365,18 @@ def test_figures_of_a_netlist_record_with_bad_kept_nets_fail_naming_it(build, ca
     netlist = build / NETLIST
     code, err = ucpad(capsys, build, "figures", "--cell", "xres4v2", "--netlist", str(netlist))
     assert code == 1 and words in err and CELL in err
+
+
+def test_drives_follow_the_kit_whatever_pins_json_says(build):
+    nets, _ = stage.load_nets(build, CELL, KIT)
+    before = {n.net.name: [d.name for d in n.drives] for n in nets}
+    pins = build / "extract" / "xres4v2" / "pins.json"
+    listed = json.loads(pins.read_text())
+    for pin in listed:
+        pin["direction"] = {"input": "output", "output": "input"}.get(pin["direction"],
+                                                                     pin["direction"])
+    pins.write_text(json.dumps(listed))
+    seal_extraction(build, pins.parent)
+    nets, _ = stage.load_nets(build, CELL, KIT)
+    assert {n.net.name: [d.name for d in n.drives] for n in nets} == before
+    assert before["B"] == ["devices"]

@@ -312,3 +312,18 @@ def test_elmore_check_reads_settled_cases_at_the_slowest_edge_only():
     assert f["elmore_worst_excess"] == pytest.approx(0.2 * PS - 0.1 * PS, rel=1e-9, abs=0)   # 2 % off, 1 % allowed
     assert gate.elmore_excess(10 * PS, 10.09 * PS) < 0 < gate.elmore_excess(10 * PS, 10.11 * PS)
     assert gate.elmore_excess(1 * PS, 1.049 * PS) < 0 < gate.elmore_excess(1 * PS, 1.051 * PS)
+
+
+@pytest.mark.parametrize("previous", [
+    [1], {"cost": []}, {"cost": {"full training": 3}},
+    {"cost": {"full training": {"decks": 2}}},
+    {"cost": {"full training": {"decks": "2", "seconds": 4.0}}},
+])
+def test_plan_passes_over_a_garbled_last_run(previous):
+    rows = stage.plan([], previous)
+    assert rows["full training"]["seconds"] is None
+
+
+def test_plan_scales_the_last_runs_seconds_a_session():
+    rows = stage.plan([], {"cost": {"full training": {"decks": 2, "seconds": 4.0}}})
+    assert rows["full training"]["seconds"] == 0.0

@@ -325,9 +325,10 @@ def judge(rows: list[dict], orders: dict) -> dict:
 def load_nets(build: Path, cell: str, kit=None) -> tuple[list[Net], list[str]]:
     """Nets with far ports, and the names of those without."""
     pins_by_class(build, cell, kit)      # a missing or garbled pins.json fails here, naming it
-    direction = {p["name"]: p.get("direction", "")
-                 for p in json.loads((Path(build) / "extract" / kitmod.short_name(cell)
-                                      / "pins.json").read_text())}
+
+    # The direction picks the drives, and pins.json is checked against the kit by name and
+    # class only, so it is taken from the kit's own layout.
+    direction = {p.name: p.direction for p in kitmod.cell_pins(kitmod.kit(kit), cell)}
     roles = device_roles(read_netlist(rc_netlist_path(build, cell)))
     out, alone = [], []
     for net in load_port_nets(build, cell, kit):
@@ -352,14 +353,20 @@ def plan(nets: list[Net], previous: dict | None) -> dict:
     adds one PRIMA training session a drive of the nets still open), and the CPU seconds
     they would take at the previous run's measured seconds a session."""
     sessions = sum(len(n.drives) for n in nets)
+    cost = previous.get("cost") if isinstance(previous, dict) else None
+    cost = cost if isinstance(cost, dict) else {}
     out = {}
     for which in ("training", "held_out"):
         cases = sum(len(points(d, which)) for n in nets for d in n.drives)
         for model in (("full", "prima") if which == "training" else ("full", "prima", "liaodai")):
             key = f"{model} {which}"
             row = dict(decks=sessions, cases=cases, seconds=None)
-            seen = (previous or {}).get("cost", {}).get(key)
-            if seen and seen.get("decks"):
+            seen = cost.get(key)
+
+            # The last run's cost only sets the estimate printed before the run, so a
+            # garbled one is passed over.
+            if (isinstance(seen, dict) and isinstance(seen.get("decks"), int)
+                    and seen["decks"] > 0 and isinstance(seen.get("seconds"), (int, float))):
                 row["seconds"] = sessions * seen["seconds"] / seen["decks"]
             out[key] = row
     return out
