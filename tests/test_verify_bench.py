@@ -148,3 +148,41 @@ def test_order_with_a_status_the_proof_never_writes_fails(tmp_path, status):
     report_path(build, CELL).write_text(json.dumps(rep))
     with pytest.raises(bench.BenchError, match=r"not a step-proof report.*bad \['B'\]"):
         bench.read_report(build, CELL)
+
+
+@pytest.mark.parametrize("damage, words", [
+    (lambda r: r["figures"].pop("cases"), "cases is not a count"),
+    (lambda r: r["figures"].update(measured=None), "measured is not a count"),
+    (lambda r: r["figures"].update(ld_worst_rel="x"), "ld_worst_rel is not a number"),
+    (lambda r: r["figures"].pop("elmore_worst_excess"), "elmore_worst_excess is not a number"),
+    (lambda r: r["figures"].pop("prima_left_out"), "prima_left_out is not a list"),
+    (lambda r: r["figures"]["worst_cases"]["liaodai_excess"].pop("load"),
+     "worst case liaodai_excess"),
+    (lambda r: r["figures"]["worst_cases"]["prima_rel"].update(edge="3p"),
+     "worst case prima_rel"),
+    (lambda r: r["figures"].update(worst_cases=[]), "worst_cases is not a table"),
+    (lambda r: r.update(models=[]), "models is not a table"),
+    (lambda r: r["models"].update(A=5), "models is not a table"),
+    (lambda r: r.update(nets_no_far_port=5), "nets_no_far_port is not a list"),
+    (lambda r: r.update(cell="sky130_fd_io__top_gpiov2"), "cell is 'sky130_fd_io__top_gpiov2'"),
+    (lambda r: r["orders"]["A"].update(K=0), "order K of A is not in 1..8"),
+    (lambda r: r["orders"]["A"].update(K=9), "order K of A is not in 1..8"),
+])
+def test_report_the_benches_would_misread_fails_naming_the_entry(tmp_path, damage, words):
+    build, _, _, _ = make(tmp_path)
+    rep = json.loads(report_path(build, CELL).read_text())
+    damage(rep)
+    report_path(build, CELL).write_text(json.dumps(rep))
+    with pytest.raises(bench.BenchError) as info:
+        bench.read_report(build, CELL)
+    assert words in str(info.value)
+    assert CELL in str(info.value) and str(report_path(build, CELL)) in str(info.value)
+
+
+def test_report_at_the_order_limits_is_read(tmp_path):
+    build, _, _, _ = make(tmp_path)
+    rep = json.loads(report_path(build, CELL).read_text())
+    rep["orders"]["A"]["K"], rep["orders"]["B"]["K"] = 1, 8
+    rep["figures"]["ld_worst_rel"] = None
+    report_path(build, CELL).write_text(json.dumps(rep))
+    assert bench.read_report(build, CELL)["orders"]["B"]["K"] == 8
