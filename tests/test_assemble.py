@@ -5,8 +5,9 @@ from __future__ import annotations
 
 import pytest
 
-from ucpad.assemble import AssembleError, assemble_text, check_model, model_texts
+from ucpad.assemble import AssembleError, assemble_text, check_model, kit_ports, model_texts
 from ucpad.figures import internal_c_rel_err
+from ucpad.kit import Kit, KitError
 from ucpad.netlist import read, read_all
 from ucpad.portnet import port_nets
 from ucpad.builddir import model_name, reduce_dir
@@ -247,3 +248,12 @@ def test_assembly_with_another_nets_model_text_fails(pad_nets):
                                             rf"{model_name(PAD, 'A')}"):
         assemble_text(nl, PAD, nets, {"A": pad_model("A"), "B": pad_model("A")}, {"VSSD"},
                       ["A", "B", "VSSD"], HEADER)
+
+
+@pytest.mark.parametrize("make", ["missing", "folder"])
+def test_kit_without_its_spice_view_fails_naming_it(tmp_path, make):
+    k = Kit(name="sky130A", root=tmp_path)
+    if make == "folder":
+        k.io_spice.mkdir(parents=True)
+    with pytest.raises(KitError, match=rf"xcell: kit sky130A has no SPICE view {k.io_spice}"):
+        kit_ports(k, "xcell")

@@ -42,6 +42,9 @@ class AssembleError(UcpadError):
 
 def kit_ports(k: kitmod.Kit, cell: str) -> list[str]:
     """Port order of the cell's .SUBCKT line in the kit's SPICE view."""
+    if not k.io_spice.is_file():
+        raise kitmod.KitError(f"{cell}: kit {k.name} has no SPICE view {k.io_spice}, which "
+                              "gives the port order of the assembled netlist")
     return subckt_ports(k.io_spice.read_text(encoding="utf-8", errors="replace"), cell,
                         str(k.io_spice))
 
