@@ -275,3 +275,15 @@ def test_case_with_no_capacitance_fails_naming_the_file(tmp_path):
     path.write_text(".subckt no_c a b\nR1 a m 10\nR2 m b 20\nC1 m 0 0\n.ends\n")
     with pytest.raises(cases.CaseError, match=f"{path}.*Ctot = 0"):
         cases.judge_case(cases.read_case(path), tmp_path)
+
+
+def test_cases_folder_that_is_a_file_fails_naming_it(tmp_path):
+    (tmp_path / "cases").write_text("not a folder")
+    with pytest.raises(cases.CaseError, match=f"{tmp_path / 'cases'}"):
+        cases.main_cases(tmp_path)
+
+
+def test_model_path_that_is_a_folder_fails_naming_the_case(tmp_path):
+    (tmp_path / "cases" / "pi_star.sp").mkdir(parents=True)
+    with pytest.raises(cases.CaseError, match=r"pi_star\.sp: cannot write its model"):
+        cases.main_cases(tmp_path)

@@ -13,6 +13,7 @@ import pytest
 from conftest import hand_kit, seal_extraction
 from ucpad import assemble, builddir, cli, record, reduce
 from ucpad import kit as kitmod
+from ucpad.errors import InputError
 from ucpad.verify import stage
 
 CELL = "sky130_fd_io__top_xres4v2"
@@ -380,3 +381,14 @@ def test_drives_follow_the_kit_whatever_pins_json_says(build):
     nets, _ = stage.load_nets(build, CELL, KIT)
     assert {n.net.name: [d.name for d in n.drives] for n in nets} == before
     assert before["B"] == ["devices"]
+
+
+@pytest.mark.parametrize("where", ["stage", "parent"])
+def test_fresh_folder_where_a_file_stands_fails_naming_it(tmp_path, where):
+    (tmp_path / "reduce").write_text("not a folder")
+    final = tmp_path / "reduce" / "xres4v2"
+    if where == "parent":
+        final = final / "deeper"
+    with pytest.raises(InputError, match=f"cannot write under {final.parent}"):
+        with builddir.fresh_folder(final):
+            pass

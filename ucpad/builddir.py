@@ -65,8 +65,13 @@ def _remove(path: Path) -> None:
 
 
 def _temp_beside(final: Path) -> Path:
-    final.parent.mkdir(parents=True, exist_ok=True)
-    temp = Path(tempfile.mkdtemp(prefix=f".{final.name}.", suffix=".tmp", dir=final.parent))
+    try:
+        final.parent.mkdir(parents=True, exist_ok=True)
+        temp = Path(tempfile.mkdtemp(prefix=f".{final.name}.", suffix=".tmp",
+                                     dir=final.parent))
+    except OSError as exc:
+        raise InputError(f"cannot write under {final.parent}: {exc.strerror} (is the "
+                         f"build folder read-only, or a file where a folder should be?)") from None
     temp.chmod(0o755)
     return temp
 

@@ -122,7 +122,10 @@ def judge_case(case: Case, out_dir: Path) -> dict:
     except (mna.MNAError, liaodai.LiaoDaiError) as exc:
         raise CaseError(f"{case.path}: {exc}") from exc
     path = Path(out_dir) / f"{case.name}.sp"
-    path.write_text(ldspice.subckt(model, case.name))
+    try:
+        path.write_text(ldspice.subckt(model, case.name))
+    except OSError as exc:
+        raise CaseError(f"{case.path}: cannot write its model {path}: {exc.strerror}") from None
     row = dict(name=case.name, clamped=model.clamped, rounds=model.rounds)
     row.update(judge_model(path, case.name, [case.nodes[p] for p in case.ports], full))
     return row
@@ -154,7 +157,11 @@ def summary(rows: list[dict]) -> dict:
 
 def main_cases(build: Path, root: Path = ROOT) -> int:
     out_dir = Path(build) / "cases"
-    out_dir.mkdir(parents=True, exist_ok=True)
+    try:
+        out_dir.mkdir(parents=True, exist_ok=True)
+    except OSError as exc:
+        raise CaseError(f"cannot make the folder of the case models {out_dir}: "
+                        f"{exc.strerror}") from None
     rows = [judge_case(read_case(p), out_dir) for p in case_files(root)]
     fig = summary(rows)
     for r in rows:
