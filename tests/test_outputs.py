@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 
 from conftest import hand_kit, seal_extraction
-from ucpad import assemble, builddir, cli, record, reduce
+from ucpad import assemble, builddir, cli, prima, record, reduce
 from ucpad import kit as kitmod
 from ucpad.errors import InputError
 from ucpad.verify import stage
@@ -392,3 +392,14 @@ def test_fresh_folder_where_a_file_stands_fails_naming_it(tmp_path, where):
     with pytest.raises(InputError, match=f"cannot write under {final.parent}"):
         with builddir.fresh_folder(final):
             pass
+
+
+def test_prima_error_in_the_figures_names_the_cell_and_the_net(build, capsys, monkeypatch):
+    assert ucpad(capsys, build, "assemble", "--cell", "xres4v2")[0] == 0
+
+    def zero(*args, **kwargs):
+        raise prima.PrimaError("C~ of the reduced model is the zero matrix")
+    monkeypatch.setattr(prima, "reduce", zero)
+    code, err = ucpad(capsys, build, "figures", "--cell", "xres4v2", "--netlist",
+                      str(build / NETLIST))
+    assert code == 1 and f"{CELL} port net A" in err and "zero matrix" in err

@@ -113,9 +113,10 @@ def test_ctot_equals_the_sum_of_the_grounded_capacitors(flat):
         assert np.array_equal(np.diag(m.m0), -off.sum(axis=1))     # cleaned M0
 
 
-def test_signal_pin_missing_from_the_netlist_names_it(flat):
-    with pytest.raises(PortNetError, match="OUT"):
+def test_signal_pin_missing_from_the_netlist_names_it_and_the_file(flat):
+    with pytest.raises(PortNetError) as info:
         port_nets(flat, "top", ["PAD", "OUT", "IN"])
+    assert "OUT" in str(info.value) and flat.path in str(info.value)
 
 
 def test_each_port_net_of_the_tiny_netlist_reduces(flat):

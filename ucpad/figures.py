@@ -321,8 +321,11 @@ def figures(cell: str, netlist_path: Path, build: Path, kit=None,
             raise FigureError(f"{cell}: port net {net.name}: the step proof's report "
                               f"{verify_dir(build, cell) / 'report.json'} has no PRIMA order "
                               f"for it")
-        pm = prima.diagonalize(prima.reduce(G, C, net.ports, K=chosen.get(net.name, 1),
-                                            names=net.nodes))
+        try:
+            pm = prima.diagonalize(prima.reduce(G, C, net.ports, K=chosen.get(net.name, 1),
+                                                names=net.nodes))
+        except prima.PrimaError as exc:
+            raise FigureError(f"{net.where}: {exc}") from exc
         psd.offer(prima_psd(pm, net), f"port net {net.name}")
 
         if net.name in kept:

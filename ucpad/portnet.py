@@ -105,7 +105,8 @@ def port_nets(nl: Netlist, cell: str, signal_pins: list[str]) -> list[PortNet]:
     names, index, label = components(nl)
     missing = [p for p in signal_pins if p not in index]
     if missing:
-        raise PortNetError(f"{cell}: signal pins not in the netlist: {', '.join(missing)}")
+        raise PortNetError(f"{cell}: {nl.path}: signal pins not in the netlist: "
+                           f"{', '.join(missing)}")
 
     # group pins by component, first pin names the net
     comp_pins: dict[int, list[str]] = defaultdict(list)
