@@ -403,3 +403,19 @@ def test_prima_error_in_the_figures_names_the_cell_and_the_net(build, capsys, mo
     code, err = ucpad(capsys, build, "figures", "--cell", "xres4v2", "--netlist",
                       str(build / NETLIST))
     assert code == 1 and f"{CELL} port net A" in err and "zero matrix" in err
+
+
+@pytest.mark.parametrize("damage, words", [
+    (lambda path: path.write_text(""), "no .subckt found"),
+    (lambda path: path.write_bytes(b"\xff\xfe"), "is not UTF-8 text"),
+    (lambda path: path.write_text(path.with_name(
+        f"{builddir.model_name(CELL, 'A')}.sp").read_text()), "defines"),
+])
+def test_proof_refuses_a_bad_model_file_before_any_run(build, damage, words):
+    path = builddir.reduce_dir(build, CELL) / f"{builddir.model_name(CELL, 'B')}.sp"
+    damage(path)
+    with pytest.raises(stage.VerifyError) as info:
+        stage.load_nets(build, CELL, KIT)
+    assert words in str(info.value)
+    assert CELL in str(info.value) and "port net B" in str(info.value)
+    assert str(path) in str(info.value)

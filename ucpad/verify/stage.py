@@ -380,6 +380,7 @@ def judge(rows: list[dict], orders: dict) -> dict:
 
 def load_nets(build: Path, cell: str, kit=None) -> tuple[list[Net], list[str]]:
     """Nets with far ports, and the names of those without."""
+    from ..assemble import AssembleError, model_texts    # assemble imports this module
     pins_by_class(build, cell, kit)      # a missing or garbled pins.json fails here, naming it
 
     # The direction picks the drives, and pins.json is checked against the kit by name and
@@ -392,15 +393,16 @@ def load_nets(build: Path, cell: str, kit=None) -> tuple[list[Net], list[str]]:
         if not ways:
             alone.append(net.name)
             continue
-        path = reduce_dir(build, cell) / f"{model_name(cell, net.name)}.sp"
-        if not path.is_file():
-            raise VerifyError(f"{cell}: {path} is missing: run `ucpad reduce` first")
+        try:
+            text = model_texts(build, cell, [net])[net.name]
+        except AssembleError as exc:
+            raise VerifyError(str(exc)) from None
         G, C = net.matrices()
         try:
             mom = mna.moments(G, C, net.ports, names=net.nodes)
         except mna.MNAError as exc:
             raise VerifyError(f"{net.where}: {exc}") from exc
-        out.append(Net(net, ways, mom, path.read_text(), G, C))
+        out.append(Net(net, ways, mom, text, G, C))
     return out, alone
 
 
