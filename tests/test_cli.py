@@ -160,3 +160,10 @@ def test_build_folder_that_is_a_file_fails_naming_it(stage, tmp_path, capsys):
     assert cli.main(["--build", str(build), *stage]) == 1
     err = capsys.readouterr().err
     assert str(build) in err and len(err.splitlines()) == 1
+
+
+def test_figures_with_a_folder_for_its_netlist_says_it_is_no_file(capsys, tmp_path,
+                                                                   monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path))
+    assert cli.main(["--build", str(tmp_path), "figures", "--cell", "gpiov2"]) == 1
+    assert f"netlist {tmp_path} does not exist or is not a file" in capsys.readouterr().err

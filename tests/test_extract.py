@@ -448,3 +448,13 @@ def test_no_magic_on_path_fails(stub, monkeypatch, tmp_path):
 def test_wrong_kit_name_fails(tmp_path):
     with pytest.raises(K.KitError, match="nokit"):
         extract(XRES, tmp_path / "o", kit="nokit")
+
+
+def test_kit_layout_without_labels_fails_naming_the_file(tmp_path):
+    k = K.Kit(name="sky130A", root=tmp_path / "kit")
+    k.io_mag.mkdir(parents=True)
+    (k.io_mag / f"{XRES}.mag").write_text("magic\ntech sky130A\n<< end >>\n")
+    with pytest.raises(ExtractError) as info:
+        extract(XRES, tmp_path / "o", kit=k)
+    assert str(k.io_mag / f"{XRES}.mag") in str(info.value) and "labels" in str(info.value)
+    assert not (tmp_path / "o").exists()

@@ -393,7 +393,7 @@ def main_figures(cell: str, netlist: str | None, build: Path, kit=None) -> int:
         raise FigureError(f"{cell}: no netlist to judge (give --netlist or set SIGNOFF_NETLIST)")
     path = Path(given)
     if not path.is_file():
-        raise FigureError(f"{cell}: netlist {path} does not exist")
+        raise FigureError(f"{cell}: netlist {path} does not exist or is not a file")
     read_netlist_record(build, cell, path)
     undefined = []
     sources: dict = {}

@@ -97,7 +97,7 @@ def _extract(cell: str, out_dir: Path, k: K.Kit, log) -> dict:
     try:
         pins = K.pins(kit_text)
     except K.KitError as exc:
-        raise ExtractError(f"{cell}: {exc}") from None
+        raise ExtractError(f"{cell}: {kit_mag}: {exc}") from None
     signal = [p.name for p in pins if p.is_signal]
     include = MG.include_names(cell, pins)
     flat = f"{cell}_flat"
