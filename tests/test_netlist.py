@@ -245,3 +245,9 @@ def test_capacitor_that_is_not_finite_fails_naming_the_line(tmp_path, value):
     path = write(tmp_path, f".subckt top PAD IN\nR0 PAD IN 1\nC0 PAD IN {value}\n.ends\n")
     with pytest.raises(NetlistError, match=rf"{path}:3: capacitor value {value} is not finite"):
         read(path)
+
+
+def test_nodes_that_differ_only_in_case_fail_naming_both(tmp_path):
+    path = write(tmp_path, ".subckt top PAD IN\nR0 PAD PAD.n1 1\nC0 pad.n1 IN 1f\n.ends\n")
+    with pytest.raises(NetlistError, match=rf"{path}: nodes PAD.n1 and pad.n1 .*one node"):
+        read(path)

@@ -181,3 +181,18 @@ def test_cut_off_node_without_a_device_fails_too(tmp_path):
 def test_no_signal_pin_fails(flat):
     with pytest.raises(PortNetError, match="no signal pin"):
         port_nets(flat, "top", [])
+
+
+def test_supply_joined_to_a_signal_net_fails_naming_pin_net_and_resistor(tmp_path):
+    path = tmp_path / "top.rc.spice"
+    path.write_text(FLAT.replace(".ends", "R9 IN.n1 VSSD 1\n.ends"))
+    with pytest.raises(PortNetError) as info:
+        port_nets(read(path, cell="top"), "top", ["PAD", "PAD_A_NOESD_H", "IN"])
+    msg = str(info.value)
+    assert "pin VSSD" in msg and "port net IN" in msg and "resistor R9, line 18" in msg
+    assert str(path) in msg
+
+
+def test_supply_beside_the_signal_nets_is_no_port_net(flat):
+    nets = port_nets(flat, "top", ["PAD", "PAD_A_NOESD_H", "IN"])
+    assert all("VSSD" not in net.nodes for net in nets)

@@ -111,6 +111,15 @@ def read(path, cell: str | None = None) -> Netlist:
     net = next(iter(subs.values()))
     if cell is not None and net.name != cell:
         raise NetlistError(f"{path}: subcircuit is {net.name!r}, expected {cell!r}")
+
+    # SPICE folds node names to one case, so two names that differ only in case are one
+    # node to the simulator and two to this reader.
+    folded: dict[str, str] = {}
+    for node in sorted(net.nodes()):
+        other = folded.setdefault(node.lower(), node)
+        if other != node:
+            raise NetlistError(f"{path}: nodes {other} and {node} of .subckt {net.name} "
+                               "differ only in case, and SPICE reads them as one node")
     return net
 
 
