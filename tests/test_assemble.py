@@ -257,3 +257,12 @@ def test_kit_without_its_spice_view_fails_naming_it(tmp_path, make):
         k.io_spice.mkdir(parents=True)
     with pytest.raises(KitError, match=rf"xcell: kit sky130A has no SPICE view {k.io_spice}"):
         kit_ports(k, "xcell")
+
+
+def test_capacitor_to_spice_ground_is_dropped_not_kept_from_0_to_0(tmp_path):
+    path = tmp_path / "top.rc.spice"
+    path.write_text(FLAT.replace(".ends", "C9 OUT.n1 0 2f\n.ends"))
+    full = read(path, cell=CELL)
+    nets = port_nets(full, CELL, ["OUT"])
+    text, summary = assemble_text(full, CELL, nets, {"OUT": MODEL}, SUPPLIES, PORTS, HEADER)
+    assert "C9" not in text and summary["caps_in_models"] == 3

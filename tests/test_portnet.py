@@ -196,3 +196,11 @@ def test_supply_joined_to_a_signal_net_fails_naming_pin_net_and_resistor(tmp_pat
 def test_supply_beside_the_signal_nets_is_no_port_net(flat):
     nets = port_nets(flat, "top", ["PAD", "PAD_A_NOESD_H", "IN"])
     assert all("VSSD" not in net.nodes for net in nets)
+
+
+@pytest.mark.parametrize("ground", ["0", "GND"])
+def test_ground_node_joined_to_a_signal_net_fails_naming_it(tmp_path, ground):
+    path = tmp_path / "top.rc.spice"
+    path.write_text(FLAT.replace(".ends", f"R9 IN.n1 {ground} 1\n.ends"))
+    with pytest.raises(PortNetError, match=rf"ground node {ground}, .* port net IN \(resistor R9"):
+        port_nets(read(path, cell="top"), "top", ["PAD", "PAD_A_NOESD_H", "IN"])

@@ -142,7 +142,7 @@ def assemble_text(nl: Netlist, cell: str, nets, models: dict[str, str],
             dropped += 1
         else:
             other = e.b if pa else e.a
-            if other in supplies:
+            if other in supplies or other == "0":
                 dropped += 1
             else:
                 lines.append(f"{e.name}_kept {other} 0 {e.value!r}")

@@ -108,16 +108,19 @@ def port_nets(nl: Netlist, cell: str, signal_pins: list[str]) -> list[PortNet]:
         raise PortNetError(f"{cell}: {nl.path}: signal pins not in the netlist: "
                            f"{', '.join(missing)}")
 
-    # A supply or any other pin of the cell joined to a signal pin's net by a resistor
-    # would be swallowed into that net's model and lose its own node.
+    # A supply, any other pin of the cell or SPICE's ground (0, or gnd in ngspice) joined
+    # to a signal pin's net by a resistor would be swallowed into that net's model and
+    # lose its own node.
     signal = set(signal_pins)
     on_nets = {label[index[p]] for p in signal_pins}
-    for pin in nl.ports:
-        if pin not in signal and pin in index and label[index[pin]] in on_nets:
+    grounds = [n for n in index if n == "0" or n.lower() == "gnd"]
+    for pin in [p for p in nl.ports if p not in signal] + grounds:
+        if pin in index and label[index[pin]] in on_nets:
             net = next(p for p in signal_pins if label[index[p]] == label[index[pin]])
             wire = next((e for e in nl.res if pin in (e.a, e.b)), None)
             how = f" (resistor {wire.name}, line {wire.line})" if wire else ""
-            raise PortNetError(f"{cell}: {nl.path}: pin {pin}, which is not a signal pin, "
+            what = "ground node" if pin in grounds else "pin"
+            raise PortNetError(f"{cell}: {nl.path}: {what} {pin}, which is not a signal pin, "
                                f"lies on port net {net}{how}")
 
     # group pins by component, first pin names the net
