@@ -11,8 +11,9 @@ from pathlib import Path
 import pytest
 
 from conftest import hand_kit, seal_extraction, two_pin_pad
-from ucpad import assemble, builddir, cli, record, reduce
+from ucpad import assemble, builddir, cli, prima, record, reduce
 from ucpad import kit as kitmod
+from ucpad.errors import InputError
 from ucpad.verify import stage
 
 CELL = "sky130_fd_io__top_xres4v2"
@@ -262,3 +263,126 @@ def test_report_command_refuses_a_missing_or_stale_stage(build, capsys, tmp_path
     code, err = ucpad(capsys, build, "report", "--cell", "xres4v2", "--reports",
                       str(tmp_path / "r"))
     assert code == 1 and "verify/xres4v2/report.json is missing" in err
+
+
+def test_proof_that_keeps_a_net_the_pad_does_not_have_fails_assemble(build, capsys):
+    path = stage.report_path(build, CELL)
+    rep = json.loads(path.read_text())
+    rep["figures"]["ld_misses"].append(dict(net="NOSUCH", worst_excess_ps=0.5))
+    path.write_text(json.dumps(rep))
+    code, err = ucpad(capsys, build, "assemble", "--cell", "xres4v2")
+    assert code == 1
+    assert "NOSUCH" in err and str(path) in err and CELL in err
+    assert not (build / NETLIST).exists()
+
+
+def complete_extract_report(build: Path) -> None:
+    """The entries `ucpad extract` writes that the hand-made extraction's record lacks."""
+    path = build / "extract" / "xres4v2" / "report.json"
+    rep = json.loads(path.read_text())
+    rep.update(kit="sky130A", magic_command="magic -dnull -noconsole -rcfile .magicrc SCRIPT")
+    path.write_text(json.dumps(rep))
+
+
+@pytest.mark.parametrize("folder, damage", [
+    ("extract", lambda rep: rep.pop("kit")),
+    ("reduce", lambda rep: rep.pop("nets")),
+    ("reduce", lambda rep: rep["nets"][0].pop("full")),
+    ("reduce", lambda rep: rep.update(seconds="fast")),
+    ("reduce", lambda rep: rep["record"].pop("command")),
+    ("verify", lambda rep: rep["figures"].pop("ld_worst_rel")),
+    ("verify", lambda rep: rep.update(rows=[])),
+])
+def test_report_of_a_garbled_stage_report_fails_naming_it_and_writes_nothing(
+        build, capsys, tmp_path, folder, damage):
+    complete_extract_report(build)
+    path = build / folder / "xres4v2" / "report.json"
+    rep = json.loads(path.read_text())
+    damage(rep)
+    path.write_text(json.dumps(rep))
+    out = tmp_path / "reports"
+    code, err = ucpad(capsys, build, "report", "--cell", "xres4v2", "--reports", str(out))
+    assert code == 1 and str(path) in err and len(err.splitlines()) == 1
+    assert not out.exists()
+
+
+def test_report_into_a_file_fails_naming_it(build, capsys, tmp_path):
+    complete_extract_report(build)
+    out = tmp_path / "reports"
+    out.write_text("not a folder")
+    code, err = ucpad(capsys, build, "report", "--cell", "xres4v2", "--reports", str(out))
+    assert code == 1 and str(out) in err
+
+
+@pytest.mark.parametrize("kept, words", [
+    ("A", "not the record of an assembled netlist"),
+    (None, "not the record of an assembled netlist"),
+    ([1], "not the record of an assembled netlist"),
+    (["NOSUCH"], "keeps NOSUCH as extracted"),
+])
+def test_figures_of_a_netlist_record_with_bad_kept_nets_fail_naming_it(build, capsys, kept,
+                                                                       words):
+    assert ucpad(capsys, build, "assemble", "--cell", "xres4v2")[0] == 0
+    path = build / "tt" / f"{CELL}.json"
+    sealed = json.loads(path.read_text())
+    if kept is None:
+        del sealed["kept_full"]
+    else:
+        sealed["kept_full"] = kept
+    path.write_text(json.dumps(sealed))
+    netlist = build / NETLIST
+    code, err = ucpad(capsys, build, "figures", "--cell", "xres4v2", "--netlist", str(netlist))
+    assert code == 1 and words in err and CELL in err
+
+
+def test_drives_follow_the_kit_whatever_pins_json_says(build):
+    nets, _ = stage.load_nets(build, CELL, KIT)
+    before = {n.net.name: [d.name for d in n.drives] for n in nets}
+    pins = build / "extract" / "xres4v2" / "pins.json"
+    listed = json.loads(pins.read_text())
+    for pin in listed:
+        pin["direction"] = {"input": "output", "output": "input"}.get(pin["direction"],
+                                                                     pin["direction"])
+    pins.write_text(json.dumps(listed))
+    seal_extraction(build, pins.parent)
+    nets, _ = stage.load_nets(build, CELL, KIT)
+    assert {n.net.name: [d.name for d in n.drives] for n in nets} == before
+    assert before["B"] == ["devices"]
+
+
+@pytest.mark.parametrize("where", ["stage", "parent"])
+def test_fresh_folder_where_a_file_stands_fails_naming_it(tmp_path, where):
+    (tmp_path / "reduce").write_text("not a folder")
+    final = tmp_path / "reduce" / "xres4v2"
+    if where == "parent":
+        final = final / "deeper"
+    with pytest.raises(InputError, match=f"cannot write under {final.parent}"):
+        with builddir.fresh_folder(final):
+            pass
+
+
+def test_prima_error_in_the_figures_names_the_cell_and_the_net(build, capsys, monkeypatch):
+    assert ucpad(capsys, build, "assemble", "--cell", "xres4v2")[0] == 0
+
+    def zero(*args, **kwargs):
+        raise prima.PrimaError("C~ of the reduced model is the zero matrix")
+    monkeypatch.setattr(prima, "reduce", zero)
+    code, err = ucpad(capsys, build, "figures", "--cell", "xres4v2", "--netlist",
+                      str(build / NETLIST))
+    assert code == 1 and f"{CELL} port net A" in err and "zero matrix" in err
+
+
+@pytest.mark.parametrize("damage, words", [
+    (lambda path: path.write_text(""), "no .subckt found"),
+    (lambda path: path.write_bytes(b"\xff\xfe"), "is not UTF-8 text"),
+    (lambda path: path.write_text(path.with_name(
+        f"{builddir.model_name(CELL, 'A')}.sp").read_text()), "defines"),
+])
+def test_proof_refuses_a_bad_model_file_before_any_run(build, damage, words):
+    path = builddir.reduce_dir(build, CELL) / f"{builddir.model_name(CELL, 'B')}.sp"
+    damage(path)
+    with pytest.raises(stage.VerifyError) as info:
+        stage.load_nets(build, CELL, KIT)
+    assert words in str(info.value)
+    assert CELL in str(info.value) and "port net B" in str(info.value)
+    assert str(path) in str(info.value)

@@ -115,9 +115,10 @@ def test_ctot_equals_the_sum_of_the_grounded_capacitors(flat):
         assert np.array_equal(np.diag(m.m0), -off.sum(axis=1))     # cleaned M0
 
 
-def test_signal_pin_missing_from_the_netlist_names_it(flat):
-    with pytest.raises(PortNetError, match="OUT"):
+def test_signal_pin_missing_from_the_netlist_names_it_and_the_file(flat):
+    with pytest.raises(PortNetError) as info:
         port_nets(flat, "top", ["PAD", "OUT", "IN"])
+    assert "OUT" in str(info.value) and flat.path in str(info.value)
 
 
 def test_each_port_net_of_the_tiny_netlist_reduces(flat):
@@ -170,3 +171,26 @@ def test_cut_off_node_without_a_device_fails_too(tmp_path):
 def test_no_signal_pin_fails(flat):
     with pytest.raises(PortNetError, match="no signal pin"):
         port_nets(flat, "top", [])
+
+
+def test_supply_joined_to_a_signal_net_fails_naming_pin_net_and_resistor(tmp_path):
+    path = tmp_path / "top.rc.spice"
+    path.write_text(FLAT.replace(".ends", "R9 IN.n1 VSSD 1\n.ends"))
+    with pytest.raises(PortNetError) as info:
+        port_nets(read(path, cell="top"), "top", ["PAD", "PAD_A_NOESD_H", "IN"])
+    msg = str(info.value)
+    assert "pin VSSD" in msg and "port net IN" in msg and "resistor R9, line 18" in msg
+    assert str(path) in msg
+
+
+def test_supply_beside_the_signal_nets_is_no_port_net(flat):
+    nets = port_nets(flat, "top", ["PAD", "PAD_A_NOESD_H", "IN"])
+    assert all("VSSD" not in net.nodes for net in nets)
+
+
+@pytest.mark.parametrize("ground", ["0", "GND"])
+def test_ground_node_joined_to_a_signal_net_fails_naming_it(tmp_path, ground):
+    path = tmp_path / "top.rc.spice"
+    path.write_text(FLAT.replace(".ends", f"R9 IN.n1 {ground} 1\n.ends"))
+    with pytest.raises(PortNetError, match=rf"ground node {ground}, .* port net IN \(resistor R9"):
+        port_nets(read(path, cell="top"), "top", ["PAD", "PAD_A_NOESD_H", "IN"])

@@ -65,8 +65,13 @@ def _remove(path: Path) -> None:
 
 
 def _temp_beside(final: Path) -> Path:
-    final.parent.mkdir(parents=True, exist_ok=True)
-    temp = Path(tempfile.mkdtemp(prefix=f".{final.name}.", suffix=".tmp", dir=final.parent))
+    try:
+        final.parent.mkdir(parents=True, exist_ok=True)
+        temp = Path(tempfile.mkdtemp(prefix=f".{final.name}.", suffix=".tmp",
+                                     dir=final.parent))
+    except OSError as exc:
+        raise InputError(f"cannot write under {final.parent}: {exc.strerror} (is the "
+                         f"build folder read-only, or a file where a folder should be?)") from None
     temp.chmod(0o755)
     return temp
 
@@ -132,7 +137,7 @@ def pins_by_class(build: Path, cell: str, kit=None) -> dict[str, list[str]]:
     listed: dict[str, str] = {}
     for p in records:
         if (not isinstance(p, dict) or not isinstance(p.get("name"), str)
-                or p.get("class") not in out):
+                or not isinstance(p.get("class"), str) or p["class"] not in out):
             raise InputError(f"{cell}: {path}: pin record {p!r} has no name or no class of "
                              f"{sorted(out)}")
         if p["name"] in listed:

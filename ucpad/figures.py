@@ -289,6 +289,10 @@ def figures(cell: str, netlist_path: Path, build: Path, kit=None,
     clamped = clamped_nets(build, cell, nets)
     chosen, alone = prima_orders(build, cell)
     kept = figures_inputs(build, cell, netlist_path)
+    unknown = sorted(kept - {net.name for net in nets})
+    if unknown:
+        raise FigureError(f"{cell}: {netlist_path} keeps {', '.join(unknown)} as extracted, "
+                          f"which is no port net of {rc_netlist_path(build, cell)}")
     full = read_netlist(rc_netlist_path(build, cell))
     subs = read_all(netlist_path, positive_r=False)
     if cell not in subs:
@@ -317,8 +321,11 @@ def figures(cell: str, netlist_path: Path, build: Path, kit=None,
             raise FigureError(f"{cell}: port net {net.name}: the step proof's report "
                               f"{verify_dir(build, cell) / 'report.json'} has no PRIMA order "
                               f"for it")
-        pm = prima.diagonalize(prima.reduce(G, C, net.ports, K=chosen.get(net.name, 1),
-                                            names=net.nodes))
+        try:
+            pm = prima.diagonalize(prima.reduce(G, C, net.ports, K=chosen.get(net.name, 1),
+                                                names=net.nodes))
+        except prima.PrimaError as exc:
+            raise FigureError(f"{net.where}: {exc}") from exc
         psd.offer(prima_psd(pm, net), f"port net {net.name}")
 
         if net.name in kept:
@@ -386,7 +393,7 @@ def main_figures(cell: str, netlist: str | None, build: Path, kit=None) -> int:
         raise FigureError(f"{cell}: no netlist to judge (give --netlist or set SIGNOFF_NETLIST)")
     path = Path(given)
     if not path.is_file():
-        raise FigureError(f"{cell}: netlist {path} does not exist")
+        raise FigureError(f"{cell}: netlist {path} does not exist or is not a file")
     read_netlist_record(build, cell, path)
     undefined = []
     sources: dict = {}

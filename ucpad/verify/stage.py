@@ -52,6 +52,10 @@ def full_subckt(net: PortNet, name: str) -> str:
     return "\n".join(lines) + "\n"
 
 
+#: Final status of a net's PRIMA order.
+STATUSES = ("chosen", "failed", "cap")
+
+
 def read_report(build: Path, cell: str) -> dict:
     """The step proof's report.json of a pad; a missing or garbled one raises VerifyError."""
     path = report_path(build, cell)
@@ -62,13 +66,69 @@ def read_report(build: Path, cell: str) -> dict:
         missing = [k for k in ("cell", "figures", "orders", "models", "nets_no_far_port")
                    if k not in rep]
         bad = [n for n, o in rep.get("orders", {}).items()
-               if not isinstance(o.get("K"), int) or "status" not in o]
+               if not isinstance(o.get("K"), int) or o.get("status") not in STATUSES]
         bad += [m for m in rep.get("figures", {}).get("ld_misses", []) if "net" not in m]
     except (ValueError, AttributeError, TypeError) as exc:
         raise VerifyError(f"{path}: not a step-proof report ({exc!r})") from None
     if missing or bad:
         raise VerifyError(f"{path}: not a step-proof report (missing {missing}, bad {bad})")
+    wrong = shape_problems(rep, cell)
+    if wrong:
+        raise VerifyError(f"{cell}: {path}: not a step-proof report of this pad "
+                          f"({'; '.join(wrong)}): run `ucpad verify` again")
     return rep
+
+
+#: Figures of the proof that the benches print: counts, and values that are None where
+#: no case was measured.
+COUNTS = ("cases", "measured", "unmeasured", "elmore_cases")
+VALUES = ("ld_worst_excess", "prima_worst_excess", "ld_worst_rel", "prima_worst_rel",
+          "elmore_worst_excess")
+
+
+def _number(value, none_too: bool = False) -> bool:
+    if value is None:
+        return none_too
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+
+def _names(value) -> bool:
+    return isinstance(value, list) and all(isinstance(n, str) for n in value)
+
+
+def shape_problems(rep: dict, cell: str) -> list[str]:
+    """Entries of a step-proof report that the benches would misread, in words."""
+    out = []
+    if rep["cell"] != cell:
+        out.append(f"cell is {rep['cell']!r}")
+    out += [f"order K of {n} is not in 1..{K_MAX}" for n, o in rep["orders"].items()
+            if not 1 <= o["K"] <= K_MAX]
+    f = rep["figures"]
+    if not isinstance(f, dict):
+        return out + ["figures is not a table"]
+    out += [f"{k} is not a count" for k in COUNTS if not isinstance(f.get(k), int)
+            or isinstance(f.get(k), bool)]
+    out += [f"{k} is not a number" for k in VALUES if k not in f or not _number(f[k], True)]
+    if not _names(f.get("prima_left_out")):
+        out.append("prima_left_out is not a list of nets")
+    if not _names([m["net"] for m in f["ld_misses"]]):
+        out.append("ld_misses names no net")
+    if not isinstance(rep["models"], dict) or not all(
+            isinstance(v, str) for v in rep["models"].values()):
+        out.append("models is not a table of hashes")
+    if not _names(rep["nets_no_far_port"]):
+        out.append("nets_no_far_port is not a list of nets")
+    worst = f.get("worst_cases", {})
+    if not isinstance(worst, dict):
+        return out + ["worst_cases is not a table"]
+    for name, case in worst.items():
+        if case is None:
+            continue
+        if (not isinstance(case, dict) or any(k not in case for k in CASE_KEYS)
+                or not _number(case["load"]) or not _number(case["edge"])
+                or not _number(case["pin_load"], True)):
+            out.append(f"worst case {name} is not a case of the proof")
+    return out
 
 
 def read_checked(build: Path, cell: str) -> dict:
@@ -320,10 +380,12 @@ def judge(rows: list[dict], orders: dict) -> dict:
 
 def load_nets(build: Path, cell: str, kit=None) -> tuple[list[Net], list[str]]:
     """Nets with far ports, and the names of those without."""
+    from ..assemble import AssembleError, model_texts    # assemble imports this module
     pins_by_class(build, cell, kit)      # a missing or garbled pins.json fails here, naming it
-    direction = {p["name"]: p.get("direction", "")
-                 for p in json.loads((Path(build) / "extract" / kitmod.short_name(cell)
-                                      / "pins.json").read_text())}
+
+    # The direction picks the drives, and pins.json is checked against the kit by name and
+    # class only, so it is taken from the kit's own layout.
+    direction = {p.name: p.direction for p in kitmod.cell_pins(kitmod.kit(kit), cell)}
     roles = device_roles(read_netlist(rc_netlist_path(build, cell)))
     out, alone = [], []
     for net in load_port_nets(build, cell, kit):
@@ -331,15 +393,16 @@ def load_nets(build: Path, cell: str, kit=None) -> tuple[list[Net], list[str]]:
         if not ways:
             alone.append(net.name)
             continue
-        path = reduce_dir(build, cell) / f"{model_name(cell, net.name)}.sp"
-        if not path.is_file():
-            raise VerifyError(f"{cell}: {path} is missing: run `ucpad reduce` first")
+        try:
+            text = model_texts(build, cell, [net])[net.name]
+        except AssembleError as exc:
+            raise VerifyError(str(exc)) from None
         G, C = net.matrices()
         try:
             mom = mna.moments(G, C, net.ports, names=net.nodes)
         except mna.MNAError as exc:
             raise VerifyError(f"{net.where}: {exc}") from exc
-        out.append(Net(net, ways, mom, path.read_text(), G, C))
+        out.append(Net(net, ways, mom, text, G, C))
     return out, alone
 
 
@@ -348,14 +411,20 @@ def plan(nets: list[Net], previous: dict | None) -> dict:
     adds one PRIMA training session a drive of the nets still open), and the CPU seconds
     they would take at the previous run's measured seconds a session."""
     sessions = sum(len(n.drives) for n in nets)
+    cost = previous.get("cost") if isinstance(previous, dict) else None
+    cost = cost if isinstance(cost, dict) else {}
     out = {}
     for which in ("training", "held_out"):
         cases = sum(len(points(d, which)) for n in nets for d in n.drives)
         for model in (("full", "prima") if which == "training" else ("full", "prima", "liaodai")):
             key = f"{model} {which}"
             row = dict(decks=sessions, cases=cases, seconds=None)
-            seen = (previous or {}).get("cost", {}).get(key)
-            if seen and seen.get("decks"):
+            seen = cost.get(key)
+
+            # The last run's cost only sets the estimate printed before the run, so a
+            # garbled one is passed over.
+            if (isinstance(seen, dict) and isinstance(seen.get("decks"), int)
+                    and seen["decks"] > 0 and isinstance(seen.get("seconds"), (int, float))):
                 row["seconds"] = sessions * seen["seconds"] / seen["decks"]
             out[key] = row
     return out
