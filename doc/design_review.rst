@@ -483,3 +483,41 @@ Severity is graded by what the case does when it is left as it is:
        on a line of its own below the figure, with the nets behind each count.
      - ``tests/test_verify_bench.py::test_bench_prints_the_case_behind_each_worst_figure_on_its_own_line``,
        ``::test_report_without_its_worst_cases_fails``
+   * - a supply or ground joined to a signal net
+     - A resistor from FILT_IN_H to VSSD folded VSSD into the port net's model, and one to
+       node 0 lost the short, both with exit 0. Node names that differ only in case
+       (``filt_in_h.n0`` beside ``FILT_IN_H.n0``), which SPICE reads as one node, were
+       taken as two.
+     - high
+     - Reduce fails on a resistor from a signal net to a supply, another non-signal pin or
+       SPICE's ground, naming the pin, the net and the resistor. The netlist reader
+       refuses node names that differ only in case.
+     - ``tests/test_portnet.py::test_supply_joined_to_a_signal_net_fails_naming_pin_net_and_resistor``,
+       ``::test_ground_node_joined_to_a_signal_net_fails_naming_it``,
+       ``tests/test_netlist.py::test_nodes_that_differ_only_in_case_fail_naming_both``
+   * - a capacitor to node 0 kept from 0 to 0
+     - A capacitor from a port net to SPICE's ground was kept in the assembled netlist as a
+       capacitor from node 0 to node 0.
+     - medium
+     - A capacitor to ground is left to the port net's model, as one to a supply is.
+     - ``tests/test_assemble.py::test_capacitor_to_spice_ground_is_dropped_not_kept_from_0_to_0``
+   * - the drives followed an edited pins.json
+     - pins.json is checked against the kit by name and class only, so an edited pin
+       direction changed which drives the step proof ran, with exit 0.
+     - medium
+     - The step proof takes each pin's direction from the kit's layout.
+     - ``tests/test_outputs.py::test_drives_follow_the_kit_whatever_pins_json_says``
+   * - reports read without a check of their shape
+     - A step-proof report with an entry missing or of the wrong type, a proof that keeps a
+       net the pad does not have, a model file that is empty or another net's (the proof
+       ran ngspice on it for minutes), and 31 other bad inputs found by a second trial of
+       114 inputs gave a traceback or exit 0.
+     - medium
+     - Each reader checks what it reads: the proof's report entry by entry, each model
+       file before any ngspice run, files that are not UTF-8 or cannot be read, ``--jobs``
+       below 1, a build folder that is a file or cannot be written.
+     - ``tests/test_verify_bench.py::test_report_the_benches_would_misread_fails_naming_the_entry``,
+       ``tests/test_outputs.py::test_proof_that_keeps_a_net_the_pad_does_not_have_fails_assemble``,
+       ``::test_proof_refuses_a_bad_model_file_before_any_run``,
+       ``tests/test_netlist.py::test_bytes_that_are_not_utf8_fail_naming_file_and_line``,
+       ``tests/test_cli.py::test_jobs_below_one_is_refused``
