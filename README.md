@@ -104,8 +104,12 @@ the file where it has them:
 
 - pins.json must list exactly the kit cell's own pins with their classes (signal, power,
   ground), as read from the cell's layout. A missing, extra or reclassified pin fails.
-- The netlist reader refuses an element name used twice in one subcircuit (SPICE folds
-  case), naming both lines.
+- The netlist reader refuses an element name used twice in one subcircuit, and node names
+  that differ only in case (SPICE folds case), naming both lines, as well as a file that is
+  not UTF-8 and a value that is not finite.
+- A resistor from a signal net to a supply, another non-signal pin or SPICE's ground fails,
+  naming the pin, the net and the resistor. The step proof takes each pin's direction from
+  the kit's layout.
 - Every node named for a pin must lie in that pin's resistor-connected net. A device
   terminal cut off from its pin fails, naming the node and the device.
 - An internal node is an island only when no resistor path joins it to a port (connected
