@@ -259,6 +259,7 @@ def test_report_command_writes_the_committed_files_from_a_build(build, capsys, t
 
 
 def test_report_command_refuses_a_missing_or_stale_stage(build, capsys, tmp_path):
+    complete_extract_report(build)
     shutil.rmtree(build / "verify" / "xres4v2")
     code, err = ucpad(capsys, build, "report", "--cell", "xres4v2", "--reports",
                       str(tmp_path / "r"))
@@ -304,6 +305,98 @@ def test_report_of_a_garbled_stage_report_fails_naming_it_and_writes_nothing(
     code, err = ucpad(capsys, build, "report", "--cell", "xres4v2", "--reports", str(out))
     assert code == 1 and str(path) in err and len(err.splitlines()) == 1
     assert not out.exists()
+
+
+def magic_extract_report(build: Path) -> Path:
+    """The hand-made extraction's report with the entries of a Magic run added, as
+    `ucpad extract` writes them."""
+    path = build / "extract" / "xres4v2" / "report.json"
+    rep = json.loads(path.read_text())
+    netlist = dict(subckt=f"{CELL}_flat", devices=2, res=3, caps=4)
+    rep.update(
+        kit="sky130A", magic_command="magic -dnull -noconsole -rcfile .magicrc SCRIPT",
+        magic_version="8.3.629", include_by_other_label={},
+        memory_measure="ru_maxrss of each Magic process",
+        runs=dict(rc=dict(script="build/extract/xres4v2/rc/extract_rc.tcl", wall_s=10.6,
+                          peak_rss_kb=146220)),
+        budget=dict(stage_wall_s=22.9, magic_wall_s=21.9, limit_wall_s=300.0,
+                    magic_peak_rss_mb=142.8, limit_rss_mb=4096.0, met=True),
+        netlists=dict(rc=netlist, c=dict(netlist, res=0)),
+        straps_to_metal=dict(rmetal1=528), nets_asked=2, nets_extracted=2, merges=[],
+        coupling_once=dict(removed_capacitors=1, removed_ff=0.5, kept_at_other_end=1,
+                           kept_ff=0.2),
+        substrate_node="VSSD", c_rel_limit=0.05,
+        nets=[dict(pin=pin, merged_with=[], nodes=3, res=2, terminals=2, c_rc=3.6e-15,
+                   c_c=3.5e-15, rel_diff=0.01, c_rc_pin=2.4e-15, c_c_coupling=1.3e-15,
+                   excess_over_coupling=None if pin == "B" else 0.03)
+              for pin in ("A", "B")])
+    path.write_text(json.dumps(rep))
+    return path
+
+
+def test_report_of_a_complete_build_writes_every_section(build, capsys, tmp_path):
+    magic_extract_report(build)
+    out = tmp_path / "reports"
+    code, err = ucpad(capsys, build, "report", "--cell", "xres4v2", "--reports", str(out))
+    assert code == 0, err
+    text = (out / "extract_xres4v2.md").read_text()
+    assert "Budget: stage wall 22.9 s" in text
+    assert "| A | 3 | 2 | 2 | 3.600 |" in text and text.rstrip().endswith("| - |")
+    assert reduce.read_report(build, CELL)["nets"]
+
+
+@pytest.mark.parametrize("folder, damage, words", [
+    ("extract", lambda rep: rep["nets"][0].pop("c_rc"), "nets[0].c_rc is missing"),
+    ("extract", lambda rep: rep["budget"].update(stage_wall_s="22.9 s"),
+     "budget.stage_wall_s is not a number (a string)"),
+    ("extract", lambda rep: rep["netlists"].update(rc=[]),
+     "netlists.rc is not an object (a list)"),
+    ("extract", lambda rep: rep.update(nets=[]), "nets is empty"),
+    ("extract", lambda rep: rep.pop("c_rel_limit"), "c_rel_limit is missing"),
+    ("extract", lambda rep: rep["runs"]["rc"].update(peak_rss_kb=None),
+     "runs.rc.peak_rss_kb is not a number (null)"),
+    ("reduce", lambda rep: rep["nets"][1]["full"].pop("r"), "nets[1].full.r is missing"),
+    ("reduce", lambda rep: rep["nets"][0].update(ctot_ff="3.6"),
+     "nets[0].ctot_ff is not a number (a string)"),
+    ("reduce", lambda rep: rep["nets"][0].update(full=[58, 24, 29]),
+     "nets[0].full is not an object (a list)"),
+    ("reduce", lambda rep: rep["nets"][0].update(clamped=1),
+     "nets[0].clamped is not a boolean (a number)"),
+    ("reduce", lambda rep: rep.update(nets=[]), "nets is empty"),
+    ("reduce", lambda rep: rep.update(cell="sky130_fd_io__top_gpiov2"),
+     "cell is 'sky130_fd_io__top_gpiov2'"),
+    ("verify", lambda rep: rep["rows"][0].update(full="14 ps"),
+     "rows[0].full is not a number (a string)"),
+    ("verify", lambda rep: rep["orders"]["A"].pop("q"), "orders.A.q is missing"),
+    ("verify", lambda rep: rep["rows"][0].pop("prima_rel"), "rows[0].prima_rel is missing"),
+    ("verify", lambda rep: rep["drives"].update(NOSUCH=[]), "drives.NOSUCH has no order"),
+    ("verify", lambda rep: rep["cost"].update(extra=[]), "cost.extra is not an object"),
+])
+def test_report_with_a_misshapen_entry_fails_naming_file_and_entry(
+        build, capsys, tmp_path, folder, damage, words):
+    magic_extract_report(build)
+    path = build / folder / "xres4v2" / "report.json"
+    rep = json.loads(path.read_text())
+    damage(rep)
+    path.write_text(json.dumps(rep))
+    out = tmp_path / "reports"
+    code, err = ucpad(capsys, build, "report", "--cell", "xres4v2", "--reports", str(out))
+    assert code == 1 and len(err.splitlines()) == 1
+    assert f"{CELL}: {path}: " in err and words in err
+    assert not out.exists()
+
+
+def test_defect_inside_a_write_up_keeps_its_traceback(build, capsys, tmp_path, monkeypatch):
+    from ucpad import reports
+
+    def broken(rep, origin):
+        raise KeyError("defect")
+
+    magic_extract_report(build)
+    monkeypatch.setattr(reports, "reduce_markdown", broken)
+    with pytest.raises(KeyError, match="defect"):
+        cli.main(["--build", str(build), "report", "--cell", "xres4v2", "--reports",
+                  str(tmp_path / "reports")])
 
 
 def test_report_into_a_file_fails_naming_it(build, capsys, tmp_path):

@@ -11,6 +11,7 @@ from __future__ import annotations
 import hashlib
 import json
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
 from .errors import InputError
@@ -143,6 +144,112 @@ def read_stage(build: Path, folder: Path, files=()) -> dict:
     report = load(path)
     check_outputs(path, report, files)
     check_inputs(build, path, report)
+    return report
+
+
+# SHAPE OF A REPORT
+
+COUNT, NUMBER, TEXT, FLAG = "count", "number", "string", "boolean"
+
+
+@dataclass(frozen=True)
+class OrNone:
+    shape: object
+
+
+@dataclass(frozen=True)
+class IfPresent:
+    """An entry the stage may leave out; ``needs`` are entries of the same object that
+    must come with it."""
+    shape: object
+    needs: tuple = ()
+
+
+@dataclass(frozen=True)
+class ListOf:
+    shape: object
+    empty: bool = False
+
+
+@dataclass(frozen=True)
+class TableOf:
+    shape: object
+
+
+def is_number(value, none_too: bool = False) -> bool:
+    if value is None:
+        return none_too
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+
+def is_names(value) -> bool:
+    return isinstance(value, list) and all(isinstance(n, str) for n in value)
+
+
+def _kind(value) -> str:
+    if isinstance(value, bool):
+        return "a boolean"
+    if value is None:
+        return "null"
+    return {dict: "an object", list: "a list", str: "a string"}.get(type(value), "a number")
+
+
+def _fits(value, shape: str) -> bool:
+    if shape == COUNT:
+        return isinstance(value, int) and not isinstance(value, bool)
+    if shape == NUMBER:
+        return is_number(value)
+    if shape == TEXT:
+        return isinstance(value, str)
+    return isinstance(value, bool)
+
+
+def shape_problems(value, shape, where: str = "") -> list[str]:
+    """Entries of ``value`` that do not have ``shape``, each named by its path in the
+    report (nets[3].full.r)."""
+    name = where or "the report"
+    if isinstance(shape, OrNone):
+        return [] if value is None else shape_problems(value, shape.shape, where)
+    if isinstance(shape, str):
+        return [] if _fits(value, shape) else [f"{name} is not a {shape} ({_kind(value)})"]
+    if isinstance(shape, ListOf):
+        if not isinstance(value, list):
+            return [f"{name} is not a list ({_kind(value)})"]
+        if not value and not shape.empty:
+            return [f"{name} is empty"]
+        return [p for k, item in enumerate(value)
+                for p in shape_problems(item, shape.shape, f"{where}[{k}]")]
+    if not isinstance(value, dict):
+        return [f"{name} is not an object ({_kind(value)})"]
+    if isinstance(shape, TableOf):
+        return [p for key, item in value.items()
+                for p in shape_problems(item, shape.shape, f"{where}.{key}" if where else key)]
+
+    out = []
+    for key, entry in shape.items():
+        path = f"{where}.{key}" if where else key
+        if key not in value:
+            if not isinstance(entry, IfPresent):
+                out.append(f"{path} is missing")
+            continue
+        if isinstance(entry, IfPresent):
+            out += [f"{where}.{n} is missing" if where else f"{n} is missing"
+                    for n in entry.needs if n not in value]
+            entry = entry.shape
+        out += shape_problems(value[key], entry, path)
+    return out
+
+
+def check_shape(path: Path, report: dict, shape, cell: str, stage: str) -> dict:
+    """The report of ``cell`` read from ``path``, if it has ``shape``; otherwise an
+    InputError naming the file and the first few wrong entries."""
+    wrong = shape_problems(report, shape)
+    if not wrong and report.get("cell") != cell:
+        wrong = [f"cell is {report.get('cell')!r}"]
+    if wrong:
+        more = f" and {len(wrong) - 5} more" if len(wrong) > 5 else ""
+        raise InputError(f"{cell}: {path}: {'; '.join(wrong[:5])}{more}: "
+                         f"run `ucpad {stage}` again")
     return report
 
 

@@ -23,6 +23,7 @@ from . import ldspice, liaodai, mna, partition, prima, record
 from .builddir import (extract_dir, fresh_folder, load_port_nets, model_name,
                        rc_netlist_path, reduce_dir)
 from .portnet import PortNet
+from .record import COUNT, FLAG, NUMBER, TEXT, ListOf, OrNone
 from .errors import UcpadError
 
 class ReduceError(UcpadError):
@@ -105,6 +106,37 @@ def reduce_cell(build: Path, cell: str, kit=None, command: str | None = None) ->
                       record=record.stamp(build, command, inputs, out, written))
         (out / "report.json").write_text(json.dumps(report, indent=1))
     return report
+
+
+# REPORT SHAPE
+
+ELEMENTS_SHAPE = {"r": COUNT, "c": COUNT, "nodes": COUNT}
+
+REPORT_SHAPE = {
+    "cell": TEXT,
+    "seconds": NUMBER,
+    "nets": ListOf({
+        "net": TEXT,
+        "terminals": COUNT,
+        "full": ELEMENTS_SHAPE,
+        "model": ELEMENTS_SHAPE,
+        "model_larger": FLAG,
+        "ctot_ff": NUMBER,
+        "m0_row_residual": NUMBER,
+        "clamped": FLAG,
+        "clamp_worst": OrNone({"port": TEXT, "deficit_ff": NUMBER}),
+        "parts": COUNT,
+        "promoted": COUNT,
+        "seconds": NUMBER,
+    }),
+}
+
+
+def read_report(build: Path, cell: str) -> dict:
+    """The reduction's report.json of a pad, its record and every entry checked."""
+    folder = reduce_dir(build, cell)
+    report = record.read_stage(build, folder)
+    return record.check_shape(folder / "report.json", report, REPORT_SHAPE, cell, "reduce")
 
 
 def markdown(rep: dict, origin: str) -> str:

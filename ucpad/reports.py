@@ -7,10 +7,14 @@ from pathlib import Path
 
 from . import kit as kitmod
 from . import record
-from .builddir import REPORTS_DIR, extract_dir, reduce_dir, verify_dir
-from .extract.stage import markdown as extract_markdown
-from .reduce import markdown as reduce_markdown
+from .builddir import REPORTS_DIR
 from .errors import InputError
+from .extract.stage import markdown as extract_markdown
+from .extract.stage import read_report as extract_report
+from .record import COUNT, FLAG, NUMBER, TEXT, IfPresent, ListOf, OrNone, TableOf
+from .reduce import markdown as reduce_markdown
+from .reduce import read_report as reduce_report
+from .verify import stage as verify_stage
 from .verify.report import histogram_rows, markdown as verify_markdown
 from .verify.report import write_reports as write_verify_reports
 
@@ -24,42 +28,66 @@ def origin(report: dict, command: str = COMMAND) -> str:
             f"at commit {rec['commit']}; do not edit.")
 
 
-def stage_report(build: Path, folder: Path) -> dict:
-    """A stage's report.json, refused when its inputs changed after the run."""
-    return record.read_stage(build, folder)
+# The step proof's reader checks what the benches read, and these are the further entries
+# of its write-up.
+PROOF_SHAPE = {
+    "workers": COUNT,
+    "seconds": NUMBER,
+    "terminals": TableOf(COUNT),
+    "drives": TableOf(ListOf({"name": TEXT, "driver": COUNT, "far": COUNT}, empty=True)),
+    "orders": TableOf({"status": TEXT, "K": COUNT, "q": COUNT}),
+    "cost": TableOf({"decks": COUNT, "cases": COUNT, "seconds": NUMBER, "slowest": NUMBER}),
+    "figures": {
+        "elmore_unsettled": COUNT,
+        "elmore_worst": OrNone({"net": TEXT, "far": TEXT, "full": NUMBER, "elmore": NUMBER}),
+    },
+    "rows": ListOf({
+        "net": TEXT,
+        "unmeasured": FLAG,
+        "full": OrNone(NUMBER),
+        "elmore": OrNone(NUMBER),
+        "prima_abs": IfPresent(NUMBER, needs=("prima_rel",)),
+        "prima_rel": IfPresent(NUMBER),
+        "liaodai_abs": IfPresent(NUMBER, needs=("liaodai_rel",)),
+        "liaodai_rel": IfPresent(NUMBER),
+    }, empty=True),
+}
 
 
-def rendered(render, folder: Path, *args):
-    """``render(*args)`` on a stage's report.json, whose missing or mistyped entry fails
-    naming the file rather than as a bare KeyError or TypeError."""
-    try:
-        return render(*args)
-    except (KeyError, TypeError, ValueError, IndexError, AttributeError) as exc:
-        raise InputError(f"{folder / 'report.json'} cannot be written up: "
-                         f"{type(exc).__name__}: {exc}; run the stage again") from exc
+def proof_report(build: Path, cell: str) -> dict:
+    """The step proof's report.json, with the entries of its write-up checked."""
+    report = verify_stage.read_checked(build, cell)
+    path = verify_stage.report_path(build, cell)
+    record.check_shape(path, report, PROOF_SHAPE, cell, "verify")
+    wrong = [f"drives.{net} has no order or no terminal count" for net in report["drives"]
+             if net not in report["orders"] or net not in report["terminals"]]
+    wrong += [f"rows[{k}] is measured without a full t50 or an Elmore delay"
+              for k, row in enumerate(report["rows"])
+              if not row["unmeasured"] and (row["full"] is None or row["elmore"] is None)]
+    if wrong:
+        raise InputError(f"{cell}: {path}: {'; '.join(wrong[:5])}: run `ucpad verify` again")
+    return report
 
 
 def write_cell(build: Path, cell: str, reports: Path, command: str = COMMAND) -> list[Path]:
     build, reports = Path(build), Path(reports)
     short = kitmod.short_name(cell)
-    folders = [extract_dir(build, cell), reduce_dir(build, cell), verify_dir(build, cell)]
-    extracted, reduced, proved = (stage_report(build, folder) for folder in folders)
+    extracted = extract_report(build, cell)
+    reduced = reduce_report(build, cell)
+    proved = proof_report(build, cell)
 
     # Every text is made before any file is written, so that a bad report.json leaves
     # the committed reports of the last good run in place.
     texts = {
-        f"extract_{short}.md": rendered(
-            extract_markdown, folders[0], extracted,
-            f"<!-- {rendered(origin, folders[0], extracted, command)} -->"),
-        f"reduce_{short}.md": rendered(
-            reduce_markdown, folders[1], reduced,
-            f"<!-- {rendered(origin, folders[1], reduced, command)} -->"),
+        f"extract_{short}.md": extract_markdown(
+            extracted, f"<!-- {origin(extracted, command)} -->"),
+        f"reduce_{short}.md": reduce_markdown(reduced, f"<!-- {origin(reduced, command)} -->"),
     }
-    proved_origin = rendered(origin, folders[2], proved, command)
-    rendered(verify_markdown, folders[2], proved, proved_origin)
-    if not rendered(histogram_rows, folders[2], proved):
-        raise InputError(f"{cell}: {folders[2] / 'report.json'}: the step proof measured no "
-                         "error to bin")
+    proved_origin = origin(proved, command)
+    verify_markdown(proved, proved_origin)
+    if not histogram_rows(proved):
+        raise InputError(f"{cell}: {verify_stage.report_path(build, cell)}: the step proof "
+                         "measured no error to bin")
     if reports.exists() and not reports.is_dir():
         raise InputError(f"{reports} is a file, not a folder for the reports")
 

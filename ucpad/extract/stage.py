@@ -29,7 +29,8 @@ from pathlib import Path
 from .. import kit as K
 from .. import netlist as N
 from .. import record
-from ..builddir import fresh_folder
+from ..builddir import extract_dir, fresh_folder
+from ..record import COUNT, FLAG, NUMBER, TEXT, IfPresent, ListOf, OrNone, TableOf
 from . import check as CK
 from . import coupling as CP
 from . import magic as MG
@@ -260,6 +261,58 @@ def _extract(cell: str, out_dir: Path, k: K.Kit, log) -> dict:
 
 def _fmt_c(f: float) -> str:
     return f"{f * 1e15:.3f}"
+
+
+# REPORT SHAPE
+
+NETLIST_SHAPE = {"subckt": TEXT, "devices": COUNT, "res": COUNT, "caps": COUNT}
+
+NET_SHAPE = {
+    "pin": TEXT,
+    "merged_with": ListOf(TEXT, empty=True),
+    "nodes": COUNT,
+    "res": COUNT,
+    "terminals": COUNT,
+    "c_rc": NUMBER,
+    "c_c": NUMBER,
+    "rel_diff": NUMBER,
+    "c_rc_pin": NUMBER,
+    "c_c_coupling": NUMBER,
+    "excess_over_coupling": OrNone(NUMBER),
+}
+
+# A hand-made extraction's report holds only the cell, the kit and the record, so the
+# entries of Magic's runs are checked where present.
+REPORT_SHAPE = {
+    "cell": TEXT,
+    "kit": TEXT,
+    "magic_command": TEXT,
+    "magic_version": IfPresent(TEXT),
+    "include_by_other_label": IfPresent(OrNone(TableOf(TEXT))),
+    "memory_measure": IfPresent(TEXT),
+    "runs": IfPresent(TableOf({"script": TEXT, "wall_s": NUMBER, "peak_rss_kb": NUMBER}),
+                      needs=("memory_measure",)),
+    "budget": IfPresent({"stage_wall_s": NUMBER, "magic_wall_s": NUMBER,
+                         "limit_wall_s": NUMBER, "magic_peak_rss_mb": NUMBER,
+                         "limit_rss_mb": NUMBER, "met": FLAG}),
+    "netlists": IfPresent({"rc": NETLIST_SHAPE, "c": NETLIST_SHAPE}),
+    "straps_to_metal": IfPresent(TableOf(COUNT)),
+    "nets_asked": IfPresent(COUNT),
+    "nets_extracted": IfPresent(COUNT, needs=("nets_asked",)),
+    "merges": IfPresent(ListOf(ListOf(TEXT), empty=True)),
+    "coupling_once": IfPresent(OrNone({"removed_capacitors": COUNT, "removed_ff": NUMBER,
+                                       "kept_at_other_end": COUNT, "kept_ff": NUMBER})),
+    "substrate_node": IfPresent(OrNone(TEXT)),
+    "c_rel_limit": IfPresent(NUMBER),
+    "nets": IfPresent(ListOf(NET_SHAPE), needs=("c_rel_limit",)),
+}
+
+
+def read_report(build: Path, cell: str) -> dict:
+    """The extraction's report.json of a pad, its record and every entry checked."""
+    folder = extract_dir(build, cell)
+    report = record.read_stage(build, folder)
+    return record.check_shape(folder / "report.json", report, REPORT_SHAPE, cell, "extract")
 
 
 def markdown(report: dict, origin: str) -> str:

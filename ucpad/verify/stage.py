@@ -86,16 +86,6 @@ VALUES = ("ld_worst_excess", "prima_worst_excess", "ld_worst_rel", "prima_worst_
           "elmore_worst_excess")
 
 
-def _number(value, none_too: bool = False) -> bool:
-    if value is None:
-        return none_too
-    return isinstance(value, (int, float)) and not isinstance(value, bool)
-
-
-def _names(value) -> bool:
-    return isinstance(value, list) and all(isinstance(n, str) for n in value)
-
-
 def shape_problems(rep: dict, cell: str) -> list[str]:
     """Entries of a step-proof report that the benches would misread, in words."""
     out = []
@@ -108,15 +98,16 @@ def shape_problems(rep: dict, cell: str) -> list[str]:
         return out + ["figures is not a table"]
     out += [f"{k} is not a count" for k in COUNTS if not isinstance(f.get(k), int)
             or isinstance(f.get(k), bool)]
-    out += [f"{k} is not a number" for k in VALUES if k not in f or not _number(f[k], True)]
-    if not _names(f.get("prima_left_out")):
+    out += [f"{k} is not a number" for k in VALUES
+            if k not in f or not record.is_number(f[k], True)]
+    if not record.is_names(f.get("prima_left_out")):
         out.append("prima_left_out is not a list of nets")
-    if not _names([m["net"] for m in f["ld_misses"]]):
+    if not record.is_names([m["net"] for m in f["ld_misses"]]):
         out.append("ld_misses names no net")
     if not isinstance(rep["models"], dict) or not all(
             isinstance(v, str) for v in rep["models"].values()):
         out.append("models is not a table of hashes")
-    if not _names(rep["nets_no_far_port"]):
+    if not record.is_names(rep["nets_no_far_port"]):
         out.append("nets_no_far_port is not a list of nets")
     worst = f.get("worst_cases", {})
     if not isinstance(worst, dict):
@@ -125,8 +116,8 @@ def shape_problems(rep: dict, cell: str) -> list[str]:
         if case is None:
             continue
         if (not isinstance(case, dict) or any(k not in case for k in CASE_KEYS)
-                or not _number(case["load"]) or not _number(case["edge"])
-                or not _number(case["pin_load"], True)):
+                or not record.is_number(case["load"]) or not record.is_number(case["edge"])
+                or not record.is_number(case["pin_load"], True)):
             out.append(f"worst case {name} is not a case of the proof")
     return out
 
