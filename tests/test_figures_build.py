@@ -375,7 +375,7 @@ def test_missing_c_only_view_fails(build, tmp_path):
         figures(CELL, path, copy, KIT)
 
 
-@pytest.mark.parametrize("stage, error", [("reduce", FigureError), ("verify", VerifyError)])
+@pytest.mark.parametrize("stage, error", [("reduce", StaleError), ("verify", VerifyError)])
 @pytest.mark.parametrize("damage", ["missing", "garbled"])
 def test_missing_or_garbled_stage_report_fails_naming_it(build, tmp_path, stage, error, damage):
     """The reduction's clamp records and the step proof's PRIMA orders are read by figures."""

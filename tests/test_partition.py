@@ -3,7 +3,7 @@ import json
 import numpy as np
 import pytest
 
-from ucpad import mna, partition
+from ucpad import mna, partition, record
 from ucpad.builddir import reduce_dir
 from ucpad.figures import clamped_nets
 from ucpad.ldspice import model_moments
@@ -52,7 +52,9 @@ def test_round_cap_reaches_nets_clamped(tmp_path, monkeypatch, cap, clamped):
     assert [r["clamped"] for r in rows] == [bool(clamped)] * 2
     folder = reduce_dir(tmp_path, CELL)
     folder.mkdir(parents=True)
-    (folder / "report.json").write_text(json.dumps(dict(cell=CELL, nets=rows)))
+    (folder / "report.json").write_text(json.dumps(dict(
+        cell=CELL, nets=rows, seconds=1.0,
+        record=record.stamp(tmp_path, "reduce by a test", [], folder, []))))
     assert clamped_nets(tmp_path, CELL, nets) == 2 * clamped
 
 

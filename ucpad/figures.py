@@ -33,7 +33,6 @@ followed by a line naming the net, terminal, node or element that sets it:
 
 from __future__ import annotations
 
-import json
 import math
 from collections import defaultdict
 from pathlib import Path
@@ -51,7 +50,7 @@ from .record import figures_inputs, read_netlist_record
 from .verify.stage import prima_orders
 from .builddir import (load_port_nets, model_name, rc_netlist_path, reduce_dir,
                        supply_pins, verify_dir)
-from .reduce import prima_psd
+from .reduce import prima_psd, read_report as reduce_report
 from .netlist import read as read_netlist
 from .errors import UcpadError
 
@@ -205,16 +204,13 @@ class Wiring:
 
 def clamped_nets(build: Path, cell: str, nets: list[PortNet]) -> int:
     """Port nets whose Liao-Dai model was clamped, from the reduction's report.json."""
-    path = reduce_dir(build, cell) / "report.json"
-    try:
-        clamped = {row["net"]: row["clamped"] for row in json.loads(path.read_text())["nets"]}
-    except (OSError, ValueError, KeyError, TypeError) as exc:
-        raise FigureError(f"{cell}: cannot read the clamp record {path}: "
-                          f"{type(exc).__name__}: {exc}") from exc
+    report = reduce_report(build, cell)
+    clamped = {row["net"]: row["clamped"] for row in report["nets"]}
     count = 0
     for net in nets:
-        if not isinstance(clamped.get(net.name), bool):
-            raise FigureError(f"{cell}: {path} has no clamp record of port net {net.name}")
+        if net.name not in clamped:
+            raise FigureError(f"{cell}: {reduce_dir(build, cell) / 'report.json'} has no "
+                              f"clamp record of port net {net.name}")
         count += int(clamped[net.name])
     return count
 
