@@ -93,7 +93,7 @@ records do not match its files.
 | stage | what it does | where |
 |---|---|---|
 | extract | flat copy with the top labels only, metal straps as metal, `extresist include` per signal net before `extract all`; C-only run of the same copy; coupling counted once (below); checks | `ucpad/extract/`, `tcl/` |
-| reduce | port nets, M0 and M1 (`mna.py`), Liao–Dai synthesis split at branch nodes where a port capacitance would be negative, floating capacitors that join two parts kept as Π parts of their own (`liaodai.py`) | `ucpad/portnet.py`, `reduce.py` |
+| reduce | port nets, M0 and M1 (`mna.py`), Liao–Dai synthesis (`liaodai.py`), split at branch nodes where a port capacitance would be negative, with floating capacitors that join two parts kept as Π parts of their own (`partition.py`), written as subcircuits (`ldspice.py`) | `ucpad/portnet.py`, `reduce.py` |
 | verify | step-response proof in ngspice: full network, PRIMA (`prima.py`, order chosen on the training points, internal block diagonalised) and Liao–Dai on the held-out points; Elmore delay beside each t50 (`elmore.py`); error histograms | `ucpad/verify/`, `decks/step.sp`, `benches/steps.sh` |
 | assemble | device netlist with each port net replaced by its Liao–Dai subcircuit, except a net whose model missed the step gate, which keeps its extracted RC; a removed coupling capacitor stays at its other, unreduced end | `ucpad/assemble.py` |
 | figures | release-1 figures of one pad, judged on the assembled netlist as wired (every model instance written out in place), printed for signoff | `ucpad/figures.py`, `benches/nets.sh` |
@@ -191,37 +191,39 @@ kept beside the corrected one (`build/extract/<pad>/CELL.rc.magic.spice`).
 
 ## Figures
 
-The extraction rows are from `python3 -m ucpad extract` run on this machine (8 cores, one
-BLAS thread, 2026-12-19), which wrote the committed `reports/extract_<pad>.md`. The
-reduction rows are from the `make run` of `.ci/run` under `taskset -c 0,1` on a clean clone
-of main at b3c252d (2026-12-19), which wrote `reports/reduce_<pad>.md`. Magic numbers the
-terminal nodes of a split net differently from run to run (the review table), so node
-names in the two reports need not match.
+The figures of this README, unless a table names another run, are from two runs of
+`.ci/run` on clean clones of main at 26a8e3a on this machine (2026-12-19), one on 8 cores
+and one under `taskset -c 0,1`. Both passed. The committed reports/ were written by
+`python3 -m ucpad --build build report` from the build of the 2-core run, and the rows
+below that are times come from that run. Magic numbers the terminal nodes of a split net
+differently from run to run (the review table), so node names and round-off differ between
+runs.
 
 | figure | gpiov2 | xres4v2 |
 |---|---|---|
-| extraction wall time (flatten, RC, C-only; budget 300 s) | 24.7 s | 16.2 s |
-| Magic peak memory (budget 4 GB) | 137 MB | 127 MB |
+| extraction wall time (flatten, RC, C-only; budget 300 s) | 39.3 s | 28.1 s |
+| Magic peak memory (budget 4 GB) | 137 MB | 143 MB |
 | devices / R / C, RC netlist as Magic wrote it | 1,836 / 10,293 / 19,626 | 359 / 11,353 / 8,364 |
 | original coupling capacitors removed (fF) / kept at the other end (fF) | 2,338 (1,127.9) / 2,041 (411.2) | 421 (589.1) / 282 (160.0) |
 | worst signal net, RC total against C-only (limit 5%) | 4.95% (PAD_A_ESD_1_H, 2.3 fF) | 1.0% (PAD_A_ESD_H) |
 | port nets (signal pins) | 28 (29; PAD and PAD_A_NOESD_H are one wire) | 15 (15) |
 | PAD net: terminals, full R | 126, 8,936 | 115, 11,036 |
-| reduction of all port nets (budget 60 s) | 5.8 s | 7.7 s |
+| reduction of all port nets (budget 60 s) | 6.9 s | 11.0 s |
 | Liao–Dai R, all nets / full R | 9,765 / 10,293 | 14,773 / 11,353 |
 | nets whose model is larger than the full net | 11 of 28 | 6 of 15 |
 | PAD net split: rounds, parts, promoted nodes; clamps left | 8, 3,639, 2,007; none | 9, 6,405, 4,133; none |
 
 Release-1 figures of the assembled netlists, judged as wired, from the
-`signoff run signoff/ports.toml` of `.ci/run` on a clean clone of main at b3c252d on this
-machine (2026-12-19, 8 cores; the figures are in build/signoff/ports/report.json):
+`signoff run signoff/ports.toml` of the 8-core run (build/signoff/ports/report.json). The
+2-core run printed the same figures except xres4v2's m0_rel_err (3.4e-13), which moves at
+round-off with Magic's terminal numbering:
 
 | figure (locked bound) | gpiov2 | xres4v2 |
 |---|---|---|
 | nets_unreduced (= 0) | 0 | 0 |
 | nets_clamped (= 0) | 0 | 0 |
 | m0_row_residual (≤ 1e-9) | 1.2e-12 | 9.3e-13 |
-| m0_rel_err (≤ 1e-6) | 4.6e-13 | 3.4e-13 |
+| m0_rel_err (≤ 1e-6) | 4.6e-13 | 5.2e-13 |
 | m0_row_rel_err (≤ 1e-6) | 1.4e-12 | 6.7e-13 |
 | m1_rel_err (≤ 1e-6) | 5.0e-13 | 1.1e-13 |
 | ctotal_rel_err (≤ 1e-6) | 1.2e-12 | 1.2e-13 |
@@ -263,12 +265,10 @@ edge and at most a hundredth of the window. The Elmore delay of each far port is
 M0_ff⁻¹((M1_ff + loads)·1 + M1_fd·1) from the full network's moments and is written beside
 each t50.
 
-Figures of the step proof, from `.ci/run` on clean clones of main at b3c252d on this machine
-(2026-12-19), run once on 8 cores and once under `taskset -c 0,1`. `signoff run
-signoff/steps.toml` printed equal figures in the two runs; the rows that signoff does not
-print were read from build/verify/<pad>/report.json of the 2-core run, which also wrote
-`reports/verify_<pad>.md` (per-net tables) and `reports/step_errors_<pad>.csv` and `.png`
-(the histograms).
+Figures of the step proof, from the two runs at 26a8e3a. `signoff run signoff/steps.toml`
+printed equal figures in the two runs. The rows that signoff does not print were read from
+build/verify/<pad>/report.json of the 2-core run, whose build gave `reports/verify_<pad>.md`
+(per-net tables) and `reports/step_errors_<pad>.csv` and `.png` (the histograms).
 
 | figure (bound) | gpiov2 | xres4v2 |
 |---|---|---|
@@ -299,15 +299,15 @@ Every session holds all cases of one model, drive and set.
 
 | run | pad | step proof wall (budget 10 min a pad on 2 cores) | ngspice CPU, all sessions | slowest session (PRIMA training of PAD) | whole `.ci/run` (budget 60 min on 2 cores) |
 |---|---|---:|---:|---:|---:|
-| 8 cores | gpiov2 | 104.9 s | 172.9 s | 46.2 s | 5 min 27 s |
-| 8 cores | xres4v2 | 92.7 s | 139.2 s | 39.2 s | |
-| `taskset -c 0,1` | gpiov2 | 108.5 s | 165.5 s | 47.7 s | 6 min 12 s |
-| `taskset -c 0,1` | xres4v2 | 108.1 s | 144.3 s | 35.5 s | |
+| 8 cores | gpiov2 | 108.1 s | 172.5 s | 53.8 s | 6 min 20 s |
+| 8 cores | xres4v2 | 87.8 s | 140.0 s | 36.0 s (PRIMA held out) | |
+| `taskset -c 0,1` | gpiov2 | 115.1 s | 171.4 s | 54.5 s | 6 min 54 s |
+| `taskset -c 0,1` | xres4v2 | 97.9 s | 131.1 s | 35.5 s | |
 
-The CPU time, 140 to 175 s a pad, would take under a minute and a half on two cores. The
+The CPU time, 130 to 175 s a pad, would take under a minute and a half on two cores. The
 wall time is longer because the PAD net's PRIMA sessions run one after the other
-(training, then held out: 48 s and 39 s on the GPIO), so more cores do not shorten it. The
-per-session costs of the 2-core run are in `reports/verify_<pad>.md`.
+(training, then held out), so more cores do not shorten it. The per-session costs of the
+2-core run are in `reports/verify_<pad>.md`.
 
 PRIMA's model was made cheaper by the second congruence, which diagonalises the
 reduced internal block. One held-out session of each PAD net (12 cases, the pin drive),
@@ -356,8 +356,8 @@ capacitors (`tests/cases/pi_*.sp`), a 2 × 40 resistor ladder whose split rounds
 random draw that the reduction once failed (`tests/fixtures/liaodai-random-draw/`). Those
 seven failed because a part could be joined to another by a floating capacitor alone, and
 because a floating capacitor could drive a port's capacitance below 0 where no branch node
-was left to split at. Both are mended in `liaodai.py`, and all seven now reduce exactly.
-Figures from the same signoff run:
+was left to split at. Both are mended in the split (`partition.py`), and all seven now reduce exactly.
+Figures from the signoff run of the 8-core run at 26a8e3a (the 2-core run printed the same):
 
 | figure (locked bound) | cases |
 |---|---|
