@@ -285,28 +285,6 @@ def complete_extract_report(build: Path) -> None:
     path.write_text(json.dumps(rep))
 
 
-@pytest.mark.parametrize("folder, damage", [
-    ("extract", lambda rep: rep.pop("kit")),
-    ("reduce", lambda rep: rep.pop("nets")),
-    ("reduce", lambda rep: rep["nets"][0].pop("full")),
-    ("reduce", lambda rep: rep.update(seconds="fast")),
-    ("reduce", lambda rep: rep["record"].pop("command")),
-    ("verify", lambda rep: rep["figures"].pop("ld_worst_rel")),
-    ("verify", lambda rep: rep.update(rows=[])),
-])
-def test_report_of_a_garbled_stage_report_fails_naming_it_and_writes_nothing(
-        build, capsys, tmp_path, folder, damage):
-    complete_extract_report(build)
-    path = build / folder / "xres4v2" / "report.json"
-    rep = json.loads(path.read_text())
-    damage(rep)
-    path.write_text(json.dumps(rep))
-    out = tmp_path / "reports"
-    code, err = ucpad(capsys, build, "report", "--cell", "xres4v2", "--reports", str(out))
-    assert code == 1 and str(path) in err and len(err.splitlines()) == 1
-    assert not out.exists()
-
-
 def magic_extract_report(build: Path) -> Path:
     """The hand-made extraction's report with the entries of a Magic run added, as
     `ucpad extract` writes them."""
@@ -347,6 +325,12 @@ def test_report_of_a_complete_build_writes_every_section(build, capsys, tmp_path
 
 @pytest.mark.parametrize("folder, damage, words", [
     ("extract", lambda rep: rep["nets"][0].pop("c_rc"), "nets[0].c_rc is missing"),
+    ("extract", lambda rep: rep.pop("kit"), "kit is missing"),
+    ("reduce", lambda rep: rep.pop("nets"), "nets is missing"),
+    ("reduce", lambda rep: rep["nets"][0].pop("full"), "nets[0].full is missing"),
+    ("reduce", lambda rep: rep.update(seconds="fast"), "seconds is not a number (a string)"),
+    ("verify", lambda rep: rep["figures"].pop("ld_worst_rel"), "ld_worst_rel is not a number"),
+    ("verify", lambda rep: rep.update(rows=[]), "measured no error to bin"),
     ("extract", lambda rep: rep["budget"].update(stage_wall_s="22.9 s"),
      "budget.stage_wall_s is not a number (a string)"),
     ("extract", lambda rep: rep["netlists"].update(rc=[]),
@@ -383,6 +367,19 @@ def test_report_with_a_misshapen_entry_fails_naming_file_and_entry(
     code, err = ucpad(capsys, build, "report", "--cell", "xres4v2", "--reports", str(out))
     assert code == 1 and len(err.splitlines()) == 1
     assert f"{CELL}: {path}: " in err and words in err
+    assert not out.exists()
+
+
+def test_report_of_a_stage_record_without_its_command_fails_naming_it(build, capsys, tmp_path):
+    magic_extract_report(build)
+    path = build / "reduce" / "xres4v2" / "report.json"
+    rep = json.loads(path.read_text())
+    rep["record"].pop("command")
+    path.write_text(json.dumps(rep))
+    out = tmp_path / "reports"
+    code, err = ucpad(capsys, build, "report", "--cell", "xres4v2", "--reports", str(out))
+    assert code == 1 and len(err.splitlines()) == 1
+    assert str(path) in err and "no record" in err
     assert not out.exists()
 
 
