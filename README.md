@@ -229,7 +229,7 @@ round-off with Magic's terminal numbering:
 | ctotal_rel_err (≤ 1e-6) | 1.2e-12 | 1.2e-13 |
 | min_r_ohm (≥ 0) | 1.8e-4 | 5.9e-4 |
 | min_c_ff (≥ 0) | 2.3e-14 | 7.2e-15 |
-| prima_psd_min_rel (≥ −1e-12; round-off about an exact zero eigenvalue of G~; each net's model at the order the step proof chose, internal block diagonalised) | −8.9e-15 | −1.1e-17 |
+| prima_psd_min_rel (≥ −1e-12; round-off about an exact zero eigenvalue of G~; each net's model at the order the step proof chose, internal block diagonalised) | −8.7e-15 | −1.1e-17 |
 | internal_c_rel_err (project's own, ≤ 1e-9) | 0 | 0 |
 | internal_c_conly_rel_err (project's own, ≤ 5%) | 4.5% | 4.7% |
 
