@@ -6,7 +6,7 @@ import re
 
 import pytest
 
-from ucpad.netlist import NetlistError, read, read_all, read_text, spice_number
+from ucpad.netlist import MAX_INCLUDE_DEPTH, NetlistError, read, read_all, read_text, spice_number
 
 GOOD = """\
 * NGSPICE file created from top.ext - technology: sky130A
@@ -251,3 +251,30 @@ def test_nodes_that_differ_only_in_case_fail_naming_both(tmp_path):
     path = write(tmp_path, ".subckt top PAD IN\nR0 PAD PAD.n1 1\nC0 pad.n1 IN 1f\n.ends\n")
     with pytest.raises(NetlistError, match=rf"{path}: nodes PAD.n1 and pad.n1 .*one node"):
         read(path)
+
+
+def test_file_that_includes_itself_is_named_as_a_loop(tmp_path):
+    path = write(tmp_path, ".include top.spice\n.subckt top a\nR0 a b 1\n.ends\n")
+    with pytest.raises(NetlistError) as info:
+        read_all(path)
+    assert str(info.value) == f"{path}: .include loop: {path} includes {path}"
+
+
+def test_loop_through_another_file_names_the_chain(tmp_path):
+    top = write(tmp_path, ".include a.sp\n.subckt top x\nXa x a\n.ends\n")
+    a = write(tmp_path, ".include b.sp\n.subckt a x\nR0 x 0 1\n.ends\n", "a.sp")
+    b = write(tmp_path, '.include "a.sp"\n', "b.sp")
+    with pytest.raises(NetlistError) as info:
+        read_all(top)
+    assert str(info.value) == f"{b}: .include loop: {a} includes {b} includes {a}"
+
+
+def test_long_chain_without_a_loop_stops_at_the_depth_cap(tmp_path):
+    for k in range(MAX_INCLUDE_DEPTH + 1):
+        write(tmp_path, f".include f{k + 1}.sp\n", f"f{k}.sp")
+    write(tmp_path, ".subckt m a\nR0 a 0 1\n.ends\n", f"f{MAX_INCLUDE_DEPTH + 1}.sp")
+    with pytest.raises(NetlistError, match=f"nested deeper than {MAX_INCLUDE_DEPTH}: ") as info:
+        read_all(tmp_path / "f0.sp")
+    assert ".include loop" not in str(info.value)
+    write(tmp_path, ".subckt m a\nR0 a 0 1\n.ends\n", f"f{MAX_INCLUDE_DEPTH}.sp")
+    assert list(read_all(tmp_path / "f0.sp")) == ["m"]

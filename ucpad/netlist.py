@@ -128,11 +128,12 @@ MAX_INCLUDE_DEPTH = 8
 
 
 def read_all(path, positive_r: bool = True, _subs: dict | None = None,
-             _depth: int = 0) -> dict[str, Netlist]:
+             _chain: tuple = ()) -> dict[str, Netlist]:
     """Every subcircuit in ``path`` by name (a file of models and the cell that uses them).
 
     `.include FILE` (quoted or not, relative to the including file) is read in place, as
-    SPICE reads it, up to MAX_INCLUDE_DEPTH deep. Every other line must lie inside a
+    SPICE reads it, up to MAX_INCLUDE_DEPTH deep; a file that includes itself, directly or
+    through others, is an error that names the chain. Every other line must lie inside a
     subcircuit; a name defined twice is an error. positive_r: a resistor must be > 0 (an
     extracted netlist); with False any finite non-zero value is read, so that a figure
     such as the least resistance of a model can measure a negative one.
@@ -140,8 +141,14 @@ def read_all(path, positive_r: bool = True, _subs: dict | None = None,
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"{path}: no such netlist")
-    if _depth > MAX_INCLUDE_DEPTH:
-        raise NetlistError(f"{path}: .include nested deeper than {MAX_INCLUDE_DEPTH}")
+    seen = [Path(p).resolve() for p in _chain]
+    if path.resolve() in seen:
+        loop = _chain[seen.index(path.resolve()):] + (path,)
+        raise NetlistError(f"{_chain[-1]}: .include loop: "
+                           + " includes ".join(str(p) for p in loop))
+    if len(_chain) > MAX_INCLUDE_DEPTH:
+        raise NetlistError(f"{path}: .include nested deeper than {MAX_INCLUDE_DEPTH}: "
+                           + " includes ".join(str(p) for p in _chain + (path,)))
     subs: dict[str, Netlist] = {} if _subs is None else _subs
     try:
         raw = path.read_bytes()
@@ -152,7 +159,7 @@ def read_all(path, positive_r: bool = True, _subs: dict | None = None,
     except UnicodeDecodeError as exc:
         line = raw.count(b"\n", 0, exc.start) + 1
         raise NetlistError(f"{path}:{line}: not UTF-8 text (byte {raw[exc.start]:#04x})") from None
-    _parse(text.splitlines(), str(path), path.parent, positive_r, subs, _depth)
+    _parse(text.splitlines(), str(path), path.parent, positive_r, subs, _chain + (path,))
     if not subs:
         raise NetlistError(f"{path}: no .subckt found")
     return subs
@@ -162,14 +169,14 @@ def read_text(text: str, where: str, positive_r: bool = True) -> dict[str, Netli
     """Every subcircuit in the SPICE ``text`` by name, as read_all reads a file; ``where``
     names the text in errors. An .include has no folder to be read from here and fails."""
     subs: dict[str, Netlist] = {}
-    _parse(text.splitlines(), where, None, positive_r, subs, 0)
+    _parse(text.splitlines(), where, None, positive_r, subs, ())
     if not subs:
         raise NetlistError(f"{where}: no .subckt found")
     return subs
 
 
 def _parse(raw_lines, where_file: str, folder: Path | None, positive_r: bool,
-           subs: dict[str, Netlist], depth: int) -> None:
+           subs: dict[str, Netlist], chain: tuple) -> None:
     net: Netlist | None = None
     seen: dict[str, int] = {}
     for num, text in _logical_lines(raw_lines, where_file):
@@ -188,7 +195,7 @@ def _parse(raw_lines, where_file: str, folder: Path | None, positive_r: bool,
             inc = Path(arg)
             if not inc.is_absolute():
                 inc = folder / inc
-            read_all(inc, positive_r, subs, depth + 1)
+            read_all(inc, positive_r, subs, chain)
             continue
         if head == ".subckt":
             if net is not None:
