@@ -5,12 +5,13 @@ from __future__ import annotations
 
 import pytest
 
-from ucpad.assemble import AssembleError, assemble_text, check_model, kit_ports, model_texts
+from ucpad.assemble import AssembleError, assemble_text, kit_ports
 from ucpad.figures import internal_c_rel_err
 from ucpad.kit import Kit, KitError
 from ucpad.netlist import read, read_all
 from ucpad.portnet import port_nets
 from ucpad.builddir import model_name, reduce_dir
+from ucpad.handover import ModelFileError, check_model, model_texts
 
 CELL = "top"
 # Port net OUT: pin OUT, wire nodes OUT.n1 and OUT.t1 (a device terminal on OUT.t1).
@@ -200,7 +201,7 @@ def test_hand_models_of_the_pad_pass(pad_nets):
 ])
 def test_bad_model_text_fails_naming_cell_net_and_file(pad_nets, text, words):
     _, nets = pad_nets
-    with pytest.raises(AssembleError) as info:
+    with pytest.raises(ModelFileError) as info:
         check_model(text, PAD, nets[0], "hand text")
     message = str(info.value)
     assert words in message
@@ -235,7 +236,7 @@ def test_damaged_model_file_fails_naming_cell_net_and_file(tmp_path, pad_nets, d
     path = d / f"{model_name(PAD, 'B')}.sp"
     if damage == "missing":
         path.unlink()
-    with pytest.raises(AssembleError) as info:
+    with pytest.raises(ModelFileError) as info:
         model_texts(build, PAD, nets)
     message = str(info.value)
     assert words in message
@@ -244,7 +245,7 @@ def test_damaged_model_file_fails_naming_cell_net_and_file(tmp_path, pad_nets, d
 
 def test_assembly_with_another_nets_model_text_fails(pad_nets):
     nl, nets = pad_nets
-    with pytest.raises(AssembleError, match=rf"port net B: model text of B defines "
+    with pytest.raises(ModelFileError, match=rf"port net B: model text of B defines "
                                             rf"{model_name(PAD, 'A')}"):
         assemble_text(nl, PAD, nets, {"A": pad_model("A"), "B": pad_model("A")}, {"VSSD"},
                       ["A", "B", "VSSD"], HEADER)

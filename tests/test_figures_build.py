@@ -24,7 +24,7 @@ from ucpad import figures as figures_module
 from ucpad.figures import FigureError, figures, main_figures
 from ucpad.netlist import NetlistError
 from ucpad.record import StaleError
-from ucpad.verify.stage import VerifyError
+from ucpad.handover import ProofError
 
 CELL = "sky130_fd_io__top_xres4v2"
 PORTS = ["A", "B", "VDDIO", "VSSD"]
@@ -375,7 +375,7 @@ def test_missing_c_only_view_fails(build, tmp_path):
         figures(CELL, path, copy, KIT)
 
 
-@pytest.mark.parametrize("stage, error", [("reduce", StaleError), ("verify", VerifyError)])
+@pytest.mark.parametrize("stage, error", [("reduce", StaleError), ("verify", ProofError)])
 @pytest.mark.parametrize("damage", ["missing", "garbled"])
 def test_missing_or_garbled_stage_report_fails_naming_it(build, tmp_path, stage, error, damage):
     """The reduction's clamp records and the step proof's PRIMA orders are read by figures."""

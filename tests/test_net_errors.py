@@ -7,7 +7,8 @@ import pytest
 from ucpad import prima
 from ucpad.netlist import read
 from ucpad.portnet import PortNet, port_nets
-from ucpad.reduce import ReduceError, prima_psd, reduce_net
+from ucpad.prima import PrimaError, prima_psd
+from ucpad.reduce import ReduceError, reduce_net
 from ucpad.verify.stage import Net, VerifyError, prima_text
 
 # DM[1] of the GPIO with every capacitor set to 0
@@ -38,7 +39,7 @@ def test_prima_figure_of_a_zero_c_model_names_cell_net_and_file(no_c):
     net, path = no_c
     G, C = net.matrices()
     pm = prima.diagonalize(prima.reduce(G, C, net.ports, K=1, names=net.nodes))
-    with pytest.raises(ReduceError, match="zero matrix") as err:
+    with pytest.raises(PrimaError, match="zero matrix") as err:
         prima_psd(pm, net)
     assert names_all(str(err.value), path)
 

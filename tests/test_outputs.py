@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 
 from conftest import hand_kit, seal_extraction, two_pin_pad
-from ucpad import assemble, builddir, cli, prima, record, reduce
+from ucpad import assemble, builddir, cli, handover, prima, record, reduce
 from ucpad import kit as kitmod
 from ucpad.errors import InputError
 from ucpad.verify import stage
@@ -267,7 +267,7 @@ def test_report_command_refuses_a_missing_or_stale_stage(build, capsys, tmp_path
 
 
 def test_proof_that_keeps_a_net_the_pad_does_not_have_fails_assemble(build, capsys):
-    path = stage.report_path(build, CELL)
+    path = builddir.proof_report_path(build, CELL)
     rep = json.loads(path.read_text())
     rep["figures"]["ld_misses"].append(dict(net="NOSUCH", worst_excess_ps=0.5))
     path.write_text(json.dumps(rep))
@@ -320,7 +320,7 @@ def test_report_of_a_complete_build_writes_every_section(build, capsys, tmp_path
     text = (out / "extract_xres4v2.md").read_text()
     assert "Budget: stage wall 22.9 s" in text
     assert "| A | 3 | 2 | 2 | 3.600 |" in text and text.rstrip().endswith("| - |")
-    assert reduce.read_report(build, CELL)["nets"]
+    assert handover.read_reduction(build, CELL)["nets"]
 
 
 @pytest.mark.parametrize("folder, damage, words", [
@@ -471,7 +471,7 @@ def test_prima_error_in_the_figures_names_the_cell_and_the_net(build, capsys, mo
 def test_proof_refuses_a_bad_model_file_before_any_run(build, damage, words):
     path = builddir.reduce_dir(build, CELL) / f"{builddir.model_name(CELL, 'B')}.sp"
     damage(path)
-    with pytest.raises(stage.VerifyError) as info:
+    with pytest.raises(handover.ModelFileError) as info:
         stage.load_nets(build, CELL, KIT)
     assert words in str(info.value)
     assert CELL in str(info.value) and "port net B" in str(info.value)

@@ -4,9 +4,9 @@ import json
 
 import pytest
 
-from ucpad.builddir import model_name, reduce_dir
+from ucpad.builddir import model_name, proof_report_path, reduce_dir
 from ucpad.verify import bench
-from ucpad.verify.stage import report_path, sha256
+from ucpad.record import sha256_text
 
 CELL = "sky130_fd_io__top_xres4v2"
 CASE = dict(net="A", drive="pin", far="A.t1", load=5e-15, pin_load=None, edge=3e-11)
@@ -24,7 +24,7 @@ def make(tmp_path, ld_misses=(), status="chosen", measured=12):
         path.write_text(texts[net])
     rep = dict(cell=CELL, nets_no_far_port=["C"],
                orders={"A": dict(status="chosen", K=1), "B": dict(status=status, K=8)},
-               models={net: sha256(t) for net, t in texts.items()},
+               models={net: sha256_text(t) for net, t in texts.items()},
                figures=dict(cases=12, measured=measured, unmeasured=12 - measured,
                             ld_worst_excess=-1.9e-12, prima_worst_excess=-1.8e-12,
                             ld_worst_rel=1e-4, prima_worst_rel=2e-4,
@@ -34,8 +34,8 @@ def make(tmp_path, ld_misses=(), status="chosen", measured=12):
                                 liaodai_excess=CASE, prima_excess=dict(CASE, net="B"),
                                 liaodai_rel=CASE, prima_rel=CASE, elmore_excess=None),
                             prima_left_out=[] if status == "chosen" else ["B"]))
-    report_path(build, CELL).parent.mkdir(parents=True, exist_ok=True)
-    report_path(build, CELL).write_text(json.dumps(rep))
+    proof_report_path(build, CELL).parent.mkdir(parents=True, exist_ok=True)
+    proof_report_path(build, CELL).write_text(json.dumps(rep))
     netlist = tmp_path / "cells.spice"
     netlist.write_text("".join(t for n, t in texts.items() if n not in ld_misses))
     pending = tmp_path / "pending"
@@ -107,11 +107,11 @@ def test_bench_with_no_measured_case_fails(tmp_path, monkeypatch):
 def test_missing_or_garbled_report_fails(tmp_path):
     with pytest.raises(bench.BenchError, match="missing"):
         bench.read_report(tmp_path, CELL)
-    report_path(tmp_path, CELL).parent.mkdir(parents=True)
+    proof_report_path(tmp_path, CELL).parent.mkdir(parents=True)
     for text in ('{"cell": "x"', '{"cell": "x", "figures": {}, "models": {}}',
                  '{"cell": "x", "figures": {"ld_misses": []}, "models": {}, '
                  '"nets_no_far_port": [], "orders": {"A": {"status": "chosen", "K": "1"}}}'):
-        report_path(tmp_path, CELL).write_text(text)
+        proof_report_path(tmp_path, CELL).write_text(text)
         with pytest.raises(bench.BenchError, match="not a step-proof report"):
             bench.read_report(tmp_path, CELL)
 
@@ -143,9 +143,9 @@ def test_report_without_its_worst_cases_fails(tmp_path):
 @pytest.mark.parametrize("status", ["bogus", "open", None])
 def test_order_with_a_status_the_proof_never_writes_fails(tmp_path, status):
     build, _, _, _ = make(tmp_path)
-    rep = json.loads(report_path(build, CELL).read_text())
+    rep = json.loads(proof_report_path(build, CELL).read_text())
     rep["orders"]["B"]["status"] = status
-    report_path(build, CELL).write_text(json.dumps(rep))
+    proof_report_path(build, CELL).write_text(json.dumps(rep))
     with pytest.raises(bench.BenchError, match=r"not a step-proof report.*bad \['B'\]"):
         bench.read_report(build, CELL)
 
@@ -170,19 +170,19 @@ def test_order_with_a_status_the_proof_never_writes_fails(tmp_path, status):
 ])
 def test_report_the_benches_would_misread_fails_naming_the_entry(tmp_path, damage, words):
     build, _, _, _ = make(tmp_path)
-    rep = json.loads(report_path(build, CELL).read_text())
+    rep = json.loads(proof_report_path(build, CELL).read_text())
     damage(rep)
-    report_path(build, CELL).write_text(json.dumps(rep))
+    proof_report_path(build, CELL).write_text(json.dumps(rep))
     with pytest.raises(bench.BenchError) as info:
         bench.read_report(build, CELL)
     assert words in str(info.value)
-    assert CELL in str(info.value) and str(report_path(build, CELL)) in str(info.value)
+    assert CELL in str(info.value) and str(proof_report_path(build, CELL)) in str(info.value)
 
 
 def test_report_at_the_order_limits_is_read(tmp_path):
     build, _, _, _ = make(tmp_path)
-    rep = json.loads(report_path(build, CELL).read_text())
+    rep = json.loads(proof_report_path(build, CELL).read_text())
     rep["orders"]["A"]["K"], rep["orders"]["B"]["K"] = 1, 8
     rep["figures"]["ld_worst_rel"] = None
-    report_path(build, CELL).write_text(json.dumps(rep))
+    proof_report_path(build, CELL).write_text(json.dumps(rep))
     assert bench.read_report(build, CELL)["orders"]["B"]["K"] == 8

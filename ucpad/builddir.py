@@ -47,6 +47,10 @@ def verify_dir(build: Path, cell: str) -> Path:
     return Path(build) / "verify" / kitmod.short_name(cell)
 
 
+def proof_report_path(build: Path, cell: str) -> Path:
+    return verify_dir(build, cell) / "report.json"
+
+
 def assembled_path(build: Path, cell: str, corner: str) -> Path:
     return Path(build) / corner / f"{cell}.sp"
 

@@ -43,15 +43,14 @@ import scipy.sparse.csgraph as csg
 
 from . import kit as kitmod
 from . import mna, prima
-from .ldspice import element_rows
-from .netlist import Netlist, read_all
-from .portnet import PortNet
-from .record import figures_inputs, read_netlist_record
-from .verify.stage import prima_orders
 from .builddir import (load_port_nets, model_name, rc_netlist_path, reduce_dir,
                        supply_pins, verify_dir)
-from .reduce import prima_psd, read_report as reduce_report
+from .handover import figures_inputs, prima_orders, read_netlist_record, read_reduction
+from .ldspice import element_rows
+from .netlist import Netlist, read_all
 from .netlist import read as read_netlist
+from .portnet import PortNet
+from .prima import prima_psd
 from .errors import UcpadError
 
 
@@ -204,7 +203,7 @@ class Wiring:
 
 def clamped_nets(build: Path, cell: str, nets: list[PortNet]) -> int:
     """Port nets whose Liao-Dai model was clamped, from the reduction's report.json."""
-    report = reduce_report(build, cell)
+    report = read_reduction(build, cell)
     clamped = {row["net"]: row["clamped"] for row in report["nets"]}
     count = 0
     for net in nets:

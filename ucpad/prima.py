@@ -13,6 +13,7 @@ Public functions:
     reduce(G, C, ports, K=2, names=None) -> PrimaModel
     diagonalize(model) -> PrimaModel                 (internal block made diagonal)
     psd_min_rel(model) -> float                      (figure ``prima_psd_min_rel``)
+    prima_psd(model, net) -> float                   (the same of one port net)
     subckt(model, name, port_nodes) -> str           (SPICE text)
     transient(gt, ct, N, t, v_port) -> (len(t), N)   (port currents, second simulation)
 """
@@ -345,6 +346,18 @@ def psd_min_rel(model: PrimaModel) -> float:
     rg = eig_ratio(model.gt, f"G~ of the net at port {who}")
     rc = eig_ratio(model.ct, f"C~ of the net at port {who}")
     return min(rg, rc)
+
+
+def prima_psd(model: PrimaModel, net) -> float:
+    """The PSD figure of the PRIMA model of a port net (ucpad.portnet.PortNet). A net with
+    no resistor (a pin node alone) has G~ = 0 by construction: only C~ is judged there.
+    A failure raises PrimaError naming the cell, the net and its file."""
+    try:
+        if len(net.res) == 0:
+            return float(eig_ratio(model.ct, "C~"))
+        return float(psd_min_rel(model))
+    except PrimaError as exc:
+        raise PrimaError(f"{net.where}: {exc}") from exc
 
 
 # --------------------------------------------------------------------------- stamping

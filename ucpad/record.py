@@ -31,6 +31,10 @@ def sha256_file(path: Path) -> str:
     return digest.hexdigest()
 
 
+def sha256_text(text: str) -> str:
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
 def code_commit() -> str:
     """HEAD of the checkout that holds this code, marked "+dirty" when tracked files
     differ from it; "unknown" outside a git checkout or without git."""
@@ -255,70 +259,6 @@ def check_shape(path: Path, report: dict, shape, cell: str, stage: str) -> dict:
 
 def netlist_record_path(netlist: Path) -> Path:
     return Path(netlist).with_suffix(".json")
-
-
-def read_netlist_record(build: Path, cell: str, netlist: Path) -> dict:
-    """The record of the assembled netlist that defines ``cell`` in ``netlist`` (itself or
-    a file it includes, as a bench's wrapper does), after checking that netlist and every
-    file it was assembled from."""
-    from .netlist import read_all
-    subs = read_all(netlist, positive_r=False)
-    if cell not in subs:
-        raise StaleError(f"{netlist} has no .subckt {cell}")
-    assembled = Path(subs[cell].path)
-    path = netlist_record_path(assembled)
-    if not path.is_file():
-        raise StaleError(f"{assembled} has no record {path.name} beside it: judge a netlist "
-                         "written by `ucpad assemble`")
-    record = load(path)
-    kept = record.get("kept_full")
-    if (not isinstance(kept, list) or not all(isinstance(n, str) for n in kept)
-            or record.get("proof") not in ("read", "not read")):
-        raise StaleError(f"{path} is not the record of an assembled netlist (no list of "
-                         "kept_full nets or no proof entry): run `ucpad assemble` again")
-    check_outputs(path, record, [assembled])
-    check_inputs(build, path, record, subject=f"{assembled} (record {path.name})")
-    return record
-
-
-# CHECKS OF THE BENCHES
-
-def figures_inputs(build: Path, cell: str, netlist: Path) -> set[str]:
-    """Check every build file the release-1 figures read against the record of the stage
-    that wrote it, and the assembled netlist against its own record where it has one.
-    Returns the port nets that keep their extracted RC in that netlist."""
-    from .builddir import extract_dir, rc_netlist_path, reduce_dir, verify_dir
-    from .netlist import read_all
-    from .verify.stage import kept_full, read_checked
-
-    build = Path(build)
-    folder = extract_dir(build, cell)
-    rc = rc_netlist_path(build, cell)
-    read_stage(build, folder, [rc, folder / "pins.json", rc.with_name(f"{cell}.c.spice")])
-    read_stage(build, reduce_dir(build, cell))
-
-    # PRIMA's orders are chosen on the full networks alone, so a new reduction leaves them
-    # good: only the extraction the proof ran on must be the one on disk.
-    proof = verify_dir(build, cell) / "report.json"
-    check_inputs(build, proof, load(proof), only=folder.relative_to(build).as_posix() + "/")
-
-    subs = read_all(netlist, positive_r=False)
-    if cell in subs and netlist_record_path(subs[cell].path).is_file():
-        return set(read_netlist_record(build, cell, netlist)["kept_full"])
-    read_checked(build, cell)
-    return kept_full(build, cell)
-
-
-def proved_inputs(build: Path, cell: str, netlist: Path) -> dict:
-    """The step proof's report behind an assembled netlist that read it, with both
-    checked; a netlist assembled without the proof is refused."""
-    from .verify.stage import read_checked
-
-    sealed = read_netlist_record(build, cell, netlist)
-    if sealed.get("proof") != "read":
-        raise StaleError(f"{netlist}: {cell} was assembled without the step proof "
-                         "(`ucpad assemble --unproved`), so its models are unproved")
-    return read_checked(build, cell)
 
 
 def seal_extraction(build: Path, folder: Path, cell: str, command: str) -> None:

@@ -19,26 +19,15 @@ from pathlib import Path
 import numpy as np
 
 from . import kit as kitmod
-from . import ldspice, liaodai, mna, partition, prima, record
-from .builddir import (extract_dir, fresh_folder, load_port_nets, model_name,
-                       rc_netlist_path, reduce_dir)
+from . import ldspice, liaodai, mna, partition, record
+from .builddir import fresh_folder, load_port_nets, model_name, reduce_dir
+from .handover import extraction_inputs
 from .portnet import PortNet
-from .record import COUNT, FLAG, NUMBER, TEXT, ListOf, OrNone
 from .errors import UcpadError
+
 
 class ReduceError(UcpadError):
     """A net that could not be reduced; the message names the cell and net."""
-
-
-def prima_psd(pm, net: PortNet) -> float:
-    """The PSD figure of a PRIMA model (prima.psd_min_rel). A net with no resistor (a pin
-    node alone) has G~ = 0 by construction: only C~ is judged there."""
-    try:
-        if len(net.res) == 0:
-            return float(prima.eig_ratio(pm.ct, "C~"))
-        return float(prima.psd_min_rel(pm))
-    except prima.PrimaError as exc:
-        raise ReduceError(f"{net.where}: {exc}") from exc
 
 
 def reduce_net(net: PortNet) -> dict:
@@ -79,14 +68,6 @@ def reduce_net(net: PortNet) -> dict:
     return dict(row=row, ld_text=ld_text, name=name)
 
 
-def extraction_inputs(build: Path, cell: str) -> list[Path]:
-    """The extraction's files a later stage reads, checked against its record."""
-    folder = extract_dir(build, cell)
-    files = [rc_netlist_path(build, cell), folder / "pins.json"]
-    record.read_stage(build, folder, files)
-    return files
-
-
 def reduce_cell(build: Path, cell: str, kit=None, command: str | None = None) -> dict:
     """Reduce every port net of `cell`; write the subcircuits and report.json."""
     t0 = time.perf_counter()
@@ -106,37 +87,6 @@ def reduce_cell(build: Path, cell: str, kit=None, command: str | None = None) ->
                       record=record.stamp(build, command, inputs, out, written))
         (out / "report.json").write_text(json.dumps(report, indent=1))
     return report
-
-
-# REPORT SHAPE
-
-ELEMENTS_SHAPE = {"r": COUNT, "c": COUNT, "nodes": COUNT}
-
-REPORT_SHAPE = {
-    "cell": TEXT,
-    "seconds": NUMBER,
-    "nets": ListOf({
-        "net": TEXT,
-        "terminals": COUNT,
-        "full": ELEMENTS_SHAPE,
-        "model": ELEMENTS_SHAPE,
-        "model_larger": FLAG,
-        "ctot_ff": NUMBER,
-        "m0_row_residual": NUMBER,
-        "clamped": FLAG,
-        "clamp_worst": OrNone({"port": TEXT, "deficit_ff": NUMBER}),
-        "parts": COUNT,
-        "promoted": COUNT,
-        "seconds": NUMBER,
-    }),
-}
-
-
-def read_report(build: Path, cell: str) -> dict:
-    """The reduction's report.json of a pad, its record and every entry checked."""
-    folder = reduce_dir(build, cell)
-    report = record.read_stage(build, folder)
-    return record.check_shape(folder / "report.json", report, REPORT_SHAPE, cell, "reduce")
 
 
 def markdown(rep: dict, origin: str) -> str:

@@ -7,14 +7,13 @@ from pathlib import Path
 
 from . import kit as kitmod
 from . import record
-from .builddir import REPORTS_DIR
+from .builddir import REPORTS_DIR, proof_report_path
 from .errors import InputError
 from .extract.stage import markdown as extract_markdown
 from .extract.stage import read_report as extract_report
+from .handover import read_checked, read_reduction
 from .record import COUNT, FLAG, NUMBER, TEXT, IfPresent, ListOf, OrNone, TableOf
 from .reduce import markdown as reduce_markdown
-from .reduce import read_report as reduce_report
-from .verify import stage as verify_stage
 from .verify.report import histogram_rows, markdown as verify_markdown
 from .verify.report import write_reports as write_verify_reports
 
@@ -56,8 +55,8 @@ PROOF_SHAPE = {
 
 def proof_report(build: Path, cell: str) -> dict:
     """The step proof's report.json, with the entries of its write-up checked."""
-    report = verify_stage.read_checked(build, cell)
-    path = verify_stage.report_path(build, cell)
+    report = read_checked(build, cell)
+    path = proof_report_path(build, cell)
     record.check_shape(path, report, PROOF_SHAPE, cell, "verify")
     wrong = [f"drives.{net} has no order or no terminal count" for net in report["drives"]
              if net not in report["orders"] or net not in report["terminals"]]
@@ -73,7 +72,7 @@ def write_cell(build: Path, cell: str, reports: Path, command: str = COMMAND) ->
     build, reports = Path(build), Path(reports)
     short = kitmod.short_name(cell)
     extracted = extract_report(build, cell)
-    reduced = reduce_report(build, cell)
+    reduced = read_reduction(build, cell)
     proved = proof_report(build, cell)
 
     # Every text is made before any file is written, so that a bad report.json leaves
@@ -86,7 +85,7 @@ def write_cell(build: Path, cell: str, reports: Path, command: str = COMMAND) ->
     proved_origin = origin(proved, command)
     verify_markdown(proved, proved_origin)
     if not histogram_rows(proved):
-        raise InputError(f"{cell}: {verify_stage.report_path(build, cell)}: the step proof "
+        raise InputError(f"{cell}: {proof_report_path(build, cell)}: the step proof "
                          "measured no error to bin")
     if reports.exists() and not reports.is_dir():
         raise InputError(f"{reports} is a file, not a folder for the reports")

@@ -6,12 +6,11 @@ import re
 from pathlib import Path
 
 from .. import kit as kitmod
-from ..netlist import NetlistError, read_all
 from ..builddir import model_name, reduce_dir
-from . import stage
-from .stage import sha256
 from ..errors import UcpadError
-from ..record import proved_inputs
+from ..handover import ProofError, proved_inputs, read_proof
+from ..netlist import NetlistError, read_all
+from ..record import sha256_text
 
 PENDING = Path("signoff/pending")
 
@@ -22,8 +21,8 @@ class BenchError(UcpadError):
 
 def read_report(build: Path, cell: str) -> dict:
     try:
-        return stage.read_report(build, cell)
-    except stage.VerifyError as exc:
+        return read_proof(build, cell)
+    except ProofError as exc:
         raise BenchError(str(exc)) from None
 
 
@@ -75,7 +74,7 @@ def unverified_models(rep: dict, netlist: Path, build: Path) -> list[str]:
                 out.append(net)
             continue
         path = reduce_dir(build, cell) / f"{name}.sp"
-        if not path.is_file() or sha256(path.read_text()) != digest or name not in subs:
+        if not path.is_file() or sha256_text(path.read_text()) != digest or name not in subs:
             out.append(net)
             continue
         proved = read_all(path, positive_r=False).get(name)

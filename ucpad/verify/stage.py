@@ -1,6 +1,5 @@
 from __future__ import annotations
 
-import hashlib
 import json
 import os
 import re
@@ -17,7 +16,8 @@ from ..elmore import elmore
 from ..netlist import read as read_netlist
 from ..portnet import PortNet
 from ..builddir import (fresh_folder, load_port_nets, model_name, pins_by_class,
-                        rc_netlist_path, reduce_dir, verify_dir)
+                        proof_report_path, rc_netlist_path, verify_dir)
+from ..handover import CASE_KEYS, model_texts, reduction_inputs
 from . import gate
 from .deck import Case, deck_text
 from .drive import Drive, device_roles, drives
@@ -32,14 +32,6 @@ class VerifyError(UcpadError):
     """The step proof cannot be set up; the message names the cell and net."""
 
 
-def report_path(build: Path, cell: str) -> Path:
-    return verify_dir(build, cell) / "report.json"
-
-
-def sha256(text: str) -> str:
-    return hashlib.sha256(text.encode()).hexdigest()
-
-
 def full_subckt(net: PortNet, name: str) -> str:
     """The net's full RC network as a subcircuit, terminals as ports."""
     lines = [f".subckt {name} " + " ".join(net.port_nodes)]
@@ -50,97 +42,6 @@ def full_subckt(net: PortNet, name: str) -> str:
         lines.append(f"c{k} {net.nodes[int(a)]} {other} {float(c)!r}")
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
-
-
-#: Final status of a net's PRIMA order.
-STATUSES = ("chosen", "failed", "cap")
-
-
-def read_report(build: Path, cell: str) -> dict:
-    """The step proof's report.json of a pad; a missing or garbled one raises VerifyError."""
-    path = report_path(build, cell)
-    if not path.is_file():
-        raise VerifyError(f"{cell}: {path} is missing: run `ucpad verify` first")
-    try:
-        rep = json.loads(path.read_text())
-        missing = [k for k in ("cell", "figures", "orders", "models", "nets_no_far_port")
-                   if k not in rep]
-        bad = [n for n, o in rep.get("orders", {}).items()
-               if not isinstance(o.get("K"), int) or o.get("status") not in STATUSES]
-        bad += [m for m in rep.get("figures", {}).get("ld_misses", []) if "net" not in m]
-    except (ValueError, AttributeError, TypeError) as exc:
-        raise VerifyError(f"{path}: not a step-proof report ({exc!r})") from None
-    if missing or bad:
-        raise VerifyError(f"{path}: not a step-proof report (missing {missing}, bad {bad})")
-    wrong = shape_problems(rep, cell)
-    if wrong:
-        raise VerifyError(f"{cell}: {path}: not a step-proof report of this pad "
-                          f"({'; '.join(wrong)}): run `ucpad verify` again")
-    return rep
-
-
-#: Figures of the proof that the benches print: counts, and values that are None where
-#: no case was measured.
-COUNTS = ("cases", "measured", "unmeasured", "elmore_cases")
-VALUES = ("ld_worst_excess", "prima_worst_excess", "ld_worst_rel", "prima_worst_rel",
-          "elmore_worst_excess")
-
-
-def shape_problems(rep: dict, cell: str) -> list[str]:
-    """Entries of a step-proof report that the benches would misread, in words."""
-    out = []
-    if rep["cell"] != cell:
-        out.append(f"cell is {rep['cell']!r}")
-    out += [f"order K of {n} is not in 1..{K_MAX}" for n, o in rep["orders"].items()
-            if not 1 <= o["K"] <= K_MAX]
-    f = rep["figures"]
-    if not isinstance(f, dict):
-        return out + ["figures is not a table"]
-    out += [f"{k} is not a count" for k in COUNTS if not isinstance(f.get(k), int)
-            or isinstance(f.get(k), bool)]
-    out += [f"{k} is not a number" for k in VALUES
-            if k not in f or not record.is_number(f[k], True)]
-    if not record.is_names(f.get("prima_left_out")):
-        out.append("prima_left_out is not a list of nets")
-    if not record.is_names([m["net"] for m in f["ld_misses"]]):
-        out.append("ld_misses names no net")
-    if not isinstance(rep["models"], dict) or not all(
-            isinstance(v, str) for v in rep["models"].values()):
-        out.append("models is not a table of hashes")
-    if not record.is_names(rep["nets_no_far_port"]):
-        out.append("nets_no_far_port is not a list of nets")
-    worst = f.get("worst_cases", {})
-    if not isinstance(worst, dict):
-        return out + ["worst_cases is not a table"]
-    for name, case in worst.items():
-        if case is None:
-            continue
-        if (not isinstance(case, dict) or any(k not in case for k in CASE_KEYS)
-                or not record.is_number(case["load"]) or not record.is_number(case["edge"])
-                or not record.is_number(case["pin_load"], True)):
-            out.append(f"worst case {name} is not a case of the proof")
-    return out
-
-
-def read_checked(build: Path, cell: str) -> dict:
-    """The step proof's report, after checking that the extraction and the Liao-Dai
-    models it was run on are still the ones on disk."""
-    record.read_stage(build, verify_dir(build, cell))
-    return read_report(build, cell)
-
-
-def kept_full(build: Path, cell: str) -> set[str]:
-    """Port nets that keep their extracted RC: the Liao-Dai misses and the nets that failed
-    in training."""
-    rep = read_report(build, cell)
-    out = {m["net"] for m in rep["figures"]["ld_misses"]}
-    return out | {n for n, o in rep["orders"].items() if o["status"] == "failed"}
-
-
-def prima_orders(build: Path, cell: str) -> tuple[dict, list[str]]:
-    """PRIMA's order of each net with far ports, and the nets without."""
-    rep = read_report(build, cell)
-    return {n: int(o["K"]) for n, o in rep["orders"].items()}, list(rep["nets_no_far_port"])
 
 
 # NETS AND JOBS
@@ -308,10 +209,6 @@ def held_out_rows(nets: list[Net], jobs: list[Job], orders: dict) -> list[dict]:
     return rows
 
 
-#: What names one case of the proof
-CASE_KEYS = ("net", "drive", "far", "load", "pin_load", "edge")
-
-
 def judge(rows: list[dict], orders: dict) -> dict:
     """Errors of each row and the figures of the pad."""
     unmeasured = 0
@@ -371,7 +268,6 @@ def judge(rows: list[dict], orders: dict) -> dict:
 
 def load_nets(build: Path, cell: str, kit=None) -> tuple[list[Net], list[str]]:
     """Nets with far ports, and the names of those without."""
-    from ..assemble import AssembleError, model_texts    # assemble imports this module
     pins_by_class(build, cell, kit)      # a missing or garbled pins.json fails here, naming it
 
     # The direction picks the drives, and pins.json is checked against the kit by name and
@@ -384,10 +280,7 @@ def load_nets(build: Path, cell: str, kit=None) -> tuple[list[Net], list[str]]:
         if not ways:
             alone.append(net.name)
             continue
-        try:
-            text = model_texts(build, cell, [net])[net.name]
-        except AssembleError as exc:
-            raise VerifyError(str(exc)) from None
+        text = model_texts(build, cell, [net])[net.name]
         G, C = net.matrices()
         try:
             mom = mna.moments(G, C, net.ports, names=net.nodes)
@@ -421,18 +314,6 @@ def plan(nets: list[Net], previous: dict | None) -> dict:
     return out
 
 
-def reduction_inputs(build: Path, cell: str) -> list[Path]:
-    """The extraction's and the reduction's files that the proof reads, each checked
-    against the record of the stage that wrote it."""
-    from ..reduce import extraction_inputs
-    extracted = extraction_inputs(build, cell)
-    folder = reduce_dir(build, cell)
-    report = record.read_stage(build, folder)
-    models = [folder / name for name in report["record"]["outputs"]]
-    record.check_outputs(folder / "report.json", report, models)
-    return extracted + models
-
-
 def verify_cell(build: Path, cell: str, workers: int, log=print, kit=None,
                 command: str | None = None) -> dict:
     t0 = time.perf_counter()
@@ -442,9 +323,9 @@ def verify_cell(build: Path, cell: str, workers: int, log=print, kit=None,
 
     # the last run's seconds a session, read before its folder goes
     previous = None
-    if report_path(build, cell).is_file():
+    if proof_report_path(build, cell).is_file():
         try:
-            previous = json.loads(report_path(build, cell).read_text())
+            previous = json.loads(proof_report_path(build, cell).read_text())
         except ValueError:
             previous = None
 
@@ -505,7 +386,7 @@ def _verify(build: Path, cell: str, out: Path, workers: int, log, kit, previous,
         c["slowest"] = max(c["slowest"], j.result.seconds)
     report = dict(
         cell=cell, nets_no_far_port=alone, orders=orders, figures=figures,
-        models={n.name: sha256(n.ld_text) for n in nets},
+        models={n.name: record.sha256_text(n.ld_text) for n in nets},
         terminals={n.name: n.net.n_terminals for n in nets},
         drives={n.name: [dict(name=d.name, driver=len(d.driver), far=len(d.far))
                          for d in n.drives] for n in nets},
