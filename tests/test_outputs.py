@@ -425,6 +425,62 @@ def test_figures_of_a_netlist_record_with_bad_kept_nets_fail_naming_it(build, ca
     assert code == 1 and words in err and CELL in err
 
 
+def fail_training(build: Path, net: str) -> Path:
+    """The proof's report with ``net``'s PRIMA training failed, as an ngspice error makes it."""
+    path = builddir.proof_report_path(build, CELL)
+    rep = json.loads(path.read_text())
+    rep["orders"][net].update(status="failed", q=None,
+                              detail="ngspice error in runs/x/log: a test's failure")
+    rep["figures"]["prima_left_out"] = sorted(set(rep["figures"]["prima_left_out"]) | {net})
+    path.write_text(json.dumps(rep))
+    return path
+
+
+def test_net_that_failed_in_training_is_kept_and_judged(build, capsys):
+    fail_training(build, "B")
+    assert ucpad(capsys, build, "assemble", "--cell", "xres4v2")[0] == 0
+    netlist = build / NETLIST
+    sealed = json.loads(netlist.with_suffix(".json").read_text())
+    assert sealed["kept_full"] == ["B"]
+    text = netlist.read_text()
+    assert f"X{builddir.model_name(CELL, 'B')} " not in text and "R2 B B.n1 300.0" in text
+    assert ucpad(capsys, build, "figures", "--cell", "xres4v2", "--netlist", str(netlist))[0] == 0
+    capsys.readouterr()
+    assert cli.main(["--build", str(build), "steps", "--cell", "xres4v2", "--netlist",
+                     str(netlist)]) == 0
+    assert "models_unverified = 0" in capsys.readouterr().out.splitlines()
+
+
+@pytest.mark.parametrize("unproved", [False, True])
+def test_record_that_keeps_other_nets_than_the_rule_fails_the_figures(build, capsys, unproved):
+    """The record says A is kept, where the proof keeps none (or the assembly read no proof)."""
+    args = ["assemble", "--cell", "xres4v2"] + (["--unproved"] if unproved else [])
+    assert ucpad(capsys, build, *args)[0] == 0
+    path = build / "tt" / f"{CELL}.json"
+    sealed = json.loads(path.read_text())
+    sealed["kept_full"] = ["A"]
+    path.write_text(json.dumps(sealed))
+    code, err = ucpad(capsys, build, "figures", "--cell", "xres4v2", "--netlist",
+                      str(build / NETLIST))
+    assert code == 1 and f"{path} keeps A as extracted" in err
+    source = "an assembly without the step proof" if unproved else "the step proof"
+    assert f"where {source}" in err and err.rstrip().endswith("keeps none: run `ucpad "
+                                                              "assemble` again")
+
+
+def test_record_that_keeps_fewer_nets_than_the_rule_fails_the_figures(build, capsys):
+    fail_training(build, "B")
+    assert ucpad(capsys, build, "assemble", "--cell", "xres4v2")[0] == 0
+    path = build / "tt" / f"{CELL}.json"
+    sealed = json.loads(path.read_text())
+    sealed["kept_full"] = []
+    path.write_text(json.dumps(sealed))
+    code, err = ucpad(capsys, build, "figures", "--cell", "xres4v2", "--netlist",
+                      str(build / NETLIST))
+    assert code == 1 and "keeps no net as extracted, where the step proof" in err
+    assert "keeps B:" in err
+
+
 def test_drives_follow_the_kit_whatever_pins_json_says(build):
     nets, _ = stage.load_nets(build, CELL, KIT)
     before = {n.net.name: [d.name for d in n.drives] for n in nets}

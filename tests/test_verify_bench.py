@@ -36,8 +36,10 @@ def make(tmp_path, ld_misses=(), status="chosen", measured=12):
                             prima_left_out=[] if status == "chosen" else ["B"]))
     proof_report_path(build, CELL).parent.mkdir(parents=True, exist_ok=True)
     proof_report_path(build, CELL).write_text(json.dumps(rep))
+    # the assembler keeps a missed net, and a net that failed in training, as extracted
     netlist = tmp_path / "cells.spice"
-    netlist.write_text("".join(t for n, t in texts.items() if n not in ld_misses))
+    netlist.write_text("".join(t for n, t in texts.items()
+                               if n not in ld_misses and not (n == "B" and status == "failed")))
     pending = tmp_path / "pending"
     pending.write_text("# rows\nunbuilt:other   a row of another kind\n")
     return build, bench.read_report(build, CELL), netlist, pending
@@ -81,6 +83,33 @@ def test_miss_must_stand_on_pending_and_leave_the_netlist(tmp_path):
     assert bench.figures(rep, netlist, build, pending)["misses_unlisted"] == 0
     netlist.write_text(netlist.read_text() + MODEL.format(name=model_name(CELL, "B")))
     assert bench.figures(rep, netlist, build, pending)["models_unverified"] == 1
+
+
+def test_net_that_failed_in_training_passes_once_listed(tmp_path):
+    """B's PRIMA training failed: the assembler keeps it as extracted, so its model must be
+    out of the netlist and the net on the pending list, like a Liao-Dai miss."""
+    build, rep, netlist, pending = make(tmp_path, status="failed")
+    f = bench.figures(rep, netlist, build, pending)
+    assert f["models_unverified"] == 0 and f["misses_unlisted"] == 1
+    pending.write_text("miss:step:xres4v2:B   PRIMA training failed (ngspice error)\n")
+    f = bench.figures(rep, netlist, build, pending)
+    assert f["models_unverified"] == 0 and f["misses_unlisted"] == 0
+    netlist.write_text(netlist.read_text() + MODEL.format(name=model_name(CELL, "B")))
+    assert bench.figures(rep, netlist, build, pending)["models_unverified"] == 1
+
+
+def test_miss_and_training_failure_together_are_both_kept(tmp_path):
+    build, rep, netlist, pending = make(tmp_path, ld_misses=("A",), status="failed")
+    assert netlist.read_text() == ""
+    cell = f".subckt {CELL} A B\n.ends {CELL}\n"
+    netlist.write_text(cell)
+    pending.write_text("miss:step:xres4v2:A   worst excess 0.5 ps\n"
+                       "miss:step:xres4v2:B   PRIMA training failed\n")
+    f = bench.figures(rep, netlist, build, pending)
+    assert f["models_unverified"] == 0 and f["misses_unlisted"] == 0
+    for net in ("A", "B"):
+        netlist.write_text(cell + MODEL.format(name=model_name(CELL, net)))
+        assert bench.figures(rep, netlist, build, pending)["models_unverified"] == 1
 
 
 def test_listed_miss_that_no_longer_misses_counts(tmp_path):

@@ -32,7 +32,7 @@ from .portnet import port_nets
 from . import record
 from .builddir import (assembled_path, fresh_files, model_name, proof_report_path,
                        rc_netlist_path, reduce_dir, signal_pins, supply_pins)
-from .handover import check_model, kept_full, model_texts, read_checked, reduction_inputs
+from .handover import check_model, kept_nets, model_texts, read_checked, reduction_inputs
 from .errors import UcpadError
 
 
@@ -74,7 +74,8 @@ def assemble_text(nl: Netlist, cell: str, nets, models: dict[str, str],
     """Text of the characterised netlist and a summary of what was replaced.
 
     nets: the cell's port nets; models: model subcircuit text by port-net name.
-    kept_full: port nets whose model missed the step gate; they keep their extracted R and C.
+    kept_full: port nets whose model was not proved (handover.kept_nets); they keep their
+    extracted R and C.
     """
     on_port, on_kept = {}, set()
     for net in nets:
@@ -133,9 +134,9 @@ def assemble_cell(build: Path, cell: str, corner: str = kitmod.DEFAULT_CORNER,
                   kit=None, proof: bool = True, command: str | None = None) -> Path:
     """Write build/{corner}/CELL.sp with its record CELL.json and return the netlist's path.
 
-    proof: read the step proof and keep the extracted RC of each net whose model missed it;
-    without it every port net gets its Liao-Dai model and the record says the proof was
-    not read.
+    proof: read the step proof and keep the extracted RC of each net whose model it did not
+    prove (handover.kept_nets); without it every port net gets its Liao-Dai model and the
+    record says the proof was not read.
     """
     if corner not in kitmod.CORNERS:
         raise AssembleError(f"corner {corner!r} is not one of {', '.join(kitmod.CORNERS)}")
@@ -148,9 +149,8 @@ def assemble_cell(build: Path, cell: str, corner: str = kitmod.DEFAULT_CORNER,
     with fresh_files(out.parent, [out.name, record.netlist_record_path(out).name]) as work:
         inputs = reduction_inputs(build, cell)
         if proof:
-            read_checked(build, cell)
+            kept = kept_nets(read_checked(build, cell))
             inputs.append(proof_report_path(build, cell))
-            kept = kept_full(build, cell)
         else:
             kept = set()
         src = rc_netlist_path(build, cell)

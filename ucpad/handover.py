@@ -208,12 +208,12 @@ def read_checked(build: Path, cell: str) -> dict:
     return read_proof(build, cell)
 
 
-def kept_full(build: Path, cell: str) -> set[str]:
-    """Port nets that keep their extracted RC: the Liao-Dai misses and the nets that failed
-    in training."""
-    rep = read_proof(build, cell)
-    out = {m["net"] for m in rep["figures"]["ld_misses"]}
-    return out | {n for n, o in rep["orders"].items() if o["status"] == "failed"}
+def kept_nets(proof: dict) -> set[str]:
+    """Port nets that keep their extracted RC in the assembled netlist, from the step
+    proof's report: each net whose Liao-Dai model missed the gate and each net whose PRIMA
+    training failed, because neither net's model was proved."""
+    out = {m["net"] for m in proof["figures"]["ld_misses"]}
+    return out | {n for n, o in proof["orders"].items() if o["status"] == "failed"}
 
 
 def prima_orders(build: Path, cell: str) -> tuple[dict, list[str]]:
@@ -250,7 +250,8 @@ def read_netlist_record(build: Path, cell: str, netlist: Path) -> dict:
 def figures_inputs(build: Path, cell: str, netlist: Path) -> set[str]:
     """Check every build file the release-1 figures read against the record of the stage
     that wrote it, and the assembled netlist against its own record where it has one.
-    Returns the port nets that keep their extracted RC in that netlist."""
+    Returns the port nets that keep their extracted RC in that netlist, which must be the
+    nets that kept_nets gives for the proof it was assembled from (none without one)."""
     build = Path(build)
     folder = extract_dir(build, cell)
     rc = rc_netlist_path(build, cell)
@@ -265,10 +266,20 @@ def figures_inputs(build: Path, cell: str, netlist: Path) -> set[str]:
                         only=folder.relative_to(build).as_posix() + "/")
 
     subs = read_all(netlist, positive_r=False)
-    if cell in subs and record.netlist_record_path(subs[cell].path).is_file():
-        return set(read_netlist_record(build, cell, netlist)["kept_full"])
-    read_checked(build, cell)
-    return kept_full(build, cell)
+    if cell not in subs or not record.netlist_record_path(subs[cell].path).is_file():
+        return kept_nets(read_checked(build, cell))
+    sealed = read_netlist_record(build, cell, netlist)
+    kept = set(sealed["kept_full"])
+    if sealed["proof"] == "read":
+        rule, source = kept_nets(read_checked(build, cell)), f"the step proof {proof}"
+    else:
+        rule, source = set(), "an assembly without the step proof"
+    if kept != rule:
+        raise StaleError(f"{record.netlist_record_path(subs[cell].path)} keeps "
+                         f"{', '.join(sorted(kept)) or 'no net'} as extracted, where "
+                         f"{source} keeps {', '.join(sorted(rule)) or 'none'}: run "
+                         "`ucpad assemble` again")
+    return kept
 
 
 def proved_inputs(build: Path, cell: str, netlist: Path) -> dict:

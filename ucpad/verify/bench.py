@@ -8,7 +8,7 @@ from pathlib import Path
 from .. import kit as kitmod
 from ..builddir import model_name, reduce_dir
 from ..errors import UcpadError
-from ..handover import ProofError, proved_inputs, read_proof
+from ..handover import ProofError, kept_nets, proved_inputs, read_proof
 from ..netlist import NetlistError, read_all
 from ..record import sha256_text
 
@@ -27,16 +27,12 @@ def read_report(build: Path, cell: str) -> dict:
 
 
 def expected_misses(rep: dict) -> set[str]:
-    """Pending keys this pad's proof needs: a Liao-Dai model that missed, a net that failed
-    in training, a PRIMA model left out at the cap."""
+    """Pending keys this pad's proof needs: a net kept as extracted (a Liao-Dai model that
+    missed, a net that failed in training) and a PRIMA model left out at the cap."""
     short = kitmod.short_name(rep["cell"])
-    keys = {f"miss:step:{short}:{m['net']}" for m in rep["figures"]["ld_misses"]}
-    for net, order in rep["orders"].items():
-        if order["status"] == "failed":
-            keys.add(f"miss:step:{short}:{net}")
-        elif order["status"] == "cap":
-            keys.add(f"miss:prima_order:{short}:{net}")
-    return keys
+    keys = {f"miss:step:{short}:{net}" for net in kept_nets(rep)}
+    return keys | {f"miss:prima_order:{short}:{net}" for net, order in rep["orders"].items()
+                   if order["status"] == "cap"}
 
 
 def listed_misses(cell: str, pending: Path = PENDING) -> set[str]:
@@ -59,17 +55,18 @@ def _shape(sub) -> tuple:
 
 def unverified_models(rep: dict, netlist: Path, build: Path) -> list[str]:
     """Nets whose Liao-Dai model in the netlist (includes read) is not the one the proof
-    ran, element for element, or whose missed model is in the netlist at all."""
+    ran, element for element, or whose unproved model (a net kept as extracted) is in the
+    netlist at all."""
     cell = rep["cell"]
-    missed = {m["net"] for m in rep["figures"]["ld_misses"]}
+    kept = kept_nets(rep)
     try:
         subs = read_all(netlist, positive_r=False)
     except NetlistError as exc:
         raise BenchError(str(exc)) from None
-    out = []
+    out = [net for net in sorted(kept - set(rep["models"])) if model_name(cell, net) in subs]
     for net, digest in rep["models"].items():
         name = model_name(cell, net)
-        if net in missed:
+        if net in kept:
             if name in subs:
                 out.append(net)
             continue
