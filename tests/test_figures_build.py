@@ -21,8 +21,10 @@ import pytest
 from conftest import figures_of, hand_kit, two_pin_pad
 from ucpad import builddir, mna
 from ucpad import figures as figures_module
+from ucpad.assemble import assemble_text
 from ucpad.figures import FigureError, figures, main_figures
-from ucpad.netlist import NetlistError
+from ucpad.netlist import NetlistError, read
+from ucpad.portnet import port_nets
 from ucpad.record import StaleError
 from ucpad.handover import ProofError
 
@@ -505,3 +507,113 @@ def test_sources_name_the_pins_of_an_unreduced_net(build, tmp_path):
     path.write_text(drop_line(text, f"X{MB} "))
     figures(CELL, path, build[0], KIT, sources)
     assert sources["nets_unreduced"] == "signal pins B"
+
+
+# ------------------------------------------------------------------ nets kept as extracted
+
+
+def proof_with_a_miss(build, tmp_path, net: str = "A"):
+    """A copy of the hand build whose step proof records a Liao-Dai miss of ``net``."""
+    copy = copy_build(build, tmp_path)
+    path = builddir.proof_report_path(copy, CELL)
+    report = json.loads(path.read_text())
+    report["figures"]["ld_misses"].append(dict(net=net, worst_excess_ps=0.5, far=f"{net}.t1",
+                                               drive="pin"))
+    path.write_text(json.dumps(report))
+    return copy
+
+
+def kept_assembly(copy, kept: set[str]) -> str:
+    """The hand pad assembled by assemble_text with ``kept`` as extracted."""
+    nl = read(copy / "extract" / "xres4v2" / f"{CELL}.rc.spice")
+    nets = port_nets(nl, CELL, builddir.signal_pins(copy, CELL, KIT))
+    models = {n.name: (builddir.reduce_dir(copy, CELL) / f"{builddir.model_name(CELL, n.name)}.sp")
+              .read_text() for n in nets}
+    text, _ = assemble_text(nl, CELL, nets, models, builddir.supply_pins(copy, CELL, KIT),
+                            PORTS, "* assembled by a test", kept_full=kept)
+    return text
+
+
+@pytest.fixture
+def kept_a(build, tmp_path):
+    copy = proof_with_a_miss(build, tmp_path)
+    return copy, kept_assembly(copy, {"A"})
+
+
+def test_net_kept_as_extracted_is_judged_at_round_off(kept_a, tmp_path):
+    copy, text = kept_a
+    assert f"X{MA} " not in text and "R0 A A.n1 100.0" in text
+    f = run_in(copy, tmp_path, text)
+    assert f["nets_unreduced"] == 0
+    for name in ("m0_rel_err", "m0_row_rel_err", "m1_rel_err", "ctotal_rel_err"):
+        assert f[name] < 1e-12, name
+
+
+@pytest.mark.parametrize("case, c_err", [("resistors deleted", 6 / 11),
+                                          ("model instance deleted", 1.0)])
+def test_kept_net_with_no_path_to_its_terminal_fails_locked_rows(build, kept_a, tmp_path,
+                                                                  case, c_err):
+    """A is kept as extracted, and its extracted resistors are deleted from the cell; or
+    the netlist was assembled before the miss was recorded and A's model instance is
+    deleted. Either way the pin A has no path to its terminal A.t1: M0 = 0 (error 1). The
+    wired Ctot is what sits on A and A.t1 alone: 2 + 3 fF against 11 fF, or nothing where
+    the capacitors went into the deleted model."""
+    copy, text = kept_a
+    if case == "resistors deleted":
+        text = drop_line(drop_line(text, "R0 A A.n1 "), "R1 A.n1 A.t1 ")
+    else:
+        text = drop_line(build[1], f"X{MA} ")
+    sources = {}
+    path = tmp_path / f"{CELL}.sp"
+    path.write_text(text)
+    f = figures(CELL, path, copy, KIT, sources)
+    assert f["nets_unreduced"] == 1 > LIMITS["xres4v2_nets_unreduced"]["max"]
+    assert sources["nets_unreduced"] == "signal pins A"
+    assert f["m0_rel_err"] == 1.0 > LIMITS["xres4v2_m0"]["max"]
+    assert sources["m0_rel_err"] == "port net A"
+    assert f["ctotal_rel_err"] == pytest.approx(c_err, rel=1e-12)
+
+
+def test_kept_net_that_also_has_its_model_counts(kept_a, build, tmp_path):
+    """A's model written beside its extracted RC: the network is doubled, M0 error 1."""
+    copy, text = kept_a
+    model = (builddir.reduce_dir(copy, CELL) / f"{MA}.sp").read_text()
+    text = text.replace(f".subckt {CELL} ", model + f".subckt {CELL} ")
+    f = run_in(copy, tmp_path, add_line(text, f"X{MA} A A.t1 {MA}"))
+    assert f["nets_unreduced"] == 1
+    assert f["m0_rel_err"] == pytest.approx(1.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("edit, m0_err", [
+    ("value", 10 / 310),        # A to A.t1 in series: 310 ohm against 300
+    ("name", 0.0),
+    ("nodes", None),            # A.t1 cut off: M0 = 0
+])
+def test_kept_net_whose_resistor_differs_from_the_extraction_counts(kept_a, tmp_path, edit,
+                                                                    m0_err):
+    """R1 (A.n1 to A.t1, 200 ohm) at 210 ohm, renamed, or moved from A.t1 to A."""
+    copy, text = kept_a
+    line = {"value": "R1 A.n1 A.t1 210.0", "name": "R9 A.n1 A.t1 200.0",
+            "nodes": "R1 A.n1 A 200.0"}[edit]
+    text = text.replace("R1 A.n1 A.t1 200.0", line)
+    f = run_in(copy, tmp_path, text)
+    assert f["nets_unreduced"] == 1
+    assert f["m0_rel_err"] == pytest.approx(1.0 if m0_err is None else m0_err, rel=1e-9,
+                                            abs=1e-12)
+
+
+def test_kept_net_joined_to_another_net_counts_both(kept_a, tmp_path):
+    copy, text = kept_a
+    f = run_in(copy, tmp_path, add_line(text, "Rlink A.n1 B.t1 1k"))
+    assert f["nets_unreduced"] == 2
+
+
+def test_both_nets_kept_pass(build, tmp_path):
+    copy = proof_with_a_miss(build, tmp_path, "B")
+    path = builddir.proof_report_path(copy, CELL)
+    report = json.loads(path.read_text())
+    report["orders"]["A"]["status"] = "failed"
+    path.write_text(json.dumps(report))
+    text = kept_assembly(copy, {"A", "B"})
+    f = run_in(copy, tmp_path, text)
+    assert f["nets_unreduced"] == 0 and f["m0_rel_err"] < 1e-12

@@ -9,15 +9,18 @@ full networks come from the extraction (build/extract/SHORT/CELL.rc.spice).
 Figures, each printed as ``name = value``. A figure that is a worst or a least is
 followed by a line naming the net, terminal, node or element that sets it:
 
-- nets_unreduced: signal pins whose port net has no model subcircuit holding only R and C,
-  or whose model is not instantiated exactly once with its ports on the net's terminals,
-  or whose full-network resistors are still there, or whose wired network reaches a pin or
-  device node that is not one of its terminals. A net that the step proof left with its
-  extracted RC (a Liao-Dai miss, listed on signoff/pending) is not counted.
+- nets_unreduced: signal pins whose port net is neither reduced nor kept as extracted. A
+  reduced net has a model subcircuit holding only R and C, instantiated exactly once with
+  its ports on the net's terminals, and none of its full-network resistors left. A net
+  that the step proof did not prove (handover.kept_nets, listed on signoff/pending) is kept
+  as extracted: no instance of its model, and every resistor of its full network in the
+  cell with its name, nodes and value. Either way its wired network must reach no pin or
+  device node that is not one of its terminals.
 - nets_clamped: port nets whose Liao-Dai model needed the negative-Cii clamp, from the
   reduction's report.json.
 - m0_row_residual: largest |sum_j m0ij| / sum_j |m0ij| of the full networks' M0.
-- m0_rel_err, m1_rel_err: largest over port nets of max|M(wired) - M(full)| / max|M(full)|.
+- m0_rel_err, m1_rel_err: largest over port nets, reduced or kept as extracted, of
+  max|M(wired) - M(full)| / max|M(full)|.
 - m0_row_rel_err: largest over ports of sum_j |m0ij(wired) - m0ij(full)| / m0ii(full).
 - ctotal_rel_err: largest over port nets of |Ctot(wired) - Ctot(full)| / Ctot(full),
   Ctot = 1^T M1 1 (the grounded total).
@@ -201,6 +204,20 @@ class Wiring:
         return nodes, res, caps
 
 
+def resistor_key(a: str, b: str, value: float) -> tuple:
+    """A resistor by its two nodes, in either order, and its value."""
+    return frozenset((a, b)), float(value)
+
+
+def full_resistors(net: PortNet) -> dict[str, tuple]:
+    """The resistors of a port net's full network by name (resistor_key)."""
+    if len(net.res_names) != len(net.res):
+        raise FigureError(f"{net.where}: {len(net.res)} resistors and {len(net.res_names)} "
+                          "resistor names")
+    return {name: resistor_key(net.nodes[int(a)], net.nodes[int(b)], r)
+            for name, (a, b, r) in zip(net.res_names, net.res)}
+
+
 def clamped_nets(build: Path, cell: str, nets: list[PortNet]) -> int:
     """Port nets whose Liao-Dai model was clamped, from the reduction's report.json."""
     report = read_reduction(build, cell)
@@ -296,7 +313,8 @@ def figures(cell: str, netlist_path: Path, build: Path, kit=None,
     placed = defaultdict(list)
     for d in top.devices:
         placed[d.model].append(d)
-    kept_res = {n for e in top.res for n in (e.a, e.b)}
+    resistor_nodes = {n for e in top.res for n in (e.a, e.b)}
+    cell_resistors = {e.name: resistor_key(e.a, e.b, e.value) for e in top.res}
     cell_nodes = top.nodes()
     res, caps, cell_terminals = expand(top, subs)
     wiring = Wiring(res, caps, cell_nodes)
@@ -323,9 +341,6 @@ def figures(cell: str, netlist_path: Path, build: Path, kit=None,
             raise FigureError(f"{net.where}: {exc}") from exc
         psd.offer(prima_psd(pm, net), f"port net {net.name}")
 
-        if net.name in kept:
-            continue
-
         terminals = net.port_nodes
         if not all(t in cell_nodes for t in terminals):
             unreduced += net.pins
@@ -335,10 +350,16 @@ def figures(cell: str, netlist_path: Path, build: Path, kit=None,
         sub = subs.get(name)
         nodes, net_res, net_caps = wiring.net(terminals)
         own = set(terminals)
-        if (sub is None or sub.devices or len(placed[name]) != 1
-                or placed[name][0].nodes != sub.ports
-                or any(n in kept_res for n in net.nodes)
-                or any(n in cell_terminals and n not in own for n in nodes)):
+        reaches = any(n in cell_terminals and n not in own for n in nodes)
+        if net.name in kept:
+            as_extracted = all(cell_resistors.get(n) == key
+                               for n, key in full_resistors(net).items())
+            wired_right = as_extracted and not placed[name] and not reaches
+        else:
+            wired_right = not (sub is None or sub.devices or len(placed[name]) != 1
+                               or placed[name][0].nodes != sub.ports
+                               or any(n in resistor_nodes for n in net.nodes) or reaches)
+        if not wired_right:
             unreduced += net.pins
         wired = network_moments(nodes, len(terminals), net_res, net_caps,
                                 f"{cell} port net {net.name} as wired")
