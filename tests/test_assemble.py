@@ -208,6 +208,27 @@ def test_bad_model_text_fails_naming_cell_net_and_file(pad_nets, text, words):
     assert PAD in message and "port net A" in message and "hand text" in message
 
 
+@pytest.mark.parametrize("extra, words", [
+    ("R1 A A.t1 -50\n", "holds R1 (A, A.t1) = -50.0 ohm on line 3"),
+    ("C1 A.t1 0 -1e-15\n", "holds C1 (A.t1, 0) = -1e-15 F on line 3"),
+    ("C1 A 0 -1e-15\nR1 A.t1 A -1\n", "holds R1 (A.t1, A) = -1.0 ohm on line 4; a model "
+                                         "holds no negative R or C (2 such elements)"),
+])
+def test_model_with_a_negative_element_fails_naming_it(pad_nets, extra, words):
+    _, nets = pad_nets
+    with pytest.raises(ModelFileError) as info:
+        check_model(pad_model("A", extra=extra), PAD, nets[0], "hand text")
+    message = str(info.value)
+    assert words in message
+    assert PAD in message and "port net A" in message and "hand text" in message
+
+
+def test_model_with_a_zero_capacitor_passes(pad_nets):
+    _, nets = pad_nets
+    sub = check_model(pad_model("A", extra="C1 A.t1 0 0\n"), PAD, nets[0], "hand text")
+    assert [e.value for e in sub.caps] == [0.0]
+
+
 def write_models(build, texts: dict[str, str]):
     d = reduce_dir(build, PAD)
     d.mkdir(parents=True)

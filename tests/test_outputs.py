@@ -481,6 +481,74 @@ def test_record_that_keeps_fewer_nets_than_the_rule_fails_the_figures(build, cap
     assert "keeps B:" in err
 
 
+def rewrite_model(build: Path, net: str, old: str, new: str) -> Path:
+    """``net``'s model file with ``old`` replaced by ``new`` and the reduction's record
+    rewritten to match, so that the reduction's own checks pass."""
+    folder = builddir.reduce_dir(build, CELL)
+    path = folder / f"{builddir.model_name(CELL, net)}.sp"
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    report = folder / "report.json"
+    rep = json.loads(report.read_text())
+    rep["record"]["outputs"][path.name] = record.sha256_file(path)
+    report.write_text(json.dumps(rep))
+    return path
+
+
+def first_element(build: Path, net: str, kind: str) -> tuple[str, str]:
+    """The first R or C line of ``net``'s model and its name."""
+    path = builddir.reduce_dir(build, CELL) / f"{builddir.model_name(CELL, net)}.sp"
+    line = next(ln for ln in path.read_text().splitlines() if ln.startswith(kind))
+    return line, line.split()[0]
+
+
+@pytest.mark.parametrize("kind", ["R", "C"])
+def test_assembly_refuses_a_model_with_a_negative_element(build, capsys, kind):
+    """The model is edited and the reduction's record rewritten to match, so that an
+    assembly without the proof has only its model check left to refuse it."""
+    line, name = first_element(build, "B", kind)
+    value = line.split()[3]
+    path = rewrite_model(build, "B", line, line.replace(value, "-" + value))
+    code, err = ucpad(capsys, build, "assemble", "--cell", "xres4v2", "--unproved")
+    assert code == 1 and len(err.splitlines()) == 1
+    assert f"port net B: model {path} holds {name} (" in err
+    assert "a model holds no negative R or C" in err
+    assert not (build / NETLIST).exists()
+
+
+def test_assembly_refuses_a_model_that_is_not_the_proved_one(build, capsys):
+    """B's resistor 1% up, with the reduction's record and the proof's record of its inputs
+    rewritten, so that only the hash in the proof's report tells."""
+    line, _ = first_element(build, "B", "R")
+    value = line.split()[3]
+    path = rewrite_model(build, "B", line, line.replace(value, repr(float(value) * 1.01)))
+    proof = builddir.proof_report_path(build, CELL)
+    rep = json.loads(proof.read_text())
+    rep["record"]["inputs"][f"reduce/xres4v2/{path.name}"] = record.sha256_file(path)
+    proof.write_text(json.dumps(rep))
+    code, err = ucpad(capsys, build, "assemble", "--cell", "xres4v2")
+    assert code == 1 and len(err.splitlines()) == 1
+    assert f"port net B: model {path} is not the one the step proof {proof} ran" in err
+    assert not (build / NETLIST).exists()
+    assert ucpad(capsys, build, "assemble", "--cell", "xres4v2", "--unproved")[0] == 0
+
+
+def test_assembly_refuses_a_model_the_proof_holds_no_hash_of(build, capsys):
+    proof = builddir.proof_report_path(build, CELL)
+    rep = json.loads(proof.read_text())
+    del rep["models"]["B"]
+    proof.write_text(json.dumps(rep))
+    code, err = ucpad(capsys, build, "assemble", "--cell", "xres4v2")
+    assert code == 1 and f"port net B: the step proof {proof} holds no hash" in err
+    assert "no far port" in err
+
+    # a net with no far port has no proof run and no hash
+    rep["nets_no_far_port"].append("B")
+    proof.write_text(json.dumps(rep))
+    assert ucpad(capsys, build, "assemble", "--cell", "xres4v2")[0] == 0
+
+
 def test_drives_follow_the_kit_whatever_pins_json_says(build):
     nets, _ = stage.load_nets(build, CELL, KIT)
     before = {n.net.name: [d.name for d in n.drives] for n in nets}

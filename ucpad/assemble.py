@@ -130,6 +130,27 @@ def assemble_text(nl: Netlist, cell: str, nets, models: dict[str, str],
     return "\n".join(lines) + "\n", summary
 
 
+def check_proved(build: Path, cell: str, nets, models: dict[str, str], proved: dict) -> None:
+    """Each of ``nets`` has the model that the step proof ran: the SHA-256 of its text is
+    the one in the proof's report. A net without a hash there must be one that the proof
+    lists as having no far port."""
+    report = proof_report_path(build, cell)
+    for net in nets:
+        path = reduce_dir(build, cell) / f"{model_name(cell, net.name)}.sp"
+        digest = proved["models"].get(net.name)
+        if digest is None:
+            if net.name not in proved["nets_no_far_port"]:
+                raise AssembleError(f"{cell}: port net {net.name}: the step proof {report} "
+                                    f"holds no hash of its model {path} and does not list "
+                                    "the net as one with no far port: run `ucpad verify`")
+            continue
+        if record.sha256_text(models[net.name]) != digest:
+            raise AssembleError(f"{cell}: port net {net.name}: model {path} is not the one "
+                                f"the step proof {report} ran (its SHA-256 differs from "
+                                "the proof's): run `ucpad verify`, or assemble with "
+                                "--unproved")
+
+
 def assemble_cell(build: Path, cell: str, corner: str = kitmod.DEFAULT_CORNER,
                   kit=None, proof: bool = True, command: str | None = None) -> Path:
     """Write build/{corner}/CELL.sp with its record CELL.json and return the netlist's path.
@@ -149,7 +170,8 @@ def assemble_cell(build: Path, cell: str, corner: str = kitmod.DEFAULT_CORNER,
     with fresh_files(out.parent, [out.name, record.netlist_record_path(out).name]) as work:
         inputs = reduction_inputs(build, cell)
         if proof:
-            kept = kept_nets(read_checked(build, cell))
+            proved = read_checked(build, cell)
+            kept = kept_nets(proved)
             inputs.append(proof_report_path(build, cell))
         else:
             kept = set()
@@ -165,9 +187,12 @@ def assemble_cell(build: Path, cell: str, corner: str = kitmod.DEFAULT_CORNER,
         if not proof:
             header += ("\n* Step proof not read (--unproved): every port net has its Liao-Dai "
                        "model, and the steps bench refuses this netlist.")
-        text, summary = assemble_text(nl, cell, nets, model_texts(build, cell, nets),
-                                      supply_pins(build, cell, k), kit_ports(k, cell),
-                                      header, kept)
+        models = model_texts(build, cell, nets)
+        if proof:
+            check_proved(build, cell, [net for net in nets if net.name not in kept], models,
+                         proved)
+        text, summary = assemble_text(nl, cell, nets, models, supply_pins(build, cell, k),
+                                      kit_ports(k, cell), header, kept)
         (work / out.name).write_text(text)
         sealed = dict(cell=cell, corner=corner, proof="read" if proof else "not read",
                       kept_full=sorted(kept), summary=summary,

@@ -84,8 +84,8 @@ def check_model(text: str, cell: str, net, where: str) -> Netlist:
     """The model subcircuit in ``text`` (the file ``where``) of port net ``net``.
 
     The text must hold exactly one subcircuit, named model_name(cell, net), whose ports are
-    the net's terminals in order and which holds only R and C; anything else raises
-    ModelFileError naming the cell, the net and the file.
+    the net's terminals in order and which holds only R and C, no R at or below 0 and no
+    negative C; anything else raises ModelFileError naming the cell, the net and the file.
     """
     name = model_name(cell, net.name)
     prefix = f"{cell}: port net {net.name}: model {where}"
@@ -105,6 +105,16 @@ def check_model(text: str, cell: str, net, where: str) -> Netlist:
     if sub.devices:
         raise ModelFileError(f"{prefix} holds device {sub.devices[0].name}; a model holds "
                              f"only R and C")
+
+    # The reader takes any finite non-zero R so that the figures can measure a bad model;
+    # a model that is handed on must be passive element by element.
+    bad = [(e, "ohm") for e in sub.res if not e.value > 0]
+    bad += [(e, "F") for e in sub.caps if e.value < 0]
+    if bad:
+        e, unit = bad[0]
+        more = f" ({len(bad)} such elements)" if len(bad) > 1 else ""
+        raise ModelFileError(f"{prefix} holds {e.name} ({e.a}, {e.b}) = {e.value!r} {unit} "
+                             f"on line {e.line}; a model holds no negative R or C{more}")
     return sub
 
 
