@@ -3,6 +3,8 @@ unreduced net kept as a load at its other end, and the checks of the model files
 
 from __future__ import annotations
 
+from types import SimpleNamespace
+
 import pytest
 
 from ucpad.assemble import AssembleError, assemble_text, kit_ports
@@ -192,9 +194,13 @@ def test_hand_models_of_the_pad_pass(pad_nets):
     ("* nothing but a comment\n", "no .subckt found"),
     (pad_model("B"), f"defines {model_name(PAD, 'B')}, not {model_name(PAD, 'A')}"),
     (pad_model("A") + pad_model("B"), "holds 2 subcircuits"),
-    (pad_model("A", "A.t1 A"), "has ports A.t1 A; the net's terminals are A A.t1"),
-    (pad_model("A", "A A.t1 A.n9"), "has ports A A.t1 A.n9"),
-    (pad_model("A", "A"), "has ports A;"),
+    (pad_model("A", "A.t1 A"), "its ports are not the net's terminals: the same names in "
+                               "another order, first differing at port 1: A.t1 where the "
+                               "net has A"),
+    (pad_model("A", "A A.t1 A.n9"), "its ports are not the net's terminals: extra: A.n9"),
+    (pad_model("A", "A"), "its ports are not the net's terminals: missing: A.t1"),
+    (pad_model("A", "A A.n9"), "extra: A.n9; missing: A.t1"),
+    (pad_model("A", "A A.t1 A"), "extra: A"),
     (pad_model("A", extra="X9 A A.t1 VSSD VSSD sky130_fd_pr__nfet_01v8\n"), "holds device X9"),
     (pad_model("A").replace("R0 A A.t1 50", "R0 A A.t1 fifty"), "not a SPICE number"),
     (pad_model("A", extra="r0 A 0 1\n"), "is already named on line 2"),
@@ -206,6 +212,36 @@ def test_bad_model_text_fails_naming_cell_net_and_file(pad_nets, text, words):
     message = str(info.value)
     assert words in message
     assert PAD in message and "port net A" in message and "hand text" in message
+
+
+def wide_net(n: int):
+    """A stand-in of a port net with terminals T0 .. T(n-1), as the pads' PAD nets have."""
+    return SimpleNamespace(name="PAD", port_nodes=[f"T{k}" for k in range(n)])
+
+
+def wide_model(ports: list[str]) -> str:
+    name = model_name(PAD, "PAD")
+    return f".subckt {name} {' '.join(ports)}\nR0 {ports[0]} {ports[1]} 5\n.ends {name}\n"
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda p: p + ["X1"], "its ports are not the net's terminals: extra: X1"),
+    (lambda p: p[:40] + p[41:], "its ports are not the net's terminals: missing: T40"),
+    (lambda p: p[:7] + ["X1"] + p[8:], "extra: X1; missing: T7"),
+    (lambda p: p[:60] + [p[61], p[60]] + p[62:],
+     "the same names in another order, first differing at port 61: T61 where the net has T60"),
+    (lambda p: [f"X{k}" for k in range(12)] + p[12:],
+     "extra: X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 and 2 more; "
+     "missing: T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 and 2 more"),
+])
+def test_ports_of_a_wide_net_differ_in_a_short_message(change, words):
+    """115 terminals: the message names what differs and never lists the ports whole."""
+    net = wide_net(115)
+    with pytest.raises(ModelFileError) as info:
+        check_model(wide_model(change(list(net.port_nodes))), PAD, net, "hand text")
+    message = str(info.value)
+    assert message.endswith(words)
+    assert len(message) < 250
 
 
 @pytest.mark.parametrize("extra, words", [

@@ -9,6 +9,7 @@ missing, stale or garbled input fails naming the file.
 from __future__ import annotations
 
 import json
+from collections import Counter
 from pathlib import Path
 
 from . import prima, record
@@ -80,6 +81,35 @@ def read_reduction(build: Path, cell: str) -> dict:
 
 # MODEL FILES
 
+def surplus(names: list[str], other: list[str]) -> list[str]:
+    """The names of ``names`` that ``other`` does not hold as often, in their order."""
+    left = Counter(other)
+    out = []
+    for name in names:
+        if left[name] > 0:
+            left[name] -= 1
+        else:
+            out.append(name)
+    return out
+
+
+def port_difference(ports: list[str], terminals: list[str]) -> str:
+    """How a model's ports differ from its net's terminals, in words: the extra ports and
+    the missing terminals, or else the first place where the order differs. A pad net has
+    over a hundred terminals, so neither list is written out whole."""
+    words = []
+    for what, names in (("extra", surplus(ports, terminals)),
+                        ("missing", surplus(terminals, ports))):
+        if names:
+            more = f" and {len(names) - 10} more" if len(names) > 10 else ""
+            words.append(f"{what}: {' '.join(names[:10])}{more}")
+    if words:
+        return "; ".join(words)
+    k = next(k for k, (a, b) in enumerate(zip(ports, terminals)) if a != b)
+    return (f"the same names in another order, first differing at port {k + 1}: "
+            f"{ports[k]} where the net has {terminals[k]}")
+
+
 def check_model(text: str, cell: str, net, where: str) -> Netlist:
     """The model subcircuit in ``text`` (the file ``where``) of port net ``net``.
 
@@ -100,8 +130,8 @@ def check_model(text: str, cell: str, net, where: str) -> Netlist:
     if sub.name != name:
         raise ModelFileError(f"{prefix} defines {sub.name}, not {name}")
     if sub.ports != net.port_nodes:
-        raise ModelFileError(f"{prefix} has ports {' '.join(sub.ports)}; the net's "
-                             f"terminals are {' '.join(net.port_nodes)}")
+        raise ModelFileError(f"{prefix}: its ports are not the net's terminals: "
+                             f"{port_difference(sub.ports, net.port_nodes)}")
     if sub.devices:
         raise ModelFileError(f"{prefix} holds device {sub.devices[0].name}; a model holds "
                              f"only R and C")
