@@ -95,9 +95,16 @@ records do not match its files.
 | extract | flat copy with the top labels only, metal straps as metal, `extresist include` per signal net before `extract all`; C-only run of the same copy; coupling counted once (below); checks | `ucpad/extract/`, `tcl/` |
 | reduce | port nets, M0 and M1 (`mna.py`), Liao–Dai synthesis (`liaodai.py`), split at branch nodes where a port capacitance would be negative, with floating capacitors that join two parts kept as Π parts of their own (`partition.py`), written as subcircuits (`ldspice.py`) | `ucpad/portnet.py`, `reduce.py` |
 | verify | step-response proof in ngspice: full network, PRIMA (`prima.py`, order chosen on the training points, internal block diagonalised) and Liao–Dai on the held-out points; Elmore delay beside each t50 (`elmore.py`); error histograms | `ucpad/verify/`, `decks/step.sp`, `benches/steps.sh` |
-| assemble | device netlist with each port net replaced by its Liao–Dai subcircuit, except a net whose model missed the step gate, which keeps its extracted RC; a removed coupling capacitor stays at its other, unreduced end | `ucpad/assemble.py` |
-| figures | release-1 figures of one pad, judged on the assembled netlist as wired (every model instance written out in place), printed for signoff | `ucpad/figures.py`, `benches/nets.sh` |
+| assemble | device netlist with each port net replaced by its Liao–Dai subcircuit, except a net that the step proof did not prove (its Liao–Dai model missed the gate or its PRIMA training failed), which keeps its extracted RC; a removed coupling capacitor stays at its other, unreduced end | `ucpad/assemble.py` |
+| figures | release-1 figures of one pad, judged on the assembled netlist as wired (every model instance written out in place, a net kept as extracted against its full network too), printed for signoff | `ucpad/figures.py`, `benches/nets.sh` |
 | cases | the project's RC cases (Π branches, the clamp ladder, the random-draw nets) through the reduction, printed for signoff | `ucpad/cases.py`, `benches/cases.sh`, `tests/cases/` |
+
+The stage modules (`extract/stage.py`, `reduce.py`, `verify/stage.py`, `assemble.py`) import
+only modules below them, and only the command line and `reports.py` import a stage. What one
+stage hands to the next is read back through `ucpad/handover.py`: the checked inputs, the
+model files, the step proof's report and the rule for kept nets, and the assembled
+netlist's record. The benches read the builds through it as well. `tests/test_layers.py`
+holds the layers and fails on an import that climbs or closes a loop.
 
 Every stage checks its inputs before it uses them, and an error names the cell, the net and
 the file where it has them:
@@ -114,8 +121,14 @@ the file where it has them:
   terminal cut off from its pin fails, naming the node and the device.
 - An internal node is an island only when no resistor path joins it to a port (connected
   components, no tolerance). A port net with no capacitance is refused.
-- Assemble reads each model file first: exactly one subcircuit, named `CELL__PIN` for its
-  net, with the net's terminals as its ports in order and only R and C.
+- Assemble and the step proof read each model file first: exactly one subcircuit, named
+  `CELL__PIN` for its net, with the net's terminals as its ports in order (a mismatch names
+  only the extra and missing ports, or the first port out of order), and only R and C, none
+  of them negative. Reading the proof, assemble also refuses a model whose SHA-256 is not
+  the one in the proof's report, and a net with no hash there unless the proof lists it as
+  having no far port.
+- An `.include` that leads back to a file already being read is refused as a loop, naming
+  the chain of files.
 
 The benches print each figure as `name = value`. Below a figure that picks a worst or a
 least, or counts nets, a line with no `=` names the net, node, element or step-proof case
@@ -254,9 +267,15 @@ The gate is |t50(model) − t50(full)| ≤ max(5% of t50(full), 2 ps) at every f
 held-out point. K is raised from 1 until every training point holds the gate, capped at 8.
 A failed measure, a far port that never crosses 50% and an ngspice error are unmeasured,
 never a pass, and an ngspice error in training fails the net without raising K. A net whose
-Liao–Dai model misses keeps its extracted RC in the assembled netlist and stands on
-`signoff/pending` as `miss:step:<pad>:<net>`; the bench fails while a miss is not listed
-there or while the netlist holds a model other than the one proved.
+Liao–Dai model misses, or whose PRIMA training failed, has no proved model. It keeps its
+extracted RC in the assembled netlist and stands on `signoff/pending` as
+`miss:step:<pad>:<net>`. The bench fails while such a net is not listed there or while the
+netlist holds a model other than the one proved. One rule (`ucpad.handover.kept_nets`)
+names these nets for the assembler, both benches and the netlist's record, and the figures
+refuse a record whose kept nets differ from it. The figures judge a kept net as wired like
+a reduced one: its moments at the terminals enter the error figures, and it counts in
+nets_unreduced unless every resistor of its full network is in the cell, with no model
+instance and no path to another net's terminal.
 
 All cases of one model, drive and set run in one ngspice session (KLU, one thread), the
 loads and the edge changed by `alter` between transients. The stop time is 20 times the
