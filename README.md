@@ -100,10 +100,11 @@ records do not match its files.
 | cases | the project's RC cases (Π branches, the clamp ladder, the random-draw nets) through the reduction, printed for signoff | `ucpad/cases.py`, `benches/cases.sh`, `tests/cases/` |
 
 The stage modules (`extract/stage.py`, `reduce.py`, `verify/stage.py`, `assemble.py`) import
-only modules below them, and only the command line and `reports.py` import a stage. What one
-stage hands to the next is read back through `ucpad/handover.py`: the checked inputs, the
-model files, the step proof's report and the rule for kept nets, and the assembled
-netlist's record. The benches read the builds through it as well. `tests/test_layers.py`
+only modules below them. A stage is imported only by the command line and by the writers
+that run or read several stages (`reports.py`, `assembly_case.py`), never by a bench. What
+one stage hands to the next is read back through `ucpad/handover.py`: the checked inputs,
+the model files, the step proof's report, the rule for kept nets and the assembled
+netlist's record. The benches read the build through it as well. `tests/test_layers.py`
 holds the layers and fails on an import that climbs or closes a loop.
 
 Every stage checks its inputs before it uses them, and an error names the cell, the net and
