@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 
 from conftest import hand_kit, seal_extraction, two_pin_pad
-from ucpad import assemble, builddir, cli, prima, record, reduce
+from ucpad import assemble, builddir, cli, handover, prima, record, reduce
 from ucpad import kit as kitmod
 from ucpad.errors import InputError
 from ucpad.verify import stage
@@ -267,7 +267,7 @@ def test_report_command_refuses_a_missing_or_stale_stage(build, capsys, tmp_path
 
 
 def test_proof_that_keeps_a_net_the_pad_does_not_have_fails_assemble(build, capsys):
-    path = stage.report_path(build, CELL)
+    path = builddir.proof_report_path(build, CELL)
     rep = json.loads(path.read_text())
     rep["figures"]["ld_misses"].append(dict(net="NOSUCH", worst_excess_ps=0.5))
     path.write_text(json.dumps(rep))
@@ -320,7 +320,7 @@ def test_report_of_a_complete_build_writes_every_section(build, capsys, tmp_path
     text = (out / "extract_xres4v2.md").read_text()
     assert "Budget: stage wall 22.9 s" in text
     assert "| A | 3 | 2 | 2 | 3.600 |" in text and text.rstrip().endswith("| - |")
-    assert reduce.read_report(build, CELL)["nets"]
+    assert handover.read_reduction(build, CELL)["nets"]
 
 
 @pytest.mark.parametrize("folder, damage, words", [
@@ -425,6 +425,130 @@ def test_figures_of_a_netlist_record_with_bad_kept_nets_fail_naming_it(build, ca
     assert code == 1 and words in err and CELL in err
 
 
+def fail_training(build: Path, net: str) -> Path:
+    """The proof's report with ``net``'s PRIMA training failed, as an ngspice error makes it."""
+    path = builddir.proof_report_path(build, CELL)
+    rep = json.loads(path.read_text())
+    rep["orders"][net].update(status="failed", q=None,
+                              detail="ngspice error in runs/x/log: a test's failure")
+    rep["figures"]["prima_left_out"] = sorted(set(rep["figures"]["prima_left_out"]) | {net})
+    path.write_text(json.dumps(rep))
+    return path
+
+
+def test_net_that_failed_in_training_is_kept_and_judged(build, capsys):
+    fail_training(build, "B")
+    assert ucpad(capsys, build, "assemble", "--cell", "xres4v2")[0] == 0
+    netlist = build / NETLIST
+    sealed = json.loads(netlist.with_suffix(".json").read_text())
+    assert sealed["kept_full"] == ["B"]
+    text = netlist.read_text()
+    assert f"X{builddir.model_name(CELL, 'B')} " not in text and "R2 B B.n1 300.0" in text
+    assert ucpad(capsys, build, "figures", "--cell", "xres4v2", "--netlist", str(netlist))[0] == 0
+    capsys.readouterr()
+    assert cli.main(["--build", str(build), "steps", "--cell", "xres4v2", "--netlist",
+                     str(netlist)]) == 0
+    assert "models_unverified = 0" in capsys.readouterr().out.splitlines()
+
+
+@pytest.mark.parametrize("unproved", [False, True])
+def test_record_that_keeps_other_nets_than_the_rule_fails_the_figures(build, capsys, unproved):
+    """The record says A is kept, where the proof keeps none (or the assembly read no proof)."""
+    args = ["assemble", "--cell", "xres4v2"] + (["--unproved"] if unproved else [])
+    assert ucpad(capsys, build, *args)[0] == 0
+    path = build / "tt" / f"{CELL}.json"
+    sealed = json.loads(path.read_text())
+    sealed["kept_full"] = ["A"]
+    path.write_text(json.dumps(sealed))
+    code, err = ucpad(capsys, build, "figures", "--cell", "xres4v2", "--netlist",
+                      str(build / NETLIST))
+    assert code == 1 and f"{path} keeps A as extracted" in err
+    source = "an assembly without the step proof" if unproved else "the step proof"
+    assert f"where {source}" in err and err.rstrip().endswith("keeps none: run `ucpad "
+                                                              "assemble` again")
+
+
+def test_record_that_keeps_fewer_nets_than_the_rule_fails_the_figures(build, capsys):
+    fail_training(build, "B")
+    assert ucpad(capsys, build, "assemble", "--cell", "xres4v2")[0] == 0
+    path = build / "tt" / f"{CELL}.json"
+    sealed = json.loads(path.read_text())
+    sealed["kept_full"] = []
+    path.write_text(json.dumps(sealed))
+    code, err = ucpad(capsys, build, "figures", "--cell", "xres4v2", "--netlist",
+                      str(build / NETLIST))
+    assert code == 1 and "keeps no net as extracted, where the step proof" in err
+    assert "keeps B:" in err
+
+
+def rewrite_model(build: Path, net: str, old: str, new: str) -> Path:
+    """``net``'s model file with ``old`` replaced by ``new`` and the reduction's record
+    rewritten to match, so that the reduction's own checks pass."""
+    folder = builddir.reduce_dir(build, CELL)
+    path = folder / f"{builddir.model_name(CELL, net)}.sp"
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    report = folder / "report.json"
+    rep = json.loads(report.read_text())
+    rep["record"]["outputs"][path.name] = record.sha256_file(path)
+    report.write_text(json.dumps(rep))
+    return path
+
+
+def first_element(build: Path, net: str, kind: str) -> tuple[str, str]:
+    """The first R or C line of ``net``'s model and its name."""
+    path = builddir.reduce_dir(build, CELL) / f"{builddir.model_name(CELL, net)}.sp"
+    line = next(ln for ln in path.read_text().splitlines() if ln.startswith(kind))
+    return line, line.split()[0]
+
+
+@pytest.mark.parametrize("kind", ["R", "C"])
+def test_assembly_refuses_a_model_with_a_negative_element(build, capsys, kind):
+    """The model is edited and the reduction's record rewritten to match, so that an
+    assembly without the proof has only its model check left to refuse it."""
+    line, name = first_element(build, "B", kind)
+    value = line.split()[3]
+    path = rewrite_model(build, "B", line, line.replace(value, "-" + value))
+    code, err = ucpad(capsys, build, "assemble", "--cell", "xres4v2", "--unproved")
+    assert code == 1 and len(err.splitlines()) == 1
+    assert f"port net B: model {path} holds {name} (" in err
+    assert "a model holds no negative R or C" in err
+    assert not (build / NETLIST).exists()
+
+
+def test_assembly_refuses_a_model_that_is_not_the_proved_one(build, capsys):
+    """B's resistor 1% up, with the reduction's record and the proof's record of its inputs
+    rewritten, so that only the hash in the proof's report tells."""
+    line, _ = first_element(build, "B", "R")
+    value = line.split()[3]
+    path = rewrite_model(build, "B", line, line.replace(value, repr(float(value) * 1.01)))
+    proof = builddir.proof_report_path(build, CELL)
+    rep = json.loads(proof.read_text())
+    rep["record"]["inputs"][f"reduce/xres4v2/{path.name}"] = record.sha256_file(path)
+    proof.write_text(json.dumps(rep))
+    code, err = ucpad(capsys, build, "assemble", "--cell", "xres4v2")
+    assert code == 1 and len(err.splitlines()) == 1
+    assert f"port net B: model {path} is not the one the step proof {proof} ran" in err
+    assert not (build / NETLIST).exists()
+    assert ucpad(capsys, build, "assemble", "--cell", "xres4v2", "--unproved")[0] == 0
+
+
+def test_assembly_refuses_a_model_the_proof_holds_no_hash_of(build, capsys):
+    proof = builddir.proof_report_path(build, CELL)
+    rep = json.loads(proof.read_text())
+    del rep["models"]["B"]
+    proof.write_text(json.dumps(rep))
+    code, err = ucpad(capsys, build, "assemble", "--cell", "xres4v2")
+    assert code == 1 and f"port net B: the step proof {proof} holds no hash" in err
+    assert "no far port" in err
+
+    # a net with no far port has no proof run and no hash
+    rep["nets_no_far_port"].append("B")
+    proof.write_text(json.dumps(rep))
+    assert ucpad(capsys, build, "assemble", "--cell", "xres4v2")[0] == 0
+
+
 def test_drives_follow_the_kit_whatever_pins_json_says(build):
     nets, _ = stage.load_nets(build, CELL, KIT)
     before = {n.net.name: [d.name for d in n.drives] for n in nets}
@@ -471,7 +595,7 @@ def test_prima_error_in_the_figures_names_the_cell_and_the_net(build, capsys, mo
 def test_proof_refuses_a_bad_model_file_before_any_run(build, damage, words):
     path = builddir.reduce_dir(build, CELL) / f"{builddir.model_name(CELL, 'B')}.sp"
     damage(path)
-    with pytest.raises(stage.VerifyError) as info:
+    with pytest.raises(handover.ModelFileError) as info:
         stage.load_nets(build, CELL, KIT)
     assert words in str(info.value)
     assert CELL in str(info.value) and "port net B" in str(info.value)

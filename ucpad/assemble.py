@@ -27,12 +27,12 @@ from collections import defaultdict
 from pathlib import Path
 
 from . import kit as kitmod
-from .netlist import Netlist, NetlistError, read as read_netlist, read_text
+from .netlist import Netlist, read as read_netlist
 from .portnet import port_nets
 from . import record
-from .verify.stage import kept_full, read_checked, reduction_inputs, report_path
-from .builddir import (assembled_path, fresh_files, load_port_nets, model_name,
+from .builddir import (assembled_path, fresh_files, model_name, proof_report_path,
                        rc_netlist_path, reduce_dir, signal_pins, supply_pins)
+from .handover import check_model, kept_nets, model_texts, read_checked, reduction_inputs
 from .errors import UcpadError
 
 
@@ -68,41 +68,14 @@ def subckt_ports(text: str, cell: str, where: str = "netlist") -> list[str]:
     raise AssembleError(f"{where} has no .SUBCKT {cell}")
 
 
-def check_model(text: str, cell: str, net, where: str) -> Netlist:
-    """The model subcircuit in ``text`` (the file ``where``) of port net ``net``.
-
-    The text must hold exactly one subcircuit, named model_name(cell, net), whose ports are
-    the net's terminals in order and which holds only R and C; anything else raises
-    AssembleError naming the cell, the net and the file.
-    """
-    name = model_name(cell, net.name)
-    prefix = f"{cell}: port net {net.name}: model {where}"
-    try:
-        subs = read_text(text, where, positive_r=False)
-    except NetlistError as exc:
-        raise AssembleError(f"{cell}: port net {net.name}: {exc}") from None
-    if len(subs) != 1:
-        raise AssembleError(f"{prefix} holds {len(subs)} subcircuits ({', '.join(subs)}); "
-                            f"exactly one, {name}, is expected")
-    sub = next(iter(subs.values()))
-    if sub.name != name:
-        raise AssembleError(f"{prefix} defines {sub.name}, not {name}")
-    if sub.ports != net.port_nodes:
-        raise AssembleError(f"{prefix} has ports {' '.join(sub.ports)}; the net's terminals "
-                            f"are {' '.join(net.port_nodes)}")
-    if sub.devices:
-        raise AssembleError(f"{prefix} holds device {sub.devices[0].name}; a model holds "
-                            f"only R and C")
-    return sub
-
-
 def assemble_text(nl: Netlist, cell: str, nets, models: dict[str, str],
                   supplies: set[str], ports: list[str], header: str,
                   kept_full: set[str] = frozenset()) -> tuple[str, dict]:
     """Text of the characterised netlist and a summary of what was replaced.
 
     nets: the cell's port nets; models: model subcircuit text by port-net name.
-    kept_full: port nets whose model missed the step gate; they keep their extracted R and C.
+    kept_full: port nets whose model was not proved (handover.kept_nets); they keep their
+    extracted R and C.
     """
     on_port, on_kept = {}, set()
     for net in nets:
@@ -157,31 +130,34 @@ def assemble_text(nl: Netlist, cell: str, nets, models: dict[str, str],
     return "\n".join(lines) + "\n", summary
 
 
-def model_texts(build: Path, cell: str, nets) -> dict[str, str]:
-    d = reduce_dir(build, cell)
-    out = {}
+def check_proved(build: Path, cell: str, nets, models: dict[str, str], proved: dict) -> None:
+    """Each of ``nets`` has the model that the step proof ran: the SHA-256 of its text is
+    the one in the proof's report. A net without a hash there must be one that the proof
+    lists as having no far port."""
+    report = proof_report_path(build, cell)
     for net in nets:
-        path = d / f"{model_name(cell, net.name)}.sp"
-        if not path.is_file():
-            raise AssembleError(f"{cell}: port net {net.name}: {path} is missing: run "
-                                f"`ucpad reduce` first")
-        try:
-            text = path.read_text(encoding="utf-8")
-        except UnicodeDecodeError as exc:
-            raise AssembleError(f"{cell}: port net {net.name}: model {path} is not "
-                                f"UTF-8 text: {exc}") from None
-        check_model(text, cell, net, str(path))
-        out[net.name] = text
-    return out
+        path = reduce_dir(build, cell) / f"{model_name(cell, net.name)}.sp"
+        digest = proved["models"].get(net.name)
+        if digest is None:
+            if net.name not in proved["nets_no_far_port"]:
+                raise AssembleError(f"{cell}: port net {net.name}: the step proof {report} "
+                                    f"holds no hash of its model {path} and does not list "
+                                    "the net as one with no far port: run `ucpad verify`")
+            continue
+        if record.sha256_text(models[net.name]) != digest:
+            raise AssembleError(f"{cell}: port net {net.name}: model {path} is not the one "
+                                f"the step proof {report} ran (its SHA-256 differs from "
+                                "the proof's): run `ucpad verify`, or assemble with "
+                                "--unproved")
 
 
 def assemble_cell(build: Path, cell: str, corner: str = kitmod.DEFAULT_CORNER,
                   kit=None, proof: bool = True, command: str | None = None) -> Path:
     """Write build/{corner}/CELL.sp with its record CELL.json and return the netlist's path.
 
-    proof: read the step proof and keep the extracted RC of each net whose model missed it;
-    without it every port net gets its Liao-Dai model and the record says the proof was
-    not read.
+    proof: read the step proof and keep the extracted RC of each net whose model it did not
+    prove (handover.kept_nets); without it every port net gets its Liao-Dai model and the
+    record says the proof was not read.
     """
     if corner not in kitmod.CORNERS:
         raise AssembleError(f"corner {corner!r} is not one of {', '.join(kitmod.CORNERS)}")
@@ -194,9 +170,9 @@ def assemble_cell(build: Path, cell: str, corner: str = kitmod.DEFAULT_CORNER,
     with fresh_files(out.parent, [out.name, record.netlist_record_path(out).name]) as work:
         inputs = reduction_inputs(build, cell)
         if proof:
-            read_checked(build, cell)
-            inputs.append(report_path(build, cell))
-            kept = kept_full(build, cell)
+            proved = read_checked(build, cell)
+            kept = kept_nets(proved)
+            inputs.append(proof_report_path(build, cell))
         else:
             kept = set()
         src = rc_netlist_path(build, cell)
@@ -204,16 +180,19 @@ def assemble_cell(build: Path, cell: str, corner: str = kitmod.DEFAULT_CORNER,
         nets = port_nets(nl, cell, signal_pins(build, cell, k))
         unknown = sorted(kept - {net.name for net in nets})
         if unknown:
-            raise AssembleError(f"{cell}: {report_path(build, cell)} keeps {', '.join(unknown)} "
+            raise AssembleError(f"{cell}: {proof_report_path(build, cell)} keeps {', '.join(unknown)} "
                                 f"as extracted, which is no port net of {src}")
         header = (f"* Generated by `ucpad assemble` (ucpad.assemble) from {src} and the "
                   f"Liao-Dai models in {reduce_dir(build, cell)}; corner {corner}; do not edit.")
         if not proof:
             header += ("\n* Step proof not read (--unproved): every port net has its Liao-Dai "
                        "model, and the steps bench refuses this netlist.")
-        text, summary = assemble_text(nl, cell, nets, model_texts(build, cell, nets),
-                                      supply_pins(build, cell, k), kit_ports(k, cell),
-                                      header, kept)
+        models = model_texts(build, cell, nets)
+        if proof:
+            check_proved(build, cell, [net for net in nets if net.name not in kept], models,
+                         proved)
+        text, summary = assemble_text(nl, cell, nets, models, supply_pins(build, cell, k),
+                                      kit_ports(k, cell), header, kept)
         (work / out.name).write_text(text)
         sealed = dict(cell=cell, corner=corner, proof="read" if proof else "not read",
                       kept_full=sorted(kept), summary=summary,
