@@ -262,7 +262,7 @@ class FakeNet:
 def fake_results(holds_from: int, error_at: int | None = None):
     """run_jobs stand-in: the full network at 10 ps; PRIMA of order K 10 ps when K is at
     least holds_from, else 13 ps (past the 2 ps floor); an ngspice error at error_at."""
-    def run_jobs(jobs, root, workers):
+    def run_jobs(jobs, root, workers, progress=None):
         for j in jobs:
             if j.model == "full":
                 t = 10 * PS

@@ -8,6 +8,7 @@ characterize, liberty) exit with an error that names their row on signoff/pendin
 from __future__ import annotations
 
 import argparse
+import io
 import sys
 from pathlib import Path
 
@@ -70,6 +71,10 @@ def main(argv: list[str] | None = None) -> int:
         sub.add_parser(name)
     args = ap.parse_args(argv)
     command = "python3 -m ucpad " + " ".join(sys.argv[1:] if argv is None else argv)
+
+    # Progress lines go out one at a time into a pipe or a log file too, not a buffer at once.
+    if isinstance(sys.stdout, io.TextIOWrapper):
+        sys.stdout.reconfigure(line_buffering=True)
 
     try:
         if args.build.exists() and not args.build.is_dir():

@@ -5,7 +5,7 @@ import json
 import os
 import re
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -188,7 +188,32 @@ def folder_name(job: Job) -> str:
     return f"{net}__{job.drive.name}__{model}__{job.which}"
 
 
-def run_jobs(jobs: list[Job], root: Path, workers: int) -> None:
+class Progress:
+    """Sessions of the proof as they end. A line is printed each time as many sessions as
+    there are workers have ended in a batch, and at the batch's end."""
+
+    def __init__(self, say, total: int, workers: int, t0: float):
+        self.say = say
+        self.total = total      # the counted plan, corrected as each batch is made
+        self.every = max(1, workers)
+        self.t0 = t0
+        self.done = 0
+        self.batch, self.size, self.ended_in_batch = "", 0, 0
+
+    def begin(self, batch: str, size: int, counted: int) -> None:
+        """A batch of ``size`` sessions, where the plan counted ``counted``."""
+        self.total += size - counted
+        self.batch, self.size, self.ended_in_batch = batch, size, 0
+
+    def ended(self) -> None:
+        self.done += 1
+        self.ended_in_batch += 1
+        if self.ended_in_batch % self.every == 0 or self.ended_in_batch == self.size:
+            self.say(f"{self.batch}: {self.ended_in_batch}/{self.size}, proof "
+                     f"{self.done}/{self.total} sessions, {time.perf_counter() - self.t0:.0f} s")
+
+
+def run_jobs(jobs: list[Job], root: Path, workers: int, progress: Progress | None = None) -> None:
     """One run folder a job, one ngspice thread a run, `workers` runs at once."""
     def one(job: Job) -> None:
         job.folder = root / folder_name(job)
@@ -203,8 +228,10 @@ def run_jobs(jobs: list[Job], root: Path, workers: int) -> None:
     # largest decks first, so the PAD nets do not start last
     order = sorted(jobs, key=lambda j: -len(j.text) * len(j.net.drives))
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        for _ in pool.map(one, order):
-            pass
+        for future in as_completed([pool.submit(one, j) for j in order]):
+            future.result()
+            if progress is not None:
+                progress.ended()
 
 
 def prima_text(net: Net, K: int) -> tuple[str, int]:
@@ -250,13 +277,16 @@ def training_verdict(full: list[Job], model: list[Job]) -> tuple[str, str]:
     return "holds", ""
 
 
-def choose_orders(nets: list[Net], root: Path, workers: int, log) -> tuple[dict, list[Job]]:
+def choose_orders(nets: list[Net], root: Path, workers: int, log,
+                  progress: Progress | None = None) -> tuple[dict, list[Job]]:
     """K for each net: raised from 1 until every far port of the training set holds the
     gate, capped at K_MAX. A training error fails the net and never raises K."""
+    progress = progress or Progress(lambda line: None, 0, workers, time.perf_counter())
     full = [job(n, d, "full", "training") for n in nets for d in n.drives]
     state = {n.name: dict(status="open", K=0, q=None, detail="") for n in nets}
     spent = list(full)
-    run_jobs(full, root, workers)
+    progress.begin("training full", len(full), len(full))
+    run_jobs(full, root, workers, progress)
     by_net = {n.name: [j for j in full if j.net is n] for n in nets}
 
     for K in range(1, K_MAX + 1):
@@ -264,7 +294,9 @@ def choose_orders(nets: list[Net], root: Path, workers: int, log) -> tuple[dict,
         if not open_nets:
             break
         jobs = [job(n, d, "prima", "training", K) for n in open_nets for d in n.drives]
-        run_jobs(jobs, root, workers)
+        counted = len(full) if K == 1 else 0     # the plan counts PRIMA at K = 1 only
+        progress.begin(f"training PRIMA K = {K}", len(jobs), counted)
+        run_jobs(jobs, root, workers, progress)
         spent += jobs
         for n in open_nets:
             verdict, detail = training_verdict(by_net[n.name], [j for j in jobs if j.net is n])
@@ -276,7 +308,7 @@ def choose_orders(nets: list[Net], root: Path, workers: int, log) -> tuple[dict,
                 st["status"] = "failed"
             elif K == K_MAX:
                 st["status"] = "cap"
-        log(f"  training K = {K}: {len(open_nets)} nets, "
+        log(f"training K = {K}: {len(open_nets)} nets, "
             f"{sum(state[n.name]['status'] == 'chosen' for n in open_nets)} hold")
     for n in nets:
         if state[n.name]["status"] != "failed":
@@ -461,19 +493,25 @@ def verify_cell(build: Path, cell: str, workers: int, log=print, kit=None,
 def _verify(build: Path, cell: str, out: Path, workers: int, log, kit, previous,
             t0: float) -> dict:
     runs = out / "runs"
+    short = kitmod.short_name(cell)
+
+    def say(line: str) -> None:
+        log(f"verify {short}: {line}")
+
     inputs = reduction_inputs(build, cell)
     nets, alone = load_nets(build, cell, kit)
-    log(f"verify {cell}: {len(nets)} nets with far ports, {len(alone)} without "
+    say(f"{len(nets)} nets with far ports, {len(alone)} without "
         f"({', '.join(alone) or 'none'}), {workers} workers")
 
     counted = plan(nets, previous)
+    sessions = sum(r["decks"] for r in counted.values())
     total = [r["seconds"] for r in counted.values()]
-    log(f"  to run: {sum(r['decks'] for r in counted.values())} sessions, "
-        f"{sum(r['cases'] for r in counted.values())} cases"
+    say(f"to run: {sessions} sessions, {sum(r['cases'] for r in counted.values())} cases"
         + (f", about {sum(total):.0f} CPU s at the last run's seconds a session"
            if all(t is not None for t in total) else ""))
 
-    orders, training = choose_orders(nets, runs, workers, log)
+    progress = Progress(say, sessions, workers, t0)
+    orders, training = choose_orders(nets, runs, workers, say, progress)
 
     # the held-out set, read once after every choice
     held = []
@@ -485,7 +523,9 @@ def _verify(build: Path, cell: str, out: Path, workers: int, log, kit, previous,
             held.append(job(n, d, "liaodai", "held_out"))
             if orders[n.name]["status"] == "chosen":
                 held.append(job(n, d, "prima", "held_out", orders[n.name]["K"]))
-    run_jobs(held, runs, workers)
+    progress.begin("held out", len(held),
+                   sum(r["decks"] for key, r in counted.items() if key.endswith("held_out")))
+    run_jobs(held, runs, workers, progress)
     rows = held_out_rows(nets, held, orders)
     figures = judge(rows, orders)
 

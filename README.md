@@ -38,7 +38,13 @@ name (`python3 -m ucpad --build DIR reduce`). Placed after the stage name, it is
 the process may use; only verify and all take it. `--corner` names the folder of the
 assembled netlist and is taken only by assemble and all. Extraction prints each step
 (flatten, RC run, C-only run) with its wall time, and every stage ends with one line
-naming what it wrote.
+naming what it wrote. The step proof prints its counted plan, then a line each time as many
+ngspice sessions as there are jobs have ended in a batch (the full networks' training set,
+PRIMA's training set at each order K, the held-out set) and at the end of the batch. The
+line names the pad, the batch, the sessions done of the batch and of the whole proof, and
+the seconds since the stage began:
+
+    verify xres4v2: held out: 24/45, proof 90/111 sessions, 151 s
 
 ### Whole runs and records
 
