@@ -89,8 +89,17 @@ def fresh_folder(final: Path):
         shutil.rmtree(temp, ignore_errors=True)
         _remove(final)
         raise
-    _remove(final)
-    os.rename(temp, final)
+
+    # An interrupt can land between removing the old folder and renaming the new one.
+    # Unless the new one is already in place, both go.
+    try:
+        _remove(final)
+        os.rename(temp, final)
+    except BaseException:
+        if temp.exists():
+            shutil.rmtree(temp, ignore_errors=True)
+            _remove(final)
+        raise
 
 
 @contextmanager
@@ -112,6 +121,13 @@ def fresh_files(folder: Path, names: list[str]):
         _remove(folder / names[-1])
         for name in names:
             os.replace(temp / name, folder / name)
+
+    # stopped before the record was in place: no file of the set is left
+    except BaseException:
+        if (temp / names[-1]).exists():
+            for name in reversed(names):
+                _remove(folder / name)
+        raise
     finally:
         shutil.rmtree(temp, ignore_errors=True)
 

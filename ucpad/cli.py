@@ -9,6 +9,7 @@ from __future__ import annotations
 
 import argparse
 import io
+import signal
 import sys
 from pathlib import Path
 
@@ -34,6 +35,22 @@ def _runs_at_once(text: str) -> int:
     if value < 1:
         raise argparse.ArgumentTypeError(f"{value}: at least one run must go at once")
     return value
+
+
+class Interrupted(BaseException):
+    """SIGINT or SIGTERM, raised in the main thread. Every stage's with-blocks stop their
+    runs and remove their new folders on the way out, as for any other failure."""
+
+    def __init__(self, signum: int):
+        super().__init__(signum)
+        self.signum = signum
+
+
+def _interrupt(signum, frame):
+    # A second signal would break into the cleanup of the first, so later ones are ignored.
+    for each in (signal.SIGINT, signal.SIGTERM):
+        signal.signal(each, signal.SIG_IGN)
+    raise Interrupted(signum)
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -76,6 +93,24 @@ def main(argv: list[str] | None = None) -> int:
     if isinstance(sys.stdout, io.TextIOWrapper):
         sys.stdout.reconfigure(line_buffering=True)
 
+    # SIGTERM's own action ends Python at once, with no cleanup. A signal that the caller
+    # ignores (a background job's SIGINT) stays ignored.
+    handlers = {}
+    for each in (signal.SIGINT, signal.SIGTERM):
+        if signal.getsignal(each) is not signal.SIG_IGN:
+            handlers[each] = signal.signal(each, _interrupt)
+    try:
+        return _stage(args, command)
+    except Interrupted as exc:
+        print(f"ucpad {args.stage}: interrupted ({signal.Signals(exc.signum).name})",
+              file=sys.stderr)
+        return 128 + exc.signum
+    finally:
+        for each, handler in handlers.items():
+            signal.signal(each, handler)
+
+
+def _stage(args, command: str) -> int:
     try:
         if args.build.exists() and not args.build.is_dir():
             raise InputError(f"build folder {args.build} is a file")

@@ -239,8 +239,16 @@ def run_magic(run_dir: Path, script_text: str, script_name: str, kit: K.Kit, cel
     with open(log, "wb") as fh:
         proc = subprocess.Popen([exe, "-dnull", "-noconsole", "-rcfile", ".magicrc", script.name],
                                 cwd=run_dir, stdin=subprocess.DEVNULL, stdout=fh,
-                                stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(proc.pid, 0)
+                                stderr=subprocess.STDOUT, start_new_session=True)
+
+        # An interrupt ends Magic and waits for it, so that it writes nothing more into a
+        # run folder that the failed stage removes.
+        try:
+            _, status, usage = os.wait4(proc.pid, 0)
+        except BaseException:
+            proc.kill()
+            proc.wait()
+            raise
     wall = time.monotonic() - t0
     proc.returncode = os.waitstatus_to_exitcode(status)
     run = MagicRun(what, str(script), str(log), proc.returncode, round(wall, 3),

@@ -4,6 +4,7 @@ import math
 import os
 import re
 import subprocess
+import threading
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -91,7 +92,46 @@ def parse(stdout: str, stderr: str, n_cases: int, n_far: int, where: str = "ngsp
     return Result(t50, why)
 
 
-def run(deck: Path, n_cases: int, n_far: int) -> Result:
+class Sessions:
+    """ngspice sessions started from worker threads. stop() kills the running ones and
+    refuses new ones, so that a stage can join its threads and remove its folder."""
+
+    def __init__(self):
+        self._lock = threading.Lock()
+        self._running: set[subprocess.Popen] = set()
+        self._stopped = False
+
+    def run(self, args: list[str], cwd: Path, env: dict) -> tuple[int, str, str]:
+        """Exit code, standard output and standard error of one session."""
+        with self._lock:
+            if self._stopped:
+                raise StepError(f"{cwd}: ngspice not started, the batch was stopped")
+
+            # Its own session keeps a terminal's Ctrl-C from reaching ngspice, so the
+            # stage alone decides when it ends.
+            proc = subprocess.Popen(args, cwd=cwd, env=env, stdin=subprocess.DEVNULL,
+                                    stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                                    text=True, start_new_session=True)
+            self._running.add(proc)
+        with proc:
+            try:
+                stdout, stderr = proc.communicate()
+            except BaseException:
+                proc.kill()
+                raise
+            finally:
+                with self._lock:
+                    self._running.discard(proc)
+        return proc.returncode, stdout, stderr
+
+    def stop(self) -> None:
+        with self._lock:
+            self._stopped = True
+            for proc in self._running:
+                proc.kill()
+
+
+def run(deck: Path, n_cases: int, n_far: int, sessions: Sessions | None = None) -> Result:
     """Runs one step deck with ngspice in batch mode on one thread, in the deck's folder.
     The output goes to ngspice.log beside the deck. A missing deck raises StepError."""
     deck = Path(deck)
@@ -99,15 +139,15 @@ def run(deck: Path, n_cases: int, n_far: int) -> Result:
         raise StepError(f"{deck}: no such deck")
     env = dict(os.environ, OMP_NUM_THREADS="1")
     t0 = time.perf_counter()
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True,
-                          text=True, env=env)
+    code, stdout, stderr = (sessions or Sessions()).run(["ngspice", "-b", deck.name],
+                                                        deck.parent, env)
     seconds = time.perf_counter() - t0
     log = deck.with_name("ngspice.log")
-    log.write_text(done.stdout + "\n* stderr\n" + done.stderr)
-    if done.returncode != 0:
-        result = failed_session(n_cases, n_far, f"ngspice exit {done.returncode}")
+    log.write_text(stdout + "\n* stderr\n" + stderr)
+    if code != 0:
+        result = failed_session(n_cases, n_far, f"ngspice exit {code}")
     else:
-        result = parse(done.stdout, done.stderr, n_cases, n_far, str(log))
+        result = parse(stdout, stderr, n_cases, n_far, str(log))
     result.seconds = seconds
     result.log = str(log)
     return result

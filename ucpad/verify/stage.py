@@ -22,7 +22,7 @@ from . import gate
 from .deck import Case, deck_text
 from .drive import Drive, device_roles, drives
 from .points import points, far_loads
-from .run import Result, run
+from .run import Result, Sessions, run
 from ..errors import UcpadError
 
 K_MAX = prima.K_MAX
@@ -215,6 +215,8 @@ class Progress:
 
 def run_jobs(jobs: list[Job], root: Path, workers: int, progress: Progress | None = None) -> None:
     """One run folder a job, one ngspice thread a run, `workers` runs at once."""
+    sessions = Sessions()
+
     def one(job: Job) -> None:
         job.folder = root / folder_name(job)
         job.folder.mkdir(parents=True, exist_ok=True)
@@ -223,15 +225,28 @@ def run_jobs(jobs: list[Job], root: Path, workers: int, progress: Progress | Non
         deck = job.folder / "deck.sp"
         deck.write_text(deck_text(title, job.text, job.subckt, job.net.net.n_terminals,
                                   job.drive, job.cases))
-        job.result = run(deck, len(job.cases), len(job.drive.far))
+        job.result = run(deck, len(job.cases), len(job.drive.far), sessions)
 
     # largest decks first, so the PAD nets do not start last
     order = sorted(jobs, key=lambda j: -len(j.text) * len(j.net.drives))
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        for future in as_completed([pool.submit(one, j) for j in order]):
-            future.result()
-            if progress is not None:
-                progress.ended()
+        futures = []
+        try:
+            for j in order:
+                futures.append(pool.submit(one, j))
+            for future in as_completed(futures):
+                future.result()
+                if progress is not None:
+                    progress.ended()
+
+        # An interrupt or a failed job ends the batch. Running sessions are killed and
+        # queued ones dropped before the pool joins its threads, so that no thread is
+        # left writing into a folder that the stage is about to remove.
+        except BaseException:
+            sessions.stop()
+            for future in futures:
+                future.cancel()
+            raise
 
 
 def prima_text(net: Net, K: int) -> tuple[str, int]:

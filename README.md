@@ -54,6 +54,11 @@ that pad's output of the previous run, so a later stage finds nothing to read ra
 a partial or stale result. The step proof reads the previous run's seconds a session for
 its cost estimate before that folder goes.
 
+SIGINT (Ctrl-C) and SIGTERM end a stage in the same way. The running ngspice sessions and
+Magic runs are killed, queued sessions are not started, and the stage's new folder and the
+pad's previous output are removed. The command prints one line on stderr
+(`ucpad verify: interrupted (SIGTERM)`) and exits with 130 for SIGINT and 143 for SIGTERM.
+
 Every report.json, and the netlist's `<cell>.json`, records the command, the commit of the
 code (`git rev-parse HEAD`, marked `+dirty` when tracked files differ, `unknown` outside a
 git checkout) and the SHA-256 of every file the stage read and wrote, named by its path
