@@ -44,7 +44,7 @@ PRIMA's training set at each order K, the held-out set) and at the end of the ba
 line names the pad, the batch, the sessions done of the batch and of the whole proof, and
 the seconds since the stage began:
 
-    verify xres4v2: held out: 24/45, proof 90/111 sessions, 151 s
+    verify xres4v2: held out: 20/39, proof 46/65 sessions, 131 s
 
 ### Whole runs and records
 
