@@ -227,12 +227,13 @@ def command(tmp_path: Path, build: Path, *args: str, slow: tuple | None = None):
                             preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
 
 
-def lines_of(stream) -> list[str]:
+def lines_of(stream) -> tuple[list[str], threading.Thread]:
     """Lines read from ``stream`` by a thread of their own, as they come."""
     lines: list[str] = []
-    threading.Thread(target=lambda: lines.extend(iter(stream.readline, "")),
-                     daemon=True).start()
-    return lines
+    reader = threading.Thread(target=lambda: lines.extend(iter(stream.readline, "")),
+                              daemon=True)
+    reader.start()
+    return lines, reader
 
 
 def wait_for(test, what: str) -> None:
@@ -259,28 +260,41 @@ def stop_all(proc: subprocess.Popen, pids: Path) -> None:
     stop_stand_ins(pids)
 
 
-def proved_pad(hand_pad) -> Path:
+@pytest.fixture(scope="module")
+def proved(hand_pad) -> Path:
     return hand_pad(RC, C_ONLY, PINS, PORTS, hand_kit("two_pin"))[0]
 
 
+@pytest.fixture
+def build(proved, tmp_path) -> Path:
+    """A copy of the hand pad's build folder, extracted, reduced and proved."""
+    copy = tmp_path / "build"
+    shutil.copytree(proved, copy)
+    return copy
+
+
 @SIGNALS
-def test_interrupted_verify_ends_with_one_line_and_leaves_no_folder(hand_pad, tmp_path, sig):
-    build = proved_pad(hand_pad)
+def test_interrupted_verify_ends_with_one_line_and_leaves_no_folder(build, tmp_path, sig):
     previous = builddir.verify_dir(build, CELL)
     assert (previous / "report.json").is_file()
     (tmp_path / "bin").mkdir()
     pids = tmp_path / "pids"
-    slow_ngspice(tmp_path / "bin", pids, 0.5)
+    slow_ngspice(tmp_path / "bin", pids, 0.3)
 
     proc = command(tmp_path, build, "verify", "--cell", "xres4v2", "--jobs", "1")
     try:
-        out = lines_of(proc.stdout)
-        wait_for(lambda: any(" sessions, " in line and "proof" in line for line in out),
-                 "progress line")
+        out, reader = lines_of(proc.stdout)
+        wait_for(lambda: any(line.startswith("verify xres4v2: held out: 1/6, ") for line in out),
+                 "progress line of the held-out set")
         interrupt(proc, sig, "verify")
+        reader.join(POLLS * POLL_S)
+        assert not reader.is_alive()
         assert started(pids) and not [pid for pid in started(pids) if alive(pid)]
-        progress = [line for line in out if "proof" in line]
-        assert len(started(pids)) <= len(progress) + 1     # the one running, none queued
+
+        # At most one session ended without its line and one was running. The four
+        # held-out sessions still queued must not start.
+        progress = [line for line in out if " sessions, " in line]
+        assert len(started(pids)) <= len(progress) + 2
         assert temporary(build / "verify") == []
         assert not previous.exists()
     finally:
@@ -311,8 +325,7 @@ def test_interrupted_extract_ends_with_one_line_and_leaves_no_folder(tmp_path, s
 @SIGNALS
 @pytest.mark.parametrize("stage, step", [("reduce", "reduce_net"),
                                          ("assemble", "assemble_text")])
-def test_interrupted_reduce_or_assemble_leaves_no_output(hand_pad, tmp_path, sig, stage, step):
-    build = proved_pad(hand_pad)
+def test_interrupted_reduce_or_assemble_leaves_no_output(build, tmp_path, sig, stage, step):
     if stage == "reduce":
         previous = [builddir.reduce_dir(build, CELL)]
     else:

@@ -58,6 +58,8 @@ SIGINT (Ctrl-C) and SIGTERM end a stage in the same way. The running ngspice ses
 Magic runs are killed, queued sessions are not started, and the stage's new folder and the
 pad's previous output are removed. The command prints one line on stderr
 (`ucpad verify: interrupted (SIGTERM)`) and exits with 130 for SIGINT and 143 for SIGTERM.
+A signal that the command was started with ignored stays ignored, as SIGINT is for a job
+put in the background by a shell without job control.
 
 Every report.json, and the netlist's `<cell>.json`, records the command, the commit of the
 code (`git rev-parse HEAD`, marked `+dirty` when tracked files differ, `unknown` outside a
