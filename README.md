@@ -38,7 +38,13 @@ name (`python3 -m ucpad --build DIR reduce`). Placed after the stage name, it is
 the process may use; only verify and all take it. `--corner` names the folder of the
 assembled netlist and is taken only by assemble and all. Extraction prints each step
 (flatten, RC run, C-only run) with its wall time, and every stage ends with one line
-naming what it wrote.
+naming what it wrote. The step proof prints its counted plan, then a line each time as many
+ngspice sessions as there are jobs have ended in a batch (the full networks' training set,
+PRIMA's training set at each order K, the held-out set) and at the end of the batch. The
+line names the pad, the batch, the sessions done of the batch and of the whole proof, and
+the seconds since the stage began:
+
+    verify xres4v2: held out: 20/39, proof 46/65 sessions, 131 s
 
 ### Whole runs and records
 
@@ -47,6 +53,13 @@ the whole stage has succeeded. When a stage fails, its new folder is removed, an
 that pad's output of the previous run, so a later stage finds nothing to read rather than
 a partial or stale result. The step proof reads the previous run's seconds a session for
 its cost estimate before that folder goes.
+
+SIGINT (Ctrl-C) and SIGTERM end a stage in the same way. The running ngspice sessions and
+Magic runs are killed, queued sessions are not started, and the stage's new folder and the
+pad's previous output are removed. The command prints one line on stderr
+(`ucpad verify: interrupted (SIGTERM)`) and exits with 130 for SIGINT and 143 for SIGTERM.
+A signal that the command was started with ignored stays ignored, as SIGINT is for a job
+put in the background by a shell without job control.
 
 Every report.json, and the netlist's `<cell>.json`, records the command, the commit of the
 code (`git rev-parse HEAD`, marked `+dirty` when tracked files differ, `unknown` outside a
