@@ -1,8 +1,7 @@
 # ucpad-rom: the two commands of the README, and the stages one by one.
-# `make run`: install, then extract, reduce, verify and assemble both pads at tt.
-# `make test`: install, pytest, the chain, then signoff on each configuration.
+# `make run`: the virtual environment, then extract, reduce, verify and assemble both pads at tt.
+# `make test`: the virtual environment, pytest, the chain, then signoff on each configuration.
 # `make reports`: the committed reports/ files from the report.json files in $(BUILD).
-PYTHON ?= python3
 BUILD  ?= build
 CORNER ?= tt
 # One BLAS thread a process: the runs share the cores (one thread a run).
@@ -12,14 +11,38 @@ export OMP_NUM_THREADS = 1
 # ngspice runs at once in `ucpad verify` (default: the cores this process may use)
 JOBS   ?=
 
-.PHONY: install run test pytest extract reduce verify assemble assemble-unproved reports signoff
+# VIRTUAL ENVIRONMENT
+# The dependencies of pyproject.toml are installed in .venv and the package is not
+# installed at all. Every command runs `python -m ucpad` from the checkout root, so the
+# checkout's own ucpad/ is imported. UCPAD_VENV is exported with its absolute path because
+# signoff builds its fault copies with make and runs the benches there: both must take
+# this checkout's environment and the copy's code.
+ifeq ($(UCPAD_VENV),)
+UCPAD_VENV := $(CURDIR)/.venv
+endif
+export UCPAD_VENV
+PYTHON      := $(UCPAD_VENV)/bin/python
+BASE_PYTHON ?= python3
 
-install:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
+# Requirements: [project] dependencies and the test extra
+REQUIREMENTS = import tomllib; project = tomllib.load(open("pyproject.toml", "rb"))["project"]; print("\n".join(project["dependencies"] + project["optional-dependencies"]["test"]))
 
-run: install
+.PHONY: venv run test pytest extract reduce verify assemble assemble-unproved reports signoff
+
+venv: $(UCPAD_VENV)/ready
+
+$(UCPAD_VENV)/ready: pyproject.toml
+	rm -rf $(UCPAD_VENV)
+	$(BASE_PYTHON) -m venv $(UCPAD_VENV)
+	$(PYTHON) -c '$(REQUIREMENTS)' > $(UCPAD_VENV)/requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r $(UCPAD_VENV)/requirements.txt
+	touch $@
+
+run: venv
 	$(PYTHON) -m ucpad --build $(BUILD) all --corner $(CORNER) $(if $(JOBS),--jobs $(JOBS))
 
+# The stages and reports take the environment that `make run` made. They never remake it,
+# because the fault builds of signoff run them in a copy that shares this checkout's.
 extract:
 	$(PYTHON) -m ucpad --build $(BUILD) extract
 reduce:
@@ -37,10 +60,10 @@ assemble-unproved:
 reports:
 	$(PYTHON) -m ucpad --build $(BUILD) report
 
-pytest: install
+pytest: venv
 	$(PYTHON) -m pytest -q -p no:cacheprovider
 
-signoff:
+signoff: venv
 	signoff run signoff/ports.toml
 	signoff run signoff/steps.toml
 
