@@ -2,4 +2,5 @@
 # Bench nets_cases: the project's RC cases (tests/cases/, tests/fixtures/liaodai-random-draw/)
 # through the Liao-Dai reduction, each model judged against its full network.
 set -eu
-exec python3 -m ucpad cases
+# UCPAD_VENV comes from make; a direct signoff run takes .venv of the folder it runs in
+exec "${UCPAD_VENV:-.venv}/bin/python" -m ucpad cases

@@ -3,7 +3,8 @@
 Runs one held-out session (every case of the pin drive) of each pad's PAD net, PRIMA at
 K = 1 and 2, stamped dense and with the internal block diagonalised, one after another on
 one ngspice thread. Prints elements, seconds and the largest t50 difference between the
-two stampings. Needs build/ from `make run`. Usage: python3 benches/prima_cost.py [cell ...]
+two stampings. Needs build/ and .venv from `make run`.
+Usage: .venv/bin/python benches/prima_cost.py [cell ...]
 """
 
 from __future__ import annotations
