@@ -9,10 +9,21 @@ the extracted device netlist, which is the netlist that is characterised and sig
 
 ## Two commands, on a fresh machine
 
-    make run     # install, then extract, reduce, prove in ngspice and assemble both pads at tt (build/)
-    make test    # install, pytest, the same chain, then signoff run on signoff/ports.toml and signoff/steps.toml
+    make run     # .venv, then extract, reduce, prove in ngspice and assemble both pads at tt (build/)
+    make test    # .venv, pytest, the same chain, then signoff run on signoff/ports.toml and signoff/steps.toml
 
-`make run` writes under build/ and nothing else, so it leaves the work tree clean:
+Both commands first make the virtual environment .venv in the checkout and install into
+it, with pip, the dependencies that pyproject.toml lists (`[project] dependencies` and the
+`test` extra). It is made once and made again whenever pyproject.toml changes. `make venv`
+makes it alone, and the stage targets (`make reduce` and the like) use it but never remake
+it. The package itself is not installed anywhere. Every command runs
+`.venv/bin/python -m ucpad` from the checkout root, so it imports the checkout's own
+ucpad/, and two clones side by side do not share a `ucpad`. The benches that signoff runs
+use the same interpreter, in the checkout and in the copies where signoff plants its
+faults.
+
+`make run` writes under build/ and .venv/, and Python's bytecode caches (`__pycache__/`)
+beside the code. Git ignores all three, so the work tree stays clean:
 
 | stage | output |
 |---|---|
@@ -27,18 +38,18 @@ elements and are not an output.
 
 A stage runs alone as
 
-    python3 -m ucpad [--build DIR] extract|reduce|verify [--cell gpiov2] [--kit sky130A] [--jobs N]
-    python3 -m ucpad [--build DIR] assemble [--cell gpiov2] [--kit sky130A] [--corner tt] [--unproved]
-    python3 -m ucpad [--build DIR] report [--cell gpiov2]
+    .venv/bin/python -m ucpad [--build DIR] extract|reduce|verify [--cell gpiov2] [--kit sky130A] [--jobs N]
+    .venv/bin/python -m ucpad [--build DIR] assemble [--cell gpiov2] [--kit sky130A] [--corner tt] [--unproved]
+    .venv/bin/python -m ucpad [--build DIR] report [--cell gpiov2]
 
 `--build` names the folder that every stage reads its inputs from and writes into
 (default `build`). It belongs to the command, not to the stage, so it goes before the stage
-name (`python3 -m ucpad --build DIR reduce`). Placed after the stage name, it is refused.
-`--jobs` (or `make run JOBS=N`) sets how many ngspice runs go at once, by default the cores
-the process may use; only verify and all take it. `--corner` names the folder of the
-assembled netlist and is taken only by assemble and all. Extraction prints each step
-(flatten, RC run, C-only run) with its wall time, and every stage ends with one line
-naming what it wrote.
+name (`.venv/bin/python -m ucpad --build DIR reduce`). Placed after the stage name, it is
+refused. `--jobs` (or `make run JOBS=N`) sets how many ngspice runs go at once, by default
+the cores the process may use; only verify and all take it. `--corner` names the folder of
+the assembled netlist and is taken only by assemble and all. Extraction prints each step
+(flatten, RC run, C-only run) with its wall time, and every stage ends with one line naming
+what it wrote.
 
 ### Whole runs and records
 
@@ -82,8 +93,11 @@ records do not match its files.
 
 - The sky130A kit under `$PDK_ROOT` (sky130_fd_io layouts, `libs.tech/magic`,
   `libs.tech/combined` models). Another kit name is refused.
-- Magic 8.3 (revision 629 here), ngspice (45 here, built with KLU), Python 3.11 with numpy,
-  scipy and matplotlib (the error histograms).
+- Magic 8.3 (revision 629 here), ngspice (45 here, built with KLU).
+- Python 3.11 or later with its venv module (Debian's python3-venv, which `.ci/run`
+  installs when a venv cannot be made), and pip access to PyPI for the dependencies of
+  pyproject.toml (numpy, scipy, liberty-parser, matplotlib for the error histograms, tqdm,
+  pytest), which `make` installs into .venv.
 - `signoff`, the project's sign-off command. Its last line is the verdict, and only
   **SIGNOFF PASS** is signed off; SIGNOFF OPEN means what failed is on `signoff/pending`,
   which is not signed off either.
