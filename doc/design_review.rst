@@ -7,8 +7,9 @@ run that shows its fix. The findings come from these sources:
 - the design review of the plan, in its sections Ordinary operation (O1 to O5), Limits,
   errors, mode changes (L1 to L5), Budgets (B1 to B5) and Probes on this machine (K1 to K3)
 - the second review of the plan, whose two cases are S1 and S2 here
-- the design review's later sections Review of the changed plan, second round (R1 to R5)
-  and Probes after the first build (K4 to K7)
+- the design review's later sections Review of the changed plan, second round (R1 to R5),
+  Probes after the first build (K4 to K7), Review of the SPEF plan (P1, P2) and Probes at
+  the second review (K8 to K10)
 - our own runs while building, keyed by a short name
 
 A finding that is not built names its row of ``signoff/pending`` instead of a test. Test
@@ -87,8 +88,9 @@ Severity is graded by what the case does when it is left as it is:
      - ``tests/test_mna.py::test_row_residual_just_past_the_limit_fails_naming_the_port``
        (both signs), ``::test_row_residual_just_within_the_limit_passes_and_is_zeroed``,
        ``::test_positive_off_diagonal_past_the_limit_fails_in_either_position``. Fault
-       ``tests/faults/m0i0_not_zeroed.patch`` fails row xres4v2_min_r. Figure
-       m0_row_residual, 1.2e-12 and 9.3e-13 in the README's Figures section.
+       ``tests/faults/m0i0_not_zeroed.patch`` is refused by the assembler's model check
+       (a command fault of ``signoff/ports.toml`` that must say so), before a min_r row
+       could read it. Figure m0_row_residual in the README's Figures section.
    * - L3
      - With the port currents as unknowns, G⁻¹C is defective (a Jordan block at 0) and
        eigenvector synthesis gives gains near 1e15.
@@ -521,3 +523,115 @@ Severity is graded by what the case does when it is left as it is:
        ``::test_proof_refuses_a_bad_model_file_before_any_run``,
        ``tests/test_netlist.py::test_bytes_that_are_not_utf8_fail_naming_file_and_line``,
        ``tests/test_cli.py::test_jobs_below_one_is_refused``
+   * - K9
+     - A step-proof miss recorded for the reset pad's TIE_WEAK_HI_H and its model instance
+       deleted from the netlist left the pin with no path to its terminal, and the figures
+       gave nets_unreduced 0 with every moment figure unchanged, because they skipped a net
+       kept as extracted.
+     - high
+     - A kept net is judged as wired like a reduced one. Its moments at the terminals
+       enter m0_rel_err, m0_row_rel_err, m1_rel_err and ctotal_rel_err, and it counts in
+       nets_unreduced unless every resistor of its full network is in the cell (name,
+       nodes and value), with no model instance and no path to another net's terminal.
+     - ``tests/test_figures_build.py::test_kept_net_with_no_path_to_its_terminal_fails_locked_rows``
+       (the case above fails xres4v2_m0 and xres4v2_nets_unreduced),
+       ``::test_kept_net_that_also_has_its_model_counts``,
+       ``::test_kept_net_whose_resistor_differs_from_the_extraction_counts``,
+       ``::test_kept_net_joined_to_another_net_counts_both``,
+       ``::test_net_kept_as_extracted_is_judged_at_round_off``
+   * - K10
+     - A net whose PRIMA training failed was kept as extracted by the assembler, but the
+       steps bench counted its missing model in models_unverified, so the bench could
+       never pass after a training error.
+     - medium
+     - One rule, ``ucpad.handover.kept_nets`` (the Liao-Dai misses and the training
+       failures), is read by assemble, the figures, the steps bench and its pending-list
+       check. The figures refuse a netlist record whose kept nets differ from it.
+     - ``tests/test_verify_bench.py::test_net_that_failed_in_training_passes_once_listed``,
+       ``::test_miss_and_training_failure_together_are_both_kept``,
+       ``tests/test_outputs.py::test_net_that_failed_in_training_is_kept_and_judged``,
+       ``::test_record_that_keeps_other_nets_than_the_rule_fails_the_figures``
+   * - P1
+     - OpenSTA 3.1.0 times a wire from an input port as ln 2 times the Elmore delay of a
+       spanning tree of the net. It drops the resistors that close a loop (which ones
+       depends on the order they are written in) and ignores the input slew, so a 10% delay
+       row on a PAD net, whose model holds thousands of loops, cannot hold.
+     - high
+     - Not built. The delay point is taken on a net whose written model has no loop (a
+       two-terminal net, one T) with a 0.1 ps edge, the PAD net's figures are printed
+       beside it, and the README will say what OpenSTA does with meshed nets.
+     - ``unbuilt:release1:sta_delay_point``
+   * - P2
+     - A supply pin with no ``*D_NET`` is always listed as unannotated, and with input-only
+       stub pins the pad's output nets have no driver, so a deleted IN ``*D_NET`` is not
+       reported. ``sta_unannotated`` = 0 could not be reached, or would miss a lost net.
+     - high
+     - Not built. Only drivers and pins on the signal pins' nets count, less the proof's
+       misses, and the stub cells' drain, source and two-terminal ends are inout so every
+       net has a driver.
+     - ``unbuilt:release1:spef``
+   * - stage imports that climb
+     - record.py imported the step proof's stage, which imported assemble and reduce, and
+       assemble imported the step proof again. A path through the assembler climbed back up
+       the stages seven times, and a lower module could not be read or tested alone.
+     - low
+     - What one stage hands to the next (checked inputs, model files, the proof's report,
+       the kept-net rule, the netlist record) lives in ``ucpad/handover.py`` below the
+       stages. A stage imports only lower modules, and only the command line and the
+       writers that run several stages import a stage.
+     - ``tests/test_layers.py::test_no_module_below_the_stages_imports_a_stage``,
+       ``::test_no_stage_imports_another_stage``, ``::test_import_graph_has_no_cycle``
+   * - a model assembled with a negative element
+     - The assembler read each model with negative resistors allowed and never compared a
+       model with the hash the step proof recorded, so a model with a negative resistor
+       and a rewritten reduction record was assembled with exit 0.
+     - high
+     - Assemble and the step proof refuse a model with an R at or below 0 or a negative C,
+       naming the element, its line, the file and the net. Reading the proof, assemble
+       refuses a model whose SHA-256 is not the proof's, and a net with no hash there that
+       the proof does not list as having no far port.
+     - ``tests/test_outputs.py::test_assembly_refuses_a_model_with_a_negative_element``,
+       ``::test_assembly_refuses_a_model_that_is_not_the_proved_one``,
+       ``::test_assembly_refuses_a_model_the_proof_holds_no_hash_of``,
+       ``tests/test_assemble.py::test_model_with_a_negative_element_fails_naming_it``
+   * - messages that did not name the cause
+     - An extra port in a model's ``.subckt`` line gave one 2 KB line listing 115 ports
+       twice, and an ``.include`` of itself said "nested deeper than 8".
+     - low
+     - The port check names only the extra and missing ports, ten at most each, or the
+       first port out of order. An ``.include`` that leads back to a file being read is
+       named as a loop with its chain of files.
+     - ``tests/test_assemble.py::test_ports_of_a_wide_net_differ_in_a_short_message``,
+       ``tests/test_netlist.py::test_file_that_includes_itself_is_named_as_a_loop``,
+       ``::test_loop_through_another_file_names_the_chain``,
+       ``::test_long_chain_without_a_loop_stops_at_the_depth_cap``
+   * - a shared ucpad on the machine
+     - ``make run`` installed the package as editable into the machine's interpreter, so
+       the last clone to run repointed ``import ucpad`` for every checkout on the machine,
+       and ucpad.egg-info was written into the work tree.
+     - medium
+     - The dependencies go into ``.venv`` in the checkout and the package is not installed.
+       Every command and bench runs ``.venv/bin/python -m ucpad`` from the checkout root.
+     - ``tests/test_checkout.py::test_each_clone_runs_its_own_code``,
+       ``::test_no_install_of_the_package``
+   * - a silent step proof
+     - The step proof printed nothing for 1.5 to 2 minutes at a time, and its output into
+       a pipe came in large chunks.
+     - low
+     - A progress line as sessions end (each time as many sessions as jobs have ended, and
+       at the end of each batch), naming the pad by its short name in every line, and
+       line-buffered output. A single PAD session still runs up to about 70 s alone on 2
+       jobs, and no line is printed inside a session.
+     - ``tests/test_progress.py::test_verify_names_the_pad_in_every_line_and_counts_each_batch``,
+       ``::test_a_line_every_workers_sessions_and_at_the_end_of_a_batch``
+   * - an interrupted stage
+     - SIGINT gave a KeyboardInterrupt traceback, and SIGTERM left a 12 MB
+       ``.xres4v2.*.tmp`` folder under build/verify/.
+     - medium
+     - The command line turns both signals into one line and exit 130 or 143. Running
+       ngspice sessions and Magic runs are killed, queued sessions are not started, and
+       the worker threads are joined before the stage's new folder is removed.
+     - ``tests/test_interrupt.py::test_interrupted_verify_ends_with_one_line_and_leaves_no_folder``,
+       ``::test_interrupted_extract_ends_with_one_line_and_leaves_no_folder``,
+       ``::test_interrupted_reduce_or_assemble_leaves_no_output``,
+       ``::test_stopped_sessions_are_killed_and_no_new_one_starts``
