@@ -350,3 +350,9 @@ def test_network_with_a_resistor_to_ground_holds_ground_as_a_port():
                             [("n", "0", 2e-15, "C1")])
     assert m.m0 == pytest.approx(np.array([[1 / 400]]), rel=1e-12)
     assert m.m1 == pytest.approx(np.array([[2e-15 * 0.75 ** 2]]), rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("order", [(1e-15, np.nan), (np.nan, 1e-15)])
+def test_worst_residual_takes_a_nan_in_either_order(order):
+    m = mna.Moments(m0=np.zeros((2, 2)), m1=np.zeros((2, 2)), residual=np.array(order))
+    assert m.worst_residual == np.inf

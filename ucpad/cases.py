@@ -28,6 +28,7 @@ import numpy as np
 from . import ldspice, liaodai, mna, partition
 from .figures import rel_m0_err
 from .netlist import read_all
+from .pick import greatest, least
 from .errors import UcpadError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -110,7 +111,7 @@ def judge_model(path: Path, name: str, port_nodes: list[str], full: mna.Moments)
         m0_rel_err=rel_m0_err(mod.m0, full.m0),
         m1_rel_err=rel_m0_err(mod.m1, full.m1),
         ctotal_rel_err=abs(mod.ctot - full.ctot) / full.ctot,
-        min_c_ff=min((e.value * 1e15 for e in sub.caps), default=None),
+        min_c_ff=least(e.value * 1e15 for e in sub.caps),
         pi_branches=sum(1 for e in sub.caps if "0" not in (e.a, e.b)))
 
 
@@ -144,14 +145,14 @@ def summary(rows: list[dict]) -> dict:
             raise CaseError(f"{r['name']} is a clamp case but ended without the clamp after "
                             f"{r['rounds']} rounds")
     m1_rows = [r for r in rows if r["name"] not in CLAMP_CASES]
-    least_c = [r["min_c_ff"] for r in rows if r["min_c_ff"] is not None]
+    m1_err = greatest(r["m1_rel_err"] for r in m1_rows)
     return dict(
         cases=len(rows),
         clamped=sum(1 for r in rows if r["clamped"]),
-        m0_rel_err=max(r["m0_rel_err"] for r in rows),
-        m1_rel_err=max((r["m1_rel_err"] for r in m1_rows), default=0.0),
-        ctotal_rel_err=max(r["ctotal_rel_err"] for r in rows),
-        min_c_ff=min(least_c) if least_c else None,
+        m0_rel_err=greatest(r["m0_rel_err"] for r in rows),
+        m1_rel_err=0.0 if m1_err is None else m1_err,
+        ctotal_rel_err=greatest(r["ctotal_rel_err"] for r in rows),
+        min_c_ff=least(r["min_c_ff"] for r in rows if r["min_c_ff"] is not None),
         pi_branches=sum(r["pi_branches"] for r in rows))
 
 

@@ -45,6 +45,7 @@ from . import kit as kitmod
 from . import mna, prima
 from .ldspice import element_rows
 from .netlist import Netlist, read_all
+from .pick import Pick
 from .portnet import PortNet
 from .record import figures_inputs, read_netlist_record
 from .verify.stage import prima_orders
@@ -108,25 +109,6 @@ def worst_row(m_model: np.ndarray, m_full: np.ndarray) -> tuple[float, int]:
             err = ratio(float(np.abs(m_model[i] - m_full[i]).sum()), abs(float(m_full[i, i])))
         worst.offer(err, i)
     return (0.0, -1) if worst.value is None else (worst.value, worst.who)
-
-
-class Pick:
-    """The greatest (least=True: the least) of the values offered, and the first to offer
-    it; value stays None until something is offered. A NaN counts as inf (-inf for a
-    least), because max() and min() pass over a NaN and a broken figure would pass."""
-
-    def __init__(self, least: bool = False):
-        self.least = least
-        self.value: float | None = None
-        self.who = None
-
-    def offer(self, value: float, who) -> None:
-        value = float(value)
-        if math.isnan(value):
-            value = -math.inf if self.least else math.inf
-        if (self.value is None
-                or (value < self.value if self.least else value > self.value)):
-            self.value, self.who = value, who
 
 
 # WIRED NETWORKS
@@ -237,16 +219,15 @@ def internal_c_rel_err(full: Netlist, cell_sub: Netlist, nets: list[PortNet],
     inner = {n for e in full.caps for n in (e.a, e.b)} - on_port - supplies - {"0"}
     before = node_totals(full.caps, inner)
     after = node_totals(cell_sub.caps, inner)
-    worst, who = 0.0, ""
+    worst = Pick()
     for n in sorted(inner):
         b, a = before[n], after[n]
         if b == 0.0:
             err = 0.0 if a == 0.0 else math.inf
         else:
             err = abs(a - b) / abs(b)
-        if err > worst:
-            worst, who = err, n
-    return worst, who
+        worst.offer(err, n)
+    return (worst.value, worst.who) if worst.value else (0.0, "")
 
 
 def internal_c_conly_rel_err(cell_sub: Netlist, c_only: Netlist, nets: list[PortNet],
@@ -259,15 +240,14 @@ def internal_c_conly_rel_err(cell_sub: Netlist, c_only: Netlist, nets: list[Port
     known = c_only.nodes()
     after = node_totals(cell_sub.caps, inner)
     ref = node_totals(c_only.caps, inner & known)
-    worst, who = 0.0, ""
+    worst = Pick()
     for n in sorted(inner):
         if n not in known:
             return math.inf, n
         b, a = ref[n], after[n]
         err = (0.0 if a == 0.0 else math.inf) if b == 0.0 else abs(a - b) / abs(b)
-        if err > worst:
-            worst, who = err, n
-    return worst, who
+        worst.offer(err, n)
+    return (worst.value, worst.who) if worst.value else (0.0, "")
 
 
 # FIGURES

@@ -45,6 +45,7 @@ import numpy as np
 
 from . import mna
 from .errors import UcpadError
+from .pick import Pick
 
 #: Round-off rule for Cii: a negative Cii whose magnitude is at most this fraction of the
 #: terms it is made of (m1ii + sum of what the branches add to port i) is set to 0
@@ -95,8 +96,10 @@ class LDModel:
         """(port, deficit in farad) of the greatest deficit, None when not clamped."""
         if not self.deficits:
             return None
-        name = max(self.deficits, key=lambda k: self.deficits[k])
-        return name, self.deficits[name]
+        pick = Pick()
+        for name, deficit in self.deficits.items():
+            pick.offer(deficit, name)
+        return pick.who, self.deficits[pick.who]
 
     @property
     def res(self) -> list[Element]:

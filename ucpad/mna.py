@@ -30,6 +30,7 @@ import scipy.sparse as sp
 import scipy.sparse.csgraph as csg
 import scipy.sparse.linalg as spla
 from .errors import UcpadError
+from .pick import greatest
 
 #: Locked limit of ``m0_row_residual`` (specification of release 1).
 ROW_RESIDUAL_LIMIT = 1e-9
@@ -79,7 +80,7 @@ class Moments:
     def worst_residual(self) -> float:
         if not self.residual.size:
             raise MNAError("worst M0 row residual of a net with no port")
-        return float(self.residual.max())
+        return greatest(self.residual)
 
 
 # STAMPS

@@ -8,6 +8,7 @@ import scipy.sparse.csgraph as csg
 
 from . import liaodai, mna
 from .liaodai import Element, LDModel, LiaoDaiError
+from .pick import greatest
 
 #: Rounds of node promotion in ``reduce_net`` before the clamp rule applies, by count.
 #: Measured on the pads: the reset pad's PAD net (115 terminals, 11,036 R) needs 9 rounds
@@ -269,9 +270,9 @@ def _promotions(part: _Part, G, lports, neg_local) -> np.ndarray:
 
 def merge_deficits(into: dict, new: dict) -> dict:
     """Merge a part's {port: deficit} into a net's, keeping the greatest per port (a
-    promoted node is a port of several parts). Returns ``into``."""
+    promoted node is a port of several parts; a NaN is the greatest). Returns ``into``."""
     for port, d in new.items():
-        into[port] = max(d, into.get(port, 0.0))
+        into[port] = greatest((into[port], d)) if port in into else d
     return into
 
 

@@ -27,6 +27,7 @@ import scipy.linalg as sla
 import scipy.sparse as sp
 
 from ucpad import mna
+from ucpad.pick import least
 
 #: Largest number of block moments K, a cap by count.
 K_MAX = 8
@@ -306,9 +307,10 @@ def _offdiag_roundoff(M: np.ndarray, N: int, what: str = "matrix") -> float:
     scale = np.sqrt(np.abs(np.outer(np.diag(B), np.diag(B))))
     with np.errstate(divide="ignore", invalid="ignore"):
         ratio = np.where(off > 0, off / scale, 0.0)
+    ratio[np.isnan(ratio) | np.isnan(off)] = np.inf
     i, j = np.unravel_index(int(np.argmax(ratio)), ratio.shape)
     worst = float(ratio[i, j])
-    if worst > DIAGONAL_RTOL:
+    if not worst <= DIAGONAL_RTOL:
         raise PrimaError(f"{what}: internal entry ({i + 1}, {j + 1}) is {worst:.3e} of its "
                          f"diagonal (limit {DIAGONAL_RTOL:g}), more than round-off")
     return worst
@@ -344,7 +346,7 @@ def psd_min_rel(model: PrimaModel) -> float:
     who = model.port_names[0] if model.port_names else "?"
     rg = eig_ratio(model.gt, f"G~ of the net at port {who}")
     rc = eig_ratio(model.ct, f"C~ of the net at port {who}")
-    return min(rg, rc)
+    return least((rg, rc))
 
 
 # --------------------------------------------------------------------------- stamping

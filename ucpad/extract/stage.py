@@ -30,6 +30,7 @@ from .. import kit as K
 from .. import netlist as N
 from .. import record
 from ..builddir import extract_dir, fresh_folder
+from ..pick import greatest, least
 from ..record import COUNT, FLAG, NUMBER, TEXT, IfPresent, ListOf, OrNone, TableOf
 from . import check as CK
 from . import coupling as CP
@@ -386,7 +387,8 @@ def markdown(report: dict, origin: str) -> str:
             k = len(ratios) // 2
             mid = ratios[k] if len(ratios) % 2 else 0.5 * (ratios[k - 1] + ratios[k])
             lines.append(f"Excess / coupling over the {len(ratios)} nets with coupling: median "
-                         f"{mid:.4f}, least {ratios[0]:.4f}, greatest {ratios[-1]:.4f}.")
+                         f"{mid:.4f}, least {least(ratios):.4f}, greatest "
+                         f"{greatest(ratios):.4f}.")
         lines += [
             "",
             "| pin | nodes | R | terminals | RC total fF | C-only total fF | diff % "

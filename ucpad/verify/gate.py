@@ -2,6 +2,8 @@ from __future__ import annotations
 
 import math
 
+from ..pick import Pick
+
 REL = 0.05          # the step gate: 5 % of t50(full),
 FLOOR = 2e-12       # or 2 ps, whichever is larger
 
@@ -26,10 +28,15 @@ def elmore_excess(t_full: float, elmore: float) -> float:
     return excess(elmore, t_full, ELMORE_REL, ELMORE_FLOOR)
 
 
-def worst(rows: list[dict], key: str) -> dict | None:
-    """The row with the largest rows[key]; the first of equals; None for no row."""
-    best = None
+def worst_pick(rows: list[dict], key: str) -> Pick:
+    """Pick of the largest rows[key] (a NaN is inf), the row as its ``who``."""
+    pick = Pick()
     for row in rows:
-        if best is None or row[key] > best[key]:
-            best = row
-    return best
+        pick.offer(row[key], row)
+    return pick
+
+
+def worst(rows: list[dict], key: str) -> dict | None:
+    """The row with the largest rows[key] (a NaN is the largest); the first of equals;
+    None for no row."""
+    return worst_pick(rows, key).who

@@ -30,11 +30,10 @@ def net_table(rep: dict) -> list[str]:
         k = order["K"] if order["status"] == "chosen" else f"{order['status']} at {order['K']}"
 
         def worst(key):
-            w = gate.worst([r for r in done if key in r], key)
-            return None if w is None else w[key]
+            return gate.worst_pick([r for r in done if key in r], key).value
 
         drive = ", ".join(f"{d['name']}: {d['driver']} / {d['far']}" for d in ways)
-        slowest = max(done, key=lambda r: r["full"], default=None)
+        slowest = gate.worst(done, "full")
         t_full = None if slowest is None else slowest["full"]
         tau = None if slowest is None else slowest["elmore"]
         out.append(f"| {net} | {rep['terminals'][net]} | {drive} | {k} | {order['q']} | "

@@ -328,7 +328,7 @@ def judge(rows: list[dict], orders: dict) -> dict:
             row[f"{m}_rel"] = row[f"{m}_abs"] / abs(row["full"]) if row["full"] else float("inf")
 
     measured = [r for r in rows if not r["unmeasured"]]
-    ld_missed = sorted({r["net"] for r in measured if r["liaodai_excess"] > 0})
+    ld_missed = sorted({r["net"] for r in measured if not r["liaodai_excess"] <= 0})
     ld_rows = [r for r in measured if r["net"] not in ld_missed]
     pr_rows = [r for r in measured if "prima" in r]
     misses = {n: gate.worst([r for r in measured if r["net"] == n], "liaodai_excess")
@@ -345,8 +345,7 @@ def judge(rows: list[dict], orders: dict) -> dict:
         return None if row is None else {k: row[k] for k in CASE_KEYS}
 
     def top(sub, key):
-        w = gate.worst(sub, key)
-        return None if w is None else w[key]
+        return gate.worst_pick(sub, key).value
 
     return dict(
         cases=len(rows), measured=len(measured), unmeasured=unmeasured,
