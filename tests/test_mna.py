@@ -1,5 +1,7 @@
 from __future__ import annotations
 
+from fractions import Fraction
+
 import numpy as np
 import pytest
 
@@ -350,6 +352,134 @@ def test_network_with_a_resistor_to_ground_holds_ground_as_a_port():
                             [("n", "0", 2e-15, "C1")])
     assert m.m0 == pytest.approx(np.array([[1 / 400]]), rel=1e-12)
     assert m.m1 == pytest.approx(np.array([[2e-15 * 0.75 ** 2]]), rel=1e-12, abs=0)
+
+
+# --------------------------------------------------------------------------- GTH elimination
+
+def exact_m0(G, ports):
+    """M0 of the conductances stored off G's diagonal, eliminated in exact rationals."""
+    G = G.toarray() if hasattr(G, "toarray") else np.asarray(G)
+    n = G.shape[0]
+    w = {(i, j): Fraction(-G[i, j]) for i in range(n) for j in range(n)
+         if i != j and G[i, j] != 0}
+    alive = set(range(n))
+    for k in [k for k in range(n) if k not in ports]:
+        alive.discard(k)
+        near = [j for j in alive if (k, j) in w]
+        d = sum(w[k, j] for j in near)
+        for i in near:
+            for j in near:
+                if i != j:
+                    w[i, j] = w.get((i, j), Fraction(0)) + w[i, k] * w[k, j] / d
+    m0 = [[-w.get((p, q), Fraction(0)) if p != q else Fraction(0) for q in ports]
+          for p in ports]
+    for i in range(len(ports)):
+        m0[i][i] = -sum(m0[i])
+    return m0
+
+
+def weak_node_net():
+    """p1 - 1 mohm - t0 - 1 mohm - ... - t5, x tied to t5 by 1 mohm, to p2 by 10 Mohm and
+    to p3 by 1 Gohm. Nodes 0..2 = p1..p3, 3..8 = t0..t5, 9 = x."""
+    res = [[0, 3, 1e-3]] + [[k, k + 1, 1e-3] for k in range(3, 9)]
+    res += [[9, 1, 10e6], [9, 2, 1e9]]
+    cap = [[k, -1, 1e-15] for k in range(3, 10)]
+    return stamp(10, res, cap)
+
+
+@pytest.mark.parametrize("dense", [False, True])
+def test_gth_keeps_the_weak_links_of_a_node_on_a_low_ohm_trunk(dense):
+    """The pivot of x is 1000 S of trunk plus 1e-7 S and 1e-9 S of links to the ports, so
+    an LU solve loses most of the 1 Gohm link (its M0 row residual is past 1e-9), while
+    GTH gives every entry of M0 (p2-p3 is -6e-19 S) to round-off of the exact rational
+    elimination of the same conductances."""
+    G, C = weak_node_net()
+    ports = [0, 1, 2]
+    internal = list(range(3, 10))
+    Gd = G.toarray()
+    K = np.linalg.solve(Gd[np.ix_(internal, internal)], Gd[np.ix_(internal, ports)])
+    plain = Gd[np.ix_(ports, ports)] - Gd[np.ix_(ports, internal)] @ K
+    assert row_residual(plain).max() > ROW_RESIDUAL_LIMIT
+
+    exact = np.array([[float(v) for v in row] for row in exact_m0(G, ports)])
+    assert exact[1, 2] == pytest.approx(-6e-19, rel=1e-3)
+    if dense:
+        G, C = G.toarray(), C.toarray()
+    m = moments(G, C, ports)
+    assert np.all(np.abs(m.m0 - exact) <= 1e-14 * np.abs(exact))
+    assert m.worst_residual <= 1e-15
+
+
+def spread_mesh(rows=9, cols=9, seed=5):
+    """A rows x cols mesh, resistors 1 mohm to 3 Mohm (9.5 decades) drawn log-uniform,
+    1 fF at every node, five ports on the edge."""
+    rng = np.random.default_rng(seed)
+    node = lambda r, c: r * cols + c
+    res = []
+    for r in range(rows):
+        for c in range(cols):
+            if c + 1 < cols:
+                res.append([node(r, c), node(r, c + 1), 10 ** rng.uniform(-3, 6.5)])
+            if r + 1 < rows:
+                res.append([node(r, c), node(r + 1, c), 10 ** rng.uniform(-3, 6.5)])
+    cap = [[k, -1, 1e-15] for k in range(rows * cols)]
+    G, C = stamp(rows * cols, res, cap)
+    return G, C, [0, cols - 1, node(rows - 1, 0), node(rows - 1, cols - 1), node(4, 0)]
+
+
+@pytest.mark.parametrize("panel", [1, 3, 64])
+def test_banded_gth_agrees_with_the_dense_one_whatever_the_panel(panel, monkeypatch):
+    """The sparse path (reverse Cuthill-McKee order, panels of 1, 3 or 64 nodes, so the
+    window moves many times or never) against the dense path in node order: M0 and M1
+    entry by entry, and every internal node's voltages summing to 1 V with all ports at 1 V."""
+    G, C, ports = spread_mesh()
+    monkeypatch.setattr(mna, "PANEL_NODES", panel)
+    sparse = moments(G, C, ports, clean=False)
+    dense = moments(G.toarray(), C.toarray(), ports, clean=False)
+    off = ~np.eye(len(ports), dtype=bool)
+    assert np.all(np.abs(sparse.m0 - dense.m0)[off] <= 1e-12 * np.abs(dense.m0)[off])
+    assert np.allclose(sparse.m1, dense.m1, rtol=1e-12, atol=0)
+    assert sparse.worst_residual <= 1e-15 and dense.worst_residual <= 1e-15
+
+    internal = np.setdiff1d(np.arange(G.shape[0]), ports)
+    _, K = mna._gth(G, np.array(ports), internal)
+    assert np.all(-K >= 0) and np.allclose(-K.sum(axis=1), 1.0, rtol=0, atol=1e-14)
+
+
+def test_one_ohm_beside_a_tiny_resistor_keeps_its_series_value():
+    """p1 - 1e-30 ohm - m - 20 ohm - p2: an LU pivot of 1e30 S swallows the 20 ohm (the
+    row residual came out 1.0); GTH gives M0 = [[1, -1], [-1, 1]] / 20 ohm."""
+    G, C = stamp(3, [[0, 2, 1e-30], [2, 1, 20.0]], [[2, -1, 1e-15]])
+    m = moments(G, C, [0, 1], names=["p1", "p2", "m"])
+    assert np.allclose(m.m0, np.array([[1.0, -1.0], [-1.0, 1.0]]) / 20.0, rtol=1e-15, atol=0)
+
+
+def test_negative_resistor_takes_the_lu_path_and_is_judged_as_it_is():
+    """p1 - 10 ohm - m - 10 ohm - p2 with -40 ohm across: m0_12 = -(1/20 - 1/40) S."""
+    G, C = stamp(3, [[0, 2, 10.0], [2, 1, 10.0], [0, 1, -40.0]], [[2, -1, 1e-15]],
+                 allow_negative=True)
+    m = moments(G, C, [0, 1], clean=False)
+    assert m.m0[0, 1] == pytest.approx(-(1 / 20 - 1 / 40), rel=1e-14)
+    assert m.m0[0, 0] == pytest.approx(1 / 20 - 1 / 40, rel=1e-14)
+
+
+def test_failed_row_names_the_smallest_resistor_of_the_net():
+    """A signed network is solved by LU, where the 1e-30 ohm resistor swamps the rest and
+    the row check fails: the message names the row and the resistor."""
+    G, C = stamp(3, [[0, 2, 1e-30], [2, 1, 20.0], [0, 1, -1000.0]], [[2, -1, 1e-15]],
+                 allow_negative=True)
+    with pytest.raises(RowResidualError,
+                       match=r"row of p1: .* smallest resistor of the net is 1e-30 ohm "
+                             r"between p1 and m"):
+        moments(G, C, [0, 1], names=["p1", "p2", "m"])
+
+
+def test_ground_conductance_leaves_gth_for_lu():
+    """A G whose row holds a conductance to ground (PRIMA's reduced G~ does) is no
+    Laplacian of positive resistors: its M0 keeps the loss, m0_11 = 1/10 + 1/5 S here."""
+    G = np.array([[0.1, -0.1], [-0.1, 0.1 + 0.2]])
+    m = moments(G, np.eye(2) * 1e-15, [0], clean=False)
+    assert m.m0[0, 0] == pytest.approx(0.1 - 0.1 * 0.1 / 0.3, rel=1e-14)
 
 
 @pytest.mark.parametrize("order", [(1e-15, np.nan), (np.nan, 1e-15)])

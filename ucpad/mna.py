@@ -13,10 +13,13 @@ stamps only its on-net end. A resistor always has both ends on the net; where a 
 a resistor to ground, ground is stamped as a node and held as a port.
 
 Port nets have no resistor to a supply (devices are terminals), so the row sums of M0
-vanish in exact arithmetic only. The computed residual |sum_j m0ij| / sum_j |m0ij| is a
-gated figure (locked limit 1e-9, ``ROW_RESIDUAL_LIMIT``). Within it the row sum is set to
-0 by construction (m0ii := -sum_{j!=i} m0ij) and an off-diagonal m0ij > 0 is set to 0.
-Past it, :class:`RowResidualError` names the row.
+vanish. Where every resistor is positive, M0 and K come from a GTH elimination that keeps
+them zero by construction (:func:`_gth`); a network with a negative resistor is solved by
+LU, whose row sums are zero only to round-off. The computed residual
+|sum_j m0ij| / sum_j |m0ij| is a gated figure either way (locked limit 1e-9,
+``ROW_RESIDUAL_LIMIT``). Within it the row sum is set to 0 by construction
+(m0ii := -sum_{j!=i} m0ij) and an off-diagonal m0ij > 0 is set to 0. Past it,
+:class:`RowResidualError` names the row and the smallest resistor of the net.
 
 Total capacitance everywhere is the grounded total Ctot = 1^T M1 1 (:func:`ctot`).
 """
@@ -35,8 +38,13 @@ from .pick import greatest
 #: Locked limit of ``m0_row_residual`` (specification of release 1).
 ROW_RESIDUAL_LIMIT = 1e-9
 
-#: Refinement steps of the node voltages where the plain solve fails the residual rule.
-REFINE_STEPS = 3
+#: A row of G summing to more than this fraction of its absolute sum holds a conductance
+#: to ground, and its network is solved by LU. A stamped row sums to zero up to the
+#: round-off of adding its conductances.
+LAPLACIAN_RTOL = 1e-12
+
+#: Nodes a panel of the banded GTH elimination.
+PANEL_NODES = 64
 
 
 class MNAError(UcpadError):
@@ -49,6 +57,11 @@ class SingularNetError(MNAError):
 
 class RowResidualError(MNAError):
     """A row of M0 whose sum is past the locked residual limit."""
+
+
+class NonFiniteError(MNAError, FloatingPointError):
+    """A result of scipy or LAPACK that is not finite. numpy's errstate does not see their
+    arithmetic, so this is raised where numpy's own would raise FloatingPointError."""
 
 
 def ctot(m1: np.ndarray) -> float:
@@ -220,12 +233,16 @@ def moments(G, C, ports, names: list[str] | None = None,
             clean: bool = True, limit: float = ROW_RESIDUAL_LIMIT) -> Moments:
     """M0 and M1 of the port net (equations above), ports in the given order.
 
-    G, C: (n, n) scipy.sparse matrices (factored by splu) or dense arrays (numpy solve,
-    for the small parts of the Liao-Dai split). names: node names, for messages. clean:
-    apply the residual rule (raise RowResidualError past ``limit``, else zero row sums and
-    positive off-diagonals). Every internal node must reach a port through resistors, in
-    both paths. G must hold no resistor to ground (:func:`stamp` refuses one): its row
-    sums are 0, which the refinement below relies on.
+    G, C: (n, n) scipy.sparse matrices or dense arrays (the small parts of the Liao-Dai
+    split). names: node names, for messages. clean: apply the residual rule (raise
+    RowResidualError past ``limit``, else zero row sums and positive off-diagonals). Every
+    internal node must reach a port through resistors.
+
+    Where G is the Laplacian of positive resistors (:func:`_positive_laplacian`: every
+    extracted net, every part of a split, every written model) the internal nodes are
+    eliminated by GTH (:func:`_gth`). Any other G (a model with a negative resistor, judged
+    as it is, or PRIMA's reduced matrices) is solved by LU (:func:`_lu`), and its residual
+    is measured like any other.
     """
     dense = not sp.issparse(G)
     n = G.shape[0]
@@ -234,111 +251,236 @@ def moments(G, C, ports, names: list[str] | None = None,
     if G.shape != (n, n) or C.shape != (n, n):
         raise MNAError(f"G {G.shape} and C {C.shape} must both be (n, n)")
     ports = _check_ports(ports, n)
-    check_islands(G, ports, names)
     if dense:
-        return _dense_moments(np.asarray(G, dtype=float), np.asarray(C, dtype=float),
-                              ports, names, clean, limit)
-
-    Gpp, Gpi, Gip, Gii, internal = split(G, ports)
-    Cpp, Cpi, Cip, Cii, _ = split(C, ports)
-    lu = factor_internal(Gii)
-    if lu is None:
-        K = np.zeros((0, len(ports)))
+        G = np.asarray(G, dtype=float)
+        C = np.asarray(C, dtype=float)
     else:
-        K = lu.solve(Gip.toarray())
-    m0 = Gpp.toarray() - Gpi @ K
-    m1 = (Cpp.toarray() - Cpi @ K - (Cip.T @ K if Cip.shape[0] else 0)
-          + K.T @ (Cii @ K))
-    m0 = np.asarray(m0)
-    m1 = np.asarray(m1)
-    m0 = 0.5 * (m0 + m0.T)
-    m1 = 0.5 * (m1 + m1.T)
-    g_pp = float(Gpp.toarray()[0, 0])
-    return _finish(m0, m1, ports, names, clean, limit,
-                   lambda: abs(float(np.asarray(Gpi @ K).sum())), g_pp,
-                   lambda: _refined(G, C, ports, internal, K, lu.solve if lu else None))
+        G = sp.csr_matrix(G, dtype=float)
+        C = sp.csr_matrix(C, dtype=float)
+    check_islands(G, ports, names)
 
-
-def _dense_moments(G, C, ports, names, clean, limit) -> Moments:
-    """The same equations with numpy.linalg.solve on dense (n, n) arrays."""
-    n = G.shape[0]
     internal = np.setdiff1d(np.arange(n), ports)
-    if internal.size:
-        G_ii = G[np.ix_(internal, internal)]
+    if _positive_laplacian(G):
+        m0, K = _gth(G, ports, internal)
+    else:
+        m0, K = _lu(G, ports, internal)
+
+    # M1 = C_pp - C_pi K - K^T C_ip + K^T C_ii K
+    m1 = _block(C, ports, ports)
+    m1 = m1.toarray() if sp.issparse(m1) else m1
+    if len(internal):
+        pi, ip, ii = (_block(C, r, c) for r, c in ((ports, internal), (internal, ports),
+                                                   (internal, internal)))
+        m1 = np.asarray(m1 - pi @ K - ip.T @ K + K.T @ np.asarray(ii @ K))
+    m1 = 0.5 * (m1 + m1.T)
+
+    # sparse products and splu leave numpy's floating-point errors unraised
+    for label, m in (("M0", m0), ("M1", m1)):
+        if not np.all(np.isfinite(m)):
+            who = names[ports[0]] if names else f"node {ports[0]}"
+            raise NonFiniteError(f"{label} of the net at port {who} is not finite")
+
+    residual = row_residual(m0)
+    if clean:
         try:
-            K = np.linalg.solve(G_ii, G[np.ix_(internal, ports)])
+            m0 = clean_m0(m0, residual, limit, [names[p] for p in ports] if names else None)
+        except RowResidualError as exc:
+            raise RowResidualError(f"{exc}; {smallest_resistor(G, names)}") from None
+    return Moments(m0=m0, m1=m1, residual=residual)
+
+
+def _block(M, rows, cols):
+    """M[rows][:, cols] of a dense array (a copy) or a CSR matrix (CSR)."""
+    if sp.issparse(M):
+        return M[rows][:, cols]
+    return M[np.ix_(rows, cols)]
+
+
+def _positive_laplacian(G) -> bool:
+    """True when every off-diagonal of G is <= 0 and every row sums to zero up to the
+    round-off of adding its conductances: the G of a network of positive resistors."""
+    if sp.issparse(G):
+        A = sp.coo_matrix(G)
+        if np.any(A.data[A.row != A.col] > 0):
+            return False
+        total = np.asarray(G.sum(axis=1)).ravel()
+        scale = np.asarray(abs(G).sum(axis=1)).ravel()
+    else:
+        if np.any(G[~np.eye(G.shape[0], dtype=bool)] > 0):
+            return False
+        total = G.sum(axis=1)
+        scale = np.abs(G).sum(axis=1)
+    return bool(np.all(np.abs(total) <= LAPLACIAN_RTOL * scale))
+
+
+def smallest_resistor(G, names=None) -> str:
+    """The smallest resistor of a network as read from G (its largest off-diagonal
+    conductance), in words: value and both nodes."""
+    A = sp.coo_matrix(G)
+    off = (A.row < A.col) & (A.data != 0)
+    if not np.any(off):
+        return "the net has no resistor"
+    rows, cols, vals = A.row[off], A.col[off], A.data[off]
+    k = int(np.argmax(np.abs(vals)))
+    a, b = (names[rows[k]], names[cols[k]]) if names else (f"node {rows[k]}",
+                                                          f"node {cols[k]}")
+    return f"the smallest resistor of the net is {-1.0 / vals[k]:.6g} ohm between {a} and {b}"
+
+
+# GTH ELIMINATION
+
+def _gth(G, ports, internal) -> tuple[np.ndarray, np.ndarray]:
+    """M0 (N, N) and K = G_ii^-1 G_ip (n_i, N) by GTH elimination of the internal nodes.
+
+    This is Gaussian elimination of the Laplacian G (Grassmann, Taksar and Heyman) worked on
+    the magnitudes w_ij = -g_ij >= 0 of the off-diagonal entries. Eliminating node k adds
+    w_ik w_kj / d_k to every w_ij of the nodes left, and its pivot d_k is recomputed as the
+    sum of w_kj over the nodes left (internal and ports alike) instead of being updated.
+    The updated pivot g_kk - sum g_ik g_ki / d_i is a difference of nearly equal numbers for
+    a node tied to a low-ohm trunk and weakly to the rest (1 mohm beside 10 Mohm), and
+    loses the weak conductance to cancellation; the recomputed one only adds non-negative
+    terms. M0's off-diagonals are -w_ij of the ports once every internal node is gone and
+    its diagonal is the sum of their magnitudes, so every row of M0 sums to zero by
+    construction. The node voltages -K follow by back substitution,
+    v_k = (sum_j w_kj v_j) / d_k over the nodes eliminated after k and the ports, which
+    again adds non-negative terms only.
+
+    Dense G (the parts of a split) is eliminated in node order as one panel. Sparse G is
+    first put in reverse Cuthill-McKee order of its internal nodes, so that every link and
+    every fill entry between internal nodes stays within the bandwidth b, and is eliminated
+    panel by panel (:func:`_eliminate`).
+    """
+    n_i, N = len(internal), len(ports)
+    if sp.issparse(G):
+        W = -G
+        W_ii = sp.csr_matrix(W[internal][:, internal])
+        W_ii.setdiag(0.0)
+        W_ii.eliminate_zeros()
+        order = (csg.reverse_cuthill_mckee(W_ii, symmetric_mode=True) if n_i
+                 else np.zeros(0, int))
+        W_ii = W_ii[order][:, order].tocsr()
+        P = np.asarray(W[internal[order]][:, ports].toarray())
+        W_pp = np.asarray(W[ports][:, ports].toarray())
+        links = sp.triu(W_ii, 1).tocoo()
+        band = int((links.col - links.row).max(initial=0))
+        steps = PANEL_NODES
+
+        def block(lo, hi):
+            return W_ii[lo:hi, lo:hi].toarray()
+    else:
+        W = -G
+        order = np.arange(n_i)
+        W_ii = W[np.ix_(internal, internal)]
+        P = W[np.ix_(internal, ports)]
+        W_pp = W[np.ix_(ports, ports)]
+        band, steps = 0, max(n_i, 1)
+
+        def block(lo, hi):
+            return W_ii[lo:hi, lo:hi]
+
+    # ports
+    if n_i:
+        d, V = _eliminate(block, n_i, band, steps, P)
+        Q = P / np.sqrt(d)[:, None]
+        W_pp = W_pp + Q.T @ Q
+    else:
+        V = np.zeros((0, N))
+    W_pp = 0.5 * (W_pp + W_pp.T)
+    np.fill_diagonal(W_pp, 0.0)
+    m0 = -W_pp
+    np.fill_diagonal(m0, W_pp.sum(axis=1))
+
+    K = np.empty((n_i, N))
+    K[order] = -V
+    return m0, K
+
+
+def _eliminate(block, n_i: int, band: int, steps: int,
+               P: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+    """Pivots d (n_i,) and node voltages V (n_i, N) of the GTH elimination of n_i internal
+    nodes whose links span at most ``band`` places, ``steps`` nodes a panel.
+
+    block(lo, hi): the (hi - lo, hi - lo) magnitudes w_ij among internal nodes lo..hi-1 as
+    stamped (the diagonal is not read). P: (n_i, N) magnitudes of the links to the ports,
+    updated in place so that row k holds node k's links to the ports at its elimination.
+
+    A panel holds the next ``steps`` nodes and a window of ``steps + band`` columns. Only
+    entries right of the diagonal are read and kept. The panel's nodes are eliminated one
+    by one, updating the panel's own rows, and then their fill is added to the band of
+    nodes after the panel in one product. Fill never leaves the band, so the nodes past the
+    window are still as stamped when the window reaches them.
+    """
+    N = P.shape[1]
+    size = steps + band
+    d = np.empty(n_i)
+    rows = []
+    Pw = np.zeros((n_i + size, N))
+    Pw[:n_i] = P
+    window = np.zeros((size, size))
+    top = min(size, n_i)
+    window[:top, :top] = block(0, top)
+    for base in range(0, n_i, steps):
+        for t in range(min(steps, n_i - base)):
+            row = window[t, t + 1:]
+            k = base + t
+            d[k] = row.sum() + Pw[k].sum()
+            left = steps - t - 1
+            if left:
+                window[t + 1:steps, t + 1:] += np.multiply.outer(row[:left], row / d[k])
+                Pw[k + 1:base + steps] += np.multiply.outer(row[:left], Pw[k] / d[k])
+        panel = np.triu(window[:steps], 1)
+        rows.append(panel)
+
+        # fill of the panel in the band after it
+        if band:
+            last = min(steps, n_i - base)
+            scaled = panel[:last, steps:] / d[base:base + last, None]
+            window[steps:, steps:] += panel[:last, steps:].T @ scaled
+            Pw[base + steps:base + size] += scaled.T @ Pw[base:base + last]
+
+        # move the window on
+        kept = window[steps:, steps:].copy()
+        window[:] = 0.0
+        lo, top = base + steps, min(base + steps + size, n_i)
+        if lo < top:
+            window[:top - lo, :top - lo] = block(lo, top)
+        window[:band, :band] = kept
+    P[:] = Pw[:n_i]
+
+    # node voltages, panel by panel from the last
+    V = np.zeros((n_i + size, N))
+    for base, panel in reversed(list(zip(range(0, n_i, steps), rows))):
+        last = min(steps, n_i - base)
+        after = panel[:last, steps:] @ V[base + steps:base + size] if band else 0.0
+        after = after + Pw[base:base + last]
+        for t in range(last - 1, -1, -1):
+            k = base + t
+            V[k] = (after[t] + panel[t, t + 1:steps] @ V[k + 1:base + steps]) / d[k]
+    return d, V[:n_i]
+
+
+# LU
+
+def _lu(G, ports, internal) -> tuple[np.ndarray, np.ndarray]:
+    """M0 = G_pp - G_pi K and K = G_ii^-1 G_ip by LU: splu for sparse G, numpy's solve for
+    dense. For a network with negative resistors, whose G is no Laplacian of positive
+    conductances."""
+    G_pp, G_pi = _block(G, ports, ports), _block(G, ports, internal)
+    if not len(internal):
+        K = np.zeros((0, len(ports)))
+    elif sp.issparse(G):
+        K = factor_internal(_block(G, internal, internal)).solve(
+            _block(G, internal, ports).toarray())
+    else:
+        try:
+            K = np.linalg.solve(_block(G, internal, internal), _block(G, internal, ports))
         except np.linalg.LinAlgError as exc:
             raise SingularNetError(f"G_ii is singular: {exc}") from exc
-        m0 = G[np.ix_(ports, ports)] - G[np.ix_(ports, internal)] @ K
-        cpi = C[np.ix_(ports, internal)]
-        m1 = (C[np.ix_(ports, ports)] - cpi @ K - K.T @ cpi.T
-              + K.T @ C[np.ix_(internal, internal)] @ K)
-        coupled = lambda: abs(float((G[np.ix_(ports, internal)] @ K).sum()))
-        solve = lambda r: np.linalg.solve(G_ii, r)
-    else:
-        K = np.zeros((0, len(ports)))
-        m0 = G[np.ix_(ports, ports)]
-        m1 = C[np.ix_(ports, ports)]
-        coupled = lambda: 0.0
-        solve = None
-    m0 = 0.5 * (m0 + m0.T)
-    m1 = 0.5 * (m1 + m1.T)
-    return _finish(m0, m1, ports, names, clean, limit, coupled, float(G[ports[0], ports[0]]),
-                   lambda: _refined(G, C, ports, internal, K, solve))
-
-
-def _currents(a, b, g, V: np.ndarray) -> np.ndarray:
-    """KCL current out of every node (n, N), summed edge by edge from the resistor list
-    (a, b, g), so the stored diagonal of G is never read."""
-    flow = g[:, None] * (V[a] - V[b])
-    out = np.zeros_like(V)
-    np.add.at(out, a, flow)
-    np.add.at(out, b, -flow)
-    return out
-
-
-def _refined(G, C, ports, internal, K, solve) -> tuple[np.ndarray, np.ndarray]:
-    """M0, M1 from node voltages refined against edge-wise KCL currents."""
-    edges = sp.triu(sp.coo_matrix(G), 1, format="coo")
-    a, b, g = edges.row, edges.col, -edges.data
-    V = np.zeros((G.shape[0], len(ports)))
-    V[ports] = np.eye(len(ports))
-    V[internal] = -K
-    if solve is not None:
-        for _ in range(REFINE_STEPS):
-            V[internal] -= solve(_currents(a, b, g, V)[internal])
-    m0 = _currents(a, b, g, V)[ports]
-    m1 = V.T @ np.asarray(C @ V)
-    return 0.5 * (m0 + m0.T), 0.5 * (m1 + m1.T)
-
-
-def _finish(m0, m1, ports, names, clean, limit, coupled, g_pp, refine) -> Moments:
-    """Residual and, when asked, the residual rule on M0."""
-    if not (np.all(np.isfinite(m0)) and np.all(np.isfinite(m1))):
-        who = names[ports[0]] if names else f"node {ports[0]}"
-        raise SingularNetError(f"moments of the net at port {who} are not finite: G_ii is "
-                               "singular in floating point")
-
-    def measure(m0):
-        if len(ports) == 1:
-            # A one-port net: M0 is the single entry g_pp - G_pi K, 0 in exact arithmetic,
-            # so |row sum| / |row| would be 1 for any round-off. Its residual is measured
-            # against the terms it is the difference of: |m0| / (|g_pp| + |G_pi K|).
-            terms = abs(g_pp) + coupled()
-            return np.array([abs(m0[0, 0]) / terms if terms else 0.0])
-        return row_residual(m0)
-
-    # The plain solve holds a node's conductance to the ports only in G_ii's stored
-    # diagonal, to within eps times the largest conductance there, so a 10 Mohm link
-    # beside 1 mohm trunk resistors leaves a row residual near 1e-7. Where the rule would
-    # fail, the voltages are refined against currents summed edge by edge instead.
-    residual = measure(m0)
-    if not np.all(residual <= limit):
-        m0, m1 = refine()
-        residual = measure(m0)
-    if clean:
-        m0 = clean_m0(m0, residual, limit, [names[p] for p in ports] if names else None)
-    return Moments(m0=m0, m1=m1, residual=residual)
+    if not np.all(np.isfinite(K)):
+        raise NonFiniteError("G_ii^-1 G_ip is not finite: G_ii is singular in floating "
+                             "point or the solve overflowed")
+    m0 = np.asarray(G_pp - G_pi @ K)
+    return 0.5 * (m0 + m0.T), K
 
 
 def stamp_named(nodes: list, res, caps, allow_negative: bool = False):

@@ -220,8 +220,8 @@ def _part_moments(Gl, Cl, lp, node_names):
     """M0, M1 (N, N) of one part by mna.moments, M0 cleaned by its residual rule.
 
     Gl, Cl: (m, m) local matrices (dense or CSR, from _part_matrices); lp: (N,) local
-    port indices, N >= 1. One port: M0 = [[0]] and M1 = [[1^T C 1]] exactly, because every
-    node follows the port at DC (K = -1), so no round-off row is left for the residual rule.
+    port indices, N >= 1. One port: M0 = [[0]] and M1 = [[1^T C 1]] exactly and with no
+    elimination, because every node follows the port at DC (K = -1).
     """
     if len(lp) == 1:
         return np.zeros((1, 1)), np.array([[float(Cl.sum())]])
