@@ -86,6 +86,15 @@ def test_failed_reduce_leaves_nothing_and_the_bench_refuses_the_old_netlist(buil
     assert str(netlist) in err and str(rc) in err
 
 
+def test_overflow_in_the_reduction_fails_naming_the_capacitor_and_writes_nothing(build, capsys):
+    new_extraction(build, RC.replace("C4 B.n1 VSSD 7f", "C4 B.n1 VSSD 1e300"))
+    code, err = ucpad(capsys, build, "reduce", "--cell", "xres4v2")
+    assert code == 1
+    assert "port net B" in err and "overflow" in err
+    assert "capacitor C4 (B.n1, VSSD) = 1e+300 F" in err
+    assert not (build / "reduce" / "xres4v2").exists() and not leftovers(build / "reduce")
+
+
 def test_failed_proof_removes_the_last_one_after_reading_its_cost(build, capsys, monkeypatch):
     seen = []
     plan = stage.plan

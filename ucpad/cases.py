@@ -20,13 +20,14 @@ read back and judged against its full network:
 
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
 from . import ldspice, liaodai, mna, partition
 from .figures import rel_m0_err
+from .ldspice import element_rows
 from .netlist import read_all
 from .pick import greatest, least
 from .errors import UcpadError
@@ -44,7 +45,8 @@ class CaseError(UcpadError):
 
 @dataclass
 class Case:
-    """One RC case: nodes (ground not), ports (indices in port order), G and C."""
+    """One RC case: nodes (ground not), ports (indices in port order), G and C, and its
+    resistor and capacitor rows (a, b, value, name) for messages."""
 
     name: str
     path: Path
@@ -52,6 +54,8 @@ class Case:
     ports: list[int]
     G: object
     C: object
+    res: list = field(default_factory=list)
+    caps: list = field(default_factory=list)
 
 
 def read_case(path) -> Case:
@@ -80,7 +84,8 @@ def read_case(path) -> Case:
         a, b = (e.b, e.a) if e.a == "0" else (e.a, e.b)
         cap.append((index[a], -1 if b == "0" else index[b], e.value))
     G, C = mna.stamp(len(nodes), np.array(res).reshape(-1, 3), np.array(cap).reshape(-1, 3))
-    return Case(name, path, nodes, [index[p] for p in sub.ports], G, C)
+    return Case(name, path, nodes, [index[p] for p in sub.ports], G, C,
+                element_rows(sub.res), element_rows(sub.caps))
 
 
 def case_files(root: Path = ROOT) -> list[Path]:
@@ -116,19 +121,31 @@ def judge_model(path: Path, name: str, port_nodes: list[str], full: mna.Moments)
 
 
 def judge_case(case: Case, out_dir: Path) -> dict:
-    """Reduce one case, write its model to out_dir/NAME.sp, read it back and judge it."""
+    """Reduce one case, write its model to out_dir/NAME.sp, read it back and judge it. An
+    overflow, invalid operation or division by zero fails the case before anything is
+    written, naming its most extreme element."""
     try:
-        full = mna.moments(case.G, case.C, case.ports, names=case.nodes)
-        model = partition.reduce_net(case.G, case.C, case.ports, case.nodes, case.name)
+        with mna.strict_arithmetic():
+            full = mna.moments(case.G, case.C, case.ports, names=case.nodes)
+            model = partition.reduce_net(case.G, case.C, case.ports, case.nodes, case.name)
+            text = ldspice.subckt(model, case.name)
+    except FloatingPointError as exc:
+        raise CaseError(f"{case.path}: {exc} in its reduction; "
+                        f"{mna.extreme_element(case.res, case.caps)}") from exc
     except (mna.MNAError, liaodai.LiaoDaiError) as exc:
         raise CaseError(f"{case.path}: {exc}") from exc
     path = Path(out_dir) / f"{case.name}.sp"
     try:
-        path.write_text(ldspice.subckt(model, case.name))
+        path.write_text(text)
     except OSError as exc:
         raise CaseError(f"{case.path}: cannot write its model {path}: {exc.strerror}") from None
     row = dict(name=case.name, clamped=model.clamped, rounds=model.rounds)
-    row.update(judge_model(path, case.name, [case.nodes[p] for p in case.ports], full))
+    try:
+        with mna.strict_arithmetic():
+            row.update(judge_model(path, case.name, [case.nodes[p] for p in case.ports], full))
+    except FloatingPointError as exc:
+        raise CaseError(f"{case.path}: {exc} in judging its model {path}; "
+                        f"{mna.extreme_element(case.res, case.caps)}") from exc
     return row
 
 

@@ -4,6 +4,7 @@ import numpy as np
 import scipy.linalg as sla
 import scipy.sparse.csgraph as csg
 from .errors import UcpadError
+from .mna import NonFiniteError
 
 
 class ElmoreError(UcpadError, ValueError):
@@ -74,4 +75,8 @@ def elmore(m0, m1, driver, far, loads) -> np.ndarray:
         factor = sla.cho_factor(g_ff)
     except sla.LinAlgError as exc:
         raise ElmoreError(f"M0 of the far ports is not positive definite: {exc}") from exc
-    return sla.cho_solve(factor, charge)
+    tau = sla.cho_solve(factor, charge)
+    if not np.all(np.isfinite(tau)):
+        raise NonFiniteError(f"Elmore delay of far port {far[int(np.argmax(~np.isfinite(tau)))]} "
+                             "is not finite")
+    return tau

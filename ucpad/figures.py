@@ -67,7 +67,11 @@ def network_moments(nodes: list, n_ports: int, res, caps, what: str) -> mna.Mome
     network_moments). A model is judged, not trusted: a negative or grounded resistor is
     stamped as it is, so that min_r_ohm and the M0 figures measure it."""
     try:
-        return mna.network_moments(nodes, n_ports, res, caps)
+        with mna.strict_arithmetic():
+            return mna.network_moments(nodes, n_ports, res, caps)
+    except FloatingPointError as exc:
+        raise FigureError(f"{what}: {exc} in its moments; "
+                          f"{mna.extreme_element(res, caps)}") from exc
     except mna.MNAError as exc:
         raise FigureError(f"{what}: {exc}") from exc
 
@@ -288,8 +292,11 @@ def figures(cell: str, netlist_path: Path, build: Path, kit=None,
     for net in nets:
         G, C = net.matrices()
         try:
-            raw = mna.moments(G, C, net.ports, names=net.nodes, clean=False)
-            full_m = mna.moments(G, C, net.ports, names=net.nodes)
+            with mna.strict_arithmetic():
+                raw = mna.moments(G, C, net.ports, names=net.nodes, clean=False)
+                full_m = mna.moments(G, C, net.ports, names=net.nodes)
+        except FloatingPointError as exc:
+            raise FigureError(net.arithmetic_message(exc, "its moments")) from exc
         except mna.MNAError as exc:
             raise FigureError(f"{net.where}: {exc}") from exc
         residual.offer(raw.worst_residual, f"port net {net.name}")
@@ -298,11 +305,14 @@ def figures(cell: str, netlist_path: Path, build: Path, kit=None,
                               f"{verify_dir(build, cell) / 'report.json'} has no PRIMA order "
                               f"for it")
         try:
-            pm = prima.diagonalize(prima.reduce(G, C, net.ports, K=chosen.get(net.name, 1),
-                                                names=net.nodes))
+            with mna.strict_arithmetic():
+                pm = prima.diagonalize(prima.reduce(G, C, net.ports,
+                                                    K=chosen.get(net.name, 1), names=net.nodes))
+                psd.offer(prima_psd(pm, net), f"port net {net.name}")
+        except FloatingPointError as exc:
+            raise FigureError(net.arithmetic_message(exc, "its PRIMA model")) from exc
         except prima.PrimaError as exc:
             raise FigureError(f"{net.where}: {exc}") from exc
-        psd.offer(prima_psd(pm, net), f"port net {net.name}")
 
         if net.name in kept:
             continue
@@ -324,11 +334,18 @@ def figures(cell: str, netlist_path: Path, build: Path, kit=None,
         wired = network_moments(nodes, len(terminals), net_res, net_caps,
                                 f"{cell} port net {net.name} as wired")
         where = f"port net {net.name}"
-        m0_err.offer(rel_m0_err(wired.m0, full_m.m0), where)
-        row_err, row = worst_row(wired.m0, full_m.m0)
-        m0_row_err.offer(row_err, f"{where} at terminal {terminals[row]}" if row >= 0 else where)
-        m1_err.offer(rel_m0_err(wired.m1, full_m.m1), where)
-        c_err.offer(ratio(abs(wired.ctot - full_m.ctot), abs(full_m.ctot)), where)
+        try:
+            with mna.strict_arithmetic():
+                m0_err.offer(rel_m0_err(wired.m0, full_m.m0), where)
+                row_err, row = worst_row(wired.m0, full_m.m0)
+                m0_row_err.offer(row_err, f"{where} at terminal {terminals[row]}"
+                                 if row >= 0 else where)
+                m1_err.offer(rel_m0_err(wired.m1, full_m.m1), where)
+                c_err.offer(ratio(abs(wired.ctot - full_m.ctot), abs(full_m.ctot)), where)
+        except FloatingPointError as exc:
+            raise FigureError(f"{cell} port net {net.name} as wired: {exc} in its errors "
+                              f"against the full network; "
+                              f"{mna.extreme_element(net_res, net_caps)}") from exc
 
     # least values, each model subcircuit once
     models = [subs[n] for n in dict.fromkeys(model_name(cell, net.name) for net in nets)

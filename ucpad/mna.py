@@ -26,6 +26,7 @@ Total capacitance everywhere is the grounded total Ctot = 1^T M1 1 (:func:`ctot`
 
 from __future__ import annotations
 
+from contextlib import contextmanager
 from dataclasses import dataclass
 
 import numpy as np
@@ -33,7 +34,7 @@ import scipy.sparse as sp
 import scipy.sparse.csgraph as csg
 import scipy.sparse.linalg as spla
 from .errors import UcpadError
-from .pick import greatest
+from .pick import Pick, greatest
 
 #: Locked limit of ``m0_row_residual`` (specification of release 1).
 ROW_RESIDUAL_LIMIT = 1e-9
@@ -62,6 +63,38 @@ class RowResidualError(MNAError):
 class NonFiniteError(MNAError, FloatingPointError):
     """A result of scipy or LAPACK that is not finite. numpy's errstate does not see their
     arithmetic, so this is raised where numpy's own would raise FloatingPointError."""
+
+
+# ARITHMETIC
+
+@contextmanager
+def strict_arithmetic():
+    """numpy's overflow, invalid operation and division by zero raise FloatingPointError
+    inside the block; underflow to zero stays allowed. A division masked on purpose (a Pi
+    branch with no resistor) keeps its own errstate."""
+    with np.errstate(over="raise", invalid="raise", divide="raise"):
+        yield
+
+
+def extreme_element(res, caps) -> str:
+    """The element of a network whose value lies farthest from the median value of its
+    kind, in decades, in words. res, caps: rows (a, b, value, name). A value that is not
+    finite is the farthest; a value of 0 is passed over."""
+    far = Pick()
+    for kind, unit, rows in (("resistor", "ohm", res), ("capacitor", "F", caps)):
+        values = np.array([float(r[2]) for r in rows]).reshape(-1)
+        finite = np.isfinite(values) & (values != 0)
+        with np.errstate(divide="ignore", invalid="ignore"):
+            decades = np.log10(np.abs(values))
+        centre = float(np.median(decades[finite])) if np.any(finite) else 0.0
+        for row, value, ok, logv in zip(rows, values, finite, decades):
+            if value != 0:
+                far.offer(abs(logv - centre) if ok else np.inf, (kind, unit, row))
+    if far.who is None:
+        return "the net has no element of non-zero value to name"
+    kind, unit, (a, b, value, name) = far.who
+    return (f"its {kind} {name} ({a}, {b}) = {float(value):.6g} {unit} lies farthest from "
+            f"the median value of its kind ({far.value:.3g} decades)")
 
 
 def ctot(m1: np.ndarray) -> float:

@@ -335,6 +335,9 @@ def reduce_net(G, C, ports, names, prefix: str, max_rounds: int | None = None) -
                 try:
                     m0, m1 = _part_moments(Gl, Cl, lp, [names[x] for x in part.nodes])
                     plan = liaodai.branch_plan(m0, m1, pnames)
+                except FloatingPointError:
+                    # kept as it is, so that the stage names the net's extreme element
+                    raise
                 except (mna.MNAError, LiaoDaiError) as exc:
                     raise LiaoDaiError(f"net {prefix}: {exc}") from exc
                 neg = np.flatnonzero(plan.cii < 0)

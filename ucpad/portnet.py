@@ -75,6 +75,25 @@ class PortNet:
         """G, C of the network (mna.stamp)."""
         return mna.stamp(len(self.nodes), self.res, self.cap)
 
+    def elements(self) -> tuple[list, list]:
+        """Resistor and capacitor rows (a, b, value, name) by node name. A grounded
+        capacitor's other end is its node off the net where that is known, else 0."""
+        res = [(self.nodes[int(a)], self.nodes[int(b)], float(v),
+                self.res_names[k] if k < len(self.res_names) else f"#{k}")
+               for k, (a, b, v) in enumerate(self.res)]
+        others = iter(self.off_net)
+        caps = []
+        for k, (a, b, v) in enumerate(self.cap):
+            other = self.nodes[int(b)] if b >= 0 else next(others, "0")
+            caps.append((self.nodes[int(a)], other, float(v),
+                         self.cap_names[k] if k < len(self.cap_names) else f"#{k}"))
+        return res, caps
+
+    def arithmetic_message(self, exc: FloatingPointError, work: str) -> str:
+        """The message of a floating-point error in ``work`` on this net, naming the net and
+        the element most likely to cause it, picked after the error by its value alone."""
+        return f"{self.where}: {exc} in {work}; {mna.extreme_element(*self.elements())}"
+
     def moments(self, clean: bool = True) -> mna.Moments:
         G, C = self.matrices()
         return mna.moments(G, C, self.ports, names=self.nodes, clean=clean)

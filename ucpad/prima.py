@@ -139,7 +139,7 @@ def reduce(G, C, ports, K: int = 2, names: list[str] | None = None) -> PrimaMode
         V = np.zeros((0, 0))
         deflated = 0
     else:
-        R = -lu.solve(Gip.toarray())
+        R = _finite(-lu.solve(Gip.toarray()), "G_ii^-1 G_ip", port_names)
         V, deflated = block_arnoldi(lu, Cii, R, K)
     q = V.shape[1]
 
@@ -156,8 +156,8 @@ def reduce(G, C, ports, K: int = 2, names: list[str] | None = None) -> PrimaMode
         ct[N:, N:] = V.T @ (Cii @ V)
     gt = 0.5 * (gt + gt.T)
     ct = 0.5 * (ct + ct.T)
-    if not (np.all(np.isfinite(gt)) and np.all(np.isfinite(ct))):
-        raise PrimaError(f"reduced matrices of the net at port {port_names[0]} are not finite")
+    _finite(gt, "G~", port_names)
+    _finite(ct, "C~", port_names)
     return PrimaModel(gt=gt, ct=ct, N=N, q=q, K=K, port_names=port_names, deflated=deflated)
 
 
@@ -187,6 +187,11 @@ def block_arnoldi(lu, Cii, R: np.ndarray, K: int) -> tuple[np.ndarray, int]:
         if j == K - 1 or sum(b.shape[1] for b in blocks) >= n_i:
             break
         W = -lu.solve(np.asarray(Cii @ Q))
+
+        # A column that is not finite would be dropped as dependent, not reported.
+        if not np.all(np.isfinite(W)):
+            raise mna.NonFiniteError(f"Krylov block {j + 2} (G_ii^-1 C_ii times the basis) "
+                                     "is not finite")
     if not blocks:
         return np.zeros((n_i, 0)), deflated
     return np.hstack(blocks), deflated
@@ -217,6 +222,14 @@ def _orthonormalise(W: np.ndarray, blocks: list[np.ndarray], room: int):
     if not kept:
         return np.zeros((W.shape[0], 0)), dropped
     return np.column_stack(kept), dropped
+
+
+def _finite(M: np.ndarray, what: str, port_names: list[str]) -> np.ndarray:
+    """M itself, or mna.NonFiniteError naming ``what`` and the net's first port: splu and
+    sparse products do not raise numpy's floating-point errors."""
+    if not np.all(np.isfinite(M)):
+        raise mna.NonFiniteError(f"{what} of the net at port {port_names[0]} is not finite")
+    return M
 
 
 def _check_ports(ports, n: int, names) -> np.ndarray:
@@ -520,6 +533,8 @@ def _modes(Gii: np.ndarray, Cii: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
         tau, W = sla.eigh(0.5 * (Cii + Cii.T), 0.5 * (Gii + Gii.T))
     except np.linalg.LinAlgError as exc:
         raise PrimaError(f"internal block of G is not positive definite: {exc}") from exc
+    if not (np.all(np.isfinite(tau)) and np.all(np.isfinite(W))):
+        raise mna.NonFiniteError("modes of the internal block are not finite")
     top = float(np.max(np.abs(tau))) if tau.size else 0.0
     if tau.size and tau[0] < -TAU_ROUNDOFF_RTOL * top:
         raise PrimaError(f"internal block of C has eigenvalue ratio {tau[0] / top:.3e} "

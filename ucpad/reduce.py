@@ -43,22 +43,23 @@ def prima_psd(pm, net: PortNet) -> float:
 
 def reduce_net(net: PortNet) -> dict:
     """Moments and the Liao-Dai model of one port net; returns the report row and the
-    subcircuit text (key 'ld_text')."""
+    subcircuit text (key 'ld_text'). An overflow, invalid operation or division by zero
+    fails the net, naming it and its most extreme element."""
     t0 = time.perf_counter()
     G, C = net.matrices()
-    try:
-        mom = mna.moments(G, C, net.ports, names=net.nodes)
-    except mna.MNAError as exc:
-        raise ReduceError(f"{net.where}: {exc}") from exc
-
-    # A net with no capacitance has no delay to model and its relative Ctot and M1
-    # figures are 0 / 0, so it is refused rather than reduced to resistors.
-    if not mom.ctot > 0:
-        raise ReduceError(f"{net.where}: every capacitor of the net is 0 (Ctot = "
-                          f"{mom.ctot!r} F)")
     name = model_name(net.cell, net.name)
     try:
-        ld = partition.reduce_net(G, C, net.ports, net.nodes, name)
+        with mna.strict_arithmetic():
+            mom = mna.moments(G, C, net.ports, names=net.nodes)
+
+            # A net with no capacitance has no delay to model and its relative Ctot and M1
+            # figures are 0 / 0, so it is refused rather than reduced to resistors.
+            if not mom.ctot > 0:
+                raise ReduceError(f"{net.where}: every capacitor of the net is 0 (Ctot = "
+                                  f"{mom.ctot!r} F)")
+            ld = partition.reduce_net(G, C, net.ports, net.nodes, name)
+    except FloatingPointError as exc:
+        raise ReduceError(net.arithmetic_message(exc, "its reduction")) from exc
     except (mna.MNAError, liaodai.LiaoDaiError) as exc:
         raise ReduceError(f"{net.where}: {exc}") from exc
     ld_text = ldspice.subckt(ld, name)

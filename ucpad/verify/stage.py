@@ -164,8 +164,14 @@ class Net:
                 for p, tau in zip(points(drive, which), self.elmores(drive, which))]
 
     def elmores(self, drive: Drive, which: str) -> list[np.ndarray]:
-        return [elmore(self.moments.m0, self.moments.m1, list(drive.driver), list(drive.far),
-                       far_loads(drive, p)) for p in points(drive, which)]
+        # Runs in the job threads, which do not share the caller's errstate.
+        try:
+            with mna.strict_arithmetic():
+                return [elmore(self.moments.m0, self.moments.m1, list(drive.driver),
+                               list(drive.far), far_loads(drive, p))
+                        for p in points(drive, which)]
+        except FloatingPointError as exc:
+            raise VerifyError(self.net.arithmetic_message(exc, "its Elmore delays")) from exc
 
 
 @dataclass
@@ -211,12 +217,16 @@ def prima_text(net: Net, K: int) -> tuple[str, int]:
     """PRIMA's simulation model of order K, internal block diagonal, made once a net."""
     if K not in net.prima:
         try:
-            pm = prima.diagonalize(prima.reduce(net.G, net.C, net.net.ports, K=K,
-                                                names=net.net.nodes))
-            if not np.any(pm.ct):
-                raise prima.PrimaError("C~ is the zero matrix: every capacitor of the net "
-                                       "is 0")
-            text = prima.subckt(pm, "dut_prima", net.net.port_nodes)
+            with mna.strict_arithmetic():
+                pm = prima.diagonalize(prima.reduce(net.G, net.C, net.net.ports, K=K,
+                                                    names=net.net.nodes))
+                if not np.any(pm.ct):
+                    raise prima.PrimaError("C~ is the zero matrix: every capacitor of the "
+                                           "net is 0")
+                text = prima.subckt(pm, "dut_prima", net.net.port_nodes)
+        except FloatingPointError as exc:
+            raise VerifyError(net.net.arithmetic_message(exc, f"its PRIMA model of order {K}")
+                              ) from exc
         except mna.MNAError as exc:
             raise VerifyError(f"{net.net.where}: PRIMA model of order {K}: {exc}") from exc
         net.prima[K] = (text, int(pm.q))
@@ -389,7 +399,10 @@ def load_nets(build: Path, cell: str, kit=None) -> tuple[list[Net], list[str]]:
             raise VerifyError(str(exc)) from None
         G, C = net.matrices()
         try:
-            mom = mna.moments(G, C, net.ports, names=net.nodes)
+            with mna.strict_arithmetic():
+                mom = mna.moments(G, C, net.ports, names=net.nodes)
+        except FloatingPointError as exc:
+            raise VerifyError(net.arithmetic_message(exc, "its moments")) from exc
         except mna.MNAError as exc:
             raise VerifyError(f"{net.where}: {exc}") from exc
         out.append(Net(net, ways, mom, text, G, C))
