@@ -260,13 +260,15 @@ def test_bench_prints_every_figure(tmp_path, capsys):
     shutil.copy(ROOT / "tests/cases/ladder_2x40.sp", root / "tests/cases")
     shutil.copy(ROOT / "tests/fixtures/liaodai-random-draw/fuzz_20261219_4.sp",
                 root / cases.CASE_DIRS[1])
+    shutil.copy(ROOT / "tests/fixtures/liaodai-random-draw-2/fuzz_1220_391.sp",
+                root / cases.CASE_DIRS[2])
     assert cases.main_cases(tmp_path / "build", root) == 0
     out = capsys.readouterr().out
     printed = dict(ln.split(" = ") for ln in out.splitlines() if " = " in ln
                    and not ln.startswith("#"))
     assert set(printed) == {"cases", "clamped", "m0_rel_err", "m1_rel_err",
                             "ctotal_rel_err", "min_c_ff", "pi_branches"}
-    assert printed["cases"] == "3" and printed["clamped"] == "1"
+    assert printed["cases"] == "4" and printed["clamped"] == "1"
     assert "# ladder_2x40: clamped" in out
 
 

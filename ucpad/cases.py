@@ -3,9 +3,11 @@
 The extracted pads ground their coupling, so their nets never make a Pi branch and never
 reach the clamp. The cases are small RC nets that do: nets with floating capacitors
 (tests/cases/pi_*.sp), a meshed ladder whose split rounds run out (tests/cases/ladder_2x40.sp),
-and the nets of a random draw that the reduction once failed
-(tests/fixtures/liaodai-random-draw/). Each case is a SPICE subcircuit of R and C only whose
-ports are the net's terminals in order; node 0 is ground.
+and the nets of two random draws that the reduction once failed
+(tests/fixtures/liaodai-random-draw/ with floating capacitors, and
+tests/fixtures/liaodai-random-draw-2/ with resistors up to 9.5 decades apart). Each case is
+a SPICE subcircuit of R and C only whose ports are the net's terminals in order; node 0 is
+ground.
 
 Each case is reduced by partition.reduce_net, written as a subcircuit under build/cases/,
 read back and judged against its full network:
@@ -33,7 +35,8 @@ from .pick import greatest, least
 from .errors import UcpadError
 
 ROOT = Path(__file__).resolve().parents[1]
-CASE_DIRS = ("tests/cases", "tests/fixtures/liaodai-random-draw")
+CASE_DIRS = ("tests/cases", "tests/fixtures/liaodai-random-draw",
+             "tests/fixtures/liaodai-random-draw-2")
 
 #: Cases that must end at the clamp: they carry the clamp and its Ctot-keeping rescale.
 CLAMP_CASES = ("ladder_2x40",)
