@@ -407,15 +407,15 @@ def test_clamp_record_without_a_net_fails_naming_it(build, tmp_path):
 @pytest.mark.parametrize("worse", ["A", "B"])
 def test_m0_row_residual_reports_the_worse_net_in_either_order(build, tmp_path, monkeypatch,
                                                                worse):
-    """The residual of the full nets' M0 is round-off on a hand pad, so the raw moments
-    are given residuals by hand: 3e-9 on the worse net, 1e-9 on the other."""
+    """The residual of the full nets' M0 is round-off on a hand pad, so the moments are
+    given residuals by hand: 3e-9 on the worse net, 1e-9 on the other."""
     _, text = build
     residuals = {worse: 3e-9, ("B" if worse == "A" else "A"): 1e-9}
     real = mna.moments
 
     def moments(G, C, ports, *args, names=None, clean=True, **kwargs):
         got = real(G, C, ports, *args, names=names, clean=clean, **kwargs)
-        if not clean and names is not None and names[ports[0]] in residuals:
+        if names is not None and names[ports[0]] in residuals:
             got = dataclasses.replace(got, residual=np.full(len(ports),
                                                             residuals[names[ports[0]]]))
         return got

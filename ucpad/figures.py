@@ -293,13 +293,12 @@ def figures(cell: str, netlist_path: Path, build: Path, kit=None,
         G, C = net.matrices()
         try:
             with mna.strict_arithmetic():
-                raw = mna.moments(G, C, net.ports, names=net.nodes, clean=False)
                 full_m = mna.moments(G, C, net.ports, names=net.nodes)
         except FloatingPointError as exc:
             raise FigureError(net.arithmetic_message(exc, "its moments")) from exc
         except mna.MNAError as exc:
             raise FigureError(f"{net.where}: {exc}") from exc
-        residual.offer(raw.worst_residual, f"port net {net.name}")
+        residual.offer(full_m.worst_residual, f"port net {net.name}")
         if net.name not in chosen and net.name not in alone:
             raise FigureError(f"{cell}: port net {net.name}: the step proof's report "
                               f"{verify_dir(build, cell) / 'report.json'} has no PRIMA order "
