@@ -30,6 +30,7 @@ from contextlib import contextmanager
 from dataclasses import dataclass
 
 import numpy as np
+import scipy.linalg as sla
 import scipy.sparse as sp
 import scipy.sparse.csgraph as csg
 import scipy.sparse.linalg as spla
@@ -437,11 +438,15 @@ def _eliminate(block, n_i: int, band: int, steps: int,
     stamped (the diagonal is not read). P: (n_i, N) magnitudes of the links to the ports,
     updated in place so that row k holds node k's links to the ports at its elimination.
 
-    A panel holds the next ``steps`` nodes and a window of ``steps + band`` columns. Only
+    A panel holds the next ``steps`` nodes in a window of ``steps + band`` columns, and only
     entries right of the diagonal are read and kept. The panel's nodes are eliminated one
-    by one, updating the panel's own rows, and then their fill is added to the band of
-    nodes after the panel in one product. Fill never leaves the band, so the nodes past the
-    window are still as stamped when the window reaches them.
+    by one on the panel's own columns; what each row holds outside the panel (the band
+    after it and the ports) is carried as one sum a row, which is all its pivot needs.
+    Those entries themselves are then formed at once: with L_kt = w_tk / d_t (t < k, both
+    in the panel), the rows at elimination are X = (I - L)^-1 X0, a unit lower triangular
+    solve whose terms are all non-negative. Their fill is added to the band after the panel
+    in one product. Fill never leaves the band, so the nodes past the window are still as
+    stamped when the window reaches them.
     """
     N = P.shape[1]
     size = steps + band
@@ -453,20 +458,29 @@ def _eliminate(block, n_i: int, band: int, steps: int,
     top = min(size, n_i)
     window[:top, :top] = block(0, top)
     for base in range(0, n_i, steps):
-        for t in range(min(steps, n_i - base)):
-            row = window[t, t + 1:]
-            k = base + t
-            d[k] = row.sum() + Pw[k].sum()
-            left = steps - t - 1
-            if left:
-                window[t + 1:steps, t + 1:] += np.multiply.outer(row[:left], row / d[k])
-                Pw[k + 1:base + steps] += np.multiply.outer(row[:left], Pw[k] / d[k])
-        panel = np.triu(window[:steps], 1)
+        last = min(steps, n_i - base)
+        own = window[:last, :last]
+        outside = np.hstack([window[:last, steps:], Pw[base:base + last]])
+        rest = outside.sum(axis=1)
+        for t in range(last):
+            row = own[t, t + 1:]
+            d[base + t] = row.sum() + rest[t]
+            if t + 1 < last:
+                own[t + 1:, t + 1:] += np.multiply.outer(row, row / d[base + t])
+                rest[t + 1:] += row * (rest[t] / d[base + t])
+
+        # rows at elimination outside the panel
+        lower = -np.triu(own, 1).T / d[base:base + last]
+        np.fill_diagonal(lower, 1.0)
+        outside = sla.solve_triangular(lower, outside, lower=True, unit_diagonal=True)
+        Pw[base:base + last] = outside[:, band:]
+        panel = np.zeros((steps, size))
+        panel[:last, :last] = np.triu(own, 1)
+        panel[:last, steps:] = outside[:, :band]
         rows.append(panel)
 
         # fill of the panel in the band after it
         if band:
-            last = min(steps, n_i - base)
             scaled = panel[:last, steps:] / d[base:base + last, None]
             window[steps:, steps:] += panel[:last, steps:].T @ scaled
             Pw[base + steps:base + size] += scaled.T @ Pw[base:base + last]
