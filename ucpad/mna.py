@@ -293,18 +293,18 @@ def moments(G, C, ports, names: list[str] | None = None,
         C = sp.csr_matrix(C, dtype=float)
     check_islands(G, ports, names)
 
-    internal = np.setdiff1d(np.arange(n), ports)
+    inside = np.ones(n, bool)
+    inside[ports] = False
+    internal = np.flatnonzero(inside)
     if _positive_laplacian(G):
         m0, K = _gth(G, ports, internal)
     else:
         m0, K = _lu(G, ports, internal)
 
     # M1 = C_pp - C_pi K - K^T C_ip + K^T C_ii K
-    m1 = _block(C, ports, ports)
-    m1 = m1.toarray() if sp.issparse(m1) else m1
+    pp, pi, ip, ii = _blocks(C, ports, internal)
+    m1 = pp.toarray() if sp.issparse(pp) else pp
     if len(internal):
-        pi, ip, ii = (_block(C, r, c) for r, c in ((ports, internal), (internal, ports),
-                                                   (internal, internal)))
         m1 = np.asarray(m1 - pi @ K - ip.T @ K + K.T @ np.asarray(ii @ K))
     m1 = 0.5 * (m1 + m1.T)
 
@@ -323,11 +323,15 @@ def moments(G, C, ports, names: list[str] | None = None,
     return Moments(m0=m0, m1=m1, residual=residual)
 
 
-def _block(M, rows, cols):
-    """M[rows][:, cols] of a dense array (a copy) or a CSR matrix (CSR)."""
+def _blocks(M, ports, internal) -> tuple:
+    """Blocks (pp, pi, ip, ii) of a dense array (copies) or a CSR matrix (CSR)."""
     if sp.issparse(M):
-        return M[rows][:, cols]
-    return M[np.ix_(rows, cols)]
+        return (M[ports][:, ports], M[ports][:, internal], M[internal][:, ports],
+                M[internal][:, internal])
+    n_i = len(internal)
+    both = np.concatenate([internal, ports])
+    A = M[np.ix_(both, both)]
+    return A[n_i:, n_i:], A[n_i:, :n_i], A[:n_i, n_i:], A[:n_i, :n_i]
 
 
 def _positive_laplacian(G) -> bool:
@@ -340,7 +344,9 @@ def _positive_laplacian(G) -> bool:
         total = np.asarray(G.sum(axis=1)).ravel()
         scale = np.asarray(abs(G).sum(axis=1)).ravel()
     else:
-        if np.any(G[~np.eye(G.shape[0], dtype=bool)] > 0):
+        off = G.copy()
+        np.fill_diagonal(off, 0.0)
+        if np.any(off > 0):
             return False
         total = G.sum(axis=1)
         scale = np.abs(G).sum(axis=1)
@@ -402,11 +408,12 @@ def _gth(G, ports, internal) -> tuple[np.ndarray, np.ndarray]:
         def block(lo, hi):
             return W_ii[lo:hi, lo:hi].toarray()
     else:
-        W = -G
         order = np.arange(n_i)
-        W_ii = W[np.ix_(internal, internal)]
-        P = W[np.ix_(internal, ports)]
-        W_pp = W[np.ix_(ports, ports)]
+        both = np.concatenate([internal, ports])
+        W = -G[np.ix_(both, both)]
+        W_ii = W[:n_i, :n_i]
+        P = W[:n_i, n_i:]
+        W_pp = W[n_i:, n_i:]
         band, steps = 0, max(n_i, 1)
 
         def block(lo, hi):
@@ -472,7 +479,8 @@ def _eliminate(block, n_i: int, band: int, steps: int,
         # rows at elimination outside the panel
         lower = -np.triu(own, 1).T / d[base:base + last]
         np.fill_diagonal(lower, 1.0)
-        outside = sla.solve_triangular(lower, outside, lower=True, unit_diagonal=True)
+        outside = sla.solve_triangular(lower, outside, lower=True, unit_diagonal=True,
+                                       check_finite=False)
         Pw[base:base + last] = outside[:, band:]
         panel = np.zeros((steps, size))
         panel[:last, :last] = np.triu(own, 1)
@@ -512,15 +520,14 @@ def _lu(G, ports, internal) -> tuple[np.ndarray, np.ndarray]:
     """M0 = G_pp - G_pi K and K = G_ii^-1 G_ip by LU: splu for sparse G, numpy's solve for
     dense. For a network with negative resistors, whose G is no Laplacian of positive
     conductances."""
-    G_pp, G_pi = _block(G, ports, ports), _block(G, ports, internal)
+    G_pp, G_pi, G_ip, G_ii = _blocks(G, ports, internal)
     if not len(internal):
         K = np.zeros((0, len(ports)))
     elif sp.issparse(G):
-        K = factor_internal(_block(G, internal, internal)).solve(
-            _block(G, internal, ports).toarray())
+        K = factor_internal(G_ii).solve(G_ip.toarray())
     else:
         try:
-            K = np.linalg.solve(_block(G, internal, internal), _block(G, internal, ports))
+            K = np.linalg.solve(G_ii, G_ip)
         except np.linalg.LinAlgError as exc:
             raise SingularNetError(f"G_ii is singular: {exc}") from exc
     if not np.all(np.isfinite(K)):
