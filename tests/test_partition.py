@@ -86,3 +86,29 @@ def test_weak_link_net_reduces_exactly():
     total = 2 * 10e6 + 200 * 1e-3
     assert np.allclose(back.m0, np.array([[1, -1], [-1, 1]]) / total, rtol=1e-12, atol=0)
     assert np.allclose(back.m1, full.m1, rtol=1e-12, atol=0)
+
+
+def test_moments_of_the_whole_net_are_taken_for_the_part_that_is_the_whole_net(monkeypatch):
+    """Round 0 holds the whole net as one part; given the net's own moments, reduce_net
+    eliminates that part no more and writes the same model."""
+    net = ladder_net()
+    G, C = net.matrices()
+    whole = mna.moments(G, C, net.ports, names=net.nodes)
+    calls = []
+    moments = mna.moments
+
+    def counted(G, *args, **kwargs):
+        calls.append(G.shape[0])
+        return moments(G, *args, **kwargs)
+
+    monkeypatch.setattr(mna, "moments", counted)
+    alone = partition.reduce_net(G, C, net.ports, net.nodes, "lad")
+    first = list(calls)
+    calls.clear()
+    given = partition.reduce_net(G, C, net.ports, net.nodes, "lad", whole=whole)
+    assert first.count(len(net.nodes)) == 1 and calls.count(len(net.nodes)) == 0
+    assert len(calls) == len(first) - 1
+    assert [(e.kind, e.a, e.b) for e in given.elements] == \
+        [(e.kind, e.a, e.b) for e in alone.elements]
+    assert np.allclose([e.value for e in given.elements], [e.value for e in alone.elements],
+                       rtol=1e-12, atol=0)

@@ -278,12 +278,15 @@ def merge_deficits(into: dict, new: dict) -> dict:
 
 # SPLIT
 
-def reduce_net(G, C, ports, names, prefix: str, max_rounds: int | None = None) -> LDModel:
+def reduce_net(G, C, ports, names, prefix: str, max_rounds: int | None = None,
+               whole: mna.Moments | None = None) -> LDModel:
     """Liao-Dai model of a port net, split at internal branch nodes until every Cii >= 0.
 
     G, C: (n, n) nodal matrices (mna.stamp). ports: terminal node indices, in port order.
     names: the n node names. prefix: for the names the model adds. max_rounds: the cap on
-    split rounds, ``MAX_ROUNDS`` when not given.
+    split rounds, ``MAX_ROUNDS`` when not given. whole: the net's own moments (mna.moments
+    of G, C and ports, cleaned) where the caller has them, taken for the part that is the
+    whole net rather than eliminating it again.
 
     Round 0 is the whole net as one part, so a net whose every Cii >= 0 gets exactly
     synthesize's model. While some part has a port with Cii < 0, the nodes chosen by
@@ -333,7 +336,11 @@ def reduce_net(G, C, ports, names, prefix: str, max_rounds: int | None = None) -
             if hit is None:
                 Gl, Cl, lp = _part_matrices(net, part)
                 try:
-                    m0, m1 = _part_moments(Gl, Cl, lp, [names[x] for x in part.nodes])
+                    if (whole is not None and len(part.nodes) == net.n
+                            and np.array_equal(part.ports, ports)):
+                        m0, m1 = whole.m0, whole.m1
+                    else:
+                        m0, m1 = _part_moments(Gl, Cl, lp, [names[x] for x in part.nodes])
                     plan = liaodai.branch_plan(m0, m1, pnames)
                 except FloatingPointError:
                     # kept as it is, so that the stage names the net's extreme element

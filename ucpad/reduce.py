@@ -57,7 +57,7 @@ def reduce_net(net: PortNet) -> dict:
             if not mom.ctot > 0:
                 raise ReduceError(f"{net.where}: every capacitor of the net is 0 (Ctot = "
                                   f"{mom.ctot!r} F)")
-            ld = partition.reduce_net(G, C, net.ports, net.nodes, name)
+            ld = partition.reduce_net(G, C, net.ports, net.nodes, name, whole=mom)
     except FloatingPointError as exc:
         raise ReduceError(net.arithmetic_message(exc, "its reduction")) from exc
     except (mna.MNAError, liaodai.LiaoDaiError) as exc:
