@@ -93,7 +93,7 @@ records do not match its files.
 | stage | what it does | where |
 |---|---|---|
 | extract | flat copy with the top labels only, metal straps as metal, `extresist include` per signal net before `extract all`; C-only run of the same copy; coupling counted once (below); checks | `ucpad/extract/`, `tcl/` |
-| reduce | port nets, M0 and M1 (`mna.py`), Liao–Dai synthesis (`liaodai.py`), split at branch nodes where a port capacitance would be negative, with floating capacitors that join two parts kept as Π parts of their own (`partition.py`), written as subcircuits (`ldspice.py`) | `ucpad/portnet.py`, `reduce.py` |
+| reduce | port nets, M0 and M1 by GTH elimination (`mna.py`), Liao–Dai synthesis (`liaodai.py`), split at branch nodes where a port capacitance would be negative, with floating capacitors that join two parts kept as Π parts of their own (`partition.py`), written as subcircuits (`ldspice.py`) | `ucpad/portnet.py`, `reduce.py` |
 | verify | step-response proof in ngspice: full network, PRIMA (`prima.py`, order chosen on the training points, internal block diagonalised) and Liao–Dai on the held-out points; Elmore delay beside each t50 (`elmore.py`); error histograms | `ucpad/verify/`, `decks/step.sp`, `benches/steps.sh` |
 | assemble | device netlist with each port net replaced by its Liao–Dai subcircuit, except a net whose model missed the step gate, which keeps its extracted RC; a removed coupling capacitor stays at its other, unreduced end | `ucpad/assemble.py` |
 | figures | release-1 figures of one pad, judged on the assembled netlist as wired (every model instance written out in place), printed for signoff | `ucpad/figures.py`, `benches/nets.sh` |
@@ -116,6 +116,15 @@ the file where it has them:
   components, no tolerance). A port net with no capacitance is refused.
 - Assemble reads each model file first: exactly one subcircuit, named `CELL__PIN` for its
   net, with the net's terminals as its ports in order and only R and C.
+- An overflow, an invalid operation or a division by zero in the work on one net (reduce,
+  the step proof's moments, PRIMA model and Elmore delays, the figures, the RC cases) fails
+  that net and writes nothing. So does a result of splu, a sparse product or LAPACK that
+  is not finite, since numpy does not watch their arithmetic. The message names the net
+  and the element whose value lies farthest, in decades, from the median of its kind,
+  picked after the error. No range is set on element values, so a 1e300 F capacitor fails
+  only where its arithmetic overflows.
+- Every worst, least or greatest figure takes a NaN as the worst value, whichever comes
+  first.
 
 The benches print each figure as `name = value`. Below a figure that picks a worst or a
 least, or counts nets, a line with no `=` names the net, node, element or step-proof case
@@ -123,6 +132,44 @@ that sets it (for example `  m0_rel_err is set by port net PAD`).
 
 Everything else in the plan stands on `signoff/pending`, one row each;
 `doc/design_review.rst` names the test or run behind each finding of the design reviews.
+
+## Moments
+
+M0 and M1 of every network (a full port net, each part of its split, each written model)
+come from a Gaussian elimination of the Laplacian G in the form of Grassmann, Taksar and
+Heyman (GTH). Each pivot is recomputed as the sum of the conductances left in its row,
+internal and port columns alike, and M0's diagonal as the sum of its off-diagonals, so
+every row of M0 sums to zero by construction. The updated pivot of plain elimination
+subtracts nearly equal numbers for a node tied to a low-ohm trunk and weakly to the rest,
+and loses the weak link. The node voltages of M1 follow by back substitution of
+non-negative terms. Large networks are put in reverse Cuthill–McKee order and eliminated
+64 nodes a panel within the band (294 nodes wide on the reset pad's PAD net, 628 on its
+wired model). A network with a negative resistor, judged as it is, and PRIMA's reduced
+matrices are solved by LU.
+
+Measured on this machine (2026-12-20, otherwise idle) under `taskset -c 0,1`, before on
+main at 50e8e2b and after on the work tree committed as fd01b9a, each from a copy of the
+50e8e2b CI build. Times are the median of three runs, which spread by up to 20%:
+
+| figure | gpiov2 | xres4v2 |
+|---|---|---|
+| worst m0_row_residual of the reduction (`build/reduce/<pad>/report.json`), before | 1.2e-12 (ANALOG_EN) | 9.9e-13 (PAD) |
+| the same, after | 3.5e-16 (PAD) | 1.7e-16 (PAD) |
+| `python3 -m ucpad --build build reduce --cell <pad>` (budget 60 s), before / after | 10.0 s / 13.0 s | 18.3 s / 17.9 s |
+| `python3 -m ucpad figures --cell <pad> --netlist build/tt/<cell>.sp`, before / after | 4.3 s / 7.0 s | 4.0 s / 6.1 s |
+
+The figures bench ran after `python3 -m ucpad --build build assemble --unproved`, because
+the step proof in the copied build was run on the earlier models. It printed, after:
+
+| figure (locked bound) | gpiov2 | xres4v2 |
+|---|---|---|
+| m0_row_residual (≤ 1e-9) | 3.5e-16 | 1.7e-16 |
+| m0_rel_err (≤ 1e-6) | 4.2e-16 | 7.2e-16 |
+| m0_row_rel_err (≤ 1e-6) | 3.1e-15 | 3.8e-15 |
+| m1_rel_err (≤ 1e-6) | 6.9e-16 | 4.7e-16 |
+| ctotal_rel_err (≤ 1e-6) | 5.6e-16 | 4.1e-16 |
+| min_r_ohm (≥ 0) | 1.8e-4 | 5.9e-4 |
+| min_c_ff (≥ 0) | 2.3e-14 | 7.2e-15 |
 
 ## The assembled netlist in a deck
 
@@ -352,21 +399,39 @@ playback's (`unbuilt:release1:path_playback`).
 The pads ground their coupling, so their nets make no Π branch and never reach the clamp.
 The bench nets_cases runs the reduction on nets that do: three nets with floating
 capacitors (`tests/cases/pi_*.sp`), a 2 × 40 resistor ladder whose split rounds run out
-(`tests/cases/ladder_2x40.sp`, written by `tests/cases/ladder.py`), and the seven nets of a
-random draw that the reduction once failed (`tests/fixtures/liaodai-random-draw/`). Those
-seven failed because a part could be joined to another by a floating capacitor alone, and
-because a floating capacitor could drive a port's capacitance below 0 where no branch node
-was left to split at. Both are mended in the split (`partition.py`), and all seven now reduce exactly.
-Figures from the signoff run of the 8-core run at 26a8e3a (the 2-core run printed the same):
+(`tests/cases/ladder_2x40.sp`, written by `tests/cases/ladder.py`), and the nets of two
+random draws that the reduction once failed. The seven of the first draw
+(`tests/fixtures/liaodai-random-draw/`) failed because a part could be joined to another by
+a floating capacitor alone, and because a floating capacitor could drive a port's
+capacitance below 0 where no branch node was left to split at. Both are mended in the split
+(`partition.py`). The nine of the second draw (`tests/fixtures/liaodai-random-draw-2/`,
+meshes up to 24 × 24 with resistors 9.5 decades apart) failed the M0 row residual limit of
+1e-9, in the full network or in a part, when M0 came from an LU solve. With GTH every one
+reduces exactly:
+
+| net | residual before (its first line) | full network after | worst part or model after |
+|---|---:|---:|---:|
+| fuzz_1220_43 | 2.6e-9 | 3.2e-17 | 6.9e-17 |
+| fuzz_1220_59 | 1.9e-9 | 6.5e-17 | 1.2e-16 |
+| fuzz_1220_121 | 9.7e-9 | 5.2e-17 | 7.1e-17 |
+| fuzz_1220_234 | 4.9e-9 | 1.2e-16 | 1.2e-16 |
+| fuzz_1220_282 | 4.5e-9 | 5.1e-17 | 9.2e-17 |
+| fuzz_1220_286 | 6.5e-9 | 5.8e-17 | 6.3e-17 |
+| fuzz_1220_327 | 2.5e-9 | 7.1e-17 | 1.5e-16 |
+| fuzz_1220_331 | 2.2e-9 | 5.9e-17 | 1.9e-16 |
+| fuzz_1220_391 | 1.4e-9 | 0 | 0 |
+
+Figures of `python3 -m ucpad --build build cases` on the work tree committed as fd01b9a
+(5.3 s under `taskset -c 0,1`, against 3.0 s for the eleven cases at 50e8e2b):
 
 | figure (locked bound) | cases |
 |---|---|
-| cases | 11 |
-| m0_rel_err (≤ 1e-6) | 4.2e-15 |
-| m1_rel_err (≤ 1e-6; the clamped ladder left out, its own error 1.7e-2) | 3.4e-15 |
-| ctotal_rel_err (≤ 1e-6) | 1.2e-14 |
-| min_c_ff (≥ 0) | 7.7e-19 |
-| pi_branches (≥ 1) | 19 |
+| cases | 20 |
+| m0_rel_err (≤ 1e-6) | 1.4e-15 |
+| m1_rel_err (≤ 1e-6; the clamped ladder left out, its own error 1.7e-2) | 9.0e-16 |
+| ctotal_rel_err (≤ 1e-6) | 5.4e-16 |
+| min_c_ff (≥ 0) | 6.1e-37 |
+| pi_branches (≥ 1) | 131 |
 
 The planted faults `tests/faults/pi_cap_sign.patch` and `tests/faults/clamp_no_rescale.patch`
 act on these cases and fail cases_m1 and cases_ctotal.
