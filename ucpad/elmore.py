@@ -77,6 +77,6 @@ def elmore(m0, m1, driver, far, loads) -> np.ndarray:
         raise ElmoreError(f"M0 of the far ports is not positive definite: {exc}") from exc
     tau = sla.cho_solve(factor, charge)
     if not np.all(np.isfinite(tau)):
-        raise NonFiniteError(f"Elmore delay of far port {far[int(np.argmax(~np.isfinite(tau)))]} "
-                             "is not finite")
+        k = int(np.argmax(~np.isfinite(tau)))
+        raise NonFiniteError(f"Elmore delay of far port {far[k]} is not finite")
     return tau

@@ -164,7 +164,7 @@ class Net:
                 for p, tau in zip(points(drive, which), self.elmores(drive, which))]
 
     def elmores(self, drive: Drive, which: str) -> list[np.ndarray]:
-        # Runs in the job threads, which do not share the caller's errstate.
+        # also called in the job threads, which start with numpy's default errstate
         try:
             with mna.strict_arithmetic():
                 return [elmore(self.moments.m0, self.moments.m1, list(drive.driver),
