@@ -446,7 +446,7 @@ def test_banded_gth_agrees_with_the_dense_one_whatever_the_panel(panel, monkeypa
     assert np.all(-K >= 0) and np.allclose(-K.sum(axis=1), 1.0, rtol=0, atol=1e-14)
 
 
-def test_one_ohm_beside_a_tiny_resistor_keeps_its_series_value():
+def test_20_ohm_beside_a_1e_minus_30_ohm_resistor_keeps_its_series_value():
     """p1 - 1e-30 ohm - m - 20 ohm - p2: an LU pivot of 1e30 S swallows the 20 ohm (the
     row residual came out 1.0); GTH gives M0 = [[1, -1], [-1, 1]] / 20 ohm."""
     G, C = stamp(3, [[0, 2, 1e-30], [2, 1, 20.0]], [[2, -1, 1e-15]])
