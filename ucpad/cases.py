@@ -3,9 +3,11 @@
 The extracted pads ground their coupling, so their nets never make a Pi branch and never
 reach the clamp. The cases are small RC nets that do: nets with floating capacitors
 (tests/cases/pi_*.sp), a meshed ladder whose split rounds run out (tests/cases/ladder_2x40.sp),
-and the nets of a random draw that the reduction once failed
-(tests/fixtures/liaodai-random-draw/). Each case is a SPICE subcircuit of R and C only whose
-ports are the net's terminals in order; node 0 is ground.
+and the nets of two random draws that the reduction once failed
+(tests/fixtures/liaodai-random-draw/ with floating capacitors, and
+tests/fixtures/liaodai-random-draw-2/ with resistors up to 9.5 decades apart). Each case is
+a SPICE subcircuit of R and C only whose ports are the net's terminals in order; node 0 is
+ground.
 
 Each case is reduced by partition.reduce_net, written as a subcircuit under build/cases/,
 read back and judged against its full network:
@@ -20,18 +22,21 @@ read back and judged against its full network:
 
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
 from . import ldspice, liaodai, mna, partition
 from .figures import rel_m0_err
+from .ldspice import element_rows
 from .netlist import read_all
+from .pick import greatest, least
 from .errors import UcpadError
 
 ROOT = Path(__file__).resolve().parents[1]
-CASE_DIRS = ("tests/cases", "tests/fixtures/liaodai-random-draw")
+CASE_DIRS = ("tests/cases", "tests/fixtures/liaodai-random-draw",
+             "tests/fixtures/liaodai-random-draw-2")
 
 #: Cases that must end at the clamp: they carry the clamp and its Ctot-keeping rescale.
 CLAMP_CASES = ("ladder_2x40",)
@@ -43,7 +48,8 @@ class CaseError(UcpadError):
 
 @dataclass
 class Case:
-    """One RC case: nodes (ground not), ports (indices in port order), G and C."""
+    """One RC case: nodes (ground not), ports (indices in port order), G and C, and its
+    resistor and capacitor rows (a, b, value, name) for messages."""
 
     name: str
     path: Path
@@ -51,6 +57,8 @@ class Case:
     ports: list[int]
     G: object
     C: object
+    res: list = field(default_factory=list)
+    caps: list = field(default_factory=list)
 
 
 def read_case(path) -> Case:
@@ -79,7 +87,8 @@ def read_case(path) -> Case:
         a, b = (e.b, e.a) if e.a == "0" else (e.a, e.b)
         cap.append((index[a], -1 if b == "0" else index[b], e.value))
     G, C = mna.stamp(len(nodes), np.array(res).reshape(-1, 3), np.array(cap).reshape(-1, 3))
-    return Case(name, path, nodes, [index[p] for p in sub.ports], G, C)
+    return Case(name, path, nodes, [index[p] for p in sub.ports], G, C,
+                element_rows(sub.res), element_rows(sub.caps))
 
 
 def case_files(root: Path = ROOT) -> list[Path]:
@@ -110,24 +119,36 @@ def judge_model(path: Path, name: str, port_nodes: list[str], full: mna.Moments)
         m0_rel_err=rel_m0_err(mod.m0, full.m0),
         m1_rel_err=rel_m0_err(mod.m1, full.m1),
         ctotal_rel_err=abs(mod.ctot - full.ctot) / full.ctot,
-        min_c_ff=min((e.value * 1e15 for e in sub.caps), default=None),
+        min_c_ff=least(e.value * 1e15 for e in sub.caps),
         pi_branches=sum(1 for e in sub.caps if "0" not in (e.a, e.b)))
 
 
 def judge_case(case: Case, out_dir: Path) -> dict:
-    """Reduce one case, write its model to out_dir/NAME.sp, read it back and judge it."""
+    """Reduce one case, write its model to out_dir/NAME.sp, read it back and judge it. An
+    overflow, invalid operation or division by zero fails the case before anything is
+    written, naming its most extreme element."""
     try:
-        full = mna.moments(case.G, case.C, case.ports, names=case.nodes)
-        model = partition.reduce_net(case.G, case.C, case.ports, case.nodes, case.name)
+        with mna.strict_arithmetic():
+            full = mna.moments(case.G, case.C, case.ports, names=case.nodes)
+            model = partition.reduce_net(case.G, case.C, case.ports, case.nodes, case.name)
+            text = ldspice.subckt(model, case.name)
+    except FloatingPointError as exc:
+        raise CaseError(f"{case.path}: {exc} in its reduction; "
+                        f"{mna.extreme_element(case.res, case.caps)}") from exc
     except (mna.MNAError, liaodai.LiaoDaiError) as exc:
         raise CaseError(f"{case.path}: {exc}") from exc
     path = Path(out_dir) / f"{case.name}.sp"
     try:
-        path.write_text(ldspice.subckt(model, case.name))
+        path.write_text(text)
     except OSError as exc:
         raise CaseError(f"{case.path}: cannot write its model {path}: {exc.strerror}") from None
     row = dict(name=case.name, clamped=model.clamped, rounds=model.rounds)
-    row.update(judge_model(path, case.name, [case.nodes[p] for p in case.ports], full))
+    try:
+        with mna.strict_arithmetic():
+            row.update(judge_model(path, case.name, [case.nodes[p] for p in case.ports], full))
+    except FloatingPointError as exc:
+        raise CaseError(f"{case.path}: {exc} in judging its model {path}; "
+                        f"{mna.extreme_element(case.res, case.caps)}") from exc
     return row
 
 
@@ -144,14 +165,14 @@ def summary(rows: list[dict]) -> dict:
             raise CaseError(f"{r['name']} is a clamp case but ended without the clamp after "
                             f"{r['rounds']} rounds")
     m1_rows = [r for r in rows if r["name"] not in CLAMP_CASES]
-    least_c = [r["min_c_ff"] for r in rows if r["min_c_ff"] is not None]
+    m1_err = greatest(r["m1_rel_err"] for r in m1_rows)
     return dict(
         cases=len(rows),
         clamped=sum(1 for r in rows if r["clamped"]),
-        m0_rel_err=max(r["m0_rel_err"] for r in rows),
-        m1_rel_err=max((r["m1_rel_err"] for r in m1_rows), default=0.0),
-        ctotal_rel_err=max(r["ctotal_rel_err"] for r in rows),
-        min_c_ff=min(least_c) if least_c else None,
+        m0_rel_err=greatest(r["m0_rel_err"] for r in rows),
+        m1_rel_err=0.0 if m1_err is None else m1_err,
+        ctotal_rel_err=greatest(r["ctotal_rel_err"] for r in rows),
+        min_c_ff=least(r["min_c_ff"] for r in rows if r["min_c_ff"] is not None),
         pi_branches=sum(r["pi_branches"] for r in rows))
 
 

@@ -46,6 +46,7 @@ import scipy.sparse.csgraph as csg
 
 from . import kit as kitmod
 from . import mna, prima
+from .pick import Pick
 from .builddir import (load_port_nets, model_name, rc_netlist_path, reduce_dir,
                        supply_pins, verify_dir)
 from .handover import figures_inputs, prima_orders, read_netlist_record, read_reduction
@@ -68,7 +69,11 @@ def network_moments(nodes: list, n_ports: int, res, caps, what: str) -> mna.Mome
     network_moments). A model is judged, not trusted: a negative or grounded resistor is
     stamped as it is, so that min_r_ohm and the M0 figures measure it."""
     try:
-        return mna.network_moments(nodes, n_ports, res, caps)
+        with mna.strict_arithmetic():
+            return mna.network_moments(nodes, n_ports, res, caps)
+    except FloatingPointError as exc:
+        raise FigureError(f"{what}: {exc} in its moments; "
+                          f"{mna.extreme_element(res, caps)}") from exc
     except mna.MNAError as exc:
         raise FigureError(f"{what}: {exc}") from exc
 
@@ -110,25 +115,6 @@ def worst_row(m_model: np.ndarray, m_full: np.ndarray) -> tuple[float, int]:
             err = ratio(float(np.abs(m_model[i] - m_full[i]).sum()), abs(float(m_full[i, i])))
         worst.offer(err, i)
     return (0.0, -1) if worst.value is None else (worst.value, worst.who)
-
-
-class Pick:
-    """The greatest (least=True: the least) of the values offered, and the first to offer
-    it; value stays None until something is offered. A NaN counts as inf (-inf for a
-    least), because max() and min() pass over a NaN and a broken figure would pass."""
-
-    def __init__(self, least: bool = False):
-        self.least = least
-        self.value: float | None = None
-        self.who = None
-
-    def offer(self, value: float, who) -> None:
-        value = float(value)
-        if math.isnan(value):
-            value = -math.inf if self.least else math.inf
-        if (self.value is None
-                or (value < self.value if self.least else value > self.value)):
-            self.value, self.who = value, who
 
 
 # WIRED NETWORKS
@@ -253,16 +239,15 @@ def internal_c_rel_err(full: Netlist, cell_sub: Netlist, nets: list[PortNet],
     inner = {n for e in full.caps for n in (e.a, e.b)} - on_port - supplies - {"0"}
     before = node_totals(full.caps, inner)
     after = node_totals(cell_sub.caps, inner)
-    worst, who = 0.0, ""
+    worst = Pick()
     for n in sorted(inner):
         b, a = before[n], after[n]
         if b == 0.0:
             err = 0.0 if a == 0.0 else math.inf
         else:
             err = abs(a - b) / abs(b)
-        if err > worst:
-            worst, who = err, n
-    return worst, who
+        worst.offer(err, n)
+    return (worst.value, worst.who) if worst.value else (0.0, "")
 
 
 def internal_c_conly_rel_err(cell_sub: Netlist, c_only: Netlist, nets: list[PortNet],
@@ -275,15 +260,14 @@ def internal_c_conly_rel_err(cell_sub: Netlist, c_only: Netlist, nets: list[Port
     known = c_only.nodes()
     after = node_totals(cell_sub.caps, inner)
     ref = node_totals(c_only.caps, inner & known)
-    worst, who = 0.0, ""
+    worst = Pick()
     for n in sorted(inner):
         if n not in known:
             return math.inf, n
         b, a = ref[n], after[n]
         err = (0.0 if a == 0.0 else math.inf) if b == 0.0 else abs(a - b) / abs(b)
-        if err > worst:
-            worst, who = err, n
-    return worst, who
+        worst.offer(err, n)
+    return (worst.value, worst.who) if worst.value else (0.0, "")
 
 
 # FIGURES
@@ -325,21 +309,26 @@ def figures(cell: str, netlist_path: Path, build: Path, kit=None,
     for net in nets:
         G, C = net.matrices()
         try:
-            raw = mna.moments(G, C, net.ports, names=net.nodes, clean=False)
-            full_m = mna.moments(G, C, net.ports, names=net.nodes)
+            with mna.strict_arithmetic():
+                full_m = mna.moments(G, C, net.ports, names=net.nodes)
+        except FloatingPointError as exc:
+            raise FigureError(net.arithmetic_message(exc, "its moments")) from exc
         except mna.MNAError as exc:
             raise FigureError(f"{net.where}: {exc}") from exc
-        residual.offer(raw.worst_residual, f"port net {net.name}")
+        residual.offer(full_m.worst_residual, f"port net {net.name}")
         if net.name not in chosen and net.name not in alone:
             raise FigureError(f"{cell}: port net {net.name}: the step proof's report "
                               f"{verify_dir(build, cell) / 'report.json'} has no PRIMA order "
                               f"for it")
         try:
-            pm = prima.diagonalize(prima.reduce(G, C, net.ports, K=chosen.get(net.name, 1),
-                                                names=net.nodes))
+            with mna.strict_arithmetic():
+                pm = prima.diagonalize(prima.reduce(G, C, net.ports,
+                                                    K=chosen.get(net.name, 1), names=net.nodes))
+                psd.offer(prima_psd(pm, net), f"port net {net.name}")
+        except FloatingPointError as exc:
+            raise FigureError(net.arithmetic_message(exc, "its PRIMA model")) from exc
         except prima.PrimaError as exc:
             raise FigureError(f"{net.where}: {exc}") from exc
-        psd.offer(prima_psd(pm, net), f"port net {net.name}")
 
         terminals = net.port_nodes
         if not all(t in cell_nodes for t in terminals):
@@ -364,11 +353,18 @@ def figures(cell: str, netlist_path: Path, build: Path, kit=None,
         wired = network_moments(nodes, len(terminals), net_res, net_caps,
                                 f"{cell} port net {net.name} as wired")
         where = f"port net {net.name}"
-        m0_err.offer(rel_m0_err(wired.m0, full_m.m0), where)
-        row_err, row = worst_row(wired.m0, full_m.m0)
-        m0_row_err.offer(row_err, f"{where} at terminal {terminals[row]}" if row >= 0 else where)
-        m1_err.offer(rel_m0_err(wired.m1, full_m.m1), where)
-        c_err.offer(ratio(abs(wired.ctot - full_m.ctot), abs(full_m.ctot)), where)
+        try:
+            with mna.strict_arithmetic():
+                m0_err.offer(rel_m0_err(wired.m0, full_m.m0), where)
+                row_err, row = worst_row(wired.m0, full_m.m0)
+                m0_row_err.offer(row_err, f"{where} at terminal {terminals[row]}"
+                                 if row >= 0 else where)
+                m1_err.offer(rel_m0_err(wired.m1, full_m.m1), where)
+                c_err.offer(ratio(abs(wired.ctot - full_m.ctot), abs(full_m.ctot)), where)
+        except FloatingPointError as exc:
+            raise FigureError(f"{cell} port net {net.name} as wired: {exc} in its errors "
+                              f"against the full network; "
+                              f"{mna.extreme_element(net_res, net_caps)}") from exc
 
     # least values, each model subcircuit once
     models = [subs[n] for n in dict.fromkeys(model_name(cell, net.name) for net in nets)

@@ -8,6 +8,7 @@ import scipy.sparse.csgraph as csg
 
 from . import liaodai, mna
 from .liaodai import Element, LDModel, LiaoDaiError
+from .pick import greatest
 
 #: Rounds of node promotion in ``reduce_net`` before the clamp rule applies, by count.
 #: Measured on the pads: the reset pad's PAD net (115 terminals, 11,036 R) needs 9 rounds
@@ -219,8 +220,8 @@ def _part_moments(Gl, Cl, lp, node_names):
     """M0, M1 (N, N) of one part by mna.moments, M0 cleaned by its residual rule.
 
     Gl, Cl: (m, m) local matrices (dense or CSR, from _part_matrices); lp: (N,) local
-    port indices, N >= 1. One port: M0 = [[0]] and M1 = [[1^T C 1]] exactly, because every
-    node follows the port at DC (K = -1), so no round-off row is left for the residual rule.
+    port indices, N >= 1. One port: M0 = [[0]] and M1 = [[1^T C 1]] exactly and with no
+    elimination, because every node follows the port at DC (K = -1).
     """
     if len(lp) == 1:
         return np.zeros((1, 1)), np.array([[float(Cl.sum())]])
@@ -269,20 +270,23 @@ def _promotions(part: _Part, G, lports, neg_local) -> np.ndarray:
 
 def merge_deficits(into: dict, new: dict) -> dict:
     """Merge a part's {port: deficit} into a net's, keeping the greatest per port (a
-    promoted node is a port of several parts). Returns ``into``."""
+    promoted node is a port of several parts; a NaN is the greatest). Returns ``into``."""
     for port, d in new.items():
-        into[port] = max(d, into.get(port, 0.0))
+        into[port] = greatest((into[port], d)) if port in into else d
     return into
 
 
 # SPLIT
 
-def reduce_net(G, C, ports, names, prefix: str, max_rounds: int | None = None) -> LDModel:
+def reduce_net(G, C, ports, names, prefix: str, max_rounds: int | None = None,
+               whole: mna.Moments | None = None) -> LDModel:
     """Liao-Dai model of a port net, split at internal branch nodes until every Cii >= 0.
 
     G, C: (n, n) nodal matrices (mna.stamp). ports: terminal node indices, in port order.
     names: the n node names. prefix: for the names the model adds. max_rounds: the cap on
-    split rounds, ``MAX_ROUNDS`` when not given.
+    split rounds, ``MAX_ROUNDS`` when not given. whole: the net's own moments (mna.moments
+    of G, C and ports, cleaned) where the caller has them, taken for the part that is the
+    whole net rather than eliminating it again.
 
     Round 0 is the whole net as one part, so a net whose every Cii >= 0 gets exactly
     synthesize's model. While some part has a port with Cii < 0, the nodes chosen by
@@ -332,8 +336,15 @@ def reduce_net(G, C, ports, names, prefix: str, max_rounds: int | None = None) -
             if hit is None:
                 Gl, Cl, lp = _part_matrices(net, part)
                 try:
-                    m0, m1 = _part_moments(Gl, Cl, lp, [names[x] for x in part.nodes])
+                    if (whole is not None and len(part.nodes) == net.n
+                            and np.array_equal(part.ports, ports)):
+                        m0, m1 = whole.m0, whole.m1
+                    else:
+                        m0, m1 = _part_moments(Gl, Cl, lp, [names[x] for x in part.nodes])
                     plan = liaodai.branch_plan(m0, m1, pnames)
+                except FloatingPointError:
+                    # kept as it is, so that the stage names the net's extreme element
+                    raise
                 except (mna.MNAError, LiaoDaiError) as exc:
                     raise LiaoDaiError(f"net {prefix}: {exc}") from exc
                 neg = np.flatnonzero(plan.cii < 0)

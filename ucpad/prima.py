@@ -28,6 +28,7 @@ import scipy.linalg as sla
 import scipy.sparse as sp
 
 from ucpad import mna
+from ucpad.pick import least
 
 #: Largest number of block moments K, a cap by count.
 K_MAX = 8
@@ -139,7 +140,7 @@ def reduce(G, C, ports, K: int = 2, names: list[str] | None = None) -> PrimaMode
         V = np.zeros((0, 0))
         deflated = 0
     else:
-        R = -lu.solve(Gip.toarray())
+        R = _finite(-lu.solve(Gip.toarray()), "G_ii^-1 G_ip", port_names)
         V, deflated = block_arnoldi(lu, Cii, R, K)
     q = V.shape[1]
 
@@ -156,8 +157,8 @@ def reduce(G, C, ports, K: int = 2, names: list[str] | None = None) -> PrimaMode
         ct[N:, N:] = V.T @ (Cii @ V)
     gt = 0.5 * (gt + gt.T)
     ct = 0.5 * (ct + ct.T)
-    if not (np.all(np.isfinite(gt)) and np.all(np.isfinite(ct))):
-        raise PrimaError(f"reduced matrices of the net at port {port_names[0]} are not finite")
+    _finite(gt, "G~", port_names)
+    _finite(ct, "C~", port_names)
     return PrimaModel(gt=gt, ct=ct, N=N, q=q, K=K, port_names=port_names, deflated=deflated)
 
 
@@ -187,6 +188,11 @@ def block_arnoldi(lu, Cii, R: np.ndarray, K: int) -> tuple[np.ndarray, int]:
         if j == K - 1 or sum(b.shape[1] for b in blocks) >= n_i:
             break
         W = -lu.solve(np.asarray(Cii @ Q))
+
+        # A column that is not finite would be dropped as dependent, not reported.
+        if not np.all(np.isfinite(W)):
+            raise mna.NonFiniteError(f"Krylov block {j + 2} (G_ii^-1 C_ii times the basis) "
+                                     "is not finite")
     if not blocks:
         return np.zeros((n_i, 0)), deflated
     return np.hstack(blocks), deflated
@@ -217,6 +223,14 @@ def _orthonormalise(W: np.ndarray, blocks: list[np.ndarray], room: int):
     if not kept:
         return np.zeros((W.shape[0], 0)), dropped
     return np.column_stack(kept), dropped
+
+
+def _finite(M: np.ndarray, what: str, port_names: list[str]) -> np.ndarray:
+    """M itself, or mna.NonFiniteError naming ``what`` and the net's first port: splu and
+    sparse products do not raise numpy's floating-point errors."""
+    if not np.all(np.isfinite(M)):
+        raise mna.NonFiniteError(f"{what} of the net at port {port_names[0]} is not finite")
+    return M
 
 
 def _check_ports(ports, n: int, names) -> np.ndarray:
@@ -307,9 +321,10 @@ def _offdiag_roundoff(M: np.ndarray, N: int, what: str = "matrix") -> float:
     scale = np.sqrt(np.abs(np.outer(np.diag(B), np.diag(B))))
     with np.errstate(divide="ignore", invalid="ignore"):
         ratio = np.where(off > 0, off / scale, 0.0)
+    ratio[np.isnan(ratio) | np.isnan(off)] = np.inf
     i, j = np.unravel_index(int(np.argmax(ratio)), ratio.shape)
     worst = float(ratio[i, j])
-    if worst > DIAGONAL_RTOL:
+    if not worst <= DIAGONAL_RTOL:
         raise PrimaError(f"{what}: internal entry ({i + 1}, {j + 1}) is {worst:.3e} of its "
                          f"diagonal (limit {DIAGONAL_RTOL:g}), more than round-off")
     return worst
@@ -345,7 +360,7 @@ def psd_min_rel(model: PrimaModel) -> float:
     who = model.port_names[0] if model.port_names else "?"
     rg = eig_ratio(model.gt, f"G~ of the net at port {who}")
     rc = eig_ratio(model.ct, f"C~ of the net at port {who}")
-    return min(rg, rc)
+    return least((rg, rc))
 
 
 def prima_psd(model: PrimaModel, net) -> float:
@@ -531,6 +546,8 @@ def _modes(Gii: np.ndarray, Cii: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
         tau, W = sla.eigh(0.5 * (Cii + Cii.T), 0.5 * (Gii + Gii.T))
     except np.linalg.LinAlgError as exc:
         raise PrimaError(f"internal block of G is not positive definite: {exc}") from exc
+    if not (np.all(np.isfinite(tau)) and np.all(np.isfinite(W))):
+        raise mna.NonFiniteError("modes of the internal block are not finite")
     top = float(np.max(np.abs(tau))) if tau.size else 0.0
     if tau.size and tau[0] < -TAU_ROUNDOFF_RTOL * top:
         raise PrimaError(f"internal block of C has eigenvalue ratio {tau[0] / top:.3e} "

@@ -65,8 +65,14 @@ class Net:
                 for p, tau in zip(points(drive, which), self.elmores(drive, which))]
 
     def elmores(self, drive: Drive, which: str) -> list[np.ndarray]:
-        return [elmore(self.moments.m0, self.moments.m1, list(drive.driver), list(drive.far),
-                       far_loads(drive, p)) for p in points(drive, which)]
+        # also called in the job threads, which start with numpy's default errstate
+        try:
+            with mna.strict_arithmetic():
+                return [elmore(self.moments.m0, self.moments.m1, list(drive.driver),
+                               list(drive.far), far_loads(drive, p))
+                        for p in points(drive, which)]
+        except FloatingPointError as exc:
+            raise VerifyError(self.net.arithmetic_message(exc, "its Elmore delays")) from exc
 
 
 @dataclass
@@ -154,12 +160,16 @@ def prima_text(net: Net, K: int) -> tuple[str, int]:
     """PRIMA's simulation model of order K, internal block diagonal, made once a net."""
     if K not in net.prima:
         try:
-            pm = prima.diagonalize(prima.reduce(net.G, net.C, net.net.ports, K=K,
-                                                names=net.net.nodes))
-            if not np.any(pm.ct):
-                raise prima.PrimaError("C~ is the zero matrix: every capacitor of the net "
-                                       "is 0")
-            text = prima.subckt(pm, "dut_prima", net.net.port_nodes)
+            with mna.strict_arithmetic():
+                pm = prima.diagonalize(prima.reduce(net.G, net.C, net.net.ports, K=K,
+                                                    names=net.net.nodes))
+                if not np.any(pm.ct):
+                    raise prima.PrimaError("C~ is the zero matrix: every capacitor of the "
+                                           "net is 0")
+                text = prima.subckt(pm, "dut_prima", net.net.port_nodes)
+        except FloatingPointError as exc:
+            raise VerifyError(net.net.arithmetic_message(exc, f"its PRIMA model of order {K}")
+                              ) from exc
         except mna.MNAError as exc:
             raise VerifyError(f"{net.net.where}: PRIMA model of order {K}: {exc}") from exc
         net.prima[K] = (text, int(pm.q))
@@ -272,7 +282,7 @@ def judge(rows: list[dict], orders: dict) -> dict:
             row[f"{m}_rel"] = row[f"{m}_abs"] / abs(row["full"]) if row["full"] else float("inf")
 
     measured = [r for r in rows if not r["unmeasured"]]
-    ld_missed = sorted({r["net"] for r in measured if r["liaodai_excess"] > 0})
+    ld_missed = sorted({r["net"] for r in measured if not r["liaodai_excess"] <= 0})
     ld_rows = [r for r in measured if r["net"] not in ld_missed]
     pr_rows = [r for r in measured if "prima" in r]
     misses = {n: gate.worst([r for r in measured if r["net"] == n], "liaodai_excess")
@@ -289,8 +299,7 @@ def judge(rows: list[dict], orders: dict) -> dict:
         return None if row is None else {k: row[k] for k in CASE_KEYS}
 
     def top(sub, key):
-        w = gate.worst(sub, key)
-        return None if w is None else w[key]
+        return gate.worst_pick(sub, key).value
 
     return dict(
         cases=len(rows), measured=len(measured), unmeasured=unmeasured,
@@ -330,7 +339,10 @@ def load_nets(build: Path, cell: str, kit=None) -> tuple[list[Net], list[str]]:
         text = model_texts(build, cell, [net])[net.name]
         G, C = net.matrices()
         try:
-            mom = mna.moments(G, C, net.ports, names=net.nodes)
+            with mna.strict_arithmetic():
+                mom = mna.moments(G, C, net.ports, names=net.nodes)
+        except FloatingPointError as exc:
+            raise VerifyError(net.arithmetic_message(exc, "its moments")) from exc
         except mna.MNAError as exc:
             raise VerifyError(f"{net.where}: {exc}") from exc
         out.append(Net(net, ways, mom, text, G, C))
