@@ -310,9 +310,9 @@ Severity is graded by what the case does when it is left as it is:
      - A one-port net's M0 is a single round-off entry, so its absolute row sum over the
        row's absolute sum is 1.
      - medium
-     - A one-port net's residual is the magnitude of m0 over the summed magnitudes of the
-       two terms it is the difference of (g_pp and G_pi·K). Within the limit, M0 is set
-       to 0.
+     - The GTH elimination gives a one-port net M0 = 0 exactly, because M0's diagonal is
+       the sum of its off-diagonals and a one-port net has none. Within the residual
+       limit, M0 is set to 0.
      - ``tests/test_mna.py::test_one_port_net_with_internal_rc_has_zero_m0_and_small_residual``
    * - figures of each model alone
      - The release-1 figures judged each model file, not the netlist as wired. A second
@@ -451,9 +451,10 @@ Severity is graded by what the case does when it is left as it is:
        with the component's conductance.
      - medium
      - The island test decides by connected components of the resistor graph, with no
-       tolerance. Where the plain solve then misses the row-residual limit, the node
-       voltages are refined against the currents summed resistor by resistor.
+       tolerance. The moments come from the GTH elimination (row K8), which keeps a weak
+       link that plain elimination loses to cancellation in the pivot.
      - ``tests/test_mna.py::test_weak_link_to_a_low_ohm_trunk_is_not_an_island``,
+       ``::test_gth_keeps_the_weak_links_of_a_node_on_a_low_ohm_trunk``,
        ``tests/test_partition.py::test_weak_link_net_reduces_exactly``
    * - the kept load has no pad to act on
      - Every capacitor with an end on a port net of either pad ends on a supply, so
@@ -523,6 +524,25 @@ Severity is graded by what the case does when it is left as it is:
        ``::test_proof_refuses_a_bad_model_file_before_any_run``,
        ``tests/test_netlist.py::test_bytes_that_are_not_utf8_fail_naming_file_and_line``,
        ``tests/test_cli.py::test_jobs_below_one_is_refused``
+   * - K8
+     - A random draw of 400 meshes up to 24 × 24, with resistors 9.5 decades apart and up
+       to 15 floating capacitors (seed 1220), left nine nets whose M0 row residual came out
+       between 1.4e-9 and 9.7e-9, past the limit of 1e-9, in the full network (two) or in
+       a part (seven), so the reduction stopped with an error. One has no floating
+       capacitor.
+     - medium
+     - M0 and the node voltages of M1 come from a Gaussian elimination of the Laplacian in
+       the form of Grassmann, Taksar and Heyman (GTH): each pivot is recomputed from the
+       conductances left in its row, and M0's diagonal from its off-diagonals, so every row
+       sums to zero by construction. Large networks are put in reverse Cuthill–McKee order
+       and eliminated by panels within the band. A network with a negative resistor is
+       solved by LU. The limit is unchanged. The nine nets are fixtures of the RC cases
+       bench and each reduces exactly.
+     - ``tests/test_mna.py::test_gth_keeps_the_weak_links_of_a_node_on_a_low_ohm_trunk``
+       (against exact rational elimination), ``::test_banded_gth_agrees_with_the_dense_one_whatever_the_panel``,
+       ``tests/test_cases.py::test_each_case_reduces_exactly`` (the nine nets), signoff
+       rows cases_m0, cases_m1 and cases_ctotal. The README's Moments section gives the
+       residuals of both pads before and after.
    * - K9
      - A step-proof miss recorded for the reset pad's TIE_WEAK_HI_H and its model instance
        deleted from the netlist left the pin with no path to its terminal, and the figures
@@ -635,3 +655,48 @@ Severity is graded by what the case does when it is left as it is:
        ``::test_interrupted_extract_ends_with_one_line_and_leaves_no_folder``,
        ``::test_interrupted_reduce_or_assemble_leaves_no_output``,
        ``::test_stopped_sessions_are_killed_and_no_new_one_starts``
+   * - a pick that drops a NaN
+     - The RC cases' summary took max() over figures, which drops a NaN that comes after a
+       number ([1e-15, nan] gave 1e-15, [nan, 1e-15] gave nan). The step proof's worst
+       case had the same fault.
+     - high
+     - One pick (``ucpad/pick.py``) takes a NaN as the worst value in either order. Every
+       worst, least or greatest figure of the package goes through it.
+     - ``tests/test_pick.py`` (each pick in both orders)
+   * - non-finite arithmetic passed
+     - A capacitor of 1e300 F reduced with numpy's overflow warnings and exit 0, and the
+       model held values near 1e141 F.
+     - high
+     - An overflow, an invalid operation or a division by zero in the work on one net
+       (reduce, the step proof's moments, PRIMA model and Elmore delays, the figures, the
+       RC cases) fails the net and writes nothing, and so does a result of scipy or LAPACK
+       that is not finite. The message names the net and the element farthest in decades
+       from the median of its kind. No range is set on element values.
+     - ``tests/test_arithmetic.py::test_reduction_of_a_1e300_farad_capacitor_fails_naming_it``,
+       ``::test_case_with_a_1e300_farad_capacitor_fails_naming_it_and_writes_no_model``,
+       ``::test_wired_network_of_the_figures_names_its_element``,
+       ``::test_elmore_overflow_in_a_job_thread_fails_naming_the_net``,
+       ``tests/test_outputs.py::test_overflow_in_the_reduction_fails_naming_the_capacitor_and_writes_nothing``
+   * - a 1e-30 Ω resistor
+     - A net with a 1e-30 Ω resistor failed as an M0 row residual of 1.0, naming no
+       resistor.
+     - low
+     - The GTH elimination keeps the row sums of such a net. Where a row check still
+       fails, the message names the smallest resistor of the net with its nodes.
+     - ``tests/test_mna.py::test_20_ohm_beside_a_1e_minus_30_ohm_resistor_keeps_its_series_value``,
+       ``::test_failed_row_names_the_smallest_resistor_of_the_net``
+   * - a conductance to ground lost by the refinement
+     - The refinement of the earlier solve summed currents resistor by resistor and left
+       out a conductance to ground, so a one-port network with one gave M0 = 0.0198 S where
+       0.0667 S is right.
+     - high
+     - The refinement is gone. A G whose rows do not sum to zero, or that holds a
+       negative resistor, is solved by LU.
+     - ``tests/test_mna.py::test_ground_conductance_leaves_gth_for_lu``
+   * - a planted fault that no longer acts
+     - With the GTH elimination m0i0 is exactly 0, so the fault that removed the zeroing of
+       M0's row sums left all 15 models of the reset pad unchanged.
+     - medium
+     - The fault takes M0's diagonal from G's stored diagonal instead. On the reset pad it
+       writes 590 negative resistors of 15,840, and the assembler refuses them.
+     - Fault ``tests/faults/m0i0_not_zeroed.patch``, signoff's faults check
