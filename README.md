@@ -95,7 +95,7 @@ proof.
 No stage writes under reports/. The committed reports are written from the report.json
 files of a build by one command:
 
-    python3 -m ucpad --build build report [--cell gpiov2]    # or: make reports
+    .venv/bin/python -m ucpad --build build report [--cell gpiov2]    # or: make reports
 
 It writes `reports/extract_<pad>.md`, `reduce_<pad>.md`, `verify_<pad>.md` and
 `step_errors_<pad>.csv` and `.png`. The first line of each names the command that wrote it
