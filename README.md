@@ -468,6 +468,10 @@ reduces exactly:
 | fuzz_1220_331 | 2.2e-9 | 5.9e-17 | 1.9e-16 |
 | fuzz_1220_391 | 1.4e-9 | 0 | 0 |
 
+The residuals before are those the draw recorded. A rerun of the reduction of main at
+50e8e2b on this machine failed seven of the nine as recorded, while fuzz_1220_121 and
+fuzz_1220_331 reduced within the limit there. The cause of that difference was not traced.
+
 Figures of `python3 -m ucpad --build build cases` on the work tree committed as fd01b9a
 (5.3 s under `taskset -c 0,1`, against 3.0 s for the eleven cases at 50e8e2b):
 
