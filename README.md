@@ -280,46 +280,52 @@ kept beside the corrected one (`build/extract/<pad>/CELL.rc.magic.spice`).
 ## Figures
 
 The figures of this README, unless a table names another run, are from two runs of
-`.ci/run` on clean clones of main at 26a8e3a on this machine (2026-12-19), one on 8 cores
+`.ci/run` on clean clones of main at ab52eee on this machine (2026-12-20), one on 8 cores
 and one under `taskset -c 0,1`. Both passed. The committed reports/ were written by
-`python3 -m ucpad --build build report` from the build of the 2-core run, and the rows
-below that are times come from that run. Magic numbers the terminal nodes of a split net
+`.venv/bin/python -m ucpad --build build report` from a copy of the build of the 2-core
+run, and the rows below that are times come from that run. Magic numbers the terminal nodes of a split net
 differently from run to run (the review table), so node names and round-off differ between
 runs.
 
 | figure | gpiov2 | xres4v2 |
 |---|---|---|
-| extraction wall time (flatten, RC, C-only; budget 300 s) | 39.3 s | 28.1 s |
-| Magic peak memory (budget 4 GB) | 137 MB | 143 MB |
+| extraction wall time (flatten, RC, C-only; budget 300 s) | 51.5 s | 40.1 s |
+| Magic peak memory (budget 4 GB) | 137 MB | 142 MB |
 | devices / R / C, RC netlist as Magic wrote it | 1,836 / 10,293 / 19,626 | 359 / 11,353 / 8,364 |
 | original coupling capacitors removed (fF) / kept at the other end (fF) | 2,338 (1,127.9) / 2,041 (411.2) | 421 (589.1) / 282 (160.0) |
 | worst signal net, RC total against C-only (limit 5%) | 4.95% (PAD_A_ESD_1_H, 2.3 fF) | 1.0% (PAD_A_ESD_H) |
 | port nets (signal pins) | 28 (29; PAD and PAD_A_NOESD_H are one wire) | 15 (15) |
 | PAD net: terminals, full R | 126, 8,936 | 115, 11,036 |
-| reduction of all port nets (budget 60 s) | 6.9 s | 11.0 s |
+| reduction of all port nets (budget 60 s) | 11.4 s | 19.2 s |
 | Liao–Dai R, all nets / full R | 9,765 / 10,293 | 14,773 / 11,353 |
 | nets whose model is larger than the full net | 11 of 28 | 6 of 15 |
 | PAD net split: rounds, parts, promoted nodes; clamps left | 8, 3,639, 2,007; none | 9, 6,405, 4,133; none |
 
 Release-1 figures of the assembled netlists, judged as wired, from the
 `signoff run signoff/ports.toml` of the 8-core run (build/signoff/ports/report.json). The
-2-core run printed the same figures except xres4v2's m0_rel_err (3.4e-13), which moves at
-round-off with Magic's terminal numbering:
+2-core run printed the same figures except five of gpiov2's, which moved at round-off with
+Magic's terminal numbering (m0_row_residual 2.3e-16, m0_rel_err 4.2e-16, m0_row_rel_err
+3.6e-15, m1_rel_err 9.4e-16, ctotal_rel_err 6.4e-16):
 
 | figure (locked bound) | gpiov2 | xres4v2 |
 |---|---|---|
 | nets_unreduced (= 0) | 0 | 0 |
 | nets_clamped (= 0) | 0 | 0 |
-| m0_row_residual (≤ 1e-9) | 1.2e-12 | 9.3e-13 |
-| m0_rel_err (≤ 1e-6) | 4.6e-13 | 5.2e-13 |
-| m0_row_rel_err (≤ 1e-6) | 1.4e-12 | 6.7e-13 |
-| m1_rel_err (≤ 1e-6) | 5.0e-13 | 1.1e-13 |
-| ctotal_rel_err (≤ 1e-6) | 1.2e-12 | 1.2e-13 |
+| m0_row_residual (≤ 1e-9) | 2.8e-16 | 1.7e-16 |
+| m0_rel_err (≤ 1e-6) | 5.1e-16 | 7.2e-16 |
+| m0_row_rel_err (≤ 1e-6) | 3.3e-15 | 4.1e-15 |
+| m1_rel_err (≤ 1e-6) | 1.1e-15 | 7.0e-16 |
+| ctotal_rel_err (≤ 1e-6) | 5.6e-16 | 6.2e-16 |
 | min_r_ohm (≥ 0) | 1.8e-4 | 5.9e-4 |
 | min_c_ff (≥ 0) | 2.3e-14 | 7.2e-15 |
-| prima_psd_min_rel (≥ −1e-12; round-off about an exact zero eigenvalue of G~; each net's model at the order the step proof chose, internal block diagonalised) | −8.7e-15 | −1.1e-17 |
+| prima_psd_min_rel (≥ −1e-12; round-off about an exact zero eigenvalue of G~; each net's model at the order the step proof chose, internal block diagonalised) | −1.2e-13 | −2.0e-17 |
 | internal_c_rel_err (project's own, ≤ 1e-9) | 0 | 0 |
 | internal_c_conly_rel_err (project's own, ≤ 5%) | 4.5% | 4.7% |
+
+gpiov2's prima_psd_min_rel was −8.7e-15 in the runs at 26a8e3a. Its value here is also
+the one that a clean-clone run of main at 50e8e2b gave on this machine the same day, before
+any change of this round, and PRIMA's arithmetic was not changed, so the move comes with
+the extraction's terminal numbering. Its cause was not traced further.
 
 Parasitics are nominal (Magic's extraction style); res/cap corners are not modelled.
 
@@ -359,8 +365,8 @@ edge and at most a hundredth of the window. The Elmore delay of each far port is
 M0_ff⁻¹((M1_ff + loads)·1 + M1_fd·1) from the full network's moments and is written beside
 each t50.
 
-Figures of the step proof, from the two runs at 26a8e3a. `signoff run signoff/steps.toml`
-printed equal figures in the two runs. The rows that signoff does not print were read from
+Figures of the step proof, from the two runs at ab52eee. `signoff run signoff/steps.toml`
+printed equal figures in the two runs, and equal to those of the runs at 26a8e3a. The rows that signoff does not print were read from
 build/verify/<pad>/report.json of the 2-core run, whose build gave `reports/verify_<pad>.md`
 (per-net tables) and `reports/step_errors_<pad>.csv` and `.png` (the histograms).
 
@@ -393,15 +399,19 @@ Every session holds all cases of one model, drive and set.
 
 | run | pad | step proof wall (budget 10 min a pad on 2 cores) | ngspice CPU, all sessions | slowest session (PRIMA training of PAD) | whole `.ci/run` (budget 60 min on 2 cores) |
 |---|---|---:|---:|---:|---:|
-| 8 cores | gpiov2 | 108.1 s | 172.5 s | 53.8 s | 6 min 20 s |
-| 8 cores | xres4v2 | 87.8 s | 140.0 s | 36.0 s (PRIMA held out) | |
-| `taskset -c 0,1` | gpiov2 | 115.1 s | 171.4 s | 54.5 s | 6 min 54 s |
-| `taskset -c 0,1` | xres4v2 | 97.9 s | 131.1 s | 35.5 s | |
+| 8 cores | gpiov2 | 171.9 s | 281.0 s | 82.2 s | 11 min 1 s |
+| 8 cores | xres4v2 | 162.5 s | 257.9 s | 66.8 s | |
+| `taskset -c 0,1` | gpiov2 | 169.4 s | 254.9 s | 77.2 s | 11 min 30 s |
+| `taskset -c 0,1` | xres4v2 | 162.4 s | 208.8 s | 55.6 s | |
 
-The CPU time, 130 to 175 s a pad, would take under a minute and a half on two cores. The
-wall time is longer because the PAD net's PRIMA sessions run one after the other
-(training, then held out), so more cores do not shorten it. The per-session costs of the
-2-core run are in `reports/verify_<pad>.md`.
+The CPU time, 210 to 280 s a pad, would take about two minutes on two cores. The wall
+time is longer because the PAD net's PRIMA sessions run one after the other (training,
+then held out), so more cores do not shorten it. The per-session costs of the 2-core run
+are in `reports/verify_<pad>.md`. The runs at 26a8e3a (2026-12-19) took 108 s and 88 s of
+wall and 130 to 175 s of CPU a pad for the same sessions. A clean-clone run of main at
+50e8e2b, before any change of this round, took 192 s and 167 s of wall on this machine on
+2026-12-20 with other work running, so the sessions themselves ran slower that day. The
+cause was not traced. Each `.ci/run` now also spends about a minute making .venv.
 
 PRIMA's model was made cheaper by the second congruence, which diagonalises the
 reduced internal block. One held-out session of each PAD net (12 cases, the pin drive),
