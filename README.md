@@ -283,9 +283,9 @@ The figures of this README, unless a table names another run, are from two runs 
 `.ci/run` on clean clones of main at ab52eee on this machine (2026-12-20), one on 8 cores
 and one under `taskset -c 0,1`. Both passed. The committed reports/ were written by
 `.venv/bin/python -m ucpad --build build report` from a copy of the build of the 2-core
-run, and the rows below that are times come from that run. Magic numbers the terminal nodes of a split net
-differently from run to run (the review table), so node names and round-off differ between
-runs.
+run, and the rows below that are times come from that run. Magic numbers the terminal
+nodes of a split net differently from run to run (the review table), so node names and
+round-off differ between runs.
 
 | figure | gpiov2 | xres4v2 |
 |---|---|---|
@@ -366,9 +366,10 @@ M0_ff⁻¹((M1_ff + loads)·1 + M1_fd·1) from the full network's moments and is
 each t50.
 
 Figures of the step proof, from the two runs at ab52eee. `signoff run signoff/steps.toml`
-printed equal figures in the two runs, and equal to those of the runs at 26a8e3a. The rows that signoff does not print were read from
-build/verify/<pad>/report.json of the 2-core run, whose build gave `reports/verify_<pad>.md`
-(per-net tables) and `reports/step_errors_<pad>.csv` and `.png` (the histograms).
+printed equal figures in the two runs, and equal to those of the runs at 26a8e3a. The rows
+that signoff does not print were read from build/verify/<pad>/report.json of the 2-core
+run, whose build gave `reports/verify_<pad>.md` (per-net tables) and
+`reports/step_errors_<pad>.csv` and `.png` (the histograms).
 
 | figure (bound) | gpiov2 | xres4v2 |
 |---|---|---|
@@ -404,14 +405,18 @@ Every session holds all cases of one model, drive and set.
 | `taskset -c 0,1` | gpiov2 | 169.4 s | 254.9 s | 77.2 s | 11 min 30 s |
 | `taskset -c 0,1` | xres4v2 | 162.4 s | 208.8 s | 55.6 s | |
 
-The CPU time, 210 to 280 s a pad, would take about two minutes on two cores. The wall
-time is longer because the PAD net's PRIMA sessions run one after the other (training,
-then held out), so more cores do not shorten it. The per-session costs of the 2-core run
-are in `reports/verify_<pad>.md`. The runs at 26a8e3a (2026-12-19) took 108 s and 88 s of
-wall and 130 to 175 s of CPU a pad for the same sessions. A clean-clone run of main at
-50e8e2b, before any change of this round, took 192 s and 167 s of wall on this machine on
-2026-12-20 with other work running, so the sessions themselves ran slower that day. The
-cause was not traced. Each `.ci/run` now also spends about a minute making .venv.
+The CPU time, 210 to 280 s a pad, would take two to two and a half minutes on two cores.
+The wall time is longer because the PAD net's PRIMA sessions run one after the other
+(training, then held out), so more cores do not shorten it. The per-session costs of the
+2-core run are in `reports/verify_<pad>.md`.
+
+The runs at 26a8e3a (2026-12-19) took 108 s and 88 s of wall and 130 to 175 s of CPU a
+pad for the same sessions, with the slowest session at 54 s. A clean-clone run of main at
+50e8e2b, before any change of this round, gave 192 s and 167 s of wall, 315 s and 258 s of
+CPU and a slowest session of 89 s on this machine on 2026-12-20, with other work running.
+The ngspice sessions, which this round did not change, ran slower on that day than on the
+day before. The cause was not traced. Each `.ci/run` now also spends about a minute making
+.venv.
 
 PRIMA's model was made cheaper by the second congruence, which diagonalises the
 reduced internal block. One held-out session of each PAD net (12 cases, the pin drive),
