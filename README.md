@@ -414,7 +414,7 @@ The runs at 26a8e3a (2026-12-19) took 108 s and 88 s of wall and 130 to 175 s of
 pad for the same sessions, with the slowest session at 54 s. A clean-clone run of main at
 50e8e2b, before any change of this round, gave 192 s and 167 s of wall, 315 s and 258 s of
 CPU and a slowest session of 89 s on this machine on 2026-12-20, with other work running.
-The ngspice sessions, which this round did not change, ran slower on that day than on the
+The ngspice sessions, whose decks this round did not change, ran slower that day than on the
 day before. The cause was not traced. Each `.ci/run` now also spends about a minute making
 .venv.
 
