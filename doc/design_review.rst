@@ -641,7 +641,8 @@ Severity is graded by what the case does when it is left as it is:
      - A progress line as sessions end (each time as many sessions as jobs have ended, and
        at the end of each batch), naming the pad by its short name in every line, and
        line-buffered output. A single PAD session still runs up to about 70 s alone on 2
-       jobs, and no line is printed inside a session.
+       jobs (GPIO, on the work tree committed as 7911316), and no line is printed inside
+       a session.
      - ``tests/test_progress.py::test_verify_names_the_pad_in_every_line_and_counts_each_batch``,
        ``::test_a_line_every_workers_sessions_and_at_the_end_of_a_batch``
    * - an interrupted stage
@@ -697,6 +698,7 @@ Severity is graded by what the case does when it is left as it is:
      - With the GTH elimination m0i0 is exactly 0, so the fault that removed the zeroing of
        M0's row sums left all 15 models of the reset pad unchanged.
      - medium
-     - The fault takes M0's diagonal from G's stored diagonal instead. On the reset pad it
-       writes 590 negative resistors of 15,840, and the assembler refuses them.
+     - The fault takes M0's diagonal from G's stored diagonal instead. On the reset pad (work
+       tree committed as 7d99c8f, on a copy of the 50e8e2b build) it writes 590 negative
+       resistors of 15,840, and the assembler refuses them.
      - Fault ``tests/faults/m0i0_not_zeroed.patch``, signoff's faults check

@@ -53,7 +53,9 @@ what it wrote. The step proof prints its counted plan, then a line each time as 
 ngspice sessions as there are jobs have ended in a batch (the full networks' training set,
 PRIMA's training set at each order K, the held-out set) and at the end of the batch. The
 line names the pad, the batch, the sessions done of the batch and of the whole proof, and
-the seconds since the stage began:
+the seconds since the stage began. This line was printed by
+`python3 -m ucpad --build build verify --cell xres4v2 --jobs 2` on the work tree committed
+as 7911316 (2026-12-20), on a copy of the build of the clean-clone run of main at 50e8e2b:
 
     verify xres4v2: held out: 20/39, proof 46/65 sessions, 131 s
 
@@ -184,8 +186,8 @@ every row of M0 sums to zero by construction. The updated pivot of plain elimina
 subtracts nearly equal numbers for a node tied to a low-ohm trunk and weakly to the rest,
 and loses the weak link. The node voltages of M1 follow by back substitution of
 non-negative terms. Large networks are put in reverse Cuthill–McKee order and eliminated
-64 nodes a panel within the band (294 nodes wide on the reset pad's PAD net, 628 on its
-wired model). A network with a negative resistor, judged as it is, and PRIMA's reduced
+64 nodes a panel within the band. On the build of the 2-core run at ab52eee (Figures,
+below) the band is 294 nodes wide on the reset pad's PAD net and 628 on its wired model. A network with a negative resistor, judged as it is, and PRIMA's reduced
 matrices are solved by LU.
 
 Measured on this machine (2026-12-20, otherwise idle) under `taskset -c 0,1`, before on
