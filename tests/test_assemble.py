@@ -7,9 +7,9 @@ from types import SimpleNamespace
 
 import pytest
 
-from ucpad.assemble import AssembleError, assemble_text, kit_ports
+from ucpad.assemble import AssembleError, assemble_text
 from ucpad.figures import internal_c_rel_err
-from ucpad.kit import Kit, KitError
+from ucpad.kit import Kit, KitError, kit_ports
 from ucpad.netlist import read, read_all
 from ucpad.portnet import port_nets
 from ucpad.builddir import model_name, reduce_dir

@@ -9,8 +9,7 @@ from __future__ import annotations
 import pytest
 
 from ucpad import kit as kitmod
-from ucpad.assemble import AssembleError, kit_ports
-from ucpad.kit import KitError, cell_name, cell_pins, kit, mag_labels, pins
+from ucpad.kit import KitError, cell_name, cell_pins, kit, kit_ports, mag_labels, pins
 
 GPIO = "sky130_fd_io__top_gpiov2"
 XRES = "sky130_fd_io__top_xres4v2"
@@ -186,7 +185,7 @@ def fake_kit(tmp_path, spice):
 
 def test_kit_ports_of_a_missing_cell_fail(tmp_path):
     k = fake_kit(tmp_path, ".SUBCKT sky130_fd_io__top_gpiov2_x A B\n+ C\n.ENDS\n")
-    with pytest.raises(AssembleError, match=GPIO):
+    with pytest.raises(KitError, match=GPIO):
         kit_ports(k, GPIO)
 
 

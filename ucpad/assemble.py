@@ -40,34 +40,6 @@ class AssembleError(UcpadError):
     """The characterised netlist cannot be written; the message names the cause."""
 
 
-def kit_ports(k: kitmod.Kit, cell: str) -> list[str]:
-    """Port order of the cell's .SUBCKT line in the kit's SPICE view."""
-    if not k.io_spice.is_file():
-        raise kitmod.KitError(f"{cell}: kit {k.name} has no SPICE view {k.io_spice}, which "
-                              "gives the port order of the assembled netlist")
-    return subckt_ports(k.io_spice.read_text(encoding="utf-8", errors="replace"), cell,
-                        str(k.io_spice))
-
-
-def subckt_ports(text: str, cell: str, where: str = "netlist") -> list[str]:
-    """Ports of `.SUBCKT cell` in SPICE text: its line and every `+` line after it;
-    comment and blank lines between them are passed over, as SPICE reads them."""
-    lines = text.splitlines()
-    for i, line in enumerate(lines):
-        tok = line.split()
-        if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1] == cell:
-            ports = tok[2:]
-            for nxt in lines[i + 1:]:
-                s = nxt.strip()
-                if not s or s.startswith("*"):
-                    continue
-                if not s.startswith("+"):
-                    break
-                ports += s[1:].split()
-            return ports
-    raise AssembleError(f"{where} has no .SUBCKT {cell}")
-
-
 def assemble_text(nl: Netlist, cell: str, nets, models: dict[str, str],
                   supplies: set[str], ports: list[str], header: str,
                   kept_full: set[str] = frozenset()) -> tuple[str, dict]:
@@ -192,7 +164,7 @@ def assemble_cell(build: Path, cell: str, corner: str = kitmod.DEFAULT_CORNER,
             check_proved(build, cell, [net for net in nets if net.name not in kept], models,
                          proved)
         text, summary = assemble_text(nl, cell, nets, models, supply_pins(build, cell, k),
-                                      kit_ports(k, cell), header, kept)
+                                      kitmod.kit_ports(k, cell), header, kept)
         (work / out.name).write_text(text)
         sealed = dict(cell=cell, corner=corner, proof="read" if proof else "not read",
                       kept_full=sorted(kept), summary=summary,

@@ -174,3 +174,31 @@ def cell_pins(k: Kit, cell: str) -> list[Pin]:
         return pins(path.read_text(encoding="utf-8", errors="replace"))
     except KitError as exc:
         raise KitError(f"{cell}: {path}: {exc}") from None
+
+
+def kit_ports(k: Kit, cell: str) -> list[str]:
+    """Port order of the cell's .SUBCKT line in the kit's SPICE view."""
+    if not k.io_spice.is_file():
+        raise KitError(f"{cell}: kit {k.name} has no SPICE view {k.io_spice}, which "
+                       "gives the port order of the assembled netlist")
+    return subckt_ports(k.io_spice.read_text(encoding="utf-8", errors="replace"), cell,
+                        str(k.io_spice))
+
+
+def subckt_ports(text: str, cell: str, where: str = "netlist") -> list[str]:
+    """Ports of `.SUBCKT cell` in SPICE text: its line and every `+` line after it;
+    comment and blank lines between them are passed over, as SPICE reads them."""
+    lines = text.splitlines()
+    for i, line in enumerate(lines):
+        tok = line.split()
+        if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1] == cell:
+            ports = tok[2:]
+            for nxt in lines[i + 1:]:
+                s = nxt.strip()
+                if not s or s.startswith("*"):
+                    continue
+                if not s.startswith("+"):
+                    break
+                ports += s[1:].split()
+            return ports
+    raise KitError(f"{where} has no .SUBCKT {cell}")
