@@ -269,6 +269,36 @@ netlist that main at 5cd120c built. It ran to the end without an error:
 These two delays show that the netlist simulates. They are not characterised figures, and
 no gate applies to them.
 
+## Pad bias
+
+A deck that simulates a whole pad path must give every pin of the pad a voltage or a stated
+treatment. `ucpad/padbias.py` builds that bias for a pad, a mode and a corner from the kit's
+pad Liberty of the corner and the modes in `ucpad/pad_modes.toml`:
+
+- Supplies take their voltage from the Liberty's voltage_map through each pg_pin. The
+  corner's vdd and vddio must equal VCCD and VDDIO there to 1 mV.
+- A control pin at level 1 sits at its related_power_pin, at level 0 at its
+  related_ground_pin. The levels are those of a kit leakage_power group whose `when` fixes
+  every control pin, and a level that differs from the group carries its reason.
+- Every other pin is the arc's input (the testbench's stimulus), the arc's output (its
+  load), an output left open or a DC path to a ground pin, each with its reason.
+- The levels must satisfy the `when` of exactly one combinational kit arc from the mode's
+  input to its output. That arc gives the timing_sense, and the Liberty's header gives the
+  delay and slew thresholds.
+
+Each pin of the kit subckt gets exactly one treatment, or `bias()` fails naming the pin.
+The modes hold against the kit's Liberty at tt, ss and ff.
+
+| pad | mode | kit arc and its `when` | leakage group | changed | DC path, 1 GΩ to VSSA | open |
+|---|---|---|---|---|---|---|
+| gpiov2 | output | OUT→PAD, `!OE_N & DM[2] & DM[1] & !DM[0] & !SLOW` | lkgGroup3 | OE_N to 0 | AMUXBUS_A, AMUXBUS_B | IN, IN_H, TIE_HI_ESD, TIE_LO_ESD, PAD_A_NOESD_H, PAD_A_ESD_0_H, PAD_A_ESD_1_H |
+| gpiov2 | input | PAD→IN, `!IB_MODE_SEL & !VTRIP_SEL` | lkgGroup14 | none | AMUXBUS_A, AMUXBUS_B | IN_H, TIE_HI_ESD, TIE_LO_ESD, PAD_A_NOESD_H, PAD_A_ESD_0_H, PAD_A_ESD_1_H |
+| xres4v2 | input | PAD→XRES_H_N, `!INP_SEL_H & ENABLE_H & ENABLE_VDDIO & !EN_VDDIO_SIG_H` | lkgGroup1 | none | AMUXBUS_A, AMUXBUS_B | TIE_HI_ESD, TIE_LO_ESD, TIE_WEAK_HI_H, PAD_A_ESD_H |
+
+After a mode's two operating points (the input at its low rail, then at its high rail),
+`check_mode` requires the output to sit within 10% of its rail's swing from the rail that
+the timing_sense asks for. A NaN or a missing value fails.
+
 ## Magic's coupling capacitance
 
 Magic 8.3.629's resistance extraction grounds each coupling capacitance of a net it splits
