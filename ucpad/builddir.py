@@ -55,6 +55,10 @@ def assembled_path(build: Path, cell: str, corner: str) -> Path:
     return Path(build) / corner / f"{cell}.sp"
 
 
+def full_path(build: Path, cell: str, corner: str) -> Path:
+    return Path(build) / corner / f"{cell}.full.sp"
+
+
 def rc_netlist_path(build: Path, cell: str) -> Path:
     return extract_dir(build, cell) / f"{cell}.rc.spice"
 

@@ -1,4 +1,4 @@
-"""Command line: `ucpad extract|reduce|verify|assemble|all|report|figures|steps|cases`.
+"""Command line: `ucpad extract|reduce|verify|assemble|all|report|figures|steps|paths|cases`.
 
 Each stage reads and writes under --build (default build/); `ucpad all` runs extract,
 reduce, verify and assemble for the default cells. The stages of later issues (spef,
@@ -83,6 +83,13 @@ def main(argv: list[str] | None = None) -> int:
     p = sub.add_parser("steps", help="step-proof figures of one pad (the signoff bench)")
     p.add_argument("--cell", required=True)
     p.add_argument("--netlist", default=None, help="default: $SIGNOFF_NETLIST")
+    p = sub.add_parser("paths", help="whole pad paths, assembled against full (the signoff bench)")
+    p.add_argument("--cell", required=True)
+    p.add_argument("--netlist", default=None, help="default: $SIGNOFF_NETLIST")
+    p.add_argument("--header", default=None, help="default: $SIGNOFF_HEADER")
+    p.add_argument("--dir", default=None, help="run folder (default: $SIGNOFF_DIR)")
+    p.add_argument("--jobs", type=_runs_at_once, default=None,
+                   help="ngspice runs at once (default: the cores this process may use)")
     sub.add_parser("cases", help="the RC cases through the reduction (the signoff bench)")
     for name in UNBUILT:
         sub.add_parser(name)
@@ -142,6 +149,10 @@ def _stage(args, command: str) -> int:
         if args.stage == "steps":
             from .verify.bench import main_steps
             return main_steps(args.cell, args.netlist, args.build)
+        if args.stage == "paths":
+            from .verify.paths import main_paths
+            return main_paths(args.cell, args.build, args.netlist, args.header, args.dir,
+                              args.jobs)
         if args.stage == "cases":
             from .cases import main_cases
             return main_cases(args.build)
