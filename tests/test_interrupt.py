@@ -77,11 +77,15 @@ def temporary(folder: Path) -> list[Path]:
 
 
 def fake_pdk(tmp_path: Path, kit: str) -> Path:
-    """$PDK_ROOT holding sky130A as the hand kit ``kit`` (its layout) and an empty magicrc."""
+    """$PDK_ROOT holding sky130A as the hand kit ``kit`` (its layout and model library) and
+    an empty magicrc."""
     root = tmp_path / "pdk"
     (root / "sky130A" / "libs.tech" / "magic").mkdir(parents=True)
     (root / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc").write_text("")
     (root / "sky130A" / "libs.ref").symlink_to(KITS / kit / "libs.ref")
+    if (KITS / kit / "libs.tech" / "combined").is_dir():
+        (root / "sky130A" / "libs.tech" / "combined").symlink_to(KITS / kit / "libs.tech"
+                                                                 / "combined")
     return root
 
 

@@ -146,7 +146,10 @@ def test_each_stage_records_what_it_read_and_wrote(build, capsys):
     sealed = json.loads((build / NETLIST).with_suffix(".json").read_text())
     assert sealed["proof"] == "read" and sealed["kept_full"] == []
     assert "verify/xres4v2/report.json" in sealed["record"]["inputs"]
-    assert sealed["record"]["outputs"] == {f"{CELL}.sp": record.sha256_file(build / NETLIST)}
+    full = builddir.full_path(build, CELL, "tt")
+    assert sealed["record"]["outputs"] == {f"{CELL}.sp": record.sha256_file(build / NETLIST),
+                                           full.name: record.sha256_file(full)}
+    assert str(KIT.models) in sealed["record"]["inputs"]
     assert sealed["record"]["command"].endswith("assemble --cell xres4v2")
 
 

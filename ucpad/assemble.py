@@ -16,6 +16,11 @@ a supply is an AC ground and the other port net's own model grounds it too.
 The subcircuit's ports follow the kit's SPICE view of the cell (sky130_fd_io.spice), so
 the netlist drops in where the kit's does. Each model file is read before use and must
 hold exactly one subcircuit, named for its net, with the net's terminals as its ports.
+
+Beside it, build/{corner}/CELL.full.sp holds the extracted RC netlist whole (every device,
+resistor and capacitor) under the same .subckt line, so that either drops into one deck.
+A device drawn at a size that no bin of the kit's models holds is written in both as
+ucpad/model_gaps.toml says (ucpad.modelgaps), and the record lists each substitution.
 """
 
 from __future__ import annotations
@@ -27,10 +32,11 @@ from collections import defaultdict
 from pathlib import Path
 
 from . import kit as kitmod
+from . import modelgaps
 from .netlist import Netlist, read as read_netlist
 from .portnet import port_nets
 from . import record
-from .builddir import (assembled_path, fresh_files, model_name, proof_report_path,
+from .builddir import (assembled_path, fresh_files, full_path, model_name, proof_report_path,
                        rc_netlist_path, reduce_dir, signal_pins, supply_pins)
 from .handover import check_model, kept_nets, model_texts, read_checked, reduction_inputs
 from .errors import UcpadError
@@ -130,6 +136,35 @@ def assemble_text(nl: Netlist, cell: str, nets, models: dict[str, str],
     return "\n".join(lines) + "\n", summary
 
 
+def full_text(nl: Netlist, cell: str, ports: list[str], header: str) -> str:
+    """The extracted RC netlist under `.subckt cell ports`: every device, resistor and
+    capacitor as read."""
+    missing = [p for p in ports if p not in nl.ports]
+    if missing:
+        raise AssembleError(f"{cell}: kit pins missing from the extracted netlist {nl.path}: "
+                            f"{', '.join(missing)}")
+    lines = [header, f".subckt {cell} " + " ".join(ports)]
+    lines += [d.text for d in nl.devices]
+    lines += [f"{e.name} {e.a} {e.b} {e.value!r}" for e in nl.res]
+    lines += [f"{e.name} {e.a} {e.b} {e.value!r}" for e in nl.caps]
+    lines.append(f".ends {cell}")
+    return "\n".join(lines) + "\n"
+
+
+def substituted(text: str, where: Path, gaps, models) -> tuple[str, list[dict]]:
+    """``text`` with the model-gap table applied, and a comment line at the end of its
+    leading comments that names the substituted devices."""
+    text, done = modelgaps.substitute_lines(text, str(where), gaps, models)
+    lines = text.split("\n")
+    at = next(k for k, line in enumerate(lines) if not line.startswith("*"))
+    names = " ".join(d["device"] for d in done) or "none"
+    lines.insert(at, f"* Devices without a model bin, substituted as {modelgaps.TABLE.name} "
+                     f"says: {names}")
+    for d in done:
+        d["line"] += 1
+    return "\n".join(lines), done
+
+
 def check_proved(build: Path, cell: str, nets, models: dict[str, str], proved: dict) -> None:
     """Each of ``nets`` has the model that the step proof ran: the SHA-256 of its text is
     the one in the proof's report. A net without a hash there must be one that the proof
@@ -153,7 +188,8 @@ def check_proved(build: Path, cell: str, nets, models: dict[str, str], proved: d
 
 def assemble_cell(build: Path, cell: str, corner: str = kitmod.DEFAULT_CORNER,
                   kit=None, proof: bool = True, command: str | None = None) -> Path:
-    """Write build/{corner}/CELL.sp with its record CELL.json and return the netlist's path.
+    """Write build/{corner}/CELL.sp and CELL.full.sp with their record CELL.json and return
+    the assembled netlist's path.
 
     proof: read the step proof and keep the extracted RC of each net whose model it did not
     prove (handover.kept_nets); without it every port net gets its Liao-Dai model and the
@@ -165,9 +201,11 @@ def assemble_cell(build: Path, cell: str, corner: str = kitmod.DEFAULT_CORNER,
     build = Path(build)
     k = kitmod.kit(kit)
     out = assembled_path(build, cell, corner)
+    full = full_path(build, cell, corner)
     command = command or (f"ucpad assemble --cell {kitmod.short_name(cell)} --corner {corner}"
                           + ("" if proof else " --unproved"))
-    with fresh_files(out.parent, [out.name, record.netlist_record_path(out).name]) as work:
+    with fresh_files(out.parent, [out.name, full.name,
+                                  record.netlist_record_path(out).name]) as work:
         inputs = reduction_inputs(build, cell)
         if proof:
             proved = read_checked(build, cell)
@@ -191,20 +229,35 @@ def assemble_cell(build: Path, cell: str, corner: str = kitmod.DEFAULT_CORNER,
         if proof:
             check_proved(build, cell, [net for net in nets if net.name not in kept], models,
                          proved)
+        ports = kit_ports(k, cell)
         text, summary = assemble_text(nl, cell, nets, models, supply_pins(build, cell, k),
-                                      kit_ports(k, cell), header, kept)
+                                      ports, header, kept)
+        full_header = (f"* Generated by `ucpad assemble` (ucpad.assemble) from {src}: every "
+                       f"device, resistor and capacitor as extracted; corner {corner}; do not "
+                       "edit.")
+        gaps = modelgaps.read_table()
+        kit_models = modelgaps.read_models(k, corner)
+        modelgaps.check_table(gaps, kit_models)
+        text, done = substituted(text, out, gaps, kit_models)
+        whole, whole_done = substituted(full_text(nl, cell, ports, full_header), full, gaps,
+                                        kit_models)
+        summary["substituted"] = [d["device"] for d in done]
         (work / out.name).write_text(text)
+        (work / full.name).write_text(whole)
+        read = list(dict.fromkeys([k.io_spice, modelgaps.TABLE] + kit_models.files))
         sealed = dict(cell=cell, corner=corner, proof="read" if proof else "not read",
-                      kept_full=sorted(kept), summary=summary,
-                      record=record.stamp(build, command, inputs + [k.io_spice], work,
-                                          [work / out.name]))
+                      kept_full=sorted(kept), summary=summary, full_netlist=full.name,
+                      substitutions={out.name: done, full.name: whole_done},
+                      record=record.stamp(build, command, inputs + read, work,
+                                          [work / out.name, work / full.name]))
         (work / record.netlist_record_path(out).name).write_text(
             json.dumps(sealed, indent=1) + "\n")
     print(f"assemble {kitmod.short_name(cell)} ({corner}): {summary['port_nets']} port nets, "
           f"{summary['caps_moved_to_other_end']} coupling capacitors kept at their other end, "
           f"kept as extracted: {', '.join(summary['kept_full']) or 'none'}"
           + ("" if proof else ", step proof not read")
-          + f", {time.perf_counter() - t0:.1f} s, wrote {out}")
+          + f", no model bin: {', '.join(summary['substituted']) or 'none'} substituted"
+          + f", {time.perf_counter() - t0:.1f} s, wrote {out} and {full.name}")
     return out
 
 

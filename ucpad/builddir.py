@@ -4,6 +4,7 @@ build/extract/SHORT/   CELL.rc.spice, CELL.c.spice, pins.json, report.json (extr
 build/reduce/SHORT/    CELL__PIN.sp a port net, report.json (reduce)
 build/verify/SHORT/    report.json, CELL__PIN__prima.sp, runs/ (verify)
 build/CORNER/CELL.sp   the assembled netlist, with its record CELL.json (assemble)
+build/CORNER/CELL.full.sp  the extracted RC netlist under the same ports (assemble)
 
 SHORT is the cell's short name (gpiov2, xres4v2). Each stage writes its folder whole or
 not at all (fresh_folder), and its report.json records the SHA-256 of what it read and
@@ -53,6 +54,10 @@ def proof_report_path(build: Path, cell: str) -> Path:
 
 def assembled_path(build: Path, cell: str, corner: str) -> Path:
     return Path(build) / corner / f"{cell}.sp"
+
+
+def full_path(build: Path, cell: str, corner: str) -> Path:
+    return Path(build) / corner / f"{cell}.full.sp"
 
 
 def rc_netlist_path(build: Path, cell: str) -> Path:
