@@ -151,12 +151,12 @@ def full_text(nl: Netlist, cell: str, ports: list[str], header: str) -> str:
     return "\n".join(lines) + "\n"
 
 
-def substituted(text: str, where: Path, gaps, models) -> tuple[str, list[dict]]:
-    """``text`` with the model-gap table applied, and a comment line at the end of its
-    leading comments that names the substituted devices."""
+def substituted(text: str, where: Path, gaps, models, header: str) -> tuple[str, list[dict]]:
+    """``text`` with the model-gap table applied, and a comment line after its ``header``
+    that names the substituted devices."""
     text, done = modelgaps.substitute_lines(text, str(where), gaps, models)
     lines = text.split("\n")
-    at = next(k for k, line in enumerate(lines) if not line.startswith("*"))
+    at = header.count("\n") + 1
     names = " ".join(d["device"] for d in done) or "none"
     lines.insert(at, f"* Devices without a model bin, substituted as {modelgaps.TABLE.name} "
                      f"says: {names}")
@@ -238,9 +238,9 @@ def assemble_cell(build: Path, cell: str, corner: str = kitmod.DEFAULT_CORNER,
         gaps = modelgaps.read_table()
         kit_models = modelgaps.read_models(k, corner)
         modelgaps.check_table(gaps, kit_models)
-        text, done = substituted(text, out, gaps, kit_models)
+        text, done = substituted(text, out, gaps, kit_models, header)
         whole, whole_done = substituted(full_text(nl, cell, ports, full_header), full, gaps,
-                                        kit_models)
+                                        kit_models, full_header)
         summary["substituted"] = [d["device"] for d in done]
         (work / out.name).write_text(text)
         (work / full.name).write_text(whole)
