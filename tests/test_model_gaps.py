@@ -170,21 +170,18 @@ def test_a_card_without_a_bin_suffix_holds_every_size(tmp_path):
 
 
 @pytest.mark.parametrize("body, words", [
-    ("", "has no section .lib tt"),
     (".include missing.spice", "missing.spice is missing"),
     (".include sky130.lib.spice", "include loop"),
     (CLAMP.replace(".ends\n", ""), "has no .ends"),
 ])
 def test_unreadable_library_fails(tmp_path, body, words):
-    if not body:
-        folder = tmp_path / "kit" / "libs.tech" / "combined"
-        folder.mkdir(parents=True)
-        (folder / "sky130.lib.spice").write_text(".lib ss\n.endl ss\n")
-        with pytest.raises(ModelGapError, match=words):
-            modelgaps.read_models(Kit(name="sky130A", root=tmp_path / "kit"), "tt")
-        return
     with pytest.raises(ModelGapError, match=words):
         hand_models(tmp_path, body)
+
+
+def test_library_without_the_corner_fails(tmp_path):
+    with pytest.raises(ModelGapError, match="has no section .lib ff"):
+        hand_models(tmp_path, CLAMP, corner="ff")
 
 
 def test_kit_without_a_model_library_fails(tmp_path):
