@@ -4,6 +4,7 @@ build/extract/SHORT/   CELL.rc.spice, CELL.c.spice, pins.json, report.json (extr
 build/reduce/SHORT/    CELL__PIN.sp a port net, report.json (reduce)
 build/verify/SHORT/    report.json, CELL__PIN__prima.sp, runs/ (verify)
 build/CORNER/CELL.sp   the assembled netlist, with its record CELL.json (assemble)
+build/CORNER/CELL.full.sp  the extracted RC netlist under the same ports (assemble)
 
 SHORT is the cell's short name (gpiov2, xres4v2). Each stage writes its folder whole or
 not at all (fresh_folder), and its report.json records the SHA-256 of what it read and
