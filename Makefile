@@ -1,6 +1,7 @@
 # ucpad-rom: the two commands of the README, and the stages one by one.
 # `make run`: the virtual environment, then extract, reduce, verify and assemble both pads at tt.
-# `make test`: the virtual environment, pytest, the chain, then signoff on each configuration.
+# `make test`: the virtual environment, pytest, the chain, then signoff on each configuration
+# (ports, steps and paths).
 # `make reports`: the committed reports/ files from the report.json files in $(BUILD).
 BUILD  ?= build
 CORNER ?= tt
@@ -66,5 +67,6 @@ pytest: venv
 signoff: venv
 	signoff run signoff/ports.toml
 	signoff run signoff/steps.toml
+	signoff run signoff/paths.toml
 
 test: pytest run signoff

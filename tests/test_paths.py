@@ -362,3 +362,56 @@ def test_missing_spinit_fails(tmp_path):
     job = Job(HAND_PATH, "hand", tmp_path / "run")
     with pytest.raises(PathError, match="start-up file"):
         paths.run_job(job, "* deck\n.end\n", tmp_path / "none", "Y", Sessions())
+
+
+# THE PAIR OF NETLISTS
+
+PAIR_CELL = "sky130_fd_io__top_xres4v2"
+
+
+def pair_build(tmp_path, full_text="* full\n"):
+    import json
+    from ucpad.record import sha256_text
+    folder = tmp_path / "build" / "tt"
+    folder.mkdir(parents=True)
+    assembled = f"* assembled\n.subckt {PAIR_CELL} A\n.ends\n"
+    (folder / f"{PAIR_CELL}.sp").write_text(assembled)
+    (folder / f"{PAIR_CELL}.full.sp").write_text(full_text)
+    record = dict(command="ucpad assemble", commit="0" * 40, inputs={}, outputs={
+        f"{PAIR_CELL}.sp": sha256_text(assembled),
+        f"{PAIR_CELL}.full.sp": sha256_text("* full\n")})
+    (folder / f"{PAIR_CELL}.json").write_text(json.dumps(dict(record=record)))
+    cells = tmp_path / "signoff" / "cells.spice"
+    cells.parent.mkdir()
+    cells.write_text(f'* cells\n.include "{folder / f"{PAIR_CELL}.sp"}"\n')
+    return tmp_path / "build", cells
+
+
+def test_full_netlist_of_the_same_assemble_run(tmp_path):
+    build, cells = pair_build(tmp_path)
+    full = paths.paired_full(cells, build, PAIR_CELL, "tt")
+    assert full == (build / "tt" / f"{PAIR_CELL}.full.sp").resolve()
+    assert paths.assembled_file(cells, PAIR_CELL).name == f"{PAIR_CELL}.sp"
+
+
+def test_full_netlist_of_another_run_fails(tmp_path):
+    build, cells = pair_build(tmp_path, full_text="* another full\n")
+    with pytest.raises(PathError, match="one `ucpad assemble` run"):
+        paths.paired_full(cells, build, PAIR_CELL, "tt")
+
+
+def test_assembled_netlist_of_another_run_fails(tmp_path):
+    build, cells = pair_build(tmp_path)
+    other = tmp_path / "other.sp"
+    other.write_text(f"* edited\n.subckt {PAIR_CELL} A\n.ends\n")
+    with pytest.raises(PathError, match="one `ucpad assemble` run"):
+        paths.paired_full(other, build, PAIR_CELL, "tt")
+
+
+def test_missing_record_and_missing_cell_fail(tmp_path):
+    build, cells = pair_build(tmp_path)
+    (build / "tt" / f"{PAIR_CELL}.json").unlink()
+    with pytest.raises(PathError, match="missing"):
+        paths.paired_full(cells, build, PAIR_CELL, "tt")
+    with pytest.raises(PathError, match="no .SUBCKT sky130_fd_io__top_gpiov2"):
+        paths.assembled_file(cells, "sky130_fd_io__top_gpiov2")

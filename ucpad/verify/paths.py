@@ -545,6 +545,56 @@ def kit_schematic(cell: str, folder: Path, corner: str, kit=None) -> Path:
     return out
 
 
+_INCLUDE = re.compile(r"""^\s*\.include\s+["']?([^"'\s]+)["']?""", re.IGNORECASE)
+
+
+def assembled_file(netlist: Path, cell: str) -> Path:
+    """The file that defines the cell: ``netlist`` itself, or one it includes (signoff's
+    netlist includes the assembled one)."""
+    netlist = Path(netlist)
+    seen, todo = set(), [netlist]
+    while todo:
+        path = todo.pop(0).resolve()
+        if path in seen:
+            continue
+        seen.add(path)
+        try:
+            text = path.read_text(errors="replace")
+        except OSError as exc:
+            raise PathError(f"{path}: {exc.strerror}") from None
+        if re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s", text, re.IGNORECASE | re.MULTILINE):
+            return path
+        for line in text.splitlines():
+            m = _INCLUDE.match(line)
+            if m:
+                todo.append((path.parent / m.group(1)))
+    raise PathError(f"{netlist}: no .SUBCKT {cell} in it or in what it includes")
+
+
+def paired_full(netlist: Path, build: Path, cell: str, corner: str) -> Path:
+    """The full RC netlist written with the assembled one that ``netlist`` holds: both are
+    outputs of one assemble run, by the SHA-256 that its record gives them."""
+    from .. import record
+    from ..builddir import assembled_path, full_path
+    made = assembled_path(build, cell, corner)
+    rec = record.netlist_record_path(made)
+    try:
+        report = record.load(rec)
+    except UcpadError as exc:
+        raise PathError(str(exc)) from None
+    outputs = report["record"]["outputs"]
+    full = full_path(build, cell, corner)
+    for path, name in ((assembled_file(netlist, cell), made.name), (full, full.name)):
+        if name not in outputs:
+            raise PathError(f"{rec} records no {name}: run `ucpad assemble`")
+        if not path.is_file():
+            raise PathError(f"{path} is missing: run `ucpad assemble`")
+        if record.sha256_file(path) != outputs[name]:
+            raise PathError(f"{path} is not the {name} that {rec} records: the assembled and "
+                            "the full netlist must come from one `ucpad assemble` run")
+    return full.resolve()
+
+
 def _ns(seconds: float) -> str:
     return f"{seconds * 1e9:.6f}"
 
@@ -553,7 +603,6 @@ def main_paths(cell: str, build: Path, netlist=None, header=None, folder=None,
                jobs: int | None = None, kit=None) -> int:
     """The paths bench of one pad: prints each path edge's t50 on both netlists, the worst
     error and the count of unmeasured edges; exit 1 when an ngspice session failed."""
-    from ..builddir import full_path
     cell = kitmod.cell_name(cell)
     header = Path(header or _env("SIGNOFF_HEADER"))
     netlist = Path(netlist or _env("SIGNOFF_NETLIST"))
@@ -567,9 +616,8 @@ def main_paths(cell: str, build: Path, netlist=None, header=None, folder=None,
     for name, path in (("header", header), ("netlist", netlist)):
         if not path.is_file():
             raise PathError(f"the {name} {path} is missing")
-    full = full_path(build, cell, corner)
-    if not full.is_file():
-        raise PathError(f"{cell}: the full RC netlist {full} is missing: run `ucpad assemble`")
+    header, netlist = header.resolve(), netlist.resolve()
+    full = paired_full(netlist, build, cell, corner)
     if folder.exists():
         shutil.rmtree(folder)
     workers = jobs or len(os.sched_getaffinity(0))
