@@ -98,11 +98,20 @@ def test_missing_table_fails(tmp_path):
 # WINDOW AND THRESHOLDS
 
 def test_window_is_counted_from_edge_and_bound():
-    win = window(HAND_PATH, 0.0, 3.3)
-    assert win.half == pytest.approx(10.1e-9)
-    assert win.stop == pytest.approx(20.2e-9)
+    win = window(HAND_PATH)
+    assert win.stop == pytest.approx(10.1e-9)
     assert win.step == pytest.approx(0.1e-9)
-    assert win.pwl == pytest.approx((0, 0, 0.1e-9, 3.3, 10.1e-9, 3.3, 10.2e-9, 0))
+
+
+def test_each_edge_starts_its_own_transient():
+    deck = deck_text(HAND_PATH, hand_bias(), "header.spice", "pad.sp", "hand")
+    assert "alter @vin[pwl] = [ 0 0.0 1e-10 3.3 ]" in deck
+    assert "alter @vin[pwl] = [ 0 3.3 1e-10 0.0 ]" in deck
+    assert deck.count("tran 1e-10 1.01e-08 0 1e-10") == 2
+    one = deck_text(HAND_PATH, hand_bias(), "header.spice", "pad.sp", "hand", edges=1,
+                    solver="default", step=2.5e-11)
+    assert one.count("tran 2.5e-11 1.01e-08 0 2.5e-11") == 1 and "t50_fall" not in one
+    assert ".options klu" not in one
 
 
 def test_threshold_on_own_rail():
@@ -313,30 +322,25 @@ def ramp_response(t, tau, edge):
     return 1 - tau / edge * (math.exp(edge / tau) - 1) * math.exp(-t / tau)
 
 
-def rc_t50(tau, edge, half):
-    """50% delays of the rising ramp at 0 and the falling one at ``half`` through one RC,
-    each from its ramp's midpoint, by bisection on the superposed responses."""
-    def crossing(f, lo, hi):
-        for _ in range(200):
-            mid = (lo + hi) / 2
-            lo, hi = (mid, hi) if f(mid) > 0 else (lo, mid)
-        return lo
-    rise = crossing(lambda t: 0.5 - ramp_response(t, tau, edge), 0, half)
-    fall = crossing(lambda t: ramp_response(t, tau, edge) - ramp_response(t - half, tau, edge)
-                    - 0.5, half, 2 * half)
-    return rise - edge / 2, fall - half - edge / 2
+def rc_t50(tau, edge):
+    """50% delay of a straight ramp through one RC from its midpoint, by bisection."""
+    lo, hi = 0.0, 100 * tau
+    for _ in range(200):
+        mid = (lo + hi) / 2
+        lo, hi = (mid, hi) if ramp_response(mid, tau, edge) < 0.5 else (lo, mid)
+    return lo - edge / 2
 
 
 def test_t50_of_a_known_crossing(tmp_path):
     run = run_hand(tmp_path, hand_bias())
     result = judge(HAND_PATH, hand_bias(), run)
-    rise, fall = rc_t50(TAU, HAND_PATH.edge, window(HAND_PATH, 0, 3.3).half)
+    expected = rc_t50(TAU, HAND_PATH.edge)
 
-    # tau ln 2 and the ramp's second-order term; the fall starts 0.12% short of the rail
-    assert rise == pytest.approx(TAU * math.log(2) + HAND_PATH.edge ** 2 / (24 * TAU), rel=1e-6)
-    assert fall == pytest.approx(rise - TAU * math.exp(-10.1e-9 / TAU) * 1.0, rel=2e-4)
-    assert result["rise"].t50 == pytest.approx(rise, rel=2e-4), run.log
-    assert result["fall"].t50 == pytest.approx(fall, rel=2e-4), run.log
+    # tau ln 2 and the ramp's second-order term; both edges start from DC
+    assert expected == pytest.approx(TAU * math.log(2) + HAND_PATH.edge ** 2 / (24 * TAU),
+                                     rel=1e-6)
+    assert result["rise"].t50 == pytest.approx(expected, rel=2e-4), run.log
+    assert result["fall"].t50 == pytest.approx(expected, rel=2e-4), run.log
 
 
 def test_control_pin_on_the_wrong_rail_fails_the_mode(tmp_path):

@@ -115,16 +115,12 @@ def cell_paths(cell: str, path: Path = PATHS_FILE) -> list[PadPath]:
 
 @dataclass(frozen=True)
 class Window:
-    half: float      # each edge starts a half: the rise at 0, the fall at half
-    stop: float
+    stop: float      # each edge's transient: the ramp from 0, then the delay bound
     step: float
-    pwl: tuple[float, ...]
 
 
-def window(p: PadPath, low: float, high: float) -> Window:
-    half = p.edge + p.delay_bound
-    pwl = (0.0, low, p.edge, high, half, high, half + p.edge, low)
-    return Window(half=half, stop=2 * half, step=p.delay_bound / STEPS_A_BOUND, pwl=pwl)
+def window(p: PadPath) -> Window:
+    return Window(stop=p.edge + p.delay_bound, step=p.delay_bound / STEPS_A_BOUND)
 
 
 def threshold(rail: tuple[float, float], percent: float) -> float:
@@ -156,16 +152,29 @@ def deck_text(p: PadPath, bias: Bias, header: str, netlist: str, label: str,
     dc_paths = [f"r_{_source_name(pin)} {pin} {path.ground} {path.ohms!r}"
                 for pin, path in bias.dc_paths.items()]
     low, high = bias.rails[bias.input_pin]
-    win = window(p, low, high)
+    win = window(p)
     if edges not in (1, 2) or solver not in ("klu", "default"):
         raise PathError(f"{p.label}: {edges} edges with solver {solver!r}: one or two edges, "
                         "with klu or the default solver")
-    stop = win.stop if edges == 2 else win.half
     step = win.step if step is None else step
     options = ".options klu" if solver == "klu" else "* ngspice's default solver"
-    edges = output_edges(bias.timing_sense)
+    out_edges = output_edges(bias.timing_sense)
     th = bias.thresholds
-    out_rail = bias.rails[bias.output_pin]
+    in_rail, out_rail = bias.rails[bias.input_pin], bias.rails[bias.output_pin]
+    start = {"rise": (low, high), "fall": (high, low)}
+    blocks = []
+    for edge in EDGES[:edges]:
+        first, last = start[edge]
+        blocks += [
+            f"alter @vin[pwl] = [ 0 {first!r} {p.edge!r} {last!r} ]",
+            f"tran {step!r} {win.stop!r} 0 {step!r}",
+            "rusage all",
+            f"meas tran t50_{edge} trig v({bias.input_pin}) "
+            f"val={threshold(in_rail, th[f'input_threshold_pct_{edge}'])!r} {edge}=1 "
+            f"targ v({bias.output_pin}) "
+            f"val={threshold(out_rail, th[f'output_threshold_pct_{out_edges[edge]}'])!r} "
+            f"{out_edges[edge]}=1",
+            f"meas tran end_{edge} find v({bias.output_pin}) at={win.stop - step!r}"]
     try:
         text = Path(template).read_text()
     except OSError as exc:
@@ -178,13 +187,7 @@ def deck_text(p: PadPath, bias: Bias, header: str, netlist: str, label: str,
         levels="\n".join(levels), dc_paths="\n".join(dc_paths) or "* none",
         input=bias.input_pin, output=bias.output_pin, low=repr(low), high=repr(high),
         load=f"cload {bias.output_pin} 0 {p.load!r}", ports=" ".join(bias.ports),
-        cell=bias.cell, pwl=" ".join(repr(v) for v in win.pwl), step=repr(step),
-        stop=repr(stop), end_rise=repr(win.half - step), end_fall=repr(stop - step),
-        input_rise=repr(threshold(bias.rails[bias.input_pin], th["input_threshold_pct_rise"])),
-        input_fall=repr(threshold(bias.rails[bias.input_pin], th["input_threshold_pct_fall"])),
-        output_rise=repr(threshold(out_rail, th[f"output_threshold_pct_{edges['rise']}"])),
-        output_fall=repr(threshold(out_rail, th[f"output_threshold_pct_{edges['fall']}"])),
-        rise_edge=edges["rise"], fall_edge=edges["fall"])
+        cell=bias.cell, transients="\n".join(blocks))
 
 
 # RUN OUTPUT
