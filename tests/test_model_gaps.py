@@ -156,12 +156,19 @@ def test_two_bins_hold_their_sizes_in_either_order(tmp_path, order):
             for w in ("15", "30", "45")] == [True, True, False]
 
 
-def test_nf_divides_w_only_under_wnflag(tmp_path):
+def test_size_with_nf_needs_a_bin_both_ways_unless_wnflag(tmp_path):
+    # The kit's start-up file sets ngbehavior=hsa, under which ngspice bins w/nf; a deck
+    # without it bins w. Without .option wnflag both must have a bin.
     plain = hand_models(tmp_path / "plain", CLAMP)
     flagged = hand_models(tmp_path / "flagged", ".option wnflag=1\n" + CLAMP)
-    params = {"w": "30", "l": "0.6", "nf": "4"}
-    assert plain.sizes(ESD, params, "x")[0].held
-    assert not flagged.sizes(ESD, params, "x")[0].held
+    narrow_fingers = {"w": "30", "l": "0.6", "nf": "4"}
+    wide_fingers = {"w": "40", "l": "0.6", "nf": "2"}
+    wide_total = {"w": "90", "l": "0.6", "nf": "4"}
+    assert not plain.sizes(ESD, narrow_fingers, "x")[0].held
+    assert plain.sizes(ESD, wide_fingers, "x")[0].held
+    assert not plain.sizes(ESD, wide_total, "x")[0].held
+    assert not flagged.sizes(ESD, narrow_fingers, "x")[0].held
+    assert flagged.sizes(ESD, wide_total, "x")[0].held
 
 
 def test_a_card_without_a_bin_suffix_holds_every_size(tmp_path):
@@ -231,6 +238,19 @@ def test_check_and_ngspice_agree_just_inside_and_just_outside_wmin(tmp_path, tt)
             assert code == 0 and "i(vd) = " in log, log[-2000:]
         else:
             assert code != 0 and "could not find a valid modelname" in log, log[-2000:]
+
+
+def test_ngspice_under_the_kit_start_up_file_bins_w_over_nf(tmp_path, tt):
+    path = deck(tmp_path, "30")
+    path.write_text(path.read_text().replace("w=30 l=0.6", "w=30 l=0.6 nf=2"))
+    kit_start = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "ngspice" / "spinit"
+    code, log = ngspice(path)
+    assert code == 0 and "i(vd) = " in log, log[-2000:]
+    (path.parent / ".spiceinit").write_text(kit_start.read_text())
+    code, log = ngspice(path)
+    assert code != 0 and "could not find a valid modelname" in log, log[-2000:]
+    (size,) = tt.sizes(ESD, {"w": "30", "l": "0.6", "nf": "2"}, "deck")
+    assert not size.held
 
 
 # SUBSTITUTION

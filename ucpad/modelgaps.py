@@ -32,7 +32,9 @@ class _Unevaluable(Exception):
 # ngspice (imr/ngspice at 56272eb68cec), with model_name_match() in src/misc/string.c. The
 # cards are `.model NAME.k` of a BSIM or HiSIM type with all of lmin, lmax, wmin and wmax.
 # l and w are the transistor's own values times `.option scale`, and w is divided by nf only
-# under wnflag (`.option wnflag`, or ngbehavior hs or spe, which our decks do not set).
+# under wnflag (`.option wnflag`, or ngbehavior hs or spe). The kit's ngspice start-up file
+# sets ngbehavior=hsa, and the paths bench runs under it, while other decks may not: without
+# `.option wnflag` a size with nf must have a bin both ways.
 # When no card holds the size, ngspice falls back on a card named NAME exactly.
 
 #: Distance in metres within which a size counts as on a bin limit
@@ -262,11 +264,14 @@ class Models:
                 continue
             l = value(t.sizes["l"], "l") * self.scale
             w = value(t.sizes["w"], "w") * self.scale
-            if "nf" in t.sizes and self.wnflag:
-                w /= value(t.sizes["nf"], "nf")
-            held = t.model in scope.plain or any(
-                in_bin(l, lmin, lmax) and in_bin(w, wmin, wmax)
-                for lmin, lmax, wmin, wmax in (c.bounds() for c in cards))
+            widths = [w]
+            if "nf" in t.sizes:
+                per_finger = w / value(t.sizes["nf"], "nf")
+                widths = [per_finger] if self.wnflag else [w, per_finger]
+            held = t.model in scope.plain or all(
+                any(in_bin(l, lmin, lmax) and in_bin(width, wmin, wmax)
+                    for lmin, lmax, wmin, wmax in (c.bounds() for c in cards))
+                for width in widths)
             out.append(Size(t.model, l, w, held, cards, t.where))
         for call in device.calls:
             if call.subckt not in self.devices:

@@ -10,7 +10,7 @@ the extracted device netlist, which is the netlist that is characterised and sig
 ## Two commands, on a fresh machine
 
     make run     # .venv, then extract, reduce, prove in ngspice and assemble both pads at tt (build/)
-    make test    # .venv, pytest, the same chain, then signoff run on signoff/ports.toml and signoff/steps.toml
+    make test    # .venv, pytest, the same chain, then signoff run on signoff/ports.toml, steps.toml and paths.toml
 
 Both commands first make the virtual environment .venv in the checkout and install into
 it, with pip, the dependencies that pyproject.toml lists (`[project] dependencies` and the
@@ -30,7 +30,7 @@ beside the code. Git ignores all three, so the work tree stays clean:
 | extract | `build/extract/<pad>/`: flat copy, RC and C-only netlists, pins.json, report.json, the Magic run folders flat/, rc/ and c/ |
 | reduce | `build/reduce/<pad>/`: one Liao–Dai subcircuit `CELL__PIN` a port net, report.json |
 | verify | `build/verify/<pad>/`: the step proof's report.json, PRIMA's model of each net at the order chosen, runs/ with one folder a ngspice session (deck and log) |
-| assemble | `build/<corner>/<cell>.sp`, the assembled netlist, and its record `build/<corner>/<cell>.json` |
+| assemble | `build/<corner>/<cell>.sp`, the assembled netlist, `build/<corner>/<cell>.full.sp`, the full RC netlist, both with the model-gap table applied, and their record `build/<corner>/<cell>.json` |
 
 The Liao–Dai subcircuits and the assembled netlist are the outputs. The PRIMA models are
 simulation models for the step proof, written under build/ only. They may hold negative
@@ -124,7 +124,8 @@ records do not match its files.
 | extract | flat copy with the top labels only, metal straps as metal, `extresist include` per signal net before `extract all`; C-only run of the same copy; coupling counted once (below); checks | `ucpad/extract/`, `tcl/` |
 | reduce | port nets, M0 and M1 by GTH elimination (`mna.py`), Liao–Dai synthesis (`liaodai.py`), split at branch nodes where a port capacitance would be negative, with floating capacitors that join two parts kept as Π parts of their own (`partition.py`), written as subcircuits (`ldspice.py`) | `ucpad/portnet.py`, `reduce.py` |
 | verify | step-response proof in ngspice: full network, PRIMA (`prima.py`, order chosen on the training points, internal block diagonalised) and Liao–Dai on the held-out points; Elmore delay beside each t50 (`elmore.py`); error histograms | `ucpad/verify/`, `decks/step.sp`, `benches/steps.sh` |
-| assemble | device netlist with each port net replaced by its Liao–Dai subcircuit, except a net that the step proof did not prove (its Liao–Dai model missed the gate or its PRIMA training failed), which keeps its extracted RC; a removed coupling capacitor stays at its other, unreduced end | `ucpad/assemble.py` |
+| assemble | device netlist with each port net replaced by its Liao–Dai subcircuit, except a net that the step proof did not prove (its Liao–Dai model missed the gate or its PRIMA training failed), which keeps its extracted RC; a removed coupling capacitor stays at its other, unreduced end; beside it the full RC netlist; the model-gap table applied to both | `ucpad/assemble.py`, `ucpad/modelgaps.py`, `ucpad/model_gaps.toml` |
+| paths | whole pad paths in ngspice, assembled netlist against full RC netlist, with the pad biased from the kit's Liberty, printed for signoff | `ucpad/verify/paths.py`, `ucpad/padbias.py`, `decks/path.sp`, `benches/paths.sh` |
 | figures | release-1 figures of one pad, judged on the assembled netlist as wired (every model instance written out in place, a net kept as extracted against its full network too), printed for signoff | `ucpad/figures.py`, `benches/nets.sh` |
 | cases | the project's RC cases (Π branches, the clamp ladder, the random-draw nets) through the reduction, printed for signoff | `ucpad/cases.py`, `benches/cases.sh`, `tests/cases/` |
 
@@ -238,36 +239,41 @@ library sets `.option scale=1.0u` for those sizes.
 ngspice 45 expands `$PDK_ROOT` in the path and reads a relative include from the deck's
 own folder (here decks/).
 
-Note that ngspice stops on the netlist as it stands ("could not find a valid modelname").
-The ESD clamps `sky130_fd_pr__esd_nfet_g5v0d10v5` (w=5.57, l=0.6), two in the GPIO and four
-in the reset pad, are narrower than the model's least width of 17.495 µm. The substitution
-table that will deal with them is not built (`unbuilt:release2:model_gaps`), so a deck runs
-on a copy in which each clamp is the plain 5 V nfet of the same size. In the GPIO both
-clamps have their gate on VSSD and stay off.
+The kit's ngspice start-up file (`libs.tech/ngspice/spinit`, with `set ngbehavior=hsa` and
+`set ng_nomodcheck`) belongs beside such a deck as `.spiceinit`. Without it ngspice 45 spent
+73 to 80 s of the GPIO's 85 s read in "Subckt and Param expansion"; with it the whole read
+took 10 to 13 s, and t50 of OUT→PAD moved by under 30 fs (probe on the assembled GPIO
+netlist of main at fbdc11e, one thread a run). The paths bench copies it into each run
+folder. `decks/path.sp` is the deck template of the bench below, and `ucpad paths` writes
+and runs it.
 
-`decks/gpiov2_out_pad.sp` is an example. It holds the supplies at tt (VCCD and VCCHIB
-1.8 V, VDDA, VDDIO, VDDIO_Q and VSWITCH 3.3 V), sets the strong drive mode (DM = 110,
-OE_N low, HLD_H_N and ENABLE_H high), puts 10 pF on PAD and steps OUT from 0 to 1.8 V at
-1 ns. It runs an operating point and an 8 ns transient with KLU on one thread. With
-`PDK_ROOT` set and build/ made by `make run`, from the repository root:
+## Model gaps
 
-    mkdir -p build/example
-    sed 's/ sky130_fd_pr__esd_nfet_g5v0d10v5 / sky130_fd_pr__nfet_g5v0d10v5 /' \
-        build/tt/sky130_fd_io__top_gpiov2.sp > build/example/sky130_fd_io__top_gpiov2.sp
-    ngspice -b decks/gpiov2_out_pad.sp
+Some devices are drawn at a size that no bin of the kit's models holds, and ngspice stops
+on them ("could not find a valid modelname"). `ucpad/model_gaps.toml` lists each such
+size with what is simulated instead and why. Assemble applies it to both netlists it
+writes, and the paths bench applies it to the kit's schematic. A device without a bin
+and without an entry fails the stage, naming the device, its model, w and l, the file and
+the line.
 
-We ran it once on this machine, with the deck as committed in 09ef9cc and the assembled
-netlist that main at 5cd120c built. It ran to the end without an error:
+| netlist | devices | model | drawn | simulated |
+|---|---|---|---|---|
+| gpiov2 | X469, X1474 | sky130_fd_pr__esd_nfet_g5v0d10v5 | w=5.57 l=0.6 | w=17.5 |
+| xres4v2 | X64, X81, X249, X263 | sky130_fd_pr__esd_nfet_g5v0d10v5 | w=5.57 l=0.6 | w=17.5 |
+| kit schematic (both pads) | XI1 of sky130_fd_io__signal_5_sym_hv_local_5term | sky130_fd_pr__esd_nfet_g5v0d10v5 | w=5.4 l=0.6 | w=17.5 |
 
-| result | value |
-|---|---|
-| operating point, OUT low: PAD, IN, IN_H | 2.9 nV, 1.6 nV, 2.5 nV |
-| OUT 50% to PAD 50% (10 pF) | 4.79 ns |
-| PAD 50% to IN 50% | 1.68 ns |
-| wall time, peak memory | 116 s, 1.4 GB |
+The model's only bin starts at w = 17.495 µm. The clamps are grounded-gate devices that
+stay off, and their drawn l, ad, as, pd and ps are kept, so the wider channel adds
+off-state leakage and gate capacitance on the node each one guards. Their nrd and nrs are
+not drawn and follow the subcircuit's default of 0.14/w. None of them sits on PAD.
 
-These two delays show that the netlist simulates. They are not characterised figures, and
-no gate applies to them.
+The bin rule is ngspice's own (`INPgetModBin` in ngspice's `inpgmod.c`): both limits of a
+bin count as inside, within 1 nm after `.option scale`. ngspice bins w/nf under the kit's
+start-up file (its `ngbehavior=hsa`) and w without it, so a size with nf must have a bin
+both ways unless `.option wnflag` is given. No device of either pad or of the kit's
+schematic gives nf. Runs of ngspice 45 on sizes just inside and just outside the bin's
+edges, and on an nf=2 device with and without the start-up file, agree with the check
+(`tests/test_model_gaps.py`).
 
 ## Pad bias
 
