@@ -305,6 +305,67 @@ After a mode's two operating points (the input at its low rail, then at its high
 `check_mode` requires the output to sit within 10% of its rail's swing from the rail that
 the timing_sense asks for. A NaN or a missing value fails.
 
+## Whole pad paths
+
+The reduced subcircuits are models that neither OpenSTA nor Yosys reads, so the paths bench
+plays them back in ngspice against the transistor netlist. Each path of
+`ucpad/verify/paths.toml` runs on the assembled netlist that signoff hands over and on the
+full RC netlist that the same assemble run wrote beside it (the record's SHA-256 of both
+must match), with signoff's device header, the same bias and the same stimulus.
+
+| pad | path | mode | load | input edge | delay bound |
+|---|---|---|---|---|---|
+| gpiov2 | OUT→PAD | output, DM=110, OE_N=0 | 10 pF on PAD | 0.1 ns | 8 ns |
+| gpiov2 | PAD→IN | input, DM=001, OE_N=1 | 10 fF on IN | 0.1 ns | 2.3 ns |
+| xres4v2 | PAD→XRES_H_N | input, arc `when` of the kit | 20 fF on XRES_H_N | 0.1 ns | 280 ns |
+
+The deck (`decks/path.sp`) holds every pin at the level, DC path or load of its pad bias and
+uses KLU on one thread, with the kit's start-up file beside it. Two operating points (input
+at its low rail, then its high rail) must show the mode, or both edges of the path count
+as unmeasured. Each input edge then runs a transient of its own, starting from the DC
+state before it, over the edge plus the delay bound, with a maximum step of a hundredth
+of the bound. t50 runs from the input's crossing to the output's, each at the header's
+50% of its own rail (PAD and XRES_H_N on VDDIO or VDDIO_Q, IN on VCCHIB). An edge is
+unmeasured when a measure fails, when the output ends the window more than 10% of its
+swing from the rail, or when t50 falls outside the bound. The bench prints each t50,
+`worst_err_pct` (locked limit 10%) and `unmeasured` (limit 0).
+
+A second simulation checks the method itself. On the reset pad the bench also runs the
+kit's schematic netlist (the subcircuits the pad reaches, with the model-gap table
+applied), and the project's row `xres4v2_path_schematic` bounds the greater of
+t50(full)/t50(schematic) and its inverse by 1.5 over both edges. A factor of 2, or a rise
+and fall taken from the wrong edges, fails it. The DC check already fails an output that
+goes the wrong way.
+
+From `signoff run signoff/paths.toml` on the build of main at c6874de (8 cores, 78 s wall
+for both benches):
+
+| path | edge | assembled (ns) | full RC (ns) | kit schematic (ns) | error |
+|---|---|---:|---:|---:|---:|
+| OUT→PAD | rise | 4.782640 | 4.782636 | | 0.0001% |
+| OUT→PAD | fall | 5.153825 | 5.153779 | | 0.0009% |
+| PAD→IN | rise | 1.309334 | 1.309334 | | 0 |
+| PAD→IN | fall | 1.484129 | 1.484013 | | 0.008% |
+| PAD→XRES_H_N | rise | 183.6867 | 183.6866 | 162.0619 | 0.00005% |
+| PAD→XRES_H_N | fall | 181.8021 | 181.8021 | 150.4757 | 0 |
+
+The worst error is 0.008% on the GPIO and 0.00005% on the reset pad, and
+schematic_ratio is 1.21. The extracted reset pad is 13% (rise) and 21% (fall) slower than
+its schematic.
+
+Two effects of the method were measured on the full RC netlists of that build:
+
+- A transient that holds both edges carries the first edge's history into the second.
+  The bench at 4ced101 took both edges from one transient. With the reset pad's fall
+  started 400 ns after the rise the fall took 169.1 ns, and with 280 ns it took 151.1 ns.
+  Started from DC it takes 181.8 ns. The output was within 10%
+  of its rail in both, while the glitch filter inside was still charging. Each edge
+  therefore starts from DC here, and release 2's engine must not take both edges of a
+  point from one transient without a settled state between them.
+- The step bound moves t50. At a quarter of the bound's hundredth, OUT→PAD rises 0.22%
+  and falls 0.32% sooner, PAD→IN 0.1% and 0.02%, and PAD→XRES_H_N rises 0.37% and falls
+  0.86% later. The change is the same for both netlists of a path.
+
 ## Magic's coupling capacitance
 
 Magic 8.3.629's resistance extraction grounds each coupling capacitance of a net it splits
