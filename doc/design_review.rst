@@ -166,10 +166,14 @@ Severity is graded by what the case does when it is left as it is:
      - The ESD clamp esd_nfet_g5v0d10v5 (w=5.57, l=0.6) is narrower than the model's least
        width of 17.5 µm, and ngspice stops with "could not find a valid modelname".
      - medium
-     - Not built. One substitution table, each entry with its reason, applied by the
-       assembler.
-     - ``unbuilt:release2:model_gaps``. Seen again on the assembled GPIO netlist by the
-       example deck of the README, which runs on a copy with both clamps substituted.
+     - One table, ``ucpad/model_gaps.toml``, each entry with its reason: the clamp at the
+       bin's least width, 17.5 µm, with its drawn l, ad, as, pd and ps. Assemble applies it
+       to the assembled and the full RC netlist, the paths bench to the kit's schematic. A
+       size without a bin and without an entry fails, naming the device. The bin rule is
+       ngspice's own, with both limits inside within 1 nm.
+     - ``tests/test_model_gaps.py::test_check_and_ngspice_agree_just_inside_and_just_outside_wmin``,
+       ``::test_both_clamps_of_the_gpio_lines_are_substituted_and_nothing_else``. Every
+       netlist of the paths bench simulates (signoff's paths configuration).
    * - K3
      - The kit's schematic, OUT→PAD at DM=110, 10 pF and a 0.1 ns edge at tt, gives 3.24 ns
        rise and 3.46 ns fall against about 4.4 ns and 4.7 ns in the kit's table. The
@@ -219,9 +223,10 @@ Severity is graded by what the case does when it is left as it is:
        at 7×7, 128 CPU-hours a corner at 229 s a transient. signoff's own re-simulation of every table at
        two points is 5.8 CPU-hours at tt.
      - medium
-     - Not built. CI will sign off a fixed sample library at tt, ss and ff, and the full
-       libraries will come from a release run with a stated time.
-     - ``unbuilt:release2:budget``, ``unbuilt:release2:pads_toml``
+     - The cost profile measures one table point of the extracted GPIO and reset pad. CI
+       will sign off a fixed sample library at tt, ss and ff, and the full libraries will
+       come from a release run with a stated time.
+     - ``reports/cost_profile.md``; ``unbuilt:release2:budget``, ``unbuilt:release2:pads_toml``
    * - R3
      - nets_clamped is 0 on both pads, so the rescale never runs and a fault that drops it
        changes nothing. signoff's own pin-capacitance check (factor 1.35) would also miss
@@ -260,17 +265,19 @@ Severity is graded by what the case does when it is left as it is:
        default solver and 25.8 s with KLU. Merging every port net to one node gains 1.26
        times under KLU, and reading the netlist costs 21 to 27 s a run.
      - medium
-     - Not built for whole-pad runs (KLU, one read a session, a counted step bound). The
-       step decks already use KLU.
-     - ``unbuilt:release1:path_playback`` (the cost profile), ``unbuilt:release2:engine``
+     - The paths bench runs whole pads with KLU, the kit's start-up file and a step bound
+       counted from the path's delay bound; the cost profile measures the solvers, the
+       netlists and the step side by side. One read a session waits for the engine.
+     - ``reports/cost_profile.md``, ``unbuilt:release2:engine``
    * - K5
      - The reset pad's AMUXBUS_A and AMUXBUS_B touch only capacitors. KLU's operating point
        fails ("timestep too small", the bus at NaN).
      - medium
-     - Not built. Every pin of a simulated pad will get a level or a stated DC path (1 GΩ
-       to ground moved the reset pad's t50 by 0.35 ns, 0.2%).
-     - ``unbuilt:release1:path_playback``. The example deck of the README gives the GPIO's
-       two analog buses 1 GΩ each.
+     - Every pin of a simulated pad gets exactly one treatment from ``ucpad/pad_modes.toml``:
+       a level from the kit's Liberty, a stated DC path (1 GΩ to VSSA on both analog buses),
+       an open output, or the path's input or load.
+     - ``tests/test_padbias.py``; the reset pad's operating points with KLU in signoff's
+       paths configuration.
    * - K6
      - A random draw of 300 RC meshes (seed 20261219) left seven nets, all with floating
        capacitors. Four raised on a part whose port row is round-off alone, and three ended
@@ -702,3 +709,37 @@ Severity is graded by what the case does when it is left as it is:
        tree committed as 7d99c8f, on a copy of the 50e8e2b build) it writes 590 negative
        resistors of 15,840, and the assembler refuses them.
      - Fault ``tests/faults/m0i0_not_zeroed.patch``, signoff's faults check
+   * - both edges in one transient
+     - The paths bench at 4ced101 took the rise and then the fall of a path from one
+       transient. The reset pad's fall took 169.1 ns with 400 ns between the edges and
+       151.1 ns with 280 ns, though the output had settled within 10% of its rail both
+       times; from DC it takes 181.8 ns. The glitch filter was still charging.
+     - high
+     - Each edge runs a transient of its own from the DC state before it. Release 2's
+       engine, planned to take both edges of a point from one transient, must settle the
+       pad between them first.
+     - ``tests/test_paths.py::test_each_edge_starts_its_own_transient``,
+       ``::test_t50_of_a_known_crossing``; the README's Whole pad paths.
+   * - the bin check and the kit's start-up file
+     - The kit's ngspice start-up file sets ngbehavior=hsa, under which ngspice bins w/nf.
+       The bin check took w whole, as ngspice does without the file, so an nf=2 device at
+       w=30 passed the check and stopped ngspice.
+     - medium
+     - Without ``.option wnflag`` a size with nf must have a bin both ways. No device of
+       either pad or of the kit's schematic gives nf.
+     - ``tests/test_model_gaps.py::test_size_with_nf_needs_a_bin_both_ways_unless_wnflag``,
+       ``::test_ngspice_under_the_kit_start_up_file_bins_w_over_nf``
+   * - reading the GPIO without the kit's start-up file
+     - ngspice 45 read the assembled GPIO netlist in 85 s, 73 to 80 s of it in "Subckt and
+       Param expansion". With the kit's start-up file the read took 10 to 13 s and t50 of
+       OUT→PAD moved by under 30 fs.
+     - low
+     - The paths bench copies the kit's start-up file into each run folder.
+     - ``reports/cost_profile.md``
+   * - the example deck
+     - ``decks/gpiov2_out_pad.sp`` ran a copy of the GPIO with its clamps swapped for the
+       plain 5 V nfet, against what the model-gap table now says, and held ENABLE_INP_H
+       high and ENABLE_VSWITCH_H low, unlike the kit's leakage states.
+     - low
+     - Removed. The paths bench's deck replaces it.
+     - the README's Whole pad paths
