@@ -553,7 +553,7 @@ relative error 2.3% where t50 > 40 ps), while m1_rel_err came out 0.76 and 0.92 
 the histograms). The proof uses ideal ramps and capacitor loads. It does not judge slew or
 waveform shape, the nonlinear drivers and receivers of the pad, or coupling between nets
 (grounded in every model); whole paths through the transistor netlist are the path
-playback's (`unbuilt:release1:path_playback`).
+playback's (Whole pad paths, above).
 
 ## RC cases
 
