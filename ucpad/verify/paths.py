@@ -1,10 +1,8 @@
 """Whole pad paths in ngspice: the assembled netlist against the full RC netlist.
 
-Each path of ucpad/verify/paths.toml runs once a netlist, in a folder of its own under the
-bench's folder. The deck (decks/path.sp) biases the pad in the path's mode from the kit's
-pad Liberty (ucpad.padbias), checks the mode with two operating points and then times the
-input's rising and falling edge in one transient. t50 runs from the input's threshold to
-the output's, each at the header's percentage of its own rail.
+Each edge starts a transient of its own from DC, because a transient holding both edges
+carries the first one's history into the second (the reset pad's glitch filter is still
+charging when its output has settled).
 """
 
 from __future__ import annotations
