@@ -532,6 +532,7 @@ def kit_schematic(cell: str, folder: Path, corner: str, kit=None) -> Path:
     the model-gap table applied, written into ``folder``."""
     from ..modelgaps import substitute_text
     k = kitmod.kit(kit)
+    cell = kitmod.cell_name(cell)
     try:
         text = k.io_spice.read_text(encoding="utf-8", errors="replace")
     except OSError as exc:
