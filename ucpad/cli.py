@@ -1,4 +1,4 @@
-"""Command line: `ucpad extract|reduce|verify|assemble|all|report|figures|steps|paths|cases`.
+"""Command line: `ucpad extract|reduce|verify|assemble|all|report|figures|steps|paths|cases|profile`.
 
 Each stage reads and writes under --build (default build/); `ucpad all` runs extract,
 reduce, verify and assemble for the default cells. The stages of later issues (spef,
@@ -77,6 +77,9 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--cell", action="append", help="cell (short or kit name); repeatable")
     p.add_argument("--reports", type=Path, default=None,
                    help="folder to write (default: the repository's reports/)")
+    p.add_argument("--profile", action="store_true",
+                   help="write only cost_profile.md and model_gaps.md, from the profile's "
+                        "report.json, which must exist")
     p = sub.add_parser("figures", help="release-1 figures of one pad (the signoff bench)")
     p.add_argument("--cell", required=True)
     p.add_argument("--netlist", default=None, help="default: $SIGNOFF_NETLIST")
@@ -91,6 +94,10 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--jobs", type=_runs_at_once, default=None,
                    help="ngspice runs at once (default: the cores this process may use)")
     sub.add_parser("cases", help="the RC cases through the reduction (the signoff bench)")
+    p = sub.add_parser("profile", help="ngspice's cost of one path edge on each netlist, and "
+                                       "PAD's capacitance with and without the model-gap devices")
+    p.add_argument("--jobs", type=_runs_at_once, default=None,
+                   help="ngspice runs at once (default: every run of a pad)")
     for name in UNBUILT:
         sub.add_parser(name)
     args = ap.parse_args(argv)
@@ -142,7 +149,8 @@ def _stage(args, command: str) -> int:
                           proof=not getattr(args, "unproved", False), command=command)
         if args.stage == "report":
             from .reports import main_report
-            main_report(_cells(args), args.build, args.reports, command=command)
+            main_report(_cells(args), args.build, args.reports, command=command,
+                        profile_only=args.profile)
         if args.stage == "figures":
             from .figures import main_figures
             return main_figures(args.cell, args.netlist, args.build)
@@ -156,6 +164,9 @@ def _stage(args, command: str) -> int:
         if args.stage == "cases":
             from .cases import main_cases
             return main_cases(args.build)
+        if args.stage == "profile":
+            from .verify.profile import main_profile
+            return main_profile(args.build, args.jobs, command=command)
     except UcpadError as exc:  # the project's own errors: one line; any other keeps its traceback
         print(f"ucpad {args.stage}: {type(exc).__name__}: {exc}", file=sys.stderr)
         return 1

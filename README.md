@@ -40,16 +40,17 @@ A stage runs alone as
 
     .venv/bin/python -m ucpad [--build DIR] extract|reduce|verify [--cell gpiov2] [--kit sky130A] [--jobs N]
     .venv/bin/python -m ucpad [--build DIR] assemble [--cell gpiov2] [--kit sky130A] [--corner tt] [--unproved]
-    .venv/bin/python -m ucpad [--build DIR] report [--cell gpiov2]
+    .venv/bin/python -m ucpad [--build DIR] report [--cell gpiov2] [--profile]
+    .venv/bin/python -m ucpad [--build DIR] profile [--jobs N]
 
 `--build` names the folder that every stage reads its inputs from and writes into
 (default `build`). It belongs to the command, not to the stage, so it goes before the stage
 name (`.venv/bin/python -m ucpad --build DIR reduce`). Placed after the stage name, it is
 refused. `--jobs` (or `make run JOBS=N`) sets how many ngspice runs go at once, by default
-the cores the process may use; only verify and all take it. `--corner` names the folder of
-the assembled netlist and is taken only by assemble and all. Extraction prints each step
-(flatten, RC run, C-only run) with its wall time, and every stage ends with one line naming
-what it wrote. The step proof prints its counted plan, then a line each time as many
+the cores the process may use; verify, all and paths take it, and so does profile, whose
+default is every run of a pad. `--corner` names the folder of the assembled netlist and is
+taken only by assemble and all. Extraction prints each step (flatten, RC run, C-only run)
+with its wall time, and every stage ends with one line naming what it wrote. The step proof prints its counted plan, then a line each time as many
 ngspice sessions as there are jobs have ended in a batch (the full networks' training set,
 PRIMA's training set at each order K, the held-out set) and at the end of the batch. The
 line names the pad, the batch, the sessions done of the batch and of the whole proof, and
@@ -100,9 +101,12 @@ files of a build by one command:
     .venv/bin/python -m ucpad --build build report [--cell gpiov2]    # or: make reports
 
 It writes `reports/extract_<pad>.md`, `reduce_<pad>.md`, `verify_<pad>.md` and
-`step_errors_<pad>.csv` and `.png`. The first line of each names the command that wrote it
-and the stage command and commit of the run it was made from. It refuses a build whose
-records do not match its files.
+`step_errors_<pad>.csv` and `.png`, and, when the build holds a cost profile
+(build/profile/report.json), `reports/cost_profile.md` and `model_gaps.md`. Without a
+profile it says so and writes the others. `report --profile` writes the profile's two alone
+and fails without one. The first line of each names the command that wrote it and the
+stage command and commit of the run it was made from. It refuses a build whose records do
+not match its files.
 
 ## Tools the project needs
 
@@ -298,6 +302,26 @@ The modes hold against the kit's Liberty at tt, ss and ff.
 After a mode's two operating points (the input at its low rail, then at its high rail),
 `check_mode` requires the output to sit within 10% of its rail's swing from the rail that
 the timing_sense asks for. A NaN or a missing value fails.
+
+## Cost profile
+
+`.venv/bin/python -m ucpad --build build profile [--jobs N]` times one rising input edge
+of a whole pad path in ngspice (the GPIO's OUT→PAD and the reset pad's PAD→XRES_H_N of
+`ucpad/verify/paths.toml`) on the full RC netlist, the assembled netlist and the kit's
+schematic. Each netlist runs with ngspice's default solver and with KLU at the paths
+bench's step bound, and with KLU at a quarter of that step. One more run reads the GPIO's
+assembled netlist without the kit's ngspice start-up file. Every run of one pad starts
+together, one thread each, and `--jobs` caps how many go at once (by default all of them).
+The figures of each run (ngspice's `rusage all`: read, operating points, transient, matrix
+load, factor and solve, time points) and t50 go to build/profile/report.json, which is
+written whole or not at all. A run that fails in ngspice, loses its mode or has no t50 is
+recorded as failed with its reason and no figures, and the command exits with 1.
+
+The same command measures PAD's capacitance by charge over swing (`decks/pincap.sp`): on
+the full RC netlist with the pad in its input mode, PAD is ramped from 0 to VDDIO in 20 ns,
+once as assembled and once with the model-gap devices deleted. A known 1 pF on the GPIO's
+PAD must add its value within 1%, or the command fails. `reports/cost_profile.md` and
+`reports/model_gaps.md` hold the figures and name the run that made them.
 
 ## Magic's coupling capacitance
 
