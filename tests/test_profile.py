@@ -239,6 +239,9 @@ def test_breakdown_table_puts_default_beside_klu():
             "6.0 / 6.0 | 2.0 / 2.0 | 118 (4) / 118 (4) | 4.8000 / 4.8000 | 60 / 60 |") in text
     assert "| gpiov2 | assembled | 100 | 4.8000 | +1.000 | +0.02% | 25.8 / 25.8 |" in text
     assert "t50 is the same in both runs" in text
+    assert "the matrix load, which evaluates the devices, takes 58% (gpiov2) and 58% " \
+           "(xres4v2) of the transient" in text
+    assert "with 2 ngspice processes of other work" in text
     assert "| without | 95.0 | 4.0 | 80.0 | 1.5 | 4.8000 |" in text
     assert "`python3 -m ucpad profile --jobs 2` at commit abc1234" in text
 
@@ -253,11 +256,12 @@ def test_failed_run_reads_failed_never_zero():
 
 
 @pytest.mark.parametrize("tran, op, words", [
-    (7.5, 0.0, "15.0 s of one loaded core a table point, inside"),
-    (7.45, 0.0, "14.9 s of one loaded core a table point, below"),
-    (10.0, 0.0, "20.0 s of one loaded core a table point, inside"),
-    (10.05, 0.0, "20.1 s of one loaded core a table point, above"),
-    (6.0, 2.0, "14.0 s of one loaded core a table point, below"),
+    (7.5, 0.0, "15.0 s of one core a table point, inside"),
+    (7.45, 0.0, "14.9 s of one core a table point, below"),
+    (10.0, 0.0, "20.0 s of one core a table point, inside"),
+    (10.05, 0.0, "20.1 s of one core a table point, above the 15 to 20 s that "
+                 "architecture section 11 estimated from the probe, 1.01 times its upper end"),
+    (6.0, 2.0, "14.0 s of one core a table point, below"),
 ])
 def test_table_point_is_two_edges_and_the_operating_points(tran, op, words):
     text = profile.cost_markdown(made_up_report(tran=tran, op=op), "x")

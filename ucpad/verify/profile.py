@@ -627,7 +627,9 @@ def run_line(report: dict, tail: str = "") -> str:
             f"{rec['commit']}, started {report['started']}, with {report['ngspice']}. The "
             f"machine has {m['cores']} cores, {m['nproc']} of them open to the run, and its "
             f"load average (1, 5, 15 min) was {load} at the start, with "
-            f"{m['ngspice_running']} ngspice processes of other work running. Every ngspice "
+            f"{m['ngspice_running']} ngspice "
+            f"{'process' if m['ngspice_running'] == 1 else 'processes'} of other work "
+            f"running. Every ngspice "
             f"run had one thread. The batches ran one after another ({at_once}), and the "
             f"whole profile took {report['seconds']:.0f} s. {tail}").rstrip()
 
@@ -653,9 +655,9 @@ def cost_markdown(report: dict, origin: str) -> str:
         lines.append(f"| {pad} | {p['input']} to {p['output']} ({p['path']}) | {p['mode']} | "
                      f"{load} | {p['edge'] * 1e9:g} ns | {p['stop'] * 1e9:g} ns | "
                      f"{p['step'] * 1e12:g} ps |")
-    lines += ["", run_line(report, "Each pad's runs started together and shared the cores "
-                                   "with each other, so a time here is that of a loaded "
-                                   "core."), ""]
+    lines += ["", run_line(report, "Each pad's runs started together and shared the "
+                                   "machine, so a time here is that of one core of a shared "
+                                   "machine."), ""]
 
     lines += ["## One edge, default solver against KLU", "",
               "Times are ngspice's own, from `rusage all`. Read is the elapsed time to the end "
@@ -687,6 +689,14 @@ def cost_markdown(report: dict, origin: str) -> str:
                          f"{_pair(runs, netlist, 'solve_seconds')} | {points} | {t50} | "
                          f"{_pair(runs, netlist, 'wall_seconds', 0)} |")
         lines.append("")
+    shares = []
+    for pad in report["paths"]:
+        run = _find(report, pad, "assembled", "klu")
+        if run and run["status"] == "measured" and run["tran_seconds"] > 0:
+            shares.append(f"{run['load_seconds'] / run['tran_seconds']:.0%} ({pad})")
+    if shares:
+        lines += ["On the assembled netlists with KLU, the matrix load, which evaluates the "
+                  f"devices, takes {' and '.join(shares)} of the transient.", ""]
 
     lines += ["## Step bound", "",
               "t50 of the KLU run at a quarter of the counted step against the run at the "
@@ -754,10 +764,11 @@ def cost_markdown(report: dict, origin: str) -> str:
                    "from is not measured.")
     else:
         side = ("inside" if low <= sized <= high else "below" if sized < low else "above")
+        times = f", {sized / high:.2f} times its upper end" if sized > high else ""
         verdict = (f"Release 2 characterises the assembled netlist, and the GPIO's OUT to PAD "
-                   f"point sets its size: {sized:.1f} s of one loaded core a table point, "
-                   f"{side} the 15 to 20 s that architecture section 11 estimated from the "
-                   "probe.")
+                   f"point sets its size: {sized:.1f} s of one core a table point, {side} "
+                   f"the {low:g} to {high:g} s that architecture section 11 estimated from "
+                   f"the probe{times}.")
     lines += ["", verdict, ""]
     return "\n".join(lines)
 
@@ -786,7 +797,9 @@ def gaps_markdown(report: dict, origin: str) -> str:
              "of a pad (the assembled and the full RC netlist), and the paths bench and the "
              "cost profile apply it to the kit's schematic netlist. The devices below are "
              "those of the assembled netlists' records and of the kit schematic's "
-             "substitution in the profile run.", "",
+             "substitution in the profile run. A line counts in the netlist the device "
+             "stands in: build/tt/CELL.sp, build/tt/CELL.full.sp or the kit's "
+             "sky130_fd_io.spice.", "",
              "| pad | netlist | device | subcircuit | line | model | drawn w × l (µm) | "
              "simulated | reason |", "|---|---|---|---|---:|---|---|---|---:|", *rows, "",
              "Reasons, as the table gives them:", ""]
