@@ -744,10 +744,12 @@ def cost_markdown(report: dict, origin: str) -> str:
     lines.append("")
 
     lines += ["## Cost of one table point", "",
-              "A table point of release 2 is one transient holding both edges of one slew and "
-              "load point, on a session that has already read the netlist. We count it as the "
-              "KLU run's operating points plus twice its one-edge transient at the counted "
-              "step. The read is paid once a session and is given apart.", "",
+              "A table point of release 2 is both edges of one slew and load point, on a "
+              "session that has already read the netlist. Each edge is a transient of its own "
+              "from DC, as in the paths bench, because a second edge taken in the same "
+              "transient carries the first one's history. We count a point as the KLU run's "
+              "operating points plus twice its one-edge transient at the counted step. The "
+              "read is paid once a session and is given apart.", "",
               "| pad | netlist | operating points s | one edge s | one table point s | "
               "read once a session s |", "|---|---|---:|---:|---:|---:|"]
     for pad in report["paths"]:
