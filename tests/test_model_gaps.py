@@ -332,9 +332,8 @@ CLAMPS = (f"X2 VSSD VSSD a_1# VSSD {ESD} ad=3.767 pd=11.97 as=3.767 ps=11.97 w=5
           f"X3 VDDIO VSSD a_1# VSSD {ESD} ad=3.767 pd=11.97 as=3.767 ps=11.97 w=5.57 l=0.6\n")
 
 
-def test_assembler_writes_both_netlists_with_the_clamps_substituted(tmp_path, capsys):
-    rc, c_only, pins = two_pin_pad()
-    rc = rc.replace("R0 A A.n1 100\n", CLAMPS + "R0 A A.n1 100\n")
+def reduced_pad(tmp_path, rc, c_only, pins):
+    """A build of the two-pin pad with ``rc`` as its extraction, reduced."""
     build = tmp_path / "build"
     folder = builddir.extract_dir(build, CELL)
     folder.mkdir(parents=True)
@@ -343,6 +342,13 @@ def test_assembler_writes_both_netlists_with_the_clamps_substituted(tmp_path, ca
     (folder / f"{CELL}.c.spice").write_text(c_only)
     seal_extraction(build, folder)
     reduce.reduce_cell(build, CELL, HAND)
+    return build
+
+
+def test_assembler_writes_both_netlists_with_the_clamps_substituted(tmp_path, capsys):
+    rc, c_only, pins = two_pin_pad()
+    rc = rc.replace("R0 A A.n1 100\n", CLAMPS + "R0 A A.n1 100\n")
+    build = reduced_pad(tmp_path, rc, c_only, pins)
     capsys.readouterr()
 
     out = assemble_cell(build, CELL, "tt", kit=HAND, proof=False)
@@ -379,14 +385,7 @@ def test_assembler_writes_both_netlists_with_the_clamps_substituted(tmp_path, ca
 def test_assembler_fails_on_a_gap_without_an_entry_and_writes_nothing(tmp_path):
     rc, c_only, pins = two_pin_pad()
     rc = rc.replace("R0 A A.n1 100\n", CLAMPS.replace("w=5.57", "w=6") + "R0 A A.n1 100\n")
-    build = tmp_path / "build"
-    folder = builddir.extract_dir(build, CELL)
-    folder.mkdir(parents=True)
-    (folder / "pins.json").write_text(json.dumps(pins))
-    (folder / f"{CELL}.rc.spice").write_text(rc)
-    (folder / f"{CELL}.c.spice").write_text(c_only)
-    seal_extraction(build, folder)
-    reduce.reduce_cell(build, CELL, HAND)
+    build = reduced_pad(tmp_path, rc, c_only, pins)
     with pytest.raises(ModelGapError, match=f"device X2 \\({ESD} w=6 l=0.6\\)"):
         assemble_cell(build, CELL, "tt", kit=HAND, proof=False)
     assert not (build / "tt").exists() or list((build / "tt").iterdir()) == []

@@ -3,32 +3,23 @@ from __future__ import annotations
 import copy
 import dataclasses
 import math
-import shutil
 import tomllib
 from pathlib import Path
 from types import MappingProxyType
 
 import pytest
 
-from ucpad.kit import Kit
 from ucpad.padbias import bias
-from ucpad.pick import Pick
 from ucpad.verify import paths
 from ucpad.verify.paths import (Edge, Job, PadPath, PathError, Row, Run, deck_text, judge,
                                 load_paths, output_edges, parse, schematic_ratio,
                                 subckt_closure, summary, threshold, window)
 from ucpad.verify.run import Sessions
 
+from test_padbias import HAND_KIT, HAND_MODES
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "paths"
-HAND_KIT = Kit(name="sky130A", root=Path(__file__).resolve().parent / "cases" / "kits" / "bias_pad")
-HAND_MODES = {"xres4v2": {"buffer": {
-    "arc": {"related_pin": "PAD", "pin": "Y"},
-    "leakage_group": "lkgA",
-    "levels": {"EN": 1, "SEL_H": 0, "DM[1]": 1, "DM[0]": 0},
-    "dc_paths": {"BUS": {"ground": "VSSIO", "ohms": 1e9, "reason": "Capacitors only."}},
-    "open": {"TIE": "Unused tie output."},
-}}}
 HAND_PATH = PadPath("xres4v2", "hand", "buffer", load=0.5e-12, edge=0.1e-9, delay_bound=10e-9,
                     reason="ten times the hand pad's time constant")
 TAU = 1e3 * (1e-12 + 0.5e-12)      # RY times CY and the load
