@@ -269,7 +269,18 @@ the line.
 The model's only bin starts at w = 17.495 µm. The clamps are grounded-gate devices that
 stay off, and their drawn l, ad, as, pd and ps are kept, so the wider channel adds
 off-state leakage and gate capacitance on the node each one guards. Their nrd and nrs are
-not drawn and follow the subcircuit's default of 0.14/w. None of them sits on PAD.
+not drawn and follow the subcircuit's default of 0.14/w. None of them sits on PAD. In the GPIO
+both guard the gate node of the input stage, which a poly resistor (X1621,
+res_generic_po, l=10.07) joins to PAD_A_NOESD_H, so PAD sees them through it. PAD's capacitance by charge over
+swing (input mode, 0 to 3.3 V in 20 ns, full RC netlist; the profile run at 834e978 on the
+build of the CI run at 2d061f4) is:
+
+| pad | with the substituted clamps | clamps left out | difference |
+|---|---:|---:|---:|
+| gpiov2 | 2.0396 pF | 2.0229 pF | 16.7 fF (0.8%) |
+| xres4v2 | 1.0503 pF | 1.0333 pF | 17.0 fF (1.6%) |
+
+`reports/model_gaps.md` lists every substituted device with its line and reason.
 
 The bin rule is ngspice's own (`INPgetModBin` in ngspice's `inpgmod.c`): both limits of a
 bin count as inside, within 1 nm after `.option scale`. ngspice bins w/nf under the kit's
@@ -341,8 +352,8 @@ t50(full)/t50(schematic) and its inverse by 1.5 over both edges. A factor of 2, 
 and fall taken from the wrong edges, fails it. The DC check already fails an output that
 goes the wrong way.
 
-From `signoff run signoff/paths.toml` on the build of main at c6874de (8 cores, 78 s wall
-for both benches):
+From the clean-clone CI runs of main at 9a4e6dd (8 cores) and 2d061f4 (`taskset -c 0,1`),
+which printed the same figures:
 
 | path | edge | assembled (ns) | full RC (ns) | kit schematic (ns) | error |
 |---|---|---:|---:|---:|---:|
@@ -357,7 +368,8 @@ The worst error is 0.008% on the GPIO and 0.00005% on the reset pad, and
 schematic_ratio is 1.21. The extracted reset pad is 13% (rise) and 21% (fall) slower than
 its schematic.
 
-Two effects of the method were measured on the full RC netlists of that build:
+Two effects of the method were measured on the full RC netlists of the build of main at
+c6874de:
 
 - A transient that holds both edges carries the first edge's history into the second.
   The bench at 4ced101 took both edges from one transient. With the reset pad's fall
@@ -389,6 +401,33 @@ the full RC netlist with the pad in its input mode, PAD is ramped from 0 to VDDI
 once as assembled and once with the model-gap devices deleted. A known 1 pF on the GPIO's
 PAD must add its value within 1%, or the command fails. `reports/cost_profile.md` and
 `reports/model_gaps.md` hold the figures and name the run that made them.
+
+The committed profile is one run of `ucpad profile --jobs 2` at 834e978 on the build of the
+2-core CI run at 2d061f4, with no other work on the machine (load average 0.06 at the
+start, 334 s in all). One rising edge, KLU against the default solver:
+
+| pad | netlist | equations | read s | operating points s | transient s, KLU / default | time points |
+|---|---|---:|---:|---:|---:|---:|
+| gpiov2 | full RC | 15,236 | 7.8 | 8.8 | 8.8 / 29.3 | 119 |
+| gpiov2 | assembled | 14,991 | 7.5 | 7.8 | 9.0 / 19.7 | 119 |
+| gpiov2 | kit schematic | 5,808 | 2.8 | 2.0 | 1.9 / 3.1 | 124 |
+| xres4v2 | full RC | 8,556 | 2.3 | 2.2 | 2.6 / 7.9 | 135 |
+| xres4v2 | assembled | 10,210 | 3.7 | 2.6 | 3.6 / 8.0 | 135 |
+| xres4v2 | kit schematic | 1,290 | 0.7 | 0.1 | 0.3 / 0.2 | 131 |
+
+- KLU runs the full GPIO's transient 3.3 times faster than ngspice's default solver, and
+  the assembled one 2.2 times, with the same t50.
+- The reset pad's assembled netlist has more equations than its full one (10,210 against
+  8,556) and its transient is slower, because its Liao–Dai models are larger than the
+  networks they replace. Partitioning is the next step of the plan.
+- At a quarter of the counted step, t50 moves by −0.22% on the GPIO and +0.37% on the
+  reset pad, the same on both netlists.
+- Without the kit's start-up file the GPIO's assembled netlist took 62.6 s to read, 59.7 s
+  of it in subcircuit and parameter expansion, against 7.5 s with it.
+- One table point of release 2 (the operating points and two one-edge transients on a
+  session that has read the netlist) costs 25.9 s of one core on the assembled GPIO,
+  1.3 times the upper end of the 15 to 20 s that the plan estimated, plus a read of 7.5 s
+  once a session.
 
 
 ## Magic's coupling capacitance
