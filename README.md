@@ -368,6 +368,17 @@ The worst error is 0.008% on the GPIO and 0.00005% on the reset pad, and
 schematic_ratio is 1.21. The extracted reset pad is 13% (rise) and 21% (fall) slower than
 its schematic.
 
+The paths configuration's spec check (both pads) took 66 s in the 8-core run and 164 s
+under `taskset -c 0,1`, and the whole `.ci/run` took 11 min 50 s and 13 min 49 s (budget
+60 min on 2 cores). Other work ran beside both: a cost profile beside the 8-core run, and
+the first minutes of another profile on the other six cores beside the 2-core run. The
+ngspice sessions of the bench, each reading its netlist once:
+
+| run | GPIO OUT→PAD, assembled / full | GPIO PAD→IN, assembled / full | reset pad, assembled / full / schematic |
+|---|---:|---:|---:|
+| 8 cores | 57 s / 61 s | 47 s / 58 s | 29 s / 23 s / 5 s |
+| `taskset -c 0,1` | 101 s / 104 s | 48 s / 55 s | 56 s / 49 s / 14 s |
+
 Two effects of the method were measured on the full RC netlists of the build of main at
 c6874de:
 
