@@ -300,7 +300,9 @@ Severity is graded by what the case does when it is left as it is:
      - medium
      - Not built. The pin capacitance will be split into wire, junctions and coupling and
        reported beside the kit's before it is written. No value is taken from the kit.
-     - ``unbuilt:release2:pin_capacitance``, ``unbuilt:release2:load_convention``
+     - ``unbuilt:release2:pin_capacitance``, ``unbuilt:release2:load_convention``. The
+       cost profile's run gave 2.0396 pF on the full RC GPIO in input mode
+       (``reports/model_gaps.md``).
    * - coupling counted twice
      - Magic 8.3.629's resistance extraction grounds each coupling capacitance of a split
        net on its new nodes, and ext2spice still writes the original coupling capacitor
