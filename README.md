@@ -130,6 +130,7 @@ not match its files.
 | verify | step-response proof in ngspice: full network, PRIMA (`prima.py`, order chosen on the training points, internal block diagonalised) and Liao–Dai on the held-out points; Elmore delay beside each t50 (`elmore.py`); error histograms | `ucpad/verify/`, `decks/step.sp`, `benches/steps.sh` |
 | assemble | device netlist with each port net replaced by its Liao–Dai subcircuit, except a net that the step proof did not prove (its Liao–Dai model missed the gate or its PRIMA training failed), which keeps its extracted RC; a removed coupling capacitor stays at its other, unreduced end; beside it the full RC netlist; the model-gap table applied to both | `ucpad/assemble.py`, `ucpad/modelgaps.py`, `ucpad/model_gaps.toml` |
 | paths | whole pad paths in ngspice, assembled netlist against full RC netlist, with the pad biased from the kit's Liberty, printed for signoff | `ucpad/verify/paths.py`, `ucpad/padbias.py`, `decks/path.sp`, `benches/paths.sh` |
+| profile | ngspice's cost breakdown of one path edge on the full, assembled and kit schematic netlists, and PAD's capacitance with and without the model-gap devices; run by hand, not by CI | `ucpad/verify/profile.py`, `ucpad/verify/pincap.py`, `decks/pincap.sp` |
 | figures | release-1 figures of one pad, judged on the assembled netlist as wired (every model instance written out in place, a net kept as extracted against its full network too), printed for signoff | `ucpad/figures.py`, `benches/nets.sh` |
 | cases | the project's RC cases (Π branches, the clamp ladder, the random-draw nets) through the reduction, printed for signoff | `ucpad/cases.py`, `benches/cases.sh`, `tests/cases/` |
 
@@ -343,7 +344,13 @@ of the bound. t50 runs from the input's crossing to the output's, each at the he
 50% of its own rail (PAD and XRES_H_N on VDDIO or VDDIO_Q, IN on VCCHIB). An edge is
 unmeasured when a measure fails, when the output ends the window more than 10% of its
 swing from the rail, or when t50 falls outside the bound. The bench prints each t50,
-`worst_err_pct` (locked limit 10%) and `unmeasured` (limit 0).
+`worst_err_pct` (locked limit 10%) and `unmeasured` (limit 0). Outside signoff it runs as
+
+    .venv/bin/python -m ucpad paths --cell gpiov2 --header H --netlist build/tt/sky130_fd_io__top_gpiov2.sp --dir D [--jobs N]
+
+where H is a device-model header such as the one signoff writes (the kit's model section
+of the corner, `.temp`, `.param vdd` and `vddio`), and `SIGNOFF_CORNER`, `SIGNOFF_VDD` and
+`SIGNOFF_VDDIO`, when set, give the corner (default tt at its own voltages).
 
 A second simulation checks the method itself. On the reset pad the bench also runs the
 kit's schematic netlist (the subcircuits the pad reaches, with the model-gap table
