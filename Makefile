@@ -9,7 +9,8 @@ CORNER ?= tt
 export OPENBLAS_NUM_THREADS = 1
 export OMP_NUM_THREADS = 1
 
-# ngspice runs at once in `ucpad verify` (default: the cores this process may use)
+# ngspice runs at once in `ucpad verify`, and processes building candidate models in
+# `ucpad reduce` (default: the cores this process may use)
 JOBS   ?=
 
 # VIRTUAL ENVIRONMENT
@@ -47,7 +48,7 @@ run: venv
 extract:
 	$(PYTHON) -m ucpad --build $(BUILD) extract
 reduce:
-	$(PYTHON) -m ucpad --build $(BUILD) reduce
+	$(PYTHON) -m ucpad --build $(BUILD) reduce $(if $(JOBS),--jobs $(JOBS))
 verify:
 	$(PYTHON) -m ucpad --build $(BUILD) verify $(if $(JOBS),--jobs $(JOBS))
 assemble:

@@ -37,7 +37,10 @@ def hand_pad(tmp_path_factory):
     """Writes a hand-made extraction of a small pad under a new build folder (pins.json, the
     RC and the C-only view, named as the reset pad's), runs the reduction and the step proof
     (in ngspice) on it against ``kit`` and returns (build folder, assembled netlist's text)."""
-    def make(rc: str, c_only: str, pins: list[dict], ports: list[str], kit: Kit) -> tuple:
+    def make(rc: str, c_only: str, pins: list[dict], ports: list[str], kit: Kit,
+             whole: bool = False) -> tuple:
+        """whole: reduce each net as one part only (edge contraction at beta = 0.5 and no
+        min-cut), so that its model holds a T branch between every two terminals."""
         build = tmp_path_factory.mktemp("build")
         d = build / "extract" / "xres4v2"
         d.mkdir(parents=True)
@@ -45,7 +48,11 @@ def hand_pad(tmp_path_factory):
         (d / f"{CELL}.rc.spice").write_text(rc)
         (d / f"{CELL}.c.spice").write_text(c_only)
         seal_extraction(build, d)
-        reduce.reduce_cell(build, CELL, kit)
+        with pytest.MonkeyPatch.context() as mp:
+            if whole:
+                mp.setattr(reduce, "BETAS", (0.5,))
+                mp.setattr(reduce, "PART_SIZES", ())
+            reduce.reduce_cell(build, CELL, kit)
         stage.verify_cell(build, CELL, workers=2, log=lambda line: None, kit=kit)
         nl = read(d / f"{CELL}.rc.spice")
         nets = port_nets(nl, CELL, builddir.signal_pins(build, CELL, kit))

@@ -36,7 +36,7 @@ def test_reduction_of_a_1e300_farad_capacitor_fails_naming_it():
 
 
 def test_reduction_of_the_same_net_at_normal_values_passes():
-    assert reduce_net(star())["ld_text"].startswith("*")
+    assert all(text.startswith("*") for _, text in reduce_net(star())["ladder"])
 
 
 def test_case_with_a_1e300_farad_capacitor_fails_naming_it_and_writes_no_model(tmp_path):

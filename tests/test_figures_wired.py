@@ -54,7 +54,7 @@ KIT = hand_kit("strap")
 
 @pytest.fixture(scope="module")
 def build(hand_pad):
-    return hand_pad(RC, C_ONLY, PINS, PORTS, KIT)
+    return hand_pad(RC, C_ONLY, PINS, PORTS, KIT, whole=True)
 
 
 def run(build, tmp_path, text):

@@ -137,11 +137,14 @@ def test_each_stage_records_what_it_read_and_wrote(build, capsys):
     reduced = json.loads((build / "reduce" / "xres4v2" / "report.json").read_text())["record"]
     assert set(reduced["inputs"]) == {f"extract/xres4v2/{CELL}.rc.spice",
                                       "extract/xres4v2/pins.json"}
-    assert set(reduced["outputs"]) == {f"{CELL}__A.sp", f"{CELL}__B.sp"}
+    tags = handover.ladder_tags(build, CELL)
+    assert set(reduced["outputs"]) == {f"{CELL}__A.sp", f"{CELL}__B.sp"} | {
+        f"ladder/{CELL}__{net}__{tag}.sp" for net in "AB" for tag in tags[net]}
     assert reduced["outputs"][f"{CELL}__A.sp"] == record.sha256_file(
         build / "reduce" / "xres4v2" / f"{CELL}__A.sp")
     proof = json.loads((build / "verify" / "xres4v2" / "report.json").read_text())["record"]
     assert f"reduce/xres4v2/{CELL}__B.sp" in proof["inputs"]
+    assert f"reduce/xres4v2/ladder/{CELL}__B__{tags['B'][0]}.sp" in proof["inputs"]
     assert any(name.startswith("runs/") for name in proof["outputs"])
     sealed = json.loads((build / NETLIST).with_suffix(".json").read_text())
     assert sealed["proof"] == "read" and sealed["kept_full"] == []
@@ -180,7 +183,7 @@ def test_new_models_need_a_new_proof_or_an_unproved_assembly(build, capsys, monk
     changed_models(monkeypatch)
     assert ucpad(capsys, build, "reduce", "--cell", "xres4v2")[0] == 0
     code, err = ucpad(capsys, build, "assemble", "--cell", "xres4v2")
-    assert code == 1 and "verify/xres4v2/report.json" in err and f"{CELL}__A.sp" in err
+    assert code == 1 and "verify/xres4v2/report.json" in err and f"{CELL}__A" in err
     assert not (build / NETLIST).exists()
 
     assert ucpad(capsys, build, "assemble", "--cell", "xres4v2", "--unproved")[0] == 0
@@ -493,24 +496,26 @@ def test_record_that_keeps_fewer_nets_than_the_rule_fails_the_figures(build, cap
     assert "keeps B:" in err
 
 
-def rewrite_model(build: Path, net: str, old: str, new: str) -> Path:
-    """``net``'s model file with ``old`` replaced by ``new`` and the reduction's record
-    rewritten to match, so that the reduction's own checks pass."""
+def rewrite_model(build: Path, net: str, old: str, new: str, tag: str | None = None) -> Path:
+    """``net``'s model file (its candidate ``tag``, else its default) with ``old`` replaced
+    by ``new`` and the reduction's record rewritten to match, so that the reduction's own
+    checks pass."""
     folder = builddir.reduce_dir(build, CELL)
-    path = folder / f"{builddir.model_name(CELL, net)}.sp"
+    path = handover.model_path(build, CELL, net, tag)
     text = path.read_text()
     assert old in text
     path.write_text(text.replace(old, new, 1))
     report = folder / "report.json"
     rep = json.loads(report.read_text())
-    rep["record"]["outputs"][path.name] = record.sha256_file(path)
+    rep["record"]["outputs"][path.relative_to(folder).as_posix()] = record.sha256_file(path)
     report.write_text(json.dumps(rep))
     return path
 
 
-def first_element(build: Path, net: str, kind: str) -> tuple[str, str]:
-    """The first R or C line of ``net``'s model and its name."""
-    path = builddir.reduce_dir(build, CELL) / f"{builddir.model_name(CELL, net)}.sp"
+def first_element(build: Path, net: str, kind: str, tag: str | None = None) -> tuple[str, str]:
+    """The first R or C line of ``net``'s model (its candidate ``tag``, else its default)
+    and its name."""
+    path = handover.model_path(build, CELL, net, tag)
     line = next(ln for ln in path.read_text().splitlines() if ln.startswith(kind))
     return line, line.split()[0]
 
@@ -532,12 +537,13 @@ def test_assembly_refuses_a_model_with_a_negative_element(build, capsys, kind):
 def test_assembly_refuses_a_model_that_is_not_the_proved_one(build, capsys):
     """B's resistor 1% up, with the reduction's record and the proof's record of its inputs
     rewritten, so that only the hash in the proof's report tells."""
-    line, _ = first_element(build, "B", "R")
-    value = line.split()[3]
-    path = rewrite_model(build, "B", line, line.replace(value, repr(float(value) * 1.01)))
     proof = builddir.proof_report_path(build, CELL)
+    tag = handover.chosen_tags(json.loads(proof.read_text()))["B"]
+    line, _ = first_element(build, "B", "R", tag)
+    value = line.split()[3]
+    path = rewrite_model(build, "B", line, line.replace(value, repr(float(value) * 1.01)), tag)
     rep = json.loads(proof.read_text())
-    rep["record"]["inputs"][f"reduce/xres4v2/{path.name}"] = record.sha256_file(path)
+    rep["record"]["inputs"][f"reduce/xres4v2/ladder/{path.name}"] = record.sha256_file(path)
     proof.write_text(json.dumps(rep))
     code, err = ucpad(capsys, build, "assemble", "--cell", "xres4v2")
     assert code == 1 and len(err.splitlines()) == 1
@@ -571,6 +577,7 @@ def test_drives_follow_the_kit_whatever_pins_json_says(build):
                                                                      pin["direction"])
     pins.write_text(json.dumps(listed))
     seal_extraction(build, pins.parent)
+    reduce.reduce_cell(build, CELL, KIT)
     nets, _ = stage.load_nets(build, CELL, KIT)
     assert {n.net.name: [d.name for d in n.drives] for n in nets} == before
     assert before["B"] == ["devices"]
@@ -601,11 +608,11 @@ def test_prima_error_in_the_figures_names_the_cell_and_the_net(build, capsys, mo
 @pytest.mark.parametrize("damage, words", [
     (lambda path: path.write_text(""), "no .subckt found"),
     (lambda path: path.write_bytes(b"\xff\xfe"), "is not UTF-8 text"),
-    (lambda path: path.write_text(path.with_name(
+    (lambda path: path.write_text(path.parents[1].joinpath(
         f"{builddir.model_name(CELL, 'A')}.sp").read_text()), "defines"),
 ])
 def test_proof_refuses_a_bad_model_file_before_any_run(build, damage, words):
-    path = builddir.reduce_dir(build, CELL) / f"{builddir.model_name(CELL, 'B')}.sp"
+    path = handover.model_path(build, CELL, "B", handover.ladder_tags(build, CELL)["B"][0])
     damage(path)
     with pytest.raises(handover.ModelFileError) as info:
         stage.load_nets(build, CELL, KIT)

@@ -9,6 +9,7 @@ from ucpad.figures import clamped_nets
 from ucpad.ldspice import model_moments
 from ucpad.liaodai import LiaoDaiError
 from ucpad.portnet import PortNet
+from ucpad import reduce as reduce_mod
 from ucpad.reduce import reduce_net
 
 CELL = "sky130_fd_io__top_gpiov2"
@@ -42,20 +43,34 @@ def test_ladder_needs_exactly_its_rounds():
     assert short.worst_deficit[1] > 0
 
 
-@pytest.mark.parametrize("cap, clamped", [(ROUNDS - 1, 1), (ROUNDS, 0)])
-def test_round_cap_reaches_nets_clamped(tmp_path, monkeypatch, cap, clamped):
-    """The reduction's own cap, one round short and just enough, through the report that
-    figures.clamped_nets reads."""
+@pytest.mark.parametrize("cap, refused", [(ROUNDS - 1, 1), (ROUNDS, 0)])
+def test_clamped_candidate_is_refused_and_no_net_counts_clamped(tmp_path, monkeypatch, cap,
+                                                               refused):
+    """The reduction's own cap, one round short and just enough: the whole-net candidate
+    (beta = 0.5) is refused when its split ends in the clamp, the finer ones stand, and
+    figures.clamped_nets reads 0 from the report either way."""
     monkeypatch.setattr(partition, "MAX_ROUNDS", cap)
     nets = [ladder_net("t0"), ladder_net("b0")]
     rows = [reduce_net(net)["row"] for net in nets]
-    assert [r["clamped"] for r in rows] == [bool(clamped)] * 2
+    for row in rows:
+        assert [r["tag"] for r in row["refused"]] == ["beta_0.5"] * refused
+        assert ("beta_0.5" in [r["tag"] for r in row["ladder"]]) == (not refused)
+        assert all(r["reason"].startswith("clamped") for r in row["refused"])
     folder = reduce_dir(tmp_path, CELL)
     folder.mkdir(parents=True)
     (folder / "report.json").write_text(json.dumps(dict(
         cell=CELL, nets=rows, seconds=1.0,
         record=record.stamp(tmp_path, "reduce by a test", [], folder, []))))
-    assert clamped_nets(tmp_path, CELL, nets) == 2 * clamped
+    assert clamped_nets(tmp_path, CELL, nets) == 0
+
+
+def test_net_whose_every_candidate_is_clamped_fails(monkeypatch):
+    monkeypatch.setattr(partition, "MAX_ROUNDS", ROUNDS - 1)
+    monkeypatch.setattr(reduce_mod, "BETAS", (0.5,))
+    monkeypatch.setattr(reduce_mod, "PART_SIZES", ())
+    with pytest.raises(reduce_mod.ReduceError, match="every candidate partition ends in "
+                                                     "the clamp rule.*beta_0.5 clamped"):
+        reduce_net(ladder_net())
 
 
 def test_no_port_fails():

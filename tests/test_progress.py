@@ -71,9 +71,9 @@ def test_verify_names_the_pad_in_every_line_and_counts_each_batch(proved, tmp_pa
     assert len(planned) == 1
     rows = progress_lines(lines)
     batches = list(dict.fromkeys(r[0] for r in rows))
-    assert batches[0] == "training full" and batches[1] == "training PRIMA K = 1"
+    assert batches[0] == "training full" and batches[1] == "training round 1"
     assert batches[-1] == "held out"
-    assert all(b.startswith("training PRIMA K = ") for b in batches[1:-1])
+    assert all(b.startswith("training round ") for b in batches[1:-1])
 
     # each batch: a line at every multiple of the workers and at its last session
     for batch in batches:

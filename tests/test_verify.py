@@ -254,35 +254,74 @@ def test_unknown_device_raises():
 # PRIMA ORDER ON TRAINING
 
 class FakeNet:
-    def __init__(self, name):
+    def __init__(self, name, ladder=("beta_2",)):
         self.name = name
         self.drives = [Drive("pin", (0,), (1,))]
+        self.ladder = [(tag, "") for tag in ladder]
+        self.largest = ladder[-1]
+        self.ld_text = ""
+
+    def candidate(self, tag):
+        return dict(self.ladder)[tag]
 
 
-def fake_results(holds_from: int, error_at: int | None = None):
+def fake_results(holds_from: int, error_at: int | None = None, ld_holds: tuple = (),
+                 ld_error: str | None = None):
     """run_jobs stand-in: the full network at 10 ps; PRIMA of order K 10 ps when K is at
-    least holds_from, else 13 ps (past the 2 ps floor); an ngspice error at error_at."""
+    least holds_from, else 13 ps (past the 2 ps floor); an ngspice error at error_at. A
+    Liao-Dai candidate is at 10 ps when ld_holds names it, else 13 ps; ld_error names the
+    one whose run ends in an ngspice error."""
     def run_jobs(jobs, root, workers, progress=None):
         for j in jobs:
             if j.model == "full":
                 t = 10 * PS
+            elif j.model == "liaodai":
+                t = 10 * PS if j.tag in ld_holds else 13 * PS
             else:
                 t = 10 * PS if j.K >= holds_from else 13 * PS
-            if error_at is not None and j.model == "prima" and j.K == error_at:
+            if ld_error is not None and j.model == "liaodai" and j.tag == ld_error:
+                j.result = Result({(0, 0): None}, {(0, 0): "ngspice: x"}, error="x", log="log")
+            elif error_at is not None and j.model == "prima" and j.K == error_at:
                 j.result = Result({(0, 0): None}, {(0, 0): "ngspice: x"}, error="x", log="log")
             else:
                 j.result = Result({(0, 0): t})
     return run_jobs
 
 
-def choose(monkeypatch, **kw):
+def choose(monkeypatch, ladder=("beta_2",), partition=False, **kw):
+    kw.setdefault("ld_holds", ladder)
     monkeypatch.setattr(stage, "run_jobs", fake_results(**kw))
     monkeypatch.setattr(stage, "prima_text", lambda net, K: ("", K))
     monkeypatch.setattr(stage, "full_subckt", lambda net, name: "")
-    net = FakeNet("A")
+    monkeypatch.setattr(stage, "model_name", lambda cell, net: "dut")
+    net = FakeNet("A", ladder)
     net.net = net
-    state, _ = stage.choose_orders([net], None, 1, log=lambda s: None)
-    return state["A"]
+    net.cell = "cell"
+    state, parts, _ = stage.choose_orders([net], None, 1, log=lambda s: None)
+    return parts["A"] if partition else state["A"]
+
+
+CANDIDATES = ("part_nodes_128", "beta_0.9", "beta_0.5", "beta_2")
+
+
+def test_partition_is_the_smallest_candidate_that_holds(monkeypatch):
+    pt = choose(monkeypatch, CANDIDATES, True, holds_from=1, ld_holds=("beta_0.5", "beta_2"))
+    assert (pt["status"], pt["tag"]) == ("chosen", "beta_0.5")
+    assert [t["tag"] for t in pt["tried"]] == ["part_nodes_128", "beta_0.9", "beta_0.5"]
+    assert [t["verdict"] for t in pt["tried"]] == ["misses", "misses", "holds"]
+
+
+def test_partition_where_none_holds_is_the_largest(monkeypatch):
+    pt = choose(monkeypatch, CANDIDATES, True, holds_from=1, ld_holds=())
+    assert (pt["status"], pt["tag"]) == ("largest", "beta_2")
+    assert len(pt["tried"]) == len(CANDIDATES)
+
+
+def test_partition_training_error_fails_the_net_and_stops(monkeypatch):
+    pt = choose(monkeypatch, CANDIDATES, True, holds_from=1, ld_holds=("beta_0.5",),
+                ld_error="beta_0.9")
+    assert (pt["status"], pt["tag"]) == ("failed", "beta_0.9") and "log" in pt["detail"]
+    assert [t["tag"] for t in pt["tried"]] == ["part_nodes_128", "beta_0.9"]
 
 
 def test_order_is_raised_until_training_holds(monkeypatch):

@@ -5,11 +5,13 @@ import json
 import pytest
 
 from ucpad.builddir import model_name, proof_report_path, reduce_dir
+from ucpad.handover import model_path
 from ucpad.verify import bench
 from ucpad.record import sha256_text
 
 CELL = "sky130_fd_io__top_xres4v2"
 CASE = dict(net="A", drive="pin", far="A.t1", load=5e-15, pin_load=None, edge=3e-11)
+TAG = "beta_2"
 MODEL = "* Liao-Dai model\n.subckt {name} a b\nR1 a b 10\nC1 b 0 1e-15\n.ends {name}\n"
 
 
@@ -19,11 +21,13 @@ def make(tmp_path, ld_misses=(), status="chosen", measured=12):
     for net in ("A", "B"):
         name = model_name(CELL, net)
         texts[net] = MODEL.format(name=name)
-        path = reduce_dir(build, CELL) / f"{name}.sp"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(texts[net])
+        for path in (reduce_dir(build, CELL) / f"{name}.sp", model_path(build, CELL, net, TAG)):
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(texts[net])
     rep = dict(cell=CELL, nets_no_far_port=["C"],
                orders={"A": dict(status="chosen", K=1), "B": dict(status=status, K=8)},
+               partitions={net: dict(status="chosen", tag=TAG, detail="", tried=[])
+                           for net in ("A", "B")},
                models={net: sha256_text(t) for net, t in texts.items()},
                figures=dict(cases=12, measured=measured, unmeasured=12 - measured,
                             ld_worst_excess=-1.9e-12, prima_worst_excess=-1.8e-12,
@@ -70,7 +74,7 @@ def test_model_changed_after_the_proof_is_unverified(tmp_path):
     netlist.write_text(text.replace("R1 a b 10", "R1 a b 11", 1))
     assert bench.figures(rep, netlist, build, pending)["models_unverified"] == 1
     netlist.write_text(text)
-    path = reduce_dir(build, CELL) / f"{model_name(CELL, 'B')}.sp"
+    path = model_path(build, CELL, "B", TAG)
     path.write_text(path.read_text() + "* touched\n")
     assert bench.figures(rep, netlist, build, pending)["models_unverified"] == 1
 

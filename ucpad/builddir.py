@@ -40,6 +40,15 @@ def extract_dir(build: Path, cell: str) -> Path:
     return Path(build) / "extract" / kitmod.short_name(cell)
 
 
+#: Folder of each net's candidate models, inside the reduction's folder
+LADDER = "ladder"
+
+
+def ladder_file(name: str, tag: str) -> str:
+    """File name of one candidate model of the subcircuit ``name``."""
+    return f"{name}__{tag}.sp"
+
+
 def reduce_dir(build: Path, cell: str) -> Path:
     return Path(build) / "reduce" / kitmod.short_name(cell)
 

@@ -57,7 +57,7 @@ def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="ucpad", description=__doc__.splitlines()[0])
     ap.add_argument("--build", type=Path, default=Path("build"), help="build folder")
     sub = ap.add_subparsers(dest="stage", required=True)
-    stages = {"extract": "kit", "reduce": "kit", "verify": "kit jobs",
+    stages = {"extract": "kit", "reduce": "kit workers", "verify": "kit jobs",
               "assemble": "kit corner", "all": "kit corner jobs"}
     for name, options in stages.items():
         p = sub.add_parser(name)
@@ -66,7 +66,11 @@ def main(argv: list[str] | None = None) -> int:
         if "corner" in options:
             p.add_argument("--corner", default=kitmod.DEFAULT_CORNER,
                            help="names the folder of the assembled netlist")
-        if "jobs" in options:
+        if "workers" in options:
+            p.add_argument("--jobs", type=_runs_at_once, default=None,
+                           help="processes building candidate models at once (default: the "
+                                "cores this process may use)")
+        if "jobs" in options.split():
             p.add_argument("--jobs", type=_runs_at_once, default=None,
                            help="ngspice runs at once (default: the cores this process may use)")
         if name == "assemble":
@@ -139,7 +143,9 @@ def _stage(args, command: str) -> int:
             main_extract(_cells(args), args.build, kit=args.kit, command=command)
         if args.stage in ("reduce", "all"):
             from .reduce import main_reduce
-            main_reduce(_cells(args), args.build, kit=args.kit, command=command)
+            from .verify.stage import workers_default
+            main_reduce(_cells(args), args.build, kit=args.kit, command=command,
+                        workers=args.jobs or workers_default())
         if args.stage in ("verify", "all"):
             from .verify.stage import main_verify
             main_verify(_cells(args), args.build, args.jobs, kit=args.kit, command=command)

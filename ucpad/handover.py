@@ -13,8 +13,8 @@ from collections import Counter
 from pathlib import Path
 
 from . import prima, record
-from .builddir import (extract_dir, model_name, proof_report_path, rc_netlist_path,
-                       reduce_dir, verify_dir)
+from .builddir import (LADDER, extract_dir, ladder_file, model_name, proof_report_path,
+                       rc_netlist_path, reduce_dir, verify_dir)
 from .errors import InputError
 from .netlist import Netlist, NetlistError, read_all, read_text
 from .record import COUNT, FLAG, NUMBER, TEXT, ListOf, OrNone, StaleError
@@ -52,6 +52,14 @@ def reduction_inputs(build: Path, cell: str) -> list[Path]:
 
 ELEMENTS_SHAPE = {"r": COUNT, "c": COUNT, "nodes": COUNT}
 
+CANDIDATE_SHAPE = {
+    "tag": TEXT, "partitioner": TEXT, "setting": TEXT, "value": NUMBER,
+    "r": COUNT, "c": COUNT, "nodes": COUNT, "elements_ratio": NUMBER, "nodes_ratio": NUMBER,
+    "parts": COUNT, "promoted": COUNT, "rounds": COUNT, "seconds": NUMBER,
+    "same": ListOf(TEXT, empty=True),
+    "inside": {"parts": COUNT, "full_elements": COUNT, "model_elements": COUNT},
+}
+
 REDUCTION_SHAPE = {
     "cell": TEXT,
     "seconds": NUMBER,
@@ -68,6 +76,9 @@ REDUCTION_SHAPE = {
         "parts": COUNT,
         "promoted": COUNT,
         "seconds": NUMBER,
+        "default": TEXT,
+        "ladder": ListOf(CANDIDATE_SHAPE),
+        "refused": ListOf(dict(CANDIDATE_SHAPE, reason=TEXT), empty=True),
     }),
 }
 
@@ -148,12 +159,27 @@ def check_model(text: str, cell: str, net, where: str) -> Netlist:
     return sub
 
 
-def model_texts(build: Path, cell: str, nets) -> dict[str, str]:
-    """The text of each net's Liao-Dai model file, each checked by check_model."""
-    folder = reduce_dir(build, cell)
+def model_path(build: Path, cell: str, net: str, tag: str | None = None) -> Path:
+    """A net's default model file, or with ``tag`` its candidate of that partition."""
+    name = model_name(cell, net)
+    if tag is None:
+        return reduce_dir(build, cell) / f"{name}.sp"
+    return reduce_dir(build, cell) / LADDER / ladder_file(name, tag)
+
+
+def ladder_tags(build: Path, cell: str) -> dict[str, list[str]]:
+    """Each net's candidate tags from the reduction's report, smallest model first."""
+    rep = read_reduction(build, cell)
+    return {row["net"]: [c["tag"] for c in row["ladder"]] for row in rep["nets"]}
+
+
+def model_texts(build: Path, cell: str, nets, tags: dict | None = None) -> dict[str, str]:
+    """The text of each net's Liao-Dai model file, each checked by check_model: the
+    default model, or the candidate that ``tags`` names for the net."""
+    tags = tags or {}
     out = {}
     for net in nets:
-        path = folder / f"{model_name(cell, net.name)}.sp"
+        path = model_path(build, cell, net.name, tags.get(net.name))
         if not path.is_file():
             raise ModelFileError(f"{cell}: port net {net.name}: {path} is missing: run "
                                  f"`ucpad reduce` first")
@@ -169,8 +195,9 @@ def model_texts(build: Path, cell: str, nets) -> dict[str, str]:
 
 # STEP PROOF
 
-#: Final status of a net's PRIMA order.
+#: Final status of a net's PRIMA order, and of its Liao-Dai partition
 STATUSES = ("chosen", "failed", "cap")
+PARTITION_STATUSES = ("chosen", "largest", "failed")
 
 #: What names one case of the proof
 CASE_KEYS = ("net", "drive", "far", "load", "pin_load", "edge")
@@ -189,10 +216,12 @@ def read_proof(build: Path, cell: str) -> dict:
         raise ProofError(f"{cell}: {path} is missing: run `ucpad verify` first")
     try:
         rep = json.loads(path.read_text())
-        missing = [k for k in ("cell", "figures", "orders", "models", "nets_no_far_port")
-                   if k not in rep]
+        missing = [k for k in ("cell", "figures", "orders", "partitions", "models",
+                               "nets_no_far_port") if k not in rep]
         bad = [n for n, o in rep.get("orders", {}).items()
                if not isinstance(o.get("K"), int) or o.get("status") not in STATUSES]
+        bad += [n for n, p in rep.get("partitions", {}).items()
+                if not isinstance(p.get("tag"), str) or p.get("status") not in PARTITION_STATUSES]
         bad += [m for m in rep.get("figures", {}).get("ld_misses", []) if "net" not in m]
     except (ValueError, AttributeError, TypeError) as exc:
         raise ProofError(f"{path}: not a step-proof report ({exc!r})") from None
@@ -253,7 +282,13 @@ def kept_nets(proof: dict) -> set[str]:
     proof's report: each net whose Liao-Dai model missed the gate and each net whose PRIMA
     training failed, because neither net's model was proved."""
     out = {m["net"] for m in proof["figures"]["ld_misses"]}
+    out |= {n for n, p in proof["partitions"].items() if p["status"] == "failed"}
     return out | {n for n, o in proof["orders"].items() if o["status"] == "failed"}
+
+
+def chosen_tags(proof: dict) -> dict[str, str]:
+    """The Liao-Dai candidate that the step proof chose for each net it proved."""
+    return {n: p["tag"] for n, p in proof["partitions"].items() if p["status"] != "failed"}
 
 
 def prima_orders(build: Path, cell: str) -> tuple[dict, list[str]]:

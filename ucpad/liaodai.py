@@ -85,6 +85,7 @@ class LDModel:
     parts: int = 1
     rounds: int = 0
     promoted: list[str] = field(default_factory=list)
+    inside: dict = field(default_factory=dict)   # parts with internal nodes, see reduce_net
 
     @property
     def clamped(self) -> bool:

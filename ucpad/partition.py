@@ -100,7 +100,9 @@ def _partition(net: _Net, ports: np.ndarray, promoted: np.ndarray,
     capacitor alone, which would leave a port whose M0 row is round-off only.
 
     A grounded capacitor of a promoted node belongs to the first part that touches the
-    node (or to a one-port part of its own). Cost: O(n + edges) plus sorting.
+    node (or to a one-port part of its own). A terminal may be promoted too: the net is
+    then also cut there, and it stays a port of every part that touches it. Cost:
+    O(n + edges) plus sorting.
     """
     n = net.n
     is_port = np.zeros(n, bool)
@@ -180,7 +182,7 @@ def _partition(net: _Net, ports: np.ndarray, promoted: np.ndarray,
         nodes = np.unique(np.concatenate([own, ea[el], eb[el], gl]))
         net_ports = nodes[port_rank[nodes] >= 0]
         net_ports = net_ports[np.argsort(port_rank[net_ports])]
-        bnd = nodes[promoted[nodes]]
+        bnd = nodes[promoted[nodes] & ~is_port[nodes]]
         parts.append(_Part(nodes=nodes, ports=np.concatenate([net_ports, bnd]),
                            res=el[el < nres], flo=el[el >= nres] - nres, gnd=gl))
     return parts, needs
@@ -225,6 +227,12 @@ def _part_moments(Gl, Cl, lp, node_names):
     """
     if len(lp) == 1:
         return np.zeros((1, 1)), np.array([[float(Cl.sum())]])
+
+    # every node a port: nothing to eliminate
+    if len(lp) == Gl.shape[0]:
+        Gd = Gl.toarray() if sp.issparse(Gl) else np.asarray(Gl)
+        Cd = Cl.toarray() if sp.issparse(Cl) else np.asarray(Cl)
+        return Gd[np.ix_(lp, lp)].copy(), Cd[np.ix_(lp, lp)].copy()
     mo = mna.moments(Gl, Cl, lp, names=node_names)
     return mo.m0, mo.m1
 
@@ -279,23 +287,27 @@ def merge_deficits(into: dict, new: dict) -> dict:
 # SPLIT
 
 def reduce_net(G, C, ports, names, prefix: str, max_rounds: int | None = None,
-               whole: mna.Moments | None = None) -> LDModel:
+               whole: mna.Moments | None = None, start=None) -> LDModel:
     """Liao-Dai model of a port net, split at internal branch nodes until every Cii >= 0.
 
     G, C: (n, n) nodal matrices (mna.stamp). ports: terminal node indices, in port order.
     names: the n node names. prefix: for the names the model adds. max_rounds: the cap on
     split rounds, ``MAX_ROUNDS`` when not given. whole: the net's own moments (mna.moments
     of G, C and ports, cleaned) where the caller has them, taken for the part that is the
-    whole net rather than eliminating it again.
+    whole net rather than eliminating it again. start: the first cut, a boolean mask over
+    the nodes from a partitioner (ucpad.partitioners); None starts from the whole net.
 
-    Round 0 is the whole net as one part, so a net whose every Cii >= 0 gets exactly
-    synthesize's model. While some part has a port with Cii < 0, the nodes chosen by
+    Round 0 is the net cut at ``start`` (the whole net as one part without it, so a net
+    whose every Cii >= 0 gets exactly synthesize's model). While some part has a port with Cii < 0, the nodes chosen by
     the rule of ``_promotions`` become boundary nodes, the net is split at all of them
     (``_partition``) and each part is synthesised from its own M0, M1 (``_part_moments``;
     a part unchanged since the last round keeps its moments). Where that rule finds no
     node, the part's floating capacitors are taken out into parts of their own in the
     next round, and their ends are promoted. Promoted nodes are internal nodes of the
-    joined model. Any partition keeps M0 and M1 of the joined model equal to the net's:
+    joined model. The model's ``inside`` counts the parts that hold internal nodes, the
+    full network's elements in them and their models' elements; every other part is
+    written element for element. Any partition keeps M0 and M1 of the joined model equal
+    to the net's:
     the Schur complement of the part models onto the ports depends only on each part's
     M0 and M1. After ``max_rounds`` rounds, or a round that finds nothing new to split,
     the clamp rule applies in each part that still needs it: M0 and Ctot stay exact, M1
@@ -316,6 +328,12 @@ def reduce_net(G, C, ports, names, prefix: str, max_rounds: int | None = None,
     except mna.SingularNetError as exc:
         raise LiaoDaiError(f"net {prefix}: {exc}") from exc
     promoted = np.zeros(net.n, bool)
+    if start is not None:
+        start = np.asarray(start)
+        if start.shape != (net.n,) or start.dtype != bool:
+            raise LiaoDaiError(f"net {prefix}: the first cut is not a mask over its "
+                               f"{net.n} nodes")
+        promoted |= start
     alone = np.zeros(len(net.cf), bool)
     rnd = 0
     cache: dict = {}
@@ -351,7 +369,8 @@ def reduce_net(G, C, ports, names, prefix: str, max_rounds: int | None = None,
                 hit = (plan, neg, (Gl, lp) if neg.size else None)
             kept[key] = hit
             plan, neg, loc = hit
-            work.append((plan, pnames))
+            work.append((plan, pnames, len(part.nodes) > len(part.ports),
+                         len(part.res) + len(part.flo) + len(part.gnd)))
             if rnd < max_rounds:
                 for k in neg:
                     nodes = _promotions(part, loc[0], loc[1], k)
@@ -370,11 +389,15 @@ def reduce_net(G, C, ports, names, prefix: str, max_rounds: int | None = None,
         alone |= new_alone
         rnd += 1
     elements: list[Element] = []
-    internal = [names[x] for x in np.flatnonzero(promoted)]
+    is_port = np.zeros(net.n, bool)
+    is_port[ports] = True
+    boundary = np.flatnonzero(promoted & ~is_port)
+    internal = [names[x] for x in boundary]
     taken = set(names)
     deficits = {}
     nr = nc = 0
-    for k, (plan, pnames) in enumerate(work):
+    inside = dict(parts=0, full_elements=0, model_elements=0)
+    for k, (plan, pnames, has_inside, held) in enumerate(work):
         try:
             sub = liaodai.emit(plan, pnames, f"{prefix}#p{k}")
         except LiaoDaiError as exc:
@@ -385,6 +408,10 @@ def reduce_net(G, C, ports, names, prefix: str, max_rounds: int | None = None,
             taken.add(x)
         internal += sub.internal
         merge_deficits(deficits, sub.deficits)
+        if has_inside:
+            inside["parts"] += 1
+            inside["full_elements"] += held
+            inside["model_elements"] += len(sub.elements)
         for e in sub.elements:
             if e.kind == "R":
                 nr += 1
@@ -394,5 +421,5 @@ def reduce_net(G, C, ports, names, prefix: str, max_rounds: int | None = None,
                 e.name = f"C{nc}"
             elements.append(e)
     return LDModel(ports=[names[p] for p in ports], internal=internal, elements=elements,
-                   deficits=deficits, parts=len(parts), rounds=rnd,
-                   promoted=[names[x] for x in np.flatnonzero(promoted)])
+                   deficits=deficits, parts=len(parts), rounds=rnd, inside=inside,
+                   promoted=[names[x] for x in boundary])

@@ -6,9 +6,9 @@ import re
 from pathlib import Path
 
 from .. import kit as kitmod
-from ..builddir import model_name, reduce_dir
+from ..builddir import model_name
 from ..errors import UcpadError
-from ..handover import ProofError, kept_nets, proved_inputs, read_proof
+from ..handover import ProofError, chosen_tags, kept_nets, model_path, proved_inputs, read_proof
 from ..netlist import NetlistError, read_all
 from ..record import sha256_text
 
@@ -70,7 +70,7 @@ def unverified_models(rep: dict, netlist: Path, build: Path) -> list[str]:
             if name in subs:
                 out.append(net)
             continue
-        path = reduce_dir(build, cell) / f"{name}.sp"
+        path = model_path(build, cell, net, chosen_tags(rep).get(net))
         if not path.is_file() or sha256_text(path.read_text()) != digest or name not in subs:
             out.append(net)
             continue

@@ -17,7 +17,7 @@ from ..netlist import read as read_netlist
 from ..portnet import PortNet
 from ..builddir import (fresh_folder, load_port_nets, model_name, pins_by_class,
                         proof_report_path, rc_netlist_path, verify_dir)
-from ..handover import CASE_KEYS, model_texts, reduction_inputs
+from ..handover import CASE_KEYS, model_texts, read_reduction, reduction_inputs
 from . import gate
 from .deck import Case, deck_text
 from .drive import Drive, device_roles, drives
@@ -51,14 +51,19 @@ class Net:
     net: PortNet
     drives: list[Drive]
     moments: mna.Moments
-    ld_text: str
+    ld_text: str                # the Liao-Dai model the held-out set runs
     G: object = None
     C: object = None
     prima: dict = field(default_factory=dict)   # K -> (subcircuit text, q)
+    ladder: list = field(default_factory=list)  # (tag, text), smallest model first
+    largest: str = ""                           # the candidate with the most parts
 
     @property
     def name(self) -> str:
         return self.net.name
+
+    def candidate(self, tag: str) -> str:
+        return dict(self.ladder)[tag]
 
     def cases(self, drive: Drive, which: str) -> list[Case]:
         return [Case(p.edge, tuple(float(x) for x in far_loads(drive, p)), float(np.max(tau)))
@@ -84,6 +89,7 @@ class Job:
     text: str           # the subcircuit
     subckt: str
     K: int = 0
+    tag: str = ""       # the Liao-Dai candidate, on the training set
     folder: Path = None
     result: Result = None
     cases: list = field(default_factory=list)
@@ -92,6 +98,8 @@ class Job:
 def folder_name(job: Job) -> str:
     net = re.sub(r"[^A-Za-z0-9_]", "_", job.net.name)
     model = f"prima{job.K}" if job.model == "prima" else job.model
+    if job.tag:
+        model += "_" + re.sub(r"[^A-Za-z0-9_]", "_", job.tag)
     return f"{net}__{job.drive.name}__{model}__{job.which}"
 
 
@@ -176,12 +184,13 @@ def prima_text(net: Net, K: int) -> tuple[str, int]:
     return net.prima[K]
 
 
-def job(net: Net, drive: Drive, model: str, which: str, K: int = 0) -> Job:
+def job(net: Net, drive: Drive, model: str, which: str, K: int = 0, tag: str = "") -> Job:
     if model == "full":
         return Job(net, drive, model, which, full_subckt(net.net, "dut_full"), "dut_full")
     if model == "liaodai":
         name = model_name(net.net.cell, net.name)
-        return Job(net, drive, model, which, net.ld_text, name)
+        text = net.candidate(tag) if tag else net.ld_text
+        return Job(net, drive, model, which, text, name, tag=tag)
     text, _ = prima_text(net, K)
     return Job(net, drive, model, which, text, "dut_prima", K=K)
 
@@ -204,42 +213,70 @@ def training_verdict(full: list[Job], model: list[Job]) -> tuple[str, str]:
 
 
 def choose_orders(nets: list[Net], root: Path, workers: int, log,
-                  progress: Progress | None = None) -> tuple[dict, list[Job]]:
-    """K for each net: raised from 1 until every far port of the training set holds the
-    gate, capped at K_MAX. A training error fails the net and never raises K."""
+                  progress: Progress | None = None) -> tuple[dict, dict, list[Job]]:
+    """K and the Liao-Dai partition of each net, on the training set, in rounds.
+
+    Round r runs PRIMA of order r on each net whose order is still open and the r-th
+    smallest Liao-Dai candidate on each net whose partition is still open. K is raised
+    until every far port holds the gate, capped at K_MAX. The partition is the smallest
+    candidate that holds; where none does, the candidate with the most parts
+    (``largest``). A training error fails the net's PRIMA order or partition and never
+    moves on to the next one."""
     progress = progress or Progress(lambda line: None, 0, workers, time.perf_counter())
     full = [job(n, d, "full", "training") for n in nets for d in n.drives]
     state = {n.name: dict(status="open", K=0, q=None, detail="") for n in nets}
+    parts = {n.name: dict(status="open", tag=None, detail="", tried=[]) for n in nets}
     spent = list(full)
     progress.begin("training full", len(full), len(full))
     run_jobs(full, root, workers, progress)
     by_net = {n.name: [j for j in full if j.net is n] for n in nets}
 
-    for K in range(1, K_MAX + 1):
-        open_nets = [n for n in nets if state[n.name]["status"] == "open"]
-        if not open_nets:
+    rounds = max([K_MAX] + [len(n.ladder) for n in nets])
+    for r in range(1, rounds + 1):
+        open_k = [n for n in nets if state[n.name]["status"] == "open" and r <= K_MAX]
+        open_p = [n for n in nets if parts[n.name]["status"] == "open"]
+        if not open_k and not open_p:
             break
-        jobs = [job(n, d, "prima", "training", K) for n in open_nets for d in n.drives]
-        counted = len(full) if K == 1 else 0     # the plan counts PRIMA at K = 1 only
-        progress.begin(f"training PRIMA K = {K}", len(jobs), counted)
+        jobs = [job(n, d, "prima", "training", r) for n in open_k for d in n.drives]
+        jobs += [job(n, d, "liaodai", "training", tag=n.ladder[r - 1][0])
+                 for n in open_p for d in n.drives]
+        counted = 2 * len(full) if r == 1 else 0   # the plan counts the first round only
+        progress.begin(f"training round {r}", len(jobs), counted)
         run_jobs(jobs, root, workers, progress)
         spent += jobs
-        for n in open_nets:
-            verdict, detail = training_verdict(by_net[n.name], [j for j in jobs if j.net is n])
+        for n in open_k:
+            verdict, detail = training_verdict(
+                by_net[n.name], [j for j in jobs if j.net is n and j.model == "prima"])
             st = state[n.name]
-            st.update(K=K, detail=detail)
+            st.update(K=r, detail=detail)
             if verdict == "holds":
                 st["status"] = "chosen"
             elif verdict == "failed":
                 st["status"] = "failed"
-            elif K == K_MAX:
+            elif r == K_MAX:
                 st["status"] = "cap"
-        log(f"training K = {K}: {len(open_nets)} nets, "
-            f"{sum(state[n.name]['status'] == 'chosen' for n in open_nets)} hold")
+        for n in open_p:
+            tag = n.ladder[r - 1][0]
+            verdict, detail = training_verdict(
+                by_net[n.name], [j for j in jobs if j.net is n and j.model == "liaodai"])
+            pt = parts[n.name]
+            pt["tried"].append(dict(tag=tag, verdict=verdict, detail=detail))
+            if verdict == "holds":
+                pt.update(status="chosen", tag=tag, detail="")
+            elif verdict == "failed":
+                pt.update(status="failed", tag=tag, detail=detail)
+            elif r == len(n.ladder):
+                pt.update(status="largest", tag=n.largest, detail=detail)
+        log(f"training round {r}: PRIMA K = {r} on {len(open_k)} nets, "
+            f"{sum(state[n.name]['status'] == 'chosen' for n in open_k)} hold; Liao-Dai "
+            f"candidate {r} on {len(open_p)} nets, "
+            f"{sum(parts[n.name]['status'] == 'chosen' for n in open_p)} hold")
     for n in nets:
         if state[n.name]["status"] != "failed":
             state[n.name]["q"] = prima_text(n, state[n.name]["K"])[1]
-    return state, spent
+        if parts[n.name]["status"] in ("chosen", "largest"):
+            n.ld_text = n.candidate(parts[n.name]["tag"])
+    return state, parts, spent
 
 
 # HELD-OUT GATE
@@ -330,13 +367,19 @@ def load_nets(build: Path, cell: str, kit=None) -> tuple[list[Net], list[str]]:
     # class only, so it is taken from the kit's own layout.
     direction = {p.name: p.direction for p in kitmod.cell_pins(kitmod.kit(kit), cell)}
     roles = device_roles(read_netlist(rc_netlist_path(build, cell)))
+    reduction = {row["net"]: row for row in read_reduction(build, cell)["nets"]}
     out, alone = [], []
     for net in load_port_nets(build, cell, kit):
         ways = drives(net, roles, direction.get(net.pins[0], ""), cell)
         if not ways:
             alone.append(net.name)
             continue
-        text = model_texts(build, cell, [net])[net.name]
+        if net.name not in reduction:
+            raise VerifyError(f"{net.where}: the reduction's report has no row of the net")
+        candidates = reduction[net.name]["ladder"]
+        ladder = [(c["tag"], model_texts(build, cell, [net], {net.name: c["tag"]})[net.name])
+                  for c in candidates]
+        largest = max(candidates, key=lambda c: (c["parts"], c["r"] + c["c"]))["tag"]
         G, C = net.matrices()
         try:
             with mna.strict_arithmetic():
@@ -345,21 +388,22 @@ def load_nets(build: Path, cell: str, kit=None) -> tuple[list[Net], list[str]]:
             raise VerifyError(net.arithmetic_message(exc, "its moments")) from exc
         except mna.MNAError as exc:
             raise VerifyError(f"{net.where}: {exc}") from exc
-        out.append(Net(net, ways, mom, text, G, C))
+        out.append(Net(net, ways, mom, ladder[0][1], G, C, ladder=ladder, largest=largest))
     return out, alone
 
 
 def plan(nets: list[Net], previous: dict | None) -> dict:
-    """Sessions and cases of the proof before it runs (PRIMA at K = 1; every raise of K
-    adds one PRIMA training session a drive of the nets still open), and the CPU seconds
-    they would take at the previous run's measured seconds a session."""
+    """Sessions and cases of the proof before it runs (PRIMA at K = 1 and each net's
+    smallest Liao-Dai candidate; every further round adds one session a drive of the nets
+    still open), and the CPU seconds they would take at the previous run's measured
+    seconds a session."""
     sessions = sum(len(n.drives) for n in nets)
     cost = previous.get("cost") if isinstance(previous, dict) else None
     cost = cost if isinstance(cost, dict) else {}
     out = {}
     for which in ("training", "held_out"):
         cases = sum(len(points(d, which)) for n in nets for d in n.drives)
-        for model in (("full", "prima") if which == "training" else ("full", "prima", "liaodai")):
+        for model in ("full", "prima", "liaodai"):
             key = f"{model} {which}"
             row = dict(decks=sessions, cases=cases, seconds=None)
             seen = cost.get(key)
@@ -419,12 +463,12 @@ def _verify(build: Path, cell: str, out: Path, workers: int, log, kit, previous,
            if all(t is not None for t in total) else ""))
 
     progress = Progress(say, sessions, workers, t0)
-    orders, training = choose_orders(nets, runs, workers, say, progress)
+    orders, partitions, training = choose_orders(nets, runs, workers, say, progress)
 
     # the held-out set, read once after every choice
     held = []
     for n in nets:
-        if orders[n.name]["status"] == "failed":
+        if orders[n.name]["status"] == "failed" or partitions[n.name]["status"] == "failed":
             continue
         for d in n.drives:
             held.append(job(n, d, "full", "held_out"))
@@ -451,9 +495,18 @@ def _verify(build: Path, cell: str, out: Path, workers: int, log, kit, previous,
         c["cases"] += len(j.cases)
         c["seconds"] += j.result.seconds
         c["slowest"] = max(c["slowest"], j.result.seconds)
+
+    # each net's held-out decks, full network beside its Liao-Dai model, one run
+    deck_seconds = {}
+    for j in held:
+        if j.model in ("full", "liaodai"):
+            row = deck_seconds.setdefault(j.net.name, dict(full=0.0, liaodai=0.0))
+            row[j.model] += j.result.seconds
     report = dict(
-        cell=cell, nets_no_far_port=alone, orders=orders, figures=figures,
-        models={n.name: record.sha256_text(n.ld_text) for n in nets},
+        cell=cell, nets_no_far_port=alone, orders=orders, partitions=partitions,
+        figures=figures, deck_seconds=deck_seconds,
+        models={n.name: record.sha256_text(n.ld_text) for n in nets
+                if partitions[n.name]["status"] != "failed"},
         terminals={n.name: n.net.n_terminals for n in nets},
         drives={n.name: [dict(name=d.name, driver=len(d.driver), far=len(d.far))
                          for d in n.drives] for n in nets},
