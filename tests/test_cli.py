@@ -78,6 +78,13 @@ def test_figures_with_a_missing_netlist_exits_1_naming_the_path(capsys, tmp_path
     assert "/nonexistent" in capsys.readouterr().err
 
 
+def test_figures_with_a_missing_netlist_writes_no_json(capsys, tmp_path):
+    out = tmp_path / "figures.json"
+    assert cli.main(["--build", str(tmp_path), "figures", "--cell", "gpiov2",
+                     "--netlist", "/nonexistent", "--json", str(out)]) == 1
+    assert not out.exists()
+
+
 @pytest.mark.parametrize("bench", ["figures", "steps"])
 def test_bench_with_no_netlist_at_all_exits_1(capsys, tmp_path, monkeypatch, bench):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)

@@ -10,6 +10,7 @@ from __future__ import annotations
 
 import dataclasses
 import json
+import math
 import re
 import shutil
 import tomllib
@@ -22,7 +23,7 @@ from conftest import figures_of, hand_kit, two_pin_pad
 from ucpad import builddir, mna
 from ucpad import figures as figures_module
 from ucpad.assemble import assemble_text
-from ucpad.figures import FigureError, figures, main_figures
+from ucpad.figures import FigureError, figures, main_figures, size_ratios
 from ucpad.netlist import NetlistError, read
 from ucpad.portnet import port_nets
 from ucpad.record import StaleError
@@ -45,6 +46,13 @@ CTOT_FULL = {"A": 11e-15, "B": 17e-15}
 M1_MAX_FULL = {"A": 14 / 3 * 1e-15, "B": (6 + 63 / 64) * 1e-15}
 LIMITS = {row["name"]: row for row in tomllib.loads(
     (Path(__file__).resolve().parents[1] / "signoff" / "ports.limits.toml").read_text())["spec"]}
+GOALS = {row["figure"]: row for row in tomllib.loads(
+    (Path(__file__).resolve().parents[1] / "signoff" / "ports.toml").read_text())["goal"]}
+# Counted by hand from rc.spice: A has R0, R1 and C0, C1, C2, C6 on A, A.n1, A.t1; B has
+# R2, R3 and C3, C4, C5 on B, B.n1, B.t1. Each model is two resistors and three
+# capacitors on two ports and one internal node (test_models_are_two_resistor_chains).
+FULL_SIZE = {"A": dict(r=2, c=4, nodes=3), "B": dict(r=2, c=3, nodes=3)}
+MODEL_SIZE = dict(r=2, c=3, nodes=3)
 
 
 KIT = hand_kit("two_pin")
@@ -491,7 +499,7 @@ def test_bench_prints_each_source_below_its_figure_without_an_equals_sign(build,
     lines = capsys.readouterr().out.splitlines()
     values = [ln for ln in lines if re.match(r"^\w+ = \S+$", ln)]
     notes = [ln for ln in lines if ln not in values]
-    assert len(values) == 12
+    assert len(values) == 14
     assert all("=" not in ln for ln in notes)
     for note in notes:
         figure = note.split()[0]
@@ -617,3 +625,120 @@ def test_both_nets_kept_pass(build, tmp_path):
     text = kept_assembly(copy, {"A", "B"})
     f = run_in(copy, tmp_path, text)
     assert f["nets_unreduced"] == 0 and f["m0_rel_err"] < 1e-12
+
+
+# ------------------------------------------------------------------ network size
+
+
+def sized(path, copy):
+    rows = []
+    f = figures(CELL, path, copy, KIT, sizes=rows)
+    return f, {row["net"]: row for row in rows}
+
+
+def test_size_of_the_clean_assembly_is_counted_by_hand(build, tmp_path):
+    """Models 2 x (2 R + 3 C) against 6 + 5 elements; 6 nodes either way."""
+    _, text = build
+    path = tmp_path / f"{CELL}.sp"
+    path.write_text(text)
+    f, rows = sized(path, build[0])
+    for pin in ("A", "B"):
+        assert rows[pin] == dict(net=pin, kept_full=False, model=MODEL_SIZE,
+                                 full=FULL_SIZE[pin])
+    assert f["ld_elements_ratio"] == pytest.approx(10 / 11, rel=1e-15)
+    assert f["ld_nodes_ratio"] == 1.0
+
+
+def test_capacitor_left_at_cell_level_on_a_port_net_counts_as_the_models(build, tmp_path):
+    _, text = build
+    path = tmp_path / f"{CELL}.sp"
+    path.write_text(add_line(text, "Cstray A.t1 VSSD 100f"))
+    f, rows = sized(path, build[0])
+    assert rows["A"]["model"] == dict(MODEL_SIZE, c=4)
+    assert f["ld_elements_ratio"] == 1.0
+
+
+def test_net_kept_as_extracted_counts_its_full_network_on_both_sides(kept_a, tmp_path):
+    """A kept: 6 + 5 elements over 6 + 5."""
+    copy, text = kept_a
+    path = tmp_path / f"{CELL}.sp"
+    path.write_text(text)
+    f, rows = sized(path, copy)
+    assert rows["A"] == dict(net="A", kept_full=True, model=FULL_SIZE["A"], full=FULL_SIZE["A"])
+    assert rows["B"]["model"] == MODEL_SIZE
+    assert f["ld_elements_ratio"] == 1.0
+    assert f["ld_nodes_ratio"] == 1.0
+
+
+@pytest.mark.parametrize("factor", [1.1, 0.9])
+def test_ld_elements_ratio_against_its_goal(factor):
+    """Full networks of 1000 elements, models of factor x goal x 1000."""
+    goal = GOALS["nets_xres4v2.ld_elements_ratio"]["max"]
+    assert GOALS["nets_gpiov2.ld_elements_ratio"]["max"] == goal
+    model = round(factor * goal * 1000)
+    rows = [dict(net="A", model=dict(r=model - 100, c=100, nodes=50),
+                 full=dict(r=600, c=400, nodes=500))]
+    elements, nodes = size_ratios(rows)
+    assert elements == pytest.approx(factor * goal, rel=1e-12)
+    assert (elements > goal) == (factor > 1)
+    assert nodes == 0.1
+
+
+def test_net_missing_from_the_netlist_leaves_the_size_undefined(build, tmp_path, monkeypatch):
+    """A.t1 renamed in the cell: A's terminals are not all there, so A has no wired network,
+    both ratios are undefined and the bench fails, after writing its JSON."""
+    monkeypatch.setattr(figures_module, "read_netlist_record", lambda *args: {})
+    _, text = build
+    head, cell = text.split(f".subckt {CELL} ")
+    path = tmp_path / f"{CELL}.sp"
+    path.write_text(head + f".subckt {CELL} " + cell.replace("A.t1", "A.x1"))
+    f, rows = sized(path, build[0])
+    assert rows["A"]["model"] is None and rows["B"]["model"] == MODEL_SIZE
+    assert f["ld_elements_ratio"] is None and f["ld_nodes_ratio"] is None
+    out = tmp_path / "figures.json"
+    with pytest.raises(FigureError, match="ld_elements_ratio, ld_nodes_ratio undefined: .*"
+                                          "no network in it for port nets A$"):
+        main_figures("xres4v2", str(path), build[0], KIT, json_path=out)
+    assert json.loads(out.read_text())["figures"]["ld_elements_ratio"] is None
+
+
+def test_bench_json_holds_each_nets_counts(build, tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(figures_module, "read_netlist_record", lambda *args: {})
+    _, text = build
+    path = tmp_path / f"{CELL}.sp"
+    path.write_text(text)
+    out = tmp_path / "figures.json"
+    assert main_figures("xres4v2", str(path), build[0], KIT, json_path=out) == 0
+    report = json.loads(out.read_text())
+    assert report["generated_by"].startswith("python3 -m ucpad figures")
+    assert [row["net"] for row in report["nets"]] == ["A", "B"]
+    assert report["nets"][0]["full"] == FULL_SIZE["A"]
+    assert report["figures"]["ld_elements_ratio"] == pytest.approx(10 / 11, rel=1e-15)
+    assert "ld_elements_ratio = 0.909091" in capsys.readouterr().out.splitlines()
+
+
+def test_bench_json_writes_an_infinite_figure_as_text(build, tmp_path, monkeypatch):
+    monkeypatch.setattr(figures_module, "read_netlist_record", lambda *args: {})
+    monkeypatch.setattr(figures_module, "figures",
+                        lambda *args: dict(m0_rel_err=math.inf, ld_nodes_ratio=1.0))
+    path = tmp_path / f"{CELL}.sp"
+    path.write_text(build[1])
+    out = tmp_path / "figures.json"
+    assert main_figures("xres4v2", str(path), build[0], KIT, json_path=out) == 0
+    assert "Infinity" not in out.read_text()
+    assert json.loads(out.read_text())["figures"] == dict(m0_rel_err="inf", ld_nodes_ratio=1.0)
+
+
+def test_garbled_netlist_fails_and_writes_no_json(build, tmp_path, monkeypatch):
+    """R1 of B's model with its value cut off."""
+    monkeypatch.setattr(figures_module, "read_netlist_record", lambda *args: {})
+    _, text = build
+    lines = text.splitlines()
+    k = next(i for i, ln in enumerate(lines) if ln.startswith(f".subckt {MB}")) + 1
+    lines[k] = " ".join(lines[k].split()[:3])
+    path = tmp_path / f"{CELL}.sp"
+    path.write_text("\n".join(lines) + "\n")
+    out = tmp_path / "figures.json"
+    with pytest.raises(NetlistError, match=rf"{CELL}\.sp:{k + 1}:"):
+        main_figures("xres4v2", str(path), build[0], KIT, json_path=out)
+    assert not out.exists()

@@ -83,6 +83,9 @@ def main(argv: list[str] | None = None) -> int:
     p = sub.add_parser("figures", help="release-1 figures of one pad (the signoff bench)")
     p.add_argument("--cell", required=True)
     p.add_argument("--netlist", default=None, help="default: $SIGNOFF_NETLIST")
+    p.add_argument("--json", type=Path, default=None,
+                   help="also write the figures and each port net's R, C and node counts, "
+                        "as wired and full, to this file")
     p = sub.add_parser("steps", help="step-proof figures of one pad (the signoff bench)")
     p.add_argument("--cell", required=True)
     p.add_argument("--netlist", default=None, help="default: $SIGNOFF_NETLIST")
@@ -153,7 +156,7 @@ def _stage(args, command: str) -> int:
                         profile_only=args.profile)
         if args.stage == "figures":
             from .figures import main_figures
-            return main_figures(args.cell, args.netlist, args.build)
+            return main_figures(args.cell, args.netlist, args.build, json_path=args.json)
         if args.stage == "steps":
             from .verify.bench import main_steps
             return main_steps(args.cell, args.netlist, args.build)

@@ -32,10 +32,18 @@ followed by a line naming the net, terminal, node or element that sets it:
   one, of the total capacitance of a net that is not reduced.
 - internal_c_conly_rel_err: the same nets' totals in the assembled netlist against the
   C-only extraction (5%, as for signal nets).
+- ld_elements_ratio, ld_nodes_ratio: the R plus C count, and the node count, of every port
+  net's network as wired over the same counts of its full network, summed over the port
+  nets. A net's wired network is the one its M0 figures are taken on, so a net kept as
+  extracted counts its full network on both sides, and capacitors left at cell level on a
+  port-net node count as the model's. A node is a port or an internal node (ground not).
+  A net whose terminals are not all in the cell has no wired network, and both ratios are
+  then undefined.
 """
 
 from __future__ import annotations
 
+import json
 import math
 from collections import defaultdict
 from pathlib import Path
@@ -270,15 +278,36 @@ def internal_c_conly_rel_err(cell_sub: Netlist, c_only: Netlist, nets: list[Port
     return (worst.value, worst.who) if worst.value else (0.0, "")
 
 
+# NETWORK SIZE
+
+def size(res: list, caps: list, nodes: list) -> dict[str, int]:
+    """R, C and node counts of one network."""
+    return dict(r=len(res), c=len(caps), nodes=len(nodes))
+
+
+def size_ratios(rows: list[dict]) -> tuple[float | None, float | None]:
+    """ld_elements_ratio and ld_nodes_ratio over the per-net rows (None if a net has no
+    wired network)."""
+    if any(row["model"] is None for row in rows):
+        return None, None
+    model = {key: sum(row["model"][key] for row in rows) for key in ("r", "c", "nodes")}
+    full = {key: sum(row["full"][key] for row in rows) for key in ("r", "c", "nodes")}
+    return (ratio(float(model["r"] + model["c"]), float(full["r"] + full["c"])),
+            ratio(float(model["nodes"]), float(full["nodes"])))
+
+
 # FIGURES
 
 def figures(cell: str, netlist_path: Path, build: Path, kit=None,
-            sources: dict | None = None) -> dict[str, float]:
+            sources: dict | None = None, sizes: list | None = None) -> dict[str, float]:
     """Every release-1 figure of `cell` from the netlist at ``netlist_path``.
 
     sources: if given, filled with the net, terminal, node or element that sets each figure
     that is a worst or a least, and with the pins that nets_unreduced counts (None where
     there is nothing to name).
+    sizes: if given, filled with one row a port net: its name, whether it is kept as
+    extracted, and the R, C and node counts of its network as wired ("model", None if it
+    has none) and of its full network ("full").
     """
     build = Path(build)
     nets = load_port_nets(build, cell, kit)
@@ -303,7 +332,7 @@ def figures(cell: str, netlist_path: Path, build: Path, kit=None,
     res, caps, cell_terminals = expand(top, subs)
     wiring = Wiring(res, caps, cell_nodes)
 
-    unreduced = []
+    unreduced, rows = [], []
     residual, m0_err, m0_row_err, m1_err, c_err = Pick(), Pick(), Pick(), Pick(), Pick()
     psd = Pick(least=True)
     for net in nets:
@@ -331,6 +360,9 @@ def figures(cell: str, netlist_path: Path, build: Path, kit=None,
             raise FigureError(f"{net.where}: {exc}") from exc
 
         terminals = net.port_nodes
+        row = dict(net=net.name, kept_full=net.name in kept, model=None,
+                   full=size(net.res, net.cap, net.nodes))
+        rows.append(row)
         if not all(t in cell_nodes for t in terminals):
             unreduced += net.pins
             continue
@@ -338,6 +370,7 @@ def figures(cell: str, netlist_path: Path, build: Path, kit=None,
         name = model_name(cell, net.name)
         sub = subs.get(name)
         nodes, net_res, net_caps = wiring.net(terminals)
+        row["model"] = size(net_res, net_caps, nodes)
         own = set(terminals)
         reaches = any(n in cell_terminals and n not in own for n in nodes)
         if net.name in kept:
@@ -376,6 +409,10 @@ def figures(cell: str, netlist_path: Path, build: Path, kit=None,
         for e in sub.caps:
             min_c.offer(e.value * 1e15, f"{e.name} of {sub.name}")
 
+    elements_ratio, nodes_ratio = size_ratios(rows)
+    if sizes is not None:
+        sizes += rows
+
     supplies = supply_pins(build, cell, kit)
     inner, inner_node = internal_c_rel_err(full, top, nets, supplies)
     c_only = read_netlist(rc_netlist_path(build, cell).with_name(f"{cell}.c.spice"))
@@ -394,10 +431,12 @@ def figures(cell: str, netlist_path: Path, build: Path, kit=None,
     # fails.
     return dict(nets_unreduced=len(unreduced), nets_clamped=clamped,
                 **{key: pick.value for key, pick in picks.items()},
-                internal_c_rel_err=inner, internal_c_conly_rel_err=inner_c)
+                internal_c_rel_err=inner, internal_c_conly_rel_err=inner_c,
+                ld_elements_ratio=elements_ratio, ld_nodes_ratio=nodes_ratio)
 
 
-def main_figures(cell: str, netlist: str | None, build: Path, kit=None) -> int:
+def main_figures(cell: str, netlist: str | None, build: Path, kit=None,
+                 json_path: Path | None = None) -> int:
     import os
     cell = kitmod.cell_name(cell)
     given = netlist or os.environ.get("SIGNOFF_NETLIST") or ""
@@ -409,7 +448,9 @@ def main_figures(cell: str, netlist: str | None, build: Path, kit=None) -> int:
     read_netlist_record(build, cell, path)
     undefined = []
     sources: dict = {}
-    for key, val in figures(cell, path, build, kit, sources).items():
+    sizes: list = []
+    values = figures(cell, path, build, kit, sources, sizes)
+    for key, val in values.items():
         if val is None:
             undefined.append(key)
             continue
@@ -419,7 +460,17 @@ def main_figures(cell: str, netlist: str | None, build: Path, kit=None) -> int:
         # figure above it as a value.
         if sources.get(key):
             print(f"  {key} is set by {sources[key]}")
+
+    if json_path is not None:
+        # JSON has no infinity, so a non-finite figure is written as text (inf, nan).
+        written = {key: val if val is None or math.isfinite(val) else repr(float(val))
+                   for key, val in values.items()}
+        report = dict(generated_by=f"python3 -m ucpad figures --cell {cell} (ucpad.figures)",
+                      cell=cell, netlist=str(path), figures=written, nets=sizes)
+        Path(json_path).write_text(json.dumps(report, indent=1) + "\n")
     if undefined:
+        absent = [row["net"] for row in sizes if row["model"] is None]
+        why = f"; no network in it for port nets {', '.join(absent)}" if absent else ""
         raise FigureError(f"{cell}: {', '.join(undefined)} undefined: no port net or model "
-                          f"element of {path} to take it over")
+                          f"element of {path} to take it over{why}")
     return 0
