@@ -63,6 +63,9 @@ CANDIDATE_SHAPE = {
 REDUCTION_SHAPE = {
     "cell": TEXT,
     "seconds": NUMBER,
+    "workers": COUNT,
+    "betas": ListOf(NUMBER),
+    "part_sizes": ListOf(COUNT, empty=True),
     "nets": ListOf({
         "net": TEXT,
         "terminals": COUNT,

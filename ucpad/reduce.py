@@ -210,27 +210,35 @@ def markdown(rep: dict, origin: str) -> str:
     mod_c = sum(n["model"]["c"] for n in nets)
     out = [origin,
            f"# Reduction of {rep['cell']}", "",
-           f"{len(nets)} port nets in {rep['seconds']:.1f} s (budget: 60 s a pad), "
-           "one BLAS thread. Liao-Dai: thesis equations 5.16-5.22, "
-           "nets split at promoted branch nodes while a port capacitance comes out negative "
-           f"(at most {partition.MAX_ROUNDS} rounds, then the clamp rule).", "",
-           f"Elements, all port nets: full network {full_r} R, {full_c} C; Liao-Dai models "
-           f"{mod_r} R, {mod_c} C.", "",
-           "Terminals: pins and device-touched nodes (the model's ports). Model larger: the "
-           "model has more elements than the full network. Residual: |row sum| / row "
-           "absolute sum of the full network's M0 (limit 1e-9). Clamp: worst port capacitance that the clamp rule set to 0.", "",
-           "| net | terminals | full R / C / nodes | model R / C / nodes | model larger | "
-           "Ctot fF | residual | parts | promoted | clamp fF | s |",
-           "|---|---:|---|---|---|---:|---:|---:|---:|---:|---:|"]
+           f"{len(nets)} port nets in {rep['seconds']:.1f} s with {rep['workers']} worker "
+           "processes (budget: 60 s a pad), one BLAS thread each. Liao-Dai: thesis equations "
+           "5.16-5.22 on each part of a partition. Each net gets one candidate model a "
+           "partition: edge contraction by equation 5.13 at beta "
+           f"{', '.join(f'{b:g}' for b in rep['betas'])} and METIS at "
+           f"{', '.join(str(s) for s in rep['part_sizes'])} nodes a part, then split again at "
+           f"branch nodes while a port capacitance comes out negative (at most "
+           f"{partition.MAX_ROUNDS} rounds; a candidate that still needs the clamp rule is "
+           "refused). Settings that cut a net the same way give one candidate.", "",
+           f"Elements, all port nets: full network {full_r} R, {full_c} C; smallest candidates "
+           f"{mod_r} R, {mod_c} C (ratio {(mod_r + mod_c) / (full_r + full_c):.3f}). The step "
+           "proof chooses among the candidates (verify report).", "",
+           "Terminals: pins and device-touched nodes (the model's ports). Residual: |row sum| "
+           "/ row absolute sum of the full network's M0 (limit 1e-9). Smallest: the candidate "
+           "with the fewest elements, its elements over the full network's, parts and "
+           "boundary nodes. Range: the elements ratio of the other candidates.", "",
+           "| net | terminals | full R / C / nodes | candidates (refused) | smallest | "
+           "model R / C / nodes | ratio | parts | boundary | range | Ctot fF | residual | s |",
+           "|---|---:|---|---:|---|---|---:|---:|---:|---|---:|---:|---:|"]
     for n in nets:
         f, m = n["full"], n["model"]
-        clamp = f"{n['clamp_worst']['deficit_ff']:.3g} at {n['clamp_worst']['port']}" \
-            if n["clamp_worst"] else "none"
+        first = n["ladder"][0]
+        ratios = [c["elements_ratio"] for c in n["ladder"]]
+        span = f"{min(ratios):.3g} to {max(ratios):.3g}" if len(ratios) > 1 else "one"
         out.append(f"| {n['net']} | {n['terminals']} | {f['r']} / {f['c']} / {f['nodes']} | "
-                   f"{m['r']} / {m['c']} / {m['nodes']} | {'yes' if n['model_larger'] else 'no'} "
-                   f"| {n['ctot_ff']:.3f} | {n['m0_row_residual']:.1e} | "
-                   f"{n['parts']} | {n['promoted']} | {clamp} | "
-                   f"{n['seconds']:.2f} |")
+                   f"{len(n['ladder'])} ({len(n['refused'])}) | {first['tag']} | "
+                   f"{m['r']} / {m['c']} / {m['nodes']} | {first['elements_ratio']:.3f} | "
+                   f"{n['parts']} | {n['promoted']} | {span} | {n['ctot_ff']:.3f} | "
+                   f"{n['m0_row_residual']:.1e} | {n['seconds']:.2f} |")
     return "\n".join(out) + "\n"
 
 

@@ -38,6 +38,8 @@ PROOF_SHAPE = {
     "terminals": TableOf(COUNT),
     "drives": TableOf(ListOf({"name": TEXT, "driver": COUNT, "far": COUNT}, empty=True)),
     "orders": TableOf({"status": TEXT, "K": COUNT, "q": COUNT}),
+    "partitions": TableOf({"status": TEXT, "tag": TEXT, "tried": ListOf({"tag": TEXT})}),
+    "deck_seconds": TableOf({"full": NUMBER, "liaodai": NUMBER}),
     "cost": TableOf({"decks": COUNT, "cases": COUNT, "seconds": NUMBER, "slowest": NUMBER}),
     "figures": {
         "elmore_unsettled": COUNT,
@@ -61,8 +63,9 @@ def proof_report(build: Path, cell: str) -> dict:
     report = read_checked(build, cell)
     path = proof_report_path(build, cell)
     record.check_shape(path, report, PROOF_SHAPE, cell, "verify")
-    wrong = [f"drives.{net} has no order or no terminal count" for net in report["drives"]
-             if net not in report["orders"] or net not in report["terminals"]]
+    wrong = [f"drives.{net} has no order, partition or terminal count"
+             for net in report["drives"] if net not in report["orders"]
+             or net not in report["partitions"] or net not in report["terminals"]]
     wrong += [f"rows[{k}] is measured without a full t50 or an Elmore delay"
               for k, row in enumerate(report["rows"])
               if not row["unmeasured"] and (row["full"] is None or row["elmore"] is None)]

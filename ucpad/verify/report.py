@@ -19,10 +19,11 @@ def _fmt(value, unit=1.0, digits=3) -> str:
 
 def net_table(rep: dict) -> list[str]:
     rows = rep["rows"]
-    out = ["| net | terminals | drive: driver / far terminals | PRIMA K | q | slowest t50 full ps "
-           "| its Elmore ps | worst PRIMA abs ps | worst Liao-Dai abs ps | worst PRIMA rel "
-           "| worst Liao-Dai rel | unmeasured |",
-           "|---|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|"]
+    out = ["| net | terminals | drive: driver / far terminals | PRIMA K | q | Liao-Dai partition "
+           "| slowest t50 full ps | its Elmore ps | worst PRIMA abs ps | worst Liao-Dai abs ps "
+           "| worst PRIMA rel | worst Liao-Dai rel | unmeasured | held-out decks s, full / "
+           "Liao-Dai |",
+           "|---|---:|---|---:|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|"]
     for net, ways in rep["drives"].items():
         mine = [r for r in rows if r["net"] == net]
         done = [r for r in mine if not r["unmeasured"]]
@@ -33,13 +34,20 @@ def net_table(rep: dict) -> list[str]:
             return gate.worst_pick([r for r in done if key in r], key).value
 
         drive = ", ".join(f"{d['name']}: {d['driver']} / {d['far']}" for d in ways)
+        part = rep["partitions"][net]
+        tried = len(part["tried"])
+        chosen = part["tag"] if part["status"] == "chosen" else f"{part['status']}: {part['tag']}"
+        chosen += f" (candidate {tried})" if tried > 1 else ""
+        decks = rep["deck_seconds"].get(net)
+        decks = "n/a" if decks is None else f"{decks['full']:.1f} / {decks['liaodai']:.1f}"
         slowest = gate.worst(done, "full")
         t_full = None if slowest is None else slowest["full"]
         tau = None if slowest is None else slowest["elmore"]
         out.append(f"| {net} | {rep['terminals'][net]} | {drive} | {k} | {order['q']} | "
-                   f"{_ps(t_full)} | {_ps(tau)} | {_ps(worst('prima_abs'))} | "
+                   f"{chosen} | {_ps(t_full)} | {_ps(tau)} | {_ps(worst('prima_abs'))} | "
                    f"{_ps(worst('liaodai_abs'))} | {_fmt(worst('prima_rel'))} | "
-                   f"{_fmt(worst('liaodai_rel'))} | {sum(r['unmeasured'] for r in mine)} |")
+                   f"{_fmt(worst('liaodai_rel'))} | {sum(r['unmeasured'] for r in mine)} | "
+                   f"{decks} |")
     return out
 
 
@@ -55,7 +63,10 @@ def markdown(rep: dict, origin: str) -> str:
         "device terminal that can drive it (outputs), and t50 at each far port of the full "
         "network, the PRIMA model and the Liao-Dai model is measured in ngspice. The gate is "
         "|t50(model) - t50(full)| <= max(5 % of t50(full), 2 ps) on the held-out points. PRIMA's "
-        "order K was raised from 1 until every training point held the gate.", "",
+        "order K was raised from 1 until every training point held the gate. Each net's "
+        "Liao-Dai model is the smallest candidate partition of the reduction whose training "
+        "points held the gate (candidate 1 is the smallest). The held-out decks of the full "
+        "network and of the model ran in this one run.", "",
         "| set | far-port loads (fF) | pin loads (pF) | edges (ps) |",
         "|---|---|---|---|",
         f"| training | {', '.join(f'{x * 1e15:g}' for x in train['loads'])} | "
