@@ -167,7 +167,7 @@ def test_parse_reads_every_value():
     assert (run.op_low, run.op_high) == (1e-9, 1.799)
     assert run.measures == {"t50_rise": 1e-9, "t50_fall": 1.1e-9, "end_rise": 1.79,
                             "end_fall": 0.01}
-    assert run.usage == [{"Total elapsed time (seconds)": 1.5, "Circuit Equations": 12.0}]
+    assert run.usage == [{"Total elapsed time (seconds)": "1.5", "Circuit Equations": "12"}]
 
 
 def test_parse_failed_measure():

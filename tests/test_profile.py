@@ -14,6 +14,7 @@ from ucpad.verify import paths, pincap, profile
 from ucpad.verify.pincap import PinCapError
 from ucpad.verify.profile import ProfileError, Session, Spec
 from ucpad.verify.run import Sessions
+from ucpad.verify.rusage import UsageError
 
 GOOD_CAP = 2.2e-12
 HAND_CAPS = "RTIE TIE VDDIO 10k\nCPAD PAD VSSIO 2.2p\nCEXTRA PAD VSSIO 0.5p"
@@ -37,7 +38,7 @@ def usage(changes=None):
             blocks[block].pop(key)
         else:
             blocks[block][key] = value
-    return blocks
+    return [{key: str(value) for key, value in block.items()} for block in blocks]
 
 
 def test_breakdown_reads_each_figure_from_its_block():
@@ -53,13 +54,14 @@ def test_breakdown_reads_each_figure_from_its_block():
     (usage() + usage()[:1], "4 usage blocks, not 3"),
     (usage({(2, "Transient factor time"): None}), "block 3 has no 'Transient factor time'"),
     (usage({(0, "Subckt and Param expansion time"): None}), "Subckt and Param expansion"),
-    (usage({(2, "Transient load time"): math.nan}), "Transient load time = nan"),
+    (usage({(2, "Transient load time"): math.nan}), "Transient load time = 'nan' is not a"),
+    (usage({(2, "Transient load time"): "1.5.2"}), "Transient load time = '1.5.2' is not a"),
     (usage({(2, "Transient solve time"): -1e-6}), "Transient solve time = -1e-06"),
     (usage({(2, "Circuit Equations"): 15236.5}), "not a count"),
     (usage({(1, "Total elapsed time (seconds)"): 10.9}), "went back"),
 ])
 def test_incomplete_or_garbled_usage_fails(blocks, words):
-    with pytest.raises(ProfileError, match=words.replace("(", r"\(").replace(")", r"\)")):
+    with pytest.raises(UsageError, match=words.replace("(", r"\(").replace(")", r"\)")):
         profile.breakdown(blocks, "log")
 
 

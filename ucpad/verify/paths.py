@@ -22,6 +22,7 @@ from .. import kit as kitmod
 from ..errors import UcpadError
 from ..padbias import Bias, check_mode
 from ..pick import Pick
+from . import rusage
 from .run import Sessions
 
 PATHS_FILE = Path(__file__).with_name("paths.toml")
@@ -197,20 +198,20 @@ _MEAS_ERROR = re.compile(r"^\s*Error:\s*measure\s+([a-z_0-9]+)\b", re.IGNORECASE
 _ERROR = re.compile(r"\berror\b", re.IGNORECASE)
 _STDOUT_ERROR = re.compile(r"^\s*error\b|simulation\(s\) aborted|timestep too small",
                            re.IGNORECASE)
-_RUSAGE = re.compile(r"^\s*([A-Z][A-Za-z \-/()]*?)\s*=\s*([-+0-9.eE]+)\s*(?:MB\.?)?\s*$")
 MEASURES = ("t50_rise", "t50_fall", "end_rise", "end_fall")
 
 
 @dataclass
 class Run:
     """What one deck printed: the two operating points, the measures and ngspice's usage
-    blocks (read, after the operating points, after the transient)."""
+    blocks (after reading, after the operating points, after each edge's transient), each
+    entry as printed."""
 
     op_low: float | None = None
     op_high: float | None = None
     measures: dict[str, float | None] = field(default_factory=dict)
     why: dict[str, str] = field(default_factory=dict)
-    usage: list[dict[str, float]] = field(default_factory=list)
+    usage: list[dict[str, str]] = field(default_factory=list)
     error: str | None = None
     seconds: float = 0.0
     log: str = ""
@@ -219,9 +220,8 @@ class Run:
 def parse(stdout: str, stderr: str, output: str, where: str = "ngspice") -> Run:
     """A path run's output. A session error leaves every value unmeasured with the error;
     a measure whose value is not a number raises PathError."""
-    run = Run(measures={name: None for name in MEASURES})
+    run = Run(measures={name: None for name in MEASURES}, usage=rusage.blocks(stdout))
     ops, marker, failed = [], None, set()
-    block: dict[str, float] | None = None
     for no, line in enumerate(stdout.splitlines(), 1):
         text = line.strip()
         if text.startswith("ucpad op"):
@@ -246,13 +246,6 @@ def parse(stdout: str, stderr: str, output: str, where: str = "ngspice") -> Run:
         m = _FAILED.match(line)
         if m:
             failed.add(m.group(1))
-            continue
-        if text.startswith("Total elapsed time"):
-            block = {}
-            run.usage.append(block)
-        m = _RUSAGE.match(line)
-        if m and block is not None:
-            block[m.group(1).strip()] = float(m.group(2))
 
     for line in stdout.splitlines():
         if _STDOUT_ERROR.search(line):
@@ -357,6 +350,48 @@ def summary(rows: list[Row]) -> tuple[Pick, int]:
         else:
             worst.offer(row.err_pct, f"{row.path} {row.edge}")
     return worst, unmeasured
+
+
+# COST
+
+@dataclass(frozen=True)
+class Cost:
+    equations: int
+    tran_seconds: dict[str, float]      # ngspice's transient time, by input edge
+    elapsed_seconds: dict[str, float]   # ngspice's elapsed time over each edge
+    wall_seconds: float                 # the whole session, from outside
+
+
+def cost(run: Run, where: str) -> Cost:
+    """The circuit equations and each edge's times from a run's usage blocks. A block that
+    is missing, short or garbled raises UsageError."""
+    usage = run.usage
+    rusage.expect(usage, 2 + len(EDGES), where)
+
+    # ngspice keeps adding to its totals over a session, so an edge's own time is what a
+    # total grew by since the block before it.
+    tran, elapsed = {}, {}
+    for k, edge in enumerate(EDGES):
+        tran[edge] = rusage.step(usage, 1 + k, 2 + k, rusage.TRANSIENT["tran_seconds"], where)
+        elapsed[edge] = rusage.step(usage, 1 + k, 2 + k, rusage.ELAPSED, where)
+
+    equations = rusage.count(usage, len(usage) - 1, rusage.COUNTS["equations"], where)
+    return Cost(equations, tran, elapsed, run.seconds)
+
+
+def run_costs(runs: list[tuple[Job, Run]]) -> tuple[dict[tuple[str, str], Cost], list[str]]:
+    """The cost of every run the bench reports, by (path, netlist), and a line for each run
+    whose usage cannot be read. A failed session is reported as failed already, and a
+    schematic run of a path not held against the schematic is not reported."""
+    costs, unread = {}, []
+    for job, run in runs:
+        if run.error or (job.label == "schematic" and not job.path.against_schematic):
+            continue
+        try:
+            costs[(job.path.name, job.label)] = cost(run, run.log)
+        except UcpadError as exc:
+            unread.append(f"{job.path.label} on the {job.label} netlist: {exc}")
+    return costs, unread
 
 
 # KIT SCHEMATIC
@@ -610,8 +645,9 @@ def _ns(seconds: float) -> str:
 
 def main_paths(cell: str, build: Path, netlist=None, header=None, folder=None,
                jobs: int | None = None, kit=None) -> int:
-    """The paths bench of one pad: prints each path edge's t50 on both netlists, the worst
-    error and the count of unmeasured edges; exit 1 when an ngspice session failed."""
+    """The paths bench of one pad: prints each path edge's t50 on both netlists, each run's
+    circuit equations and times, the worst error and the count of unmeasured edges; exit 1
+    when an ngspice session failed or its usage blocks cannot be read."""
     cell = kitmod.cell_name(cell)
     header = Path(header or _env("SIGNOFF_HEADER"))
     netlist = Path(netlist or _env("SIGNOFF_NETLIST"))
@@ -648,6 +684,8 @@ def main_paths(cell: str, build: Path, netlist=None, header=None, folder=None,
         for edge, result in judge(job.path, biases[job.path.label], run).items():
             edges.setdefault((job.path.name, edge), {})[job.label] = result
 
+    costs, unread = run_costs(runs)
+
     rows = []
     for p in selected:
         for edge in EDGES:
@@ -676,6 +714,17 @@ def main_paths(cell: str, build: Path, netlist=None, header=None, folder=None,
     if ratio.value is not None and math.isfinite(ratio.value):
         print(f"schematic_ratio = {ratio.value:.6g}")
 
+    for p in selected:
+        for label in netlists:
+            spent = costs.get((p.name, label))
+            if spent is None:
+                continue
+            print(f"equations_{p.name}_{label} = {spent.equations}")
+            for edge in EDGES:
+                print(f"tran_s_{p.name}_{edge}_{label} = {spent.tran_seconds[edge]:.3f}")
+                print(f"elapsed_s_{p.name}_{edge}_{label} = {spent.elapsed_seconds[edge]:.3f}")
+            print(f"wall_s_{p.name}_{label} = {spent.wall_seconds:.1f}")
+
     worst, unmeasured = summary(rows)
     if worst.value is not None:
         print(f"worst_err_pct = {worst.value:.6g}")
@@ -683,4 +732,6 @@ def main_paths(cell: str, build: Path, netlist=None, header=None, folder=None,
     print(f"unmeasured = {unmeasured}")
     for line in failed:
         print(f"paths: ngspice failed: {line}")
-    return 1 if failed else 0
+    for line in unread:
+        print(f"paths: ngspice's usage is unread: {line}")
+    return 1 if failed or unread else 0

@@ -1,7 +1,6 @@
 from __future__ import annotations
 
 import json
-import math
 import os
 import shutil
 import subprocess
@@ -18,7 +17,8 @@ from ..errors import InputError, UcpadError
 from ..handover import read_netlist_record
 from ..padbias import bias as pad_bias
 from ..record import COUNT, NUMBER, TEXT, FLAG, ListOf, OrNone, TableOf
-from . import paths, pincap
+from . import paths, pincap, rusage
+from .rusage import COUNTS, ELAPSED, READ, TRANSIENT
 from .run import Sessions
 
 PROFILE_DIR = "profile"
@@ -78,18 +78,6 @@ def model_header(corner: str, kit=None) -> str:
 
 # USAGE BLOCKS
 
-# ngspice's `rusage all` names, by the figure of the report
-READ = {"read_seconds": "Total elapsed time (seconds)",
-        "loading_seconds": "Netlist loading time",
-        "expansion_seconds": "Subckt and Param expansion time",
-        "parsing_seconds": "Netlist parsing time"}
-TRANSIENT = {"tran_seconds": "Transient analysis time",
-             "load_seconds": "Transient load time",
-             "factor_seconds": "Transient factor time",
-             "solve_seconds": "Transient solve time"}
-COUNTS = {"equations": "Circuit Equations",
-          "accepted": "Accepted timepoints",
-          "rejected": "Rejected timepoints"}
 FIGURES = (*READ, "op_seconds", *TRANSIENT, *COUNTS)
 
 
@@ -97,28 +85,11 @@ def breakdown(usage: list[dict], where: str) -> dict:
     """The figures of one path run from its three usage blocks (after reading, after the
     operating points, after the transient). A missing block or entry, a value that is
     not finite or negative, or a count that is not whole fails."""
-    if len(usage) != 3:
-        raise ProfileError(f"{where}: ngspice printed {len(usage)} usage blocks, not 3")
-
-    def value(block: int, key: str) -> float:
-        if key not in usage[block]:
-            raise ProfileError(f"{where}: usage block {block + 1} has no {key!r}")
-        number = usage[block][key]
-        if not (math.isfinite(number) and number >= 0):
-            raise ProfileError(f"{where}: usage block {block + 1}: {key} = {number}")
-        return number
-
-    out = {name: value(0, key) for name, key in READ.items()}
-    op = value(1, READ["read_seconds"]) - out["read_seconds"]
-    if op < 0:
-        raise ProfileError(f"{where}: the elapsed time went back over the operating points")
-    out["op_seconds"] = op
-    out.update({name: value(2, key) for name, key in TRANSIENT.items()})
-    for name, key in COUNTS.items():
-        number = value(2, key)
-        if number != int(number):
-            raise ProfileError(f"{where}: {key} = {number} is not a count")
-        out[name] = int(number)
+    rusage.expect(usage, 3, where)
+    out = {name: rusage.number(usage, 0, key, where) for name, key in READ.items()}
+    out["op_seconds"] = rusage.step(usage, 0, 1, ELAPSED, where)
+    out.update({name: rusage.number(usage, 2, key, where) for name, key in TRANSIENT.items()})
+    out.update({name: rusage.count(usage, 2, key, where) for name, key in COUNTS.items()})
     return out
 
 
