@@ -651,7 +651,7 @@ def main_paths(cell: str, build: Path, netlist=None, header=None, folder=None,
     cell = kitmod.cell_name(cell)
     header = Path(header or _env("SIGNOFF_HEADER"))
     netlist = Path(netlist or _env("SIGNOFF_NETLIST"))
-    folder = Path(folder or _env("SIGNOFF_DIR")) / "paths"
+    folder = Path(folder or _env("SIGNOFF_DIR")).resolve() / "paths"
     corner = os.environ.get("SIGNOFF_CORNER") or kitmod.DEFAULT_CORNER
     if corner not in kitmod.CORNERS:
         raise PathError(f"corner {corner!r} is not one of {', '.join(kitmod.CORNERS)}")
