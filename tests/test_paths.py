@@ -15,6 +15,7 @@ from ucpad.verify.paths import (Edge, Job, PadPath, PathError, Row, Run, deck_te
                                 load_paths, output_edges, parse, schematic_ratio,
                                 subckt_closure, summary, threshold, window)
 from ucpad.verify.run import Sessions
+from ucpad.verify.rusage import UsageError
 
 from test_padbias import HAND_KIT, HAND_MODES
 
@@ -267,6 +268,64 @@ def test_schematic_ratio_both_orders():
     assert schematic_ratio(Edge(None, "x"), Edge(1e-9)) is None
 
 
+# COST OF THE RUNS
+
+USAGE = """Total elapsed time (seconds) = 1.0
+Circuit Equations = 9
+Transient analysis time = 0
+Total elapsed time (seconds) = 2.0
+Circuit Equations = 12
+Transient analysis time = 0
+Total elapsed time (seconds) = 3.5
+Circuit Equations = 12
+Transient analysis time = 1.25
+Total elapsed time (seconds) = 4.0
+Circuit Equations = 12
+Transient analysis time = {tran}
+"""
+
+
+def usage_run(tran="1.5", log="run.log", error=None):
+    text = GOOD_OUTPUT.replace("Total elapsed time (seconds) = 1.5\nCircuit Equations = 12\n",
+                               USAGE.format(tran=tran))
+    run = parse(text, "", "Y")
+    run.error, run.log, run.seconds = error, log, 5.0
+    return run
+
+
+def test_cost_takes_each_edge_from_the_block_before_it():
+    spent = paths.cost(usage_run(), "log")
+    assert spent.equations == 12 and spent.wall_seconds == 5.0
+    assert spent.tran_seconds == {"rise": 1.25, "fall": 0.25}
+    assert spent.elapsed_seconds == {"rise": 1.5, "fall": 0.5}
+
+
+def test_total_that_goes_back_just_past_zero_fails():
+    assert paths.cost(usage_run(tran="1.25"), "log").tran_seconds["fall"] == 0.0
+    with pytest.raises(UsageError, match="Transient analysis time went back"):
+        paths.cost(usage_run(tran="1.2499"), "log")
+
+
+def test_run_costs_reports_every_unread_run_and_skips_failed_ones():
+    p = HAND_PATH
+    other = dataclasses.replace(HAND_PATH, name="other")
+    runs = [(Job(p, "assembled", Path("a")), usage_run()),
+            (Job(p, "full", Path("f")), usage_run(tran="1.5.1", log="full.log")),
+            (Job(p, "schematic", Path("s")), usage_run(tran="x")),
+            (Job(other, "full", Path("o")), usage_run(tran="x", error="timestep too small"))]
+    costs, unread = paths.run_costs(runs)
+    assert list(costs) == [("hand", "assembled")]
+    assert len(unread) == 1 and "xres4v2.hand on the full netlist: full.log" in unread[0]
+    assert "'1.5.1' is not a number" in unread[0]
+
+
+def test_run_without_usage_is_unread():
+    run = usage_run()
+    run.usage = []
+    costs, unread = paths.run_costs([(Job(HAND_PATH, "full", Path("f")), run)])
+    assert costs == {} and "0 usage blocks, not 4" in unread[0]
+
+
 # KIT SCHEMATIC
 
 NESTED = """* top
@@ -351,6 +410,13 @@ def test_netlist_that_ngspice_refuses_is_unmeasured(tmp_path):
     run = run_hand(tmp_path, hand_bias(), netlist=broken)
     assert run.error
     assert all(edge.t50 is None for edge in judge(HAND_PATH, hand_bias(), run).values())
+
+
+def test_cost_of_the_hand_pad(tmp_path):
+    run = run_hand(tmp_path, hand_bias())
+    spent = paths.cost(run, run.log)
+    assert spent.equations > 0 and spent.wall_seconds == run.seconds > 0
+    assert all(spent.tran_seconds[edge] > 0 for edge in paths.EDGES)
 
 
 def test_missing_spinit_fails(tmp_path):
