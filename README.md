@@ -352,6 +352,23 @@ where H is a device-model header such as the one signoff writes (the kit's model
 of the corner, `.temp`, `.param vdd` and `vddio`), and `SIGNOFF_CORNER`, `SIGNOFF_VDD` and
 `SIGNOFF_VDDIO`, when set, give the corner (default tt at its own voltages).
 
+The bench also prints what each run cost, for every path on every netlist it runs, which
+puts the two netlists' cost side by side in one run. These figures have no limit, but a
+run whose `rusage all` blocks are missing or garbled fails the bench.
+
+| figure | value |
+|---|---|
+| `equations_<path>_<netlist>` | circuit equations after the last transient |
+| `tran_s_<path>_<edge>_<netlist>` | ngspice's transient analysis time of the edge, in s |
+| `elapsed_s_<path>_<edge>_<netlist>` | ngspice's elapsed time over the edge, which adds the transient's own operating point and the measures, in s |
+| `wall_s_<path>_<netlist>` | the whole session timed from outside, read included, in s |
+
+The deck prints a usage block after the read, after the operating points and after each
+edge. ngspice adds every transient of a session to the same totals, so an edge's time is
+what a total grew by since the block before it. The equation count printed after the read
+is lower (7,082 against 8,556 on the reset pad's full RC netlist) and is not used.
+`ucpad/verify/rusage.py` reads the blocks for this bench and for the cost profile.
+
 A second simulation checks the method itself. On the reset pad the bench also runs the
 kit's schematic netlist (the subcircuits the pad reaches, with the model-gap table
 applied), and the project's row `xres4v2_path_schematic` bounds the greater of
@@ -385,6 +402,34 @@ ngspice sessions of the bench, each reading its netlist once:
 |---|---:|---:|---:|
 | 8 cores | 57 s / 61 s | 47 s / 58 s | 29 s / 23 s / 5 s |
 | `taskset -c 0,1` | 101 s / 104 s | 48 s / 55 s | 56 s / 49 s / 14 s |
+
+We ran the bench on both pads at 2c5ebcd on the build made at 2d061f4, one pad after the
+other with `--jobs 2` and the device header that signoff wrote in build/signoff:
+
+    .venv/bin/python -m ucpad --build build paths --cell gpiov2 --header H --netlist build/tt/sky130_fd_io__top_gpiov2.sp --dir D --jobs 2
+
+It printed the t50 of the table above and these costs:
+
+| path | netlist | equations | transient, rise / fall (s) | elapsed, rise / fall (s) | session (s) |
+|---|---|---:|---:|---:|---:|
+| OUT→PAD | assembled | 14,991 | 12.90 / 12.75 | 23.32 / 19.87 | 66.2 |
+| OUT→PAD | full RC | 15,236 | 12.76 / 12.89 | 22.14 / 21.67 | 67.5 |
+| PAD→IN | assembled | 14,992 | 9.61 / 8.97 | 16.04 / 15.58 | 52.4 |
+| PAD→IN | full RC | 15,237 | 9.43 / 9.31 | 18.27 / 18.78 | 60.7 |
+| PAD→XRES_H_N | assembled | 10,210 | 4.74 / 4.26 | 6.74 / 6.66 | 21.6 |
+| PAD→XRES_H_N | full RC | 8,556 | 2.99 / 3.23 | 5.05 / 4.76 | 16.8 |
+| PAD→XRES_H_N | kit schematic | 1,290 | 0.22 / 0.24 | 0.27 / 0.27 | 1.6 |
+
+Other work shared the 8 cores (load average 4.7 when the GPIO started, 3.5 when the reset
+pad started). The assembled GPIO has 245 equations fewer than its full RC netlist (1.6%),
+and its transients take about as long. The assembled reset pad has 1,654 equations more
+than its full RC netlist (19%), and its transients took 1.3 to 1.6 times as long. A run of
+the same code eight minutes earlier (at 9aed7a5, while the load average was higher)
+printed the same equation counts, but there the reset pad's transients took 7.42 / 6.51 s
+assembled against 7.64 / 6.49 s full, so two runs on a shared machine do not settle the
+time ratio. On the GPIO each edge's elapsed time is 1.6 to 2.0 times its transient time,
+because each transient first solves its own operating point (10.4 s of the 23.3 s of the
+assembled OUT→PAD rise).
 
 Two effects of the method were measured on the full RC netlists of the build of main at
 c6874de:
