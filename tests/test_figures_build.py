@@ -46,9 +46,8 @@ CTOT_FULL = {"A": 11e-15, "B": 17e-15}
 M1_MAX_FULL = {"A": 14 / 3 * 1e-15, "B": (6 + 63 / 64) * 1e-15}
 LIMITS = {row["name"]: row for row in tomllib.loads(
     (Path(__file__).resolve().parents[1] / "signoff" / "ports.limits.toml").read_text())["spec"]}
-STRETCH = {row["name"]: row for row in tomllib.loads(
-    (Path(__file__).resolve().parents[1] / "signoff" / "ports.toml").read_text())["spec"]
-    if row.get("stretch")}
+GOALS = {row["figure"]: row for row in tomllib.loads(
+    (Path(__file__).resolve().parents[1] / "signoff" / "ports.toml").read_text())["goal"]}
 # Counted by hand from rc.spice: A has R0, R1 and C0, C1, C2, C6 on A, A.n1, A.t1; B has
 # R2, R3 and C3, C4, C5 on B, B.n1, B.t1. Each model is two resistors and three
 # capacitors on two ports and one internal node (test_models_are_two_resistor_chains).
@@ -674,8 +673,8 @@ def test_net_kept_as_extracted_counts_its_full_network_on_both_sides(kept_a, tmp
 @pytest.mark.parametrize("factor", [1.1, 0.9])
 def test_ld_elements_ratio_against_its_goal(factor):
     """Full networks of 1000 elements, models of factor x goal x 1000."""
-    goal = STRETCH["xres4v2_ld_elements"]["max"]
-    assert STRETCH["gpiov2_ld_elements"]["max"] == goal
+    goal = GOALS["spec.xres4v2_ld_elements"]["max"]
+    assert GOALS["spec.gpiov2_ld_elements"]["max"] == goal
     model = round(factor * goal * 1000)
     rows = [dict(net="A", model=dict(r=model - 100, c=100, nodes=50),
                  full=dict(r=600, c=400, nodes=500))]

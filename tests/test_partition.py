@@ -59,7 +59,7 @@ def test_clamped_candidate_is_refused_and_no_net_counts_clamped(tmp_path, monkey
     folder = reduce_dir(tmp_path, CELL)
     folder.mkdir(parents=True)
     (folder / "report.json").write_text(json.dumps(dict(
-        cell=CELL, nets=rows, seconds=1.0,
+        cell=CELL, nets=rows, seconds=1.0, workers=1, betas=[0.5], part_sizes=[],
         record=record.stamp(tmp_path, "reduce by a test", [], folder, []))))
     assert clamped_nets(tmp_path, CELL, nets) == 0
 

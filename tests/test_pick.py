@@ -112,9 +112,11 @@ def test_internal_c_figures_take_a_nan_on_either_node(nan_on):
 def test_slowest_case_of_the_net_table_takes_a_nan_in_either_order(values):
     rows = [dict(net="A", unmeasured=False, full=v, elmore=1e-12) for v in values]
     rep = dict(rows=rows, drives={"A": [dict(name="pin", driver=1, far=1)]},
-               orders={"A": dict(K=1, status="chosen", q=2)}, terminals={"A": 2})
+               orders={"A": dict(K=1, status="chosen", q=2)}, terminals={"A": 2},
+               partitions={"A": dict(status="chosen", tag="beta_2", tried=[])},
+               deck_seconds={})
     (line,) = report.net_table(rep)[2:]
-    assert line.split("|")[6].strip() == "nan"
+    assert line.split("|")[7].strip() == "nan"
 
 
 @pytest.mark.parametrize("values", ORDERS)
