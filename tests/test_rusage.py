@@ -1,5 +1,6 @@
 from __future__ import annotations
 
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -88,3 +89,20 @@ def test_line_that_is_no_entry_ends_the_block():
                            "Transient analysis time: 6.21208")
     with pytest.raises(UsageError, match="usage block 4 has no 'Transient analysis time'"):
         session_cost(text)
+
+
+# A COUNT BY HAND
+
+def test_equation_count_of_a_ladder_by_hand(tmp_path):
+    """ngspice solves one row for each node, ground included, and one for each voltage
+    source's current: three nodes, ground and v1 give 5; two more sections give 7."""
+    counts = []
+    for sections in (2, 4):
+        body = "".join(f"r{k} {k} {k + 1} 1k\n" for k in range(1, sections + 1))
+        deck = tmp_path / f"ladder{sections}.sp"
+        deck.write_text(f"* ladder\nv1 1 0 dc 1\n{body}c1 {sections + 1} 0 1p\n"
+                        ".control\nop\nrusage all\nquit\n.endc\n.end\n")
+        out = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True,
+                             text=True, check=True).stdout
+        counts.append(rusage.count(rusage.blocks(out), 0, "Circuit Equations", str(deck)))
+    assert counts == [5, 7]
