@@ -147,11 +147,16 @@ Severity is graded by what the case does when it is left as it is:
      - The PAD net's 126 terminals would give 7,875 T branches, likely more than the full
        net, and 1.6 MB committed.
      - medium
-     - Nets are split at promoted branch nodes where a port capacitance would be negative.
-       The GPIO's PAD net gives 8,989 R against 8,936 in the full net. Partitioning by edge
-       contraction and committed models under a size cap are not built.
-     - The reduction report of the GPIO. The rest under ``unbuilt:release1:partitioning``
-       and ``unbuilt:release1:models_committed``.
+     - Each net gets a ladder of candidate partitions, edge contraction by equation 5.13 and
+       METIS min-cut over their settings, each split again where a port capacitance would be
+       negative. The step proof keeps the smallest candidate that holds on training. The
+       GPIO's PAD net keeps 0.85 of its full network's R plus C and the reset pad's 0.999
+       (README, Partitioning). The size goal of 0.25 is unmet, and committed models under a
+       size cap are not built.
+     - ``tests/test_partitioners.py::test_every_partition_keeps_m0_and_m1``,
+       ``tests/test_verify.py::test_partition_is_the_smallest_candidate_that_holds``;
+       ``reports/partitioning.md``. The rest under ``ports:goals:spec.gpiov2_ld_elements``,
+       ``ports:goals:spec.xres4v2_ld_elements`` and ``unbuilt:release1:models_committed``.
    * - K1
      - Magic's ``extresist`` segfaults on both pads, and ext2spice of a flat copy with the
        sub-cells' labels fails on a subscript in a bracketed name.
@@ -198,11 +203,14 @@ Severity is graded by what the case does when it is left as it is:
        20.596 ps for the full net, 6.1 ps off where 2 ps is allowed.
      - high
      - ``partition.reduce_net`` splits the net at promoted branch nodes and gives 20.596 ps.
-       Both pads end without a clamp. A meshed trunk can still end at the clamp, and
-       partitioning by edge contraction is the planned cure.
+       A candidate partition of a pad's net whose split still ends at the clamp is refused,
+       and the finest candidate, whose parts have no internal node, never needs it. A net
+       whose every candidate is clamped fails. The RC cases still reduce the whole net
+       alone, so the ladder case ends at the clamp and carries the clamp fault.
      - ``tests/test_star_case.py::test_clamped_model_misses_the_gate``,
-       ``::test_reduce_net_fixes_the_star``. Meshed trunks under
-       ``unbuilt:release1:partitioning``.
+       ``::test_reduce_net_fixes_the_star``,
+       ``tests/test_partition.py::test_clamped_candidate_is_refused_and_no_net_counts_clamped``,
+       ``::test_net_whose_every_candidate_is_clamped_fails``.
    * - R1
      - 24 cases for each PAD net and 24 more for the GPIO's PAD driven from its drivers, at
        60 to 78 s a dense PRIMA deck, take 36 to 49 min on 2 cores for the two PAD nets
@@ -247,8 +255,11 @@ Severity is graded by what the case does when it is left as it is:
      - high
      - Training points span the held-out ones (``ucpad/verify/points.py``). PRIMA's order
        is chosen on training only, and the held-out sessions run once after every choice.
-       The Liao–Dai partition has no choice to make yet.
-     - No test of its own. The partition under ``unbuilt:release1:partitioning``.
+       So is the Liao–Dai partition: the smallest candidate that holds on training, or
+       where none holds the one with the most parts, named in the proof's report.
+     - ``tests/test_verify.py::test_partition_is_the_smallest_candidate_that_holds``,
+       ``::test_partition_where_none_holds_is_the_largest``,
+       ``::test_partition_training_error_fails_the_net_and_stops``.
    * - R5
      - The reset pad's AMUXBUS_A and AMUXBUS_B have one terminal, so M0 = [0],
        m0_row_rel_err is 0/0, and neither net has a far port.
@@ -745,3 +756,21 @@ Severity is graded by what the case does when it is left as it is:
      - low
      - Removed. The paths bench's deck replaces it.
      - the README's Whole pad paths
+   * - equation 5.13 on a mesh
+     - The thesis counts a joined part's ports as Nx + Ny − 2, which holds when the two parts
+       share one node that no other part touches. On the extracted meshes a shared node
+       often stays a port of a third part, so that count understates the joined part's
+       ports, and a join is taken that enlarges its S matrix.
+     - low
+     - The joined part's own port count is used in equation 5.13: shared nodes once, a
+       shared node that no third part touches and that is no terminal inside.
+     - ``tests/test_partitioners.py::test_equation_5_13_by_hand``,
+       ``::test_parallel_elements_join_below_two``
+   * - a boundary node lost between parts
+     - A part that eliminates a boundary node as its own internal node cuts the other parts
+       off from it, and the joined model's M0 no longer adds up to the net's.
+     - high
+     - Every boundary node is a port of each part that touches it, terminals included when
+       a partitioner cuts at one.
+     - ``tests/test_partitioners.py::test_partition_whose_parts_do_not_add_up_fails_the_m0_rows``.
+       Fault ``tests/faults/boundary_node_dropped.patch`` fails gpiov2_m0.

@@ -126,9 +126,9 @@ not match its files.
 | stage | what it does | where |
 |---|---|---|
 | extract | flat copy with the top labels only, metal straps as metal, `extresist include` per signal net before `extract all`; C-only run of the same copy; coupling counted once (below); checks | `ucpad/extract/`, `tcl/` |
-| reduce | port nets, M0 and M1 by GTH elimination (`mna.py`), Liao–Dai synthesis (`liaodai.py`), split at branch nodes where a port capacitance would be negative, with floating capacitors that join two parts kept as Π parts of their own (`partition.py`), written as subcircuits (`ldspice.py`) | `ucpad/portnet.py`, `reduce.py` |
-| verify | step-response proof in ngspice: full network, PRIMA (`prima.py`, order chosen on the training points, internal block diagonalised) and Liao–Dai on the held-out points; Elmore delay beside each t50 (`elmore.py`); error histograms | `ucpad/verify/`, `decks/step.sp`, `benches/steps.sh` |
-| assemble | device netlist with each port net replaced by its Liao–Dai subcircuit, except a net that the step proof did not prove (its Liao–Dai model missed the gate or its PRIMA training failed), which keeps its extracted RC; a removed coupling capacitor stays at its other, unreduced end; beside it the full RC netlist; the model-gap table applied to both | `ucpad/assemble.py`, `ucpad/modelgaps.py`, `ucpad/model_gaps.toml` |
+| reduce | port nets, M0 and M1 by GTH elimination (`mna.py`); for each net a ladder of candidate partitions, edge contraction by equation 5.13 and METIS min-cut (`partitioners.py`), each split again at branch nodes where a port capacitance would be negative, with floating capacitors that join two parts kept as Π parts of their own (`partition.py`); Liao–Dai synthesis of every part (`liaodai.py`); every candidate written as a subcircuit (`ldspice.py`), the smallest as the net's default | `ucpad/portnet.py`, `reduce.py` |
+| verify | step-response proof in ngspice: full network, PRIMA (`prima.py`, order chosen on the training points, internal block diagonalised) and Liao–Dai (the smallest candidate that holds on the training points) on the held-out points; Elmore delay beside each t50 (`elmore.py`); error histograms | `ucpad/verify/`, `decks/step.sp`, `benches/steps.sh` |
+| assemble | device netlist with each port net replaced by the Liao–Dai candidate the step proof chose (the default without the proof), except a net that the step proof did not prove (its Liao–Dai model missed the gate or its PRIMA training failed), which keeps its extracted RC; a removed coupling capacitor stays at its other, unreduced end; beside it the full RC netlist; the model-gap table applied to both | `ucpad/assemble.py`, `ucpad/modelgaps.py`, `ucpad/model_gaps.toml` |
 | paths | whole pad paths in ngspice, assembled netlist against full RC netlist, with the pad biased from the kit's Liberty, printed for signoff | `ucpad/verify/paths.py`, `ucpad/padbias.py`, `decks/path.sp`, `benches/paths.sh` |
 | profile | ngspice's cost breakdown of one path edge on the full, assembled and kit schematic netlists, and PAD's capacitance with and without the model-gap devices; run by hand, not by CI | `ucpad/verify/profile.py`, `ucpad/verify/pincap.py`, `decks/pincap.sp` |
 | figures | release-1 figures of one pad, judged on the assembled netlist as wired (every model instance written out in place, a net kept as extracted against its full network too), printed for signoff | `ucpad/figures.py`, `benches/nets.sh` |
