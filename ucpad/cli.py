@@ -1,4 +1,4 @@
-"""Command line: `ucpad extract|reduce|verify|assemble|all|report|figures|steps|paths|cases|profile`.
+"""Command line: `ucpad extract|reduce|verify|assemble|all|report|figures|steps|paths|cases|profile|study`.
 
 Each stage reads and writes under --build (default build/); `ucpad all` runs extract,
 reduce, verify and assemble for the default cells. The stages of later issues (spef,
@@ -84,6 +84,9 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--profile", action="store_true",
                    help="write only cost_profile.md and model_gaps.md, from the profile's "
                         "report.json, which must exist")
+    p.add_argument("--study", action="store_true",
+                   help="write only partitioning.md and partitioning.png, from the study's "
+                        "report.json, which must exist")
     p = sub.add_parser("figures", help="release-1 figures of one pad (the signoff bench)")
     p.add_argument("--cell", required=True)
     p.add_argument("--netlist", default=None, help="default: $SIGNOFF_NETLIST")
@@ -102,6 +105,12 @@ def main(argv: list[str] | None = None) -> int:
                                        "PAD's capacitance with and without the model-gap devices")
     p.add_argument("--jobs", type=_runs_at_once, default=None,
                    help="ngspice runs at once (default: every run of a pad)")
+    p = sub.add_parser("study", help="every candidate partition of the PAD nets and two small "
+                                     "nets against the full network, on the training set")
+    p.add_argument("--kit", default=None, help="kit name (default $PDK, else sky130A)")
+    p.add_argument("--jobs", type=_runs_at_once, default=None,
+                   help="ngspice runs at once (default and most: the cores this process "
+                        "may use)")
     for name in UNBUILT:
         sub.add_parser(name)
     args = ap.parse_args(argv)
@@ -136,7 +145,7 @@ def _stage(args, command: str) -> int:
             print(f"ucpad {args.stage}: not built yet (signoff/pending row "
                   f"{UNBUILT[args.stage]})", file=sys.stderr)
             return 2
-        if args.stage in ("extract", "reduce", "verify", "assemble", "all"):
+        if args.stage in ("extract", "reduce", "verify", "assemble", "all", "study"):
             kitmod.kit(args.kit)
         if args.stage in ("extract", "all"):
             from .extract import main_extract
@@ -155,6 +164,11 @@ def _stage(args, command: str) -> int:
                           proof=not getattr(args, "unproved", False), command=command)
         if args.stage == "report":
             from .reports import main_report
+            if args.study:
+                from .reports import write_study
+                files = write_study(args.build, args.reports, command=command)
+                print("report study: wrote " + ", ".join(str(p) for p in files))
+                return 0
             main_report(_cells(args), args.build, args.reports, command=command,
                         profile_only=args.profile)
         if args.stage == "figures":
@@ -173,6 +187,9 @@ def _stage(args, command: str) -> int:
         if args.stage == "profile":
             from .verify.profile import main_profile
             return main_profile(args.build, args.jobs, command=command)
+        if args.stage == "study":
+            from .verify.study import main_study
+            return main_study(args.build, args.jobs, kit=args.kit, command=command)
     except UcpadError as exc:  # the project's own errors: one line; any other keeps its traceback
         print(f"ucpad {args.stage}: {type(exc).__name__}: {exc}", file=sys.stderr)
         return 1
