@@ -26,7 +26,7 @@ STAGES = {
 
 # above the stages: the command line and the writers that run or read several stages
 TOP = {"ucpad.__main__", "ucpad.cli", "ucpad.reports", "ucpad.assembly_case",
-       "ucpad.extract.__main__"}
+       "ucpad.extract.__main__", "ucpad.verify.study"}
 
 
 def module_names(package: Path = PACKAGE) -> dict[str, Path]:

@@ -107,8 +107,9 @@ class Progress:
     """Sessions of the proof as they end. A line is printed each time as many sessions as
     there are workers have ended in a batch, and at the batch's end."""
 
-    def __init__(self, say, total: int, workers: int, t0: float):
+    def __init__(self, say, total: int, workers: int, t0: float, whole: str = "proof"):
         self.say = say
+        self.whole = whole
         self.total = total      # the counted plan, corrected as each batch is made
         self.every = max(1, workers)
         self.t0 = t0
@@ -124,7 +125,7 @@ class Progress:
         self.done += 1
         self.ended_in_batch += 1
         if self.ended_in_batch % self.every == 0 or self.ended_in_batch == self.size:
-            self.say(f"{self.batch}: {self.ended_in_batch}/{self.size}, proof "
+            self.say(f"{self.batch}: {self.ended_in_batch}/{self.size}, {self.whole} "
                      f"{self.done}/{self.total} sessions, {time.perf_counter() - self.t0:.0f} s")
 
 

@@ -42,6 +42,7 @@ A stage runs alone as
     .venv/bin/python -m ucpad [--build DIR] assemble [--cell gpiov2] [--kit sky130A] [--corner tt] [--unproved]
     .venv/bin/python -m ucpad [--build DIR] report [--cell gpiov2] [--profile]
     .venv/bin/python -m ucpad [--build DIR] profile [--jobs N]
+    .venv/bin/python -m ucpad [--build DIR] study [--jobs N]
 
 `--build` names the folder that every stage reads its inputs from and writes into
 (default `build`). It belongs to the command, not to the stage, so it goes before the stage
@@ -104,7 +105,9 @@ It writes `reports/extract_<pad>.md`, `reduce_<pad>.md`, `verify_<pad>.md` and
 `step_errors_<pad>.csv` and `.png`, and, when the build holds a cost profile
 (build/profile/report.json), `reports/cost_profile.md` and `model_gaps.md`. Without a
 profile it says so and writes the others. `report --profile` writes the profile's two alone
-and fails without one. The first line of each names the command that wrote it and the
+and fails without one. `report --study` writes only `reports/partitioning.md` and
+`partitioning.png`, from build/study/report.json and both pads' reductions and step proofs,
+and fails without a study. The first line of each names the command that wrote it and the
 stage command and commit of the run it was made from. It refuses a build whose records do
 not match its files.
 
@@ -131,6 +134,7 @@ not match its files.
 | assemble | device netlist with each port net replaced by its Liao–Dai subcircuit, except a net that the step proof did not prove (its Liao–Dai model missed the gate or its PRIMA training failed), which keeps its extracted RC; a removed coupling capacitor stays at its other, unreduced end; beside it the full RC netlist; the model-gap table applied to both | `ucpad/assemble.py`, `ucpad/modelgaps.py`, `ucpad/model_gaps.toml` |
 | paths | whole pad paths in ngspice, assembled netlist against full RC netlist, with the pad biased from the kit's Liberty, printed for signoff | `ucpad/verify/paths.py`, `ucpad/padbias.py`, `decks/path.sp`, `benches/paths.sh` |
 | profile | ngspice's cost breakdown of one path edge on the full, assembled and kit schematic netlists, and PAD's capacitance with and without the model-gap devices; run by hand, not by CI | `ucpad/verify/profile.py`, `ucpad/verify/pincap.py`, `decks/pincap.sp` |
+| study | every candidate partition of both PAD nets, IN_H and AMUXBUS_A against the full network on the training set; run by hand, not by CI | `ucpad/verify/study.py` |
 | figures | release-1 figures of one pad, judged on the assembled netlist as wired (every model instance written out in place, a net kept as extracted against its full network too), printed for signoff | `ucpad/figures.py`, `benches/nets.sh` |
 | cases | the project's RC cases (Π branches, the clamp ladder, the random-draw nets) through the reduction, printed for signoff | `ucpad/cases.py`, `benches/cases.sh`, `tests/cases/` |
 
@@ -447,6 +451,20 @@ start, 334 s in all). One rising edge, KLU against the default solver:
   1.3 times the upper end of the 15 to 20 s that the plan estimated, plus a read of 7.5 s
   once a session.
 
+
+## Partitioning study
+
+`.venv/bin/python -m ucpad --build build study [--jobs N]` runs the training set of the step
+proof on the full network and on every candidate of the reduction's ladder, for the PAD net
+of both pads and for the GPIO's IN_H and AMUXBUS_A. Each run has its own folder under
+build/study/runs and one ngspice thread, and `--jobs` sets how many go at once. The default
+is the cores the process may use, and more are never started. For each candidate the
+report gives the partitioner and its setting, the model's size, the worst |Δt50|, the worst
+|Δt50|/t50 and the worst gate excess over every training case and far port, and the wall
+time of its decks beside the full network's. build/study/report.json is written whole or
+not at all and records the extraction and reduction files it read. A candidate with an
+ngspice error or an unmeasured case is recorded as such, with no figure, and the command
+exits with 1. `ucpad report --study` writes the tables and the size-against-error plot.
 
 ## Magic's coupling capacitance
 
