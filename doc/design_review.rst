@@ -149,10 +149,10 @@ Severity is graded by what the case does when it is left as it is:
      - medium
      - Each net gets a ladder of candidate partitions, edge contraction by equation 5.13 and
        METIS min-cut over their settings, each split again where a port capacitance would be
-       negative. The step proof keeps the smallest candidate that holds on training. The
-       GPIO's PAD net keeps 0.85 of its full network's R plus C and the reset pad's 0.999
-       (README, Partitioning). The size goal of 0.25 is unmet, and committed models under a
-       size cap are not built.
+       negative. The step proof keeps the smallest candidate that holds on training. In the
+       clean-clone run at 35eac42 the GPIO's PAD net keeps 0.796 of its full network's R
+       plus C and the reset pad's 0.999 (README, Partitioning). The size goal of 0.25 is
+       unmet, and committed models under a size cap are not built.
      - ``tests/test_partitioners.py::test_every_partition_keeps_m0_and_m1``,
        ``tests/test_verify.py::test_partition_is_the_smallest_candidate_that_holds``;
        ``reports/partitioning.md``. The rest under ``ports:goals:spec.gpiov2_ld_elements``,
@@ -279,7 +279,9 @@ Severity is graded by what the case does when it is left as it is:
      - The paths bench runs whole pads with KLU, the kit's start-up file and a step bound
        counted from the path's delay bound; the cost profile measures the solvers, the
        netlists and the step side by side. One read a session waits for the engine.
-     - ``reports/cost_profile.md``, ``unbuilt:release2:engine``
+     - ``reports/cost_profile.md``, ``unbuilt:release2:engine``. The paths bench prints each
+       netlist's equations and transient times: with the partitioned models the assembled
+       GPIO has 13,791 equations against 15,236 (README, Partitioning).
    * - K5
      - The reset pad's AMUXBUS_A and AMUXBUS_B touch only capacitors. KLU's operating point
        fails ("timestep too small", the bus at NaN).

@@ -407,8 +407,9 @@ ngspice sessions of the bench, each reading its netlist once:
 | 8 cores | 57 s / 61 s | 47 s / 58 s | 29 s / 23 s / 5 s |
 | `taskset -c 0,1` | 101 s / 104 s | 48 s / 55 s | 56 s / 49 s / 14 s |
 
-We ran the bench on both pads at 2c5ebcd on the build made at 2d061f4, one pad after the
-other with `--jobs 2` and the device header that signoff wrote in build/signoff:
+Before partitioning, we ran the bench on both pads at 2c5ebcd on the build made at
+2d061f4, one pad after the other with `--jobs 2` and the device header that signoff wrote
+in build/signoff:
 
     .venv/bin/python -m ucpad --build build paths --cell gpiov2 --header H --netlist build/tt/sky130_fd_io__top_gpiov2.sp --dir D --jobs 2
 
@@ -486,7 +487,8 @@ start, 334 s in all). One rising edge, KLU against the default solver:
   the assembled one 2.2 times, with the same t50.
 - The reset pad's assembled netlist has more equations than its full one (10,210 against
   8,556) and its transient is slower, because its Liao–Dai models are larger than the
-  networks they replace. Partitioning is the next step of the plan.
+  networks they replace. That was before partitioning; the paths bench's counts with the
+  partitioned models are in Partitioning, below.
 - At a quarter of the counted step, t50 moves by −0.22% on the GPIO and +0.37% on the
   reset pad, the same on both netlists.
 - Without the kit's start-up file the GPIO's assembled netlist took 62.6 s to read, 59.7 s
@@ -497,7 +499,110 @@ start, 334 s in all). One rising edge, KLU against the default solver:
   once a session.
 
 
-## Partitioning study
+## Partitioning
+
+The partition of a port net sets the size of its Liao–Dai model (thesis, section 5.3). Each
+part of N ports becomes N(N−1)/2 branches between its ports plus N port capacitors, and its
+internal nodes go away, so a partition pays only where its parts hold many internal nodes
+for their ports. Boundary nodes between parts become internal nodes of the model, and each
+part is synthesised from its own M0 and M1, so M0, M1 and Ctot of the joined model are the
+net's whatever the partition.
+
+The reduction gives every port net a ladder of candidate partitions from two partitioners
+(`ucpad/partitioners.py`):
+
+- Edge contraction by equation 5.13. Every element starts as a part of its own, and two
+  parts that share a node are joined while Nx² + Ny² > β·Nxy², the pair with the greatest
+  ratio first. Nxy is the joined part's own port count: the thesis writes Nx + Ny − 2,
+  which holds only when the shared node touches no third part, and on the extracted meshes
+  it often does. β is swept over 0.5, 0.7, 0.8, 0.85, 0.88, 0.9, 1 and 2. At β = 2 only
+  parallel elements join, so every shared node is cut and the model is the extracted
+  network itself, with parallel elements merged.
+- METIS k-way min-cut (pymetis, seed fixed) at 32, 128 and 512 nodes a part. Of each cut
+  edge, the end in the higher-numbered part becomes a boundary node.
+
+Each cut is the first partition of `partition.reduce_net`, which splits a part again at its
+branch nodes while a port capacitance comes out negative. A candidate that still ends at
+the clamp rule is refused, because its M1 is no longer the net's, and settings that cut a
+net the same way give one candidate. Every candidate is written under
+`build/reduce/<pad>/ladder/`, and the smallest (fewest R plus C, then fewest nodes) is also
+the net's default model. `ucpad reduce --jobs N` builds the candidates in N processes.
+
+The step proof chooses among them on the training set only. In each round it runs PRIMA of
+the next order on the nets whose order is open and the next larger candidate on the nets
+whose partition is open, and a net keeps the first candidate that holds the gate at every
+far port and training point. Where none holds, the net takes the candidate with the most
+parts and the report says so, and an ngspice error fails the net's partition. The held-out
+set then runs once on the chosen model. The assembler takes the chosen candidate, and
+`assemble --unproved` takes the default.
+
+### Figures
+
+From the clean-clone `.ci/run` at 35eac42 under `taskset -c 0,1` (2026-12-20), which
+passed, with build/reduce and build/verify of that run and its signoff logs:
+
+| figure | gpiov2 | xres4v2 |
+|---|---|---|
+| ld_elements_ratio, all port nets (goal ≤ 0.25) | 0.748 (11,815 of 15,790 R + C) | 0.987 (17,953 of 18,191) |
+| ld_nodes_ratio, all port nets | 0.747 | 0.989 |
+| candidates, all port nets (refused) | 78 (0) | 48 (0) |
+| chosen: first candidate that holds on training | 28 of 28 nets | 13 of 13 nets with a far port |
+| nets whose chosen model is larger than its full network | 0 of 28 | 0 of 15 |
+| PAD net: chosen candidate, its elements ratio, parts, boundary nodes | min-cut 128 nodes, 0.796, 2,080, 1,196 | β = 0.9 (the finest cut), 0.999, 11,036, 6,619 |
+| PAD net: elements ratio of the other candidates | 0.998 to 1.353 | 1.073 to 1.371 |
+| reduction of all port nets, 2 worker processes (budget 60 s a pad) | 46.5 s | 53.0 s |
+| PAD net's held-out decks, full / chosen model | 25.4 s / 23.8 s | 28.9 s / 33.6 s |
+
+The GPIO's ratio moves from run to run, because METIS cuts by node number and Magic numbers
+a split net's nodes differently each run: the 8-core clean-clone run at 3867ea5 gave 0.742,
+and a build of cd1f0ec 0.798 (PAD net 0.788 and 0.854). Every held-out step case of both
+pads passed the gate (ld_worst_excess −1.994 ps and −2.000 ps).
+
+The assembled netlist against the full RC netlist, from the paths bench of the same run
+(signoff's paths configuration, one ngspice session a netlist and path, KLU):
+
+| path | netlist | equations | transient, rise / fall (s) | session (s) |
+|---|---|---:|---:|---:|
+| OUT→PAD | assembled | 13,791 | 12.91 / 14.48 | 85.4 |
+| OUT→PAD | full RC | 15,236 | 13.96 / 15.61 | 95.7 |
+| PAD→IN | assembled | 13,792 | 11.08 / 12.06 | 57.2 |
+| PAD→IN | full RC | 15,237 | 12.86 / 9.60 | 64.1 |
+| PAD→XRES_H_N | assembled | 8,478 | 10.33 / 10.87 | 43.3 |
+| PAD→XRES_H_N | full RC | 8,556 | 10.19 / 10.78 | 43.6 |
+
+Before partitioning the assembled netlists had 14,991 and 10,210 equations (Whole pad paths,
+above). The GPIO's now has 9.5% fewer than its full RC netlist, and the reset pad's 0.9%
+fewer, because its PAD net keeps its extracted network and only its small nets shrink. The
+transient time of the assembled netlist over the full one is 0.86 to 1.26 edge by edge,
+both ways, and 0.89 to 0.99 for whole sessions (read, operating points and both edges), so
+this run shows no consistent speed-up of the transient. The whole-path rows passed with the
+chosen models (worst_err_pct 0.0144% on the GPIO and 0 on the reset pad, whose PAD model is
+its extracted network).
+
+### Why the size goal is not met
+
+The goal of 0.25 stands on `signoff/pending` for both pads. The PAD nets hold most of each
+pad's elements (13,536 of 15,790 and 17,632 of 18,191), and their extracted networks are
+meshes: in this build every internal node of both has three or more resistors (3,470 and
+5,806 with three, 1,200 and 813 with more). The reduction's report counts,
+for each candidate, the parts that keep internal nodes, the full network's elements in
+them and their models' elements. In the run above:
+
+- GPIO PAD, min-cut at 128 nodes: 120 such parts replace 10,925 elements by 8,188 (0.75).
+  The rest of the net, 2,611 elements of the full network, is written element for element
+  as 2,586. Reaching 0.25 on this net alone would need those 120 parts at 0.073 of their
+  mesh.
+- Reset pad PAD: every candidate with such parts comes out larger than the extracted
+  network (min-cut at 128 nodes: 10,935 model elements for 9,624), so the finest cut is
+  the smallest.
+
+Our reading of these counts: a part that takes in more of a mesh also gets more boundary
+nodes, and every pair of its ports costs a T branch of three elements, so with M0 and M1
+exact no partition that the two partitioners gave comes near a quarter of these meshes.
+`reports/partitioning.md` holds the candidates of both PAD nets and of two small GPIO nets
+with their training errors, from a study run on a copy of the same build.
+
+### Study
 
 `.venv/bin/python -m ucpad --build build study [--jobs N]` runs the training set of the step
 proof on the full network and on every candidate of the reduction's ladder, for the PAD net
@@ -540,10 +645,10 @@ round-off differ between runs.
 | worst signal net, RC total against C-only (limit 5%) | 4.95% (PAD_A_ESD_1_H, 2.3 fF) | 1.0% (PAD_A_ESD_H) |
 | port nets (signal pins) | 28 (29; PAD and PAD_A_NOESD_H are one wire) | 15 (15) |
 | PAD net: terminals, full R | 126, 8,936 | 115, 11,036 |
-| reduction of all port nets (budget 60 s) | 11.4 s | 19.2 s |
-| Liao–Dai R, all nets / full R | 9,765 / 10,293 | 14,773 / 11,353 |
-| nets whose model is larger than the full net | 11 of 28 | 6 of 15 |
-| PAD net split: rounds, parts, promoted nodes; clamps left | 8, 3,639, 2,007; none | 9, 6,405, 4,133; none |
+| reduction of all port nets, 2 worker processes, run at 35eac42 (budget 60 s) | 46.5 s | 53.0 s |
+| Liao–Dai R of the chosen models, all nets / full R, run at 35eac42 | 7,526 / 10,293 | 11,209 / 11,353 |
+| nets whose chosen model is larger than the full net, run at 35eac42 | 0 of 28 | 0 of 15 |
+| PAD net's chosen model: candidate, parts, boundary nodes, rounds; clamps left; run at 35eac42 | min-cut 128 nodes, 2,080, 1,196, 8; none | β = 0.9, 11,036, 6,619, 0; none |
 
 Release-1 figures of the assembled netlists, judged as wired, from the
 `signoff run signoff/ports.toml` of the 8-core run (build/signoff/ports/report.json). The
@@ -585,7 +690,7 @@ pad's PAD from the pin only. Every other terminal is a far port with a load capa
 
 | set | far-port loads | PAD pin load, driven from the drivers (far ports 5 fF) | edges (0–100%) | use |
 |---|---|---|---|---|
-| training | 0.3 fF, 300 fF | 0.5 pF, 30 pF | 2 ps, 500 ps | choose PRIMA's order K |
+| training | 0.3 fF, 300 fF | 0.5 pF, 30 pF | 2 ps, 500 ps | choose PRIMA's order K and the Liao–Dai partition |
 | held out | 0.5, 5, 50, 200 fF | 1 pF, 20 pF | 3, 30, 300 ps | the gate, read once after every choice |
 
 The gate is |t50(model) − t50(full)| ≤ max(5% of t50(full), 2 ps) at every far port and
@@ -638,7 +743,9 @@ these cases agree with Elmore far inside 1%.
 ### Cost
 
 The stage counts the proof before it runs it: 145 ngspice sessions with 1,258 cases for
-the GPIO and 65 sessions with 572 cases for the reset pad at K = 1. Where build/ holds an
+the GPIO and 65 sessions with 572 cases for the reset pad at K = 1. Since the partition is
+chosen on training too, the count holds each net's smallest Liao–Dai candidate as well:
+174 sessions with 1,374 cases and 78 with 624 in the run at 35eac42. Where build/ holds an
 earlier report, it also prints the CPU time at that report's measured seconds a session.
 Every session holds all cases of one model, drive and set.
 
@@ -648,6 +755,11 @@ Every session holds all cases of one model, drive and set.
 | 8 cores | xres4v2 | 162.5 s | 257.9 s | 66.8 s | |
 | `taskset -c 0,1` | gpiov2 | 169.4 s | 254.9 s | 77.2 s | 11 min 30 s |
 | `taskset -c 0,1` | xres4v2 | 162.4 s | 208.8 s | 55.6 s | |
+| `taskset -c 0,1`, 35eac42, with partitioning | gpiov2 | 159.9 s | 283.8 s | 67.8 s (PRIMA held out) | 21 min 3 s |
+| `taskset -c 0,1`, 35eac42, with partitioning | xres4v2 | 167.8 s | 235.6 s | 50.1 s | |
+
+In the run at 35eac42 signoff's faults took 380 s of the 21 minutes, five of the eight
+rebuilding the reduction of both pads (46.5 s and 53.0 s on 2 cores in the run itself).
 
 The CPU time, 210 to 280 s a pad, would take two to two and a half minutes on two cores.
 The wall time is longer because the PAD net's PRIMA sessions run one after the other
