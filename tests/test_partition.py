@@ -127,3 +127,26 @@ def test_moments_of_the_whole_net_are_taken_for_the_part_that_is_the_whole_net(m
         [(e.kind, e.a, e.b) for e in alone.elements]
     assert np.allclose([e.value for e in given.elements], [e.value for e in alone.elements],
                        rtol=1e-12, atol=0)
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_ladder_runs_from_the_smallest_model_whatever_the_order_of_settings(monkeypatch, flip):
+    """On the 2 x 20 ladder the cuts give models of unequal size; the ladder is sorted by
+    elements, then nodes, and its first is the default, in either order of the settings."""
+    if flip:
+        monkeypatch.setattr(reduce_mod, "BETAS", tuple(reversed(reduce_mod.BETAS)))
+        monkeypatch.setattr(reduce_mod, "PART_SIZES", tuple(reversed(reduce_mod.PART_SIZES)))
+    row = reduce_net(ladder_net())["row"]
+    sizes = [(c["r"] + c["c"], c["nodes"]) for c in row["ladder"]]
+    assert sizes == sorted(sizes) and len(set(sizes)) > 1
+    assert row["default"] == row["ladder"][0]["tag"]
+    assert (row["model"]["r"], row["model"]["c"]) == (row["ladder"][0]["r"], row["ladder"][0]["c"])
+
+
+def test_default_is_the_same_in_either_order_of_settings(monkeypatch):
+    first = reduce_net(ladder_net())["row"]["ladder"][0]
+    monkeypatch.setattr(reduce_mod, "BETAS", tuple(reversed(reduce_mod.BETAS)))
+    monkeypatch.setattr(reduce_mod, "PART_SIZES", tuple(reversed(reduce_mod.PART_SIZES)))
+    flipped = reduce_net(ladder_net())["row"]["ladder"][0]
+    assert (flipped["r"], flipped["c"], flipped["nodes"]) == (first["r"], first["c"], first["nodes"])
+    assert {first["tag"], *first["same"]} == {flipped["tag"], *flipped["same"]}

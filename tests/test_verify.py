@@ -366,3 +366,16 @@ def test_plan_passes_over_a_garbled_last_run(previous):
 def test_plan_scales_the_last_runs_seconds_a_session():
     rows = stage.plan([], {"cost": {"full training": {"decks": 2, "seconds": 4.0}}})
     assert rows["full training"]["seconds"] == 0.0
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_largest_candidate_has_the_most_parts_in_either_order(flip):
+    candidates = [dict(tag="part_nodes_128", parts=120, r=90, c=10),
+                  dict(tag="beta_2", parts=121, r=80, c=10),
+                  dict(tag="beta_0.5", parts=121, r=70, c=10)]
+    assert stage.largest_candidate(candidates[::-1] if flip else candidates) == "beta_2"
+
+
+def test_no_candidate_fails():
+    with pytest.raises(stage.VerifyError, match="no candidate"):
+        stage.largest_candidate([])

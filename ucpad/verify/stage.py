@@ -360,6 +360,13 @@ def judge(rows: list[dict], orders: dict) -> dict:
 
 # THE STAGE
 
+def largest_candidate(candidates: list[dict]) -> str:
+    """Tag of the candidate with the most parts, the one with more elements on a tie."""
+    if not candidates:
+        raise VerifyError("a net with no candidate model")
+    return max(candidates, key=lambda c: (c["parts"], c["r"] + c["c"]))["tag"]
+
+
 def load_nets(build: Path, cell: str, kit=None) -> tuple[list[Net], list[str]]:
     """Nets with far ports, and the names of those without."""
     pins_by_class(build, cell, kit)      # a missing or garbled pins.json fails here, naming it
@@ -380,7 +387,7 @@ def load_nets(build: Path, cell: str, kit=None) -> tuple[list[Net], list[str]]:
         candidates = reduction[net.name]["ladder"]
         ladder = [(c["tag"], model_texts(build, cell, [net], {net.name: c["tag"]})[net.name])
                   for c in candidates]
-        largest = max(candidates, key=lambda c: (c["parts"], c["r"] + c["c"]))["tag"]
+        largest = largest_candidate(candidates)
         G, C = net.matrices()
         try:
             with mna.strict_arithmetic():
