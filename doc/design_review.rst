@@ -777,8 +777,9 @@ Severity is graded by what the case does when it is left as it is:
      - ``tests/test_partitioners.py::test_partition_whose_parts_do_not_add_up_fails_the_m0_rows``.
        Fault ``tests/faults/boundary_node_dropped.patch`` fails gpiov2_m0.
    * - a partition that follows the node numbering
-     - METIS cuts the graph by node number, and Magic numbers a split net's nodes
-       differently from run to run. The GPIO's ld_elements_ratio was 0.742, 0.748 and 0.798
+     - METIS's cut depends on the order in which the nodes reach it, which follows
+       Magic's node names, and Magic numbers a split net's nodes differently from run to
+       run. The GPIO's ld_elements_ratio was 0.742, 0.748 and 0.798
        in three builds of this round.
      - low
      - None in the partitioner. Every run chooses again on its own training set, and the

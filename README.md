@@ -553,8 +553,9 @@ passed, with build/reduce and build/verify of that run and its signoff logs:
 | reduction of all port nets, 2 worker processes (budget 60 s a pad) | 46.5 s | 53.0 s |
 | PAD net's held-out decks, full / chosen model | 25.4 s / 23.8 s | 28.9 s / 33.6 s |
 
-The GPIO's ratio moves from run to run, because METIS cuts by node number and Magic numbers
-a split net's nodes differently each run: the 8-core clean-clone run at 3867ea5 gave 0.742,
+The GPIO's ratio moves from run to run. METIS's cut depends on the order in which the nodes
+reach it, which follows Magic's node names, and Magic numbers a split net's nodes
+differently each run: the 8-core clean-clone run at 3867ea5 gave 0.742,
 and a build of cd1f0ec 0.798 (PAD net 0.788 and 0.854). Every held-out step case of both
 pads passed the gate (ld_worst_excess −1.994 ps and −2.000 ps).
 
