@@ -779,8 +779,8 @@ Severity is graded by what the case does when it is left as it is:
    * - a partition that follows the node numbering
      - METIS's cut depends on the order in which the nodes reach it, which follows
        Magic's node names, and Magic numbers a split net's nodes differently from run to
-       run. The GPIO's ld_elements_ratio was 0.742, 0.748 and 0.798
-       in three builds of this round.
+       run. The GPIO's ld_elements_ratio was 0.742 and 0.748 in the clean-clone runs at
+       3867ea5 and 35eac42, and 0.798 in a build of cd1f0ec.
      - low
      - None in the partitioner. Every run chooses again on its own training set, and the
        README gives the spread beside the figure with the runs that made it.
